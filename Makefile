@@ -1,0 +1,41 @@
+# cutline-sizer flow. `make` lays out and signs off the committed design of the default spec;
+# `make test` runs the tests and the flow that CI runs.
+SHELL    := /bin/bash
+SPEC     ?= specs/two_stage.yaml
+CELL     ?= two_stage
+PYTHON   ?= python3
+VENV     := build/venv
+PY       := $(VENV)/bin/python
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv layout signoff test pending
+all: signoff
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# layout: KLayout Python on the kit's SG13_dev PCells, sizes read from the sized netlist
+layout: build/gds/$(CELL).gds
+build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py)
+	mkdir -p build/gds
+	klayout -zz -r src/cutline/layout/$(CELL).py -rd netlist=designs/$(CELL)/$(CELL).spice -rd gds=$@
+
+signoff: layout
+	signoff run signoff/$(CELL).toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# test: what CI runs. pytest (no test collected fails too), then the layout and its sign-off:
+# SIGNOFF OPEN exits 0 and passes, FAIL and ERROR exit non-zero and fail.
+test: venv
+	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
+	$(MAKE) layout
+	signoff run signoff/two_stage.toml
+	$(MAKE) pending

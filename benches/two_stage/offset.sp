@@ -1,0 +1,30 @@
+* offset: input offset of the two_stage unity-gain buffer at 0.6 V, 2 pF load, operating point
+* Prints vos_mv = v(out) - v(inp) in mV, signed (signoff draws the mismatch samples).
+* Hand run, from the project root or this folder, with the kit's .spiceinit in the
+* working folder and PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk:  ngspice -b benches/two_stage/offset.sp
+* signoff drops the .lib lines and the cell below and supplies its own.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* path relative to this deck's folder: ngspice and signoff both resolve it there
+.include ../../designs/two_stage/two_stage.spice
+
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+* 10 uA bias current into the ibias pin, drawn from vdd
+Ibias vdd ibias DC 10u
+Vinp inp 0 DC 0.6
+* unity-gain buffer: inn wired to out
+Xdut inp out out vdd 0 ibias two_stage
+Cload out 0 2p
+
+.control
+op
+* mV, signed
+let vos_mv = (v(out) - v(inp)) * 1e3
+print vos_mv
+.endc
+
+.end

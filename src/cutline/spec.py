@@ -1,0 +1,429 @@
+"""Read and check a specification file: YAML or TOML by extension, one schema.
+
+In: specs/CELL.yaml (or .toml). Out: a Spec: topology, supply (V), load (pF), benches' input
+common mode and slew step (V), binding and stretch rows with their limits in the unit their
+figure prints, corners, search settings. Anything malformed raises SpecError, whose message is
+"FILE: KEY: REASON"; nothing is run on a spec that does not load.
+
+compare_with_limits() lists where a spec and a signoff limits file disagree.
+"""
+from __future__ import annotations
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from cutline.kit import KIT
+
+TOPOLOGIES = ("two_stage", "folded_cascode")
+BINDING_ROWS = ("dc_gain", "ugf", "phase_margin", "supply_current", "offset_3sigma", "area")
+# A figure's name ends in its unit.
+FIGURE_UNITS = {
+    "_db": "dB", "_mhz": "MHz", "_deg": "deg", "_ua": "uA", "_mv": "mV",
+    "_um2": "um2", "_vus": "V/us", "_nv": "nV/rtHz",
+}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RES_CAP = ("typ", "wcs", "bcs")
+STATISTICS = ("3sigma", "sigma", "mean", "sigma/mean")
+
+TOP_KEYS = ("topology", "supply_v", "load_pf", "vcm_v", "slew_step_v",
+            "binding", "stretch", "corners", "search")
+ROW_KEYS = ("figure", "min", "max", "unit", "samples", "statistic", "corners")
+CORNER_KEYS = ("process", "temp_c", "vdd_v", "res", "cap")
+SEARCH_KEYS = ("seed", "trials", "ci_trials", "batch", "guard_band")
+FILE = "(file)"
+
+
+class SpecError(Exception):
+    """A spec or limits file that cannot be used: names the file, the key and the reason."""
+
+    def __init__(self, path, key: str, reason: str):
+        self.path, self.key, self.reason = str(path), key, reason
+        super().__init__(f"{path}: {key}: {reason}")
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str                        # BENCH.NAME or CELL.area_um2
+    unit: str
+    min: float | None = None
+    max: float | None = None
+    stretch: bool = False
+    samples: int | None = None         # fixed-seed mismatch samples
+    statistic: str | None = None       # of the samples, e.g. 3sigma about the mean
+    corners: tuple[str, ...] | None = None   # None: every corner
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str                       # tt ss ff sf fs
+    temp_c: float
+    vdd_v: float
+    res: str = "typ"                   # typ wcs bcs
+    cap: str = "typ"
+
+
+@dataclass(frozen=True)
+class Search:
+    seed: int
+    trials: int                        # make size
+    ci_trials: int                     # CI's smoke search
+    batch: int
+    guard_band: dict[str, float]       # binding row -> margin in the row's unit
+
+
+@dataclass(frozen=True)
+class Spec:
+    topology: str
+    supply_v: float
+    load_pf: float
+    vcm_v: float
+    slew_step_v: tuple[float, float]
+    rows: tuple[Row, ...]
+    corners: tuple[Corner, ...]
+    search: Search
+    path: Path | None = field(default=None, compare=False)
+
+    @property
+    def binding(self) -> tuple[Row, ...]:
+        return tuple(r for r in self.rows if not r.stretch)
+
+    @property
+    def stretch(self) -> tuple[Row, ...]:
+        return tuple(r for r in self.rows if r.stretch)
+
+    def row(self, name: str) -> Row:
+        for r in self.rows:
+            if r.name == name:
+                return r
+        raise KeyError(name)
+
+    def corner_names(self) -> tuple[str, ...]:
+        return tuple(c.name for c in self.corners)
+
+
+# ---- reading -------------------------------------------------------------------------------
+
+class _UniqueKeyLoader(yaml.SafeLoader):
+    """PyYAML keeps the last of two equal keys; a spec refuses them."""
+
+    def construct_mapping(self, node, deep=False):
+        seen = set()
+        for key_node, _ in node.value:
+            key = self.construct_object(key_node, deep=deep)
+            if key in seen:
+                raise yaml.constructor.ConstructorError(
+                    None, None, f"duplicate key {key!r}", key_node.start_mark)
+            seen.add(key)
+        return super().construct_mapping(node, deep=deep)
+
+
+def read_table(path) -> dict:
+    """The file's top-level table, from YAML (.yaml, .yml) or TOML (.toml)."""
+    path = Path(path)
+    suffix = path.suffix.lower()
+    if suffix not in (".yaml", ".yml", ".toml"):
+        raise SpecError(path, FILE, f"unknown extension {suffix or '(none)'!r}: "
+                                    "expected .yaml, .yml or .toml")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise SpecError(path, FILE, "no such file") from None
+    except UnicodeDecodeError:
+        raise SpecError(path, FILE, "not UTF-8 text") from None
+    except OSError as e:
+        raise SpecError(path, FILE, f"cannot read: {e.strerror}") from None
+    if suffix == ".toml":
+        try:
+            data = tomllib.loads(text)
+        except tomllib.TOMLDecodeError as e:
+            msg = str(e)
+            m = re.search(r"\s*\(at line (\d+), column \d+\)$", msg)
+            key = f"line {m.group(1)}" if m else FILE
+            raise SpecError(path, key, f"garbled TOML: {msg[:m.start()] if m else msg}") from None
+    else:
+        try:
+            data = yaml.load(text, Loader=_UniqueKeyLoader)
+        except yaml.MarkedYAMLError as e:
+            mark = e.problem_mark or e.context_mark
+            key = f"line {mark.line + 1}" if mark else FILE
+            reason = f"garbled YAML: {e.problem or e.context}"
+            if e.context and e.context_mark and e.problem:
+                reason += f" ({e.context} from line {e.context_mark.line + 1})"
+            raise SpecError(path, key, reason) from None
+        except yaml.YAMLError as e:
+            raise SpecError(path, FILE, f"garbled YAML: {e}") from None
+    if not isinstance(data, dict):
+        raise SpecError(path, FILE, "expected a table of keys at the top")
+    return data
+
+
+def load_spec(path) -> Spec:
+    """Read and check one spec file."""
+    path = Path(path)
+    return _Reader(path).spec(read_table(path))
+
+
+def _join(parent: str, key) -> str:
+    return f"{parent}.{key}" if parent else str(key)
+
+
+class _Reader:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, key: str, reason: str):
+        raise SpecError(self.path, key, reason)
+
+    def table(self, data, key: str, known, required=()) -> dict:
+        if not isinstance(data, dict):
+            self.fail(key or FILE, "expected a table of keys")
+        for k in data:
+            if k not in known:
+                self.fail(_join(key, k), f"unknown key (known: {', '.join(known)})")
+        for k in required:
+            if k not in data:
+                self.fail(_join(key, k), "missing")
+        return data
+
+    def number(self, value, key: str) -> float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            self.fail(key, f"expected a number, got {value!r}")
+        return float(value)
+
+    def positive(self, value, key: str, unit: str) -> float:
+        x = self.number(value, key)
+        if x <= 0:
+            self.fail(key, f"{value} {unit}: must be above 0")
+        return x
+
+    def integer(self, value, key: str, least: int) -> int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            self.fail(key, f"expected a whole number, got {value!r}")
+        if value < least:
+            self.fail(key, f"{value}: must be at least {least}")
+        return value
+
+    def word(self, value, key: str, choices) -> str:
+        if not isinstance(value, str) or value not in choices:
+            self.fail(key, f"{value!r}: expected one of {', '.join(choices)}")
+        return value
+
+    # -- the whole file
+
+    def spec(self, data: dict) -> Spec:
+        self.table(data, "", TOP_KEYS, required=[k for k in TOP_KEYS if k != "stretch"])
+        topology = self.word(data["topology"], "topology", TOPOLOGIES)
+        supply = self.positive(data["supply_v"], "supply_v", "V")
+        load = self.positive(data["load_pf"], "load_pf", "pF")
+        vcm = self.positive(data["vcm_v"], "vcm_v", "V")
+        if vcm >= supply:
+            self.fail("vcm_v", f"{vcm} V: must lie below the supply ({supply} V)")
+        step = self.slew_step(data["slew_step_v"], supply)
+        corners = self.corners(data["corners"])
+        names = tuple(c.name for c in corners)
+        binding = self.rows(data["binding"], "binding", topology, names, stretch=False)
+        for name in BINDING_ROWS:
+            if name not in {r.name for r in binding}:
+                self.fail(f"binding.{name}", "missing binding row "
+                          f"(a {topology} spec binds {', '.join(BINDING_ROWS)})")
+        stretch = self.rows(data.get("stretch", {}), "stretch", topology, names, stretch=True)
+        for r in stretch:
+            if r.name in BINDING_ROWS:
+                self.fail(f"stretch.{r.name}", "a binding row cannot be a stretch row too")
+        search = self.search(data["search"])
+        return Spec(topology=topology, supply_v=supply, load_pf=load, vcm_v=vcm,
+                    slew_step_v=step, rows=binding + stretch, corners=corners,
+                    search=search, path=self.path)
+
+    def slew_step(self, value, supply: float) -> tuple[float, float]:
+        key = "slew_step_v"
+        if not isinstance(value, list) or len(value) != 2:
+            self.fail(key, f"expected [low, high] in V, got {value!r}")
+        lo = self.number(value[0], key)
+        hi = self.number(value[1], key)
+        if not 0 < lo < hi < supply:
+            self.fail(key, f"[{lo}, {hi}] V: expected 0 < low < high < supply ({supply} V)")
+        return lo, hi
+
+    def corners(self, data) -> tuple[Corner, ...]:
+        if not isinstance(data, dict) or not data:
+            self.fail("corners", "expected a table of corners by name")
+        out = []
+        for name, c in data.items():
+            key = f"corners.{name}"
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)):
+                self.fail(key, "a corner name is lower-case letters, digits and _")
+            self.table(c, key, CORNER_KEYS, required=("process", "temp_c", "vdd_v"))
+            out.append(Corner(
+                name=name,
+                process=self.word(c["process"], f"{key}.process", PROCESSES),
+                temp_c=self.number(c["temp_c"], f"{key}.temp_c"),
+                vdd_v=self.positive(c["vdd_v"], f"{key}.vdd_v", "V"),
+                res=self.word(c.get("res", "typ"), f"{key}.res", RES_CAP),
+                cap=self.word(c.get("cap", "typ"), f"{key}.cap", RES_CAP)))
+        return tuple(out)
+
+    def rows(self, data, part: str, topology: str, corners, stretch: bool) -> tuple[Row, ...]:
+        if not isinstance(data, dict):
+            self.fail(part, "expected a table of rows by name")
+        out = []
+        for name, r in data.items():
+            key = f"{part}.{name}"
+            if not stretch and name not in BINDING_ROWS:
+                self.fail(key, f"unknown key (binding rows: {', '.join(BINDING_ROWS)})")
+            out.append(self.row(r, key, str(name), topology, corners, stretch))
+        return tuple(out)
+
+    def row(self, r, key: str, name: str, topology: str, corners, stretch: bool) -> Row:
+        self.table(r, key, ROW_KEYS, required=("figure", "unit"))
+        figure = r["figure"]
+        if not isinstance(figure, str) or not re.fullmatch(r"[a-z][a-z0-9_]*\.[a-z][a-z0-9_]*",
+                                                           figure):
+            self.fail(f"{key}.figure", f"{figure!r}: expected BENCH.NAME")
+        suffix = next((s for s in FIGURE_UNITS if figure.endswith(s)), None)
+        if suffix is None:
+            self.fail(f"{key}.figure", f"{figure}: the name must end in its unit "
+                                       f"({', '.join(FIGURE_UNITS)})")
+        if figure.endswith(".area_um2") and figure != f"{topology}.area_um2":
+            self.fail(f"{key}.figure", f"{figure}: the area of this spec is "
+                                       f"{topology}.area_um2")
+        unit = FIGURE_UNITS[suffix]
+        if r["unit"] != unit:
+            self.fail(f"{key}.unit", f"{r['unit']!r} is the wrong unit: {figure} is in {unit}")
+        if "min" not in r and "max" not in r:
+            self.fail(f"{key}.min", "missing: a row has a min, a max or both")
+        limits = {}
+        for side in ("min", "max"):
+            if side in r:
+                x = self.number(r[side], f"{key}.{side}")
+                if x <= 0:
+                    self.fail(f"{key}.{side}", f"{side} {r[side]} {unit} has the wrong sign: "
+                                               "every limit is above 0")
+                limits[side] = x
+        if "min" in limits and "max" in limits and limits["min"] >= limits["max"]:
+            self.fail(f"{key}.max", f"{limits['max']} {unit}: must lie above the min")
+        samples = statistic = row_corners = None
+        if "samples" in r:
+            samples = self.integer(r["samples"], f"{key}.samples", least=2)
+        if "statistic" in r:
+            if samples is None:
+                self.fail(f"{key}.statistic", "a statistic needs samples")
+            statistic = self.word(r["statistic"], f"{key}.statistic", STATISTICS)
+        if "corners" in r:
+            if not isinstance(r["corners"], list) or not r["corners"]:
+                self.fail(f"{key}.corners", "expected a list of corner names")
+            for c in r["corners"]:
+                if c not in corners:
+                    self.fail(f"{key}.corners", f"{c!r}: no such corner")
+            row_corners = tuple(r["corners"])
+        return Row(name=name, figure=figure, unit=unit, min=limits.get("min"),
+                   max=limits.get("max"), stretch=stretch, samples=samples,
+                   statistic=statistic, corners=row_corners)
+
+    def search(self, data) -> Search:
+        s = self.table(data, "search", SEARCH_KEYS, required=SEARCH_KEYS)
+        trials = self.integer(s["trials"], "search.trials", least=1)
+        ci_trials = self.integer(s["ci_trials"], "search.ci_trials", least=1)
+        if ci_trials > trials:
+            self.fail("search.ci_trials", f"{ci_trials}: more than search.trials ({trials})")
+        g = self.table(s["guard_band"], "search.guard_band", BINDING_ROWS,
+                       required=BINDING_ROWS)
+        guard = {}
+        for name, value in g.items():
+            x = self.number(value, f"search.guard_band.{name}")
+            if x < 0:
+                self.fail(f"search.guard_band.{name}", f"{value}: a guard band is not below 0")
+            guard[name] = x
+        return Search(seed=self.integer(s["seed"], "search.seed", least=0), trials=trials,
+                      ci_trials=ci_trials, batch=self.integer(s["batch"], "search.batch", 1),
+                      guard_band=guard)
+
+
+# ---- against the signoff limits ------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Difference:
+    key: str               # ROW.FIELD, corners.NAME.FIELD, kit
+    spec: object           # None: not in the spec
+    limits: object         # None: not in the limits file
+
+    def __str__(self):
+        return f"{self.key}: spec {self.spec!r}, limits {self.limits!r}"
+
+
+LIMIT_ROW_KEYS = ("name", "figure", "min", "max", "unit", "about", "stretch",
+                  "samples", "statistic", "corners")
+LIMIT_CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+
+
+def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
+    """Where the spec's rows, limits, units and corners differ from a signoff limits file.
+
+    An empty list means they agree. Numbers compare exactly; res and cap default to typ, a
+    row's corners to all corners. A key of the limits file that the spec cannot hold is a
+    difference too.
+    """
+    path = Path(limits_path)
+    data = read_table(path)
+    diffs: list[Difference] = []
+    if data.get("kit") != KIT:
+        diffs.append(Difference("kit", KIT, data.get("kit")))
+
+    locked_corners = {}
+    for i, c in enumerate(data.get("corner", [])):
+        if not isinstance(c, dict) or "name" not in c:
+            raise SpecError(path, f"corner[{i}]", "expected a table with a name")
+        locked_corners[c["name"]] = c
+    mine = {c.name: c for c in spec.corners}
+    for name in [*mine, *[n for n in locked_corners if n not in mine]]:
+        a, b = mine.get(name), locked_corners.get(name)
+        if a is None or b is None:
+            diffs.append(Difference(f"corners.{name}", a and a.process, b and b.process))
+            continue
+        pairs = {"process": (a.process, b.get("process")),
+                 "temp_c": (a.temp_c, _num(b.get("temp"))),
+                 "vdd_v": (a.vdd_v, _num(b.get("vdd"))),
+                 "res": (a.res, b.get("res", "typ")),
+                 "cap": (a.cap, b.get("cap", "typ"))}
+        diffs += [Difference(f"corners.{name}.{k}", x, y) for k, (x, y) in pairs.items()
+                  if x != y]
+        diffs += [Difference(f"corners.{name}.{k}", None, v) for k, v in b.items()
+                  if k not in LIMIT_CORNER_KEYS]
+
+    locked_rows = {}
+    for i, r in enumerate(data.get("spec", [])):
+        if not isinstance(r, dict) or "name" not in r:
+            raise SpecError(path, f"spec[{i}]", "expected a table with a name")
+        locked_rows[r["name"]] = r
+    rows = {r.name: r for r in spec.rows}
+    for name in [*rows, *[n for n in locked_rows if n not in rows]]:
+        a, b = rows.get(name), locked_rows.get(name)
+        if a is None or b is None:
+            diffs.append(Difference(name, a and a.figure, b and b.get("figure")))
+            continue
+        pairs = {"figure": (a.figure, b.get("figure")),
+                 "min": (a.min, _num(b.get("min"))),
+                 "max": (a.max, _num(b.get("max"))),
+                 "unit": (a.unit, b.get("unit")),
+                 "stretch": (a.stretch, b.get("stretch", False)),
+                 "samples": (a.samples, b.get("samples")),
+                 "statistic": (a.statistic, b.get("statistic")),
+                 "corners": (tuple(sorted(a.corners or mine)),
+                             tuple(sorted(b.get("corners") or locked_corners)))}
+        diffs += [Difference(f"{name}.{k}", x, y) for k, (x, y) in pairs.items() if x != y]
+        diffs += [Difference(f"{name}.{k}", None, v) for k, v in b.items()
+                  if k not in LIMIT_ROW_KEYS]
+    return diffs
+
+
+def _num(value):
+    return float(value) if isinstance(value, (int, float)) and not isinstance(value, bool) \
+        else value

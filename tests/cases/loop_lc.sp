@@ -1,0 +1,38 @@
+* loop_lc: open-loop AC of the two_stage buffer at 0.6 V, 2 pF load (second method for loop.sp)
+* Loop closed at DC through 1 GH from out to inn; 1 V AC into inn through 1 F.
+* T = -v(out)/v(inn); figures by ngspice meas (last 0 dB crossing), not by loop.sp's scan.
+* The output is not loaded by the inn pin here, as it is in loop.sp.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* path relative to this deck's folder
+.include ../../designs/two_stage/two_stage.spice
+
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias DC 10u
+Vinp inp 0 DC 0.6
+Xdut inp inn out vdd 0 ibias two_stage
+Cload out 0 2p
+Lfb out inn 1G
+Cac inn drive 1
+Vac drive 0 DC 0 AC 1
+
+.control
+ac dec 50 1 10g
+let t = -v(out) / v(inn)
+let tdb = db(t)
+* phase in deg, unwrapped; +A at DC starts near 0
+let tph = cph(t) * 180 / pi
+meas ac lc_dc_gain_db find tdb at=1
+meas ac lc_ugf_hz when tdb=0 cross=last
+meas ac lc_ph_deg find tph at=lc_ugf_hz
+let lc_ugf_mhz = lc_ugf_hz / 1e6
+let lc_pm_deg = 180 + lc_ph_deg
+print lc_ugf_mhz
+print lc_pm_deg
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* loop_lc_replica: as loop_lc.sp, with out also loaded by the inn pin of a replica buffer
+* (its loop closed at DC through its own 1 GH, its inn driven from out through 1 F), so that
+* out sees the inn pin as it does in loop.sp. T = -v(out)/v(inn), figures by ngspice meas.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* path relative to this deck's folder
+.include ../../designs/two_stage/two_stage.spice
+
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias DC 10u
+Vinp inp 0 DC 0.6
+Xdut inp inn out vdd 0 ibias two_stage
+Cload out 0 2p
+Lfb out inn 1G
+Cac inn drive 1
+Vac drive 0 DC 0 AC 1
+* replica: same bias, its inn pin on out at AC
+Ibias2 vdd ibias2 DC 10u
+Xrep inp inn2 out2 vdd 0 ibias2 two_stage
+Cload2 out2 0 2p
+Lfb2 out2 inn2 1G
+Cac2 inn2 out 1
+
+.control
+ac dec 50 1 10g
+let t = -v(out) / v(inn)
+let tdb = db(t)
+* phase in deg, unwrapped; +A at DC starts near 0
+let tph = cph(t) * 180 / pi
+meas ac lc_dc_gain_db find tdb at=1
+meas ac lc_ugf_hz when tdb=0 cross=last
+meas ac lc_ph_deg find tph at=lc_ugf_hz
+let lc_ugf_mhz = lc_ugf_hz / 1e6
+let lc_pm_deg = 180 + lc_ph_deg
+print lc_ugf_mhz
+print lc_pm_deg
+.endc
+
+.end

@@ -1,0 +1,164 @@
+"""The measures of benches/two_stage/loop.sp on behavioural loops of known loop gain.
+
+Each case in tests/cases/ is a two_stage subcircuit of ideal elements (same ports) whose loop gain
+is a product of first-order terms. The test runs a copy of loop.sp with that subcircuit in place
+of the netlist, and compares with the figures computed here from the case's .param values: |T| by
+the product, phase as a sum of arctangents (never wrapped), crossings by bisection.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from cutline.ngspice import NgspiceError, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
+CASES = ROOT / "tests" / "cases"
+CL = 2e-12  # F, the load of loop.sp
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# case: (sign of the DC loop gain, poles, zeros) from the case's parameters; fo is the output pole
+SHAPES = {
+    "pm60": lambda p: (1, [p["fp1"], p["fp2"]], []),
+    "pm55p3": lambda p: (1, [p["fp1"], p["fp2"]], []),
+    "pm54p7": lambda p: (1, [p["fp1"], p["fp2"]], []),
+    "pm_m10": lambda p: (1, [p["fp1"], p["fp2"], p["fp2"]], []),
+    "three_cross": lambda p: (1, [p["fp1"], p["fp2"], p["fp3"], p["fp4"]], [p["fz1"], p["fz2"]]),
+    "positive": lambda p: (-1, [p["fp1"], p["fp2"]], []),
+}
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.lower())
+    if not match:
+        raise ValueError(f"not a number: {word}")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def parameters(case):
+    found = {}
+    for line in (CASES / f"{case}.spice").read_text().split("\n"):
+        if line.lower().startswith(".param"):
+            found |= {name: number(value) for name, value in re.findall(r"(\w+)=(\S+)", line)}
+    return found
+
+
+def expected(case):
+    """dc_gain_db, every 0 dB crossing (Hz), ugf_mhz and pm_deg at the last, gm_db at the first -180 deg."""
+    p = parameters(case)
+    sign, poles, zeros = SHAPES[case](p)
+    poles = poles + [1 / (2 * math.pi * p["ro"] * CL)]
+
+    def gain(f):
+        t = complex(sign * p["a0"])
+        for pole in poles:
+            t /= 1 + 1j * f / pole
+        for zero in zeros:
+            t *= 1 + 1j * f / zero
+        return t
+
+    def phase(f):
+        turn = 0 if sign > 0 else -180
+        return turn - sum(math.degrees(math.atan(f / x)) for x in poles) + sum(math.degrees(math.atan(f / x)) for x in zeros)
+
+    def roots(fun):
+        grid = [10 ** (k / 200) for k in range(2001)]
+        found = []
+        for lo, hi in zip(grid, grid[1:]):
+            if (fun(lo) >= 0) != (fun(hi) >= 0):
+                for _ in range(100):
+                    mid = math.sqrt(lo * hi)
+                    lo, hi = (mid, hi) if (fun(mid) >= 0) == (fun(lo) >= 0) else (lo, mid)
+                found.append(math.sqrt(lo * hi))
+        return found
+
+    crossings = roots(lambda f: abs(gain(f)) - 1)
+    lags = roots(lambda f: phase(f) + 180)
+    figures = {"dc_gain_db": 20 * math.log10(abs(gain(1.0))), "crossings": crossings,
+               "ugf_mhz": crossings[-1] / 1e6, "pm_deg": 180 + phase(crossings[-1])}
+    if lags:
+        figures["gm_db"] = -20 * math.log10(abs(gain(lags[0])))
+    return figures
+
+
+def measure(case, tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg")):
+    """loop.sp with the case in place of the netlist."""
+    text = LOOP.read_text()
+    assert re.search(r"(?m)^Cload out 0 2p\s*$", text), "the test takes the 2 pF load of loop.sp"
+    deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/two_stage\.spice\s*$",
+                          f".include {CASES / (case + '.spice')}", text)
+    assert count == 1, "loop.sp includes the netlist on one line"
+    (tmp_path / "loop.sp").write_text(deck)
+    return run_deck(tmp_path / "loop.sp", tmp_path / "run", want=want, may_fail=["gm_db"], timeout_s=120)
+
+
+def show(case, got, hand):
+    print(f"{case}: measured", {k: round(v, 4) for k, v in got.items()},
+          "hand", {k: (round(v, 4) if isinstance(v, float) else [round(x / 1e6, 4) for x in v]) for k, v in hand.items()})
+
+
+def test_pm60_reads_60_deg_and_its_dc_gain(tmp_path):
+    got, hand = measure("pm60", tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db")), expected("pm60")
+    show("pm60", got, hand)
+    assert got["dc_gain_db"] == pytest.approx(60.0, abs=0.1)  # 20 log10(a0), a0 = 1000
+    assert got["dc_gain_db"] == pytest.approx(hand["dc_gain_db"], abs=0.01)
+    assert got["pm_deg"] == pytest.approx(60.0, abs=1.0)
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+    assert got["ugf_mhz"] == pytest.approx(hand["ugf_mhz"], rel=0.002)
+    assert got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.1)
+
+
+def test_pm_minus_10_prints_negative(tmp_path):
+    got, hand = measure("pm_m10", tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db")), expected("pm_m10")
+    show("pm_m10", got, hand)
+    assert hand["pm_deg"] == pytest.approx(-10.0, abs=0.1)
+    assert got["pm_deg"] < 0
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+    assert got["ugf_mhz"] == pytest.approx(hand["ugf_mhz"], rel=0.002)
+    # the phase reaches -180 deg below the crossing, where |T| > 1
+    assert got["gm_db"] < 0 and got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.1)
+
+
+def test_three_crossings_read_at_the_last(tmp_path):
+    got, hand = measure("three_cross", tmp_path), expected("three_cross")
+    show("three_cross", got, hand)
+    assert len(hand["crossings"]) == 3
+    assert got["ugf_mhz"] == pytest.approx(hand["crossings"][-1] / 1e6, rel=0.002)
+    assert got["ugf_mhz"] > 10 * hand["crossings"][1] / 1e6
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+    assert got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.1)
+
+
+@pytest.mark.parametrize("case, above", [("pm55p3", True), ("pm54p7", False)])
+def test_phase_margin_either_side_of_55_deg(tmp_path, case, above):
+    got, hand = measure(case, tmp_path), expected(case)
+    show(case, got, hand)
+    assert (hand["pm_deg"] > 55) == above
+    assert (got["pm_deg"] > 55) == above
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+
+
+def test_positive_feedback_gives_negative_pm(tmp_path):
+    got, hand = measure("positive", tmp_path), expected("positive")
+    show("positive", got, hand)
+    assert got["pm_deg"] < 0
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+    assert got["ugf_mhz"] == pytest.approx(hand["ugf_mhz"], rel=0.002)
+
+
+@pytest.mark.parametrize("case", ["below", "rising"])
+def test_no_downward_last_crossing_fails(tmp_path, case):
+    with pytest.raises(NgspiceError, match="failed"):
+        measure(case, tmp_path)
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "ugf_mhz = failed" in log and "pm_deg = failed" in log
+
+
+def test_no_minus_180_crossing_leaves_gm_out(tmp_path):
+    # the positive-feedback loop starts below -180 deg and never crosses it
+    got = measure("positive", tmp_path)
+    assert "gm_db" not in got and "gm_db" not in expected("positive")
+    assert "gm_db = failed" in (tmp_path / "run" / "run.log").read_text()

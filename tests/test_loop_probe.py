@@ -1,0 +1,49 @@
+"""The Tian probe of benches/two_stage/loop.sp against open-loop AC of the transistor netlist, tt, 27 C.
+
+Second method (tests/cases/loop_lc.sp): loop closed at DC through 1 GH, 1 V AC into inn through
+1 F, T = -v(out)/v(inn), figures by ngspice meas. There out is not loaded by the inn pin.
+tests/cases/loop_lc_replica.sp adds that load with the inn pin of a replica buffer.
+Limits: DC gain 0.5 dB, UGF 5 %, PM 2 deg.
+"""
+
+from pathlib import Path
+
+import pytest
+
+from cutline.ngspice import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
+CASES = ROOT / "tests" / "cases"
+LC = {"lc_dc_gain_db": "dc_gain_db", "lc_ugf_mhz": "ugf_mhz", "lc_pm_deg": "pm_deg"}
+
+
+@pytest.fixture(scope="module")
+def probe(tmp_path_factory):
+    return run_deck(LOOP, tmp_path_factory.mktemp("probe"), want=["dc_gain_db", "ugf_mhz", "pm_deg"],
+                    may_fail=["gm_db"], timeout_s=300)
+
+
+def open_loop(deck, folder):
+    figures = run_deck(CASES / deck, folder, want=list(LC), timeout_s=300)
+    return {LC[name]: figures[name] for name in LC}
+
+
+def compare(probe, other, what):
+    for name in LC.values():
+        print(f"{name:11s} probe {probe[name]:10.4f}   {what} {other[name]:10.4f}")
+    assert other["dc_gain_db"] == pytest.approx(probe["dc_gain_db"], abs=0.5)
+    assert other["ugf_mhz"] == pytest.approx(probe["ugf_mhz"], rel=0.05)
+    assert other["pm_deg"] == pytest.approx(probe["pm_deg"], abs=2.0)
+
+
+# Listed miss (signoff/pending, tests:probe_vs_unloaded_lc): here out does not drive the inn pin
+# (about 0.31 pF at 30 MHz), so PM reads 72.0 deg against the probe's 69.2 deg, past 2 deg.
+# strict: the test fails CI the day it passes, so that the list stays true.
+@pytest.mark.xfail(strict=True, reason="listed miss: the unloaded L/C run lacks the inn pin's load on out")
+def test_probe_matches_open_loop_lc(probe, tmp_path):
+    compare(probe, open_loop("loop_lc.sp", tmp_path), "L/C")
+
+
+def test_probe_matches_open_loop_lc_with_inn_pin_load(probe, tmp_path):
+    compare(probe, open_loop("loop_lc_replica.sp", tmp_path), "L/C+replica")

@@ -1,0 +1,47 @@
+"""benches/two_stage/supply.sp and offset.sp on behavioural cells of known current and offset.
+
+Each case in tests/cases/ is a two_stage subcircuit of ideal elements (same ports); the test runs a
+copy of the bench with that subcircuit in place of the netlist and compares with the hand figure.
+"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from cutline.ngspice import NgspiceError, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "two_stage"
+CASES = ROOT / "tests" / "cases"
+
+
+def measure(bench, case, tmp_path, want):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/two_stage\.spice\s*$",
+                          f".include {CASES / (case + '.spice')}", text)
+    assert count == 1, f"{bench}.sp includes the netlist on one line"
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    return run_deck(tmp_path / f"{bench}.sp", tmp_path / "run", want=want, timeout_s=120)
+
+
+def test_supply_counts_the_bias_current(tmp_path):
+    got = measure("supply", "supply_110u", tmp_path, ["idd_ua"])
+    # 1.2 V / 12 kohm = 100 uA in the cell, plus the bench's 10 uA bias current fed from vdd
+    assert got["idd_ua"] == pytest.approx(110.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, vos", [("offset_p3m", 3e-3), ("offset_m3m", -3e-3)])
+def test_offset_is_signed(tmp_path, case, vos):
+    got = measure("offset", case, tmp_path, ["vos_mv"])
+    a0, vinp = 1e5, 0.6
+    hand_mv = (a0 * vos - vinp) / (1 + a0) * 1e3
+    assert got["vos_mv"] == pytest.approx(hand_mv, abs=1e-3)
+    assert (got["vos_mv"] > 0) == (vos > 0)
+
+
+@pytest.mark.parametrize("bench, want", [("supply", "idd_ua"), ("offset", "vos_mv")])
+def test_missing_cell_fails(tmp_path, bench, want):
+    # a case file that does not exist: ngspice can't open the include, and the run must fail
+    with pytest.raises(NgspiceError):
+        measure(bench, "no_such_case", tmp_path, [want])
