@@ -12,6 +12,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv layout signoff test pending
+# `make` signs off the amplifier just sized. Until `make size` exists (signoff/pending,
+# search:make_flow) the committed hand-sized design is the only sizing, so `make` lays it out
+# and signs it off. With the search, `make` will run size, adopt, views, layout and signoff in
+# that order and stop where no feasible design is found; CI calls `make test`, never adopt.
 all: signoff
 
 venv: $(VENV)/.done

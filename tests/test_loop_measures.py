@@ -12,13 +12,13 @@ from pathlib import Path
 
 import pytest
 
+from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
 CASES = ROOT / "tests" / "cases"
 CL = 2e-12  # F, the load of loop.sp
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # case: (sign of the DC loop gain, poles, zeros) from the case's parameters; fo is the output pole
 SHAPES = {
@@ -29,13 +29,6 @@ SHAPES = {
     "three_cross": lambda p: (1, [p["fp1"], p["fp2"], p["fp3"], p["fp4"]], [p["fz1"], p["fz2"]]),
     "positive": lambda p: (-1, [p["fp1"], p["fp2"]], []),
 }
-
-
-def number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.lower())
-    if not match:
-        raise ValueError(f"not a number: {word}")
-    return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
 def parameters(case):

@@ -16,11 +16,16 @@ BENCHES = ROOT / "benches" / "two_stage"
 CASES = ROOT / "tests" / "cases"
 
 
-def measure(bench, case, tmp_path, want):
+def measure(bench, case, tmp_path, want, bias=None):
+    """The bench with the case in place of the netlist (and the bias file in place of the design's)."""
     text = (BENCHES / f"{bench}.sp").read_text()
     deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/two_stage\.spice\s*$",
                           f".include {CASES / (case + '.spice')}", text)
     assert count == 1, f"{bench}.sp includes the netlist on one line"
+    if bias:
+        deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/bias\.spice\s*$",
+                              f".include {CASES / (bias + '.spice')}", deck)
+        assert count == 1, f"{bench}.sp includes the bias file on one line"
     (tmp_path / f"{bench}.sp").write_text(deck)
     return run_deck(tmp_path / f"{bench}.sp", tmp_path / "run", want=want, timeout_s=120)
 
@@ -29,6 +34,14 @@ def test_supply_counts_the_bias_current(tmp_path):
     got = measure("supply", "supply_110u", tmp_path, ["idd_ua"])
     # 1.2 V / 12 kohm = 100 uA in the cell, plus the bench's 10 uA bias current fed from vdd
     assert got["idd_ua"] == pytest.approx(110.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, bias", [("supply_110u", "bias_in_5u"), ("supply_110u_pbias", "bias_out_5u")])
+def test_supply_follows_the_bias_file_in_both_directions(tmp_path, case, bias):
+    # 100 uA in the cell plus 5 uA of bias: into the pin from the bench's vdd, or out of the pin
+    # through the cell's own path from vdd; both reach the 1.2 V source
+    got = measure("supply", case, tmp_path, ["idd_ua"], bias=bias)
+    assert got["idd_ua"] == pytest.approx(105.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, vos", [("offset_p3m", 3e-3), ("offset_m3m", -3e-3)])

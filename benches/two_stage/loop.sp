@@ -13,8 +13,11 @@
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-* 10 uA bias current into the ibias pin, drawn from vdd
-Ibias vdd ibias DC 10u
+* bias current from designs/two_stage/bias.spice (uA, signed): into ibias from vdd when
+* positive, out of ibias to ground when negative; either way the 1.2 V source carries it
+.include ../../designs/two_stage/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
 Xdut inp inn out vdd 0 ibias two_stage
 Cload out 0 2p

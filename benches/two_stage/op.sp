@@ -9,7 +9,11 @@
 .param vdd=1.2
 .include ../../designs/two_stage/two_stage.spice
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+* bias current from designs/two_stage/bias.spice (uA, signed): into ibias from vdd when
+* positive, out of ibias to ground when negative; either way the 1.2 V source carries it
+.include ../../designs/two_stage/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 vinp inp 0 0.6
 xdut inp out out vdd 0 ibias two_stage
 cl out 0 2p

@@ -1,5 +1,5 @@
 * supply: supply current of the two_stage unity-gain buffer at 0.6 V, 2 pF load, operating point
-* Prints idd_ua: all current from the 1.2 V source, the 10 uA bias current included.
+* Prints idd_ua: all current from the 1.2 V source, the bias current included.
 * Hand run, from the project root or this folder, with the kit's .spiceinit in the
 * working folder and PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk:  ngspice -b benches/two_stage/supply.sp
 * signoff drops the .lib lines and the cell below and supplies its own.
@@ -13,8 +13,11 @@
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-* 10 uA bias current into the ibias pin, drawn from vdd so that Vdd carries it
-Ibias vdd ibias DC 10u
+* bias current from designs/two_stage/bias.spice (uA, signed): into ibias from vdd when
+* positive, out of ibias to ground when negative; either way the 1.2 V source carries it
+.include ../../designs/two_stage/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
 * unity-gain buffer: inn wired to out
 Xdut inp out out vdd 0 ibias two_stage

@@ -364,6 +364,16 @@ LIMIT_ROW_KEYS = ("name", "figure", "min", "max", "unit", "about", "stretch",
 LIMIT_CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 
+def _tables_by_name(path: Path, data: dict, key: str) -> dict:
+    """The [[key]] tables of a limits file by their name; a table without one is refused."""
+    found = {}
+    for i, table in enumerate(data.get(key, [])):
+        if not isinstance(table, dict) or "name" not in table:
+            raise SpecError(path, f"{key}[{i}]", "expected a table with a name")
+        found[table["name"]] = table
+    return found
+
+
 def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
     """Where the spec's rows, limits, units and corners differ from a signoff limits file.
 
@@ -377,11 +387,7 @@ def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
     if data.get("kit") != KIT:
         diffs.append(Difference("kit", KIT, data.get("kit")))
 
-    locked_corners = {}
-    for i, c in enumerate(data.get("corner", [])):
-        if not isinstance(c, dict) or "name" not in c:
-            raise SpecError(path, f"corner[{i}]", "expected a table with a name")
-        locked_corners[c["name"]] = c
+    locked_corners = _tables_by_name(path, data, "corner")
     mine = {c.name: c for c in spec.corners}
     for name in [*mine, *[n for n in locked_corners if n not in mine]]:
         a, b = mine.get(name), locked_corners.get(name)
@@ -398,11 +404,7 @@ def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
         diffs += [Difference(f"corners.{name}.{k}", None, v) for k, v in b.items()
                   if k not in LIMIT_CORNER_KEYS]
 
-    locked_rows = {}
-    for i, r in enumerate(data.get("spec", [])):
-        if not isinstance(r, dict) or "name" not in r:
-            raise SpecError(path, f"spec[{i}]", "expected a table with a name")
-        locked_rows[r["name"]] = r
+    locked_rows = _tables_by_name(path, data, "spec")
     rows = {r.name: r for r in spec.rows}
     for name in [*rows, *[n for n in locked_rows if n not in rows]]:
         a, b = rows.get(name), locked_rows.get(name)

@@ -11,7 +11,10 @@
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-Ibias vdd ibias DC 10u
+* bias current from designs/two_stage/bias.spice, as in loop.sp
+.include ../../designs/two_stage/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
 Xdut inp inn out vdd 0 ibias two_stage
 Cload out 0 2p
@@ -19,7 +22,8 @@ Lfb out inn 1G
 Cac inn drive 1
 Vac drive 0 DC 0 AC 1
 * replica: same bias, its inn pin on out at AC
-Ibias2 vdd ibias2 DC 10u
+Ibias2_in vdd ibias2 DC {max(ibias_ua, 0) * 1e-6}
+Ibias2_out ibias2 0 DC {max(-ibias_ua, 0) * 1e-6}
 Xrep inp inn2 out2 vdd 0 ibias2 two_stage
 Cload2 out2 0 2p
 Lfb2 out2 inn2 1G

@@ -9,7 +9,7 @@ that sizes it comes later.
 
 | command | does |
 |---|---|
-| `make` | the main job on specs/two_stage.yaml: for now, lays out and signs off the committed design |
+| `make` | the main job on specs/two_stage.yaml: for now, lays out and signs off the committed hand-sized design, the only sizing there is; once the search exists it will size, adopt, lay out and sign off, in that order |
 | `make test` | builds build/venv, runs the tests, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 The project needs `signoff`, ngspice, KLayout, Magic, netgen and the kit in
@@ -32,7 +32,7 @@ and fails if anything under designs/ changed.
 | specs/ | specification files, YAML or TOML, one schema |
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners |
 | benches/two_stage/ | ngspice decks that signoff runs |
-| designs/two_stage/ | the committed design: two_stage.spice, the sized netlist |
+| designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read |
 | docs/review.md | the design-review findings and the test or run that covers each |

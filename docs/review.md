@@ -17,3 +17,13 @@ builds its fix lands; built: the test or run named exists and passes in CI; part
 | DR9 | search modes (resume, workers, changed spec) change the result | none yet | open |
 | DR10 | Miller capacitor left unconnected | signoff's lvs matches cap_cmim w=22u l=22u (within 1 %) with PLUS on nz, MINUS on out; fault open_output_via (Cc's via to out removed) must fail lvs | built |
 | DR11 | the area row has no evaluator in the search | none yet | open |
+
+## Second review (cases read from the plan, nothing simulated by the reviewer)
+
+Each case below held for the plan. The run named is the shortest one that shows it here.
+
+| case | what fails under the plan | run here | status |
+|---|---|---|---|
+| 1 | `make` sizes into build/size/ but lays out and signs off designs/, the old amplifier, and can print SIGNOFF PASS for a sizing never laid out | none: there is no search yet, so the committed hand sizing is the one `make` signs off | not built: the rule is in the Makefile's comment and signoff/pending (search:make_flow) |
+| 2 | the benches fix the bias current (10 uA into ibias); a PMOS-pair sizing (current out of the pin) or a 5 uA sizing is judged at the wrong bias, and nothing tells the user the value or direction | tests/test_supply_offset.py: supply.sp reads 105 uA on a 100 uA cell with 5 uA into the pin and with 5 uA out of it | fixed for the benches: designs/two_stage/bias.spice holds the signed current and every bench reads it; the search and the datasheet: not built (search:bias_current, views:datasheet) |
+| 3 | the search minimises the sum of W x L (about 40 % of the box) while the area row is the box, so a larger layout can win | none: no search yet | not built: the rule is in signoff/pending (search:objective_box) |

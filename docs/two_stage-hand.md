@@ -29,7 +29,7 @@ lengths, so both NMOS devices are 4 um long.
 
 | quantity | equation | value |
 |---|---|---|
-| bias current | pin ibias | 10 uA |
+| bias current | pin ibias, designs/two_stage/bias.spice (ibias_ua = +10: into the pin) | 10 uA |
 | tail | I5 = 2 I8 (M5 = 2 fingers of M8) | 20 uA (19.5 uA at tt_27) |
 | second stage | I7 = 10 I8; VDS7 = 0.6 V against VDS8 = 0.37 V adds 5 % | 105 uA at tt_27 |
 | supply | I8 + I5 + I7 | 135 uA at tt_27, 136.7 uA at ff_m40 (limit 150 uA) |
