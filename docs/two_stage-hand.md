@@ -94,7 +94,7 @@ saturated), from op.sp at vcm = 0.6 V.
 | tt_27 | 0.323 V | 0.191 V | 87 mV | 0.514 V | 0.935 V |
 
 0.6 V lies inside the range at every corner, but at ss_125 and tt_125 the tail has only 31 and
-66 mV over VDSsat, under the 50 mV that the model will hold (architecture section 5) at
+66 mV over VDSsat, under the 50 mV that the model will hold ("cutline-sizer: architecture", section 5) at
 ss_125. The lower end of the slew step, 0.5 V, is under vin_lo at every corner but ff_m40;
 the slew bench (a later issue) must face this, and it is listed in signoff/pending.
 
@@ -143,5 +143,5 @@ closing note of the issue that lands the layout and in spec/values.csv of each r
 | supply_current | <= 150 uA | ff_m40 | 136.7 uA | 135 uA (tt_27) |
 | offset_3sigma | <= 10 mV | ff_125 | 4.76 mV (mean + 3 sigma, 40 samples) | 3.2 mV (tt_27) |
 
-The schematic UGF at tt_27 is 32.7 MHz against 31.8 MHz by hand; its phase margin 69.2 deg
+The schematic UGF at tt_27 is 32.7 MHz against 31.8 MHz from the equations; its phase margin 69.2 deg
 against 67.6 deg.
