@@ -1,4 +1,6 @@
-"""Paths the tests use: the project root, tests/cases/, the default spec, the locked limits."""
+"""Paths the tests use (the project root, tests/cases/, the default spec, the locked limits), and
+a bench's text with a test case in place of one of the design files it includes."""
+import re
 from pathlib import Path
 
 import pytest
@@ -24,3 +26,11 @@ def default_spec_path() -> Path:
 @pytest.fixture
 def limits_path() -> Path:
     return ROOT / "signoff" / "two_stage.limits.toml"
+
+
+def swap_include(deck_text: str, design_file: str, case: Path) -> str:
+    """deck_text with its one .include of designs/two_stage/<design_file> naming case instead."""
+    pattern = rf"(?m)^\.include\s+\S*designs/two_stage/{re.escape(design_file)}\s*$"
+    text, count = re.subn(pattern, f".include {case}", deck_text)
+    assert count == 1, f"the bench includes {design_file} on one line"
+    return text

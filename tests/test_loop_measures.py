@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import swap_include
 from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, run_deck
 
@@ -81,9 +82,7 @@ def measure(case, tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg")):
     """loop.sp with the case in place of the netlist."""
     text = LOOP.read_text()
     assert re.search(r"(?m)^Cload out 0 2p\s*$", text), "the test takes the 2 pF load of loop.sp"
-    deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/two_stage\.spice\s*$",
-                          f".include {CASES / (case + '.spice')}", text)
-    assert count == 1, "loop.sp includes the netlist on one line"
+    deck = swap_include(text, "two_stage.spice", CASES / f"{case}.spice")
     (tmp_path / "loop.sp").write_text(deck)
     return run_deck(tmp_path / "loop.sp", tmp_path / "run", want=want, may_fail=["gm_db"], timeout_s=120)
 

@@ -4,11 +4,11 @@ Each case in tests/cases/ is a two_stage subcircuit of ideal elements (same port
 copy of the bench with that subcircuit in place of the netlist and compares with the hand figure.
 """
 
-import re
 from pathlib import Path
 
 import pytest
 
+from conftest import swap_include
 from cutline.ngspice import NgspiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,14 +18,9 @@ CASES = ROOT / "tests" / "cases"
 
 def measure(bench, case, tmp_path, want, bias=None):
     """The bench with the case in place of the netlist (and the bias file in place of the design's)."""
-    text = (BENCHES / f"{bench}.sp").read_text()
-    deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/two_stage\.spice\s*$",
-                          f".include {CASES / (case + '.spice')}", text)
-    assert count == 1, f"{bench}.sp includes the netlist on one line"
+    deck = swap_include((BENCHES / f"{bench}.sp").read_text(), "two_stage.spice", CASES / f"{case}.spice")
     if bias:
-        deck, count = re.subn(r"(?m)^\.include\s+\S*designs/two_stage/bias\.spice\s*$",
-                              f".include {CASES / (bias + '.spice')}", deck)
-        assert count == 1, f"{bench}.sp includes the bias file on one line"
+        deck = swap_include(deck, "bias.spice", CASES / f"{bias}.spice")
     (tmp_path / f"{bench}.sp").write_text(deck)
     return run_deck(tmp_path / f"{bench}.sp", tmp_path / "run", want=want, timeout_s=120)
 

@@ -30,7 +30,7 @@ and fails if anything under designs/ changed.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks that signoff runs |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending |

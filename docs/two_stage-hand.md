@@ -118,8 +118,11 @@ total 1098 um2. The layout bounding box is signoff's two_stage.area_um2.
 
 ## Simulation rounds
 
-The equations gave the first sizes; five rounds of 7-corner runs of the schematic (loop gain
-with the loop closed at DC by a 1 GH inductor, 2 pF load) moved them:
+The equations gave the first sizes; five rounds of 7-corner runs of the schematic moved them.
+Those runs used a scratch deck that is not in the project: open-loop AC with the loop closed at
+DC by a 1 GH inductor and inn held at AC ground, so out lacked the inn pin's load (about 0.3 pF)
+and its UGF and PM read a few per cent high against loop.sp. The figures below are that deck's,
+kept as the history of the sizing; the committed figures are in the next table.
 
 | round | change | worst gain | worst UGF | worst PM |
 |---|---|---|---|---|
