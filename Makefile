@@ -26,9 +26,9 @@ $(VENV)/.done: pyproject.toml
 
 # layout: KLayout Python on the kit's SG13_dev PCells, sizes read from the sized netlist
 layout: build/gds/$(CELL).gds
-build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py)
+build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
 	mkdir -p build/gds
-	klayout -zz -r src/cutline/layout/$(CELL).py -rd netlist=designs/$(CELL)/$(CELL).spice -rd gds=$@
+	scripts/klayout-run -r src/cutline/layout/$(CELL).py -rd netlist=designs/$(CELL)/$(CELL).spice -rd gds=$@
 
 signoff: layout
 	signoff run signoff/$(CELL).toml

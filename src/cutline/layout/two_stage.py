@@ -1,14 +1,4 @@
-"""Layout of two_stage (Miller two-stage op-amp) on the ihp-sg13g2 SG13_dev PCells.
-
-    klayout -zz -r two_stage.py -rd netlist=two_stage.spice -rd gds=two_stage.gds
-
-Sizes (MOS w l ng, rppd w l b, cmim w l) come from the netlist; the topology is this cell's.
-Floorplan, bottom to top: NMOS bias rows (M8 M5 M7) and input-pair rows in one ptap ring; PMOS
-rows (M3/M4, M6) in an ntap ring in one NWell, with M8/M5 beside it in their own ptap ring when
-that gives a smaller box. Right of them a channel of Metal3 trunks, one per net; then Cc, with Rz
-lying under it. The row width is chosen for the smallest bounding box.
-All lengths are integers in nm.
-"""
+"""two_stage layout on the SG13_dev PCells, sizes from the netlist, lengths in nm."""
 import os
 import sys
 
@@ -16,6 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist as spice  # noqa: E402
+from tempdir import require_own_tempdir  # noqa: E402
 
 CELL = "two_stage"
 LIB = "SG13_dev"
@@ -80,7 +71,6 @@ def fail(message):
 
 
 def um(nm):
-    """nm -> PCell string in um."""
     return f"{nm / 1000:.4f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -100,7 +90,6 @@ def pcell(name, **params):
 
 
 def shapes_in(cell, layer):
-    """Boxes of a layer in a cell, its own coordinates, unique and sorted by x."""
     found, it = set(), cell.begin_shapes_rec(L[layer])
     while not it.at_end():
         if not it.shape().is_text():
@@ -139,7 +128,7 @@ def read_devices(path):
 # ---------------------------------------------------------------- transistors
 
 class Mos:
-    """One nmos/pmos PCell: ng fingers of width wf, length l. Geometry relative to its Activ's lower left."""
+    """nmos or pmos PCell, measured from its Activ's lower left corner."""
 
     def __init__(self, kind, wf, l, ng):
         self.kind, self.wf, self.l, self.ng = kind, wf, l, ng
@@ -155,7 +144,6 @@ class Mos:
                  f"and {len(self.gates)} gates, not {ng + 1} and {ng}")
 
     def place(self, x, y):
-        """Activ lower left at (x, y); returns self with absolute strip x and gate x ranges."""
         place(self.cell, x - self.x0, y - self.y0)
         self.ax, self.ay = x, y
         self.top = y + self.height
@@ -168,7 +156,6 @@ _measured = {}
 
 
 def mos_width(kind, wf, l, ng):
-    """Activ width of ng fingers, from the PCell drawn with 1 and 2 fingers."""
     key = (kind, wf, l)
     if key not in _measured:
         one, two = Mos(kind, wf, l, 1).width, Mos(kind, wf, l, 2).width
@@ -178,10 +165,12 @@ def mos_width(kind, wf, l, ng):
 
 
 def interdigitate(ng, swap=False):
-    """Two equal devices A (0) and B (1) of ng fingers in one diffusion of 2 ng fingers.
-    Returns (owner of each gate, net of each strip: 'S' shared, 0 drain of A, 1 drain of B).
-    Even ng: units of two fingers around a drain, ABBA order, shared sources between units.
-    Odd ng: drains at both ends, A's single finger left, B's right, BAAB units between."""
+    """Owner of each gate and net of each strip ('S' source, 0 or 1 a drain) of A and B in one diffusion.
+
+    Even ng: two-finger units around a drain in the order A B B A, repeated, so ng = 2 gives
+    A A B B (no common centroid) and ng = 4 gives A A B B B B A A. Odd ng: one finger of A at
+    the left end, one of B at the right, B A A B units between.
+    """
     a, b = (1, 0) if swap else (0, 1)
     if ng % 2 == 0:
         units = [(a, b, b, a)[i % 4] for i in range(ng)]
@@ -197,14 +186,12 @@ def interdigitate(ng, swap=False):
 # ---------------------------------------------------------------- wiring primitives
 
 def via1(x, y):
-    """Via1 on a contact strip at (x, y): Metal1 pad (0.05 um endcap in y), Metal2 pad."""
     box("v1", x - 95, y - 95, x + 95, y + 95)
     box("m1", x - 105, y - 145, x + 105, y + 145)
     box("m2", x - 145, y - TRACK_HALF, x + 145, y + TRACK_HALF)
 
 
 def via2(x, y):
-    """Via2 where a horizontal Metal2 track meets a vertical Metal3 trunk."""
     box("v2", x - 95, y - 95, x + 95, y + 95)
     box("m2", x - 145, y - TRACK_HALF, x + 145, y + TRACK_HALF)
     box("m3", x - TRACK_HALF, y - 145, x + TRACK_HALF, y + 145)
@@ -215,7 +202,7 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 
 
 def via_stack(x, y, lo, hi):
-    """Vias from metal lo to metal hi (1 = Metal1 ... 6 = TopMetal1) at (x, y), with pads."""
+    """Metal lo to metal hi, 1 = Metal1 to 6 = TopMetal1."""
     for k in range(lo, hi):
         half = 210 if VIAS[k - 1] == "tv1" else 95
         box(VIAS[k - 1], x - half, y - half, x + half, y + half)
@@ -229,8 +216,7 @@ def track(y, x0, x1):
 
 
 def to_trunk(net, y, x_from):
-    """A Metal2 track from x_from to its net's trunk. Where a jog is set (PMOS rows beside the
-    auxiliary NMOS ring) the track climbs to Metal4 at jog_x and crosses that ring in Metal4."""
+    """Metal2 to the net's trunk; beside the second ptap ring it crosses that ring in Metal4."""
     if jog_x is None:
         track(y, x_from, trunk_x[net] + 145)
         taps[net].append((y, 2))
@@ -244,9 +230,7 @@ def to_trunk(net, y, x_from):
 
 
 def gate_strap(gates, y_edge, side, net, stub_to=False):
-    """Join gate fingers (x ranges whose poly ends at y_edge +- FINGER_EXT) with a poly strap
-    STRAP_OFF beyond the Activ edge y_edge, a contact over each, and a Metal1 strap.
-    side +1: above the row, -1: below. stub_to: also run to the net's trunk. Returns the strap's y."""
+    """Poly and Metal1 strap over the gates, above the Activ edge (side +1) or below (-1)."""
     yc = y_edge + side * STRAP_OFF
     for a, b in gates:
         box("poly", a, y_edge + side * (FINGER_EXT - 100), b, yc)
@@ -264,12 +248,10 @@ def gate_strap(gates, y_edge, side, net, stub_to=False):
 
 
 def m1_line(x, y0, y1):
-    """A contact strip carried on in Metal1 (0.16 um) from y0 to y1."""
     box("m1", x - 80, y0, x + 80, y1)
 
 
 def tracks_over(nets, y0, y1, what):
-    """Track centres for nets over Activ from y0 to y1 (bottom up)."""
     ys = {}
     room = y1 - y0 - 2 * TRACK_MARGIN
     if nets and (len(nets) - 1) * TRACK_PITCH > room:
@@ -284,7 +266,7 @@ def tracks_over(nets, y0, y1, what):
 
 
 def row_nets(row):
-    """Nets of a bias or PMOS row that need Metal2 tracks: the drains (M8's is on its gate strap)."""
+    """Drain nets of a row; M8's drain is on its gate strap."""
     nets = set()
     for item in row:
         if isinstance(item, Matched):
@@ -295,7 +277,7 @@ def row_nets(row):
 
 
 def band(row):
-    """Height of a track band on the rail side of a row whose fingers are too short for its tracks; else 0."""
+    """Room for the tracks beside a row whose fingers are too short to hold them, else 0."""
     n = len(row_nets(row))
     if n == 0 or (n - 1) * TRACK_PITCH + 2 * TRACK_MARGIN <= min(i.height for i in row):
         return 0
@@ -307,8 +289,7 @@ def tracks_in_band(nets, y0):
 
 
 def connect_strips(strip_nets, ys, carried=False):
-    """Via1 from each strip (x, net, y of its Activ edge on the rail side) to its net's track, and
-    the tracks out to their trunks. carried: the tracks lie in a band, the strips go on in Metal1."""
+    """Strips (x, net, Activ edge) to their tracks; carried: the tracks lie in a band beside the row."""
     xs = {}
     for x, net, edge in strip_nets:
         if net in ys:
@@ -327,7 +308,7 @@ def row_width(items):
 
 
 class Section:
-    """Some fingers of one device, drawn as its own PCell (LVS adds parallel fingers back up)."""
+    """Fingers of one device in a PCell of their own; LVS merges the parallel parts."""
 
     def __init__(self, dev, kind, wf, l, ng):
         self.dev, self.kind, self.wf, self.l, self.ng = dev, kind, wf, l, ng
@@ -336,7 +317,7 @@ class Section:
 
 
 class Matched:
-    """Two equal devices interdigitated in one PCell (pair: with a dummy at each end)."""
+    """Two equal devices in one diffusion; the pair also has a dummy at each end."""
 
     def __init__(self, kind, wf, l, ng, dummies, swap=False):
         self.kind, self.wf, self.l, self.ng, self.dummies, self.swap = kind, wf, l, ng, dummies, swap
@@ -347,7 +328,7 @@ class Matched:
 
 
 def pack(items, width):
-    """Greedy rows of at most width; a Section that does not fit is split at a finger."""
+    """Greedy rows; a Section that does not fit is split at a finger."""
     rows, row, room = [], [], width
     queue = list(items)
     while queue:
@@ -381,8 +362,7 @@ def pack(items, width):
 
 
 def nmos_bias_row(row, x0, y_bar_top):
-    """M8 M5 M7 sections: sources down to the ptap bar below, gates (ibias) strapped above.
-    Returns the y of the next bar's bottom."""
+    """M8, M5, M7; returns the bottom of the next bar."""
     carried = band(row)
     y = y_bar_top + GAP_BAR + carried + FINGER_EXT
     x = x0
@@ -411,7 +391,7 @@ def nmos_bias_row(row, x0, y_bar_top):
 
 
 def dummy(kind, wf, l, x, y, side_bar):
-    """One-finger dummy, gate, source and drain on the rail: Metal1 down (side_bar below) to the bar."""
+    """One finger in its own diffusion, every terminal on the bar below."""
     m = Mos(kind, wf, l, 1).place(x, y)
     yc = gate_strap(m.gx, y, -1, None)
     box("m1", m.sx[0] - 80, side_bar - 300, m.sx[1] + 80, yc + STRAP_M1)
@@ -420,7 +400,7 @@ def dummy(kind, wf, l, x, y, side_bar):
 
 
 def pair_row(item, x0, y_bar_top):
-    """Dummy, M1/M2 interdigitated (shared tail), dummy. M1 gates (inn) strapped below, M2 (inp) above."""
+    """Dummy, M1 and M2 in one diffusion, dummy; unswapped, both end fingers are M1's."""
     y = y_bar_top + GAP_BAR + STRAP_OFF + STRAP_POLY
     x = x0
     if item.dummies:
@@ -440,8 +420,7 @@ def pair_row(item, x0, y_bar_top):
 
 
 def pmos_row(row, x0, y_bar_top, y_next):
-    """Mirror M3/M4 and M6 sections: gates strapped below, sources up to the ntap bar above.
-    y_next: the bottom of the bar above (known from the row's height)."""
+    """M3 and M4 in one diffusion (no dummies), M6; y_next is the bottom of the bar above."""
     y = y_bar_top + GAP_BAR + STRAP_OFF + STRAP_POLY
     x = x0
     strip_nets = []
@@ -479,8 +458,7 @@ def pmos_row(row, x0, y_bar_top, y_next):
 # ---------------------------------------------------------------- tie rings
 
 def tie_ring(kind, x0, x1, bars):
-    """Ring of ptap1/ntap1 bars: two vertical bars from the lowest to the highest bar,
-    horizontal bars at the bottoms in bars; an Activ/Metal1 patch closes each joint."""
+    """ptap1 or ntap1 bars, a bar at each y of bars; a patch of Activ and Metal1 closes each joint."""
     bw = BAR_P if kind == "ptap1" else BAR_N
     y0, y1 = bars[0], bars[-1] + bw
     for x in (x0, x1 - bw):
@@ -499,10 +477,11 @@ def tie_ring(kind, x0, x1, bars):
 # ---------------------------------------------------------------- Rz and Cc
 
 def rz_and_cc(devs, x_left, y_base, draw=True):
-    """Rz (rppd) lying along x under Cc (cmim). Rz's right head (nz) climbs to TopMetal1 and
-    joins Cc's PLUS plate; its left head (n1) meets the n1 trunk in Metal2. Cc's MINUS plate
-    (Metal5) reaches the out trunk through a Metal5 tab, 2 x 2 Via4 and Metal4.
-    Returns the box that Rz and Cc take."""
+    """Rz lying under Cc; returns the box they take.
+
+    The cmim plates are Metal5 (MINUS, on out) and TopMetal1 (PLUS, on nz), so nz climbs from
+    Rz's head to TopMetal1 and out reaches MINUS through a Metal5 tab and Metal4.
+    """
     rz, cc = devs["XRz"], devs["XCc"]
     rcell = pcell("rppd", w=um(round(rz.nm("w"))), l=um(round(rz.nm("l"))), b=str(int(rz.params.get("b", 0))))
     ccell = pcell("cmim", w=um(round(cc.nm("w"))), l=um(round(cc.nm("l"))))
@@ -546,8 +525,7 @@ def rz_and_cc(devs, x_left, y_base, draw=True):
 
 
 def trunk(net, x):
-    """Vertical Metal3 trunk with a via to each tap (2: Via2 to a Metal2 track, 4: Via3 to Metal4,
-    3: Metal4 whose Via3 is drawn by the caller)."""
+    """Metal3 trunk; a tap on layer 2 gets Via2, on 4 Via3, on 3 a Metal4 pad (its Via3 is the caller's)."""
     ys = [y for y, _ in taps[net]]
     lo, hi = min(ys), max(ys)
     if hi - lo < 1000:
@@ -568,7 +546,7 @@ def trunk(net, x):
 # ---------------------------------------------------------------- floorplan
 
 def groups(devs):
-    """Row items, sizes from the netlist: bias devices, pair in one row, pair in two rows, PMOS."""
+    """Bias sections, the pair in one row, the pair in two rows, PMOS items."""
     def size(name):
         d = devs[name]
         wf, ng = spice.finger_nm(d)
@@ -603,7 +581,6 @@ def ring_w(rows, bar):
 
 
 class Plan:
-    """Rows of each ring and the x and y of everything that follows from them."""
 
     def __init__(self, devs, bias_rows, pair_rows, pmos_rows, aux_rows):
         self.bias_rows, self.pair_rows, self.pmos_rows, self.aux_rows = bias_rows, pair_rows, pmos_rows, aux_rows
@@ -626,7 +603,7 @@ class Plan:
 
 
 def floorplan(devs):
-    """The row width and the NMOS devices beside the PMOS ring that give the smallest bounding box."""
+    """Row width and bias devices beside the PMOS ring, for the least bounding box."""
     bias, pair_one, pair_two, pmos = groups(devs)
     fixed = [i for i in pmos + (pair_two or pair_one) if isinstance(i, Matched)]
     widest = max([i.width for i in fixed] + [mos_width(i.kind, i.wf, i.l, 1) for i in bias + pmos if isinstance(i, Section)])
@@ -645,6 +622,7 @@ def floorplan(devs):
 
 def main():
     global trunk_x, taps, jog_x
+    require_own_tempdir(fail)
     devs = read_devices(netlist)
     plan = floorplan(devs)
     trunk_x, taps, jog_x = plan.trunk_x, {net: [] for net in TRUNK_ORDER}, None
