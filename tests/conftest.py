@@ -1,5 +1,4 @@
-"""Paths the tests use (the project root, tests/cases/, the default spec, the locked limits), and
-a bench's text with a test case in place of one of the design files it includes."""
+"""Shared paths and the include swap of the bench tests."""
 import re
 from pathlib import Path
 
@@ -29,7 +28,7 @@ def limits_path() -> Path:
 
 
 def swap_include(deck_text: str, design_file: str, case: Path) -> str:
-    """deck_text with its one .include of designs/two_stage/<design_file> naming case instead."""
+    """deck_text with its one include of designs/two_stage/<design_file> pointing at case."""
     pattern = rf"(?m)^\.include\s+\S*designs/two_stage/{re.escape(design_file)}\s*$"
     text, count = re.subn(pattern, f".include {case}", deck_text)
     assert count == 1, f"the bench includes {design_file} on one line"

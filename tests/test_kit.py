@@ -1,4 +1,4 @@
-"""Kit paths, the ngspice environment, and corner -> .lib sections of ihp-sg13g2."""
+"""Paths, ngspice environment and corner sections of the ihp-sg13g2 kit."""
 import re
 
 import pytest

@@ -1,10 +1,4 @@
-"""The measures of benches/two_stage/loop.sp on behavioural loops of known loop gain.
-
-Each case in tests/cases/ is a two_stage subcircuit of ideal elements (same ports) whose loop gain
-is a product of first-order terms. The test runs a copy of loop.sp with that subcircuit in place
-of the netlist, and compares with the figures computed here from the case's .param values: |T| by
-the product, phase as a sum of arctangents (never wrapped), crossings by bisection.
-"""
+"""The loop.sp measures on behavioural loops of known loop gain."""
 
 import math
 import re
@@ -21,7 +15,7 @@ LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
 CASES = ROOT / "tests" / "cases"
 CL = 2e-12  # F, the load of loop.sp
 
-# case: (sign of the DC loop gain, poles, zeros) from the case's parameters; fo is the output pole
+# case -> (sign of the DC loop gain, poles, zeros), output pole left out
 SHAPES = {
     "pm60": lambda p: (1, [p["fp1"], p["fp2"]], []),
     "pm55p3": lambda p: (1, [p["fp1"], p["fp2"]], []),
@@ -41,7 +35,7 @@ def parameters(case):
 
 
 def expected(case):
-    """dc_gain_db, every 0 dB crossing (Hz), ugf_mhz and pm_deg at the last, gm_db at the first -180 deg."""
+    """The case's figures from its parameters, with every 0 dB crossing in Hz."""
     p = parameters(case)
     sign, poles, zeros = SHAPES[case](p)
     poles = poles + [1 / (2 * math.pi * p["ro"] * CL)]
@@ -54,10 +48,12 @@ def expected(case):
             t *= 1 + 1j * f / zero
         return t
 
+    # a sum of arctangents, never wrapped
     def phase(f):
         turn = 0 if sign > 0 else -180
         return turn - sum(math.degrees(math.atan(f / x)) for x in poles) + sum(math.degrees(math.atan(f / x)) for x in zeros)
 
+    # bisect each sign change on a grid of 200 points a decade, 1 Hz to 10 GHz
     def roots(fun):
         grid = [10 ** (k / 200) for k in range(2001)]
         found = []
@@ -79,7 +75,7 @@ def expected(case):
 
 
 def measure(case, tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg")):
-    """loop.sp with the case in place of the netlist."""
+    """Run loop.sp with the case in place of the netlist."""
     text = LOOP.read_text()
     assert re.search(r"(?m)^Cload out 0 2p\s*$", text), "the test takes the 2 pF load of loop.sp"
     deck = swap_include(text, "two_stage.spice", CASES / f"{case}.spice")

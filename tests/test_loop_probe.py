@@ -1,10 +1,4 @@
-"""The Tian probe of benches/two_stage/loop.sp against open-loop AC of the transistor netlist, tt, 27 C.
-
-Second method (tests/cases/loop_lc.sp): loop closed at DC through 1 GH, 1 V AC into inn through
-1 F, T = -v(out)/v(inn), figures by ngspice meas. There out is not loaded by the inn pin.
-tests/cases/loop_lc_replica.sp adds that load with the inn pin of a replica buffer.
-Limits: DC gain 0.5 dB, UGF 5 %, PM 2 deg.
-"""
+"""The Tian probe of loop.sp against open-loop L/C runs of the transistor netlist at tt, 27 C."""
 
 from pathlib import Path
 
@@ -37,9 +31,8 @@ def compare(probe, other, what):
     assert other["pm_deg"] == pytest.approx(probe["pm_deg"], abs=2.0)
 
 
-# Listed miss (signoff/pending, tests:probe_vs_unloaded_lc): here out does not drive the inn pin
-# (about 0.31 pF at 30 MHz), so PM reads 72.0 deg against the probe's 69.2 deg, past 2 deg.
-# strict: the test fails CI the day it passes, so that the list stays true.
+# A listed miss in signoff/pending (tests:probe_vs_unloaded_lc), because loop_lc.sp leaves the inn
+# pin's load (about 0.31 pF at 30 MHz) off out and reads PM 72.0 deg against the probe's 69.2 deg.
 @pytest.mark.xfail(strict=True, reason="listed miss: the unloaded L/C run lacks the inn pin's load on out")
 def test_probe_matches_open_loop_lc(probe, tmp_path):
     compare(probe, open_loop("loop_lc.sp", tmp_path), "L/C")

@@ -1,4 +1,4 @@
-"""cutline.ngspice: one deck, one folder, figures as floats, and every way a run can go wrong."""
+"""ngspice runs that read their figures, and runs that must fail."""
 
 import pytest
 

@@ -1,5 +1,4 @@
-"""Spec files: the default loads, the TOML form equals it, each malformed case is refused
-with file, key and reason, and the limits equal the locked signoff limits."""
+"""Spec files, malformed cases and the locked signoff limits."""
 import pytest
 
 from cutline.spec import BINDING_ROWS, Difference, SpecError, compare_with_limits, load_spec

@@ -1,8 +1,4 @@
-"""benches/two_stage/supply.sp and offset.sp on behavioural cells of known current and offset.
-
-Each case in tests/cases/ is a two_stage subcircuit of ideal elements (same ports); the test runs a
-copy of the bench with that subcircuit in place of the netlist and compares with the hand figure.
-"""
+"""supply.sp and offset.sp on behavioural cells of known current and offset."""
 
 from pathlib import Path
 
@@ -17,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def measure(bench, case, tmp_path, want, bias=None):
-    """The bench with the case in place of the netlist (and the bias file in place of the design's)."""
+    """Run the bench with the case in place of the netlist and, if given, bias for the bias file."""
     deck = swap_include((BENCHES / f"{bench}.sp").read_text(), "two_stage.spice", CASES / f"{case}.spice")
     if bias:
         deck = swap_include(deck, "bias.spice", CASES / f"{bias}.spice")
@@ -33,8 +29,7 @@ def test_supply_counts_the_bias_current(tmp_path):
 
 @pytest.mark.parametrize("case, bias", [("supply_110u", "bias_in_5u"), ("supply_110u_pbias", "bias_out_5u")])
 def test_supply_follows_the_bias_file_in_both_directions(tmp_path, case, bias):
-    # 100 uA in the cell plus 5 uA of bias: into the pin from the bench's vdd, or out of the pin
-    # through the cell's own path from vdd; both reach the 1.2 V source
+    # 100 uA in the cell plus 5 uA of bias, which reaches the 1.2 V source either way
     got = measure("supply", case, tmp_path, ["idd_ua"], bias=bias)
     assert got["idd_ua"] == pytest.approx(105.0, rel=1e-3)
 
@@ -50,6 +45,6 @@ def test_offset_is_signed(tmp_path, case, vos):
 
 @pytest.mark.parametrize("bench, want", [("supply", "idd_ua"), ("offset", "vos_mv")])
 def test_missing_cell_fails(tmp_path, bench, want):
-    # a case file that does not exist: ngspice can't open the include, and the run must fail
+    # ngspice cannot open the include of a missing case file, and the run must fail
     with pytest.raises(NgspiceError):
         measure(bench, "no_such_case", tmp_path, [want])

@@ -1,31 +1,29 @@
-* offset: input offset of the two_stage unity-gain buffer at 0.6 V, 2 pF load, operating point
-* Prints vos_mv = v(out) - v(inp) in mV, signed (signoff draws the mismatch samples).
-* Hand run, from the project root or this folder, with the kit's .spiceinit in the
-* working folder and PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk:  ngspice -b benches/two_stage/offset.sp
-* signoff drops the .lib lines and the cell below and supplies its own.
+* offset: input offset of the two_stage unity-gain buffer
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* path relative to this deck's folder: ngspice and signoff both resolve it there
+* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/two_stage/two_stage.spice
 
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-* bias current from designs/two_stage/bias.spice (uA, signed): into ibias from vdd when
-* positive, out of ibias to ground when negative; either way the 1.2 V source carries it
+* bias current
+* ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
+* from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/two_stage/bias.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
-* unity-gain buffer: inn wired to out
+* unity-gain buffer, inn on out
 Xdut inp out out vdd 0 ibias two_stage
 Cload out 0 2p
 
 .control
 op
-* mV, signed
+* signed, in mV
+* The mismatch samples are drawn by signoff.
 let vos_mv = (v(out) - v(inp)) * 1e3
 print vos_mv
 .endc

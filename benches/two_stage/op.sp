@@ -1,24 +1,28 @@
-* two_stage operating point of every device, unity-gain buffer at 0.6 V, 2 pF load
-* Hand runs on the schematic only (device names are the schematic's), from the project root:
-*   ngspice -b benches/two_stage/op.sp   (PDK=ihp-sg13g2, the kit's .spiceinit beside the deck)
-* Other corners: swap the mos_/res_/cap_ sections and .temp. Not a sign-off bench.
+* op: operating point of every two_stage device (schematic only, not signed off)
+
+* For another corner, change these sections and .temp.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
+
 .include ../../designs/two_stage/two_stage.spice
+
 vdd vdd 0 {vdd}
-* bias current from designs/two_stage/bias.spice (uA, signed): into ibias from vdd when
-* positive, out of ibias to ground when negative; either way the 1.2 V source carries it
+* bias current
+* ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
+* from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/two_stage/bias.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 vinp inp 0 0.6
 xdut inp out out vdd 0 ibias two_stage
 cl out 0 2p
+
 .control
 op
+* supply current and node voltages
 let idd_ua = -i(vdd)*1e6
 print idd_ua
 let v_tail = v(xdut.tail)
@@ -27,6 +31,8 @@ let v_mir = v(xdut.mir)
 let v_ibias = v(ibias)
 let v_out = v(out)
 print v_tail v_n1 v_mir v_ibias v_out
+
+* The device paths are the schematic's, so this deck cannot run on an extracted netlist.
 let m1_id_ua = abs(@n.xdut.xm1.nsg13_lv_nmos[ids])*1e6
 let m1_gm_us = @n.xdut.xm1.nsg13_lv_nmos[gm]*1e6
 let m1_gds_us = @n.xdut.xm1.nsg13_lv_nmos[gds]*1e6
@@ -37,6 +43,7 @@ let m1_vdsat_v = abs(@n.xdut.xm1.nsg13_lv_nmos[vdss])
 let m1_vth_v = abs(@n.xdut.xm1.nsg13_lv_nmos[vth])
 let m1_cgg_ff = @n.xdut.xm1.nsg13_lv_nmos[cgg]*1e15
 print m1_id_ua m1_gm_us m1_gds_us m1_gm_id m1_vgs_v m1_vds_v m1_vdsat_v m1_cgg_ff m1_vth_v
+
 let m2_id_ua = abs(@n.xdut.xm2.nsg13_lv_nmos[ids])*1e6
 let m2_gm_us = @n.xdut.xm2.nsg13_lv_nmos[gm]*1e6
 let m2_gds_us = @n.xdut.xm2.nsg13_lv_nmos[gds]*1e6
@@ -47,6 +54,7 @@ let m2_vdsat_v = abs(@n.xdut.xm2.nsg13_lv_nmos[vdss])
 let m2_vth_v = abs(@n.xdut.xm2.nsg13_lv_nmos[vth])
 let m2_cgg_ff = @n.xdut.xm2.nsg13_lv_nmos[cgg]*1e15
 print m2_id_ua m2_gm_us m2_gds_us m2_gm_id m2_vgs_v m2_vds_v m2_vdsat_v m2_cgg_ff m2_vth_v
+
 let m3_id_ua = abs(@n.xdut.xm3.nsg13_lv_pmos[ids])*1e6
 let m3_gm_us = @n.xdut.xm3.nsg13_lv_pmos[gm]*1e6
 let m3_gds_us = @n.xdut.xm3.nsg13_lv_pmos[gds]*1e6
@@ -57,6 +65,7 @@ let m3_vdsat_v = abs(@n.xdut.xm3.nsg13_lv_pmos[vdss])
 let m3_vth_v = abs(@n.xdut.xm3.nsg13_lv_pmos[vth])
 let m3_cgg_ff = @n.xdut.xm3.nsg13_lv_pmos[cgg]*1e15
 print m3_id_ua m3_gm_us m3_gds_us m3_gm_id m3_vgs_v m3_vds_v m3_vdsat_v m3_cgg_ff m3_vth_v
+
 let m4_id_ua = abs(@n.xdut.xm4.nsg13_lv_pmos[ids])*1e6
 let m4_gm_us = @n.xdut.xm4.nsg13_lv_pmos[gm]*1e6
 let m4_gds_us = @n.xdut.xm4.nsg13_lv_pmos[gds]*1e6
@@ -67,6 +76,7 @@ let m4_vdsat_v = abs(@n.xdut.xm4.nsg13_lv_pmos[vdss])
 let m4_vth_v = abs(@n.xdut.xm4.nsg13_lv_pmos[vth])
 let m4_cgg_ff = @n.xdut.xm4.nsg13_lv_pmos[cgg]*1e15
 print m4_id_ua m4_gm_us m4_gds_us m4_gm_id m4_vgs_v m4_vds_v m4_vdsat_v m4_cgg_ff m4_vth_v
+
 let m5_id_ua = abs(@n.xdut.xm5.nsg13_lv_nmos[ids])*1e6
 let m5_gm_us = @n.xdut.xm5.nsg13_lv_nmos[gm]*1e6
 let m5_gds_us = @n.xdut.xm5.nsg13_lv_nmos[gds]*1e6
@@ -77,6 +87,7 @@ let m5_vdsat_v = abs(@n.xdut.xm5.nsg13_lv_nmos[vdss])
 let m5_vth_v = abs(@n.xdut.xm5.nsg13_lv_nmos[vth])
 let m5_cgg_ff = @n.xdut.xm5.nsg13_lv_nmos[cgg]*1e15
 print m5_id_ua m5_gm_us m5_gds_us m5_gm_id m5_vgs_v m5_vds_v m5_vdsat_v m5_cgg_ff m5_vth_v
+
 let m6_id_ua = abs(@n.xdut.xm6.nsg13_lv_pmos[ids])*1e6
 let m6_gm_us = @n.xdut.xm6.nsg13_lv_pmos[gm]*1e6
 let m6_gds_us = @n.xdut.xm6.nsg13_lv_pmos[gds]*1e6
@@ -87,6 +98,7 @@ let m6_vdsat_v = abs(@n.xdut.xm6.nsg13_lv_pmos[vdss])
 let m6_vth_v = abs(@n.xdut.xm6.nsg13_lv_pmos[vth])
 let m6_cgg_ff = @n.xdut.xm6.nsg13_lv_pmos[cgg]*1e15
 print m6_id_ua m6_gm_us m6_gds_us m6_gm_id m6_vgs_v m6_vds_v m6_vdsat_v m6_cgg_ff m6_vth_v
+
 let m7_id_ua = abs(@n.xdut.xm7.nsg13_lv_nmos[ids])*1e6
 let m7_gm_us = @n.xdut.xm7.nsg13_lv_nmos[gm]*1e6
 let m7_gds_us = @n.xdut.xm7.nsg13_lv_nmos[gds]*1e6
@@ -97,6 +109,7 @@ let m7_vdsat_v = abs(@n.xdut.xm7.nsg13_lv_nmos[vdss])
 let m7_vth_v = abs(@n.xdut.xm7.nsg13_lv_nmos[vth])
 let m7_cgg_ff = @n.xdut.xm7.nsg13_lv_nmos[cgg]*1e15
 print m7_id_ua m7_gm_us m7_gds_us m7_gm_id m7_vgs_v m7_vds_v m7_vdsat_v m7_cgg_ff m7_vth_v
+
 let m8_id_ua = abs(@n.xdut.xm8.nsg13_lv_nmos[ids])*1e6
 let m8_gm_us = @n.xdut.xm8.nsg13_lv_nmos[gm]*1e6
 let m8_gds_us = @n.xdut.xm8.nsg13_lv_nmos[gds]*1e6

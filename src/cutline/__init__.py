@@ -1,3 +1,3 @@
-"""cutline: sizes least-area op-amps on IHP SG13G2 (1.2 V) for sign-off with `signoff`."""
+"""cutline: least-area op-amp sizing on IHP SG13G2."""
 
 __version__ = "0.1.0"

@@ -1,25 +1,15 @@
-"""The process kit ihp-sg13g2: its paths, the environment of an ngspice run, and the .lib
-lines of a corner.
-
-PDK_ROOT comes from the environment (default /opt/pdk). The kit's .spiceinit loads the PSP
-models (OSDI) and finds the model files through PDK_ROOT and PDK, so each run folder gets a
-copy of it and each run PDK=ihp-sg13g2 (the machine's default PDK is another kit) and one
-thread.
-"""
+"""Paths and ngspice set-up of the ihp-sg13g2 kit."""
 from __future__ import annotations
 
 import os
 import shutil
 from pathlib import Path
-from typing import TYPE_CHECKING, Iterable
-
-if TYPE_CHECKING:
-    from cutline.spec import Corner
+from typing import Iterable
 
 KIT = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
-# corner part -> (file under libs.tech/ngspice/models, section)
+# corner -> (model file, section)
 MOS_SECTIONS = {p: ("cornerMOSlv.lib", f"mos_{p}") for p in ("tt", "ss", "ff", "sf", "fs")}
 RES_SECTIONS = {r: ("cornerRES.lib", f"res_{r}") for r in ("typ", "wcs", "bcs")}
 CAP_SECTIONS = {c: ("cornerCAP.lib", f"cap_{c}") for c in ("typ", "wcs", "bcs")}
@@ -34,7 +24,6 @@ def pdk_root() -> Path:
 
 
 def kit_dir(kit: str = KIT, root=None) -> Path:
-    """$PDK_ROOT/ihp-sg13g2; any other kit name, or a kit not installed, raises KitError."""
     if kit != KIT:
         raise KitError(f"{kit}: unknown kit (this project uses {KIT})")
     path = Path(root) if root is not None else pdk_root()
@@ -53,16 +42,18 @@ def models_dir(kit: str = KIT, root=None) -> Path:
 
 
 def ngspice_env(kit: str = KIT, root=None, base=None) -> dict[str, str]:
-    """The environment of one ngspice run: base (default os.environ) with PDK, PDK_ROOT and
-    OMP_NUM_THREADS=1."""
+    """The environment of one ngspice run, from base (default os.environ)."""
     path = kit_dir(kit, root)
     env = dict(os.environ if base is None else base)
+    # Set PDK on every run, because the machine's default PDK is another kit.
     env.update(PDK=kit, PDK_ROOT=str(path.parent), OMP_NUM_THREADS="1")
     return env
 
 
 def copy_spiceinit(run_dir, kit: str = KIT, root=None) -> Path:
-    """Copy the kit's .spiceinit into run_dir (made if absent); returns the copy."""
+    """Copy the kit's .spiceinit into run_dir and return the copy."""
+    # Every run folder needs this copy. Without it ngspice loads no PSP models (OSDI) and
+    # cannot find the model files through PDK and PDK_ROOT.
     src = ngspice_dir(kit, root) / ".spiceinit"
     if not src.is_file():
         raise KitError(f"{src}: the kit has no .spiceinit")
@@ -75,7 +66,7 @@ def copy_spiceinit(run_dir, kit: str = KIT, root=None) -> Path:
 
 def lib_lines(process: str, res: str = "typ", cap: str = "typ",
               kit: str = KIT, root=None) -> list[str]:
-    """.lib lines for MOS process, resistor and MIM corners, with absolute paths."""
+    """The .lib lines of a MOS, resistor and MIM corner, with absolute paths."""
     models = models_dir(kit, root)
     out = []
     for part, value, table in (("process", process, MOS_SECTIONS), ("res", res, RES_SECTIONS),
@@ -87,9 +78,9 @@ def lib_lines(process: str, res: str = "typ", cap: str = "typ",
     return out
 
 
-def corner_lib_lines(name: str, corners: Iterable[Corner], kit: str = KIT,
+def corner_lib_lines(name: str, corners: Iterable, kit: str = KIT,
                      root=None) -> list[str]:
-    """.lib lines of the corner called name, from a spec's corners."""
+    """The .lib lines of the named corner (any object with name, process, res and cap)."""
     corners = list(corners)
     for c in corners:
         if c.name == name:

@@ -1,20 +1,4 @@
-"""Run one ngspice deck in a folder of its own and read the figures it prints.
-
-In:  a deck (any plain ngspice deck; its relative .include paths resolve from its own folder),
-     an empty or new run folder, the names wanted, the names that may fail, a seed and a
-     watchdog time in seconds.
-Out: {name: value} for every line "name = number" that the run printed (names in lower case).
-
-Each run has env PDK=ihp-sg13g2, PDK_ROOT (default /opt/pdk), OMP_NUM_THREADS=1, the kit's
-.spiceinit copied into the run folder, and a fixed seed. What runs is run.sp in the run folder:
-the deck with ".option seed=N" after its title line and each relative .include/.lib path that
-names a file beside the deck made absolute; nothing else changes.
-
-Raises NgspiceError on: an ngspice error line, a non-zero exit, the watchdog, no figure printed,
-a line "name = " whose value is not a real number, a name printed twice, a failed measure not in
-may_fail, or a wanted name missing. Never returns 0 or None in place of a figure. A name in
-may_fail that failed (ngspice's failed measure, or "name = failed") is left out of the result.
-"""
+"""Run one ngspice deck in a folder of its own and read the figures it prints."""
 
 import os
 import re
@@ -26,11 +10,13 @@ from cutline import kit
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# a printed figure: "name = value [more]"; print of a complex scalar adds ",imag"
+# printed figure, "name = value [rest]"
 _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
+# ngspice prints a complex scalar as "real,imag". We read it only when the imaginary part is 0.
 _REAL = re.compile(rf"({NUMBER})(?:,([-+]?0(?:\.0*)?(?:[eE][-+]?\d+)?))?")
 _INCLUDE = re.compile(r"""^(\s*\.(?:inc\w*|lib)\s+)(['"]?)([^'"\s]+)\2(.*)$""", re.I)
 _FAILED_MEASURE = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
+# any of these lines fails the run
 _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|Undefined parameter|"
@@ -44,7 +30,9 @@ class NgspiceError(RuntimeError):
 
 
 def run_copy(deck, seed):
-    """The deck as it runs from another folder: a fixed seed, its own relative paths made absolute."""
+    """The deck as run.sp in another folder, with a fixed seed and absolute include paths."""
+    # .option seed goes after the title line, because ngspice takes the first line as the title.
+    # Only a relative .include or .lib path that names a file beside the deck is made absolute.
     title, *lines = Path(deck).read_text(errors="replace").split("\n")
 
     def absolute(line):
@@ -57,7 +45,7 @@ def run_copy(deck, seed):
 
 
 def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_root=None):
-    """Run deck in folder; return its printed figures. timeout_s is a wall-clock watchdog."""
+    """Run deck in folder and return its printed figures, with timeout_s as a wall-clock watchdog."""
     deck, folder = Path(deck).resolve(), Path(folder).resolve()
     if not deck.is_file():
         raise NgspiceError(f"no deck {deck}")
@@ -72,6 +60,8 @@ def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_ro
     process = subprocess.Popen(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace",
                                start_new_session=True)
+
+    # the watchdog kills the whole session, ngspice and anything it started
     try:
         out, err = process.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
@@ -83,7 +73,11 @@ def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_ro
 
 
 def read_figures(out, err="", returncode=0, want=(), may_fail=(), what="deck"):
-    """The figures of one run's stdout (stderr is read for errors only)."""
+    """The figures of one run's stdout, where stderr is read for errors only."""
+    # A run fails on an error line, a non-zero exit, a value that is not a real number, a name
+    # printed twice, a failed measure not in may_fail, no figure at all or a wanted name missing.
+    # We never return 0 or None in place of a figure. A name in may_fail that failed (ngspice's
+    # failed measure, or "name = failed") is left out of the result.
     allowed = {name.lower() for name in may_fail}
     failed, errors = set(), []
     for line in (out + "\n" + err).split("\n"):

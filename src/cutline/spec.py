@@ -1,12 +1,4 @@
-"""Read and check a specification file: YAML or TOML by extension, one schema.
-
-In: specs/CELL.yaml (or .toml). Out: a Spec: topology, supply (V), load (pF), benches' input
-common mode and slew step (V), binding and stretch rows with their limits in the unit their
-figure prints, corners, search settings. Anything malformed raises SpecError, whose message is
-"FILE: KEY: REASON"; nothing is run on a spec that does not load.
-
-compare_with_limits() lists where a spec and a signoff limits file disagree.
-"""
+"""Specification files and their comparison with the signoff limits."""
 from __future__ import annotations
 
 import math
@@ -21,7 +13,7 @@ from cutline.kit import KIT
 
 TOPOLOGIES = ("two_stage", "folded_cascode")
 BINDING_ROWS = ("dc_gain", "ugf", "phase_margin", "supply_current", "offset_3sigma", "area")
-# A figure's name ends in its unit.
+# a figure's name ends in its unit
 FIGURE_UNITS = {
     "_db": "dB", "_mhz": "MHz", "_deg": "deg", "_ua": "uA", "_mv": "mV",
     "_um2": "um2", "_vus": "V/us", "_nv": "nV/rtHz",
@@ -39,7 +31,7 @@ FILE = "(file)"
 
 
 class SpecError(Exception):
-    """A spec or limits file that cannot be used: names the file, the key and the reason."""
+    """A spec or limits file that cannot be used, reported as "FILE: KEY: REASON"."""
 
     def __init__(self, path, key: str, reason: str):
         self.path, self.key, self.reason = str(path), key, reason
@@ -55,7 +47,7 @@ class Row:
     max: float | None = None
     stretch: bool = False
     samples: int | None = None         # fixed-seed mismatch samples
-    statistic: str | None = None       # of the samples, e.g. 3sigma about the mean
+    statistic: str | None = None       # over the samples, e.g. 3sigma
     corners: tuple[str, ...] | None = None   # None: every corner
 
 
@@ -108,10 +100,10 @@ class Spec:
         return tuple(c.name for c in self.corners)
 
 
-# ---- reading -------------------------------------------------------------------------------
+# reading
 
 class _UniqueKeyLoader(yaml.SafeLoader):
-    """PyYAML keeps the last of two equal keys; a spec refuses them."""
+    """A YAML loader that refuses a repeated key (plain PyYAML keeps the last one)."""
 
     def construct_mapping(self, node, deep=False):
         seen = set()
@@ -125,7 +117,7 @@ class _UniqueKeyLoader(yaml.SafeLoader):
 
 
 def read_table(path) -> dict:
-    """The file's top-level table, from YAML (.yaml, .yml) or TOML (.toml)."""
+    """The top-level table of a YAML (.yaml, .yml) or TOML (.toml) file."""
     path = Path(path)
     suffix = path.suffix.lower()
     if suffix not in (".yaml", ".yml", ".toml"):
@@ -165,7 +157,6 @@ def read_table(path) -> dict:
 
 
 def load_spec(path) -> Spec:
-    """Read and check one spec file."""
     path = Path(path)
     return _Reader(path).spec(read_table(path))
 
@@ -216,7 +207,7 @@ class _Reader:
             self.fail(key, f"{value!r}: expected one of {', '.join(choices)}")
         return value
 
-    # -- the whole file
+    # parts of the file
 
     def spec(self, data: dict) -> Spec:
         self.table(data, "", TOP_KEYS, required=[k for k in TOP_KEYS if k != "stretch"])
@@ -347,7 +338,7 @@ class _Reader:
                       guard_band=guard)
 
 
-# ---- against the signoff limits ------------------------------------------------------------
+# comparison with the signoff limits
 
 @dataclass(frozen=True)
 class Difference:
@@ -365,7 +356,7 @@ LIMIT_CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 
 def _tables_by_name(path: Path, data: dict, key: str) -> dict:
-    """The [[key]] tables of a limits file by their name; a table without one is refused."""
+    """The [[key]] tables of a limits file, by name."""
     found = {}
     for i, table in enumerate(data.get(key, [])):
         if not isinstance(table, dict) or "name" not in table:
@@ -375,12 +366,7 @@ def _tables_by_name(path: Path, data: dict, key: str) -> dict:
 
 
 def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
-    """Where the spec's rows, limits, units and corners differ from a signoff limits file.
-
-    An empty list means they agree. Numbers compare exactly; res and cap default to typ, a
-    row's corners to all corners. A key of the limits file that the spec cannot hold is a
-    difference too.
-    """
+    """Where the spec differs from a signoff limits file, numbers compared exactly."""
     path = Path(limits_path)
     data = read_table(path)
     diffs: list[Difference] = []

@@ -1,2 +1,2 @@
-* bias_in_5u: 5 uA into the ibias pin (test case of the bench's bias sources)
+* bias_in_5u: 5 uA into the ibias pin
 .param ibias_ua=5

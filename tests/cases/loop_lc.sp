@@ -1,34 +1,36 @@
-* loop_lc: open-loop AC of the two_stage buffer at 0.6 V, 2 pF load (second method for loop.sp)
-* Loop closed at DC through 1 GH from out to inn; 1 V AC into inn through 1 F.
-* T = -v(out)/v(inn); figures by ngspice meas (last 0 dB crossing), not by loop.sp's scan.
-* The output is not loaded by the inn pin here, as it is in loop.sp.
+* loop_lc: open-loop AC of the two_stage buffer, L/C check of loop.sp
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* path relative to this deck's folder
+* relative to this deck's folder
 .include ../../designs/two_stage/two_stage.spice
 
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-* bias current from designs/two_stage/bias.spice, as in loop.sp
+* bias current, as in loop.sp
 .include ../../designs/two_stage/bias.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
 Xdut inp inn out vdd 0 ibias two_stage
 Cload out 0 2p
+* L/C loop break
+* The 1 GH closes the loop at DC only, and inn is driven with 1 V AC through 1 F. Unlike in
+* loop.sp, out is not loaded by the inn pin here.
 Lfb out inn 1G
 Cac inn drive 1
 Vac drive 0 DC 0 AC 1
 
 .control
 ac dec 50 1 10g
+* loop gain
 let t = -v(out) / v(inn)
 let tdb = db(t)
-* phase in deg, unwrapped; +A at DC starts near 0
+* unwrapped phase in deg, near 0 at DC for +A
 let tph = cph(t) * 180 / pi
+* figures by ngspice meas, at the last 0 dB crossing
 meas ac lc_dc_gain_db find tdb at=1
 meas ac lc_ugf_hz when tdb=0 cross=last
 meas ac lc_ph_deg find tph at=lc_ugf_hz

@@ -1,27 +1,29 @@
-* loop_lc_replica: as loop_lc.sp, with out also loaded by the inn pin of a replica buffer
-* (its loop closed at DC through its own 1 GH, its inn driven from out through 1 F), so that
-* out sees the inn pin as it does in loop.sp. T = -v(out)/v(inn), figures by ngspice meas.
+* loop_lc_replica: loop_lc.sp with out loaded by the inn pin of a replica buffer
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* path relative to this deck's folder
+* relative to this deck's folder
 .include ../../designs/two_stage/two_stage.spice
 
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
-* bias current from designs/two_stage/bias.spice, as in loop.sp
+* bias current, as in loop.sp
 .include ../../designs/two_stage/bias.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
 Vinp inp 0 DC 0.6
 Xdut inp inn out vdd 0 ibias two_stage
 Cload out 0 2p
+* L/C loop break
+* The 1 GH closes the loop at DC only, and inn is driven with 1 V AC through 1 F.
 Lfb out inn 1G
 Cac inn drive 1
 Vac drive 0 DC 0 AC 1
-* replica: same bias, its inn pin on out at AC
+* replica buffer with the same bias
+* Its loop is closed at DC by its own 1 GH and its inn is driven from out through 1 F, so out
+* sees an inn pin as it does in loop.sp.
 Ibias2_in vdd ibias2 DC {max(ibias_ua, 0) * 1e-6}
 Ibias2_out ibias2 0 DC {max(-ibias_ua, 0) * 1e-6}
 Xrep inp inn2 out2 vdd 0 ibias2 two_stage
@@ -31,10 +33,12 @@ Cac2 inn2 out 1
 
 .control
 ac dec 50 1 10g
+* loop gain
 let t = -v(out) / v(inn)
 let tdb = db(t)
-* phase in deg, unwrapped; +A at DC starts near 0
+* unwrapped phase in deg, near 0 at DC for +A
 let tph = cph(t) * 180 / pi
+* figures by ngspice meas, at the last 0 dB crossing
 meas ac lc_dc_gain_db find tdb at=1
 meas ac lc_ugf_hz when tdb=0 cross=last
 meas ac lc_ph_deg find tph at=lc_ugf_hz

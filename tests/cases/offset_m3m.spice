@@ -1,5 +1,5 @@
-* offset_m3m: behavioural two_stage, gain a0 = 1e5 with an input offset of -3mV (inp side)
-* In the bench's buffer, out - inp = (a0 vos - vinp) / (1 + a0). Ideal elements, test case only.
+* offset_m3m: behavioural two_stage with an input offset of -3mV
+* In the bench's buffer out - inp = (a0 vos - vinp) / (1 + a0).
 .param a0=1e5 vos=-3m
 .subckt two_stage inp inn out vdd vss ibias
 Vos ni inp {vos}

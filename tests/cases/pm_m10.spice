@@ -1,23 +1,22 @@
-* pm_m10: behavioural two_stage, phase margin -10 deg (phase lag 190 deg at the 0 dB crossing)
-* T(f) = a0 / ((1 + jf/fp1) (1 + jf/fp2)^2 (1 + jf/fo)), fo = 1/(2 pi ro cl), cl = 2 pF in loop.sp
-* Ideal elements, test case only. Frequencies in Hz, resistances in ohm.
+* pm_m10: behavioural two_stage with a phase margin of -10 deg
+* T(f) = a0 / ((1 + jf/fp1) (1 + jf/fp2)^2 (1 + jf/fo)) with fo = 1/(2 pi ro cl) and cl = 2 pF from loop.sp
 .param a0=1000 fp1=10k fp2=3.488meg ro=100
 .param twopi=6.283185307179586
 .subckt two_stage inp inn out vdd vss ibias
-* stage 1: gain a0, pole fp1
+* stage 1, gain a0 and pole fp1
 G1 vss n1 inp inn {a0/1meg}
 R1 n1 vss 1meg
 C1 n1 vss {1/(twopi*1meg*fp1)}
-* stages 2 and 3: gain 1, pole fp2 each
+* stages 2 and 3, gain 1 and pole fp2 each
 G2 vss n2 n1 vss {1/10k}
 R2 n2 vss 10k
 C2 n2 vss {1/(twopi*10k*fp2)}
 G3 vss n3 n2 vss {1/10k}
 R3 n3 vss 10k
 C3 n3 vss {1/(twopi*10k*fp2)}
-* output: ideal buffer behind ro
+* ideal buffer behind ro
 Eo no vss n3 vss 1
 Ro no out {ro}
-* sink for the bench's bias current
+* bias current sink
 Rbias ibias vss 10k
 .ends two_stage

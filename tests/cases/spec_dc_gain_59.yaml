@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with dc_gain min at 59 dB, one below the locked 60 dB (it loads).
+# default spec with dc_gain min at 59 dB, 1 dB under the locked limit
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

@@ -1,3 +1,3 @@
-# Case: a TOML spec with one fault: the string on line 2 is left open.
+# TOML spec with the string on line 2 left open
 topology = "two_stage
 supply_v = 1.2

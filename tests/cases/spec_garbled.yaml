@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: the flow mapping of row dc_gain (line 10) left open.
+# default spec with the flow mapping of dc_gain (line 10) left open
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

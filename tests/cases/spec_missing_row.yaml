@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: binding row phase_margin left out.
+# default spec without binding row phase_margin
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: a negative max for supply_current.
+# default spec with a negative max for supply_current
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

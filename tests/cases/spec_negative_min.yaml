@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: a negative min for ugf.
+# default spec with a negative min for ugf
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

@@ -1,4 +1,4 @@
-# Case: specs/two_stage.yaml written in TOML; it loads equal to the YAML.
+# specs/two_stage.yaml in TOML
 topology = "two_stage"
 supply_v = 1.2            # V
 load_pf = 2               # pF

@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: an unknown key (mni for min) in row ugf.
+# default spec with an unknown key in row ugf (mni for min)
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

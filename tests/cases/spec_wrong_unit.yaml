@@ -1,4 +1,4 @@
-# Case: the default two_stage spec with one fault: ugf given in kHz while its figure ugf_mhz is in MHz.
+# default spec with ugf in kHz, though its figure ugf_mhz is in MHz
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench

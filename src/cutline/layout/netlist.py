@@ -1,4 +1,4 @@
-"""Device sizes of one SPICE subcircuit, for the layout scripts (plain Python, no KLayout)."""
+"""Device sizes of one SPICE subcircuit for the layout scripts, in plain Python without KLayout."""
 import re
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -10,7 +10,7 @@ class Device:
         self.name, self.nodes, self.model, self.params = name, nodes, model, params
 
     def nm(self, key):
-        """A size parameter in nm (float)."""
+        """A size parameter in nm."""
         return self.params[key] * 1e9
 
     def __repr__(self):
@@ -18,7 +18,7 @@ class Device:
 
 
 def value(text):
-    """SPICE number with an optional scale suffix, in SI units."""
+    """A SPICE number with an optional scale suffix, in SI units."""
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
     if not m:
         raise ValueError(f"not a number: {text}")
@@ -26,7 +26,7 @@ def value(text):
 
 
 def lines_of(path):
-    """Logical lines: comments dropped, '+' continuations joined."""
+    """Logical lines, with comments dropped and '+' continuations joined."""
     out = []
     for raw in open(path):
         line = raw.split(";")[0].split("$ ")[0].rstrip()
@@ -40,7 +40,7 @@ def lines_of(path):
 
 
 def read(path, cell):
-    """{instance name: Device} of subcircuit cell; X instances, last word before params is the model."""
+    """The X instances of subcircuit cell, by instance name."""
     devices, inside = {}, False
     for line in lines_of(path):
         words = line.split()
@@ -50,6 +50,7 @@ def read(path, cell):
         elif key == ".ends":
             inside = False
         elif inside and key[0] == "x":
+            # the last word before the parameters is the model
             plain = [w for w in words[1:] if "=" not in w]
             params = {k.lower(): value(v) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
             devices[words[0]] = Device(words[0], plain[:-1], plain[-1], params)
@@ -59,7 +60,7 @@ def read(path, cell):
 
 
 def finger_nm(dev):
-    """Finger width w/ng in nm; refuses a finger off the 10 nm grid."""
+    """Finger width w/ng in nm and the finger count ng."""
     ng = int(round(dev.params.get("ng", 1)))
     wf = dev.nm("w") / ng
     if abs(wf / GRID_NM - round(wf / GRID_NM)) > 1e-6:

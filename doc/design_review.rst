@@ -1,0 +1,212 @@
+Design review
+=============
+
+These are the findings against two_stage and its flow, each with the case that fails, how bad
+it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
+review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
+the cases of the second review of the plan, and K1 and C1 to C4 from the first review of the
+built two_stage.
+
+Severity is one of three grades:
+
+* high: sign-off or CI can pass on a design that fails, or fail on a clean one
+* medium: a figure or a document is wrong, or a design risk is left unmeasured, while a later
+  check would still catch a real failure
+* low: a document disagrees with itself and no figure depends on it
+
+Status is open (nothing built yet), part (some of the fix and its test exist), built (the fix
+and its test exist and pass in CI) or fixed (a document or design was corrected, and the run
+named shows it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - DR1
+     - Without the mirror node and with Rz = 0 the closed loop is second order, so Routh says
+       stable at every Cc x CL point and the study grid holds no unstable point.
+     - high
+     - Mirror node (gm3, C3) in the small-signal model; grid chosen from a .pz pre-scan.
+     - none yet (stability:routh, stability:pz_agreement)
+     - open
+   * - DR2
+     - A failed or partial .pz reads stable, a far device pole reads unstable, and an absolute
+       zero test on SI coefficients calls every entry zero.
+     - high
+     - Dominant poles only, relative zero test after scaling s, undecided never a pass.
+     - none yet (stability:routh)
+     - open
+   * - DR3
+     - CI's smoke search writes designs/two_stage/two_stage.spice, so CI signs off a design
+       nobody committed.
+     - high
+     - The search writes build/size/, the LEF build/lef/; only ``make adopt`` writes designs/.
+     - .ci/run fails on any new or changed file under designs/; the LEF's [[rebuilt]] entry is
+       not built (views:lef)
+     - part
+   * - DR4
+     - w = 1.165 um with ng = 4 gives 291.25 nm fingers, which the PCell draws without contacts.
+     - high
+     - Every width is ng fingers on the 10 nm grid, and the layout refuses an off-grid finger.
+     - tests/test_layout_grid.py refuses XM5 with its 291.25 nm finger; model outputs over the
+       search space are not built (model:two_stage)
+     - part
+   * - DR5
+     - Halving M6 lowers its gm/ID by about 2 dB and hardly moves the UGF, so a fault that must
+       fail both gain and UGF always fails one.
+     - medium
+     - One entry m6_half, fails = spec:dc_gain, patch halves M6's ng.
+     - fault m6_half in signoff/two_stage.toml
+     - built
+   * - DR6
+     - Input common mode and slew step outside the input range void the slew run and starve the
+       tail at ss_m40.
+     - high
+     - Model holds tail headroom at vcm and both step ends; step 0.5 V to 0.7 V; VSB to 0.6 V.
+     - tests/test_spec.py holds the step; slew and swing benches are not built (benches:slew,
+       benches:swing)
+     - open
+   * - DR7
+     - Phase at 0 dB of -195 deg wraps to +165 deg and passes an unstable loop; a flat loop gain
+       crossing 0 dB three times is read at the first crossing.
+     - high
+     - Unwrapped phase referred to its low-frequency value, last 0 dB crossing, gm_db in
+       may_fail.
+     - tests/test_loop_measures.py (PM -10 deg, three crossings, no downward crossing) and
+       tests/test_loop_probe.py
+     - built
+   * - DR8
+     - The kit's run_lvs.py exits 0 on a mismatch, and a wildcard pending row hides a row that
+       was met and is missed later.
+     - high
+     - klayout-lvs passes only on the kit's match line; exact pending keys.
+     - signoff/pending has no two_stage wildcard; ``make klayout-lvs`` is not built
+       (layout:klayout_lvs)
+     - part
+   * - DR9
+     - A killed search resumes with redrawn start-up trials and counts dead trials; two workers
+       with one seed repeat each other; a changed spec reuses old trials.
+     - high
+     - Study name hashes its inputs, RUNNING trials requeued, budget counts COMPLETE trials.
+     - none yet (search:optuna)
+     - open
+   * - DR10
+     - The cmim plates are Metal5 and TopMetal1; routed on Metal1 to Metal3 both float and
+       extraction has no Cc.
+     - high
+     - Cc routed to Metal5 (MINUS, out) and TopMetal1 (PLUS, nz).
+     - signoff lvs matches cap_cmim 22 um x 22 um; fault open_output_via fails lvs
+     - built
+   * - DR11
+     - The search minimises sum of W x L, about 40 % of the layout box, so a larger layout can
+       win the area row.
+     - medium
+     - Box estimate in the model constrains the area row; best candidates laid out and measured.
+     - none yet (search:objective_box)
+     - open
+   * - DR12
+     - A spec with load_pf 5 is still simulated at the decks' 2 pF and 0.6 V.
+     - high
+     - Benches read load, common mode, slew step and bias from an include written from the spec.
+     - none yet; only the bias current is read from designs/two_stage/bias.spice
+     - open
+   * - DR13
+     - A spec whose file name differs from the topology cannot be signed off, and a settle row
+       is refused for its unit.
+     - high
+     - Cell named after the spec file everywhere; any row whose bench prints it is accepted.
+     - none yet
+     - open
+   * - DR14
+     - An edited specs/two_stage.yaml (an extra corner, a tighter supply limit) is signed off
+       against the locked limits without a word.
+     - high
+     - ``make`` compares the spec with its limits file and stops on any difference.
+     - tests/test_spec.py: the spec equals the lock, and a limit 1 dB off is a difference;
+       ``make`` does not call the comparison yet (search:make_flow)
+     - part
+   * - DR15
+     - Dummies that share the pair's diffusion become devices that LVS keeps and the netlist
+       lacks.
+     - high
+     - The pair's dummies are drawn in their own diffusion, every terminal on vss.
+     - signoff lvs on the whole cell is clean; an LVS run of the pair function alone is not
+       built (layout:common_centroid)
+     - part
+   * - DR16
+     - Python's tempfile falls back to /tmp when $TMPDIR does not exist, which brings back the
+       race of K1.
+     - high
+     - The layout script stops unless the temporary folder in use is $TMPDIR.
+     - tests/test_layout_tempdir.py: TMPDIR naming a missing folder, and TMPDIR unset, both
+       stop the layout
+     - built
+   * - SR1
+     - ``make`` sizes into build/size/ but lays out and signs off designs/, so it can print
+       SIGNOFF PASS for a sizing never laid out.
+     - high
+     - ``make`` will run size, adopt, layout and signoff in that order; today there is no
+       search, so the committed hand sizing is the one signed off.
+     - none yet (search:make_flow)
+     - open
+   * - SR2
+     - The benches fixed the bias current at 10 uA into ibias, so a PMOS-pair or 5 uA sizing
+       was judged at the wrong bias.
+     - high
+     - designs/two_stage/bias.spice holds the signed current and every bench reads it; the
+       search and the datasheet must write and print it.
+     - tests/test_supply_offset.py: 105 uA read with 5 uA into the pin and out of it; search
+       and datasheet not built (search:bias_current, views:datasheet)
+     - part
+   * - SR3
+     - The search minimises sum of W x L while the area row is the box.
+     - medium
+     - Objective is the box estimate, final pick by the measured box.
+     - none yet (search:objective_box)
+     - open
+   * - K1
+     - Parallel KLayout starts share /tmp, where the kit's PCell library writes and deletes
+       fixed file names (bondpad_code_pre.py), so signoff's parallel fault builds failed and
+       CI ended SIGNOFF FAIL on three clean runs.
+     - high
+     - Every KLayout run starts through scripts/klayout-run, which makes a temporary folder of
+       its own under build/tmp/ and removes it after the run.
+     - tests/test_layout_tempdir.py starts six layout builds at once and counts failures;
+       five ``signoff run signoff/two_stage.toml --only faults`` in a row on a clean clone
+       (closing note of the repair issue)
+     - built
+   * - C1
+     - The hand document's phase-margin table did not follow from its own rows (ff_m40 62.8 deg
+       where its inputs give 57.7 deg), so it called the equations 3.4 deg optimistic.
+     - low
+     - Table recomputed from op.sp figures and the kit's Rz and Cc at each corner.
+     - doc/two_stage-hand.md, section on UGF, p2 and phase margin
+     - fixed
+   * - C2
+     - The hand offset estimate took each device's mismatch as the pair's, a factor sqrt(2) too
+       small, and put the gap to the 40 samples on beta mismatch.
+     - low
+     - Pair and mirror terms multiplied by sqrt(2): mean + 3 sigma 4.0 mV at tt_27.
+     - doc/two_stage-hand.md, offset section, beside signoff's 40 samples
+     - fixed
+   * - C3
+     - Gain margin is about 6 dB at the cold corners (schematic ss_m40 6.1 dB), because Rz's
+       zero sits near the UGF there and flattens the magnitude past it.
+     - medium
+     - Stretch row gain_margin (loop.gm_db >= 10 dB) in signoff/two_stage.toml, printed at
+       every corner; the design is left to the search.
+     - signoff run prints gain_margin at every corner; design:gain_margin in signoff/pending
+     - open
+   * - C4
+     - The mirror is drawn A A B B, not A B B A as the code said, without dummies and with the
+       NWell edge 3.0 um from M3 and 5.7 um from M4 on average.
+     - medium
+     - The code says what it draws; the common-centroid mirror is part of the layout issue.
+     - layout:mirror_centroid in signoff/pending
+     - open

@@ -17,6 +17,17 @@ $PDK_ROOT/ihp-sg13g2 (PDK_ROOT default /opt/pdk). They are installed with the ma
 the project. CI runs .ci/run: it installs what it uses, checks those tools, runs `make test`,
 and fails if anything under designs/ changed.
 
+Start KLayout through scripts/klayout-run (for example `scripts/klayout-run -r
+src/cutline/layout/two_stage.py -rd netlist=designs/two_stage/two_stage.spice -rd gds=x.gds`).
+The kit's PCell library writes fixed file names in the temporary folder, so two runs that share
+one break each other, and the layout script stops when it is not given a folder of its own.
+
+A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
+PDK_ROOT=/opt/pdk, and run `ngspice -b benches/two_stage/loop.sp`. Run this way, a deck uses the
+tt sections and the committed design, while signoff drops its .lib lines and the cell include
+and supplies its own.
+
 `signoff` ends on one verdict line:
 
 | last line | means |
@@ -35,5 +46,6 @@ and fails if anything under designs/ changed.
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read |
-| docs/review.md | the design-review findings and the test or run that covers each |
+| scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

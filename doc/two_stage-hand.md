@@ -17,11 +17,12 @@ figures, so the table compares the equations with the simulator, not the kit wit
 | M6 | second stage | sg13_lv_pmos | 100 um / 20 / 0.5 um | 100 uA |
 | M7 | second-stage sink, 10 x M8 | sg13_lv_nmos | 70 um / 10 / 4 um | 100 uA |
 | M8 | bias diode, fed by ibias | sg13_lv_nmos | 7 um / 1 / 4 um | 10 uA |
-| Rz | nulling resistor n1 - nz | rppd | 1 um x 20 um, b = 0 | 5.24 kohm |
-| Cc | Miller capacitor nz (PLUS) - out (MINUS) | cap_cmim | 22 um x 22 um | 0.726 pF |
+| Rz | nulling resistor n1 - nz | rppd | 1 um x 20 um, b = 0 | 5.21 kohm at tt_27 |
+| Cc | Miller capacitor nz (PLUS) - out (MINUS) | cap_cmim | 22 um x 22 um | 0.730 pF at tt_27 |
 
-Why an NMOS pair: at 0.6 V common mode the NMOS pair leaves the tail 0.22-0.35 V (its
-Vth is 0.19-0.30 V with the body at vss), a PMOS pair leaves its tail about 0.1 V at ss_m40.
+Why an NMOS pair: at 0.6 V common mode the NMOS pair leaves the tail 0.22 to 0.35 V (its
+Vth is 0.13 V at ff_125 to 0.30 V at ss_m40 with the body at vss), while a PMOS pair leaves its
+tail about 0.1 V at ss_m40.
 The price is an NMOS on each gain node (M2 on n1, M7 on out), whose gm/gds is 25-45 at these
 lengths, so both NMOS devices are 4 um long.
 
@@ -44,25 +45,45 @@ signoff's offset figure is the mean +- 3 sigma, so this systematic part is in th
 
 ## UGF, p2 and phase margin
 
-| quantity | equation | tt_27 | ss_125 (worst UGF) | ff_m40 (worst PM) |
-|---|---|---|---|---|
-| Cc | 22 um x 22 um x 1.5 fF/um2 (x 1.1 wcs, x 0.9 bcs) | 0.726 pF | 0.799 pF | 0.653 pF |
-| gm1 | op.sp | 145 uS | 107 uS | 185 uS |
-| UGF | gm1 / (2 pi Cc) | 31.8 MHz | 21.4 MHz | 45.0 MHz |
-| C1 (node n1) | Cgg6 + Cgd, drains of M2, M4 (about 50 fF) | 0.35 pF | 0.33 pF | 0.37 pF |
-| C2 (node out) | 2 pF + drains of M6, M7 + Cgs1 / 2 (about 0.3 pF) | 2.3 pF | 2.3 pF | 2.3 pF |
-| gm6 | op.sp | 1507 uS | 1226 uS | 1785 uS |
-| p2 | gm6 Cc / (C1 C2 + Cc (C1 + C2)) | 63.8 MHz | 50.8 MHz | 73.8 MHz |
-| z (LHP) | 1 / (2 pi Cc (Rz - 1/gm6)), Rz x 1.1 wcs, x 0.9 bcs | 47.9 MHz | 39.0 MHz | 57.4 MHz |
-| p3 | 1 / (2 pi Rz C1) | 86.8 MHz | 83.0 MHz | 91.1 MHz |
-| mirror pole pm, zero 2 pm | gm3 / (2 pi (Cgg3 + Cgg4 + 50 fF)) | 92.5 MHz | 76.9 MHz | 103 MHz |
-| PM | 90 - atan(f/p2) + atan(f/z) - atan(f/p3) - atan(f/pm) + atan(f/2pm), f = UGF | 67.6 deg | 71.6 deg | 62.8 deg |
+Rz and Cc are the kit's values at each corner, read from an operating point and a 1 MHz AC run
+of the rppd (w 1 um, l 20 um, b 0) and the cmim (22 um x 22 um) alone, so they carry the
+corner sections and the resistor's temperature coefficient. C1 is Cgg6 + 50 fF (drains of M2
+and M4, Cgd6), C2 is 2 pF + 0.3 pF (drains of M6 and M7, half of Cgs1), and the mirror node is
+Cgg3 + Cgg4 + 50 fF.
 
-With p2 alone, 55 deg needs p2 >= UGF / tan(35 deg) = 1.43 UGF; p2 is 2.0 UGF at tt_27 and
-1.6 UGF at ff_m40, and the zero of Rz (5.24 kohm, 7.9 / gm6) more than pays for p3. Rz above
-about 6 kohm moves the zero under the UGF; in the sweep below, 25 squares (6.5 kohm) gave
-42.7 deg. The UGF spreads 2.2 times from ss_125 to ff_m40 because the pair goes from gm/ID 11
-to 19; Cc is sized for 20 MHz at the hot corners.
+| quantity | equation | tt_27 | ss_m40 | ss_125 (worst UGF) | ff_m40 (worst PM) |
+|---|---|---|---|---|---|
+| Cc | kit, this corner | 0.730 pF | 0.802 pF | 0.802 pF | 0.657 pF |
+| Rz | kit, this corner | 5.21 kohm | 5.67 kohm | 5.83 kohm | 4.65 kohm |
+| gm1 | op.sp | 145 uS | 174 uS | 108 uS | 185 uS |
+| UGF | gm1 / (2 pi Cc) | 31.7 MHz | 34.5 MHz | 21.4 MHz | 44.8 MHz |
+| C1 (node n1) | Cgg6 + 50 fF | 0.354 pF | 0.358 pF | 0.334 pF | 0.373 pF |
+| gm6 | op.sp | 1507 uS | 1739 uS | 1226 uS | 1785 uS |
+| p2 | gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))) | 63.6 MHz | 75.1 MHz | 54.3 MHz | 71.4 MHz |
+| z (LHP) | 1 / (2 pi Cc (Rz - 1/gm6)) | 48.0 MHz | 38.9 MHz | 39.5 MHz | 59.2 MHz |
+| p3 | 1 / (2 pi Rz C1) | 86.4 MHz | 78.3 MHz | 81.6 MHz | 91.6 MHz |
+| mirror pole pm, zero 2 pm | gm3 / (2 pi (Cgg3 + Cgg4 + 50 fF)) | 92.3 MHz | 104 MHz | 79.3 MHz | 104 MHz |
+| PM | 90 - atan(f/p2) + atan(f/z) - atan(f/p3) - atan(f/pm) + atan(f/2pm), f = UGF | 67.6 deg | 74.1 deg | 74.8 deg | 57.8 deg |
+| UGF, schematic | loop.sp, last 0 dB crossing | 32.7 MHz | 47.0 MHz | 21.2 MHz | 46.5 MHz |
+| PM, schematic | loop.sp | 69.2 deg | 69.9 deg | 75.6 deg | 59.4 deg |
+| gain margin, schematic | loop.sp, gm_db | 8.1 dB | 6.1 dB | 9.4 dB | 7.0 dB |
+
+At tt_27, ss_125 and ff_m40 the equations come within 2 deg of the simulated phase margin and
+run 1.6 to 0.8 deg low, so they are slightly pessimistic. The cold corners are the exception.
+At ss_m40 Rz is 9.9 / gm6 and the zero falls to 38.9 MHz, close to gm1 / (2 pi Cc), so the loop
+gain stays near 0 dB past it and the last crossing moves out to 47.0 MHz, where the single-pole
+UGF says 34.5 MHz. The phase there is still fine (69.9 deg), but the gain margin is only 6.1 dB.
+tt_m40 shows the same (UGF 46.0 MHz against 39.1 MHz, gain margin 6.6 dB). With 17 squares of
+rppd the schematic kept the same worst phase margin (59.26 deg at ff_m40) and gave 7.5 to 8.2 dB
+of gain margin. The sign-off prints the gain margin at every corner as the stretch row
+gain_margin (at least 10 dB), which no corner meets yet, and the re-sizing is left to the
+search.
+
+With p2 alone, 55 deg needs p2 >= UGF / tan(35 deg) = 1.43 UGF. p2 is 2.0 UGF at tt_27 and
+1.6 UGF at ff_m40, and the zero of Rz more than pays for p3. Rz above about 6 kohm moves the
+zero under the UGF, and in the sweep below 25 squares (6.5 kohm) gave 42.7 deg. The UGF spreads
+2.2 times from ss_125 to ff_m40 because the pair goes from gm/ID 11 to 19, so Cc is sized for
+20 MHz at the hot corners.
 
 ## DC gain from gds, at every corner
 
@@ -100,16 +121,21 @@ the slew bench (a later issue) must face this, and it is listed in signoff/pendi
 
 ## Offset (Pelgrom estimate)
 
+The kit draws the mismatch of each device on its own, so the threshold difference of a matched
+pair has sqrt(2) times the sigma of one device.
+
 | part | equation | value |
 |---|---|---|
-| pair | 3.9 mV um / sqrt(20 um x 4 um) | 0.44 mV |
-| mirror, input-referred | 2.2 mV um / sqrt(10 um x 1 um) x gm3/gm1 (0.77) | 0.53 mV |
-| sigma | root sum of squares | 0.69 mV |
-| mean + 3 sigma | systematic 1.1 mV (tt_27) + 3 x 0.69 mV | 3.2 mV (limit 10 mV) |
+| pair | sqrt(2) x 3.9 mV um / sqrt(20 um x 4 um) | 0.62 mV |
+| mirror, input-referred | sqrt(2) x 2.2 mV um / sqrt(10 um x 1 um) x gm3/gm1 (0.77) | 0.76 mV |
+| sigma | root sum of squares | 0.98 mV |
+| mean + 3 sigma | systematic 1.1 mV (tt_27) + 3 x 0.98 mV | 4.0 mV (limit 10 mV) |
 
-The A_VT figures are the design review's hand figures for the kit; the project's own Pelgrom
-fit comes with the tables. signoff's 40 samples give sigma 0.84-1.00 mV, above this estimate
-(beta mismatch and M5-M8 are left out of it).
+The A_VT figures are the design review's figures for the kit; the project's own Pelgrom fit
+comes with the tables. At tt_27 signoff's 40 samples on the schematic give mean 1.04 mV, sigma
+0.90 mV and mean + 3 sigma 3.74 mV (`signoff sim signoff/two_stage.toml offset --schematic
+--samples 40`), so the estimate is within 10 % on sigma. Beta mismatch and M5 to M8 are left
+out of it.
 
 ## Area
 
@@ -142,9 +168,10 @@ closing note of the issue that lands the layout and in spec/values.csv of each r
 |---|---|---|---|---|
 | dc_gain | >= 60 dB | ff_125 | 61.50 dB | 61.6 dB |
 | ugf | >= 20 MHz | ss_125 | 21.16 MHz | 21.4 MHz |
-| phase_margin | >= 55 deg | ff_m40 | 59.39 deg | 62.8 deg |
+| phase_margin | >= 55 deg | ff_m40 | 59.39 deg | 57.8 deg |
 | supply_current | <= 150 uA | ff_m40 | 136.7 uA | 135 uA (tt_27) |
-| offset_3sigma | <= 10 mV | ff_125 | 4.76 mV (mean + 3 sigma, 40 samples) | 3.2 mV (tt_27) |
+| offset_3sigma | <= 10 mV | ff_125 | 4.76 mV (mean + 3 sigma, 40 samples) | 4.0 mV (tt_27) |
 
-The schematic UGF at tt_27 is 32.7 MHz against 31.8 MHz from the equations; its phase margin 69.2 deg
-against 67.6 deg.
+The loop figures were run again at commit 988f5c0 (same netlist) and came out the same to the
+last digit printed. The schematic UGF at tt_27 is 32.7 MHz against 31.7 MHz from the equations,
+and its phase margin 69.2 deg against 67.6 deg.
