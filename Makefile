@@ -1,5 +1,4 @@
-# cutline-sizer flow. `make` lays out and signs off the committed design of the default spec;
-# `make test` runs the tests and the flow that CI runs.
+# cutline-sizer flow
 SHELL    := /bin/bash
 SPEC     ?= specs/two_stage.yaml
 CELL     ?= two_stage
@@ -12,10 +11,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv layout signoff test pending
-# `make` signs off the amplifier just sized. Until `make size` exists (signoff/pending,
-# search:make_flow) the committed hand-sized design is the only sizing, so `make` lays it out
-# and signs it off. With the search, `make` will run size, adopt, views, layout and signoff in
-# that order and stop where no feasible design is found; CI calls `make test`, never adopt.
+
+# Until `make size` exists (search:make_flow in signoff/pending) the committed hand-sized design
+# is the only sizing, so `make` lays it out and signs it off. With the search it will run size,
+# adopt, views, layout and signoff in that order and stop when no design is feasible.
 all: signoff
 
 venv: $(VENV)/.done
@@ -24,7 +23,7 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# layout: KLayout Python on the kit's SG13_dev PCells, sizes read from the sized netlist
+# layout from the sized netlist
 layout: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
 	mkdir -p build/gds
@@ -36,8 +35,7 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# test: what CI runs. pytest (no test collected fails too), then the layout and its sign-off:
-# SIGNOFF OPEN exits 0 and passes, FAIL and ERROR exit non-zero and fail.
+# pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
 test: venv
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
 	$(MAKE) layout
