@@ -6,6 +6,7 @@
 * Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/two_stage/two_stage.spice
 
+* for runs outside signoff, which writes its own .param vdd ahead of this one (ngspice keeps the first)
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}

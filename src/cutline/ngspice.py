@@ -61,7 +61,7 @@ def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_ro
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace",
                                start_new_session=True)
 
-    # the watchdog kills the whole session, ngspice and anything it started
+    # the watchdog kills the whole process group, ngspice and anything it started
     try:
         out, err = process.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:

@@ -1,9 +1,9 @@
 * three_cross: behavioural two_stage whose loop gain crosses 0 dB three times
+.param a0=1000 fp1=1k fz1=2meg fz2=5meg fp2=50meg fp3=100meg fp4=200meg ro=100
+.param twopi=6.283185307179586
 * T(f) = a0 (1 + jf/fz1) (1 + jf/fz2) / ((1 + jf/fp1) (1 + jf/fp2) (1 + jf/fp3) (1 + jf/fp4) (1 + jf/fo))
 * with fo = 1/(2 pi ro cl) and cl = 2 pF from loop.sp. It falls through 0 dB near 1.2 MHz onto a
 * -6 dB shelf, rises through it near 8.6 MHz and falls again near 260 MHz, the crossing that counts.
-.param a0=1000 fp1=1k fz1=2meg fz2=5meg fp2=50meg fp3=100meg fp4=200meg ro=100
-.param twopi=6.283185307179586
 .subckt two_stage inp inn out vdd vss ibias
 * lag stage, gain a0, pole fp1 and zero fz1 from rb1 || (ra1 + 1/(s ca1))
 G1 vss n1 inp inn {a0/1meg}

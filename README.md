@@ -44,7 +44,7 @@ and supplies its own.
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks that signoff runs |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
-| signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending |
+| signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
 | tests/ | pytest; tests/cases/ holds the files the tests read |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI) |

@@ -134,8 +134,10 @@ pair has sqrt(2) times the sigma of one device.
 The A_VT figures are the design review's figures for the kit; the project's own Pelgrom fit
 comes with the tables. At tt_27 signoff's 40 samples on the schematic give mean 1.04 mV, sigma
 0.90 mV and mean + 3 sigma 3.74 mV (`signoff sim signoff/two_stage.toml offset --schematic
---samples 40`), so the estimate is within 10 % on sigma. Beta mismatch and M5 to M8 are left
-out of it.
+--samples 40`), so the estimate is within 10 % on sigma. On the extracted layout the same
+corner gives mean 1.20 mV, sigma 0.96 mV and mean + 3 sigma 4.09 mV (`signoff run
+signoff/two_stage.toml` in CI at commit a39c563). Beta mismatch and M5 to M8 are left out of
+the estimate.
 
 ## Area
 

@@ -1,0 +1,126 @@
+# two_stage: corner crossings
+
+two_stage is the Miller-compensated two-stage op-amp of designs/two_stage/two_stage.spice. Its
+specification (signoff/two_stage.limits.toml) holds it at seven corners at 1.2 V, in which the
+slow process takes the slow resistor and MIM corners and the fast process the fast ones. The
+ranges of the specification also allow the crossings of process and passives below. We ran the
+loop, supply and offset testbenches once at each of them with `signoff sim`, outside CI, on the
+extracted layout (Magic, rc parasitics).
+
+## Runs
+
+The runs were made in a clone of main at commit 3bc53cc, after `make venv` and `make layout`.
+The configuration signoff/crossings/two_stage.toml includes the locked limits unchanged and adds
+the crossings as its own corners. Its cell and benches are those of signoff/two_stage.toml.
+
+| corner | process | res and cap | temperature |
+|---|---|---|---|
+| ss_bcs_m40 | ss | bcs | -40 C |
+| ss_bcs_125 | ss | bcs | 125 C |
+| ff_wcs_m40 | ff | wcs | -40 C |
+| ff_wcs_125 | ff | wcs | 125 C |
+| sf_m40, fs_m40 | sf, fs | typ | -40 C |
+| sf_125, fs_125 | sf, fs | typ | 125 C |
+| sf_wcs_m40, fs_wcs_m40 | sf, fs | wcs | -40 C |
+| sf_wcs_125, fs_wcs_125 | sf, fs | wcs | 125 C |
+| sf_bcs_m40, fs_bcs_m40 | sf, fs | bcs | -40 C |
+| sf_bcs_125, fs_bcs_125 | sf, fs | bcs | 125 C |
+
+Every corner is at 1.2 V. The commands were run from the project root with PDK=ihp-sg13g2 and
+PDK_ROOT=/opt/pdk:
+
+```
+X=ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,sf_m40,sf_125,fs_m40,fs_125,sf_wcs_m40,sf_wcs_125,fs_wcs_m40,fs_wcs_125,sf_bcs_m40,sf_bcs_125,fs_bcs_m40,fs_bcs_125
+signoff sim signoff/crossings/two_stage.toml loop supply -j 4 --corner $X --out build/signoff/crossings/loop_supply
+signoff sim signoff/crossings/two_stage.toml offset -j 4 --corner $X --samples 40 --out build/signoff/crossings/offset
+```
+
+Each command must name its corners with `--corner`. Without it the loop and supply rows run at
+all 23 corners and the offset row at the seven that the limits file lists. The offset bench runs
+alone because `--samples` applies to every bench on the command line, so a combined command also
+gives loop and supply 40 mismatch samples each, which no row judges.
+
+Each run leaves spec/table.md, spec/values.csv and the deck and log of every simulation under its
+`--out` folder (build/signoff/crossings/loop_supply/spec/ and build/signoff/crossings/offset/spec/).
+These folders are build output and are not committed.
+
+## Results at 1.2 V
+
+Figures are from the two runs above. The offset columns are the mean + 3 sigma that the row
+judges, and the mean and sigma of the 40 fixed-seed mismatch samples. Gain margin (gm_db) is
+printed by the loop testbench and is judged by no row here.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) | offset mean + 3 sigma (mV) | offset mean (mV) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_bcs_m40 | 63.59 | 42.46 | 60.83 | 7.65 | 133.71 | 3.61 | 0.81 | 0.93 |
+| ss_bcs_125 | 61.62 | 23.16 | 62.34 | 10.39 | 133.59 | 4.94 | 1.85 | 1.03 |
+| ff_wcs_m40 | 63.64 | 51.86 | 62.02 | 5.67 | 136.90 | 3.60 | 0.84 | 0.92 |
+| ff_wcs_125 | 61.46 | 22.38 | 73.62 | 8.91 | 136.06 | 5.03 | 1.95 | 1.03 |
+| sf_m40 | 63.80 | 44.34 | 64.71 | 6.84 | 134.51 | 3.59 | 0.79 | 0.93 |
+| sf_125 | 61.67 | 22.27 | 68.59 | 9.87 | 134.21 | 4.97 | 1.85 | 1.04 |
+| fs_m40 | 63.43 | 46.34 | 63.23 | 6.56 | 136.09 | 3.62 | 0.85 | 0.92 |
+| fs_125 | 61.51 | 22.89 | 67.85 | 9.65 | 135.42 | 4.99 | 1.93 | 1.02 |
+| sf_wcs_m40 | 63.80 | 47.56 | 66.42 | 6.10 | 134.51 | 3.59 | 0.79 | 0.93 |
+| sf_wcs_125 | 61.67 | 21.32 | 74.36 | 9.33 | 134.21 | 4.97 | 1.85 | 1.04 |
+| fs_wcs_m40 | 63.43 | 50.20 | 64.05 | 5.83 | 136.09 | 3.62 | 0.85 | 0.92 |
+| fs_wcs_125 | 61.51 | 21.97 | 73.66 | 9.10 | 135.42 | 4.99 | 1.93 | 1.02 |
+| sf_bcs_m40 | 63.80 | 43.25 | 59.96 | 7.52 | 134.51 | 3.59 | 0.79 | 0.93 |
+| sf_bcs_125 | 61.67 | 23.51 | 62.27 | 10.21 | 134.21 | 4.97 | 1.85 | 1.04 |
+| fs_bcs_m40 | 63.43 | 44.87 | 58.89 | 7.24 | 136.09 | 3.62 | 0.85 | 0.92 |
+| fs_bcs_125 | 61.51 | 24.12 | 61.46 | 9.99 | 135.42 | 4.99 | 1.93 | 1.02 |
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 61.46 dB | ff_wcs_125 | met |
+| ugf | at least 20 MHz | 21.32 MHz | sf_wcs_125 | met |
+| phase_margin | at least 55 deg | 58.89 deg | fs_bcs_m40 | met |
+| supply_current | at most 150 uA | 136.90 uA | ff_wcs_m40 | met |
+| offset_3sigma | at most 10 mV | 5.03 mV (mean 1.95 mV, sigma 1.03 mV) | ff_wcs_125 | met |
+
+Every row is met at every crossing. The passive corners move only UGF and phase margin, because
+Rz and Cc are the only passive devices in the cell. DC gain, supply current and offset are the
+same with typ, wcs and bcs passives at a given process and temperature. At 125 C the slow
+passives (a larger Cc) give the lowest UGF, 21.32 MHz at sf_wcs_125. The fast passives give the
+lowest phase margin at both temperatures, and the worst is 58.89 deg at fs_bcs_m40. The offset mean is the systematic part (about +0.8 mV at -40 C and +1.9 mV at 125 C),
+and sigma stays near 1 mV at every crossing.
+
+## Outside the specification: 1.08 V
+
+The specification is 1.2 V only. We also ran the seven specified corners at 1.08 V, with the loop
+and supply testbenches, by setting the supply on the command line:
+
+```
+signoff sim signoff/crossings/two_stage.toml loop supply -j 4 --corner tt_27,tt_m40,tt_125,ss_m40,ss_125,ff_m40,ff_125 --at vdd=1.08 --out build/signoff/crossings/vdd_1v08
+```
+
+Its table.md and values.csv are in build/signoff/crossings/vdd_1v08/spec/. The offset testbench
+was not run at 1.08 V.
+
+Note that every deck keeps its own `.param vdd=1.2`, which lands in the generated run.sp after
+the `.param vdd=1.08` that signoff writes. ngspice used the first of the two, so the runs are at
+1.08 V. We checked this by rerunning copies of the generated tt_27 supply deck and ss_125 loop
+deck with `print v(vdd)` added, which printed 1.08 V in both.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) |
+|---|---|---|---|---|---|
+| tt_27 | 61.02 | 31.92 | 67.84 | 8.25 | 135.02 |
+| tt_m40 | 61.76 | 44.41 | 64.25 | 6.76 | 135.28 |
+| tt_125 | 59.84 | 22.35 | 68.17 | 9.80 | 134.81 |
+| ss_m40 | 61.71 | 45.11 | 68.62 | 6.30 | 133.70 |
+| ss_125 | 59.80 | 20.72 | 74.32 | 9.57 | 133.58 |
+| ff_m40 | 61.83 | 45.07 | 58.09 | 7.13 | 136.89 |
+| ff_125 | 59.77 | 24.26 | 61.37 | 9.85 | 136.05 |
+
+| row | worst | corner | status |
+|---|---|---|---|
+| dc_gain | 59.77 dB | ff_125 | missed at tt_125, ss_125 and ff_125 |
+| ugf | 20.72 MHz | ss_125 | met |
+| phase_margin | 58.09 deg | ff_m40 | met |
+| supply_current | 136.89 uA | ff_m40 | met |
+
+At 125 C the DC gain falls under 60 dB at every process (59.84 dB at tt_125, 59.80 dB at ss_125,
+59.77 dB at ff_125). At 1.2 V the same processes and temperature give 61.5 to 61.7 dB in the
+crossing runs above, where the passives do not move DC gain, so the lower supply costs about
+1.8 dB of gain when hot. The supply current barely changes, because the bias mirrors set it.
+These misses gate nothing, since 1.08 V is outside the specification. They are listed in
+signoff/pending under crossings:two_stage:vdd_1v08.
