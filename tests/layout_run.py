@@ -1,9 +1,8 @@
 """Layout runs of two_stage for the tests."""
 import os
 import subprocess
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT
 SCRIPT = ROOT / "src/cutline/layout/two_stage.py"
 LAUNCHER = ROOT / "scripts/klayout-run"
 DESIGN = ROOT / "designs/two_stage/two_stage.spice"
