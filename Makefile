@@ -3,6 +3,7 @@ SHELL    := /bin/bash
 SPEC     ?= specs/two_stage.yaml
 CELL     ?= two_stage
 PYTHON   ?= python3
+JOBS     ?= 2
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 export PDK := ihp-sg13g2
@@ -10,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv layout signoff test pending
+.PHONY: all venv tables table-plots layout signoff test pending
 
 # Until `make size` exists (search:make_flow in signoff/pending) the committed hand-sized design
 # is the only sizing, so `make` lays it out and signs it off. With the search it will run size,
@@ -20,8 +21,16 @@ all: signoff
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,plot]'
 	touch $@
+
+# device tables and mismatch.json; cutline rebuilds only a table whose deck or header changed
+tables: venv
+	$(PY) -m cutline tables --jobs $(JOBS) --out build/tables
+
+# PNGs for doc/tables.md, written to build/tables/plots
+table-plots: venv
+	$(PY) -m cutline tables --jobs $(JOBS) --out build/tables --plots build/tables/plots
 
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds
@@ -36,7 +45,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
-test: venv
+test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
 	$(MAKE) layout
 	signoff run signoff/two_stage.toml

@@ -61,4 +61,6 @@ def test_spiceinit_copied(tmp_path):
     run = tmp_path / "run" / "tt_27"
     copy = kit.copy_spiceinit(run)
     assert copy == run / ".spiceinit"
-    assert copy.read_bytes() == (kit.ngspice_dir() / ".spiceinit").read_bytes()
+    text = copy.read_text()
+    assert text.startswith((kit.ngspice_dir() / ".spiceinit").read_text())
+    assert text.rstrip().endswith("set num_threads=1")

@@ -130,3 +130,10 @@ def test_fixed_seed_repeats(tmp_path):
     two = run_deck(path, tmp_path / "run2", seed=3, timeout_s=60)["va_v"]
     other = run_deck(path, tmp_path / "run3", seed=4, timeout_s=60)["va_v"]
     assert one == two != other
+
+
+def test_too_many_args_on_stderr_fails(tmp_path):
+    # ngspice 45 drops a save line of too many names with only this line on stderr
+    names = " ".join(f"v(n{i})" for i in range(5000))
+    with pytest.raises(NgspiceError, match="too many args"):
+        run_deck(deck(tmp_path, f"save {names}"), tmp_path / "run", want=["vout_v"], timeout_s=60)

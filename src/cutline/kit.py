@@ -61,6 +61,10 @@ def copy_spiceinit(run_dir, kit: str = KIT, root=None) -> Path:
     run_dir.mkdir(parents=True, exist_ok=True)
     dest = run_dir / ".spiceinit"
     shutil.copyfile(src, dest)
+    # ngspice 45 starts two OpenMP threads by default, which spin while they wait. Eight such
+    # runs on eight cores took 2.8 s where one took 0.3 s, so every run here gets one thread.
+    with dest.open("a") as init:
+        init.write("\n* one thread a run\nset num_threads=1\n")
     return dest
 
 

@@ -21,7 +21,7 @@ _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|Undefined parameter|"
     r"Unable to open|[Cc]an't open|Message: .*(failed to|cannot open|mismatched)|"
-    r"^Too (few|many) parameters for subcircuit|singular matrix|"
+    r"^Too (few|many) parameters for subcircuit|singular matrix|too many args|"
     r"^Warning: ((upper|lower) limit|IC on non-existent node)")
 
 
