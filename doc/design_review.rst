@@ -4,8 +4,8 @@ Design review
 These are the findings against two_stage and its flow, each with the case that fails, how bad
 it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
-the cases of the second review of the plan, and K1 and C1 to C4 from the first review of the
-built two_stage.
+the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
+built two_stage, and T1 to T3 from building the device tables.
 
 Severity is one of three grades:
 
@@ -69,9 +69,10 @@ named shows it).
        tail at ss_m40.
      - high
      - Model holds tail headroom at vcm and both step ends; step 0.5 V to 0.7 V; VSB to 0.6 V.
-     - tests/test_spec.py holds the step; slew and swing benches are not built (benches:slew,
-       benches:swing)
-     - open
+     - tests/test_spec.py holds the step; the device tables sweep VSB to 0.6 V and
+       tests/test_tables.py holds the VSB edges; the model and the slew and swing benches are
+       not built (model:two_stage, benches:slew, benches:swing)
+     - part
    * - DR7
      - Phase at 0 dB of -195 deg wraps to +165 deg and passes an unstable loop; a flat loop gain
        crossing 0 dB three times is read at the first crossing.
@@ -210,3 +211,28 @@ named shows it).
      - The code says what it draws; the common-centroid mirror is part of the layout issue.
      - layout:mirror_centroid in signoff/pending
      - open
+   * - T1
+     - ngspice 45 starts two OpenMP threads a run and they spin while they wait, so eight runs
+       at once took 2.8 s where one took 0.3 s, and the 12 table decks of one device took 174 s
+       on eight jobs.
+     - medium
+     - Every .spiceinit copy ends in ``set num_threads=1``; the 12 decks then took 1 s.
+     - tests/test_kit.py checks the line; doc/tables.md gives the build times
+     - built
+   * - T2
+     - ngspice drops a save line of about 2,000 names with "save: too many args" on stderr
+       only. The run reader took the run as a success; only the mismatch deck's own row count
+       showed that no device vector was saved.
+     - high
+     - The ngspice reader fails on that line; the mismatch deck saves 50 names a line.
+     - tests/test_ngspice.py, test_too_many_args_on_stderr_fails
+     - built
+   * - T3
+     - Deep under threshold (fA currents, VGS up to 0.17 V for the PMOS at ss_m40) PSP gives
+       zero or negative gm, Cgg or noise, so a log interpolation or a peak search there fails
+       or picks noise.
+     - medium
+     - Each VGS curve is used only above its last non-positive point, and the gm/ID range is
+       found by walking down from the top of the sweep.
+     - tests/test_tables.py, test_every_table_built loads all 30 tables
+     - built

@@ -254,6 +254,9 @@ def test_lookup_against_direct_op(root, tmp_path, device, l_um):
                                                  gm_id=op["gm_id"])
     assert point.vgs == pytest.approx(vgs, abs=2e-3)
     for name in ("id_w", "gm_gds", "cgg_id"):
+        # shown by pytest -s, for doc/tables.md
+        print(f"{device} L {l_um:g} um gm/ID {op['gm_id']:.3f}: {name} error "
+              f"{100 * (getattr(point, name) / op[name] - 1):+.3f} %")
         assert getattr(point, name) == pytest.approx(op[name], rel=0.02), name
 
 

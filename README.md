@@ -10,7 +10,7 @@ that sizes it comes later.
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: for now, lays out and signs off the committed hand-sized design, the only sizing there is; once the search exists it will size, adopt, lay out and sign off, in that order |
-| `make test` | builds build/venv, runs the tests, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 The project needs `signoff`, ngspice, KLayout, Magic, netgen and the kit in
 $PDK_ROOT/ihp-sg13g2 (PDK_ROOT default /opt/pdk). They are installed with the machine, not by
@@ -21,6 +21,11 @@ Start KLayout through scripts/klayout-run (for example `scripts/klayout-run -r
 src/cutline/layout/two_stage.py -rd netlist=designs/two_stage/two_stage.spice -rd gds=x.gds`).
 The kit's PCell library writes fixed file names in the temporary folder, so two runs that share
 one break each other, and the layout script stops when it is not given a folder of its own.
+
+`make tables JOBS=N` builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (360 ngspice
+decks, about 30 s on 8 cores) and the Pelgrom coefficients into build/tables/; doc/tables.md
+says what is swept. It runs only the decks of tables that are missing or stale, and CI builds
+all of them. `make table-plots` also writes their plots.
 
 A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
@@ -41,11 +46,11 @@ and supplies its own.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, layout/ lays two_stage out in KLayout |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks that signoff runs |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
-| tests/ | pytest; tests/cases/ holds the files the tests read |
+| tests/ | pytest; tests/cases/ holds the files the tests read, among them a tiny table written by `cutline tables --grid tiny` |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |
