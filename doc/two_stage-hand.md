@@ -131,8 +131,9 @@ pair has sqrt(2) times the sigma of one device.
 | sigma | root sum of squares | 0.98 mV |
 | mean + 3 sigma | systematic 1.1 mV (tt_27) + 3 x 0.98 mV | 4.0 mV (limit 10 mV) |
 
-The A_VT figures are the design review's figures for the kit; the project's own Pelgrom fit
-comes with the tables. At tt_27 signoff's 40 samples on the schematic give mean 1.04 mV, sigma
+The A_VT figures are the kit card's. The project's own Pelgrom fit (doc/tables.md) gives 5.61
+and 3.18 mV um for a pair of NMOS and of PMOS, 2 % above sqrt(2) times the card, which would
+raise the sigma here by 2 %. At tt_27 signoff's 40 samples on the schematic give mean 1.04 mV, sigma
 0.90 mV and mean + 3 sigma 3.74 mV (`signoff sim signoff/two_stage.toml offset --schematic
 --samples 40`), so the estimate is within 10 % on sigma. On the extracted layout the same
 corner gives mean 1.20 mV, sigma 0.96 mV and mean + 3 sigma 4.09 mV (`signoff run
