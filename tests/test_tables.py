@@ -289,3 +289,22 @@ def test_plots_are_written(root, tmp_path):
     written = plots.write_all(root / "build" / "tables", tmp_path)
     assert [p.name for p in written] == ["sg13_lv_nmos.png", "sg13_lv_pmos.png"]
     assert all(p.stat().st_size > 10000 for p in written)
+
+
+def bare_table(curve, start=0):
+    table = object.__new__(Table)
+    table.values = {"gm_id": np.array(curve, dtype=float).reshape(1, 1, 1, -1)}
+    table.start = np.full((1, 1, 1), start)
+    return table
+
+
+@pytest.mark.parametrize("curve, top", [
+    ([5, 30, 20, 25, 24, 10, 3], 3),     # a spike under threshold above the real peak
+    ([5, 20, 30, 25, 24, 10, 3], 2),     # the same values with the peak where it belongs
+])
+def test_peak_is_found_from_the_top(curve, top):
+    assert bare_table(curve)._falling(0, 0, 0) == (top, len(curve), 3.0, float(curve[top]))
+
+
+def test_peak_search_stays_above_the_bad_points():
+    assert bare_table([40, 35, 30, 20], start=2)._falling(0, 0, 0) == (2, 4, 20.0, 30.0)
