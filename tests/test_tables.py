@@ -115,6 +115,19 @@ def test_one_key_only(tiny):
         tiny.at(0.7, 0.6, 0.1)
     with pytest.raises(TableError, match="exactly one"):
         tiny.at(0.7, 0.6, 0.1, gm_id=10, id_w=1)
+    with pytest.raises(TableError, match="exactly one"):
+        tiny.at(0.7, 0.6, 0.1, gm_id=10, vgs=0.5)
+
+
+def test_vgs_edges_and_agreement(tiny):
+    where = {"l_um": 0.7, "vds": 0.6, "vsb": 0.1}
+    point = tiny.at(**where, gm_id=12)
+    again = tiny.at(**where, vgs=point.vgs)
+    assert again.gm_id == pytest.approx(12, rel=1e-2)
+    assert tiny.at(**where, vgs=1.2 - 1e-6).vgs == pytest.approx(1.2)
+    for value in (1.2 + 1e-6, -1e-6):
+        with pytest.raises(RangeError, match="VGS"):
+            tiny.at(**where, vgs=value)
 
 
 def test_not_a_number_is_outside(tiny):

@@ -8,7 +8,7 @@ import time
 
 
 def tables(args) -> int:
-    from cutline.tables import mismatch, sweep
+    from cutline.tables import mismatch, passives, sweep
     from cutline.tables.sweep import TableError
 
     grid = sweep.GRIDS[args.grid]
@@ -17,6 +17,7 @@ def tables(args) -> int:
         counts = sweep.build(grid, args.out, jobs=args.jobs)
         if args.grid == "full":
             mismatch.build(args.out)
+            passives.build(args.out)
     except TableError as error:
         print(f"cutline tables: {error}", file=sys.stderr)
         return 1
@@ -33,7 +34,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("tables", help="build the device tables and mismatch.json")
+    command = commands.add_parser("tables", help="build the device tables, mismatch.json and passives.json")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")),
                          help="ngspice runs at once, one thread each")
     command.add_argument("--out", default="build/tables")

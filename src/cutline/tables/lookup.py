@@ -37,15 +37,20 @@ class Point:
     vdsat: float
     vth: float
     gmb_gm: float
-    cgd_id: float       # F/A
-    cdd_id: float       # F/A
+    cgd_id: float       # F/A, intrinsic
+    cdd_id: float       # F/A, intrinsic
+    cdg_id: float       # F/A, transcapacitance -dQd/dVg
+    cgsol_id: float     # F/A, gate overlap on the source side
+    cgdol_id: float     # F/A, gate overlap on the drain side
+    cjd_id: float       # F/A, drain junction of one 5 um finger
     sid_id: float       # thermal drain noise, A^2/Hz per A of drain current
     sfl_id: float       # flicker drain noise at 1 Hz, A^2/Hz per A
 
 
 # interpolated in log (positive by nature) and in linear scale
 LOG_VALUES = ("id_w", "gm_gds", "cgg_id", "ft_hz", "sid_id", "sfl_id")
-LINEAR_VALUES = ("gm_id", "vgs", "vdsat", "vth", "gmb_gm", "cgd_id", "cdd_id")
+LINEAR_VALUES = ("gm_id", "vgs", "vdsat", "vth", "gmb_gm", "cgd_id", "cdd_id", "cdg_id",
+                 "cgsol_id", "cgdol_id", "cjd_id")
 
 
 class Table:
@@ -94,6 +99,10 @@ class Table:
             "gmb_gm": raw["gmb"] / raw["gm"],
             "cgd_id": raw["cgd"] / ids,
             "cdd_id": raw["cdd"] / ids,
+            "cdg_id": raw["cdg"] / ids,
+            "cgsol_id": raw["cgsol"] / ids,
+            "cgdol_id": raw["cgdol"] / ids,
+            "cjd_id": raw["cjd"] / ids,
             "sid_id": raw["sid"] / ids,
             "sfl_id": raw["sfl"] / ids,
         }
@@ -109,10 +118,10 @@ class Table:
             raise TableError(f"{path}: a VGS sweep has under three points with positive values")
 
     def at(self, l_um: float, vds: float, vsb: float, gm_id: float | None = None,
-           id_w: float | None = None) -> Point:
-        """The operating point at gm_id (S/A) or at id_w (A/m), never both."""
-        if (gm_id is None) == (id_w is None):
-            raise TableError("give exactly one of gm_id and id_w")
+           id_w: float | None = None, vgs: float | None = None) -> Point:
+        """The operating point at gm_id (S/A), at id_w (A/m) or at vgs (V): exactly one."""
+        if sum(key is not None for key in (gm_id, id_w, vgs)) != 1:
+            raise TableError("give exactly one of gm_id, id_w and vgs")
         where = f"{self.device} {self.process} {self.temp_c:g} C"
         nodes = []
         for axis, value, name, scale in ((self.l_um, l_um, "L", np.log),
@@ -126,7 +135,7 @@ class Table:
             for j, wj in nodes[1]:
                 for k, wk in nodes[2]:
                     weight = wi * wj * wk
-                    got = self._invert(i, j, k, gm_id, id_w, where)
+                    got = self._invert(i, j, k, gm_id, id_w, vgs, where)
                     for name in LOG_VALUES:
                         total[name] += weight * math.log(got[name])
                     for name in LINEAR_VALUES:
@@ -136,8 +145,10 @@ class Table:
         total = {name: float(value) for name, value in total.items()}
         if gm_id is not None:
             total["gm_id"] = gm_id
-        else:
+        elif id_w is not None:
             total["id_w"] = id_w
+        else:
+            total["vgs"] = vgs
         return Point(device=self.device, process=self.process, temp_c=self.temp_c, l_um=l_um,
                      vds=vds, vsb=vsb, **total)
 
@@ -161,7 +172,7 @@ class Table:
             top -= 1
         return top, end, float(curve[end - 1]), float(curve[top])
 
-    def _invert(self, i, j, k, gm_id, id_w, where) -> dict[str, float]:
+    def _invert(self, i, j, k, gm_id, id_w, vgs, where) -> dict[str, float]:
         node = f"{where}, L {self.l_um[i]:g} um, VSB {self.vsb[j]:g} V, VDS {self.vds[k]:g} V"
         if gm_id is not None:
             # gm/ID falls from its weak-inversion peak to the top of the VGS sweep
@@ -173,6 +184,14 @@ class Table:
             x = curve[top:end][::-1]
             index = np.arange(top, end)[::-1]
             target = gm_id
+        elif vgs is not None:
+            start = self.start[i, j, k]
+            x = self.vgs[start:]
+            index = np.arange(start, len(self.vgs))
+            target = vgs
+            if not (math.isfinite(vgs) and x[0] <= vgs <= x[-1]):
+                raise RangeError(f"VGS {vgs:g} V is outside the swept range {x[0]:g} to "
+                                 f"{x[-1]:g} V at {node}")
         else:
             start = self.start[i, j, k]
             x = np.log(self.values["id_w"][i, j, k][start:])
@@ -246,5 +265,7 @@ class Tables:
         return self._loaded[key]
 
     def at(self, device: str, process: str, temp_c: float, l_um: float, vds: float, vsb: float,
-           gm_id: float | None = None, id_w: float | None = None) -> Point:
-        return self.table(device, process, temp_c).at(l_um, vds, vsb, gm_id=gm_id, id_w=id_w)
+           gm_id: float | None = None, id_w: float | None = None,
+           vgs: float | None = None) -> Point:
+        return self.table(device, process, temp_c).at(l_um, vds, vsb, gm_id=gm_id, id_w=id_w,
+                                                      vgs=vgs)

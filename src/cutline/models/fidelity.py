@@ -1,0 +1,134 @@
+"""The model beside ngspice: the benches run on a sized netlist at every corner."""
+from __future__ import annotations
+
+import math
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cutline.ngspice import NgspiceError, run_deck
+
+# bench -> figures compared; the offset bench runs once per mismatch sample
+BENCHES = {
+    "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "supply": ("idd_ua",),
+    "range": ("vin_lo_v", "vin_hi_v"),
+}
+SAMPLES = 40
+
+_LIB = re.compile(r"(?im)^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+\S+\s*$")
+_DESIGN = re.compile(r"(?m)^\.include\s+\S*designs/\w+/(\w+)\.spice\s*$")
+_DUT = re.compile(r"(?im)^(xdut\s.*\s)(\w+)\s*$")
+
+
+def corner_deck(text: str, netlist: Path, bias: Path, cell: str, corner, mismatch=False) -> str:
+    """A bench with the corner's sections and temperature, the netlist and bias swapped in."""
+    sections = {"cornerMOSlv": f"mos_{corner.process}" + ("_mismatch" if mismatch else ""),
+                "cornerRES": f"res_{corner.res}", "cornerCAP": f"cap_{corner.cap}"}
+    found = set()
+
+    def lib(match):
+        found.add(match[1])
+        return f".lib {match[1]}.lib {sections[match[1]]}"
+
+    text = _LIB.sub(lib, text)
+    if found != set(sections):
+        raise NgspiceError(f"the bench lacks a .lib line of {', '.join(sorted(set(sections) - found))}")
+
+    def include(match):
+        if match[1] == "bias":
+            return f".include {bias.resolve()}"
+        return f".include {netlist.resolve()}"
+
+    text, count = _DESIGN.subn(include, text)
+    if count != 2:
+        raise NgspiceError(f"the bench includes {count} design files, expected the netlist and bias")
+    text, count = _DUT.subn(lambda m: m[1] + cell, text)
+    if count != 1:
+        raise NgspiceError("the bench has no single Xdut line")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.temp {corner.temp_c:g}\n{rest}"
+
+
+def simulate(benches: Path, netlist: Path, bias: Path, cell: str, corners, out: Path,
+             jobs: int = 2, samples: int = SAMPLES, range_bench: Path | None = None) -> dict:
+    """Figures per corner: the loop, supply and range benches, and offset over the samples."""
+    out = Path(out)
+    tasks = []
+    for corner in corners:
+        for bench in BENCHES:
+            path = (range_bench if bench == "range" and range_bench else benches / f"{bench}.sp")
+            tasks.append((corner, bench, path, 1, False))
+        for seed in range(1, samples + 1):
+            tasks.append((corner, "offset", benches / "offset.sp", seed, True))
+
+    def run(task):
+        corner, bench, path, seed, mismatch = task
+        folder = out / corner.name / (bench if bench != "offset" else f"offset_{seed}")
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{bench}.sp"
+        deck.write_text(corner_deck(path.read_text(), netlist, bias, cell, corner, mismatch))
+        want = BENCHES.get(bench, ("vos_mv",))
+        try:
+            return task, run_deck(deck, folder, want=want, seed=seed, timeout_s=600)
+        except NgspiceError as error:
+            return task, str(error)
+
+    # A failed run gives no figure and is listed with its reason; a sample that failed is
+    # left out of the offset statistic, and the count of samples used is kept beside it.
+    results = {c.name: {"failed": []} for c in corners}
+    offsets = {c.name: [] for c in corners}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for (corner, bench, _, seed, _), figures in pool.map(run, tasks):
+            entry = results[corner.name]
+            if isinstance(figures, str):
+                entry["failed"].append(f"{bench}" + (f" seed {seed}" if bench == "offset" else "")
+                                       + f": {figures}")
+            elif bench == "offset":
+                offsets[corner.name].append(figures["vos_mv"])
+            else:
+                entry.update({k: figures[k] for k in BENCHES[bench]})
+    for name, values in offsets.items():
+        results[name]["vos_samples"] = len(values)
+        if len(values) >= 2:
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            results[name].update(vos_mean_mv=mean, vos_sigma_mv=sigma, vos_mv=abs(mean) + 3 * sigma)
+    return results
+
+
+# figure: (model key, simulated key, unit, how the error is given)
+COMPARED = (
+    ("DC gain", "dc_gain_db", "dB", "difference"),
+    ("UGF", "ugf_mhz", "MHz", "ratio"),
+    ("phase margin", "pm_deg", "deg", "difference"),
+    ("supply current", "idd_ua", "uA", "ratio"),
+    ("offset, mean + 3 sigma", "vos_mv", "mV", "ratio"),
+    ("input range, low end", "vin_lo_v", "V", "difference"),
+    ("input range, high end", "vin_hi_v", "V", "difference"),
+)
+
+
+def error(model: float, sim: float, how: str) -> str:
+    if how == "ratio":
+        return f"{100 * (model / sim - 1):+.1f} %" if sim else "n/a"
+    return f"{model - sim:+.3g}"
+
+
+def table(prediction, simulated: dict) -> str:
+    """Markdown rows: each figure at each corner, model, ngspice and the error."""
+    lines = ["| figure | corner | model | ngspice | error |", "|---|---|---|---|---|"]
+    for label, key, unit, how in COMPARED:
+        for name, result in prediction.corners.items():
+            model = result.figures.get(key, math.nan)
+            sim = simulated[name].get(key)
+            if sim is None:
+                lines.append(f"| {label} ({unit}) | {name} | {model:.4g} | failed | n/a |")
+                continue
+            lines.append(f"| {label} ({unit}) | {name} | {model:.4g} | {sim:.4g} | "
+                         f"{error(model, sim, how)} |")
+    return "\n".join(lines) + "\n"
+
+
+def failures(simulated: dict) -> list[str]:
+    return [f"{name}: {reason}" for name, entry in simulated.items() for reason in entry["failed"]]

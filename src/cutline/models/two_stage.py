@@ -1,0 +1,419 @@
+"""Miller two-stage op-amp with nulling resistor: gm/ID sizing and predictions at every corner.
+
+Voltages inside the model are taken from the input pair's rail ("frame"): for an NMOS pair that
+is vss, for a PMOS pair vdd, so one set of equations serves both polarities. Predictions are
+mapped back to real voltages on the way out.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cutline.layout import netlist as spice
+from cutline.models.common import (GRID_UM, HEADROOM_V, MIN_FINGER_UM, Conditions, CornerResult,
+                                   Device, ModelError, Op, Prediction, VarReader, clamp_vds, diode,
+                                   fingers, loop_figures, op_at_current, op_at_vgs, read_vars,
+                                   same_fingers, saturation, stamp)
+from cutline.tables.sweep import TableError
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+GROUPS = ("pair", "mirror", "second", "bias")
+SIGNAL = ("XM1", "XM2", "XM3", "XM4", "XM6", "XM7")
+
+# nodes of each instance for an NMOS pair; a PMOS pair swaps vdd and vss
+NODES = {
+    "XM1": "mir inn tail {low}", "XM2": "n1 inp tail {low}",
+    "XM3": "mir mir {high} {high}", "XM4": "n1 mir {high} {high}",
+    "XM5": "tail ibias {low} {low}", "XM6": "out n1 {high} {high}",
+    "XM7": "out ibias {low} {low}", "XM8": "ibias ibias {low} {low}",
+}
+
+
+@dataclass(frozen=True)
+class Vars:
+    pair: str                   # nmos or pmos
+    ibias_ua: float             # magnitude; a PMOS pair draws it out of the pin
+    ratio_tail: int             # M5 / M8 fingers
+    ratio_second: int           # M7 / M8 fingers
+    cc_pf: float
+    rz_gm6: float               # Rz x gm6 at tt_27
+    gm_id: dict[str, float]     # S/A per group
+    l_um: dict[str, float]
+    finger_um: dict[str, float]  # widest finger per group
+
+
+def read(path) -> Vars:
+    data = read_vars(path)
+    r = VarReader(str(path), data)
+    if data.get("topology") != "two_stage":
+        r.fail("topology", f"{data.get('topology')!r}: this model is two_stage")
+    r.used.add("topology")
+    out = Vars(
+        pair=r.word("pair", ("nmos", "pmos")),
+        ibias_ua=r.number("ibias_ua", 1, 100),
+        ratio_tail=r.number("ratio_tail", 1, 20, integer=True),
+        ratio_second=r.number("ratio_second", 1, 40, integer=True),
+        cc_pf=r.number("cc_pf", 0.05, 5),
+        rz_gm6=r.number("rz_gm6", 0, 50),
+        gm_id={g: r.number(f"gm_id.{g}", 3, 30) for g in GROUPS},
+        l_um={g: r.number(f"l_um.{g}", 0.13, 8) for g in GROUPS},
+        finger_um={g: r.number(f"finger_um.{g}", 0.3, 10) for g in GROUPS},
+    )
+    r.finish()
+    return out
+
+
+@dataclass
+class Sizing:
+    pair: str
+    devices: dict[str, Device]
+    rz_l_um: float
+    rz_w_um: float
+    cc_side_um: float
+    ibias_ua: float             # magnitude
+    source: str = ""
+
+    @property
+    def kinds(self):
+        return (NMOS, PMOS) if self.pair == "nmos" else (PMOS, NMOS)
+
+
+# sizing
+
+def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
+    """Widths from gm/ID at the design corner (tt_27)."""
+    pair_kind, load_kind = (NMOS, PMOS) if v.pair == "nmos" else (PMOS, NMOS)
+    vcm = cond.vcm if v.pair == "nmos" else cond.vdd - cond.vcm
+    i8 = v.ibias_ua * 1e-6
+    i1 = v.ratio_tail * i8 / 2
+    i7 = v.ratio_second * i8
+
+    def width(kind, group, current, vds, vsb=0.0):
+        point = tables.at(kind, corner.process, corner.temp_c, v.l_um[group], clamp_vds(vds), vsb,
+                          gm_id=v.gm_id[group])
+        return current / point.id_w * 1e6, point
+
+    try:
+        # bias diode, VDS = VGS
+        vds = 0.5
+        for _ in range(30):
+            w8, point = width(pair_kind, "bias", i8, vds)
+            if abs(point.vgs - vds) < 1e-5:
+                break
+            vds = point.vgs
+        m8 = fingers("XM8", pair_kind, w8, v.l_um["bias"], v.finger_um["bias"])
+        # mirror diode
+        vds = 0.5
+        for _ in range(30):
+            w3, p3 = width(load_kind, "mirror", i1, vds)
+            if abs(p3.vgs - vds) < 1e-5:
+                break
+            vds = p3.vgs
+        # pair, its body on the rail (NMOS) or in its own well on the source (PMOS)
+        vgs1, vsb = 0.35, 0.0
+        for _ in range(30):
+            tail = vcm - vgs1
+            vsb = tail if v.pair == "nmos" else 0.0
+            w1, p1 = width(pair_kind, "pair", i1, cond.vdd - p3.vgs - tail, max(vsb, 0.0))
+            if abs(p1.vgs - vgs1) < 1e-5:
+                break
+            vgs1 = p1.vgs
+        w6, p6 = width(load_kind, "second", i7, cond.vdd - vcm)
+    except TableError as error:
+        raise ModelError(f"sizing at {corner.name}: {error}") from None
+
+    m1 = fingers("XM1", pair_kind, w1, v.l_um["pair"], v.finger_um["pair"])
+    if m1.ng % 2:
+        # an even count for the interdigitated pair: one finger more, each narrower
+        finger = max(MIN_FINGER_UM, round(w1 / (m1.ng + 1) / GRID_UM) * GRID_UM)
+        m1 = Device("XM1", pair_kind, round(finger, 2), m1.ng + 1, m1.l_um)
+    m3 = fingers("XM3", load_kind, w3, v.l_um["mirror"], v.finger_um["mirror"])
+    m6 = fingers("XM6", load_kind, w6, v.l_um["second"], v.finger_um["second"])
+    devices = {
+        "XM1": m1, "XM2": Device("XM2", *vars_of(m1)),
+        "XM3": m3, "XM4": Device("XM4", *vars_of(m3)),
+        "XM5": same_fingers("XM5", m8, m8.ng * v.ratio_tail),
+        "XM6": m6,
+        "XM7": same_fingers("XM7", m8, m8.ng * v.ratio_second),
+        "XM8": m8,
+    }
+    gm6 = p6.gm_id * i7
+    rz_ohm = v.rz_gm6 / gm6
+    rz_l = max(0.5, round(passives.rppd_length_um(rz_ohm) / 0.01) * 0.01) if v.rz_gm6 > 0 else 0.0
+    cc_side = round(passives.cmim_side_um(v.cc_pf * 1e-12) / 0.01) * 0.01
+    return Sizing(v.pair, devices, round(rz_l, 2), 1.0, round(cc_side, 2), v.ibias_ua, "vars")
+
+
+def vars_of(device: Device):
+    return device.kind, device.finger_um, device.ng, device.l_um
+
+
+def from_netlist(path, bias_path=None) -> Sizing:
+    """The sizes of a committed two_stage netlist and its bias.spice."""
+    path = Path(path)
+    try:
+        devs = spice.read(path, "two_stage")
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    missing = [name for name in (*NODES, "XRz", "XCc") if name not in devs]
+    if missing:
+        raise ModelError(f"{path}: no instance {', '.join(missing)}")
+    devices = {}
+    for name in NODES:
+        d = devs[name]
+        try:
+            finger_nm, ng = spice.finger_nm(d)
+        except ValueError as error:
+            raise ModelError(str(error)) from None
+        devices[name] = Device(name, d.model, finger_nm / 1000, ng, round(d.params["l"] * 1e6, 3))
+    pair = "nmos" if devices["XM1"].kind == NMOS else "pmos"
+    bias_path = Path(bias_path) if bias_path else path.with_name("bias.spice")
+    try:
+        text = bias_path.read_text()
+    except OSError as error:
+        raise ModelError(f"{bias_path}: {error.strerror}") from None
+    match = re.search(r"(?m)^\.param\s+ibias_ua\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not match:
+        raise ModelError(f"{bias_path}: no .param ibias_ua line")
+    rz, cc = devs["XRz"], devs["XCc"]
+    if abs(cc.params["w"] - cc.params["l"]) > 1e-12:
+        raise ModelError(f"{path}: XCc is not square")
+    return Sizing(pair, devices, round(rz.params["l"] * 1e6, 3), round(rz.params["w"] * 1e6, 3),
+                  round(cc.params["w"] * 1e6, 3), abs(float(match[1])), str(path))
+
+
+def netlist_text(s: Sizing, title: str) -> str:
+    low, high = ("vss", "vdd") if s.pair == "nmos" else ("vdd", "vss")
+    lines = [f"* two_stage: {title}", ".subckt two_stage inp inn out vdd vss ibias"]
+    for name, nodes in NODES.items():
+        lines.append(s.devices[name].spice(nodes.format(low=low, high=high)))
+    lines += [f"XRz n1 nz vss rppd w={s.rz_w_um:g}u l={s.rz_l_um:g}u b=0",
+              f"XCc nz out cap_cmim w={s.cc_side_um:g}u l={s.cc_side_um:g}u",
+              ".ends two_stage", ""]
+    return "\n".join(lines)
+
+
+def bias_text(s: Sizing, title: str) -> str:
+    signed = s.ibias_ua if s.pair == "nmos" else -s.ibias_ua
+    return f"* bias current of two_stage: {title}\n.param ibias_ua={signed:g}\n"
+
+
+# one corner
+
+def operating_point(s: Sizing, tables, corner, cond: Conditions, vcm_real: float) -> dict[str, Op]:
+    """Every device at one corner and input common mode, the buffer's output at vcm."""
+    d = s.devices
+    vdd = cond.vdd
+    vcm = vcm_real if s.pair == "nmos" else vdd - vcm_real
+    i8 = s.ibias_ua * 1e-6
+    ops = {"XM8": diode(tables, corner, d["XM8"], i8)}
+    vgs8 = ops["XM8"].vgs
+    ops["XM7"] = op_at_vgs(tables, corner, d["XM7"], vgs8, clamp_vds(vcm))
+    i7 = ops["XM7"].id
+    ops["XM6"] = op_at_current(tables, corner, d["XM6"], i7, clamp_vds(vdd - vcm))
+    vgs1, tail = 0.3, 0.3
+    for _ in range(60):
+        tail = vcm - vgs1
+        ops["XM5"] = op_at_vgs(tables, corner, d["XM5"], vgs8, clamp_vds(tail))
+        i1 = ops["XM5"].id / 2
+        ops["XM3"] = diode(tables, corner, d["XM3"], i1)
+        vsb = max(tail, 0.0) if s.pair == "nmos" else 0.0
+        ops["XM1"] = op_at_current(tables, corner, d["XM1"], i1,
+                                   clamp_vds(vdd - ops["XM3"].vgs - tail), min(vsb, 0.6))
+        if abs(ops["XM1"].vgs - vgs1) < 1e-6:
+            break
+        vgs1 = 0.5 * (vgs1 + ops["XM1"].vgs)
+    # the tail's real VDS is kept, so a starved tail shows as a violation
+    ops["XM5"].vds = tail
+    n1 = vdd - ops["XM6"].vgs
+    ops["XM2"] = op_at_current(tables, corner, d["XM2"], i1, clamp_vds(n1 - tail), ops["XM1"].vsb)
+    ops["XM2"].vds = n1 - tail
+    ops["XM4"] = op_at_current(tables, corner, d["XM4"], i1, clamp_vds(ops["XM6"].vgs))
+    ops["XM1"].vds = vdd - ops["XM3"].vgs - tail
+    ops["XM7"].vds = vcm
+    ops["XM6"].vds = vdd - vcm
+    return ops
+
+
+# small-signal circuit: the nodes solved for, the rest being AC ground or driven
+NODES_AC = ("mir", "n1", "nz", "out", "tail", "ibias")
+# instance -> drain, gate, source (AC names); a PMOS pair's rails swap, which AC does not see
+TERMINALS = {
+    "XM1": ("mir", "inn", "tail"), "XM2": ("n1", "inp", "tail"),
+    "XM3": ("mir", "mir", None), "XM4": ("n1", "mir", None),
+    "XM5": ("tail", "ibias", None), "XM6": ("out", "n1", None),
+    "XM7": ("out", "ibias", None), "XM8": ("ibias", "ibias", None),
+}
+
+
+def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray) -> np.ndarray:
+    """Loop gain of the unity-gain buffer, driven at inn with inp at AC ground."""
+    index = {name: k for k, name in enumerate(NODES_AC)}
+    drive = {"inn": 1.0, "inp": 0.0}
+    out = np.empty(len(f), dtype=complex)
+    for n, freq in enumerate(f):
+        w = 2j * math.pi * freq
+        load = w * cload
+        for _ in range(2):
+            y = np.zeros((len(NODES_AC), len(NODES_AC)), dtype=complex)
+            rhs = np.zeros(len(NODES_AC), dtype=complex)
+            for name, terminals in TERMINALS.items():
+                stamp(y, rhs, drive, index, terminals, ops[name], w)
+            a, b, o = index["n1"], index["nz"], index["out"]
+            if rz > 0:
+                for x, z, value in ((a, b, 1 / rz), (b, o, w * cc)):
+                    y[x, x] += value
+                    y[z, z] += value
+                    y[x, z] -= value
+                    y[z, x] -= value
+            else:
+                y[b, b] = 1.0
+                for x, z in ((a, o), (o, a)):
+                    y[x, x] += w * cc
+                    y[x, z] -= w * cc
+            y[o, o] += load
+            v = np.linalg.solve(y, rhs)
+            # M1's gate hangs on out in the closed loop: load out with its gate admittance
+            gate = np.zeros(len(NODES_AC), dtype=complex)
+            grhs = np.zeros(1, dtype=complex)
+            m1 = ops["XM1"]
+            p = m1.point
+            i = m1.id
+            g_in = w * (p.cgg_id + p.cgsol_id + p.cgdol_id) * i
+            g_in -= w * (p.cgd_id + p.cgdol_id) * i * v[index["mir"]]
+            g_in -= (w * (p.cgg_id - p.cgd_id) + w * p.cgsol_id) * i * v[index["tail"]]
+            load = w * cload + g_in
+        out[n] = -v[o]
+    return out
+
+
+FREQ = np.logspace(0, 10, 501)
+
+
+def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
+    """Predicted figures at one corner, and every constraint broken there."""
+    res = CornerResult(corner.name, cond.vcm)
+    try:
+        ops = operating_point(s, tables, corner, cond, cond.vcm)
+    except TableError as error:
+        res.violations.append(f"{corner.name}: {error}")
+        return res
+    res.ops = ops
+    frame = "" if s.pair == "nmos" else " (from vdd)"
+    res.violations += check(s, ops, corner.name + f", vcm {cond.vcm:g} V{frame}")
+    for vin in cond.step:
+        try:
+            step_ops = operating_point(s, tables, corner, cond, vin)
+        except TableError as error:
+            res.violations.append(f"{corner.name}, step end {vin:g} V: {error}")
+            continue
+        res.violations += check(s, step_ops, f"{corner.name}, step end {vin:g} V")
+
+    vdd = cond.vdd
+    rz = passives.rppd_ohm(corner.res, corner.temp_c, s.rz_l_um, s.rz_w_um) if s.rz_l_um > 0 else 0.0
+    cc = passives.cmim_f(corner.cap, corner.temp_c, s.cc_side_um)
+    m1, m3, m5, m6, m7, m8 = (ops[k] for k in ("XM1", "XM3", "XM5", "XM6", "XM7", "XM8"))
+    g = res.figures
+    g["rz_kohm"], g["cc_pf"] = rz / 1e3, cc * 1e12
+    a1 = m1.gm / (ops["XM2"].gds + ops["XM4"].gds)
+    a2 = m6.gm / (m6.gds + m7.gds)
+    g["a1_db"], g["a2_db"] = 20 * math.log10(a1), 20 * math.log10(a2)
+    try:
+        g.update(loop_figures(FREQ, loop_gain(s, ops, rz, cc, cond.load_f, FREQ)))
+    except ModelError as error:
+        res.violations.append(f"{corner.name}: {error}")
+
+    # poles and zero by the usual approximations, Hz
+    c1 = m6.cgg + ops["XM2"].cdd + ops["XM4"].cdd
+    c2 = cond.load_f + m6.cdd + m7.cdd
+    two_pi = 2 * math.pi
+    g["p1_hz"] = (ops["XM2"].gds + ops["XM4"].gds) * (m6.gds + m7.gds) / (m6.gm * cc) / two_pi
+    g["p2_hz"] = m6.gm * cc / (c1 * c2 + cc * (c1 + c2)) / two_pi
+    g["z_hz"] = (1 / (cc * (rz - 1 / m6.gm)) / two_pi) if rz != 1 / m6.gm else math.inf
+    g["ugf_single_pole_mhz"] = m1.gm / (two_pi * cc) / 1e6
+
+    i5 = m5.id
+    g["slew_vus"] = min(i5 / cc, m7.id / (cond.load_f + cc)) / 1e6
+    g["idd_ua"] = (m8.id + i5 + m7.id) * 1e6
+
+    # offset: systematic from VSG3 against VSG6, random by Pelgrom on the pair and the mirror
+    sys_frame = (m3.vgs - m6.vgs) / a1
+    g["vos_sys_mv"] = (sys_frame if s.pair == "nmos" else -sys_frame) * 1e3
+    pair_dev, load_dev = s.devices["XM1"], s.devices["XM3"]
+    avt_p, ab_p = (mismatch[pair_dev.kind][k] for k in ("a_vt_mv_um", "a_beta_pct_um"))
+    avt_l, ab_l = (mismatch[load_dev.kind][k] for k in ("a_vt_mv_um", "a_beta_pct_um"))
+    area_p = pair_dev.w_um * pair_dev.l_um
+    area_l = load_dev.w_um * load_dev.l_um
+    ratio = m3.gm / m1.gm
+    sigma2 = ((avt_p ** 2 / area_p) + ratio ** 2 * (avt_l ** 2 / area_l)
+              + (1e3 * m1.id / m1.gm) ** 2 * ((ab_p / 100) ** 2 / area_p + (ab_l / 100) ** 2 / area_l))
+    g["vos_sigma_mv"] = math.sqrt(sigma2)
+    g["vos_mv"] = abs(g["vos_sys_mv"]) + 3 * g["vos_sigma_mv"]
+
+    # input-referred noise of the pair and the mirror
+    for f_hz, name in ((1e3, "en_1k_nv"), (1e6, "en_1meg_nv")):
+        density = 2 * (m1.noise(f_hz) + m3.noise(f_hz)) / m1.gm ** 2
+        g[name] = math.sqrt(density) * 1e9
+
+    # swing and input range, real volts
+    lo, hi = m7.vdsat, vdd - m6.vdsat
+    in_lo, in_hi = m1.vgs + m5.vdsat, vdd - m3.vgs + m1.vgs - m1.vdsat
+    if s.pair == "pmos":
+        lo, hi, in_lo, in_hi = vdd - hi, vdd - lo, vdd - in_hi, vdd - in_lo
+    g["out_lo_v"], g["out_hi_v"], g["vin_lo_v"], g["vin_hi_v"] = lo, hi, in_lo, in_hi
+    g["tail_headroom_mv"] = (m5.vds - m5.vdsat) * 1e3
+    return res
+
+
+def check(s: Sizing, ops, where: str) -> list[str]:
+    out = saturation(ops, ["XM5"], where + ", tail", HEADROOM_V)
+    return out + saturation(ops, SIGNAL, where)
+
+
+def predict(s: Sizing, spec, tables, passives, mismatch) -> Prediction:
+    cond = Conditions.from_spec(spec)
+    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond) for c in spec.corners}
+    return Prediction(s, corners, area(s))
+
+
+# area
+
+PITCH_UM = 0.38         # PCell finger pitch beyond L
+ACTIV_END_UM = 0.30     # Activ beyond the fingers, both ends together
+MIM_OVER_UM = 0.6       # cmim PCell beyond its plate on each side
+RPPD_W_UM, RPPD_HEAD_UM = 1.4, 1.22   # rppd PCell box: width, length beyond l
+
+
+def activ_width_um(d: Device) -> float:
+    return ACTIV_END_UM + d.ng * (d.l_um + PITCH_UM)
+
+
+def area(s: Sizing, routing: float | None = None) -> dict[str, float]:
+    """Sum of W x L (dummies too), the MIM and rppd areas, and the box estimate (um2)."""
+    d = s.devices
+    dummies = 2 * d["XM1"].finger_um * d["XM1"].l_um
+    gates = sum(x.w_um * x.l_um for x in d.values()) + dummies
+    mim = s.cc_side_um ** 2
+    rppd = s.rz_w_um * s.rz_l_um
+    # footprints: each device's Activ with its gap and a row's straps and tracks
+    foot = 0.0
+    for x in d.values():
+        foot += (activ_width_um(x) + 0.6) * (x.finger_um + ROW_UM)
+    pair = d["XM1"]
+    foot += 2 * (activ_width_um(Device("dummy", pair.kind, pair.finger_um, 1, pair.l_um)) + 0.5) \
+        * (pair.finger_um + ROW_UM)
+    passives = (s.cc_side_um + 2 * MIM_OVER_UM + 1.0) ** 2 + RPPD_W_UM * (s.rz_l_um + RPPD_HEAD_UM)
+    factor = ROUTING if routing is None else routing
+    return {"gate_um2": gates, "mim_um2": mim, "rppd_um2": rppd,
+            "objective_um2": gates + mim + rppd,
+            "footprint_um2": foot + passives,
+            "box_estimate_um2": factor * (foot + passives)}
+
+
+ROW_UM = 2.2            # straps, bar gaps and tracks of a row beyond the finger width
+# fitted on the hand layout: box 78.91 um x 29.07 um = 2293.9 um2 (signoff two_stage.area_um2)
+ROUTING = 1.0
