@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots layout signoff test pending
+.PHONY: all venv tables table-plots fidelity layout signoff test pending
 
 # Until `make size` exists (search:make_flow in signoff/pending) the committed hand-sized design
 # is the only sizing, so `make` lays it out and signs it off. With the search it will run size,
@@ -31,6 +31,15 @@ tables: venv
 # PNGs for doc/tables.md, written to build/tables/plots
 table-plots: venv
 	$(PY) -m cutline tables --jobs $(JOBS) --out build/tables --plots build/tables/plots
+
+# the models beside ngspice at every corner, for doc/model-fidelity.md
+fidelity: tables
+	$(PY) -m cutline model specs/two_stage.yaml --netlist designs/two_stage/two_stage.spice \
+	    --simulate build/fidelity/two_stage --jobs $(JOBS)
+	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_small.yaml \
+	    --simulate build/fidelity/two_stage_small --jobs $(JOBS)
+	$(PY) -m cutline model specs/folded_cascode.yaml --vars tests/cases/vars/folded_cascode.yaml \
+	    --simulate build/fidelity/folded_cascode --jobs $(JOBS)
 
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds

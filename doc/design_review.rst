@@ -5,7 +5,8 @@ These are the findings against two_stage and its flow, each with the case that f
 it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
-built two_stage, and T1 to T3 from building the device tables.
+built two_stage, T1 to T3 from building the device tables, and M1 to M3 from building the
+design-equation models.
 
 Severity is one of three grades:
 
@@ -54,8 +55,10 @@ named shows it).
      - w = 1.165 um with ng = 4 gives 291.25 nm fingers, which the PCell draws without contacts.
      - high
      - Every width is ng fingers on the 10 nm grid, and the layout refuses an off-grid finger.
-     - tests/test_layout_grid.py refuses XM5 with its 291.25 nm finger; model outputs over the
-       search space are not built (model:two_stage)
+     - tests/test_layout_grid.py refuses XM5 with its 291.25 nm finger;
+       tests/test_model_two_stage.py checks the model's fingers (the 1.165 um case comes out
+       as 4 x 0.29 um) and the sizings of four variable files; model outputs sampled over the
+       search space come with the search (search:optuna)
      - part
    * - DR5
      - Halving M6 lowers its gm/ID by about 2 dB and hardly moves the UGF, so a fault that must
@@ -70,8 +73,9 @@ named shows it).
      - high
      - Model holds tail headroom at vcm and both step ends; step 0.5 V to 0.7 V; VSB to 0.6 V.
      - tests/test_spec.py holds the step; the device tables sweep VSB to 0.6 V and
-       tests/test_tables.py holds the VSB edges; the model and the slew and swing benches are
-       not built (model:two_stage, benches:slew, benches:swing)
+       tests/test_tables.py holds the VSB edges; the model checks headroom and saturation at
+       vcm and both step ends at every corner (tests/test_model_two_stage.py); the slew and
+       swing benches are not built (benches:slew, benches:swing)
      - part
    * - DR7
      - Phase at 0 dB of -195 deg wraps to +165 deg and passes an unstable loop; a flat loop gain
@@ -109,8 +113,10 @@ named shows it).
        win the area row.
      - medium
      - Box estimate in the model constrains the area row; best candidates laid out and measured.
-     - none yet (search:objective_box)
-     - open
+     - the box estimate is within 1 %, 8 % and 10 % of three layouts by the layout script
+       (tests/test_model_two_stage.py, doc/model-fidelity.md); its use in the search is not
+       built (search:objective_box)
+     - part
    * - DR12
      - A spec with load_pf 5 is still simulated at the decks' 2 pF and 0.6 V.
      - high
@@ -235,4 +241,28 @@ named shows it).
      - Each VGS curve is used only above its last non-positive point, and the gm/ID range is
        found by walking down from the top of the sweep.
      - tests/test_tables.py, test_every_table_built loads all 30 tables
+     - built
+   * - M1
+     - A small-signal loop with gm, gds and the PSP intrinsic Cgg and Cdd alone read 89.6 deg of
+       phase margin at tt_27 where the loop bench reads 69.2 deg. The 4 um input pair's fT is
+       about 49 MHz, near the UGF, so its transcapacitance Cdg adds about 20 deg of lag.
+     - high
+     - The tables also save cdg, the overlaps cgsol and cgdol and the junction cjd, and each
+       transistor enters the nodal matrix with its quasi-static charges.
+     - doc/model-fidelity.md: phase margin within 1.2 deg of the loop bench at every corner
+     - built
+   * - M2
+     - One of the 40 offset samples at ff_m40 (seed 29) stops on "singular matrix: check node
+       xdut.nz" before gmin stepping converges, and the run reader fails such a run.
+     - low
+     - The fidelity run lists the failed sample and takes the statistic over the 39 that ran;
+       the reader is not loosened.
+     - doc/model-fidelity.md names the sample
+     - built
+   * - M3
+     - The netlist writer put a PMOS pair's body on vdd while the model took it in its own well
+       on the tail, so model and netlist described two circuits.
+     - medium
+     - The writer puts a PMOS pair on tail, and the loop drops its gmb.
+     - tests/test_model_two_stage.py, test_pmos_pair_sits_in_its_own_well
      - built

@@ -30,6 +30,97 @@ def tables(args) -> int:
     return 0
 
 
+BINDING = (("dc_gain", "dc_gain_db", "min"), ("ugf", "ugf_mhz", "min"),
+           ("phase_margin", "pm_deg", "min"), ("supply_current", "idd_ua", "max"),
+           ("offset_3sigma", "vos_mv", "max"))
+SHOWN = ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db", "idd_ua", "vos_mv", "slew_vus", "en_1meg_nv",
+         "vin_lo_v", "vin_hi_v", "out_lo_v", "out_hi_v", "tail_headroom_mv")
+
+
+def model_module(topology):
+    import importlib
+    return importlib.import_module(f"cutline.models.{topology}")
+
+
+def model(args) -> int:
+    from pathlib import Path
+
+    from cutline.models import fidelity
+    from cutline.models.common import Conditions, ModelError
+    from cutline.spec import SpecError, load_spec
+    from cutline.tables import mismatch
+    from cutline.tables.lookup import Tables
+    from cutline.tables.passives import Passives
+    from cutline.tables.sweep import TableError
+
+    try:
+        spec = load_spec(args.spec)
+        cell = Path(args.spec).stem
+        module = model_module(spec.topology)
+        tables = Tables(args.tables)
+        passives = Passives(Path(args.tables) / "passives.json")
+        pelgrom = mismatch.load(Path(args.tables) / "mismatch.json")
+        if args.vars:
+            design = next(c for c in spec.corners if c.name == "tt_27")
+            sizing = module.size(module.read(args.vars), tables, passives,
+                                 Conditions.from_spec(spec), design)
+            source = f"sized by cutline model from {args.vars}"
+        else:
+            sizing = module.from_netlist(args.netlist, args.bias)
+            source = f"read from {args.netlist}"
+        prediction = module.predict(sizing, spec, tables, passives, pelgrom)
+    except (SpecError, ModelError, TableError, StopIteration) as error:
+        print(f"cutline model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{cell}: {source}")
+    print(module.netlist_text(sizing, source))
+    print("area (um2): " + ", ".join(f"{k} {v:.0f}" for k, v in prediction.area.items()))
+    print("\n| corner | " + " | ".join(SHOWN) + " |")
+    print("|---" * (len(SHOWN) + 1) + "|")
+    for name, result in prediction.corners.items():
+        cells = [f"{result.figures[k]:.4g}" if k in result.figures else "-" for k in SHOWN]
+        print(f"| {name} | " + " | ".join(cells) + " |")
+    print()
+    for row, figure, sense in BINDING:
+        try:
+            corner, value = prediction.worst(figure, sense)
+            print(f"worst {row}: {value:.4g} at {corner}")
+        except ModelError as error:
+            print(f"worst {row}: {error}")
+    for violation in prediction.violations:
+        print(f"violation: {violation}")
+    print("feasible" if prediction.feasible else f"not feasible: {len(prediction.violations)} violations")
+
+    written = None
+    if args.write or args.simulate:
+        folder = Path(args.write or args.simulate)
+        # build/ only: designs/ is written by make adopt
+        if "designs" in folder.resolve().parts:
+            print(f"cutline model: {folder}: the model never writes under designs/", file=sys.stderr)
+            return 1
+        folder.mkdir(parents=True, exist_ok=True)
+        written = (folder / f"{cell}.spice", folder / "bias.spice")
+        written[0].write_text(module.netlist_text(sizing, source))
+        written[1].write_text(module.bias_text(sizing, source))
+        print(f"wrote {written[0]} and {written[1]}")
+    if args.simulate:
+        root = Path(__file__).resolve().parents[2]
+        benches = root / "benches" / "two_stage"
+        range_bench = root / "benches" / spec.topology / "range.sp"
+        simulated = fidelity.simulate(benches, written[0], written[1], cell, spec.corners,
+                                      Path(args.simulate) / "runs", jobs=args.jobs,
+                                      range_bench=range_bench)
+        text = fidelity.table(prediction, simulated)
+        failed = fidelity.failures(simulated)
+        samples = ", ".join(f"{k} {v['vos_samples']}" for k, v in simulated.items())
+        report = (text + f"\noffset samples that ran: {samples}\n"
+                  + "".join(f"failed run: {line}\n" for line in failed))
+        (Path(args.simulate) / "fidelity.md").write_text(report)
+        print(report)
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,6 +133,19 @@ def main(argv=None) -> int:
                          help="tiny is the tests' own small table")
     command.add_argument("--plots", metavar="FOLDER", help="also write the PNG plots there")
     command.set_defaults(run=tables)
+
+    command = commands.add_parser("model", help="size or read a design and predict it per corner")
+    command.add_argument("spec")
+    source = command.add_mutually_exclusive_group(required=True)
+    source.add_argument("--vars", help="design variables (YAML or TOML)")
+    source.add_argument("--netlist", help="a sized netlist, with bias.spice beside it")
+    command.add_argument("--bias", help="bias.spice of --netlist, if not beside it")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--write", metavar="FOLDER", help="write the sized netlist and bias.spice")
+    command.add_argument("--simulate", metavar="FOLDER",
+                         help="also run the benches at every corner and compare (writes FOLDER)")
+    command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    command.set_defaults(run=model)
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:

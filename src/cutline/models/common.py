@@ -43,11 +43,14 @@ class Device:
         return f"{self.name} {nodes} {self.kind} w={self.w_um:g}u l={self.l_um:g}u ng={self.ng}"
 
 
-def fingers(name: str, kind: str, w_um: float, l_um: float, finger_max_um: float) -> Device:
-    """ng fingers on the 10 nm grid, each at most finger_max_um and at least the kit minimum."""
+def fingers(name: str, kind: str, w_um: float, l_um: float, finger_um: float,
+            even: bool = False) -> Device:
+    """ng fingers near finger_um wide, each on the 10 nm grid and at least the kit minimum."""
     if not (w_um > 0 and math.isfinite(w_um)):
         raise ModelError(f"{name}: width {w_um!r} um is not a positive number")
-    ng = max(1, math.ceil(w_um / finger_max_um - 1e-9))
+    ng = max(1, round(w_um / finger_um))
+    if even:
+        ng = max(2, 2 * round(w_um / finger_um / 2))
     finger = max(MIN_FINGER_UM, round(w_um / ng / GRID_UM) * GRID_UM)
     return Device(name, kind, round(finger, 2), ng, round(l_um, 3))
 
@@ -244,12 +247,13 @@ class CornerResult:
     ops: dict[str, Op] = field(default_factory=dict)
 
 
-def stamp(y, rhs, drive, index, terminals, op, w):
+def stamp(y, rhs, drive, index, terminals, op, w, body_on_source=False):
     """One transistor, quasi-static: gm, gds, gmb, intrinsic charges, overlaps and junction."""
     p = op.point
     i = op.id
     gm, gds = op.gm, op.gds
-    gmb = p.gmb_gm * gm if terminals[2] is not None else 0.0
+    # the body sits at AC ground unless it is tied to the source (a PMOS pair in its own well)
+    gmb = p.gmb_gm * gm if terminals[2] is not None and not body_on_source else 0.0
     cgg, cgd, cdd, cdg = p.cgg_id * i, p.cgd_id * i, p.cdd_id * i, p.cdg_id * i
     cgsol, cgdol, cjd = p.cgsol_id * i, p.cgdol_id * i, p.cjd_id * i
     d, g, src = terminals

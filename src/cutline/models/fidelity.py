@@ -14,6 +14,7 @@ BENCHES = {
     "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
     "supply": ("idd_ua",),
     "range": ("vin_lo_v", "vin_hi_v"),
+    "noise": ("en_1k_nv", "en_1meg_nv"),
 }
 SAMPLES = 40
 
@@ -106,6 +107,8 @@ COMPARED = (
     ("offset, mean + 3 sigma", "vos_mv", "mV", "ratio"),
     ("input range, low end", "vin_lo_v", "V", "difference"),
     ("input range, high end", "vin_hi_v", "V", "difference"),
+    ("input noise at 1 kHz", "en_1k_nv", "nV/rtHz", "ratio"),
+    ("input noise at 1 MHz", "en_1meg_nv", "nV/rtHz", "ratio"),
 )
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from cutline.layout import netlist as spice
-from cutline.models.common import (GRID_UM, HEADROOM_V, MIN_FINGER_UM, Conditions, CornerResult,
+from cutline.models.common import (HEADROOM_V, Conditions, CornerResult,
                                    Device, ModelError, Op, Prediction, VarReader, clamp_vds, diode,
                                    fingers, loop_figures, op_at_current, op_at_vgs, read_vars,
                                    same_fingers, saturation, stamp)
@@ -24,9 +24,10 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 GROUPS = ("pair", "mirror", "second", "bias")
 SIGNAL = ("XM1", "XM2", "XM3", "XM4", "XM6", "XM7")
 
-# nodes of each instance for an NMOS pair; a PMOS pair swaps vdd and vss
+# nodes of each instance for an NMOS pair; a PMOS pair swaps vdd and vss and sits in its own
+# n-well on tail
 NODES = {
-    "XM1": "mir inn tail {low}", "XM2": "n1 inp tail {low}",
+    "XM1": "mir inn tail {body}", "XM2": "n1 inp tail {body}",
     "XM3": "mir mir {high} {high}", "XM4": "n1 mir {high} {high}",
     "XM5": "tail ibias {low} {low}", "XM6": "out n1 {high} {high}",
     "XM7": "out ibias {low} {low}", "XM8": "ibias ibias {low} {low}",
@@ -43,7 +44,7 @@ class Vars:
     rz_gm6: float               # Rz x gm6 at tt_27
     gm_id: dict[str, float]     # S/A per group
     l_um: dict[str, float]
-    finger_um: dict[str, float]  # widest finger per group
+    finger_um: dict[str, float]  # finger width aimed at per group
 
 
 def read(path) -> Vars:
@@ -126,11 +127,8 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
     except TableError as error:
         raise ModelError(f"sizing at {corner.name}: {error}") from None
 
-    m1 = fingers("XM1", pair_kind, w1, v.l_um["pair"], v.finger_um["pair"])
-    if m1.ng % 2:
-        # an even count for the interdigitated pair: one finger more, each narrower
-        finger = max(MIN_FINGER_UM, round(w1 / (m1.ng + 1) / GRID_UM) * GRID_UM)
-        m1 = Device("XM1", pair_kind, round(finger, 2), m1.ng + 1, m1.l_um)
+    # an even finger count, for the interdigitated pair
+    m1 = fingers("XM1", pair_kind, w1, v.l_um["pair"], v.finger_um["pair"], even=True)
     m3 = fingers("XM3", load_kind, w3, v.l_um["mirror"], v.finger_um["mirror"])
     m6 = fingers("XM6", load_kind, w6, v.l_um["second"], v.finger_um["second"])
     devices = {
@@ -190,7 +188,8 @@ def netlist_text(s: Sizing, title: str) -> str:
     low, high = ("vss", "vdd") if s.pair == "nmos" else ("vdd", "vss")
     lines = [f"* two_stage: {title}", ".subckt two_stage inp inn out vdd vss ibias"]
     for name, nodes in NODES.items():
-        lines.append(s.devices[name].spice(nodes.format(low=low, high=high)))
+        body = "vss" if s.pair == "nmos" else "tail"
+        lines.append(s.devices[name].spice(nodes.format(low=low, high=high, body=body)))
     lines += [f"XRz n1 nz vss rppd w={s.rz_w_um:g}u l={s.rz_l_um:g}u b=0",
               f"XCc nz out cap_cmim w={s.cc_side_um:g}u l={s.cc_side_um:g}u",
               ".ends two_stage", ""]
@@ -262,7 +261,8 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
             y = np.zeros((len(NODES_AC), len(NODES_AC)), dtype=complex)
             rhs = np.zeros(len(NODES_AC), dtype=complex)
             for name, terminals in TERMINALS.items():
-                stamp(y, rhs, drive, index, terminals, ops[name], w)
+                tied = s.pair == "pmos" and name in ("XM1", "XM2")
+                stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
             a, b, o = index["n1"], index["nz"], index["out"]
             if rz > 0:
                 for x, z, value in ((a, b, 1 / rz), (b, o, w * cc)):
@@ -415,5 +415,7 @@ def area(s: Sizing, routing: float | None = None) -> dict[str, float]:
 
 
 ROW_UM = 2.2            # straps, bar gaps and tracks of a row beyond the finger width
-# fitted on the hand layout: box 78.91 um x 29.07 um = 2293.9 um2 (signoff two_stage.area_um2)
-ROUTING = 1.0
+# Rings, ties, trunks and the space the row packing leaves, as one factor on the footprints.
+# Fitted on the hand layout: its box is 78.91 um x 29.07 um = 2293.9 um2 over 1689.8 um2 of
+# footprints (designs/two_stage/two_stage.spice at commit b0f3247).
+ROUTING = 2293.9137 / 1689.78

@@ -1,0 +1,40 @@
+* noise: input-referred noise of the two_stage unity-gain buffer (schematic, not signed off yet)
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+.include ../../designs/two_stage/two_stage.spice
+
+* for runs outside signoff, which writes its own .param vdd ahead of this one (ngspice keeps the first)
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+* bias current
+* ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
+* from ibias to ground, and either way the 1.2 V source carries it.
+.include ../../designs/two_stage/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
+Vinp inp 0 DC 0.6 AC 1
+* unity-gain buffer, inn on out
+Xdut inp out out vdd 0 ibias two_stage
+Cload out 0 2p
+
+.control
+* inoise is the output noise over the gain from Vinp: the buffer's own input noise
+noise v(out) vinp dec 20 10 100meg
+setplot noise1
+let f = real(frequency)
+* with 20 points a decade from 10 Hz, 1 kHz and 1 MHz are points 40 and 100
+if (abs(f[40] / 1e3 - 1) gt 1e-6) or (abs(f[100] / 1e6 - 1) gt 1e-6)
+  echo "en_1k_nv = failed"
+  echo "en_1meg_nv = failed"
+else
+  let en_1k_nv = inoise_spectrum[40] * 1e9
+  let en_1meg_nv = inoise_spectrum[100] * 1e9
+  print en_1k_nv en_1meg_nv
+end
+.endc
+
+.end

@@ -27,6 +27,15 @@ decks, about 30 s on 8 cores) and the Pelgrom coefficients into build/tables/; d
 says what is swept. It runs only the decks of tables that are missing or stale, and CI builds
 all of them. `make table-plots` also writes their plots.
 
+`cutline model specs/two_stage.yaml --vars FILE` sizes two_stage from design variables (gm/ID,
+L and finger width per device group, bias current, mirror ratios, Cc, Rz x gm6; examples in
+tests/cases/vars/) and prints the sizes, the area and the model's figures at every corner with
+each broken headroom or saturation constraint. `--netlist FILE` reads a sized netlist instead,
+`--write FOLDER` writes the netlist and bias.spice (never under designs/), and `--simulate
+FOLDER` also runs the benches at every corner and prints the model beside ngspice. `make
+fidelity` does this for the committed design and two other sizings; doc/model-fidelity.md holds
+the result.
+
 A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
 PDK_ROOT=/opt/pdk, and run `ngspice -b benches/two_stage/loop.sp`. Run this way, a deck uses the
@@ -46,11 +55,11 @@ and supplies its own.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
-| benches/two_stage/ | ngspice decks that signoff runs |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
+| benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
 | tests/ | pytest; tests/cases/ holds the files the tests read, among them a tiny table written by `cutline tables --grid tiny` |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |
