@@ -274,3 +274,32 @@ def test_pmos_pair_sits_in_its_own_well(built, cases):
     assert re.search(r"(?m)^XM1 mir inn tail tail sg13_lv_pmos ", text)
     assert re.search(r"(?m)^XM8 ibias ibias vdd vdd sg13_lv_pmos ", text)
     assert ts.bias_text(s, "test").strip().endswith("ibias_ua=-10")
+
+
+def test_error_forms():
+    assert fidelity.error(110.0, 100.0, "ratio") == "+10.0 %"
+    assert fidelity.error(90.0, 100.0, "ratio") == "-10.0 %"
+    assert fidelity.error(0.52, 0.5, "difference", "V") == "+0.020"
+    assert fidelity.error(60.0, 61.5, "difference", "dB") == "-1.50"
+
+
+def test_a_failed_bench_is_listed_not_read(built, tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for name in ("loop", "offset", "range", "noise"):
+        (benches / f"{name}.sp").write_text((built.root / "benches" / "two_stage" / f"{name}.sp").read_text())
+    # deliberate fault: the supply bench prints no idd_ua
+    text = (built.root / "benches" / "two_stage" / "supply.sp").read_text()
+    (benches / "supply.sp").write_text(text.replace("print idd_ua", "print v(out)"))
+    design = built.root / "designs" / "two_stage"
+    tt = corner(built, "tt_27")
+    simulated = fidelity.simulate(benches, design / "two_stage.spice", design / "bias.spice",
+                                  "two_stage", [tt], tmp_path / "runs", jobs=2, samples=2)
+    assert "idd_ua" not in simulated["tt_27"]
+    assert any(line.startswith("supply:") for line in simulated["tt_27"]["failed"])
+    prediction = ts.predict(hand(built), SimpleNamespace(corners=[tt], supply_v=1.2, load_pf=2,
+                                                         vcm_v=0.6, slew_step_v=(0.5, 0.7)),
+                            built.tables, built.passives, built.mismatch)
+    row = next(line for line in fidelity.table(prediction, simulated).split("\n")
+               if line.startswith("| supply current"))
+    assert "failed" in row

@@ -112,24 +112,26 @@ COMPARED = (
 )
 
 
-def error(model: float, sim: float, how: str) -> str:
+def error(model: float, sim: float, how: str, unit: str = "") -> str:
     if how == "ratio":
         return f"{100 * (model / sim - 1):+.1f} %" if sim else "n/a"
-    return f"{model - sim:+.3g}"
+    return f"{model - sim:+.3f}" if unit == "V" else f"{model - sim:+.2f}"
 
 
 def table(prediction, simulated: dict) -> str:
-    """Markdown rows: each figure at each corner, model, ngspice and the error."""
-    lines = ["| figure | corner | model | ngspice | error |", "|---|---|---|---|---|"]
+    """Markdown: a row a figure, a column a corner, each cell model / ngspice (error)."""
+    names = list(prediction.corners)
+    lines = ["| figure | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for label, key, unit, how in COMPARED:
-        for name, result in prediction.corners.items():
-            model = result.figures.get(key, math.nan)
+        cells = []
+        for name in names:
+            model = prediction.corners[name].figures.get(key, math.nan)
             sim = simulated[name].get(key)
             if sim is None:
-                lines.append(f"| {label} ({unit}) | {name} | {model:.4g} | failed | n/a |")
-                continue
-            lines.append(f"| {label} ({unit}) | {name} | {model:.4g} | {sim:.4g} | "
-                         f"{error(model, sim, how)} |")
+                cells.append(f"{model:.4g} / failed")
+            else:
+                cells.append(f"{model:.4g} / {sim:.4g} ({error(model, sim, how, unit)})")
+        lines.append(f"| {label} ({unit}) | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
