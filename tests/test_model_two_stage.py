@@ -67,8 +67,8 @@ def test_bad_vars_are_refused(cases, tmp_path, change, message):
 
 
 def test_garbled_vars_fail(tmp_path):
-    with pytest.raises(ModelError, match="not readable"):
-        ts.read(write(tmp_path, "gm_id: {pair: [14\n"))
+    with pytest.raises(ModelError, match="line 3: garbled YAML.*from line 2"):
+        ts.read(write(tmp_path, "topology: two_stage\ngm_id: {pair: [14\n"))
     with pytest.raises(ModelError, match="expected a table"):
         ts.read(write(tmp_path, "- 1\n- 2\n"))
     with pytest.raises(ModelError):

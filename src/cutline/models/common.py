@@ -2,11 +2,8 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import yaml
 
 import numpy as np
 
@@ -157,18 +154,12 @@ def worst(values: dict[str, float], sense: str) -> tuple[str, float]:
 # design variables
 
 def read_vars(path) -> dict:
-    path = Path(path)
+    """The top-level table of a YAML or TOML file of design variables."""
+    from cutline.spec import SpecError, read_table
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror or error}") from None
-    try:
-        data = tomllib.loads(text) if path.suffix == ".toml" else yaml.safe_load(text)
-    except (tomllib.TOMLDecodeError, yaml.YAMLError) as error:
-        raise ModelError(f"{path}: not readable: {str(error).splitlines()[0]}") from None
-    if not isinstance(data, dict):
-        raise ModelError(f"{path}: expected a table of design variables")
-    return data
+        return read_table(path)
+    except SpecError as error:
+        raise ModelError(str(error)) from None
 
 
 @dataclass

@@ -1,0 +1,77 @@
+* range: input range of the folded_cascode unity-gain buffer (schematic only, not signed off)
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+.include ../../designs/folded_cascode/folded_cascode.spice
+
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+* bias current
+* ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
+* from ibias to ground, and either way the 1.2 V source carries it.
+.include ../../designs/folded_cascode/bias.spice
+Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
+Vinp inp 0 DC 0.6
+Xdut inp out out vdd 0 ibias folded_cascode
+Cload out 0 2p
+
+.control
+* The device paths are the schematic's, so this deck cannot run on an extracted netlist.
+save all @n.xdut.xm11.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[vdss]
++ @n.xdut.xm2.nsg13_lv_nmos[vdss]
+dc vinp 0 1.2 2m
+let vin = v(inp)
+* index 300 is the 0.6 V common mode of the other benches
+let k0 = 300
+let last = length(vin) - 1
+
+* low end: the tail leaves saturation, V(tail) = VDSsat of M11
+let tail_margin = v(xdut.tail) - @n.xdut.xm11.nsg13_lv_nmos[vdss]
+let k = k0
+while k gt 0
+  if tail_margin[k - 1] lt 0
+    break
+  end
+  let k = k - 1
+end
+let vin_lo_v = vin[k]
+
+* high end: the first of M1 and M2 to leave saturation, V(fold) - V(tail) = VDSsat
+let m1_margin = v(xdut.f1) - v(xdut.tail) - @n.xdut.xm1.nsg13_lv_nmos[vdss]
+let m2_margin = v(xdut.f2) - v(xdut.tail) - @n.xdut.xm2.nsg13_lv_nmos[vdss]
+let pair_margin = (m1_margin + m2_margin - abs(m1_margin - m2_margin)) / 2
+let k = k0
+while k lt last
+  if pair_margin[k + 1] lt 0
+    break
+  end
+  let k = k + 1
+end
+let vin_hi_v = vin[k]
+
+* the same ends where the buffer's error has moved by 1 mV from its value at 0.6 V
+let dev = abs(v(out) - vin - v(out)[k0] + vin[k0])
+let k = k0
+while k gt 0
+  if dev[k - 1] gt 1e-3
+    break
+  end
+  let k = k - 1
+end
+let track_lo_v = vin[k]
+let k = k0
+while k lt last
+  if dev[k + 1] gt 1e-3
+    break
+  end
+  let k = k + 1
+end
+let track_hi_v = vin[k]
+print vin_lo_v vin_hi_v track_lo_v track_hi_v
+.endc
+
+.end
