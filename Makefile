@@ -38,6 +38,8 @@ fidelity: tables
 	    --simulate build/fidelity/two_stage --jobs $(JOBS)
 	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_small.yaml \
 	    --simulate build/fidelity/two_stage_small --jobs $(JOBS)
+	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_pmos.yaml \
+	    --simulate build/fidelity/two_stage_pmos --jobs $(JOBS)
 	$(PY) -m cutline model specs/folded_cascode.yaml --vars tests/cases/vars/folded_cascode.yaml \
 	    --simulate build/fidelity/folded_cascode --jobs $(JOBS)
 
