@@ -5,7 +5,7 @@ These are the findings against two_stage and its flow, each with the case that f
 it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
-built two_stage, T1 to T3 from building the device tables, and M1 to M3 from building the
+built two_stage, T1 to T3 from building the device tables, and M1 to M5 from building the
 design-equation models.
 
 Severity is one of three grades:
@@ -266,3 +266,20 @@ named shows it).
      - The writer puts a PMOS pair on tail, and the loop drops its gmb.
      - tests/test_model_two_stage.py, test_pmos_pair_sits_in_its_own_well
      - built
+   * - M4
+     - At the 0.7 V end of the slew step at ff_125 the folded cascode's XM7 has VDS 153 mV
+       against VDSsat 157 mV in ngspice, while the model leaves it 1 mV of margin, so a
+       search could accept a sizing whose cascode leaves saturation there.
+     - medium
+     - None yet; the search's guard bands and the simulated corners must catch it.
+     - strict xfail test_xm7_out_of_saturation_at_ff_125_step_top;
+       model:folded_cascode:near_edge in signoff/pending
+     - open
+   * - M5
+     - The tables hold one 5 um finger, and the folded cascode's mirror uses 0.48 um fingers,
+       where ngspice gives 44 mV more VGS at ss_m40 than the model.
+     - medium
+     - None yet; a narrow-finger table set would fix it.
+     - strict xfail test_narrow_mirror_vgs_at_ss_m40; model:folded_cascode:narrow in
+       signoff/pending
+     - open

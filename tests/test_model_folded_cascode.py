@@ -10,6 +10,7 @@ from cutline.models import fidelity
 from cutline.models import folded_cascode as fc
 from cutline.models import two_stage as ts
 from cutline.models.common import Conditions, Device, ModelError
+from cutline.ngspice import run_deck
 from cutline.spec import compare_with_limits, load_spec
 from cutline.tables import mismatch
 from cutline.tables.lookup import Tables
@@ -248,3 +249,45 @@ def test_model_against_ngspice_at_tt_27(built, sized, tmp_path):
     assert simulated["failed"] == []
     for key in ("dc_gain_db", "ugf_mhz", "idd_ua"):
         assert prediction.figures[key] == pytest.approx(simulated[key], rel=0.30), key
+
+
+# listed misses (signoff/pending model:folded_cascode:near_edge and :narrow)
+
+@pytest.mark.xfail(strict=True, reason="ngspice has XM7 at VDS 153 mV against VDSsat 157 mV at "
+                                       "the 0.7 V step end at ff_125; the model keeps 1 mV")
+def test_xm7_out_of_saturation_at_ff_125_step_top(built, sized):
+    result = fc.evaluate(sized, built.tables, built.passives, built.mismatch,
+                         corner(built, "ff_125"), built.cond)
+    assert any(v.startswith("ff_125, step end 0.7 V") and "XM7" in v for v in result.violations)
+
+
+OP_DECK = """* mirror VGS of folded_cascode
+.lib cornerMOSlv.lib mos_ss
+.temp -40
+.include {netlist}
+Vdd vdd 0 1.2
+.include {bias}
+Ibias vdd ibias DC {{ibias_ua * 1e-6}}
+Vinp inp 0 DC 0.6
+Xdut inp out out vdd 0 ibias folded_cascode
+Cload out 0 2p
+.control
+op
+let xm9_vgs = abs(@n.xdut.xm9.nsg13_lv_nmos[vgs])
+print xm9_vgs
+.endc
+.end
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="XM9's 0.48 um finger is far from the tables' 5 um "
+                                       "finger: ngspice gives 44 mV more VGS at ss_m40")
+def test_narrow_mirror_vgs_at_ss_m40(built, sized, tmp_path):
+    netlist, bias = tmp_path / "folded_cascode.spice", tmp_path / "bias.spice"
+    netlist.write_text(fc.netlist_text(sized, "test"))
+    bias.write_text(fc.bias_text(sized, "test"))
+    deck = tmp_path / "op.sp"
+    deck.write_text(OP_DECK.format(netlist=netlist, bias=bias))
+    direct = run_deck(deck, tmp_path / "run", want=["xm9_vgs"], timeout_s=120)
+    ops = fc.operating_point(sized, built.tables, corner(built, "ss_m40"), built.cond, 0.6)
+    assert ops["XM9"].vgs == pytest.approx(direct["xm9_vgs"], abs=0.010)

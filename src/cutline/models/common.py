@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -122,6 +123,47 @@ def diode(tables: Tables, corner, device: Device, current: float, vsb: float = 0
             return op
         vds = op.vgs
     raise ModelError(f"{device.name}: diode voltage did not settle at {corner.name}")
+
+
+def diode_width(tables: Tables, corner, kind: str, l_um: float, gm_id: float,
+                current: float) -> tuple[float, Point]:
+    """Width (um) of a diode-connected device at gm_id, with VDS = VGS solved by steps."""
+    vds = 0.5
+    for _ in range(30):
+        point = tables.at(kind, corner.process, corner.temp_c, l_um, clamp_vds(vds), 0.0,
+                          gm_id=gm_id)
+        if abs(point.vgs - vds) < 1e-5:
+            return current / point.id_w * 1e6, point
+        vds = point.vgs
+    raise ModelError(f"a {kind} diode of L {l_um:g} um at gm/ID {gm_id:g}: VGS did not settle "
+                     f"at {corner.name}")
+
+
+def netlist_devices(devs: dict, names) -> dict[str, Device]:
+    """Devices of a netlist read by cutline.layout.netlist, with fingers on the grid."""
+    from cutline.layout import netlist as spice
+    devices = {}
+    for name in names:
+        d = devs[name]
+        try:
+            finger_nm, ng = spice.finger_nm(d)
+        except ValueError as error:
+            raise ModelError(str(error)) from None
+        devices[name] = Device(name, d.model, finger_nm / 1000, ng, round(d.params["l"] * 1e6, 3))
+    return devices
+
+
+def read_bias(netlist: Path, bias_path=None) -> float:
+    """The signed ibias_ua of bias.spice, beside the netlist unless named."""
+    bias_path = Path(bias_path) if bias_path else Path(netlist).with_name("bias.spice")
+    try:
+        text = bias_path.read_text()
+    except OSError as error:
+        raise ModelError(f"{bias_path}: {error.strerror}") from None
+    match = re.search(r"(?m)^\.param\s+ibias_ua\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not match:
+        raise ModelError(f"{bias_path}: no .param ibias_ua line")
+    return float(match[1])
 
 
 def clamp_vds(vds: float) -> float:
@@ -267,6 +309,40 @@ def stamp(y, rhs, drive, index, terminals, op, w, body_on_source=False):
                 y[r, index[name]] += value
             elif name in drive:
                 rhs[r] -= value * drive[name]
+
+
+FREQ = np.logspace(0, 10, 501)
+
+
+def checked(result, solve, check, corner, cond, frame=""):
+    """Solve at vcm and at both step ends, keeping every broken constraint in result.
+
+    Returns the operating point at vcm, or None when it could not be solved.
+    """
+    points = [(cond.vcm, f"vcm {cond.vcm:g} V{frame}")]
+    points += [(vin, f"step end {vin:g} V") for vin in cond.step]
+    ops = None
+    for k, (vin, where) in enumerate(points):
+        try:
+            found = solve(vin)
+        except (TableError, ModelError) as error:
+            result.violations.append(f"{corner.name}, {where}: {error}")
+            if k == 0:
+                return None
+            continue
+        result.violations += check(found, f"{corner.name}, {where}")
+        if k == 0:
+            ops = found
+    return ops
+
+
+def gate_admittance(op: Op, w, v_drain, v_source):
+    """Current into a gate per volt on it, its drain and source at v_drain and v_source."""
+    p, i = op.point, op.id
+    current = w * (p.cgg_id + p.cgsol_id + p.cgdol_id) * i
+    current -= w * (p.cgd_id + p.cgdol_id) * i * v_drain
+    current -= w * (p.cgg_id - p.cgd_id + p.cgsol_id) * i * v_source
+    return current
 
 
 def loop_figures(f: np.ndarray, t: np.ndarray) -> dict[str, float]:

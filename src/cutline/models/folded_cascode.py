@@ -2,17 +2,17 @@
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cutline.layout import netlist as spice
-from cutline.models.common import (HEADROOM_V, MIN_FINGER_UM, Conditions, CornerResult,
-                                   Device, ModelError, Op, Prediction, VarReader, clamp_vds, diode,
-                                   fingers, loop_figures, op_at_current, op_at_vgs, read_vars,
-                                   same_fingers, saturation, stamp)
+from cutline.models.common import (FREQ, HEADROOM_V, MIN_FINGER_UM, checked, clamp_vds, Conditions,
+                                   CornerResult, Device, diode, diode_width, fingers,
+                                   gate_admittance, loop_figures, ModelError, Op, op_at_current,
+                                   op_at_vgs, netlist_devices, Prediction, read_bias, read_vars,
+                                   same_fingers, saturation, stamp, VarReader)
 from cutline.models.two_stage import ROUTING, ROW_UM, activ_width_um
 from cutline.tables.sweep import TableError
 
@@ -101,18 +101,9 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
         point = at(kind, group, vds, vsb, gm_id=v.gm_id[group])
         return current / point.id_w * 1e6, point
 
-    def diode_width(kind, group):
-        vds = 0.5
-        for _ in range(30):
-            w, point = width(kind, group, ib, vds)
-            if abs(point.vgs - vds) < 1e-5:
-                return w, point
-            vds = point.vgs
-        raise ModelError(f"sizing at {corner.name}: the {group} diode voltage did not settle")
-
     try:
-        wb1, _ = diode_width(NMOS, "bias")
-        wb3, _ = diode_width(PMOS, "source")
+        wb1, _ = diode_width(tables, corner, NMOS, v.l_um["bias"], v.gm_id["bias"], ib)
+        wb3, _ = diode_width(tables, corner, PMOS, v.l_um["source"], v.gm_id["source"], ib)
 
         # mirror and its cascode, input side: d1 = VGS9
         s1 = v.vds_mirror_v
@@ -185,28 +176,16 @@ def from_netlist(path, bias_path=None) -> Sizing:
     extra = [name for name in devs if name not in NODES]
     if extra:
         raise ModelError(f"{path}: instance {', '.join(extra)} is not in the {CELL} model")
-    devices = {}
     for name, nodes in NODES.items():
-        d = devs[name]
-        if d.nodes != nodes.split():
-            raise ModelError(f"{path}: {name} is on {' '.join(d.nodes)}, the model has {nodes}")
-        try:
-            finger_nm, ng = spice.finger_nm(d)
-        except ValueError as error:
-            raise ModelError(str(error)) from None
-        devices[name] = Device(name, d.model, finger_nm / 1000, ng, round(d.params["l"] * 1e6, 3))
-    bias_path = Path(bias_path) if bias_path else path.with_name("bias.spice")
-    try:
-        text = bias_path.read_text()
-    except OSError as error:
-        raise ModelError(f"{bias_path}: {error.strerror}") from None
-    match = re.search(r"(?m)^\.param\s+ibias_ua\s*=\s*([-+0-9.eE]+)\s*$", text)
-    if not match:
-        raise ModelError(f"{bias_path}: no .param ibias_ua line")
-    if float(match[1]) <= 0:
-        raise ModelError(f"{bias_path}: ibias_ua {match[1]}: the NMOS bias diode needs a current "
-                         "into the pin (a positive value)")
-    return Sizing(devices, float(match[1]), str(path))
+        if devs[name].nodes != nodes.split():
+            raise ModelError(f"{path}: {name} is on {' '.join(devs[name].nodes)}, the model has "
+                             f"{nodes}")
+    devices = netlist_devices(devs, NODES)
+    ibias = read_bias(path, bias_path)
+    if ibias <= 0:
+        raise ModelError(f"{bias_path or path.with_name('bias.spice')}: ibias_ua {ibias:g}: the "
+                         "NMOS bias diode needs a current into the pin (a positive value)")
+    return Sizing(devices, ibias, str(path))
 
 
 def netlist_text(s: Sizing, title: str) -> str:
@@ -325,7 +304,6 @@ def loop_gain(ops, cload: float, f: np.ndarray) -> np.ndarray:
     index = {name: k for k, name in enumerate(NODES_AC)}
     drive = {"inn": 1.0, "inp": 0.0}
     o, f2, tail = index["out"], index["f2"], index["tail"]
-    p, i = ops["XM2"].point, ops["XM2"].id
     out = np.empty(len(f), dtype=complex)
     for n, freq in enumerate(f):
         w = 2j * math.pi * freq
@@ -339,34 +317,19 @@ def loop_gain(ops, cload: float, f: np.ndarray) -> np.ndarray:
             y_load[o, o] += load
             v = np.linalg.solve(y_load, rhs)
             # XM2's gate hangs on out in the closed loop: load out with its gate admittance
-            g_in = w * (p.cgg_id + p.cgsol_id + p.cgdol_id) * i
-            g_in -= w * (p.cgd_id + p.cgdol_id) * i * v[f2]
-            g_in -= (w * (p.cgg_id - p.cgd_id) + w * p.cgsol_id) * i * v[tail]
-            load = w * cload + g_in
+            load = w * cload + gate_admittance(ops["XM2"], w, v[f2], v[tail])
         out[n] = -v[o]
     return out
-
-
-FREQ = np.logspace(0, 10, 501)
 
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
     """Predicted figures at one corner, and every constraint broken there."""
     res = CornerResult(corner.name, cond.vcm)
-    try:
-        ops = operating_point(s, tables, corner, cond, cond.vcm)
-    except (TableError, ModelError) as error:
-        res.violations.append(f"{corner.name}, vcm {cond.vcm:g} V: {error}")
+    ops = checked(res, lambda vin: operating_point(s, tables, corner, cond, vin), check, corner,
+                  cond)
+    if ops is None:
         return res
     res.ops = ops
-    res.violations += check(ops, f"{corner.name}, vcm {cond.vcm:g} V")
-    for vin in cond.step:
-        try:
-            step_ops = operating_point(s, tables, corner, cond, vin)
-        except (TableError, ModelError) as error:
-            res.violations.append(f"{corner.name}, step end {vin:g} V: {error}")
-            continue
-        res.violations += check(step_ops, f"{corner.name}, step end {vin:g} V")
 
     vdd = cond.vdd
     v = node_voltages(ops, vdd, cond.vcm)

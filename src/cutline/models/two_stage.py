@@ -7,17 +7,17 @@ mapped back to real voltages on the way out.
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cutline.layout import netlist as spice
-from cutline.models.common import (HEADROOM_V, Conditions, CornerResult,
-                                   Device, ModelError, Op, Prediction, VarReader, clamp_vds, diode,
-                                   fingers, loop_figures, op_at_current, op_at_vgs, read_vars,
-                                   same_fingers, saturation, stamp)
+from cutline.models.common import (FREQ, HEADROOM_V, checked, clamp_vds, Conditions, CornerResult,
+                                   Device, diode, diode_width, fingers, gate_admittance,
+                                   loop_figures, ModelError, Op, op_at_current, op_at_vgs,
+                                   netlist_devices, Prediction, read_bias, read_vars, same_fingers,
+                                   saturation, stamp, VarReader)
 from cutline.tables.sweep import TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -99,21 +99,9 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
         return current / point.id_w * 1e6, point
 
     try:
-        # bias diode, VDS = VGS
-        vds = 0.5
-        for _ in range(30):
-            w8, point = width(pair_kind, "bias", i8, vds)
-            if abs(point.vgs - vds) < 1e-5:
-                break
-            vds = point.vgs
+        w8, _ = diode_width(tables, corner, pair_kind, v.l_um["bias"], v.gm_id["bias"], i8)
         m8 = fingers("XM8", pair_kind, w8, v.l_um["bias"], v.finger_um["bias"])
-        # mirror diode
-        vds = 0.5
-        for _ in range(30):
-            w3, p3 = width(load_kind, "mirror", i1, vds)
-            if abs(p3.vgs - vds) < 1e-5:
-                break
-            vds = p3.vgs
+        w3, p3 = diode_width(tables, corner, load_kind, v.l_um["mirror"], v.gm_id["mirror"], i1)
         # pair, its body on the rail (NMOS) or in its own well on the source (PMOS)
         vgs1, vsb = 0.35, 0.0
         for _ in range(30):
@@ -160,28 +148,14 @@ def from_netlist(path, bias_path=None) -> Sizing:
     missing = [name for name in (*NODES, "XRz", "XCc") if name not in devs]
     if missing:
         raise ModelError(f"{path}: no instance {', '.join(missing)}")
-    devices = {}
-    for name in NODES:
-        d = devs[name]
-        try:
-            finger_nm, ng = spice.finger_nm(d)
-        except ValueError as error:
-            raise ModelError(str(error)) from None
-        devices[name] = Device(name, d.model, finger_nm / 1000, ng, round(d.params["l"] * 1e6, 3))
+    devices = netlist_devices(devs, NODES)
     pair = "nmos" if devices["XM1"].kind == NMOS else "pmos"
-    bias_path = Path(bias_path) if bias_path else path.with_name("bias.spice")
-    try:
-        text = bias_path.read_text()
-    except OSError as error:
-        raise ModelError(f"{bias_path}: {error.strerror}") from None
-    match = re.search(r"(?m)^\.param\s+ibias_ua\s*=\s*([-+0-9.eE]+)\s*$", text)
-    if not match:
-        raise ModelError(f"{bias_path}: no .param ibias_ua line")
+    ibias = read_bias(path, bias_path)
     rz, cc = devs["XRz"], devs["XCc"]
     if abs(cc.params["w"] - cc.params["l"]) > 1e-12:
         raise ModelError(f"{path}: XCc is not square")
     return Sizing(pair, devices, round(rz.params["l"] * 1e6, 3), round(rz.params["w"] * 1e6, 3),
-                  round(cc.params["w"] * 1e6, 3), abs(float(match[1])), str(path))
+                  round(cc.params["w"] * 1e6, 3), abs(ibias), str(path))
 
 
 def netlist_text(s: Sizing, title: str) -> str:
@@ -278,40 +252,20 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
             y[o, o] += load
             v = np.linalg.solve(y, rhs)
             # M1's gate hangs on out in the closed loop: load out with its gate admittance
-            gate = np.zeros(len(NODES_AC), dtype=complex)
-            grhs = np.zeros(1, dtype=complex)
-            m1 = ops["XM1"]
-            p = m1.point
-            i = m1.id
-            g_in = w * (p.cgg_id + p.cgsol_id + p.cgdol_id) * i
-            g_in -= w * (p.cgd_id + p.cgdol_id) * i * v[index["mir"]]
-            g_in -= (w * (p.cgg_id - p.cgd_id) + w * p.cgsol_id) * i * v[index["tail"]]
-            load = w * cload + g_in
+            load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]])
         out[n] = -v[o]
     return out
-
-
-FREQ = np.logspace(0, 10, 501)
 
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
     """Predicted figures at one corner, and every constraint broken there."""
     res = CornerResult(corner.name, cond.vcm)
-    try:
-        ops = operating_point(s, tables, corner, cond, cond.vcm)
-    except TableError as error:
-        res.violations.append(f"{corner.name}: {error}")
+    frame = "" if s.pair == "nmos" else " (from vdd)"
+    ops = checked(res, lambda vin: operating_point(s, tables, corner, cond, vin),
+                  lambda found, where: check(s, found, where), corner, cond, frame)
+    if ops is None:
         return res
     res.ops = ops
-    frame = "" if s.pair == "nmos" else " (from vdd)"
-    res.violations += check(s, ops, corner.name + f", vcm {cond.vcm:g} V{frame}")
-    for vin in cond.step:
-        try:
-            step_ops = operating_point(s, tables, corner, cond, vin)
-        except TableError as error:
-            res.violations.append(f"{corner.name}, step end {vin:g} V: {error}")
-            continue
-        res.violations += check(s, step_ops, f"{corner.name}, step end {vin:g} V")
 
     vdd = cond.vdd
     rz = passives.rppd_ohm(corner.res, corner.temp_c, s.rz_l_um, s.rz_w_um) if s.rz_l_um > 0 else 0.0

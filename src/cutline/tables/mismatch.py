@@ -1,9 +1,7 @@
 """Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos from the kit's mismatch sections."""
 from __future__ import annotations
 
-import json
 import math
-import os
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -11,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from cutline.ngspice import NgspiceError, run_deck
-from cutline.tables.sweep import (DEVICES, TableError, comparable, deck_hash, kit_version,
-                                  ngspice_version)
+from cutline.tables.sweep import (DEVICES, comparable, deck_hash, json_current, kit_version,
+                                  ngspice_version, read_json, TableError, write_json)
 
 
 @dataclass(frozen=True)
@@ -127,13 +125,9 @@ def build(out="build/tables", run: MismatchRun = RUN, log=sys.stderr) -> bool:
     out = Path(out)
     path = out / "mismatch.json"
     header = comparable(expected_header(run))
-    if path.is_file():
-        try:
-            if json.loads(path.read_text()).get("header") == header:
-                print("mismatch: up to date", file=log, flush=True)
-                return False
-        except (OSError, ValueError):
-            pass
+    if json_current(path, header):
+        print("mismatch: up to date", file=log, flush=True)
+        return False
     result = {"header": header, "convention": "sigma of the difference of a pair = A / sqrt(W L)"}
     for device in run.devices:
         folder = out / "runs" / f"mismatch_{device}"
@@ -150,23 +144,14 @@ def build(out="build/tables", run: MismatchRun = RUN, log=sys.stderr) -> bool:
         result[device] = pelgrom(sizes) | {"sizes": sizes}
         print(f"mismatch: {device} A_VT {result[device]['a_vt_mv_um']:.2f} mV um, "
               f"A_beta {result[device]['a_beta_pct_um']:.3f} % um", file=log, flush=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(partial, path)
+    write_json(path, result)
     return True
 
 
 def load(path="build/tables/mismatch.json", run: MismatchRun = RUN) -> dict:
     """The Pelgrom coefficients, refused when missing, garbled or stale."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no mismatch table (make tables builds it)")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise TableError(f"{path}: not readable ({error})") from None
-    if not isinstance(data, dict) or data.get("header") != comparable(expected_header(run)):
-        raise TableError(f"{path}: stale or garbled header (make tables rebuilds it)")
+    data = read_json(path, comparable(expected_header(run)), "mismatch table")
     for device in run.devices:
         entry = data.get(device)
         if not isinstance(entry, dict) or not all(

@@ -1,15 +1,14 @@
 """rppd and cap_cmim values at each resistor and capacitor corner and temperature."""
 from __future__ import annotations
 
-import json
 import math
-import os
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from cutline.ngspice import NgspiceError, run_deck
-from cutline.tables.sweep import TableError, comparable, deck_hash, kit_version, ngspice_version
+from cutline.tables.sweep import (comparable, deck_hash, json_current, kit_version,
+                                  ngspice_version, read_json, TableError, write_json)
 
 
 @dataclass(frozen=True)
@@ -82,13 +81,9 @@ def build(out="build/tables", run: PassiveRun = RUN, log=sys.stderr) -> bool:
     out = Path(out)
     path = out / "passives.json"
     header = comparable(expected_header(run))
-    if path.is_file():
-        try:
-            if json.loads(path.read_text()).get("header") == header:
-                print("passives: up to date", file=log, flush=True)
-                return False
-        except (OSError, ValueError):
-            pass
+    if json_current(path, header):
+        print("passives: up to date", file=log, flush=True)
+        return False
     result = {"header": header}
     for section in run.sections:
         for temp in run.temps_c:
@@ -102,9 +97,7 @@ def build(out="build/tables", run: PassiveRun = RUN, log=sys.stderr) -> bool:
             except NgspiceError as error:
                 raise TableError(f"{folder}: {error}") from None
             result[key(section, temp)] = fit(run, figures) | {"figures": figures}
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(result, indent=1) + "\n")
-    os.replace(partial, path)
+    write_json(path, result)
     print(f"passives: {len(run.sections) * len(run.temps_c)} decks", file=log, flush=True)
     return True
 
@@ -114,14 +107,7 @@ class Passives:
 
     def __init__(self, path="build/tables/passives.json", run: PassiveRun = RUN):
         path = Path(path)
-        if not path.is_file():
-            raise TableError(f"{path}: no passives table (make tables builds it)")
-        try:
-            data = json.loads(path.read_text())
-        except (OSError, ValueError) as error:
-            raise TableError(f"{path}: not readable ({error})") from None
-        if not isinstance(data, dict) or data.get("header") != comparable(expected_header(run)):
-            raise TableError(f"{path}: stale or garbled header (make tables rebuilds it)")
+        data = read_json(path, comparable(expected_header(run)), "passives table")
         self.path, self.run, self.data = path, run, data
 
     def entry(self, section: str, temp_c: float) -> dict:

@@ -186,6 +186,35 @@ def comparable(header: dict) -> dict:
     return json.loads(json.dumps(header))
 
 
+def json_current(path: Path, header: dict) -> bool:
+    """True when the JSON table at path carries exactly this header."""
+    try:
+        return json.loads(path.read_text()).get("header") == header
+    except (OSError, ValueError, AttributeError):
+        return False
+
+
+def read_json(path: Path, header: dict, what: str) -> dict:
+    """A JSON table, refused when missing, unreadable or written by another deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no {what} (make tables builds it)")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise TableError(f"{path}: not readable ({error})") from None
+    if not isinstance(data, dict) or data.get("header") != header:
+        raise TableError(f"{path}: stale or garbled header (make tables rebuilds it)")
+    return data
+
+
+def write_json(path: Path, data: dict):
+    # beside, then renamed, so a killed build leaves no half-written table
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    os.replace(partial, path)
+
+
 # runs
 
 def read_sweep(folder: Path, grid: Grid, k: int) -> dict[str, np.ndarray]:

@@ -32,8 +32,9 @@ L and finger width per device group, bias current, mirror ratios, Cc, Rz x gm6; 
 tests/cases/vars/) and prints the sizes, the area and the model's figures at every corner with
 each broken headroom or saturation constraint. `--netlist FILE` reads a sized netlist instead,
 `--write FOLDER` writes the netlist and bias.spice (never under designs/), and `--simulate
-FOLDER` also runs the benches at every corner and prints the model beside ngspice. `make
-fidelity` does this for the committed design and two other sizings; doc/model-fidelity.md holds
+FOLDER` also runs the benches at every corner and prints the model beside ngspice. The same
+command sizes the folded cascode from specs/folded_cascode.yaml. `make fidelity` does this for
+the committed design, three other sizings and the folded cascode; doc/model-fidelity.md holds
 the result.
 
 A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
@@ -54,7 +55,7 @@ and supplies its own.
 
 | path | holds |
 |---|---|
-| specs/ | specification files, YAML or TOML, one schema |
+| specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml |
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
