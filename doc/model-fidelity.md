@@ -32,6 +32,9 @@ The other figures come from the usual equations with the corner's device values:
 | input range | VGS1 + VDSsat5 (the tail stays saturated) to VDD - VSG3 + VGS1 - VDSsat1 (M1 stays saturated) |
 | output swing | VDSsat7 to VDD - VDSsat6 |
 
+The folded cascode's model works the same way, with its own nodes (the folding nodes, the
+cascode sources and the mirror gate) in the matrix.
+
 Rz and Cc at each corner come from build/tables/passives.json (rppd and cmim at every resistor
 and capacitor corner and temperature). The model holds, at every corner and at vcm and both
 ends of the slew step, the tail's VDS at VDSsat + 50 mV or more and every signal device in
@@ -51,7 +54,7 @@ M1 (high end) leaves saturation, read from the device paths over a DC sweep of t
 
 Each cell below reads model / ngspice (error). The error is the difference for dB, degrees and
 volts, and the ratio for the rest. The tables are the fidelity.md files that `make fidelity`
-wrote at commit 2ac2c9b on this machine (8 cores, JOBS=4).
+wrote at commit d300f7e on this machine (8 cores, JOBS=4).
 
 ## two_stage, committed sizes
 
@@ -152,11 +155,12 @@ because its formula does not see the output leaving the cascodes' range.
 
 The model reports three violations, XM8 (the output-side NMOS cascode) out of saturation at the
 0.5 V step end at 125 C (153, 150 and 156 mV against 160 mV). Direct ngspice operating points,
-run while the sizing was chosen, agree (133, 118 and 149 mV). It misses one that ngspice shows: XM7 at the 0.7 V step end at ff_125 has
-153 mV against 157 mV in ngspice, where the model leaves 1 mV of margin. The mirror devices
-(XM9, XM10, 0.48 um) and the vcn diode (0.43 um) are far narrower than the tables' 5 um finger;
-at ss_m40 ngspice gives XM9 0.653 V of VGS against the model's 0.609 V. Both stand in signoff/pending
-(model:folded_cascode:near_edge, model:folded_cascode:narrow).
+run while the sizing was chosen, agree (133, 118 and 149 mV). It misses one that ngspice shows:
+XM7 at the 0.7 V step end at ff_125 has 153 mV against 157 mV in ngspice, where the model leaves
+1 mV of margin. The mirror devices (XM9, XM10, 0.48 um) and the vcn diode (0.43 um) are far
+narrower than the tables' 5 um finger, and at ss_m40 ngspice gives XM9 0.653 V of VGS against
+the model's 0.609 V. Both are strict xfail tests in tests/test_model_folded_cascode.py and rows
+of signoff/pending (model:folded_cascode:near_edge, model:folded_cascode:narrow).
 
 ## Box estimate
 
@@ -164,8 +168,8 @@ The layout box is estimated from the device footprints (Activ width at the PCell
 of L + 0.38 um plus 0.3 um, with a row gap, times the finger width plus 2.2 um of straps and
 tracks), the MIM with its 0.6 um enclosure and the rppd, times one routing factor. That factor,
 1.3575, was fitted on the hand layout. The other three rows are layouts drawn by the layout
-script from model-sized netlists (tests/test_model_two_stage.py, test_box_estimate_against_the_layout,
-at commit 2ac2c9b).
+script from model-sized netlists (test_box_estimate_against_the_layout in
+tests/test_model_two_stage.py, at commit d300f7e).
 
 | sizing | sum of W x L + MIM + rppd | box estimate | laid-out box | error |
 |---|---|---|---|---|
@@ -174,8 +178,9 @@ at commit 2ac2c9b).
 | tests/cases/vars/two_stage_small.yaml | 523 um2 | 1182 um2 | 1284 um2 | -8.0 % |
 | tests/cases/vars/two_stage_large.yaml | 1079 um2 | 2173 um2 | 2407 um2 | -9.7 % |
 
-The estimate runs low on the two layouts away from the fitting point, because the rings and
-the trunk channel do not shrink with the devices; the test holds each within 15 %. The folded
+The estimate runs low on the two layouts away from the fitting point. The likely cause is that
+the rings and the trunk channel do not shrink with the devices, which has not been measured on
+its own. The test holds each within 15 %. The folded
 cascode is not laid out, so its box estimate (2352 um2) reuses this factor unchecked.
 
 ## What the comparison does not cover
