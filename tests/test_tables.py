@@ -3,6 +3,7 @@ import json
 import math
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,10 +18,12 @@ NMOS = "sg13_lv_nmos"
 TINY_NAME = "sg13_lv_nmos_tt_27.npz"
 
 
-@pytest.fixture
-def tiny_folder(cases):
-    # written by `cutline tables --grid tiny --out FOLDER` and copied here
-    return cases / "tables"
+@pytest.fixture(scope="session")
+def tiny_folder():
+    # The tests write their own tiny table, real ngspice runs on a coarse grid, once a session.
+    folder = Path(__file__).parent / "cases" / "tables"
+    sweep.build(TINY, folder, jobs=2)
+    return folder
 
 
 @pytest.fixture
@@ -51,7 +54,7 @@ def test_tiny_table_is_current(tiny):
     assert tiny.values["id_w"].shape == (2, 2, 3, 25)
 
 
-def test_tiny_table_rebuilds_equal(tiny_folder, tmp_path):
+def test_tiny_table_builds_the_same_twice(tiny_folder, tmp_path):
     sweep.build(TINY, tmp_path, jobs=1)
     with np.load(tmp_path / TINY_NAME) as new, np.load(tiny_folder / TINY_NAME) as old:
         assert str(new["header"]) == str(old["header"])

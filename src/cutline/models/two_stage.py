@@ -1,9 +1,4 @@
-"""Miller two-stage op-amp with nulling resistor: gm/ID sizing and predictions at every corner.
-
-Voltages inside the model are taken from the input pair's rail ("frame"): for an NMOS pair that
-is vss, for a PMOS pair vdd, so one set of equations serves both polarities. Predictions are
-mapped back to real voltages on the way out.
-"""
+"""Miller two-stage op-amp with nulling resistor: gm/ID sizing and predictions per corner."""
 from __future__ import annotations
 
 import math
@@ -179,6 +174,8 @@ def bias_text(s: Sizing, title: str) -> str:
 
 def operating_point(s: Sizing, tables, corner, cond: Conditions, vcm_real: float) -> dict[str, Op]:
     """Every device at one corner and input common mode, the buffer's output at vcm."""
+    # Voltages here are taken from the pair's rail, vss for an NMOS pair and vdd for a PMOS
+    # pair, so one set of equations serves both polarities.
     d = s.devices
     vdd = cond.vdd
     vcm = vcm_real if s.pair == "nmos" else vdd - vcm_real

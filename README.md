@@ -60,7 +60,7 @@ and supplies its own.
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
-| tests/ | pytest; tests/cases/ holds the files the tests read, among them a tiny table written by `cutline tables --grid tiny` |
+| tests/ | pytest; tests/cases/ holds the files the tests read; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

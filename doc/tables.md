@@ -119,8 +119,8 @@ pair, sigma of the difference = A / sqrt(W L).
 
 The per-size A_VT stays within 3 % of the fit for both devices, so the threshold spread scales as
 Pelgrom says. A_beta is above the factuo card because the kit also draws W and L with a fixed
-spread of 4 nm and 2 nm, which does not scale with area. For the NMOS at 1/0.5 um the sum
-by hand (factuo plus dW/W plus dL/L) is 0.91 % um against the 0.86 % um measured. The test
+spread of 4 nm and 2 nm, which does not scale with area. For the NMOS at 1/0.5 um the three
+card terms (factuo, dW/W and dL/L) add up to 0.91 % um against the 0.86 % um measured. The test
 holds A_VT within 10 % of the card figure.
 
 ## Plots
