@@ -20,7 +20,7 @@ TINY_NAME = "sg13_lv_nmos_tt_27.npz"
 
 @pytest.fixture(scope="session")
 def tiny_folder():
-    # The tests write their own tiny table, real ngspice runs on a coarse grid, once a session.
+    # The tests write their own tiny table, real ngspice runs on a coarse grid, once a pytest run.
     folder = Path(__file__).parent / "cases" / "tables"
     sweep.build(TINY, folder, jobs=2)
     return folder
