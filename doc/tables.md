@@ -23,7 +23,8 @@ For the PMOS every voltage is applied with the opposite sign, and the tables and
 speak of magnitudes (VSG, VSD, VBS). One deck covers one (device, process, temperature, L): four
 nested DC sweeps, VGS inside VDS, one per VSB. That is 5,808 points a deck and 360 decks in all.
 At every point the deck saves the PSP operating-point values ids, gm, gds, gmb, cgg, cgs, cgd,
-cdd, vth, vdss, sid and sfl of the device instance. The table file
+cdd, cdg (the transcapacitance), cgsol and cgdol (the overlaps), cjd (the drain junction of the
+one finger), vth, vdss, sid and sfl of the device instance. The table file
 (build/tables/DEVICE_PROCESS_TEMP.npz, for example sg13_lv_nmos_ss_m40.npz) holds them as arrays
 over (L, VSB, VDS, VGS) with a JSON header that names the ngspice version, the kit's CHANGELOG
 heading with a hash of its MOS model files, the grid and the hash of the 12 decks.
@@ -37,9 +38,9 @@ write today and runs only the tables that differ, so a second `make tables` runs
 
 | run | decks | wall time |
 |---|---|---|
-| `make tables JOBS=2`, clean clone at /work/tb2 | 360 sweeps + 2 mismatch decks | 74 s (64 s of sweeps) |
-| `make tables JOBS=8`, same clone, build/tables removed | 360 + 2 | 27 s |
-| `make tables JOBS=2` again, nothing changed | 0 | 0.25 s |
+| `make tables JOBS=2`, clean clone at commit d1645fa | 360 sweeps, 2 mismatch and 9 passive decks | 62 s |
+| `make tables JOBS=8`, same clone, build/tables removed | 371 | 27.5 s |
+| `make tables JOBS=2` again, nothing changed | 0 | 0.21 s |
 
 The machine has 8 cores. Each ngspice run is held to one thread: ngspice 45 starts two OpenMP
 threads by default, and they spin while they wait, so eight runs at once took 2.8 s of wall time
@@ -57,7 +58,7 @@ log L, VDS and VSB. Positive quantities are interpolated in log scale.
 |---|---|
 | id_w | A/m (the same number as uA/um) |
 | gm_gds, gmb_gm | |
-| cgg_id, cgd_id, cdd_id | F/A |
+| cgg_id, cgd_id, cdd_id, cdg_id, cgsol_id, cgdol_id, cjd_id | F/A |
 | ft_hz | Hz, gm / (2 pi Cgg) |
 | vgs, vdsat, vth | V |
 | sid_id, sfl_id | A^2/Hz per A of drain current, thermal and flicker at 1 Hz |
@@ -80,7 +81,7 @@ fingers, at VGS 0.473 V (between two swept points), VDS 0.6 V and VSB 0.2 V, tt_
 given the gm/ID that the `.op` printed. The test (test_lookup_against_direct_op in
 tests/test_tables.py) holds each figure within 2 % and prints the errors under `pytest -s`; the
 figures below are from that comparison on the tables of the clean-clone build above (commit
-d09f1e6).
+d1645fa; the build at d09f1e6, before the capacitances were added, gave the same figures).
 
 | device, L | gm/ID (S/A) | ID/W error | gm/gds error | Cgg/ID error |
 |---|---|---|---|---|
@@ -123,11 +124,22 @@ spread of 4 nm and 2 nm, which does not scale with area. For the NMOS at 1/0.5 u
 card terms (factuo, dW/W and dL/L) add up to 0.91 % um against the 0.86 % um measured. The test
 holds A_VT within 10 % of the card figure.
 
+## Passives
+
+build/tables/passives.json holds rppd (w = 1 um, b = 0) and cap_cmim (square) at each of the
+typ, wcs and bcs sections and at -40, 27 and 125 C, from one deck each: the resistance of two
+lengths (10 and 20 um) and the capacitance of two squares (10 and 22 um, at 1 MHz). From these
+the models take R = r_end + r_square l / w and C = c_area A + c_edge P at any size. At typ and
+27 C, r_square is 256.9 ohm and r_end 70.0 ohm, so 20 um gives 5.21 kohm, and c_area is
+1.5 fF/um2 with c_edge 0.04 fF/um, so 22 um gives 0.730 pF, the kit values in
+doc/two_stage-hand.md. A test runs a 15 um rppd and a 15 um cmim directly at wcs 125 C and bcs
+-40 C and holds the table within 0.5 % of them.
+
 ## Plots
 
 The plots are written by `make table-plots` (`cutline tables --plots build/tables/plots`) from
 the lookup. The copies in doc/tables/ are the files that this target wrote on the clean-clone
-build above. Each shows tt, VDS 0.6 V and VSB 0 at -40, 27 and 125 C for L 0.13, 0.5, 2 and 8 um.
+build above, at commit d1645fa. Each shows tt, VDS 0.6 V and VSB 0 at -40, 27 and 125 C for L 0.13, 0.5, 2 and 8 um.
 
 ![sg13_lv_nmos](tables/sg13_lv_nmos.png)
 
