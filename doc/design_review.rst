@@ -5,8 +5,8 @@ These are the findings against two_stage and its flow, each with the case that f
 it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
-built two_stage, T1 to T3 from building the device tables, and M1 to M5 from building the
-design-equation models.
+built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
+design-equation models, and P1 from a first probe of ngspice's pole-zero analysis.
 
 Severity is one of three grades:
 
@@ -281,5 +281,18 @@ named shows it).
      - medium
      - None yet; a narrow-finger table set would fix it.
      - strict xfail test_narrow_mirror_vgs_at_ss_m40; model:folded_cascode:narrow in
+       signoff/pending
+     - open
+   * - P1
+     - ngspice's ``pz inp 0 out 0 vol pol`` on the closed-loop two_stage buffer (tt_27, kit
+       rppd and cmim) prints four plausible poles (-1.7e8, -1.9e8 +- 4.7e8j, -5.4e8 rad/s),
+       then "Pole-zero iteration limit reached" and three more with one real part (-3.98e7)
+       and an imaginary part of exactly 1e8. With an ideal R and C in their place it prints
+       58 real poles, 34 of them in the right half-plane, on a loop that the loop bench finds
+       stable with 69 deg of margin.
+     - high
+     - None yet: by DR2 such a point is undecided, so the study needs a pole list it can trust
+       before its agreement count means anything.
+     - a probe run outside the project, described here; stability:pz_agreement in
        signoff/pending
      - open
