@@ -1,0 +1,97 @@
+"""Routh-Hurwitz verdicts on polynomials with known roots, and the two_stage polynomial."""
+import math
+
+import numpy as np
+import pytest
+import sympy as sp
+
+from cutline.stability import routh
+from cutline.stability import smallsignal as ss
+
+
+# s^3 + 2 s^2 + 3 s + K is stable for 0 < K < 6
+
+@pytest.mark.parametrize("k, state", [
+    (6 * (1 - 1e-3), "stable"), (6 * (1 + 1e-3), "unstable"),
+    (6 * (1 - 1e-9), "undecided"), (6 * (1 + 1e-9), "undecided"),
+    (3.0, "stable"), (-1.0, "unstable"),
+])
+def test_third_order_by_hand(k, state):
+    assert routh.verdict([1, 2, 3, k]).state == state
+
+
+def test_second_order():
+    assert routh.verdict([1, 3, 2]).state == "stable"           # -1, -2
+    found = routh.verdict([1, -3, 2])                           # +1, +2
+    assert (found.state, found.sign_changes) == ("unstable", 2)
+
+
+def test_fourth_order():
+    stable = np.poly([-1, -2, complex(-0.5, math.sqrt(15) / 2), complex(-0.5, -math.sqrt(15) / 2)])
+    assert routh.verdict(list(stable.real)).state == "stable"
+    found = routh.verdict(list(np.poly([1, -2, -3, -4])))
+    assert (found.state, found.sign_changes) == ("unstable", 1)
+
+
+def test_zero_coefficient():
+    # s^3 + 2 s^2 + 1 has two roots at +0.10 +- 0.67j
+    found = routh.verdict([1, 2, 0, 1])
+    assert (found.state, found.sign_changes) == ("unstable", 2)
+
+
+def test_zero_in_the_first_column_is_undecided():
+    assert routh.verdict([1, 0, 3, 1]).state == "undecided"
+    assert routh.verdict([1, 1, 1, 1]).state == "undecided"     # roots on the imaginary axis
+
+
+def test_garbled_coefficients_are_undecided():
+    assert routh.verdict([1, math.nan, 1]).state == "undecided"
+    assert routh.verdict([0, 0, 0]).state == "undecided"
+    assert routh.verdict([5]).state == "undecided"
+
+
+def test_scaling_keeps_si_sized_coefficients_decided():
+    # the two_stage polynomial has coefficients from 1e-42 to 1e-7 before scaling
+    a = ss.two_stage_coefficients(NOMINAL)
+    assert min(abs(x) for x in a) < 1e-40
+    assert routh.verdict(a, omega=NOMINAL["gm1"] / NOMINAL["Cc"]).state == "stable"
+
+
+def test_damping_margin():
+    assert routh.damping([1, 3, 2], 0.5).state == "stable"      # roots -0.5, -1.5 after the shift
+    assert routh.damping([1, 3, 2], 1.2).state == "unstable"    # root +0.2 after the shift
+
+
+def test_symbolic_first_column():
+    a3, a2, a1, a0 = sp.symbols("a3 a2 a1 a0", positive=True)
+    column = routh.first_column([a3, a2, a1, a0])
+    assert sp.simplify(column[2] - (a2 * a1 - a3 * a0) / a2) == 0
+
+
+# the two_stage small-signal circuit
+
+NOMINAL = dict(gm1=146e-6, gm3=112e-6, gm6=1516e-6, g1=4.6e-6, g2=34.6e-6, C1=0.32e-12,
+               C2=2.3e-12, C3=0.15e-12, Cc=0.73e-12, Rz=5208.0, Cgd6=0.05e-12)
+
+
+def test_order_with_and_without_rz():
+    assert len(ss.two_stage_polynomial(False)) - 1 == 3
+    assert len(ss.two_stage_polynomial(True)) - 1 == 4
+
+
+@pytest.mark.parametrize("change, expect", [
+    ({}, "stable"), ({"Rz": 0.0}, "stable"), ({"Cc": 0.05e-12}, "stable"), ({"Rz": 60e3}, "stable"),
+    ({"Cc": 1e-15, "Rz": 0.0}, "unstable"),
+    ({"Cc": 0.1e-12, "C3": 1e-12, "C2": 20e-12}, "unstable"),
+])
+def test_verdict_agrees_with_the_roots(change, expect):
+    values = NOMINAL | change
+    a = ss.two_stage_coefficients(values)
+    roots = np.roots(a)
+    assert ("stable" if max(r.real for r in roots) < 0 else "unstable") == expect
+    assert routh.verdict(a, omega=values["gm1"] / values["Cc"]).state == expect
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(KeyError, match="gm6"):
+        ss.two_stage_coefficients({k: v for k, v in NOMINAL.items() if k != "gm6"})
