@@ -121,6 +121,32 @@ def model(args) -> int:
     return 0
 
 
+def stability(args) -> int:
+    import sympy as sp
+
+    from cutline.stability import routh
+    from cutline.stability import smallsignal as ss
+
+    if not args.conditions:
+        print("cutline stability: give --conditions (the study is not built yet)", file=sys.stderr)
+        return 1
+    for with_rz, title in ((False, "Rz = 0, third order"), (True, "with Rz, fourth order")):
+        coefficients = ss.two_stage_polynomial(with_rz)
+        order = len(coefficients) - 1
+        print(f"two_stage closed loop, {title}: a{order} s^{order} + ... + a0")
+        for k, c in enumerate(coefficients):
+            print(f"  a{order - k} = {c}")
+        print("  every root in the left half-plane when: " + "; ".join(routh.hurwitz_conditions(order)))
+    coefficients = ss.two_stage_polynomial(False)
+    names = dict(zip(ss.TWO_STAGE_NAMES, ss.TWO_STAGE))
+    for name, meaning in (("Cc", "Cc"), ("C2", "C2 = CL + the output node's own capacitance")):
+        roots = routh.boundary(coefficients, names[name])
+        print(f"boundary a2*a1 = a3*a0 solved for {meaning}:")
+        for root in roots:
+            print(f"  {name} = {sp.simplify(root)}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -146,6 +172,11 @@ def main(argv=None) -> int:
                          help="also run the benches at every corner and compare (writes FOLDER)")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=model)
+
+    command = commands.add_parser("stability", help="Routh-Hurwitz conditions of two_stage")
+    command.add_argument("--conditions", action="store_true",
+                         help="print the characteristic polynomial and its conditions")
+    command.set_defaults(run=stability)
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:
