@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity layout signoff test pending
+.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions layout signoff test pending
 
 # Until `make size` exists (search:make_flow in signoff/pending) the committed hand-sized design
 # is the only sizing, so `make` lays it out and signs it off. With the search it will run size,
@@ -43,6 +43,20 @@ fidelity: tables
 	$(PY) -m cutline model specs/folded_cascode.yaml --vars tests/cases/vars/folded_cascode.yaml \
 	    --simulate build/fidelity/folded_cascode --jobs $(JOBS)
 
+# Routh verdict against .pz and a step over the grid; fails on a row signoff/pending lacks or keeps
+stability: tables
+	$(PY) -m cutline stability --study study --jobs $(JOBS) --out build/stability \
+	    --pending signoff/pending
+
+# the wide pre-scan that placed the study's grid
+stability-prescan: tables
+	$(PY) -m cutline stability --study prescan --jobs $(JOBS) --out build/stability
+
+# the closed-loop polynomials and Routh conditions as sympy prints them (about a minute)
+conditions: venv
+	$(PY) -m cutline stability --conditions > build/conditions.txt
+	@echo "wrote build/conditions.txt"
+
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
@@ -58,6 +72,7 @@ pending:
 # pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
 test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
+	$(MAKE) stability
 	$(MAKE) layout
 	signoff run signoff/two_stage.toml
 	$(MAKE) pending

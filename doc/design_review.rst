@@ -6,7 +6,8 @@ it is, what was done about it and the test or run that shows it. DR1 to DR11 com
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
 built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
-design-equation models, and P1 from a first probe of ngspice's pole-zero analysis.
+design-equation models, P1 from a first probe of ngspice's pole-zero analysis, and P2 and P3
+from the stability study.
 
 Severity is one of three grades:
 
@@ -34,15 +35,20 @@ named shows it).
        stable at every Cc x CL point and the study grid holds no unstable point.
      - high
      - Mirror node (gm3, C3) in the small-signal model; grid chosen from a .pz pre-scan.
-     - none yet (stability:routh, stability:pz_agreement)
-     - open
+     - ``make stability``: the grid holds 32 stable and 47 unstable points by .pz and the step,
+       and the table in doc/stability.md lists all 96 (see also P2)
+     - built
    * - DR2
      - A failed or partial .pz reads stable, a far device pole reads unstable, and an absolute
        zero test on SI coefficients calls every entry zero.
      - high
-     - Dominant poles only, relative zero test after scaling s, undecided never a pass.
-     - none yet (stability:routh)
-     - open
+     - Dominant poles only, relative zero test after scaling s, undecided never a pass; a
+       partial pole list, a .pz error or a step that contradicts .pz makes the point undecided.
+     - tests/test_routh.py (K = 6(1 +- 1e-3) decided, 6(1 +- 1e-9) undecided);
+       tests/test_pz.py (garbled, empty and partial lists, the 1e-6 growth limit either side,
+       the dominant-pole limit); tests/test_stability_study.py (one stable and one unstable
+       transistor-level point)
+     - built
    * - DR3
      - CI's smoke search writes designs/two_stage/two_stage.spice, so CI signs off a design
        nobody committed.
@@ -291,8 +297,32 @@ named shows it).
        58 real poles, 34 of them in the right half-plane, on a loop that the loop bench finds
        stable with 69 deg of margin.
      - high
-     - None yet: by DR2 such a point is undecided, so the study needs a pole list it can trust
-       before its agreement count means anything.
-     - a probe run outside the project, described here; stability:pz_agreement in
-       signoff/pending
+     - ngspice's own analysis cannot be made to work here (five attempts in doc/stability.md),
+       so the study runs .pz on the same buffer linearised at ngspice's operating point, every
+       device written from its 23 PSP small-signal values. Its ac is within 1.1e-3 of the
+       transistor-level ac up to 1 GHz, and it gives a complete list at 79 of 96 points. The
+       other 17 stay undecided.
+     - ``make stability`` (the transistor-level count is a column of the table);
+       stability:pz_transistor and the stability:pz_agreement rows in signoff/pending
+     - part
+   * - P2
+     - With the mirror node but no transcapacitance, the Routh model calls 35 of the 79 points
+       that .pz and the step decide stable where both find them unstable (25 of them at Rz of
+       20 and 80 kOhm, 10 at Cc of 0.1 pF and below). The long input pair's drain current follows its gate as
+       gm1 - s Cdg1, with Cdg1 = 159 fF against gm1 = 145 uS. That zero near 9e8 rad/s lies
+       close to the closed-loop pair near 5e8 rad/s.
+     - high
+     - Cdg1, and Cdg6 of M6 beside its Cgd6, are in the small-signal matrix. The order stays
+       three at Rz = 0 and four with Rz.
+     - ``make stability``: no point disagrees; test_verdict_agrees_with_the_roots in
+       tests/test_routh.py has a case with Cdg1 = 0 that turns stable
+     - built
+   * - P3
+     - The folded cascode's Routh model lumps the cascodes' source-to-drain transcapacitance
+       onto the nodes, and its phase margin comes out 3.5 to 5.2 deg above the sizing model's
+       loop gain. Its scaling by gm1/Cout gives undecided below about 50 fF of output
+       capacitance.
+     - medium
+     - None yet. An undecided verdict is never a pass, so a candidate is simulated anyway.
+     - tests/test_stability_folded.py; stability:folded_cascode_transcap in signoff/pending
      - open

@@ -71,7 +71,8 @@ def test_symbolic_first_column():
 # the two_stage small-signal circuit
 
 NOMINAL = dict(gm1=146e-6, gm3=112e-6, gm6=1516e-6, g1=4.6e-6, g2=34.6e-6, C1=0.32e-12,
-               C2=2.3e-12, C3=0.15e-12, Cc=0.73e-12, Rz=5208.0, Cgd6=0.05e-12)
+               C2=2.3e-12, C3=0.15e-12, Cc=0.73e-12, Rz=5208.0, Cgd6=0.05e-12,
+               Cdg1=0.159e-12, Cdg6=0.134e-12)
 
 
 def test_order_with_and_without_rz():
@@ -80,7 +81,9 @@ def test_order_with_and_without_rz():
 
 
 @pytest.mark.parametrize("change, expect", [
-    ({}, "stable"), ({"Rz": 0.0}, "stable"), ({"Cc": 0.05e-12}, "stable"), ({"Rz": 60e3}, "stable"),
+    ({}, "stable"), ({"Rz": 0.0}, "stable"), ({"Cc": 0.3e-12, "Rz": 0.0}, "stable"),
+    ({"Cc": 0.1e-12, "Rz": 0.0, "Cdg1": 0.0}, "stable"),
+    ({"Cc": 0.1e-12, "Rz": 0.0}, "unstable"), ({"Cc": 0.05e-12}, "unstable"), ({"Rz": 20e3}, "unstable"),
     ({"Cc": 1e-15, "Rz": 0.0}, "unstable"),
     ({"Cc": 0.1e-12, "C3": 1e-12, "C2": 20e-12}, "unstable"),
 ])

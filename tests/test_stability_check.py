@@ -47,3 +47,21 @@ def test_no_operating_point_is_undecided(prediction):
     empty = CornerResult("tt_27", 0.6)
     found = check.two_stage(empty, 2e-12)
     assert (found.state, found.stable) == ("undecided", False)
+
+
+def test_worst_over_corners_in_both_orders():
+    from cutline.stability.routh import Verdict
+    stable, unstable = Verdict("stable", "a: fine"), Verdict("unstable", "b: two roots")
+    undecided = Verdict("undecided", "c: zero row")
+    for order in ((stable, unstable, undecided), (undecided, unstable, stable)):
+        verdicts = dict(zip("abc", order))
+        assert check.worst(verdicts).state == "unstable"
+        assert "b: two roots" in check.worst(verdicts).reason
+    assert check.worst({"a": stable, "c": undecided}).state == "undecided"
+    assert check.worst({"c": undecided, "a": stable}).state == "undecided"
+    assert check.worst({"a": stable}).state == "stable"
+    assert check.worst({}).state == "undecided"
+
+
+def test_sizing_check_of_the_committed_design(prediction):
+    assert check.sizing(prediction, 2e-12).state == "stable"

@@ -127,8 +127,10 @@ def stability(args) -> int:
     from cutline.stability import routh
     from cutline.stability import smallsignal as ss
 
+    if args.study:
+        return stability_study(args)
     if not args.conditions:
-        print("cutline stability: give --conditions (the study is not built yet)", file=sys.stderr)
+        print("cutline stability: give --conditions or --study", file=sys.stderr)
         return 1
     for with_rz, title in ((False, "Rz = 0, third order"), (True, "with Rz, fourth order")):
         coefficients = ss.two_stage_polynomial(with_rz)
@@ -137,14 +139,72 @@ def stability(args) -> int:
         for k, c in enumerate(coefficients):
             print(f"  a{order - k} = {c}")
         print("  every root in the left half-plane when: " + "; ".join(routh.hurwitz_conditions(order)))
-    coefficients = ss.two_stage_polynomial(False)
     names = dict(zip(ss.TWO_STAGE_NAMES, ss.TWO_STAGE))
-    for name, meaning in (("Cc", "Cc"), ("C2", "C2 = CL + the output node's own capacitance")):
-        roots = routh.boundary(coefficients, names[name])
-        print(f"boundary a2*a1 = a3*a0 solved for {meaning}:")
-        for root in roots:
-            print(f"  {name} = {sp.simplify(root)}")
+    full = ss.two_stage_polynomial(False)
+    # the textbook limit: no output conductances, no gate-drain coupling or transcapacitance
+    limit = {names[k]: 0 for k in ("g1", "g2", "Cgd6", "Cdg1", "Cdg6")}
+    reduced = [sp.factor(c.subs(limit)) for c in full]
+    for title, coefficients, tidy in (
+            ("with g1 = g2 = Cgd6 = Cdg1 = Cdg6 = 0", reduced, sp.factor), ("in full", full, lambda x: x)):
+        if coefficients is reduced:
+            print(f"two_stage closed loop, Rz = 0, {title}:")
+            for k, c in enumerate(coefficients):
+                print(f"  a{3 - k} = {c}")
+        for name, meaning in (("Cc", "Cc"), ("C2", "C2 = CL + the output node's own capacitance")):
+            roots = routh.boundary(coefficients, names[name])
+            print(f"boundary a2*a1 = a3*a0 at Rz = 0, {title}, solved for {meaning}:")
+            for root in roots:
+                print(f"  {name} = {tidy(root)}")
     return 0
+
+
+def stability_study(args) -> int:
+    from pathlib import Path
+
+    from cutline.stability import study
+    from cutline.tables.passives import Passives
+
+    root = Path(__file__).resolve().parents[2]
+    out = Path(args.out) / args.study
+    points = study.grid(args.study)
+    runs = len(points) * study.RUNS_PER_POINT[args.study]
+    print(f"stability study, grid {args.study}: {len(points)} points, {runs} ngspice runs, "
+          f"{args.jobs} at once")
+    try:
+        passives = Passives(Path(args.tables) / "passives.json")
+    except (OSError, ValueError) as error:
+        print(f"cutline stability: {error}", file=sys.stderr)
+        return 1
+
+    def progress(done, total, row):
+        print(f"  {done}/{total} {row['name']}: Routh {row.get('routh', {}).get('state', '-')}, "
+              f"study {row['verdict']}, {row['agreement']}", flush=True)
+
+    rows = study.run_study(points, root / "benches" / "two_stage",
+                           root / "designs" / "two_stage" / "two_stage.spice",
+                           root / "designs" / "two_stage" / "bias.spice", out, passives,
+                           jobs=args.jobs, progress=progress, transient=args.study != "prescan")
+    (out / "table.md").write_text(study.table(rows))
+    study.picture(rows, out / "grid.png")
+    found = study.counts(rows)
+    print(f"wrote {out / 'table.md'}, {out / 'grid.png'} and {out / 'study.json'}")
+    print(f".pz: {found['pz_stable']} stable, {found['pz_unstable']} unstable, "
+          f"{found['pz_undecided']} undecided; study verdict: {found['verdict_stable']} stable, "
+          f"{found['verdict_unstable']} unstable, {found['verdict_undecided']} undecided")
+    print(f"agreement: {found['agree']} of {found['points']} points agree, {found['disagree']} "
+          f"disagree, {found['undecided']} undecided")
+    status = 0
+    if args.study != "prescan" and (found["verdict_stable"] == 0 or found["verdict_unstable"] == 0):
+        print("cutline stability: the grid must hold stable and unstable points", file=sys.stderr)
+        status = 1
+    if args.pending:
+        problems = study.check_pending(rows, Path(args.pending).read_text())
+        for line in problems:
+            print(f"cutline stability: {line}", file=sys.stderr)
+        if problems:
+            print("rows for signoff/pending:\n" + "\n".join(study.pending_rows(rows)), file=sys.stderr)
+            status = 1
+    return status
 
 
 def main(argv=None) -> int:
@@ -173,9 +233,16 @@ def main(argv=None) -> int:
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=model)
 
-    command = commands.add_parser("stability", help="Routh-Hurwitz conditions of two_stage")
+    command = commands.add_parser("stability", help="Routh-Hurwitz conditions of two_stage and the study")
     command.add_argument("--conditions", action="store_true",
                          help="print the characteristic polynomial and its conditions")
+    command.add_argument("--study", choices=("study", "prescan"),
+                         help="run the Routh verdict against .pz and a step over a grid")
+    command.add_argument("--out", default="build/stability")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--pending", metavar="FILE",
+                         help="fail unless FILE lists exactly the points that do not agree")
+    command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=stability)
 
     args = parser.parse_args(argv)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 
+from cutline.models import folded_cascode as fc
 from cutline.stability import routh
 from cutline.stability import smallsignal as ss
 
@@ -24,7 +25,8 @@ def two_stage_values(result, cload: float) -> dict[str, float]:
         + 0.5 * cap("XM1", "cgg", "cgsol", "cgdol"),
         "C3": cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol")
         + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd"),
-        "Cgd6": cap("XM6", "cgd", "cgdol"),
+        "Cgd6": cap("XM6", "cgd", "cgdol"), "Cdg6": cap("XM6", "cdg", "cgdol"),
+        "Cdg1": 0.5 * (cap("XM1", "cdg") + cap("XM2", "cdg")),
         "Cc": result.figures["cc_pf"] * 1e-12,
         "Rz": result.figures["rz_kohm"] * 1e3,
     }
@@ -45,5 +47,81 @@ def two_stage(result, cload: float, sigma: float | None = None) -> routh.Verdict
     return routh.Verdict(found.state, f"{result.corner}: {found.reason}", found.sign_changes)
 
 
+def folded_cascode_values(result, cload: float) -> dict[str, float]:
+    """Small-signal parameters of folded_cascode at one corner, from the model's operating point.
+
+    Each matched pair is read on its output side (XM2, XM4, XM6, XM8, XM10), and gm9 on the
+    diode side (XM9).
+    """
+    ops = result.ops
+
+    def cap(name, *parts):
+        op = ops[name]
+        return sum(getattr(op.point, f"{part}_id") for part in parts) * op.id
+
+    def drain(name):
+        return cap(name, "cdd", "cjd", "cgdol")
+
+    def source(name):
+        return cap(name, "cgg", "cgsol", "cdd") - cap(name, "cgd", "cdg")
+
+    def gate(name):
+        return cap(name, "cgg", "cgsol", "cgdol")
+
+    def body(name):
+        return ops[name].gm * (1 + ops[name].point.gmb_gm)
+
+    # XM2's source follows out at half the signal while its drain f2 hardly moves, so only the
+    # gate-source part of its gate capacitance is halved.
+    pair_gate = 0.5 * cap("XM2", "cgg", "cgsol", "cgd") + cap("XM2", "cgdol")
+
+    return {
+        "gm1": ops["XM1"].gm, "gm5": body("XM6"), "gds5": ops["XM6"].gds,
+        "gm7": body("XM8"), "gds7": ops["XM8"].gds, "gm9": ops["XM9"].gm,
+        "gf": ops["XM2"].gds + ops["XM4"].gds, "gs": ops["XM10"].gds,
+        # pair and source drains, cascode source
+        "Cf": drain("XM2") + drain("XM4") + source("XM6"),
+        # cascode drains, both mirror gates
+        "Cd1": drain("XM5") + drain("XM7") + gate("XM9") + gate("XM10"),
+        # mirror drain, cascode source
+        "Cs": drain("XM10") + source("XM8"),
+        # load, both cascode drains, pair gate on inn
+        "Cout": cload + drain("XM6") + drain("XM8") + pair_gate,
+    }
+
+
+def folded_cascode(result, cload: float, sigma: float | None = None) -> routh.Verdict:
+    """Stable, unstable or undecided, with the reason, for one corner of the model."""
+    if not result.ops:
+        return routh.Verdict("undecided", f"{result.corner}: the model has no operating point")
+    values = folded_cascode_values(result, cload)
+    bad = [k for k, v in values.items() if not (math.isfinite(v) and v > 0)]
+    if bad:
+        return routh.Verdict("undecided", f"{result.corner}: {', '.join(bad)} not positive")
+    coefficients = ss.folded_cascode_coefficients(values)
+    # the folded cascode has no Cc, so gm1 / Cout sets the scale
+    omega = values["gm1"] / values["Cout"]
+    found = routh.verdict(coefficients, omega) if sigma is None else \
+        routh.damping(coefficients, sigma, omega)
+    return routh.Verdict(found.state, f"{result.corner}: {found.reason}", found.sign_changes)
+
+
 def corners(prediction, cload: float, sigma: float | None = None) -> dict[str, routh.Verdict]:
-    return {name: two_stage(result, cload, sigma) for name, result in prediction.corners.items()}
+    check = folded_cascode if isinstance(prediction.sizing, fc.Sizing) else two_stage
+    return {name: check(result, cload, sigma) for name, result in prediction.corners.items()}
+
+
+def worst(verdicts: dict[str, routh.Verdict]) -> routh.Verdict:
+    """One verdict over the corners: unstable at any corner wins over undecided, then stable."""
+    if not verdicts:
+        return routh.Verdict("undecided", "no corner was checked")
+    for state in ("unstable", "undecided"):
+        named = [v.reason for v in verdicts.values() if v.state == state]
+        if named:
+            return routh.Verdict(state, "; ".join(named))
+    return routh.Verdict("stable", f"stable at {', '.join(verdicts)}")
+
+
+def sizing(prediction, cload: float, sigma: float | None = None) -> routh.Verdict:
+    """The check a candidate gets before any simulation."""
+    return worst(corners(prediction, cload, sigma))

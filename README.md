@@ -10,7 +10,7 @@ that sizes it comes later.
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: for now, lays out and signs off the committed hand-sized design, the only sizing there is; once the search exists it will size, adopt, lay out and sign off, in that order |
-| `make test` | builds build/venv and the device tables, runs the tests, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests and the stability study, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 The project needs `signoff`, ngspice, KLayout, Magic, netgen and the kit in
 $PDK_ROOT/ihp-sg13g2 (PDK_ROOT default /opt/pdk). They are installed with the machine, not by
@@ -37,6 +37,15 @@ command sizes the folded cascode from specs/folded_cascode.yaml. `make fidelity`
 the committed design, three other sizings and the folded cascode; doc/model-fidelity.md holds
 the result.
 
+`make stability` runs the stability study (doc/stability.md): 96 points of Cc x CL x Rz around
+the committed design, 384 ngspice runs, about 30 s on 6 cores. For each point it sets the
+Routh verdict of the small-signal model, with its parameters read from ngspice's operating point,
+beside ngspice's .pz and a closed-loop step, and prints how many points agree. It fails when a
+point that does not agree lacks its stability:pz_agreement row in signoff/pending, or when a row
+names a point that now agrees. `make conditions` writes the closed-loop polynomials and their
+Routh conditions, as sympy prints them, to build/conditions.txt. The check that the search will
+call on each candidate before simulating it is `cutline.stability.check.sizing`.
+
 A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
 PDK_ROOT=/opt/pdk, and run `ngspice -b benches/two_stage/loop.sp`. Run this way, a deck uses the
@@ -56,11 +65,11 @@ and supplies its own.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
-| benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
+| benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
 | designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
 | tests/ | pytest; tests/cases/ holds the files the tests read; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |
