@@ -299,9 +299,10 @@ named shows it).
      - high
      - ngspice's own analysis cannot be made to work here (five attempts in doc/stability.md),
        so the study runs .pz on the same buffer linearised at ngspice's operating point, every
-       device written from its 23 PSP small-signal values. Its ac is within 1.1e-3 of the
-       transistor-level ac up to 1 GHz, and it gives a complete list at 79 of 96 points. The
-       other 17 stay undecided.
+       device written from its 23 PSP small-signal values. Its ac is within 2.0e-3 of the
+       transistor-level ac at every point from 100 kHz to 1 GHz, and it gives a complete list
+       at 79 of 96 points. The other 17 stay undecided. On the transistor level ngspice gives
+       up at 70 points and lists right-half-plane poles at 25 more, 14 of them stable.
      - ``make stability`` (the transistor-level count is a column of the table);
        stability:pz_transistor and the stability:pz_agreement rows in signoff/pending
      - part
