@@ -229,6 +229,11 @@ class VarReader:
             self.fail(key, f"{value:g} is outside {low:g} to {high:g}")
         return int(value) if integer else float(value)
 
+    def topology(self, name: str):
+        if self.data.get("topology") != name:
+            self.fail("topology", f"{self.data.get('topology')!r}: this model is {name}")
+        self.used.add("topology")
+
     def word(self, key: str, choices) -> str:
         value = self.data.get(key)
         self.used.add(key)

@@ -57,9 +57,7 @@ class Vars:
 def read(path) -> Vars:
     data = read_vars(path)
     r = VarReader(str(path), data)
-    if data.get("topology") != CELL:
-        r.fail("topology", f"{data.get('topology')!r}: this model is {CELL}")
-    r.used.add("topology")
+    r.topology(CELL)
     out = Vars(
         ibias_ua=r.number("ibias_ua", 1, 50),
         ratio_tail=r.number("ratio_tail", 2, 40, integer=True),

@@ -45,9 +45,7 @@ class Vars:
 def read(path) -> Vars:
     data = read_vars(path)
     r = VarReader(str(path), data)
-    if data.get("topology") != "two_stage":
-        r.fail("topology", f"{data.get('topology')!r}: this model is two_stage")
-    r.used.add("topology")
+    r.topology("two_stage")
     out = Vars(
         pair=r.word("pair", ("nmos", "pmos")),
         ibias_ua=r.number("ibias_ua", 1, 100),
