@@ -8,17 +8,16 @@ from cutline.stability import routh
 from cutline.stability import smallsignal as ss
 
 
-def two_stage_values(result, cload: float) -> dict[str, float]:
-    """Small-signal parameters of two_stage at one corner, from the model's operating point."""
-    ops = result.ops
+def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float) -> dict[str, float]:
+    """The Routh model's parameters, summed per node from each device's values.
 
-    def cap(name, *parts):
-        op = ops[name]
-        return sum(getattr(op.point, f"{part}_id") for part in parts) * op.id
-
+    cap(device, *parts) is the sum of the named capacitances of a device, gm(device) and
+    gds(device) its conductances, all in SI units; the study reads them from ngspice and the
+    sizing model from its tables.
+    """
     return {
-        "gm1": ops["XM1"].gm, "gm3": ops["XM3"].gm, "gm6": ops["XM6"].gm,
-        "g1": ops["XM2"].gds + ops["XM4"].gds, "g2": ops["XM6"].gds + ops["XM7"].gds,
+        "gm1": 0.5 * (gm("XM1") + gm("XM2")), "gm3": gm("XM3"), "gm6": gm("XM6"),
+        "g1": gds("XM2") + gds("XM4"), "g2": gds("XM6") + gds("XM7"),
         "C1": cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd")
         + cap("XM4", "cdd", "cjd"),
         "C2": cload + cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol")
@@ -27,24 +26,39 @@ def two_stage_values(result, cload: float) -> dict[str, float]:
         + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd"),
         "Cgd6": cap("XM6", "cgd", "cgdol"), "Cdg6": cap("XM6", "cdg", "cgdol"),
         "Cdg1": 0.5 * (cap("XM1", "cdg") + cap("XM2", "cdg")),
-        "Cc": result.figures["cc_pf"] * 1e-12,
-        "Rz": result.figures["rz_kohm"] * 1e3,
+        "Cc": cc, "Rz": rz,
     }
+
+
+def two_stage_values(result, cload: float) -> dict[str, float]:
+    """Small-signal parameters of two_stage at one corner, from the model's operating point."""
+    ops = result.ops
+
+    def cap(name, *parts):
+        op = ops[name]
+        return sum(getattr(op.point, f"{part}_id") for part in parts) * op.id
+
+    return two_stage_nodes(cap, lambda name: ops[name].gm, lambda name: ops[name].gds, cload,
+                           result.figures["cc_pf"] * 1e-12, result.figures["rz_kohm"] * 1e3)
+
+
+def judged(corner: str, values: dict[str, float], coefficients, omega_of, sigma) -> routh.Verdict:
+    """The verdict on positive, finite values, scaled by omega_of(values), named by corner."""
+    bad = [k for k, v in values.items() if not math.isfinite(v) or (v <= 0 and k != "Rz")]
+    if bad:
+        return routh.Verdict("undecided", f"{corner}: {', '.join(bad)} not positive")
+    numbers = coefficients(values)
+    omega = omega_of(values)
+    found = routh.verdict(numbers, omega) if sigma is None else routh.damping(numbers, sigma, omega)
+    return routh.Verdict(found.state, f"{corner}: {found.reason}", found.sign_changes)
 
 
 def two_stage(result, cload: float, sigma: float | None = None) -> routh.Verdict:
     """Stable, unstable or undecided, with the reason, for one corner of the model."""
     if not result.ops or "cc_pf" not in result.figures:
         return routh.Verdict("undecided", f"{result.corner}: the model has no operating point")
-    values = two_stage_values(result, cload)
-    bad = [k for k, v in values.items() if not math.isfinite(v) or (v <= 0 and k != "Rz")]
-    if bad:
-        return routh.Verdict("undecided", f"{result.corner}: {', '.join(bad)} not positive")
-    coefficients = ss.two_stage_coefficients(values)
-    omega = values["gm1"] / values["Cc"]
-    found = routh.verdict(coefficients, omega) if sigma is None else \
-        routh.damping(coefficients, sigma, omega)
-    return routh.Verdict(found.state, f"{result.corner}: {found.reason}", found.sign_changes)
+    return judged(result.corner, two_stage_values(result, cload), ss.two_stage_coefficients,
+                  lambda v: v["gm1"] / v["Cc"], sigma)
 
 
 def folded_cascode_values(result, cload: float) -> dict[str, float]:
@@ -94,16 +108,9 @@ def folded_cascode(result, cload: float, sigma: float | None = None) -> routh.Ve
     """Stable, unstable or undecided, with the reason, for one corner of the model."""
     if not result.ops:
         return routh.Verdict("undecided", f"{result.corner}: the model has no operating point")
-    values = folded_cascode_values(result, cload)
-    bad = [k for k, v in values.items() if not (math.isfinite(v) and v > 0)]
-    if bad:
-        return routh.Verdict("undecided", f"{result.corner}: {', '.join(bad)} not positive")
-    coefficients = ss.folded_cascode_coefficients(values)
     # the folded cascode has no Cc, so gm1 / Cout sets the scale
-    omega = values["gm1"] / values["Cout"]
-    found = routh.verdict(coefficients, omega) if sigma is None else \
-        routh.damping(coefficients, sigma, omega)
-    return routh.Verdict(found.state, f"{result.corner}: {found.reason}", found.sign_changes)
+    return judged(result.corner, folded_cascode_values(result, cload),
+                  ss.folded_cascode_coefficients, lambda v: v["gm1"] / v["Cout"], sigma)
 
 
 def corners(prediction, cload: float, sigma: float | None = None) -> dict[str, routh.Verdict]:

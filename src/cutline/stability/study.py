@@ -11,7 +11,7 @@ from pathlib import Path
 from cutline.models.fidelity import corner_deck
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.spec import Corner
-from cutline.stability import pz, routh
+from cutline.stability import check, pz, routh
 from cutline.stability import smallsignal as ss
 
 CELL = "two_stage"
@@ -89,31 +89,17 @@ def point_bench(text: str, netlist: Path, bias: Path, point: Point) -> str:
 # small-signal values from the printed operating point
 
 def op_values(figures: dict[str, float], cload: float) -> dict[str, float]:
-    """The parameters of the Routh model, summed per node as the sizing model does."""
+    """The parameters of the Routh model from the values pz.sp printed."""
     def cap(device, *parts):
-        return sum(figures[f"{device}_{part}"] for part in parts)
+        return sum(figures[f"{device.lower()}_{part}"] for part in parts)
 
-    return {
-        "gm1": 0.5 * (figures["xm1_gm"] + figures["xm2_gm"]), "gm3": figures["xm3_gm"],
-        "gm6": figures["xm6_gm"],
-        "g1": figures["xm2_gds"] + figures["xm4_gds"], "g2": figures["xm6_gds"] + figures["xm7_gds"],
-        "C1": cap("xm6", "cgg", "cgsol") - cap("xm6", "cgd") + cap("xm2", "cdd", "cjd")
-        + cap("xm4", "cdd", "cjd"),
-        "C2": cload + cap("xm6", "cdd", "cjd") + cap("xm7", "cdd", "cjd", "cgdol")
-        + 0.5 * cap("xm1", "cgg", "cgsol", "cgdol"),
-        "C3": cap("xm3", "cgg", "cgsol", "cgdol") + cap("xm4", "cgg", "cgsol")
-        + cap("xm1", "cdd", "cjd", "cgdol") + cap("xm3", "cdd", "cjd"),
-        "Cgd6": cap("xm6", "cgd", "cgdol"), "Cdg6": cap("xm6", "cdg", "cgdol"),
-        "Cdg1": 0.5 * (figures["xm1_cdg"] + figures["xm2_cdg"]),
-        "Cc": figures["cc_f"], "Rz": figures["rz_ohm"],
-    }
+    return check.two_stage_nodes(cap, lambda d: figures[f"{d.lower()}_gm"],
+                                 lambda d: figures[f"{d.lower()}_gds"], cload,
+                                 figures["cc_f"], figures["rz_ohm"])
 
 
 def routh_verdict(values: dict[str, float]) -> routh.Verdict:
-    bad = [k for k, v in values.items() if not math.isfinite(v) or (v <= 0 and k != "Rz")]
-    if bad:
-        return routh.Verdict("undecided", f"{', '.join(bad)} not positive")
-    return routh.verdict(ss.two_stage_coefficients(values), values["gm1"] / values["Cc"])
+    return check.judged("tt_27", values, ss.two_stage_coefficients, lambda v: v["gm1"] / v["Cc"], None)
 
 
 def step_verdict(early_pp: float, late_pp: float, step: float = STEP_V) -> routh.Verdict:
