@@ -180,8 +180,9 @@ of Rz with C1 (2.9e8 rad/s at 10 kOhm) falling below the crossover. A 100 pF loa
 ### Results
 
 Run: `make stability JOBS=6` at commit 732e3be on this machine, 96 points, 384 ngspice runs,
-24 s. The run was repeated at dd1fd5d, which only moved code, and in CI at 5ed4964. Both gave
-the same Routh verdict, study verdict and agreement at every point. By .pz and the step 32 points are stable, 47 unstable and 17 undecided. The step agrees
+24 s. The run at dd1fd5d, which only moved code, gave the same Routh verdict, study verdict
+and agreement at every point. CI at 5ed4964 gave the same counts, and its check against
+signoff/pending passed. By .pz and the step 32 points are stable, 47 unstable and 17 undecided. The step agrees
 with .pz at every point where .pz decides. All 17 undecided points are ones where ngspice's pole
 search gave up on the linearised deck. In every one of them the Routh verdict matches the step.
 
