@@ -1,7 +1,9 @@
 # cutline-sizer flow
 SHELL    := /bin/bash
 SPEC     ?= specs/two_stage.yaml
-CELL     ?= two_stage
+CELL     := $(basename $(notdir $(SPEC)))
+LIMITS   ?= signoff/$(CELL).limits.toml
+SIZE_OUT ?= build/size
 PYTHON   ?= python3
 JOBS     ?= 2
 VENV     := build/venv
@@ -11,12 +13,16 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions layout signoff test pending
+.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec \
+        size size-smoke adopt layout signoff test pending
 
-# Until `make size` exists (search:make_flow in signoff/pending) the committed hand-sized design
-# is the only sizing, so `make` lays it out and signs it off. With the search it will run size,
-# adopt, views, layout and signoff in that order and stop when no design is feasible.
-all: signoff
+# the design signed off is the one just sized; each step stops the chain when it fails
+all:
+	$(MAKE) check-spec
+	$(MAKE) size
+	$(MAKE) adopt
+	$(MAKE) layout
+	$(MAKE) signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -57,6 +63,22 @@ conditions: venv
 	$(PY) -m cutline stability --conditions > build/conditions.txt
 	@echo "wrote build/conditions.txt"
 
+# the spec must equal the limits that will judge it, or nothing is sized or signed off
+check-spec: venv
+	$(PY) -m cutline check-spec $(SPEC) --limits $(LIMITS)
+
+# least-area search into $(SIZE_OUT)/STUDY/; fails when no design is feasible
+size: tables check-spec
+	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT)
+
+# CI's search on the spec's ci_trials; it never adopts
+size-smoke: tables check-spec
+	$(PY) -m cutline size $(SPEC) --smoke --jobs $(JOBS) --out $(SIZE_OUT)
+
+# the only rule that writes designs/
+adopt: venv
+	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT)
+
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
@@ -73,6 +95,7 @@ pending:
 test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
 	$(MAKE) stability
+	$(MAKE) size-smoke
 	$(MAKE) layout
 	signoff run signoff/two_stage.toml
 	$(MAKE) pending

@@ -207,6 +207,121 @@ def stability_study(args) -> int:
     return status
 
 
+def check_spec(args) -> int:
+    from cutline.spec import SpecError, compare_with_limits, load_spec
+
+    try:
+        spec = load_spec(args.spec)
+        differences = compare_with_limits(spec, args.limits)
+    except (SpecError, OSError) as error:
+        print(f"cutline check-spec: {error}", file=sys.stderr)
+        return 1
+    if differences:
+        print(f"cutline check-spec: {args.spec} differs from {args.limits}, which will judge it; "
+              "nothing is sized or signed off:", file=sys.stderr)
+        for difference in differences:
+            print(f"  {difference}", file=sys.stderr)
+        return 1
+    print(f"{args.spec} equals {args.limits}")
+    return 0
+
+
+def search_inputs(args):
+    from pathlib import Path
+
+    from cutline.search import study
+    from cutline.spec import load_spec
+    from cutline.tables import mismatch
+    from cutline.tables.lookup import Tables
+    from cutline.tables.passives import Passives
+
+    spec = load_spec(args.spec)
+    if spec.topology != "two_stage":
+        raise study.SearchError(f"{args.spec}: topology {spec.topology} has no search space yet")
+    cell = Path(args.spec).stem
+    root = Path(__file__).resolve().parents[2]
+    benches = root / "benches" / spec.topology
+    trials = args.trials or (spec.search.ci_trials if args.smoke else spec.search.trials)
+    name = study.study_name(cell, Path(args.spec), Path(args.tables), benches, trials)
+    inputs = study.Inputs(spec, cell, Tables(args.tables), Passives(Path(args.tables) / "passives.json"),
+                          mismatch.load(Path(args.tables) / "mismatch.json"), benches,
+                          Path(args.out) / name)
+    return inputs, name, trials, root
+
+
+def size(args) -> int:
+    from cutline.models.common import ModelError
+    from cutline.search import study
+    from cutline.search.batch import Pool
+    from cutline.spec import SpecError
+    from cutline.tables.sweep import TableError
+
+    started = time.monotonic()
+    try:
+        inputs, name, trials, root = search_inputs(args)
+    except (SpecError, TableError, ModelError, study.SearchError, OSError) as error:
+        print(f"cutline size: {error}", file=sys.stderr)
+        return 1
+    if args.name:
+        print(inputs.out)
+        return 0
+    if "designs" in inputs.out.resolve().parts:
+        print(f"cutline size: {inputs.out}: the search never writes under designs/", file=sys.stderr)
+        return 1
+    print(f"size: study {name}, {trials} trials in batches of {inputs.spec.search.batch}, "
+          f"seed {inputs.spec.search.seed}, {args.jobs} ngspice runs at once", flush=True)
+    try:
+        found = study.search(inputs, trials, args.jobs, name, log=lambda line: print(line, flush=True))
+        with Pool(args.jobs) as pool:
+            candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root,
+                                                       log=lambda line: print(line, flush=True))
+        runs = found["runs"] + offset_runs
+        if kept is None:
+            why = ("no trial met every row" if not candidates else
+                   "no laid-out candidate met the offset and area rows")
+            if args.smoke:
+                print(f"size: smoke search: no feasible design in {trials} trials of {name} ({why}); "
+                      f"nothing written, {runs} ngspice runs in {time.monotonic() - started:.0f} s")
+                return 0
+            print(f"cutline size: no feasible design in {trials} trials of {name}: {why}",
+                  file=sys.stderr)
+            return 1
+        path = study.write_result(inputs, name, trials, found["study"], kept, candidates, runs)
+    except (study.SearchError, ModelError, TableError, OSError) as error:
+        print(f"cutline size: {error}", file=sys.stderr)
+        return 1
+    print(f"size: kept trial {kept.number}, box estimate {kept.estimate:.0f} um2, measured "
+          f"{kept.box:.0f} um2; {runs} ngspice runs in {time.monotonic() - started:.0f} s on "
+          f"{args.jobs} jobs")
+    print(f"wrote {path} with {inputs.cell}.spice and bias.spice beside it")
+    return 0
+
+
+def adopt(args) -> int:
+    from pathlib import Path
+
+    from cutline.models.common import ModelError
+    from cutline.search import study
+    from cutline.search.adopt import AdoptError, adopt as copy
+    from cutline.spec import SpecError
+    from cutline.tables.sweep import TableError
+
+    root = Path(__file__).resolve().parents[2]
+    try:
+        if args.source:
+            folder = Path(args.source)
+        else:
+            folder = search_inputs(args)[0].out
+        cell = Path(args.spec).stem
+        copied = copy(folder, Path(args.designs) if args.designs else root / "designs", cell,
+                      Path(args.spec))
+    except (AdoptError, SpecError, TableError, ModelError, study.SearchError, OSError) as error:
+        print(f"cutline adopt: {error}", file=sys.stderr)
+        return 1
+    print("adopted " + ", ".join(str(p) for p in copied) + f" from {folder}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -244,6 +359,31 @@ def main(argv=None) -> int:
                          help="fail unless FILE lists exactly the points that do not agree")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=stability)
+
+    command = commands.add_parser("check-spec", help="compare a spec with the limits that will judge it")
+    command.add_argument("spec")
+    command.add_argument("--limits", required=True, help="the signoff limits file")
+    command.set_defaults(run=check_spec)
+
+    command = commands.add_parser("size", help="search the least-area sizing into build/size/STUDY/")
+    command.add_argument("spec")
+    command.add_argument("--smoke", action="store_true", help="the spec's ci_trials, not its trials")
+    command.add_argument("--trials", type=int, help="a budget of complete trials other than the spec's")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/size")
+    command.add_argument("--name", action="store_true", help="print the study's folder and stop")
+    command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
+    command.add_argument("spec")
+    command.add_argument("--from", dest="source", help="the study's folder (default: the full budget's)")
+    command.add_argument("--designs", help="the designs folder (default: the project's)")
+    command.add_argument("--trials", type=int)
+    command.add_argument("--smoke", action="store_true")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/size")
+    command.set_defaults(run=adopt)
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:

@@ -1,0 +1,373 @@
+"""The search: trials judged, infeasible with reasons, the pick, adopt and the make chain."""
+import dataclasses
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cutline.search import study as st
+from cutline.search.adopt import AdoptError, adopt, read_sizing
+from cutline.search.batch import Outcome, Pool, Run, run_one
+from cutline.spec import load_spec
+from cutline.tables import mismatch
+from cutline.tables.lookup import Tables
+from cutline.tables.passives import Passives
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
+# the hand design's variables (tests/cases/vars/two_stage_hand.yaml) as search parameters
+HAND = {"ibias_ua": 10, "ratio_tail": 2, "ratio_second": 10, "cc_pf": 0.73, "rz_gm6": 7.9,
+        "gm_id.pair": 14.9, "gm_id.mirror": 11.4, "gm_id.second": 14.3, "gm_id.bias": 10,
+        "l_um.pair": 4, "l_um.mirror": 1, "l_um.second": 0.5, "l_um.bias": 4,
+        "finger_um.pair": 5, "finger_um.mirror": 5, "finger_um.second": 5, "finger_um.bias": 7}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(ROOT / "specs" / "two_stage.yaml")
+
+
+def inputs_for(spec, out, benches=ROOT / "benches" / "two_stage", corners=None):
+    if corners is not None:
+        spec = dataclasses.replace(spec, corners=tuple(c for c in spec.corners if c.name in corners))
+    return st.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
+                     mismatch.load(TABLES / "mismatch.json"), benches, out)
+
+
+# rows and worst corners
+
+def test_limits_carry_the_guard_bands(spec):
+    rows = {r.row: r for r in st.limits(spec)}
+    assert rows["dc_gain"].guarded == 61 and rows["ugf"].guarded == 22
+    assert rows["phase_margin"].guarded == 58 and rows["supply_current"].guarded == 140
+    assert rows["offset_3sigma"].guarded == 9 and rows["area"].guarded == 2700
+    assert rows["area"].bench == "model" and rows["offset_3sigma"].bench == "model"
+
+
+@pytest.mark.parametrize("sense, values, want", [
+    ("min", {"a": 61.0, "b": 60.5}, ("b", 60.5)),
+    ("min", {"b": 60.5, "a": 61.0}, ("b", 60.5)),
+    ("max", {"a": 120.0, "b": 131.0}, ("b", 131.0)),
+    ("max", {"b": 131.0, "a": 120.0}, ("b", 131.0)),
+])
+def test_worst_corner_in_both_orders(sense, values, want):
+    assert st.worst_of(values, sense) == want
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(st.SearchError):
+        st.worst_of({}, "min")
+
+
+# judging a trial from printed figures
+
+def fake_prediction(vos_mv=5.0, box=2000.0):
+    corners = {c: SimpleNamespace(figures={"vos_mv": vos_mv}) for c in CORNERS}
+    return SimpleNamespace(corners=corners, area={"box_estimate_um2": box})
+
+
+def outcomes(**change):
+    """Figures of a trial that meets every guarded row at every corner, with change at ff_125."""
+    out = []
+    for corner in CORNERS:
+        op = {f"m{k}_vds_v": 0.40 for k in range(1, 8)} | {f"m{k}_vdsat_v": 0.10 for k in range(1, 8)}
+        loop = {"dc_gain_db": 65.0, "ugf_mhz": 30.0, "pm_deg": 65.0}
+        supply = {"idd_ua": 120.0}
+        if corner == "ff_125":
+            for figures in (op, loop, supply):
+                figures.update({k: v for k, v in change.items() if k in figures})
+        out += [Outcome((0, corner, "op"), op), Outcome((0, corner, "loop"), loop),
+                Outcome((0, corner, "supply"), supply)]
+    return out
+
+
+def judged(spec, results, prediction=None):
+    trial = st.Trial(0, dict(HAND), prediction=prediction or fake_prediction(), stability="stable")
+    st.judge(trial, results, inputs_for(spec, Path("unused")), st.limits(spec))
+    return trial
+
+
+def test_a_trial_inside_every_row_is_feasible(spec):
+    trial = judged(spec, outcomes())
+    assert trial.feasible, trial.reason
+    assert all(v <= 0 for v in trial.constraints.values())
+    assert trial.margins["dc_gain"] == {"corner": "tt_27", "value": 65.0, "margin": 5.0,
+                                        "guarded_margin": 4.0, "by": "loop"}
+
+
+@pytest.mark.parametrize("figure, inside, past, row", [
+    ("dc_gain_db", 61.001, 60.999, "dc_gain"),
+    ("ugf_mhz", 22.001, 21.999, "ugf"),
+    ("pm_deg", 58.001, 57.999, "phase_margin"),
+    ("idd_ua", 139.999, 140.001, "supply_current"),
+])
+def test_just_past_each_guarded_row(spec, figure, inside, past, row):
+    assert judged(spec, outcomes(**{figure: inside})).feasible
+    trial = judged(spec, outcomes(**{figure: past}))
+    assert not trial.feasible and trial.reason.startswith(row)
+    assert "ff_125" in trial.reason and trial.constraints[row] > 0
+
+
+def test_modelled_rows_just_past(spec):
+    assert judged(spec, outcomes(), fake_prediction(vos_mv=8.999, box=2699.9)).feasible
+    assert judged(spec, outcomes(), fake_prediction(vos_mv=9.001)).reason.startswith("offset_3sigma")
+    assert judged(spec, outcomes(), fake_prediction(box=2700.1)).reason.startswith("area")
+
+
+def test_saturation_just_past(spec):
+    # every device but the bias diode keeps VDS over VDSsat (0.1 V here)
+    for name in ("m5_vds_v", "m6_vds_v"):
+        assert judged(spec, outcomes(**{name: 0.1001})).feasible
+        trial = judged(spec, outcomes(**{name: 0.0999}))
+        assert trial.reason.startswith("saturation") and "ff_125" in trial.reason
+
+
+def test_a_failed_run_makes_the_trial_infeasible(spec):
+    results = [o if o.key[1:] != ("ss_125", "loop") else Outcome(o.key, None, "loop.sp: crashed")
+               for o in outcomes()]
+    trial = judged(spec, results)
+    assert not trial.feasible and "ss_125 loop: loop.sp: crashed" in trial.reason
+    # no loop figure at every corner: the loop rows are unknown, never met
+    assert trial.constraints["dc_gain"] == 1.0 and "dc_gain" not in trial.margins
+
+
+def test_a_missing_figure_is_never_a_pass(spec):
+    results = [Outcome(o.key, {k: v for k, v in o.figures.items() if k != "idd_ua"})
+               if o.key[1:] == ("tt_27", "supply") else o for o in outcomes()]
+    trial = judged(spec, results)
+    assert not trial.feasible and trial.constraints["supply_current"] == 1.0
+
+
+# trials against the real model and ngspice
+
+def test_lookup_past_the_table_edge_is_infeasible_and_runs_nothing(spec, tmp_path):
+    inputs = inputs_for(spec, tmp_path)
+    trial = st.Trial(0, HAND | {"gm_id.pair": 40.0})
+    with Pool(1) as pool:
+        st.evaluate([trial], inputs, pool, st.limits(spec))
+        assert pool.count == 0
+    assert not trial.feasible and trial.reason.startswith("model: ")
+    assert "gm_id" in trial.reason or "range" in trial.reason
+    assert trial.constraints["stability"] == 1.0
+
+
+def test_a_broken_bench_gives_an_infeasible_trial(spec, tmp_path):
+    benches = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches" / "two_stage", benches)
+    loop = benches / "loop.sp"
+    loop.write_text(loop.read_text().replace(".control", ".include /nonexistent/missing.lib\n.control", 1))
+    inputs = inputs_for(spec, tmp_path / "out", benches, corners=("tt_27",))
+    trial = st.Trial(0, dict(HAND))
+    with Pool(2) as pool:
+        st.evaluate([trial], inputs, pool, st.limits(spec))
+        assert pool.count == 3 and pool.failed == 1
+    assert not trial.feasible and "tt_27 loop" in trial.reason
+    # the other benches still ran and gave figures
+    assert "idd_ua" in trial.figures["tt_27"]
+
+
+def test_the_hand_design_at_one_corner(spec, tmp_path):
+    inputs = inputs_for(spec, tmp_path, corners=("tt_27",))
+    trial = st.Trial(3, dict(HAND))
+    with Pool(2) as pool:
+        st.evaluate([trial], inputs, pool, st.limits(spec))
+    assert trial.stability == "stable" and not trial.failed
+    # figures as doc/model-fidelity.md gives for tt_27, to within a few per cent
+    assert 60 < trial.figures["tt_27"]["dc_gain_db"] < 66
+    assert 100 < trial.figures["tt_27"]["idd_ua"] < 140
+    assert (tmp_path / "runs" / "0003" / "tt_27" / "loop" / "run.log").is_file()
+    assert "ibias_ua=10" in (tmp_path / "runs" / "0003" / "bias.spice").read_text()
+
+
+def test_run_one_reports_a_crash_as_a_reason(tmp_path):
+    outcome = run_one(Run(("x",), "* bad\nR1 a 0\n.end\n", tmp_path / "bad", "bad", ("v",)))
+    assert not outcome.ok and outcome.reason
+
+
+# the pick
+
+def candidate(number, box, reason=""):
+    return st.Candidate(number, 0.0, Path("n"), Path("b"), box=box, reason=reason)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_box_in_both_orders(order):
+    found = [candidate(5, 1500.0), candidate(9, 1400.0)]
+    assert st.least_box([found[k] for k in order]).number == 9
+
+
+def test_least_box_ties_and_drops():
+    assert st.least_box([candidate(9, 1400.0), candidate(4, 1400.0)]).number == 4
+    assert st.least_box([candidate(9, 1000.0, "offset"), candidate(4, 1400.0)]).number == 4
+    assert st.least_box([candidate(9, None)]) is None
+    assert st.least_box([]) is None
+
+
+def test_offset_statistics_by_hand():
+    stats = st.offset_statistics([1.0, 2.0, 3.0, 4.0])
+    # mean 2.5, sample sigma sqrt(5/3) = 1.291
+    assert stats["mean_mv"] == 2.5 and abs(stats["sigma_mv"] - 1.2910) < 1e-4
+    assert abs(stats["vos_mv"] - (2.5 + 3 * 1.2910)) < 1e-3
+    with pytest.raises(st.SearchError):
+        st.offset_statistics([1.0])
+
+
+def test_offset_just_past_and_a_failed_sample(spec):
+    row = next(r for r in st.limits(spec) if r.row == "offset_3sigma")
+
+    def run(values, fail=False):
+        c = candidate(1, None)
+        results = [Outcome((1, "tt_27", k), {"vos_mv": v}) for k, v in enumerate(values)]
+        if fail:
+            results.append(Outcome((1, "tt_27", 99), None, "no convergence"))
+        st.judge_offset(c, results, row, ["tt_27"])
+        return c
+
+    # sigma 1 mV about a 5.99 mV mean: 8.99 mV, inside 9; 6.01 mV: 9.01 mV, past it
+    assert not run([4.99, 5.99, 6.99]).reason
+    assert "misses 9" in run([5.01, 6.01, 7.01]).reason
+    assert "failed" in run([4.99, 5.99, 6.99], fail=True).reason
+
+
+def test_measured_box_against_the_gds(tmp_path):
+    """The box read from the layout script's line against the GDS read back by KLayout."""
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    c = st.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
+    st.lay_out(c, ROOT, tmp_path, 3000)
+    assert not c.reason, c.reason
+    read = subprocess.run([python, "-c", "import klayout.db as db, sys; l = db.Layout(); "
+                           f"l.read('{tmp_path / 'two_stage.gds'}'); b = l.top_cell().dbbox(); "
+                           "print(b.width(), b.height())"], capture_output=True, text=True)
+    width, height = map(float, read.stdout.split())
+    assert abs(c.box - width * height) < 0.01 * width * height
+    assert abs(c.box_wh[0] - width) < 0.01 and abs(c.box_wh[1] - height) < 0.01
+
+
+def test_a_layout_that_fails_drops_the_candidate(tmp_path):
+    c = st.Candidate(0, 0.0, tmp_path / "missing.spice", Path("b"))
+    st.lay_out(c, ROOT, tmp_path, 3000)
+    assert c.box is None and c.reason.startswith("layout failed")
+
+
+def test_a_box_over_the_limit_drops_the_candidate(tmp_path):
+    c = st.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
+    st.lay_out(c, ROOT, tmp_path, 1000)
+    assert c.box > 1000 and "over 1000" in c.reason
+
+
+# study name
+
+def test_a_changed_spec_gives_a_new_study_name(tmp_path):
+    spec = tmp_path / "two_stage.yaml"
+    spec.write_text((ROOT / "specs" / "two_stage.yaml").read_text())
+    benches = ROOT / "benches" / "two_stage"
+    first = st.study_name("two_stage", spec, TABLES, benches, 300)
+    assert first == st.study_name("two_stage", spec, TABLES, benches, 300)
+    assert first != st.study_name("two_stage", spec, TABLES, benches, 24)
+    spec.write_text(spec.read_text().replace("phase_margin: 3", "phase_margin: 4"))
+    assert first != st.study_name("two_stage", spec, TABLES, benches, 300)
+
+
+# adopt
+
+def sized(folder: Path) -> Path:
+    """A sizing.json whose files match, with every margin met."""
+    folder.mkdir(parents=True)
+    netlist, bias = folder / "two_stage.spice", folder / "bias.spice"
+    netlist.write_text("* two_stage\n.subckt two_stage inp inn out vdd vss ibias\n.ends\n")
+    bias.write_text(".param ibias_ua=10\n")
+    spec = ROOT / "specs" / "two_stage.yaml"
+    margins = {row: {"margin": 1.0} for row in ("dc_gain", "ugf", "phase_margin", "supply_current",
+                                                "offset_3sigma", "area")}
+    data = {"written_by": "cutline size", "cell": "two_stage", "spec": "specs/two_stage.yaml",
+            "spec_sha256": hashlib.sha256(spec.read_bytes()).hexdigest(), "seed": 1, "trials": 24,
+            "study": "two_stage-t24-x", "trial": 3, "variables": {}, "objective_box_estimate_um2": 1.0,
+            "measured_box_um2": 1.0, "figures": {}, "margins": margins,
+            "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
+            "bias_sha256": hashlib.sha256(bias.read_bytes()).hexdigest()}
+    (folder / "sizing.json").write_text(json.dumps(data))
+    return folder
+
+
+def test_adopt_copies_a_good_sizing(tmp_path):
+    copied = adopt(sized(tmp_path / "size"), tmp_path / "designs", "two_stage",
+                   ROOT / "specs" / "two_stage.yaml")
+    assert sorted(p.name for p in copied) == ["bias.spice", "sizing.json", "two_stage.spice"]
+    assert (tmp_path / "designs" / "two_stage" / "bias.spice").read_text() == ".param ibias_ua=10\n"
+
+
+@pytest.mark.parametrize("spoil, says", [
+    (lambda f: (f / "sizing.json").write_text('{"written_by": "cutline size", "cell": '), "not JSON"),
+    (lambda f: (f / "sizing.json").write_text("[]"), "not a JSON object"),
+    (lambda f: (f / "sizing.json").unlink(), "No such file"),
+    (lambda f: (f / "bias.spice").write_text(".param ibias_ua=-10\n"), "differs"),
+    (lambda f: (f / "two_stage.spice").unlink(), "No such file"),
+    (lambda f: edit(f, lambda d: d.pop("margins")), "margins"),
+    (lambda f: edit(f, lambda d: d["margins"].pop("area")), "margins.area"),
+    (lambda f: edit(f, lambda d: d["margins"]["ugf"].update(margin=-0.01)), "misses"),
+    (lambda f: edit(f, lambda d: d.update(cell="buf_a")), "cell"),
+    (lambda f: edit(f, lambda d: d.update(seed="1")), "seed"),
+    (lambda f: edit(f, lambda d: d.update(spec_sha256="0" * 64)), "another version"),
+])
+def test_adopt_refuses_a_garbled_sizing(tmp_path, spoil, says):
+    folder = sized(tmp_path / "size")
+    spoil(folder)
+    with pytest.raises(AdoptError, match=says):
+        adopt(folder, tmp_path / "designs", "two_stage", ROOT / "specs" / "two_stage.yaml")
+    assert not (tmp_path / "designs").exists()
+
+
+def edit(folder, change):
+    data = json.loads((folder / "sizing.json").read_text())
+    change(data)
+    (folder / "sizing.json").write_text(json.dumps(data))
+
+
+# the commands
+
+def designs_digest():
+    digest = hashlib.sha256()
+    for path in sorted((ROOT / "designs").rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(ROOT)).encode() + path.read_bytes())
+    return digest.hexdigest()
+
+
+def cutline(*args):
+    return subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), "-m", "cutline", *args],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_a_short_search_leaves_designs_as_it_was(tmp_path):
+    before = designs_digest()
+    done = cutline("size", "specs/two_stage.yaml", "--trials", "2", "--jobs", "2", "--out", str(tmp_path))
+    assert "size: 2/2 trials" in done.stdout, done.stdout + done.stderr
+    assert designs_digest() == before
+    (folder,) = tmp_path.iterdir()
+    assert folder.name.startswith("two_stage-t2-") and (folder / "study.db").is_file()
+
+
+def test_size_refuses_an_output_under_designs(tmp_path):
+    done = cutline("size", "specs/two_stage.yaml", "--trials", "1", "--out", "designs/x")
+    assert done.returncode == 1 and "never writes under designs/" in done.stderr
+    assert not (ROOT / "designs" / "x").exists()
+
+
+def test_an_extra_corner_stops_make_before_the_search(tmp_path):
+    case = ROOT / "tests" / "cases" / "specs" / "two_stage.yaml"
+    done = subprocess.run(["make", "-s", f"SPEC={case}", f"SIZE_OUT={tmp_path}", "size"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "corners.ss_m40_1v08" in done.stderr and "nothing is sized" in done.stderr
+    assert "size: study" not in done.stdout and not any(tmp_path.iterdir())
+
+
+def test_the_default_spec_equals_its_limits():
+    done = cutline("check-spec", "specs/two_stage.yaml", "--limits", "signoff/two_stage.limits.toml")
+    assert done.returncode == 0, done.stderr
