@@ -42,6 +42,7 @@ FINGER_EXT = 180   # PCell gate poly beyond Activ
 STRAP_OFF = 540    # Activ edge to gate strap centre
 STRAP_POLY = 150   # half height of the poly strap
 STRAP_M1 = 130     # half height of the Metal1 strap
+STRAP_MIN = 400    # least Metal1 strap length (M1.d)
 DEV_GAP = 600      # Activ to Activ between devices in a row
 DUMMY_GAP = 500    # Activ gap between the pair and its dummies
 ROW_MARGIN = 700   # device Activ to the ring's inner edge, x
@@ -55,6 +56,9 @@ TRUNK_PITCH = 600
 CHANNEL_GAP = 600  # NWell edge to the first trunk's edge
 AUX_GAP = 400      # ptap bar to the ptap bar of the ring beside the PMOS ring
 PAD = 240          # half size of a via stack's metal pads (min area 0.144 um2)
+RZ_FOLD = 5000     # least piece length of a folded Rz, heads included
+RZ_GAP = 600       # between the pieces of a folded Rz
+FOLD_GAIN = 0.03   # least area saved by folding Rz further
 TRUNK_ORDER = ["tail", "ibias", "inn", "inp", "mir", "out", "n1"]  # left to right; n1 last (its Metal2 link to Rz)
 PINS_ON_TRUNK = ["inp", "inn", "out", "ibias"]
 
@@ -116,6 +120,9 @@ def read_devices(path):
         if devs[name].nodes != nodes.split() or devs[name].model != model:
             fail(f"{path}: {name} is '{' '.join(devs[name].nodes)} {devs[name].model}', "
                  f"this layout draws '{nodes} {model}'")
+    # the rppd PCell quietly draws 0.5 um for anything shorter, which LVS then refuses
+    if devs["XRz"].params.get("l", 0) < 0.5e-6:
+        fail(f"{path}: XRz l={devs['XRz'].params.get('l', 0) * 1e6:g}u is under the rppd minimum of 0.5u")
     for dev in devs.values():
         if dev.model.endswith(("nmos", "pmos")):
             try:
@@ -229,8 +236,11 @@ def to_trunk(net, y, x_from):
     taps[net].append((y, 4))
 
 
-def gate_strap(gates, y_edge, side, net, stub_to=False):
-    """Poly and Metal1 strap over the gates, above the Activ edge (side +1) or below (-1)."""
+def gate_strap(gates, y_edge, side, net, stub_to=False, reach=()):
+    """Poly and Metal1 strap over the gates, above the Activ edge (side +1) or below (-1).
+
+    The Metal1 also spans the strips at reach (x), which join the strap from the Activ.
+    """
     yc = y_edge + side * STRAP_OFF
     for a, b in gates:
         box("poly", a, y_edge + side * (FINGER_EXT - 100), b, yc)
@@ -239,7 +249,11 @@ def gate_strap(gates, y_edge, side, net, stub_to=False):
     centres = [(a + b) // 2 // 5 * 5 for a, b in gates]
     for xc in centres:
         box("cont", xc - 80, yc - 80, xc + 80, yc + 80)
-    box("m1", min(centres) - 130, yc - STRAP_M1, max(centres) + 130, yc + STRAP_M1)
+    lo, hi = min(centres + list(reach)) - 130, max(centres + list(reach)) + 130
+    # a strap over one gate is too small for M1.d (0.09 um2), so it is drawn at least this long
+    if hi - lo < STRAP_MIN:
+        lo, hi = (lo + hi) // 2 - STRAP_MIN // 2, (lo + hi) // 2 + STRAP_MIN // 2
+    box("m1", lo, yc - STRAP_M1, hi, yc + STRAP_M1)
     if stub_to:
         xv = max(centres)
         via1(xv, yc)
@@ -366,7 +380,7 @@ def nmos_bias_row(row, x0, y_bar_top):
     carried = band(row)
     y = y_bar_top + GAP_BAR + carried + FINGER_EXT
     x = x0
-    strip_nets, gates, ytop = [], [], y + max(i.height for i in row)
+    strip_nets, gates, diodes, ytop = [], [], [], y + max(i.height for i in row)
     for item in row:
         m = Mos("nmos", item.wf, item.l, item.ng).place(x, y)
         x += item.width + DEV_GAP
@@ -376,6 +390,7 @@ def nmos_bias_row(row, x0, y_bar_top):
                 m1_line(sx, y_bar_top - 300, y)  # source to vss bar
             elif item.dev == "XM8":
                 m1_line(sx, m.top, ytop + STRAP_OFF)  # diode: drain to gate strap
+                diodes.append(sx)
             else:
                 strip_nets.append((sx, drain, y))
         gates += m.gx
@@ -386,7 +401,7 @@ def nmos_bias_row(row, x0, y_bar_top):
         connect_strips(strip_nets, tracks_over(nets, y, min(y + i.height for i in row), "bias row"))
     for a, b in gates:  # fingers of shorter devices reach the common strap
         box("poly", a, y, b, ytop + FINGER_EXT)
-    gate_strap(gates, ytop, +1, "ibias", stub_to=True)
+    gate_strap(gates, ytop, +1, "ibias", stub_to=True, reach=diodes)
     return ytop + STRAP_OFF + STRAP_POLY + GAP_BAR
 
 
@@ -397,6 +412,17 @@ def dummy(kind, wf, l, x, y, side_bar):
     box("m1", m.sx[0] - 80, side_bar - 300, m.sx[1] + 80, yc + STRAP_M1)
     box("m1", m.sx[0] - 80, yc - STRAP_M1, m.sx[1] + 80, m.top)
     return m
+
+
+PAIR_NETS = ["tail", "mir", "n1"]
+
+
+def pair_band(item):
+    """Room for the pair's tracks between its Activ and the inp strap when the fingers are short, else 0."""
+    n = len(PAIR_NETS)
+    if (n - 1) * TRACK_PITCH + 2 * TRACK_MARGIN <= item.height:
+        return 0
+    return n * TRACK_PITCH + TRACK_MARGIN
 
 
 def pair_row(item, x0, y_bar_top):
@@ -412,11 +438,20 @@ def pair_row(item, x0, y_bar_top):
         dummy("nmos", item.wf, item.l, x, y, y_bar_top)
     owners, strips = interdigitate(item.ng, item.swap)
     net = {"S": "tail", 0: "mir", 1: "n1"}
-    strip_nets = [(sx, net[s], y) for sx, s in zip(m.sx, strips)]
-    connect_strips(strip_nets, tracks_over(["tail", "mir", "n1"], y, m.top, "input pair"))
+    inp_gates = [g for g, o in zip(m.gx, owners) if o == 1]
+    carried = pair_band(item)
+    if carried:
+        # tracks above the Activ; the inp fingers run on in poly under them to their strap
+        strip_nets = [(sx, net[s], m.top) for sx, s in zip(m.sx, strips)]
+        connect_strips(strip_nets, tracks_in_band(PAIR_NETS, m.top), carried=True)
+        for a, b in inp_gates:
+            box("poly", a, m.top, b, m.top + carried + FINGER_EXT)
+    else:
+        strip_nets = [(sx, net[s], y) for sx, s in zip(m.sx, strips)]
+        connect_strips(strip_nets, tracks_over(PAIR_NETS, y, m.top, "input pair"))
     gate_strap([g for g, o in zip(m.gx, owners) if o == 0], y, -1, "inn", stub_to=True)
-    gate_strap([g for g, o in zip(m.gx, owners) if o == 1], m.top, +1, "inp", stub_to=True)
-    return m.top + STRAP_OFF + STRAP_POLY + GAP_BAR
+    gate_strap(inp_gates, m.top + carried, +1, "inp", stub_to=True)
+    return m.top + carried + STRAP_OFF + STRAP_POLY + GAP_BAR
 
 
 def pmos_row(row, x0, y_bar_top, y_next):
@@ -428,6 +463,7 @@ def pmos_row(row, x0, y_bar_top, y_next):
         if isinstance(item, Matched):  # mirror: A = M3 (diode, mir), B = M4 (n1)
             m = Mos("pmos", item.wf, item.l, 2 * item.ng).place(x, y)
             owners, strips = interdigitate(item.ng)
+            diodes = []
             for sx, s in zip(m.sx, strips):
                 if s == "S":
                     m1_line(sx, m.top, y_next + 300)
@@ -435,7 +471,8 @@ def pmos_row(row, x0, y_bar_top, y_next):
                     strip_nets.append((sx, "mir" if s == 0 else "n1", m.top))
                     if s == 0:
                         m1_line(sx, y - STRAP_OFF, y)
-            gate_strap(m.gx, y, -1, "mir")
+                        diodes.append(sx)
+            gate_strap(m.gx, y, -1, "mir", reach=diodes)
         else:  # M6: drain out, gate n1
             m = Mos("pmos", item.wf, item.l, item.ng).place(x, y)
             for j, sx in enumerate(m.sx):
@@ -476,42 +513,70 @@ def tie_ring(kind, x0, x1, bars):
 
 # ---------------------------------------------------------------- Rz and Cc
 
-def rz_and_cc(devs, x_left, y_base, draw=True):
+def rz_folds(devs):
+    """Piece counts to try for Rz: odd, and every piece at least RZ_FOLD long with its heads."""
+    rz = devs["XRz"]
+    if int(rz.params.get("b", 0)):
+        return [1]
+    length = round(rz.nm("l"))
+    heads = pcell("rppd", w=um(round(rz.nm("w"))), l=um(length), b="0").bbox().height() - length
+    counts, pieces = [1], 3
+    while length / pieces + heads >= RZ_FOLD:
+        counts.append(pieces)
+        pieces += 2
+    return counts
+
+
+def rz_and_cc(devs, x_left, y_base, pieces=1, draw=True):
     """Rz lying under Cc; returns the box they take.
 
     The cmim plates are Metal5 (MINUS, on out) and TopMetal1 (PLUS, on nz), so nz climbs from
     Rz's head to TopMetal1 and out reaches MINUS through a Metal5 tab and Metal4.
     """
     rz, cc = devs["XRz"], devs["XCc"]
-    rcell = pcell("rppd", w=um(round(rz.nm("w"))), l=um(round(rz.nm("l"))), b=str(int(rz.params.get("b", 0))))
+    bends = int(rz.params.get("b", 0))
+    length = round(rz.nm("l"))
+    rcell = pcell("rppd", w=um(round(rz.nm("w"))), l=um(length), b=str(bends))
     ccell = pcell("cmim", w=um(round(cc.nm("w"))), l=um(round(cc.nm("l"))))
+    plate, tm1 = ccell.bbox(), ccell.bbox_per_layer(L["tm1"])
+
+    # LVS merges the pieces of a folded Rz back into one rppd of the summed length
+    if pieces > 1:
+        rcell = pcell("rppd", w=um(round(rz.nm("w"))), l=um(round(length / pieces / 10) * 10), b="0")
     r90 = pya.Trans(1, False, 0, 0)
     rb = rcell.bbox().transformed(r90)
     heads = sorted((b.transformed(r90) for b in shapes_in(rcell, "m1")), key=lambda b: b.left)
     if len(heads) < 2:
         fail("the rppd PCell drew no two Metal1 heads")
     h1, h2 = heads[0], heads[-1]
-    plate, tm1 = ccell.bbox(), ccell.bbox_per_layer(L["tm1"])
+    pitch = rb.height() + RZ_GAP
     cx = x_left + 1000 - plate.left  # 1 um left of the plate for the out tab
     dx = cx + tm1.right - 1320 - h2.center().x  # nz head under Cc's TopMetal1
     if dx + rb.left < x_left:
         cx += x_left - (dx + rb.left)
         dx = x_left - rb.left
     dy = y_base - rb.bottom
-    hy = h1.center().y + dy
+    hy_n1 = h1.center().y + dy
+    hy = hy_n1 + (pieces - 1) * pitch
     cy = hy + 310 + 600 - plate.bottom  # nz's Metal5 pad 0.6 um below the plate
     if not draw:
         return pya.Box(x_left, y_base, max(cx + plate.right, dx + rb.right), cy + plate.top)
-    top.insert(pya.CellInstArray(rcell.cell_index(), pya.Trans(1, False, dx, dy)))
-    place(ccell, cx, cy)
     hx1, hx2 = h1.center().x + dx, h2.center().x + dx
+
+    # Rz pieces bottom up, joined head to head in Metal1, n1 on the first and nz on the last
+    for i in range(pieces):
+        top.insert(pya.CellInstArray(rcell.cell_index(), pya.Trans(1, False, dx, dy + i * pitch)))
+        if i + 1 < pieces:
+            head = h2 if i % 2 == 0 else h1
+            box("m1", head.left + dx, hy_n1 + i * pitch, head.right + dx, hy_n1 + (i + 1) * pitch)
+    place(ccell, cx, cy)
     # nz: up to TopMetal1, then straight up into Cc's PLUS plate
     via_stack(hx2, hy, 1, 6)
     box("tm1", hx2 - 820, hy - 820, hx2 + 820, cy + tm1.bottom + 1640)
     # n1: Via1 on the left head, Metal2 to the n1 trunk
-    via1(hx1, hy)
-    track(hy, trunk_x["n1"] - 145, hx1 + 145)
-    taps["n1"].append((hy, 2))
+    via1(hx1, hy_n1)
+    track(hy_n1, trunk_x["n1"] - 145, hx1 + 145)
+    taps["n1"].append((hy_n1, 2))
     # out: Metal5 tab at the plate's lower left corner, Via4, Metal4 to the out trunk
     oy = cy + plate.bottom + 500
     tab_x = cx + plate.left - 900
@@ -569,7 +634,7 @@ def bias_h(row):
 
 
 def pair_h(item):
-    return 2 * (GAP_BAR + STRAP_OFF + STRAP_POLY) + item.height
+    return 2 * (GAP_BAR + STRAP_OFF + STRAP_POLY) + item.height + pair_band(item)
 
 
 def pmos_h(row):
@@ -578,6 +643,9 @@ def pmos_h(row):
 
 def ring_w(rows, bar):
     return max(row_width(r) for r in rows) + 2 * (bar + ROW_MARGIN) if rows else 0
+
+
+_columns = {}
 
 
 class Plan:
@@ -597,9 +665,16 @@ class Plan:
         first = self.right + NW_OVER + CHANNEL_GAP + TRACK_HALF
         self.trunk_x = {net: first + i * TRUNK_PITCH for i, net in enumerate(TRUNK_ORDER)}
         self.col_x = self.trunk_x[TRUNK_ORDER[-1]] + 1200
-        col = rz_and_cc(devs, self.col_x, 0, draw=False)
-        self.width = col.right
-        self.height = max(self.nmos_h + band, col.top)
+        best = None
+        for pieces in rz_folds(devs):
+            if pieces not in _columns:
+                _columns[pieces] = rz_and_cc(devs, 0, 0, pieces, draw=False)
+            col = _columns[pieces]
+            width, height = self.col_x + col.right, max(self.nmos_h + band, col.top)
+            # every fold adds two contact heads in series with Rz, so it must save FOLD_GAIN of the area
+            if best is None or width * height < (1 - FOLD_GAIN) * best[0] * best[1]:
+                best = width, height, pieces
+        self.width, self.height, self.rz_pieces = best
 
 
 def floorplan(devs):
@@ -661,7 +736,7 @@ def main():
     box("nwell", x0 - NW_OVER, nw_y0, plan.pmos_x1 + NW_OVER, y + BAR_N + NW_OVER)
     label("m1", "vdd", x0 + BAR_N // 2, (nbars[0] + nbars[-1] + BAR_N) // 2)
     # Rz and Cc right of the trunks, then the trunks
-    rz_and_cc(devs, plan.col_x, 0)
+    rz_and_cc(devs, plan.col_x, 0, plan.rz_pieces)
     for net, x in trunk_x.items():
         trunk(net, x)
     # drop the PCell variants measured but not placed
@@ -670,7 +745,7 @@ def main():
     bb = top.dbbox()
     print(f"two_stage: {bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2; rows: "
           f"{len(plan.bias_rows)} bias, {len(plan.pair_rows)} pair, {len(plan.pmos_rows)} PMOS, "
-          f"{len(plan.aux_rows)} beside the PMOS ring")
+          f"{len(plan.aux_rows)} beside the PMOS ring; Rz in {plan.rz_pieces} piece{'s' if plan.rz_pieces > 1 else ''}")
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
     ly.write(gds)
 
