@@ -137,3 +137,26 @@ def test_too_many_args_on_stderr_fails(tmp_path):
     names = " ".join(f"v(n{i})" for i in range(5000))
     with pytest.raises(NgspiceError, match="too many args"):
         run_deck(deck(tmp_path, f"save {names}"), tmp_path / "run", want=["vout_v"], timeout_s=60)
+
+
+def test_singular_matrix_solved_by_stepping_reads():
+    err = ("Warning: singular matrix:  check node xdut.nz\n\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n")
+    assert read_figures("vos_mv = 1.0\n", err) == {"vos_mv": 1.0}
+
+
+def test_singular_matrix_without_stepping_fails():
+    with pytest.raises(NgspiceError, match="singular"):
+        read_figures("vos_mv = 1.0\n", "Warning: singular matrix:  check node xdut.nz\n")
+    # stepping that completed before the warning does not forgive it
+    with pytest.raises(NgspiceError, match="singular"):
+        read_figures("vos_mv = 1.0\n", "Note: Dynamic gmin stepping completed\n"
+                     "Warning: singular matrix:  check node xdut.mir\n")
+
+
+def test_singular_matrix_then_failed_stepping_fails():
+    err = ("Warning: singular matrix:  check node xdut.nz\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\nWarning: source stepping failed\n"
+           "doAnalyses: op simulation(s) aborted\n")
+    with pytest.raises(NgspiceError):
+        read_figures("vos_mv = 1.0\n", err)

@@ -25,6 +25,11 @@ _ERROR = re.compile(
     r"^Warning: ((upper|lower) limit|IC on non-existent node)")
 
 
+# a singular matrix at the first Newton step that gmin or source stepping then solved
+_SINGULAR = re.compile(r"^\s*Warning: singular matrix")
+_STEPPED = re.compile(r"^\s*Note: (Dynamic gmin|gmin|Source|source) stepping completed", re.I)
+
+
 class NgspiceError(RuntimeError):
     """The run gives no figures that can be trusted."""
 
@@ -78,13 +83,19 @@ def read_figures(out, err="", returncode=0, want=(), may_fail=(), what="deck"):
     # printed twice, a failed measure not in may_fail, no figure at all or a wanted name missing.
     # We never return 0 or None in place of a figure. A name in may_fail that failed (ngspice's
     # failed measure, or "name = failed") is left out of the result.
+    # A singular-matrix warning is forgiven only when a stepping method completed after it.
     allowed = {name.lower() for name in may_fail}
-    failed, errors = set(), []
+    failed, errors, singular = set(), [], []
     for line in (out + "\n" + err).split("\n"):
         if match := _FAILED_MEASURE.match(line):
             failed.add((match[1] or match[2]).lower())
+        elif _SINGULAR.match(line):
+            singular.append(line.strip())
+        elif _STEPPED.match(line):
+            singular.clear()
         elif _ERROR.search(line):
             errors.append(line.strip())
+    errors += singular
     if errors:
         raise NgspiceError(f"{what}: ngspice: {errors[0]}")
     if returncode != 0:

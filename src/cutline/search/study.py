@@ -350,8 +350,9 @@ def study_name(cell: str, spec_path: Path, tables_folder: Path, benches: Path, t
         with np.load(path, allow_pickle=False) as data:
             parts.append(str(data["header"]).encode())
     parts += [(Path(tables_folder) / name).read_bytes() for name in ("mismatch.json", "passives.json")]
-    for module in ("models/two_stage.py", "models/common.py", "stability/check.py",
-                   "stability/smallsignal.py", "stability/routh.py", "search/study.py"):
+    for module in ("models/two_stage.py", "models/common.py", "models/fidelity.py",
+                   "stability/check.py", "stability/smallsignal.py", "stability/routh.py",
+                   "search/study.py", "search/batch.py", "ngspice.py"):
         parts.append((source / module).read_bytes())
     parts += [(benches / f"{bench}.sp").read_bytes() for bench in (*BENCHES, "offset")]
     return f"{cell}-t{trials}-{digest(*parts)}"
@@ -572,6 +573,7 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "candidates": [{"trial": c.number, "box_estimate_um2": c.estimate, "measured_box_um2": c.box,
                         "dropped": c.reason} for c in candidates],
         "ngspice_runs": runs,
+        "feasible_trials": len(ranked(complete(study))),
         "netlist_sha256": hashlib.sha256(kept.netlist.read_bytes()).hexdigest(),
         "bias_sha256": hashlib.sha256(kept.bias.read_bytes()).hexdigest(),
     }

@@ -2,15 +2,17 @@
 
 Sizes least-area op-amps on IHP SG13G2 (kit ihp-sg13g2, 1.2 V CMOS) from a specification
 file, lays them out from the kit's PCells, and signs them off with `signoff`. Python 3.11.
-For now the committed, hand-sized two_stage design is laid out and signed off; the search
-that sizes it comes later.
+The committed two_stage design was sized by the tool's own search (doc/search.md).
 
 ## Two commands
 
 | command | does |
 |---|---|
-| `make` | the main job on specs/two_stage.yaml: for now, lays out and signs off the committed hand-sized design, the only sizing there is; once the search exists it will size, adopt, lay out and sign off, in that order |
-| `make test` | builds build/venv and the device tables, runs the tests and the stability study, lays out, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability study and a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+
+`signoff` is a tool the project needs: the project's own checks never stand in for it, and only
+a last line SIGNOFF PASS means signed off.
 
 The project needs `signoff`, ngspice, KLayout, Magic, netgen and the kit in
 $PDK_ROOT/ihp-sg13g2 (PDK_ROOT default /opt/pdk). They are installed with the machine, not by
@@ -43,8 +45,21 @@ Routh verdict of the small-signal model, with its parameters read from ngspice's
 beside ngspice's .pz and a closed-loop step, and prints how many points agree. It fails when a
 point that does not agree lacks its stability:pz_agreement row in signoff/pending, or when a row
 names a point that now agrees. `make conditions` writes the closed-loop polynomials and their
-Routh conditions, as sympy prints them, to build/conditions.txt. The check that the search will
-call on each candidate before simulating it is `cutline.stability.check.sizing`.
+Routh conditions, as sympy prints them, to build/conditions.txt. The search calls
+`cutline.stability.check.sizing` on each trial before simulating it.
+
+`make size JOBS=N` runs the least-area search of doc/search.md: Optuna's TPE sampler over the
+two_stage model's design variables, the model and the Routh check before any simulation, then
+the op, supply and loop benches at the 7 corners for each trial the model passes, in batches of
+the spec's size. The best three feasible trials by the model's box estimate get the offset bench
+over 40 mismatch samples at every corner and are laid out, and the least measured box is kept.
+It writes build/size/STUDY/ (STUDY is the cell, the trial budget and a hash of the spec, the
+tables, the model and the benches) with two_stage.spice, bias.spice and sizing.json, and exits 1
+when no design is feasible. `make adopt` checks sizing.json against the two files and the spec,
+and copies the three into designs/two_stage/. It is the only rule that writes designs/.
+`make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
+`scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted
+netlist, and a test fails when they are stale.
 
 A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
@@ -65,11 +80,11 @@ and supplies its own.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool and adopt, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
-| designs/two_stage/ | the committed design: two_stage.spice, the sized netlist; bias.spice, its bias current (10 uA into pin ibias), read by every bench |
+| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
 | tests/ | pytest; tests/cases/ holds the files the tests read; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
-| scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/ |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz) |
+| scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |
