@@ -371,3 +371,25 @@ def test_an_extra_corner_stops_make_before_the_search(tmp_path):
 def test_the_default_spec_equals_its_limits():
     done = cutline("check-spec", "specs/two_stage.yaml", "--limits", "signoff/two_stage.limits.toml")
     assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("bench", [*st.BENCHES, "offset"])
+def test_every_bench_runs_at_the_corner_temperature(spec, bench):
+    from cutline.models.fidelity import corner_deck
+    corner = next(c for c in spec.corners if c.name == "ss_125")
+    text = (ROOT / "benches" / "two_stage" / f"{bench}.sp").read_text()
+    deck = corner_deck(text, Path("n.spice"), Path("bias.spice"), "two_stage", corner)
+    temps = [line for line in deck.split("\n") if line.lower().startswith(".temp")]
+    assert temps == [".temp 125"]
+
+
+def test_the_op_bench_sees_the_temperature(spec, tmp_path):
+    inputs = inputs_for(spec, tmp_path, corners=("ss_m40", "ss_125"))
+    trial = st.Trial(0, dict(HAND))
+    st.model_step(trial, inputs, st.limits(spec))
+    # the hand variables miss the guarded UGF by the model, so the benches are run here directly
+    with Pool(2) as pool:
+        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.limits(spec))
+    cold, hot = trial.figures["ss_m40"], trial.figures["ss_125"]
+    # VDSsat of the tail rises with temperature at a fixed current
+    assert hot["m5_vdsat_v"] > cold["m5_vdsat_v"] + 0.02

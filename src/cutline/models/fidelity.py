@@ -21,6 +21,7 @@ SAMPLES = 40
 _LIB = re.compile(r"(?im)^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+\S+\s*$")
 _DESIGN = re.compile(r"(?m)^\.include\s+\S*designs/\w+/(\w+)\.spice\s*$")
 _DUT = re.compile(r"(?im)^(xdut\s.*\s)(\w+)\s*$")
+_TEMP = re.compile(r"(?im)^\.temp\b.*$")
 
 
 def corner_deck(text: str, netlist: Path, bias: Path, cell: str, corner, mismatch=False) -> str:
@@ -48,7 +49,9 @@ def corner_deck(text: str, netlist: Path, bias: Path, cell: str, corner, mismatc
     text, count = _DUT.subn(lambda m: m[1] + cell, text)
     if count != 1:
         raise NgspiceError("the bench has no single Xdut line")
+    # A deck's own .temp would win over ours (ngspice takes the last), so it goes.
     title, rest = text.split("\n", 1)
+    rest = _TEMP.sub("* .temp set by the corner above", rest)
     return f"{title}\n.temp {corner.temp_c:g}\n{rest}"
 
 
