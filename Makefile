@@ -40,7 +40,7 @@ table-plots: venv
 
 # the models beside ngspice at every corner, for doc/model-fidelity.md
 fidelity: tables
-	$(PY) -m cutline model specs/two_stage.yaml --netlist designs/two_stage/two_stage.spice \
+	$(PY) -m cutline model specs/two_stage.yaml --netlist tests/cases/hand/two_stage.spice \
 	    --simulate build/fidelity/two_stage --jobs $(JOBS)
 	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_small.yaml \
 	    --simulate build/fidelity/two_stage_small --jobs $(JOBS)

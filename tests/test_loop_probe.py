@@ -1,25 +1,36 @@
-"""The Tian probe of loop.sp against open-loop L/C runs of the transistor netlist at tt, 27 C."""
+"""The Tian probe of loop.sp against open-loop L/C runs of the hand sizing at tt, 27 C."""
 
 from pathlib import Path
 
 import pytest
 
+from conftest import swap_include
 from cutline.ngspice import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
 CASES = ROOT / "tests" / "cases"
 LC = {"lc_dc_gain_db": "dc_gain_db", "lc_ugf_mhz": "ugf_mhz", "lc_pm_deg": "pm_deg"}
+HAND = CASES / "hand"
+
+
+def on_hand(deck, folder):
+    """A copy of deck in folder that includes the hand sizing, where these figures were measured."""
+    text = swap_include(deck.read_text(), "two_stage.spice", HAND / "two_stage.spice")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck.name).write_text(swap_include(text, "bias.spice", HAND / "bias.spice"))
+    return folder / deck.name
 
 
 @pytest.fixture(scope="module")
 def probe(tmp_path_factory):
-    return run_deck(LOOP, tmp_path_factory.mktemp("probe"), want=["dc_gain_db", "ugf_mhz", "pm_deg"],
+    folder = tmp_path_factory.mktemp("probe")
+    return run_deck(on_hand(LOOP, folder / "deck"), folder, want=["dc_gain_db", "ugf_mhz", "pm_deg"],
                     may_fail=["gm_db"], timeout_s=300)
 
 
 def open_loop(deck, folder):
-    figures = run_deck(CASES / deck, folder, want=list(LC), timeout_s=300)
+    figures = run_deck(on_hand(CASES / deck, folder / "deck"), folder, want=list(LC), timeout_s=300)
     return {LC[name]: figures[name] for name in LC}
 
 

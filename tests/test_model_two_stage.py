@@ -33,7 +33,7 @@ def corner(built, name):
 
 
 def hand(built):
-    return ts.from_netlist(built.root / "designs" / "two_stage" / "two_stage.spice")
+    return ts.from_netlist(built.root / "tests" / "cases" / "hand" / "two_stage.spice")
 
 
 # design variables
@@ -115,7 +115,7 @@ def test_netlist_round_trip(built, cases, tmp_path):
 
 def test_netlist_without_bias_line_fails(built, tmp_path):
     (tmp_path / "two_stage.spice").write_text(
-        (built.root / "designs" / "two_stage" / "two_stage.spice").read_text())
+        (built.root / "tests" / "cases" / "hand" / "two_stage.spice").read_text())
     (tmp_path / "bias.spice").write_text("* no parameter\n")
     with pytest.raises(ModelError, match="no .param ibias_ua"):
         ts.from_netlist(tmp_path / "two_stage.spice")
@@ -177,7 +177,7 @@ def test_model_against_ngspice_at_tt_27(built, tmp_path):
     tt = corner(built, "tt_27")
     prediction = ts.evaluate(s, built.tables, built.passives, built.mismatch, tt,
                              Conditions.from_spec(built.spec))
-    design = built.root / "designs" / "two_stage"
+    design = built.root / "tests" / "cases" / "hand"
     simulated = fidelity.simulate(built.root / "benches" / "two_stage", design / "two_stage.spice",
                                   design / "bias.spice", "two_stage", [tt], tmp_path, jobs=2,
                                   samples=2)["tt_27"]
@@ -291,7 +291,7 @@ def test_a_failed_bench_is_listed_not_read(built, tmp_path):
     # deliberate fault: the supply bench prints no idd_ua
     text = (built.root / "benches" / "two_stage" / "supply.sp").read_text()
     (benches / "supply.sp").write_text(text.replace("print idd_ua", "print v(out)"))
-    design = built.root / "designs" / "two_stage"
+    design = built.root / "tests" / "cases" / "hand"
     tt = corner(built, "tt_27")
     simulated = fidelity.simulate(benches, design / "two_stage.spice", design / "bias.spice",
                                   "two_stage", [tt], tmp_path / "runs", jobs=2, samples=2)

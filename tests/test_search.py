@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import pytest
 
 from cutline.search import study as st
-from cutline.search.adopt import AdoptError, adopt, read_sizing
+from cutline.search.adopt import AdoptError, adopt
 from cutline.search.batch import Outcome, Pool, Run, run_one
 from cutline.spec import load_spec
 from cutline.tables import mismatch

@@ -18,7 +18,7 @@ def prediction():
     root = Path(__file__).resolve().parents[1]
     folder = root / "build" / "tables"
     spec = load_spec(root / "specs" / "two_stage.yaml")
-    sizing = ts.from_netlist(root / "designs" / "two_stage" / "two_stage.spice")
+    sizing = ts.from_netlist(root / "tests" / "cases" / "hand" / "two_stage.spice")
     return ts.predict(sizing, spec, Tables(folder), Passives(folder / "passives.json"),
                       mismatch.load(folder / "mismatch.json"))
 

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def run(point, tmp_path):
     return study.run_point(point, ROOT / "benches" / "two_stage",
-                           ROOT / "designs" / "two_stage" / "two_stage.spice",
-                           ROOT / "designs" / "two_stage" / "bias.spice", tmp_path,
+                           ROOT / "tests" / "cases" / "hand" / "two_stage.spice",
+                           ROOT / "tests" / "cases" / "hand" / "bias.spice", tmp_path,
                            Passives(ROOT / "build" / "tables" / "passives.json"))
 
 
@@ -36,7 +36,7 @@ def test_five_femtofarad_cc_is_unstable(tmp_path):
 
 def test_point_netlist_resizes_cc_and_rz():
     passives = Passives(ROOT / "build" / "tables" / "passives.json")
-    text = (ROOT / "designs" / "two_stage" / "two_stage.spice").read_text()
+    text = (ROOT / "tests" / "cases" / "hand" / "two_stage.spice").read_text()
     shorted = study.point_netlist(text, study.Point(0.1, 2.0, 0.0), passives)
     assert "Vrz n1 nz 0" in shorted and "XRz" not in shorted
     drawn = study.point_netlist(text, study.Point(0.1, 2.0, 20.0), passives)

@@ -22,7 +22,7 @@ def measure(bench, case, tmp_path, want, bias=None):
 
 
 def test_supply_counts_the_bias_current(tmp_path):
-    got = measure("supply", "supply_110u", tmp_path, ["idd_ua"])
+    got = measure("supply", "supply_110u", tmp_path, ["idd_ua"], bias="hand/bias")
     # 1.2 V / 12 kohm = 100 uA in the cell, plus the bench's 10 uA bias current fed from vdd
     assert got["idd_ua"] == pytest.approx(110.0, rel=1e-3)
 

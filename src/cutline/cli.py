@@ -181,8 +181,8 @@ def stability_study(args) -> int:
               f"study {row['verdict']}, {row['agreement']}", flush=True)
 
     rows = study.run_study(points, root / "benches" / "two_stage",
-                           root / "designs" / "two_stage" / "two_stage.spice",
-                           root / "designs" / "two_stage" / "bias.spice", out, passives,
+                           root / "tests" / "cases" / "hand" / "two_stage.spice",
+                           root / "tests" / "cases" / "hand" / "bias.spice", out, passives,
                            jobs=args.jobs, progress=progress, transient=args.study != "prescan")
     (out / "table.md").write_text(study.table(rows))
     study.picture(rows, out / "grid.png")
@@ -250,6 +250,8 @@ def search_inputs(args):
 
 
 def size(args) -> int:
+    from pathlib import Path
+
     from cutline.models.common import ModelError
     from cutline.search import study
     from cutline.search.batch import Pool
@@ -270,8 +272,19 @@ def size(args) -> int:
         return 1
     print(f"size: study {name}, {trials} trials in batches of {inputs.spec.search.batch}, "
           f"seed {inputs.spec.search.seed}, {args.jobs} ngspice runs at once", flush=True)
+    start = None
+    if args.smoke:
+        # CI's smoke search starts from the committed design, so its benches, pick and layout run
+        from cutline.search.adopt import AdoptError, read_sizing
+        try:
+            start = read_sizing(root / "designs" / inputs.cell, inputs.cell, Path(args.spec))["variables"]
+        except AdoptError as error:
+            print(f"cutline size: the committed design: {error}", file=sys.stderr)
+            return 1
+        print(f"size: trial 0 is the committed design, designs/{inputs.cell}/sizing.json")
     try:
-        found = study.search(inputs, trials, args.jobs, name, log=lambda line: print(line, flush=True))
+        found = study.search(inputs, trials, args.jobs, name, log=lambda line: print(line, flush=True),
+                             start=start)
         with Pool(args.jobs) as pool:
             candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root,
                                                        log=lambda line: print(line, flush=True))

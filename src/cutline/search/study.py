@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import math
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -379,12 +378,17 @@ def complete(study) -> list:
     return study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
 
 
-def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print) -> dict:
-    """Ask and tell in the spec's batches until the study holds trials complete trials."""
+def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=None) -> dict:
+    """Ask and tell in the spec's batches until the study holds trials complete trials.
+
+    start, the variables of a design to try first, is taken only by a study with no trial yet.
+    """
     spec = inputs.spec
     rows = limits(spec)
     study = open_study(inputs, name, spec.search.seed)
     space = distributions()
+    if start is not None and not study.get_trials(deepcopy=False):
+        study.enqueue_trial(start)
     done = len(complete(study))
     if done:
         log(f"size: resumed {name} with {done} complete trials")
@@ -577,10 +581,6 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "netlist_sha256": hashlib.sha256(kept.netlist.read_bytes()).hexdigest(),
         "bias_sha256": hashlib.sha256(kept.bias.read_bytes()).hexdigest(),
     }
-
-
-def finite(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def write_result(inputs: Inputs, name: str, trials: int, study, kept: Candidate, candidates,
