@@ -6,8 +6,8 @@ it is, what was done about it and the test or run that shows it. DR1 to DR11 com
 review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
 built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
-design-equation models, P1 from a first probe of ngspice's pole-zero analysis, and P2 and P3
-from the stability study.
+design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
+from the stability study, and S1 to S5 from building the search.
 
 Severity is one of three grades:
 
@@ -54,8 +54,9 @@ named shows it).
        nobody committed.
      - high
      - The search writes build/size/, the LEF build/lef/; only ``make adopt`` writes designs/.
-     - .ci/run fails on any new or changed file under designs/; the LEF's [[rebuilt]] entry is
-       not built (views:lef)
+     - .ci/run fails on any new or changed file under designs/ after ``make test``, which runs
+       the smoke search; tests/test_search.py runs a two-trial search and compares designs/
+       before and after; the LEF's [[rebuilt]] entry is not built (views:lef)
      - part
    * - DR4
      - w = 1.165 um with ng = 4 gives 291.25 nm fingers, which the PCell draws without contacts.
@@ -105,8 +106,11 @@ named shows it).
        with one seed repeat each other; a changed spec reuses old trials.
      - high
      - Study name hashes its inputs, RUNNING trials requeued, budget counts COMPLETE trials.
-     - none yet (search:optuna)
-     - open
+     - tests/test_search.py: a changed spec or budget gives a new study name, a lookup past the
+       table's edge gives an infeasible trial and runs nothing; the budget counts COMPLETE
+       trials and a RUNNING trial left by a stopped run is told FAIL on start, but it is not
+       asked again and worker seeds are not built (search:resume, search:workers)
+     - part
    * - DR10
      - The cmim plates are Metal5 and TopMetal1; routed on Metal1 to Metal3 both float and
        extraction has no Cc.
@@ -120,9 +124,10 @@ named shows it).
      - medium
      - Box estimate in the model constrains the area row; best candidates laid out and measured.
      - the box estimate is within 1 %, 8 % and 10 % of three layouts by the layout script
-       (tests/test_model_two_stage.py, doc/model-fidelity.md); its use in the search is not
-       built (search:objective_box)
-     - part
+       (tests/test_model_two_stage.py, doc/model-fidelity.md); the search constrains the area
+       row by it and doc/search.md lists estimate and measured box for each laid-out candidate;
+       it runs 30 to 45 % low for fingers near 1 um (search:box_estimate)
+     - built
    * - DR12
      - A spec with load_pf 5 is still simulated at the decks' 2 pF and 0.6 V.
      - high
@@ -142,8 +147,9 @@ named shows it).
      - high
      - ``make`` compares the spec with its limits file and stops on any difference.
      - tests/test_spec.py: the spec equals the lock, and a limit 1 dB off is a difference;
-       ``make`` does not call the comparison yet (search:make_flow)
-     - part
+       tests/test_search.py: tests/cases/specs/two_stage.yaml (one corner more) stops
+       ``make size`` before the search, naming the corner
+     - built
    * - DR15
      - Dummies that share the pair's diffusion become devices that LVS keeps and the netlist
        lacks.
@@ -164,25 +170,30 @@ named shows it).
      - ``make`` sizes into build/size/ but lays out and signs off designs/, so it can print
        SIGNOFF PASS for a sizing never laid out.
      - high
-     - ``make`` will run size, adopt, layout and signoff in that order; today there is no
-       search, so the committed hand sizing is the one signed off.
-     - none yet (search:make_flow)
-     - open
+     - ``make`` runs check-spec, size, adopt, layout and signoff in that order, and ``cutline
+       size`` exits 1 with the reason when no design is feasible.
+     - the Makefile's ``all`` target; the committed design is the one ``make size`` wrote
+       (designs/two_stage/sizing.json names its study), signed off in CI
+     - built
    * - SR2
      - The benches fixed the bias current at 10 uA into ibias, so a PMOS-pair or 5 uA sizing
        was judged at the wrong bias.
      - high
      - designs/two_stage/bias.spice holds the signed current and every bench reads it; the
-       search and the datasheet must write and print it.
-     - tests/test_supply_offset.py: 105 uA read with 5 uA into the pin and out of it; search
-       and datasheet not built (search:bias_current, views:datasheet)
+       search writes it for every trial and adopts it with the netlist; the datasheet must
+       print it.
+     - tests/test_supply_offset.py: 105 uA read with 5 uA into the pin and out of it;
+       tests/test_search.py: a trial's runs read its own bias.spice; datasheet not built
+       (views:datasheet)
      - part
    * - SR3
      - The search minimises sum of W x L while the area row is the box.
      - medium
      - Objective is the box estimate, final pick by the measured box.
-     - none yet (search:objective_box)
-     - open
+     - tests/test_search.py (least box in both orders, ties, dropped candidates, the box read
+       back from the GDS); doc/search.md: the trial with the least estimate was not the least
+       box in the committed run
+     - built
    * - K1
      - Parallel KLayout starts share /tmp, where the kit's PCell library writes and deletes
        fixed file names (bondpad_code_pre.py), so signoff's parallel fault builds failed and
@@ -324,6 +335,51 @@ named shows it).
        loop gain. Its scaling by gm1/Cout gives undecided below about 50 fF of output
        capacitance.
      - medium
-     - None yet. An undecided verdict is never a pass, so a candidate is simulated anyway.
+     - None yet. An undecided verdict is never a pass, so the search would make such a
+       candidate infeasible; the folded cascode has no search yet.
      - tests/test_stability_folded.py; stability:folded_cascode_transcap in signoff/pending
+     - open
+   * - S1
+     - Constraints scaled by the limit make a 1 dB gain miss read 0.017 against 0.1 for a 2 MHz
+       UGF miss, and TPE found no feasible design in 300 trials.
+     - medium
+     - Each constraint is the miss over the row's guard band; the model screens every row
+       before any simulation.
+     - doc/search.md; the committed run found its first feasible design at trial 257
+     - built
+   * - S2
+     - ngspice prints "Warning: singular matrix" when the first Newton step fails, then solves
+       the point by gmin stepping. The reader failed such a run, so one of 280 offset samples
+       dropped a candidate and one loop run dropped a feasible trial.
+     - medium
+     - The warning is forgiven only when a stepping method completes after it.
+     - tests/test_ngspice.py: solved, unsolved, stepping before the warning, failed stepping
+     - built
+   * - S3
+     - The layout script opened the mirror diode with an odd finger count, drew a Metal1 strap
+       under M1.d over one gate, stopped on pair fingers under 1.54 um and drew a 107 um Rz
+       straight (a box twice as large) on sizings the search can give.
+     - high
+     - Straps reach every diode strip and are at least 0.4 um long, short pair fingers carry
+       their tracks above the Activ, a long Rz is folded.
+     - 29 sizings DRC and LVS clean by ``signoff run --only drc,lvs`` outside CI
+       (build/layoutcheck/, not committed); the committed design in CI
+     - part
+   * - S4
+     - op.sp kept its own ``.temp 27`` after the corner's, and ngspice takes the last, so the
+       search judged saturation at 27 C at every corner. The design that run kept (it passed
+       signoff, which has no saturation row) had its tail 28 mV into triode at ss_125 when its
+       op bench was run at 125 C.
+     - high
+     - The corner's .temp replaces any in the deck.
+     - tests/test_search.py: one .temp per corner deck of every bench; the op bench's VDSsat
+       rises from ss_m40 to ss_125
+     - built
+   * - S5
+     - The box estimate runs 30 to 45 % under the drawn box for fingers near 1 um and short,
+       wide rows, so the search can favour sizings whose real box is larger.
+     - medium
+     - None yet. The pick measures the boxes of three candidates, which catches a wrong order
+       among them but not a good sizing the estimate ranked out.
+     - search:box_estimate in signoff/pending
      - open

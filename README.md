@@ -55,7 +55,7 @@ the spec's size. The best three feasible trials by the model's box estimate get 
 over 40 mismatch samples at every corner and are laid out, and the least measured box is kept.
 It writes build/size/STUDY/ (STUDY is the cell, the trial budget and a hash of the spec, the
 tables, the model and the benches) with two_stage.spice, bias.spice and sizing.json, and exits 1
-when no design is feasible. `make adopt` checks sizing.json against the two files and the spec,
+when no design is feasible (about 5 minutes and 1200 ngspice runs on 8 cores). `make adopt` checks sizing.json against the two files and the spec,
 and copies the three into designs/two_stage/. It is the only rule that writes designs/.
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
 `scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted

@@ -48,7 +48,7 @@ written into build/fidelity/ and ngspice runs the loop, supply and offset benche
 benches/two_stage/ (those that signoff runs) and the schematic-only range and noise decks at the
 seven corners, with the corner's sections and temperature. The offset is the mean + 3 sigma of
 40 samples on the mos_*_mismatch sections with seeds 1 to 40. At tt_27 these give mean
-1.04 mV and sigma 0.90 mV on the committed design, the figures that `signoff sim` gave on the
+1.04 mV and sigma 0.90 mV on the hand sizing, the figures that `signoff sim` gave on the
 same schematic (doc/two_stage-hand.md). The simulated input range is where the tail (low end) or
 M1 (high end) leaves saturation, read from the device paths over a DC sweep of the input.
 
@@ -56,9 +56,10 @@ Each cell below reads model / ngspice (error). The error is the difference for d
 volts, and the ratio for the rest. The tables are the fidelity.md files that `make fidelity`
 wrote at commit d300f7e on this machine (8 cores, JOBS=4).
 
-## two_stage, committed sizes
+## two_stage, hand sizes
 
-The hand-sized design of designs/two_stage/two_stage.spice, read with `--netlist`.
+The hand-sized design, committed in designs/two_stage/ until the search replaced it and kept
+as tests/cases/hand/two_stage.spice, read with `--netlist`.
 
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|

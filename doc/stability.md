@@ -2,8 +2,8 @@
 
 The two-stage buffer is checked for stability twice before anything is simulated at sign-off.
 The sizing model gives each candidate a Routh-Hurwitz verdict at every corner, and the study
-below compares that verdict with ngspice over a grid of Cc, CL and Rz around the committed
-design. The Routh criterion is used beside Bode and Nyquist for the reason given in H. Kobayashi, "How
+below compares that verdict with ngspice over a grid of Cc, CL and Rz around the hand sizing
+(tests/cases/hand/two_stage.spice, the committed design until the search replaced it). The Routh criterion is used beside Bode and Nyquist for the reason given in H. Kobayashi, "How
 the Author's Group Came Up with Ideas in Analog/Mixed-Signal Circuit and System Area", section
 10.3: once the small-signal circuit is written down, it gives explicit stability conditions on
 the circuit's parameters, which matters most for multistage amplifiers. A search can test such
@@ -15,7 +15,7 @@ We write the buffer in unity-gain feedback (inn tied to out, inp at AC ground) a
 matrix on mir, n1, nz and out, and sympy takes its determinant. The pair is a differential pair
 about its tail, each device carrying half the signal.
 
-| symbol | meaning | committed design, tt_27 (ngspice .op) |
+| symbol | meaning | hand sizing, tt_27 (ngspice .op) |
 |---|---|---|
 | gm1 | pair transconductance, per device | 145 uS |
 | gm3 | mirror diode M3 | 111 uS |
@@ -84,7 +84,7 @@ first, and an entry of the Routh array under 1e-9 of the two rows it is formed f
 zero. The verdict is then undecided, never a pass. `check.two_stage(..., sigma=...)` repeats the
 test on p(s - sigma), so that every root must lie left of -sigma.
 
-The committed design is stable at all seven corners of the specification, and its slowest
+The hand sizing is stable at all seven corners of the specification, and its slowest
 closed-loop pole at tt_27 lies between -6.3e7 and -2.5e8 rad/s by the shifted test
 (tests/test_stability_check.py).
 
@@ -94,7 +94,7 @@ Its known weakness is design review P3.
 
 ## The study
 
-Each grid point is a copy of designs/two_stage/two_stage.spice with Cc and Rz redrawn from the
+Each grid point is a copy of tests/cases/hand/two_stage.spice with Cc and Rz redrawn from the
 kit's cmim and rppd (side and length from build/tables/passives.json, Rz = 0 as a short) and
 the load set in the bench. Four ngspice runs are made, each in a folder of its own:
 
@@ -115,7 +115,7 @@ than 1 % off the transistor-level one makes .pz undecided, and so does a step th
 ### Why .pz runs on a linearised copy
 
 ngspice's pole-zero analysis cannot be trusted on the transistor-level buffer, whose devices are
-PSP through OSDI. We recorded five attempts on the committed design at tt_27 (design review P1):
+PSP through OSDI. We recorded five attempts on the hand sizing at tt_27 (design review P1):
 
 1. `pz inp 0 out 0 vol pol` after `op`: four plausible poles, then "Pole-zero iteration limit
    reached" and three more sharing one real part (-3.98e7) with an imaginary part of exactly
@@ -175,7 +175,7 @@ With Rz up to 2 kOhm the boundary lies between 0.05 and 0.25 pF of Cc for every 
 30 pF. At 10 kOhm and above a light load is unstable at every Cc, which we put down to the pole
 of Rz with C1 (2.9e8 rad/s at 10 kOhm) falling below the crossover. A 100 pF load dominates the loop, which is then stable even at
 2 fF of Cc. The study's grid therefore spans Cc from 5 fF to 1.5 pF around the boundary, CL from
-0.5 to 50 pF, and Rz shorted, at the committed 5 kOhm and at 20 and 80 kOhm.
+0.5 to 50 pF, and Rz shorted, at the hand sizing's 5 kOhm and at 20 and 80 kOhm.
 
 ### Results
 
@@ -193,7 +193,7 @@ and `make stability` fails when that list and the study differ.
 ![study grid](stability/grid.png)
 
 The picture shows the study's verdict at each point and the Routh boundary drawn from the
-committed point's operating values, with Cc, CL and Rz varied. The table below is the study's
+hand sizing's operating values, with Cc, CL and Rz varied. The table below is the study's
 own output (build/stability/study/table.md, written by `cutline stability --study study`). The
 least damped pole is the dominant pole with the largest Re(p)/|p|, and "poles" is the length of
 the linearised deck's list.

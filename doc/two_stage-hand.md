@@ -1,6 +1,7 @@
 # two_stage: hand sizing
 
-The hand calculation behind designs/two_stage/two_stage.spice. Device figures (gm, gds, VGS,
+The hand calculation behind the first committed two_stage, kept as tests/cases/hand/two_stage.spice
+since the search replaced it in designs/two_stage/ (doc/search.md). Device figures (gm, gds, VGS,
 VDSsat, Vth, Cgg) are the operating point of the final sizes, printed by
 `benches/two_stage/op.sp` (ngspice 45, schematic netlist, the corner's mos_/res_/cap_ sections
 and .temp swapped in). The simulated loop figures in the last table come from the loop bench
@@ -30,7 +31,7 @@ lengths, so both NMOS devices are 4 um long.
 
 | quantity | equation | value |
 |---|---|---|
-| bias current | pin ibias, designs/two_stage/bias.spice (ibias_ua = +10: into the pin) | 10 uA |
+| bias current | pin ibias, tests/cases/hand/bias.spice (ibias_ua = +10: into the pin) | 10 uA |
 | tail | I5 = 2 I8 (M5 = 2 fingers of M8) | 20 uA (19.5 uA at tt_27) |
 | second stage | I7 = 10 I8; VDS7 = 0.6 V against VDS8 = 0.37 V adds 5 % | 105 uA at tt_27 |
 | supply | I8 + I5 + I7 | 135 uA at tt_27, 136.7 uA at ff_m40 (limit 150 uA) |
