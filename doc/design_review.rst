@@ -7,7 +7,7 @@ review of the architecture, DR12 to DR16 from its review of the plan's changes, 
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
 built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
 design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
-from the stability study, and S1 to S5 from building the search.
+from the stability study, and S1 to S6 from building the search.
 
 Severity is one of three grades:
 
@@ -382,4 +382,12 @@ named shows it).
      - None yet. The pick measures the boxes of three candidates, which catches a wrong order
        among them but not a good sizing the estimate ranked out.
      - search:box_estimate in signoff/pending
+     - open
+   * - S6
+     - The search judges the seven specified corners only, and its least-area design keeps 0.72
+       deg of phase margin over the guard band there. At the crossing ff_wcs_m40 (fast process,
+       slow passives), outside the specification, the extracted phase margin is 53.50 deg.
+     - medium
+     - None yet. No row of the specification fails; the crossing is listed.
+     - doc/crossings.md; crossings:two_stage:ff_wcs_m40 in signoff/pending
      - open

@@ -44,7 +44,68 @@ Each run leaves spec/table.md, spec/values.csv and the deck and log of every sim
 `--out` folder (build/signoff/crossings/loop_supply/spec/ and build/signoff/crossings/offset/spec/).
 These folders are build output and are not committed.
 
-## Results at 1.2 V
+## Searched design at 1.2 V
+
+The design that `make size` sized (designs/two_stage/, doc/search.md) was run with the same
+three commands at commit 884a1d9, after `make layout`, with `-j 3` in place of `-j 4`. Figures
+are from build/signoff/crossings/*/spec/values.csv of those runs. The crossings configuration
+has no gain-margin row, so gain margin is not given here.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | supply (uA) | offset mean + 3 sigma (mV) | offset mean (mV) | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_bcs_m40 | 63.65 | 45.32 | 61.19 | 103.12 | 4.79 | 1.08 | 1.24 |
+| ss_bcs_125 | 61.65 | 23.72 | 65.14 | 103.68 | 6.37 | 2.17 | 1.40 |
+| ff_wcs_m40 | 63.52 | 58.36 | 53.50 | 106.37 | 4.78 | 1.12 | 1.22 |
+| ff_wcs_125 | 61.17 | 24.49 | 75.90 | 106.33 | 6.51 | 2.33 | 1.39 |
+| sf_m40 | 63.72 | 49.54 | 61.22 | 103.94 | 4.77 | 1.06 | 1.24 |
+| sf_125 | 61.48 | 23.43 | 71.22 | 104.39 | 6.43 | 2.20 | 1.41 |
+| fs_m40 | 63.44 | 51.82 | 59.46 | 105.54 | 4.81 | 1.14 | 1.22 |
+| fs_125 | 61.48 | 24.23 | 70.53 | 105.67 | 6.45 | 2.30 | 1.38 |
+| sf_wcs_m40 | 63.72 | 54.66 | 57.98 | 103.94 | 4.77 | 1.06 | 1.24 |
+| sf_wcs_125 | 61.48 | 23.09 | 76.81 | 104.39 | 6.43 | 2.20 | 1.41 |
+| fs_wcs_m40 | 63.44 | 57.15 | 55.64 | 105.54 | 4.81 | 1.14 | 1.22 |
+| fs_wcs_125 | 61.48 | 23.97 | 76.08 | 105.67 | 6.45 | 2.30 | 1.38 |
+| sf_bcs_m40 | 63.72 | 46.22 | 59.98 | 103.94 | 4.77 | 1.06 | 1.24 |
+| sf_bcs_125 | 61.48 | 24.15 | 65.02 | 104.39 | 6.43 | 2.20 | 1.41 |
+| fs_bcs_m40 | 63.44 | 48.13 | 58.85 | 105.54 | 4.81 | 1.14 | 1.22 |
+| fs_bcs_125 | 61.48 | 24.89 | 64.33 | 105.67 | 6.45 | 2.30 | 1.38 |
+
+| row | limit | worst | corner | status |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 61.17 dB | ff_wcs_125 | met |
+| ugf | at least 20 MHz | 23.09 MHz | sf_wcs_125 | met |
+| phase_margin | at least 55 deg | 53.50 deg | ff_wcs_m40 | missed |
+| supply_current | at most 150 uA | 106.37 uA | ff_wcs_m40 | met |
+| offset_3sigma | at most 10 mV | 6.51 mV (mean 2.33 mV, sigma 1.39 mV) | ff_wcs_125 | met |
+
+The phase margin misses 55 deg at ff_wcs_m40, a fast, cold process with the slow passives
+(the larger Rz and Cc), and fs_wcs_m40 keeps only 0.64 deg. The specification pairs the fast
+process with the fast passives, where the same design keeps 57.54 deg at ff_m40 after
+extraction, so no row of the specification fails. The search judged the seven specified corners
+only and left the phase margin 0.72 deg above its guard band there, which this crossing
+spends. The miss is listed in signoff/pending as crossings:two_stage:ff_wcs_m40.
+
+### Searched design at 1.08 V
+
+The fourth command, at 1.08 V on the seven specified corners:
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
+|---|---|---|---|---|
+| tt_27 | 61.22 | 34.92 | 68.53 | 104.84 |
+| tt_m40 | 61.94 | 49.68 | 60.93 | 104.72 |
+| tt_125 | 60.01 | 23.60 | 70.86 | 105.02 |
+| ss_m40 | 61.97 | 52.43 | 60.96 | 103.09 |
+| ss_125 | 60.09 | 22.30 | 76.96 | 103.64 |
+| ff_m40 | 61.91 | 48.35 | 57.89 | 106.35 |
+| ff_125 | 59.75 | 25.07 | 64.26 | 106.31 |
+
+DC gain falls under 60 dB at ff_125 (59.75 dB) and keeps 0.01 dB at tt_125 and 0.09 dB at
+ss_125. UGF, phase margin and supply current are met. This is outside the specification and is
+listed under crossings:two_stage:vdd_1v08.
+
+## Hand sizing at 1.2 V
+
+The hand sizing (tests/cases/hand/) was run at commit 3bc53cc with the commands above.
 
 Figures are from the two runs above. The offset columns are the mean + 3 sigma that the row
 judges, and the mean and sigma of the 40 fixed-seed mismatch samples. Gain margin (gm_db) is
@@ -84,7 +145,7 @@ passives (a larger Cc) give the lowest UGF, 21.32 MHz at sf_wcs_125. The fast pa
 lowest phase margin at both temperatures, and the worst is 58.89 deg at fs_bcs_m40. The offset mean is the systematic part (about +0.8 mV at -40 C and +1.9 mV at 125 C),
 and sigma stays near 1 mV at every crossing.
 
-## Outside the specification: 1.08 V
+## Hand sizing outside the specification: 1.08 V
 
 The specification is 1.2 V only. We also ran the seven specified corners at 1.08 V, with the loop
 and supply testbenches, by setting the supply on the command line:
@@ -122,5 +183,5 @@ At 125 C the DC gain falls under 60 dB at every process (59.84 dB at tt_125, 59.
 59.77 dB at ff_125). At 1.2 V the same processes and temperature give 61.5 to 61.7 dB in the
 crossing runs above, where the passives do not move DC gain, so the lower supply costs about
 1.8 dB of gain when hot. The supply current barely changes, because the bias mirrors set it.
-These misses gate nothing, since 1.08 V is outside the specification. They are listed in
-signoff/pending under crossings:two_stage:vdd_1v08.
+These misses gate nothing, since 1.08 V is outside the specification. The row
+crossings:two_stage:vdd_1v08 in signoff/pending now gives the searched design's figures.

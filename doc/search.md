@@ -130,6 +130,12 @@ just above the guard bands in the schematic, as a least-area design should, and 
 takes 1.2 deg of phase margin and 0.1 MHz of UGF from them. Its offset is higher because the
 pair and the mirror are smaller.
 
+The corner crossings outside the specification (doc/crossings.md) find the sized design's
+phase margin at 53.50 deg at ff_wcs_m40, a fast process with the slow passives, where the hand
+sizing kept 62.02 deg. The search judges only the specified corners, and a least-area design
+leaves no more margin than the guard bands give, so a crossing can take it. This is listed as
+crossings:two_stage:ff_wcs_m40.
+
 The search holds every device in saturation at the 0.6 V common mode but asks no headroom of
 the tail. The adopted tail has 0.6 mV of VDS over VDSsat at ss_125 (op bench), so a lower
 common mode starves it. This stays open as design:tail_headroom.
