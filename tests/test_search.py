@@ -393,3 +393,23 @@ def test_the_op_bench_sees_the_temperature(spec, tmp_path):
     cold, hot = trial.figures["ss_m40"], trial.figures["ss_125"]
     # VDSsat of the tail rises with temperature at a fixed current
     assert hot["m5_vdsat_v"] > cold["m5_vdsat_v"] + 0.02
+
+
+def test_saturation_margin_against_the_model(spec, tmp_path):
+    """The op bench's tail margin (VDS - VDSsat) beside the model's, on the hand sizing."""
+    from cutline.models import two_stage
+    inputs = inputs_for(spec, tmp_path, corners=("tt_27", "ss_125"))
+    trial = st.Trial(0, {})
+    trial.sizing = two_stage.from_netlist(ROOT / "tests" / "cases" / "hand" / "two_stage.spice")
+    trial.prediction = two_stage.predict(trial.sizing, inputs.spec, inputs.tables, inputs.passives,
+                                         inputs.mismatch)
+    with Pool(2) as pool:
+        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.limits(spec))
+    for corner in ("tt_27", "ss_125"):
+        f = trial.figures[corner]
+        simulated = (f["m5_vds_v"] - f["m5_vdsat_v"]) * 1e3
+        ops = trial.prediction.corners[corner].ops["XM5"]
+        modelled = (ops.vds - ops.vdsat) * 1e3
+        # doc/two_stage-hand.md: 31 mV by op.sp and 28 mV by the model at ss_125
+        assert abs(simulated - modelled) < 10, (corner, simulated, modelled)
+        assert simulated > 0
