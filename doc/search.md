@@ -109,6 +109,11 @@ the three candidates (3 x 7 x 40).
 
 The estimate ran 1 to 15 % under the measured box on these three.
 
+`make JOBS=8` on a fresh clone of commit 884a1d9 ran the whole chain (venv, tables, check-spec,
+size, adopt, layout, signoff) in 371 s on 8 cores. The search kept the same trial, adopt wrote
+files identical to the committed ones (git status showed no change under designs/), and the
+sign-off ended SIGNOFF PASS.
+
 The kept design against the hand sizing it replaces, each row at its worst corner. The
 schematic figures are the search's benches (designs/two_stage/sizing.json), the extracted ones
 are signoff's.
