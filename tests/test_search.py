@@ -10,6 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from cutline.models.common import ModelError
 from cutline.search import study as st
 from cutline.search.adopt import AdoptError, adopt
 from cutline.search.batch import Outcome, Pool, Run, run_one
@@ -57,12 +58,12 @@ def test_limits_carry_the_guard_bands(spec):
     ("max", {"b": 131.0, "a": 120.0}, ("b", 131.0)),
 ])
 def test_worst_corner_in_both_orders(sense, values, want):
-    assert st.worst_of(values, sense) == want
+    assert st.worst(values, sense) == want
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(st.SearchError):
-        st.worst_of({}, "min")
+    with pytest.raises(ModelError):
+        st.worst({}, "min")
 
 
 # judging a trial from printed figures

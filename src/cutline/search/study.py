@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from cutline.models import two_stage
-from cutline.models.common import Conditions, ModelError
+from cutline.models.common import Conditions, ModelError, worst
 from cutline.models.fidelity import corner_deck
 from cutline.ngspice import NgspiceError
 from cutline.search.batch import Outcome, Pool, Run
@@ -121,15 +121,6 @@ def limits(spec) -> list[Limit]:
     return out
 
 
-def worst_of(values: dict[str, float], sense: str) -> tuple[str, float]:
-    """The worst corner of one figure: least for a min row, greatest for a max row."""
-    if not values:
-        raise SearchError("no corner to take a worst from")
-    pick = min if sense == "min" else max
-    name = pick(values, key=lambda k: values[k])
-    return name, values[name]
-
-
 # the space
 
 def distributions() -> dict:
@@ -215,7 +206,7 @@ def model_value(trial: Trial, row: Limit) -> tuple[str, float]:
               if row.figure in c.figures}
     if len(values) != len(trial.prediction.corners):
         raise SearchError(f"the model gives no {row.figure} at every corner")
-    return worst_of(values, row.sense)
+    return worst(values, row.sense)
 
 
 def folder_of(inputs: Inputs, number: int) -> Path:
@@ -268,7 +259,7 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
         else:
             values = {c: trial.figures[c][row.figure] for c in corners
                       if row.figure in trial.figures.get(c, {})}
-            corner, value = worst_of(values, row.sense) if len(values) == len(corners) else (None, None)
+            corner, value = worst(values, row.sense) if len(values) == len(corners) else (None, None)
         if value is None:
             constraints[row.row] = 1.0
             trial.infeasible(f"{row.row}: no {row.figure} at every corner")
@@ -281,7 +272,7 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
             trial.infeasible(f"{row.row} {value:.4g} at {corner} misses {row.guarded:g} "
                              f"(limit {row.limit:g}, guard band {row.guard:g})")
     if len(sat) == len(corners):
-        corner, value = worst_of(sat, "min")
+        corner, value = worst(sat, "min")
         trial.margins["saturation"] = {"corner": corner, "value": value, "margin": value,
                                        "guarded_margin": value, "by": "op"}
         constraints["saturation"] = -value / SATURATION_SCALE_MV
@@ -486,7 +477,7 @@ def judge_offset(candidate: Candidate, outcomes: list[Outcome], row: Limit, corn
     if candidate.reason:
         return
     candidate.offset = {c: offset_statistics(v) for c, v in by_corner.items()}
-    corner, value = worst_of({c: s["vos_mv"] for c, s in candidate.offset.items()}, "max")
+    corner, value = worst({c: s["vos_mv"] for c, s in candidate.offset.items()}, "max")
     if row.margin(value) < 0:
         candidate.reason = (f"simulated offset {value:.3g} mV at {corner} misses {row.guarded:g} mV "
                             f"(limit {row.limit:g}, guard band {row.guard:g})")
@@ -545,11 +536,11 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
     frozen = next(t for t in complete(study) if t.number == kept.number)
     rows = limits(inputs.spec)
     margins = dict(frozen.user_attrs["margins"])
-    worst_corner, worst = worst_of({c: s["vos_mv"] for c, s in kept.offset.items()}, "max")
+    offset_corner, offset = worst({c: s["vos_mv"] for c, s in kept.offset.items()}, "max")
     offset_row = next(r for r in rows if r.row == "offset_3sigma")
-    margins["offset_3sigma"] = {"corner": worst_corner, "value": worst,
-                                "margin": offset_row.margin(worst, False),
-                                "guarded_margin": offset_row.margin(worst), "by": "ngspice, 40 samples"}
+    margins["offset_3sigma"] = {"corner": offset_corner, "value": offset,
+                                "margin": offset_row.margin(offset, False),
+                                "guarded_margin": offset_row.margin(offset), "by": "ngspice, 40 samples"}
     area_row = next(r for r in rows if r.row == "area")
     margins["area"] = {"corner": "layout", "value": kept.box, "margin": area_row.margin(kept.box, False),
                        "guarded_margin": area_row.margin(frozen.value), "by": "layout box",
@@ -586,16 +577,16 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
 def write_result(inputs: Inputs, name: str, trials: int, study, kept: Candidate, candidates,
                  runs: int) -> Path:
     """CELL.spice, bias.spice and sizing.json of the kept design, in the study's folder."""
-    title = (f"sized by cutline size from {inputs.spec.path}, seed {inputs.spec.search.seed}, "
-             f"{trials} trials, study {name}, trial {kept.number}")
-    frozen = next(t for t in complete(study) if t.number == kept.number)
-    sizing = two_stage.size(design_vars(frozen.params), inputs.tables, inputs.passives,
-                            inputs.cond, inputs.design_corner)
+    run = (f"sized by cutline size from {inputs.spec.path}, seed {inputs.spec.search.seed}, "
+           f"{trials} trials, study {name}, trial {kept.number}")
     netlist, bias = inputs.out / f"{inputs.cell}.spice", inputs.out / "bias.spice"
-    netlist.write_text(two_stage.netlist_text(sizing, title))
-    bias.write_text(two_stage.bias_text(sizing, title))
-    if netlist.read_text().split("\n", 1)[1] != kept.netlist.read_text().split("\n", 1)[1]:
-        raise SearchError(f"trial {kept.number}: the netlist differs from the one laid out")
+
+    # the files laid out and simulated, under a title that names this run
+    def body(path):
+        return path.read_text().split("\n", 1)[1]
+
+    netlist.write_text(f"* two_stage: {run}\n" + body(kept.netlist))
+    bias.write_text(f"* bias current of two_stage: {run}\n" + body(kept.bias))
     kept = Candidate(kept.number, kept.estimate, netlist, bias, kept.box, kept.box_wh, kept.offset)
     data = sizing_json(inputs, name, trials, study, kept, candidates, runs)
     path = inputs.out / "sizing.json"
