@@ -16,9 +16,9 @@ export OMP_NUM_THREADS := 1
 .PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec \
         size size-smoke adopt layout signoff test pending
 
-# the design signed off is the one just sized; each step stops the chain when it fails
+# the design signed off is the one just sized; each step stops the chain when it fails, and
+# size checks the spec against its limits first
 all:
-	$(MAKE) check-spec
 	$(MAKE) size
 	$(MAKE) adopt
 	$(MAKE) layout
