@@ -1,4 +1,4 @@
-* two_stage: sized by cutline size from specs/two_stage.yaml, seed 1, 300 trials, study two_stage-t300-70e042217d33, trial 257
+* two_stage: sized by cutline size from specs/two_stage.yaml, seed 1, 300 trials, study two_stage-t300-5df26a7a08c5, trial 257
 .subckt two_stage inp inn out vdd vss ibias
 XM1 mir inn tail vss sg13_lv_nmos w=13.68u l=2.86u ng=4
 XM2 n1 inp tail vss sg13_lv_nmos w=13.68u l=2.86u ng=4

@@ -93,8 +93,10 @@ no design is feasible, and says so.
 
 ## The run that sized the committed design
 
-`make size JOBS=8` at commit 5b38592 on an 8-core machine: 300 complete trials, study
-two_stage-t300-70e042217d33, 1176 ngspice runs in 279 s of wall time. Of the 300 trials, 4
+`make size JOBS=8` at commit aa99b34 on an 8-core machine: 300 complete trials, study
+two_stage-t300-5df26a7a08c5, 1176 ngspice runs in 274 s of wall time. The runs at 5b38592 and
+eb345ae before it kept the same trial with the same sizes, and the files differ from theirs only
+in the study named on the title line. Of the 300 trials, 4
 stopped at the Routh check and 280 at the model's screen (216 on gain, 41 on UGF, 20 on phase
 margin, 3 on supply current). The other 16 were simulated. Twelve of those had the tail out of
 saturation at ss_125, by 1 to 22 mV, which the model does not screen, and 4 were feasible, the
