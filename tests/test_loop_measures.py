@@ -7,13 +7,15 @@ from pathlib import Path
 import pytest
 
 from conftest import swap_include
+from cutline.conditions import conditions_text, read_conditions
 from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, run_deck
+from cutline.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP = ROOT / "benches" / "two_stage" / "loop.sp"
 CASES = ROOT / "tests" / "cases"
-CL = 2e-12  # F, the load of loop.sp
+CL = 2e-12  # F, the default spec's load
 
 # case -> (sign of the DC loop gain, poles, zeros), output pole left out
 SHAPES = {
@@ -76,9 +78,11 @@ def expected(case):
 
 def measure(case, tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg")):
     """Run loop.sp with the case in place of the netlist."""
-    text = LOOP.read_text()
-    assert re.search(r"(?m)^Cload out 0 2p\s*$", text), "the test takes the 2 pF load of loop.sp"
-    deck = swap_include(text, "two_stage.spice", CASES / f"{case}.spice")
+    conditions = tmp_path / "conditions.spice"
+    conditions.write_text(conditions_text(load_spec(ROOT / "specs" / "two_stage.yaml"), "two_stage"))
+    assert read_conditions(conditions)["cload_pf"] * 1e-12 == CL, "the cases take the default 2 pF load"
+    deck = swap_include(LOOP.read_text(), "two_stage.spice", CASES / f"{case}.spice")
+    deck = swap_include(deck, "conditions.spice", conditions)
     (tmp_path / "loop.sp").write_text(deck)
     return run_deck(tmp_path / "loop.sp", tmp_path / "run", want=want, may_fail=["gm_db"], timeout_s=120)
 

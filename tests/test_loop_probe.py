@@ -18,7 +18,8 @@ def on_hand(deck, folder):
     """A copy of deck in folder that includes the hand sizing, where these figures were measured."""
     text = swap_include(deck.read_text(), "two_stage.spice", HAND / "two_stage.spice")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck.name).write_text(swap_include(text, "bias.spice", HAND / "bias.spice"))
+    text = swap_include(text, "bias.spice", HAND / "bias.spice")
+    (folder / deck.name).write_text(swap_include(text, "conditions.spice", HAND / "conditions.spice"))
     return folder / deck.name
 
 

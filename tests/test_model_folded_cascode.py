@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from cutline.conditions import DesignFiles, write_conditions
 from cutline.models import fidelity
 from cutline.models import folded_cascode as fc
 from cutline.models import two_stage as ts
@@ -13,7 +14,7 @@ from cutline.models.common import Conditions, Device, ModelError
 from cutline.ngspice import run_deck
 from cutline.spec import compare_with_limits, load_spec
 from cutline.tables import mismatch
-from cutline.tables.lookup import Tables
+from cutline.tables.lookup import RangeError, Tables
 from cutline.tables.passives import Passives
 
 VARS = Path(__file__).parent / "cases" / "vars" / "folded_cascode.yaml"
@@ -163,7 +164,12 @@ def edge(built, sized, name, margin, low, high):
     tt = corner(built, "tt_27")
 
     def inside(vin):
-        op = fc.operating_point(sized, built.tables, tt, built.cond, vin)[name]
+        # At the far ends of the sweep a starved device's VDS leaves the tables, and the lookup
+        # raises where it once clamped. That end counts as broken.
+        try:
+            op = fc.operating_point(sized, built.tables, tt, built.cond, vin)[name]
+        except RangeError:
+            return False
         return op.vds - op.vdsat - margin >= 0
 
     assert inside(low) != inside(high)
@@ -198,9 +204,11 @@ def test_constraint_edges(built, sized, name, margin, reason, low, high):
     for vin, broken in ((crossing + step, False), (crossing - step, True)):
         result = at_vin(built, sized, vin)
         pattern = reason.format(vin=re.escape(f"{vin:g}"))
-        found = [v for v in result.violations if re.fullmatch(pattern, v)]
+        # past the edge the device's VDS may lie under the tables' 0.1 V, which is named too
+        past = rf"tt_27, vcm {re.escape(f'{vin:g}')} V: {name}: VDS \S+ is outside the swept range .*"
+        found = [v for v in result.violations if re.fullmatch(pattern, v) or re.fullmatch(past, v)]
         assert bool(found) == broken, (vin, result.violations)
-        if name == "XM11":
+        if name == "XM11" and "tail_headroom_mv" in result.figures:
             assert (result.figures["tail_headroom_mv"] < 50) == broken
 
 
@@ -242,7 +250,8 @@ def test_model_against_ngspice_at_tt_27(built, sized, tmp_path):
     netlist.write_text(fc.netlist_text(sized, "test"))
     bias.write_text(fc.bias_text(sized, "test"))
     range_bench = built.root / "benches" / "folded_cascode" / "range.sp"
-    simulated = fidelity.simulate(built.root / "benches" / "two_stage", netlist, bias,
+    files = DesignFiles(netlist, bias, write_conditions(built.spec, "folded_cascode", tmp_path))
+    simulated = fidelity.simulate(built.root / "benches" / "two_stage", files,
                                   "folded_cascode", [tt], tmp_path / "runs", jobs=2, samples=2,
                                   range_bench=range_bench)
     simulated = simulated["tt_27"]

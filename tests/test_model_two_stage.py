@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from cutline import cli
+from cutline.conditions import DesignFiles, corner_deck
 from cutline.models import fidelity
 from cutline.models import two_stage as ts
 from cutline.models.common import Conditions, Device, ModelError, Op, fingers, saturation, worst
@@ -178,9 +179,9 @@ def test_model_against_ngspice_at_tt_27(built, tmp_path):
     prediction = ts.evaluate(s, built.tables, built.passives, built.mismatch, tt,
                              Conditions.from_spec(built.spec))
     design = built.root / "tests" / "cases" / "hand"
-    simulated = fidelity.simulate(built.root / "benches" / "two_stage", design / "two_stage.spice",
-                                  design / "bias.spice", "two_stage", [tt], tmp_path, jobs=2,
-                                  samples=2)["tt_27"]
+    simulated = fidelity.simulate(built.root / "benches" / "two_stage",
+                                  DesignFiles.beside(design / "two_stage.spice"), "two_stage", [tt],
+                                  tmp_path, jobs=2, samples=2)["tt_27"]
     assert simulated["failed"] == []
     for key in ("dc_gain_db", "ugf_mhz", "idd_ua"):
         assert prediction.figures[key] == pytest.approx(simulated[key], rel=0.30), key
@@ -190,8 +191,7 @@ def test_bench_without_corner_lines_fails(built):
     text = (built.root / "benches" / "two_stage" / "loop.sp").read_text()
     text = re.sub(r"(?m)^\.lib cornerRES\.lib .*\n", "", text)
     with pytest.raises(NgspiceError, match="cornerRES"):
-        fidelity.corner_deck(text, Path("a.spice"), Path("bias.spice"), "two_stage",
-                             corner(built, "tt_27"))
+        corner_deck(text, DesignFiles.beside("a.spice"), "two_stage", corner(built, "tt_27"))
 
 
 # box estimate against the layout script
@@ -293,7 +293,7 @@ def test_a_failed_bench_is_listed_not_read(built, tmp_path):
     (benches / "supply.sp").write_text(text.replace("print idd_ua", "print v(out)"))
     design = built.root / "tests" / "cases" / "hand"
     tt = corner(built, "tt_27")
-    simulated = fidelity.simulate(benches, design / "two_stage.spice", design / "bias.spice",
+    simulated = fidelity.simulate(benches, DesignFiles.beside(design / "two_stage.spice"),
                                   "two_stage", [tt], tmp_path / "runs", jobs=2, samples=2)
     assert "idd_ua" not in simulated["tt_27"]
     assert any(line.startswith("supply:") for line in simulated["tt_27"]["failed"])

@@ -10,6 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from cutline.conditions import DesignFiles, corner_deck, write_conditions
 from cutline.models.common import ModelError
 from cutline.search import study as st
 from cutline.search.adopt import AdoptError, adopt
@@ -265,14 +266,23 @@ def test_a_box_over_the_limit_drops_the_candidate(tmp_path):
 # study name
 
 def test_a_changed_spec_gives_a_new_study_name(tmp_path):
-    spec = tmp_path / "two_stage.yaml"
-    spec.write_text((ROOT / "specs" / "two_stage.yaml").read_text())
+    path = tmp_path / "two_stage.yaml"
+    path.write_text((ROOT / "specs" / "two_stage.yaml").read_text())
     benches = ROOT / "benches" / "two_stage"
-    first = st.study_name("two_stage", spec, TABLES, benches, 300)
-    assert first == st.study_name("two_stage", spec, TABLES, benches, 300)
-    assert first != st.study_name("two_stage", spec, TABLES, benches, 24)
-    spec.write_text(spec.read_text().replace("phase_margin: 3", "phase_margin: 4"))
-    assert first != st.study_name("two_stage", spec, TABLES, benches, 300)
+    first = st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+    assert first == st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+    assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 24)
+    path.write_text(path.read_text().replace("phase_margin: 3", "phase_margin: 4"))
+    assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+
+
+def test_yaml_and_toml_of_one_spec_give_one_study():
+    benches = ROOT / "benches" / "two_stage"
+    yaml_spec = load_spec(ROOT / "specs" / "two_stage.yaml")
+    toml_spec = load_spec(ROOT / "tests" / "cases" / "spec_two_stage.toml")
+    assert yaml_spec == toml_spec
+    assert st.study_name("two_stage", yaml_spec, TABLES, benches, 300) == \
+        st.study_name("two_stage", toml_spec, TABLES, benches, 300)
 
 
 # adopt
@@ -283,15 +293,17 @@ def sized(folder: Path) -> Path:
     netlist, bias = folder / "two_stage.spice", folder / "bias.spice"
     netlist.write_text("* two_stage\n.subckt two_stage inp inn out vdd vss ibias\n.ends\n")
     bias.write_text(".param ibias_ua=10\n")
-    spec = ROOT / "specs" / "two_stage.yaml"
+    spec = load_spec(ROOT / "specs" / "two_stage.yaml")
+    conditions = write_conditions(spec, "two_stage", folder)
     margins = {row: {"margin": 1.0} for row in ("dc_gain", "ugf", "phase_margin", "supply_current",
                                                 "offset_3sigma", "area")}
     data = {"written_by": "cutline size", "cell": "two_stage", "spec": "specs/two_stage.yaml",
-            "spec_sha256": hashlib.sha256(spec.read_bytes()).hexdigest(), "seed": 1, "trials": 24,
+            "spec_read_sha256": spec.digest(), "seed": 1, "trials": 24,
             "study": "two_stage-t24-x", "trial": 3, "variables": {}, "objective_box_estimate_um2": 1.0,
             "measured_box_um2": 1.0, "figures": {}, "margins": margins,
             "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
-            "bias_sha256": hashlib.sha256(bias.read_bytes()).hexdigest()}
+            "bias_sha256": hashlib.sha256(bias.read_bytes()).hexdigest(),
+            "conditions_sha256": hashlib.sha256(conditions.read_bytes()).hexdigest()}
     (folder / "sizing.json").write_text(json.dumps(data))
     return folder
 
@@ -299,7 +311,8 @@ def sized(folder: Path) -> Path:
 def test_adopt_copies_a_good_sizing(tmp_path):
     copied = adopt(sized(tmp_path / "size"), tmp_path / "designs", "two_stage",
                    ROOT / "specs" / "two_stage.yaml")
-    assert sorted(p.name for p in copied) == ["bias.spice", "sizing.json", "two_stage.spice"]
+    assert sorted(p.name for p in copied) == ["bias.spice", "conditions.spice", "sizing.json",
+                                              "two_stage.spice"]
     assert (tmp_path / "designs" / "two_stage" / "bias.spice").read_text() == ".param ibias_ua=10\n"
 
 
@@ -314,7 +327,10 @@ def test_adopt_copies_a_good_sizing(tmp_path):
     (lambda f: edit(f, lambda d: d["margins"]["ugf"].update(margin=-0.01)), "misses"),
     (lambda f: edit(f, lambda d: d.update(cell="buf_a")), "cell"),
     (lambda f: edit(f, lambda d: d.update(seed="1")), "seed"),
-    (lambda f: edit(f, lambda d: d.update(spec_sha256="0" * 64)), "another version"),
+    (lambda f: edit(f, lambda d: d.update(spec_read_sha256="0" * 64)), "another version"),
+    (lambda f: (f / "conditions.spice").unlink(), "No such file"),
+    (lambda f: (f / "conditions.spice").write_text(".param cload_pf=5\n"), "differs"),
+    (lambda f: rewrite_conditions(f, ".param cload_pf=5\n.param vcm_v=0.6\n"), "what .* writes"),
 ])
 def test_adopt_refuses_a_garbled_sizing(tmp_path, spoil, says):
     folder = sized(tmp_path / "size")
@@ -322,6 +338,12 @@ def test_adopt_refuses_a_garbled_sizing(tmp_path, spoil, says):
     with pytest.raises(AdoptError, match=says):
         adopt(folder, tmp_path / "designs", "two_stage", ROOT / "specs" / "two_stage.yaml")
     assert not (tmp_path / "designs").exists()
+
+
+def rewrite_conditions(folder, text):
+    """conditions.spice changed, with sizing.json naming the new file."""
+    (folder / "conditions.spice").write_text(text)
+    edit(folder, lambda d: d.update(conditions_sha256=hashlib.sha256(text.encode()).hexdigest()))
 
 
 def edit(folder, change):
@@ -376,10 +398,9 @@ def test_the_default_spec_equals_its_limits():
 
 @pytest.mark.parametrize("bench", [*st.BENCHES, "offset"])
 def test_every_bench_runs_at_the_corner_temperature(spec, bench):
-    from cutline.models.fidelity import corner_deck
     corner = next(c for c in spec.corners if c.name == "ss_125")
     text = (ROOT / "benches" / "two_stage" / f"{bench}.sp").read_text()
-    deck = corner_deck(text, Path("n.spice"), Path("bias.spice"), "two_stage", corner)
+    deck = corner_deck(text, DesignFiles.beside("n.spice"), "two_stage", corner)
     temps = [line for line in deck.split("\n") if line.lower().startswith(".temp")]
     assert temps == [".temp 125"]
 
@@ -414,3 +435,62 @@ def test_saturation_margin_against_the_model(spec, tmp_path):
         # doc/two_stage-hand.md: 31 mV by op.sp and 28 mV by the model at ss_125
         assert abs(simulated - modelled) < 10, (corner, simulated, modelled)
         assert simulated > 0
+
+
+# the space drawn from the spec, and what stopped a search
+
+def test_the_space_of_the_default_spec():
+    found = st.space(load_spec(ROOT / "specs" / "two_stage.yaml"))
+    # bias current: 140 uA of guarded budget over 1 + 1 + 4 at the least mirror ratios
+    assert found["ibias_ua"] == (3.0, 23.2, 0.2)
+    assert found["cc_pf"] == (0.3, 1.2, 0.01)
+    for group in ("pair", "mirror", "second", "bias"):
+        assert found[f"l_um.{group}"] == st.FLOATS[f"l_um.{group}"]
+
+
+def test_the_space_follows_the_load_and_the_gain_row():
+    found = st.space(load_spec(ROOT / "tests" / "cases" / "specs" / "amp_lp.yaml"))
+    # 0.5 pF: Cc from 0.075 pF to 0.3 pF; 67 dB guarded: lengths 10^(6/40) = 1.41 times longer
+    low, high, step = found["cc_pf"]
+    assert low == pytest.approx(0.076) and high == pytest.approx(0.3) and step == 0.002
+    assert found["l_um.second"][1] == pytest.approx(1.5 * 10 ** (6 / 40), abs=0.01)
+    assert found["l_um.pair"][1] == pytest.approx(5 * 10 ** (6 / 40), abs=0.01)
+    # 27 uA of guarded budget over 6
+    assert found["ibias_ua"][1] == pytest.approx(4.5)
+
+
+def test_the_supply_floor_just_either_side(tmp_path):
+    text = (ROOT / "specs" / "two_stage.yaml").read_text()
+    for budget, refused in ((3.01, False), (2.99, True)):
+        path = tmp_path / "floor.yaml"
+        path.write_text(text.replace("max: 150,  unit: uA}", f"max: {budget + 10},  unit: uA}}"))
+        if refused:
+            with pytest.raises(st.SearchError, match="supply_current"):
+                st.space(load_spec(path))
+        else:
+            assert st.space(load_spec(path))["ibias_ua"][0] == pytest.approx(0.5)
+
+
+def test_every_miss_of_a_trial_is_kept(spec):
+    trial = judged(spec, outcomes(dc_gain_db=60.0, pm_deg=50.0))
+    assert trial.reason.startswith("dc_gain")
+    assert sorted(trial.misses) == ["dc_gain", "phase_margin"]
+    assert "pm" not in trial.misses["dc_gain"] and "ff_125" in trial.misses["phase_margin"]
+
+
+def frozen(number, misses, constraints):
+    return SimpleNamespace(number=number, user_attrs={"misses": misses, "reason": next(iter(misses.values()))},
+                           constraints=constraints)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_shortfall_names_the_row_that_stopped_most_and_the_closest_trial(order):
+    trials = [frozen(4, {"dc_gain": "dc_gain 59 misses 61", "ugf": "ugf 20 misses 22"},
+                     {"dc_gain": 2.0, "ugf": 1.0, "stability": 0.0}),
+              frozen(7, {"dc_gain": "dc_gain 60.8 misses 61"}, {"dc_gain": 0.2, "ugf": -1.0}),
+              frozen(9, {"routh": "Routh check unstable"}, {"dc_gain": 1.0, "stability": 1.0})]
+    text = st.shortfall([trials[k] for k in order])
+    first, closest, *misses = text.split("\n")
+    assert first == "stopped 3 trials: dc_gain 2, routh 1, ugf 1"
+    assert closest.startswith("closest trial 7 (misses summed 0.2 guard bands)")
+    assert misses == ["  dc_gain 60.8 misses 61"]

@@ -16,7 +16,7 @@ def test_default_spec_loads(default_spec_path):
     offset = spec.row("offset_3sigma")
     assert (offset.samples, offset.statistic, offset.max) == (40, "3sigma", 10.0)
     s = spec.search
-    assert (s.trials, s.ci_trials, s.batch) == (300, 24, 8)
+    assert (s.trials, s.ci_trials, s.batch) == (1000, 24, 8)
     assert set(s.guard_band) == set(BINDING_ROWS)
 
 
@@ -58,3 +58,52 @@ def test_spec_equals_locked_limits(default_spec_path, limits_path):
 def test_limit_one_unit_off_is_a_difference(cases, limits_path):
     spec = load_spec(cases / "spec_dc_gain_59.yaml")
     assert compare_with_limits(spec, limits_path) == [Difference("dc_gain.min", 59.0, 60.0)]
+
+
+# supply, common mode and guard bands
+
+def edited(tmp_path, default_spec_path, *changes):
+    text = default_spec_path.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "two_stage.yaml"
+    path.write_text(text)
+    return path
+
+
+def test_a_nominal_supply_no_corner_runs_at_is_refused(tmp_path, default_spec_path):
+    path = edited(tmp_path, default_spec_path, ("supply_v: 1.2 ", "supply_v: 1.3 "))
+    with pytest.raises(SpecError, match=r"supply_v: 1.3 V: no corner runs at the nominal supply"):
+        load_spec(path)
+
+
+def test_the_design_corner_is_tt_at_27_c_and_the_nominal_supply(tmp_path, default_spec_path):
+    assert load_spec(default_spec_path).design_corner.name == "tt_27"
+    path = edited(tmp_path, default_spec_path,
+                  ("tt_27:  {process: tt, temp_c:  27, vdd_v: 1.2,", "tt_27:  {process: tt, temp_c:  27, vdd_v: 1.08,"))
+    assert load_spec(path).design_corner.name == "tt_m40"
+
+
+def test_a_slew_step_over_a_corner_supply_is_refused(tmp_path, default_spec_path):
+    path = edited(tmp_path, default_spec_path, ("slew_step_v: [0.5, 0.7]", "slew_step_v: [0.5, 1.1]"),
+                  ("ss_125: {process: ss, temp_c: 125, vdd_v: 1.2,", "ss_125: {process: ss, temp_c: 125, vdd_v: 1.08,"))
+    with pytest.raises(SpecError, match=r"corners.ss_125.vdd_v"):
+        load_spec(path)
+
+
+@pytest.mark.parametrize("guard, refused", [(150, True), (149.99, False), (160, True)])
+def test_a_guard_band_that_leaves_no_room_is_refused(tmp_path, default_spec_path, guard, refused):
+    path = edited(tmp_path, default_spec_path, ("supply_current: 10 ", f"supply_current: {guard} "))
+    if refused:
+        with pytest.raises(SpecError, match=r"search.guard_band.supply_current: .* leaves no room"):
+            load_spec(path)
+    else:
+        assert load_spec(path).search.guard_band["supply_current"] == guard
+
+
+def test_equal_specs_read_equal_and_one_edit_differs(tmp_path, default_spec_path, cases):
+    yaml_spec, toml_spec = load_spec(default_spec_path), load_spec(cases / "spec_two_stage.toml")
+    assert yaml_spec.canonical() == toml_spec.canonical() and yaml_spec.digest() == toml_spec.digest()
+    path = edited(tmp_path, default_spec_path, ("load_pf: 2 ", "load_pf: 5 "))
+    assert load_spec(path).digest() != yaml_spec.digest()

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from cutline.conditions import DesignFiles
 from cutline.stability import study
 from cutline.tables.passives import Passives
 
@@ -11,9 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def run(point, tmp_path):
     return study.run_point(point, ROOT / "benches" / "two_stage",
-                           ROOT / "tests" / "cases" / "hand" / "two_stage.spice",
-                           ROOT / "tests" / "cases" / "hand" / "bias.spice", tmp_path,
-                           Passives(ROOT / "build" / "tables" / "passives.json"))
+                           DesignFiles.beside(ROOT / "tests" / "cases" / "hand" / "two_stage.spice"),
+                           tmp_path, Passives(ROOT / "build" / "tables" / "passives.json"))
 
 
 def test_committed_compensation_is_stable(tmp_path):

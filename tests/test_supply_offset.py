@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 def measure(bench, case, tmp_path, want, bias=None):
     """Run the bench with the case in place of the netlist and, if given, bias for the bias file."""
     deck = swap_include((BENCHES / f"{bench}.sp").read_text(), "two_stage.spice", CASES / f"{case}.spice")
+    deck = swap_include(deck, "conditions.spice", CASES / "hand" / "conditions.spice")
     if bias:
         deck = swap_include(deck, "bias.spice", CASES / f"{bias}.spice")
     (tmp_path / f"{bench}.sp").write_text(deck)

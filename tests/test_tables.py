@@ -290,7 +290,25 @@ def test_intrinsic_gain_near_the_plan(root, device, l_um, plan):
 def test_every_table_built(root):
     tables = Tables(root / "build" / "tables")
     for device, process, temp in sweep.FULL.tables():
-        assert tables.table(device, process, temp).values["id_w"].shape == (12, 4, 12, 121)
+        assert tables.table(device, process, temp).values["id_w"].shape == (12, 4, 14, 141)
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_full_tables_cover_1v32(root, device):
+    # a missing or stale table raises TableError here, so the test fails rather than skips
+    table = Tables(root / "build" / "tables").table(device, "ff", 125)
+    assert (table.vgs[-1], table.vds[-1]) == (pytest.approx(1.4), pytest.approx(1.4))
+
+    by_vgs = table.at(1.0, 1.32, 0.0, vgs=1.32)
+    assert by_vgs.vgs == 1.32 and by_vgs.id_w > 0
+    by_gm_id = table.at(1.0, 1.32, 0.0, gm_id=by_vgs.gm_id)
+    assert by_gm_id.vgs == pytest.approx(1.32, abs=2e-3)
+    assert table.at(1.0, 1.32, 0.0, gm_id=10).vds == 1.32
+
+    with pytest.raises(RangeError, match="VDS 1.45 is outside the swept range 0.1 to 1.4"):
+        table.at(1.0, 1.45, 0.0, gm_id=10)
+    with pytest.raises(RangeError, match="VGS 1.45 V is outside the swept range"):
+        table.at(1.0, 1.32, 0.0, vgs=1.45)
 
 
 def test_kit_has_the_devices_and_sections():

@@ -6,6 +6,7 @@
 * Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/folded_cascode/folded_cascode.spice
 
+* a run by hand gets 1.2 V, and the model's comparison sets each corner's own supply
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
@@ -13,11 +14,15 @@ Vdd vdd 0 {vdd}
 * ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
 * from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/folded_cascode/bias.spice
+* load, input common mode and slew step of the spec
+.include ../../designs/folded_cascode/conditions.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
-Vinp inp 0 DC 0.6
+Vinp inp 0 DC {vcm_v}
+* the common mode as a node, for the sweep's start index
+Vcm cm 0 DC {vcm_v}
 Xdut inp out out vdd 0 ibias folded_cascode
-Cload out 0 2p
+Cload out 0 {cload_pf * 1e-12}
 
 .control
 * The device paths are the schematic's, so this deck cannot run on an extracted netlist.
@@ -25,8 +30,10 @@ save all @n.xdut.xm11.nsg13_lv_nmos[vdss] @n.xdut.xm1.nsg13_lv_nmos[vdss]
 + @n.xdut.xm2.nsg13_lv_nmos[vdss]
 dc vinp 0 1.2 2m
 let vin = v(inp)
-* index 300 is the 0.6 V common mode of the other benches
-let k0 = 300
+* k0 is the sweep's point nearest the common mode of the other benches
+let idx = vector(length(vin))
+let dist = abs(vin - v(cm))
+let k0 = vecmax((dist le vecmin(dist)) * idx)
 let last = length(vin) - 1
 
 * low end: the tail leaves saturation, V(tail) = VDSsat of M11
@@ -53,7 +60,7 @@ while k lt last
 end
 let vin_hi_v = vin[k]
 
-* the same ends where the buffer's error has moved by 1 mV from its value at 0.6 V
+* the same ends where the buffer's error has moved by 1 mV from its value at the common mode
 let dev = abs(v(out) - vin - v(out)[k0] + vin[k0])
 let k = k0
 while k gt 0

@@ -6,7 +6,7 @@
 * Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/two_stage/two_stage.spice
 
-* for runs outside signoff, which writes its own .param vdd ahead of this one (ngspice keeps the first)
+* a run by hand gets 1.2 V, and signoff and the search set each corner's own supply
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
@@ -14,11 +14,13 @@ Vdd vdd 0 {vdd}
 * ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
 * from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/two_stage/bias.spice
+* load, input common mode and slew step of the spec
+.include ../../designs/two_stage/conditions.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
-Vinp inp 0 DC 0.6
+Vinp inp 0 DC {vcm_v}
 Xdut inp inn out vdd 0 ibias two_stage
-Cload out 0 2p
+Cload out 0 {cload_pf * 1e-12}
 
 * Tian probe in the feedback wire from out to inn
 * The wire has no DC break. Vprb puts 1 V AC in series in run 1, and Iprb drives 1 A AC

@@ -5,6 +5,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
+* a run by hand gets 1.2 V, and the search sets each corner's own supply
 .param vdd=1.2
 
 .include ../../designs/two_stage/two_stage.spice
@@ -14,11 +15,13 @@ vdd vdd 0 {vdd}
 * ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
 * from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/two_stage/bias.spice
+* load, input common mode and slew step of the spec
+.include ../../designs/two_stage/conditions.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
-vinp inp 0 0.6
+vinp inp 0 DC {vcm_v}
 xdut inp out out vdd 0 ibias two_stage
-cl out 0 2p
+cl out 0 {cload_pf * 1e-12}
 
 .control
 op

@@ -5,20 +5,21 @@
 .lib cornerCAP.lib cap_typ
 .include ../../designs/two_stage/two_stage.spice
 
-* the study writes its own .param lines ahead of these ones (ngspice keeps the first)
+* a run by hand gets 1.2 V, and the study sets its corner's own supply
 .param vdd=1.2
-.param vcm=0.6
 
 Vdd vdd 0 {vdd}
 * bias current
 * ibias_ua is signed, in uA. A positive value flows from vdd into ibias and a negative one
 * from ibias to ground, and either way the 1.2 V source carries it.
 .include ../../designs/two_stage/bias.spice
+* load, input common mode and slew step of the spec
+.include ../../designs/two_stage/conditions.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
-Vinp inp 0 DC {vcm} AC 1
+Vinp inp 0 DC {vcm_v} AC 1
 Xdut inp out out vdd 0 ibias two_stage
-Cload out 0 2p
+Cload out 0 {cload_pf * 1e-12}
 
 .control
 * ten digits, so that the linearised deck is written exactly

@@ -45,6 +45,7 @@ def model_module(topology):
 def model(args) -> int:
     from pathlib import Path
 
+    from cutline.conditions import DesignFiles, write_conditions
     from cutline.models import fidelity
     from cutline.models.common import Conditions, ModelError
     from cutline.spec import SpecError, load_spec
@@ -61,19 +62,20 @@ def model(args) -> int:
         passives = Passives(Path(args.tables) / "passives.json")
         pelgrom = mismatch.load(Path(args.tables) / "mismatch.json")
         if args.vars:
-            design = next(c for c in spec.corners if c.name == "tt_27")
+            design = spec.design_corner
             sizing = module.size(module.read(args.vars), tables, passives,
-                                 Conditions.from_spec(spec), design)
+                                 Conditions.from_spec(spec).at(design), design)
             source = f"sized by cutline model from {args.vars}"
         else:
             sizing = module.from_netlist(args.netlist, args.bias)
             source = f"read from {args.netlist}"
         prediction = module.predict(sizing, spec, tables, passives, pelgrom)
-    except (SpecError, ModelError, TableError, StopIteration) as error:
+    except (SpecError, ModelError, TableError) as error:
         print(f"cutline model: {error}", file=sys.stderr)
         return 1
 
     print(f"{cell}: {source}")
+    print(f"conditions: {conditions_line(spec)}")
     print(module.netlist_text(sizing, source))
     print("area (um2): " + ", ".join(f"{k} {v:.0f}" for k, v in prediction.area.items()))
     print("\n| corner | " + " | ".join(SHOWN) + " |")
@@ -100,24 +102,56 @@ def model(args) -> int:
             print(f"cutline model: {folder}: the model never writes under designs/", file=sys.stderr)
             return 1
         folder.mkdir(parents=True, exist_ok=True)
-        written = (folder / f"{cell}.spice", folder / "bias.spice")
-        written[0].write_text(module.netlist_text(sizing, source))
-        written[1].write_text(module.bias_text(sizing, source))
-        print(f"wrote {written[0]} and {written[1]}")
+        written = DesignFiles(folder / f"{cell}.spice", folder / "bias.spice",
+                              write_conditions(spec, cell, folder))
+        written.netlist.write_text(module.netlist_text(sizing, source))
+        written.bias.write_text(module.bias_text(sizing, source))
+        print(f"wrote {written.netlist}, {written.bias} and {written.conditions}")
     if args.simulate:
         root = Path(__file__).resolve().parents[2]
         benches = root / "benches" / "two_stage"
         range_bench = root / "benches" / spec.topology / "range.sp"
-        simulated = fidelity.simulate(benches, written[0], written[1], cell, spec.corners,
+        simulated = fidelity.simulate(benches, written, spec.topology, spec.corners,
                                       Path(args.simulate) / "runs", jobs=args.jobs,
                                       range_bench=range_bench)
         text = fidelity.table(prediction, simulated)
         failed = fidelity.failures(simulated)
         samples = ", ".join(f"{k} {v['vos_samples']}" for k, v in simulated.items())
-        report = (text + f"\noffset samples that ran: {samples}\n"
+        report = (f"Model and ngspice at the same conditions: {conditions_line(spec)}.\n\n" + text
+                  + f"\noffset samples that ran: {samples}\n"
                   + "".join(f"failed run: {line}\n" for line in failed))
         (Path(args.simulate) / "fidelity.md").write_text(report)
         print(report)
+        if failed:
+            print(f"cutline model: {len(failed)} runs failed, so the comparison is incomplete",
+                  file=sys.stderr)
+            return 1
+    return 0
+
+
+def conditions_line(spec) -> str:
+    lo, hi = spec.slew_step_v
+    supplies = ", ".join(sorted({f"{c.vdd_v:g}" for c in spec.corners}))
+    return (f"load {spec.load_pf:g} pF, common mode {spec.vcm_v:g} V, slew step {lo:g} V to {hi:g} V, "
+            f"each corner at its own supply ({supplies} V)")
+
+
+def conditions(args) -> int:
+    from pathlib import Path
+
+    from cutline.conditions import write_conditions
+    from cutline.spec import SpecError, load_spec
+
+    try:
+        spec = load_spec(args.spec)
+    except SpecError as error:
+        print(f"cutline conditions: {error}", file=sys.stderr)
+        return 1
+    folder = Path(args.out)
+    if "designs" in folder.resolve().parts:
+        print(f"cutline conditions: {folder}: designs/ is written by make adopt", file=sys.stderr)
+        return 1
+    print(f"wrote {write_conditions(spec, Path(args.spec).stem, folder)}")
     return 0
 
 
@@ -161,6 +195,7 @@ def stability(args) -> int:
 def stability_study(args) -> int:
     from pathlib import Path
 
+    from cutline.conditions import DesignFiles
     from cutline.stability import study
     from cutline.tables.passives import Passives
 
@@ -180,9 +215,8 @@ def stability_study(args) -> int:
         print(f"  {done}/{total} {row['name']}: Routh {row.get('routh', {}).get('state', '-')}, "
               f"study {row['verdict']}, {row['agreement']}", flush=True)
 
-    rows = study.run_study(points, root / "benches" / "two_stage",
-                           root / "tests" / "cases" / "hand" / "two_stage.spice",
-                           root / "tests" / "cases" / "hand" / "bias.spice", out, passives,
+    hand = DesignFiles.beside(root / "tests" / "cases" / "hand" / "two_stage.spice")
+    rows = study.run_study(points, root / "benches" / "two_stage", hand, out, passives,
                            jobs=args.jobs, progress=progress, transient=args.study != "prescan")
     (out / "table.md").write_text(study.table(rows))
     study.picture(rows, out / "grid.png")
@@ -242,7 +276,7 @@ def search_inputs(args):
     root = Path(__file__).resolve().parents[2]
     benches = root / "benches" / spec.topology
     trials = args.trials or (spec.search.ci_trials if args.smoke else spec.search.trials)
-    name = study.study_name(cell, Path(args.spec), Path(args.tables), benches, trials)
+    name = study.study_name(cell, spec, Path(args.tables), benches, trials)
     inputs = study.Inputs(spec, cell, Tables(args.tables), Passives(Path(args.tables) / "passives.json"),
                           mismatch.load(Path(args.tables) / "mismatch.json"), benches,
                           Path(args.out) / name)
@@ -272,6 +306,21 @@ def size(args) -> int:
         return 1
     print(f"size: study {name}, {trials} trials in batches of {inputs.spec.search.batch}, "
           f"seed {inputs.spec.search.seed}, {args.jobs} ngspice runs at once", flush=True)
+
+    # the tables cover every corner and the space reaches every row, or nothing is searched
+    from cutline.search import reach
+    try:
+        found = reach.reach(inputs, jobs=args.jobs)
+    except (study.SearchError, ModelError, TableError) as error:
+        print(f"cutline size: {error}", file=sys.stderr)
+        return 1
+    if not found.ok:
+        print(f"cutline size: {args.spec} is refused before any trial:", file=sys.stderr)
+        for line in found.refused:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"size: the model's best over {found.probes} designs of the space: "
+          f"{reach.summary(found, inputs.spec)}", flush=True)
     start = None
     if args.smoke:
         # CI's smoke search starts from the committed design, so its benches, pick and layout run
@@ -292,11 +341,14 @@ def size(args) -> int:
         if kept is None:
             why = ("no trial met every row" if not candidates else
                    "no laid-out candidate met the offset and area rows")
+            detail = study.shortfall(study.complete(found["study"])) if not candidates else "\n".join(
+                f"candidate trial {c.number}: {c.reason}" for c in candidates)
             if args.smoke:
                 print(f"size: smoke search: no feasible design in {trials} trials of {name} ({why}); "
                       f"nothing written, {runs} ngspice runs in {time.monotonic() - started:.0f} s")
+                print(detail)
                 return 0
-            print(f"cutline size: no feasible design in {trials} trials of {name}: {why}",
+            print(f"cutline size: no feasible design in {trials} trials of {name}: {why}\n{detail}",
                   file=sys.stderr)
             return 1
         path = study.write_result(inputs, name, trials, found["study"], kept, candidates, runs)
@@ -306,7 +358,7 @@ def size(args) -> int:
     print(f"size: kept trial {kept.number}, box estimate {kept.estimate:.0f} um2, measured "
           f"{kept.box:.0f} um2; {runs} ngspice runs in {time.monotonic() - started:.0f} s on "
           f"{args.jobs} jobs")
-    print(f"wrote {path} with {inputs.cell}.spice and bias.spice beside it")
+    print(f"wrote {path} with {inputs.cell}.spice, bias.spice and conditions.spice beside it")
     return 0
 
 
@@ -360,6 +412,11 @@ def main(argv=None) -> int:
                          help="also run the benches at every corner and compare (writes FOLDER)")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=model)
+
+    command = commands.add_parser("conditions", help="write conditions.spice of a spec into a folder")
+    command.add_argument("spec")
+    command.add_argument("--out", required=True, help="the folder, never under designs/")
+    command.set_defaults(run=conditions)
 
     command = commands.add_parser("stability", help="Routh-Hurwitz conditions of two_stage and the study")
     command.add_argument("--conditions", action="store_true",

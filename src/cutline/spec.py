@@ -1,6 +1,9 @@
 """Specification files and their comparison with the signoff limits."""
 from __future__ import annotations
 
+import dataclasses
+import hashlib
+import json
 import math
 import re
 import tomllib
@@ -98,6 +101,24 @@ class Spec:
 
     def corner_names(self) -> tuple[str, ...]:
         return tuple(c.name for c in self.corners)
+
+    @property
+    def design_corner(self) -> Corner:
+        """Where widths are drawn: tt at 27 C and the nominal supply, else the first at that supply."""
+        nominal = [c for c in self.corners if c.vdd_v == self.supply_v]
+        typical = [c for c in nominal if c.process == "tt" and c.temp_c == 27
+                   and c.res == "typ" and c.cap == "typ"]
+        return (typical or nominal)[0]
+
+    def canonical(self) -> str:
+        """The spec as read, in one text: equal specs in YAML and TOML give the same text."""
+        data = dataclasses.asdict(self)
+        data.pop("path")
+        return json.dumps(data, sort_keys=True)
+
+    def digest(self) -> str:
+        """sha256 of the canonical text."""
+        return hashlib.sha256(self.canonical().encode()).hexdigest()
 
 
 # reading
@@ -219,6 +240,14 @@ class _Reader:
             self.fail("vcm_v", f"{vcm} V: must lie below the supply ({supply} V)")
         step = self.slew_step(data["slew_step_v"], supply)
         corners = self.corners(data["corners"])
+        if not any(c.vdd_v == supply for c in corners):
+            found = ", ".join(sorted({f"{c.vdd_v:g}" for c in corners}))
+            self.fail("supply_v", f"{supply:g} V: no corner runs at the nominal supply "
+                                  f"(the corners run at {found} V)")
+        for c in corners:
+            if vcm >= c.vdd_v or step[1] >= c.vdd_v:
+                self.fail(f"corners.{c.name}.vdd_v", f"{c.vdd_v:g} V: the common mode and the slew "
+                                                     "step must lie below every corner's supply")
         names = tuple(c.name for c in corners)
         binding = self.rows(data["binding"], "binding", topology, names, stretch=False)
         for name in BINDING_ROWS:
@@ -230,9 +259,20 @@ class _Reader:
             if r.name in BINDING_ROWS:
                 self.fail(f"stretch.{r.name}", "a binding row cannot be a stretch row too")
         search = self.search(data["search"])
+        for r in binding:
+            self.room(r, search.guard_band.get(r.name, 0.0))
         return Spec(topology=topology, supply_v=supply, load_pf=load, vcm_v=vcm,
                     slew_step_v=step, rows=binding + stretch, corners=corners,
                     search=search, path=self.path)
+
+    def room(self, r: Row, guard: float):
+        """A guard band must leave a target the row can be met at."""
+        key = f"search.guard_band.{r.name}"
+        if r.max is not None and r.min is None and guard >= r.max:
+            self.fail(key, f"{guard:g} {r.unit} leaves no room under the limit of {r.max:g} {r.unit}")
+        if r.max is not None and r.min is not None and 2 * guard >= r.max - r.min:
+            self.fail(key, f"{guard:g} {r.unit} on each side leaves no room between "
+                           f"{r.min:g} and {r.max:g} {r.unit}")
 
     def slew_step(self, value, supply: float) -> tuple[float, float]:
         key = "slew_step_v"

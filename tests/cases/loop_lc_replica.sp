@@ -11,11 +11,13 @@
 Vdd vdd 0 {vdd}
 * bias current, as in loop.sp
 .include ../../designs/two_stage/bias.spice
+* load, input common mode and slew step of the spec
+.include ../../designs/two_stage/conditions.spice
 Ibias_in vdd ibias DC {max(ibias_ua, 0) * 1e-6}
 Ibias_out ibias 0 DC {max(-ibias_ua, 0) * 1e-6}
-Vinp inp 0 DC 0.6
+Vinp inp 0 DC {vcm_v}
 Xdut inp inn out vdd 0 ibias two_stage
-Cload out 0 2p
+Cload out 0 {cload_pf * 1e-12}
 * L/C loop break
 * The 1 GH closes the loop at DC only, and inn is driven with 1 V AC through 1 F.
 Lfb out inn 1G
@@ -27,7 +29,7 @@ Vac drive 0 DC 0 AC 1
 Ibias2_in vdd ibias2 DC {max(ibias_ua, 0) * 1e-6}
 Ibias2_out ibias2 0 DC {max(-ibias_ua, 0) * 1e-6}
 Xrep inp inn2 out2 vdd 0 ibias2 two_stage
-Cload2 out2 0 2p
+Cload2 out2 0 {cload_pf * 1e-12}
 Lfb2 out2 inn2 1G
 Cac2 inn2 out 1
 

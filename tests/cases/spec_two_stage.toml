@@ -29,7 +29,7 @@ ff_125 = {process = "ff", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
 
 [search]
 seed = 1
-trials = 300
+trials = 1000
 ci_trials = 24
 batch = 8
 

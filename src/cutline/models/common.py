@@ -1,6 +1,7 @@
 """Parts shared by the gm/ID design-equation models."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from dataclasses import dataclass, field
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cutline.tables.lookup import Point, Tables
+from cutline.tables.lookup import Point, RangeError, Tables
 from cutline.tables.sweep import TableError
 
 GRID_UM = 0.01          # finger width grid
@@ -102,14 +103,20 @@ class Op:
 
 def op_at_current(tables: Tables, corner, device: Device, current: float, vds: float,
                   vsb: float = 0.0) -> Op:
-    point = tables.at(device.kind, corner.process, corner.temp_c, device.l_um, vds, vsb,
-                      id_w=current / device.w_m)
+    try:
+        point = tables.at(device.kind, corner.process, corner.temp_c, device.l_um, vds, vsb,
+                          id_w=current / device.w_m)
+    except RangeError as error:
+        raise RangeError(f"{device.name}: {error}") from None
     return Op(device, current, vds, vsb, point)
 
 
 def op_at_vgs(tables: Tables, corner, device: Device, vgs: float, vds: float,
               vsb: float = 0.0) -> Op:
-    point = tables.at(device.kind, corner.process, corner.temp_c, device.l_um, vds, vsb, vgs=vgs)
+    try:
+        point = tables.at(device.kind, corner.process, corner.temp_c, device.l_um, vds, vsb, vgs=vgs)
+    except RangeError as error:
+        raise RangeError(f"{device.name}: {error}") from None
     return Op(device, point.id_w * device.w_m, vds, vsb, point)
 
 
@@ -118,7 +125,7 @@ def diode(tables: Tables, corner, device: Device, current: float, vsb: float = 0
     """A diode-connected device: VDS = VGS, solved by fixed-point steps."""
     vds = 0.5
     for _ in range(rounds):
-        op = op_at_current(tables, corner, device, current, min(max(vds, 0.1), 1.2), vsb)
+        op = op_at_current(tables, corner, device, current, vds, vsb)
         if abs(op.vgs - vds) < 1e-5:
             return op
         vds = op.vgs
@@ -130,7 +137,7 @@ def diode_width(tables: Tables, corner, kind: str, l_um: float, gm_id: float,
     """Width (um) of a diode-connected device at gm_id, with VDS = VGS solved by steps."""
     vds = 0.5
     for _ in range(30):
-        point = tables.at(kind, corner.process, corner.temp_c, l_um, clamp_vds(vds), 0.0,
+        point = tables.at(kind, corner.process, corner.temp_c, l_um, vds, 0.0,
                           gm_id=gm_id)
         if abs(point.vgs - vds) < 1e-5:
             return current / point.id_w * 1e6, point
@@ -164,11 +171,6 @@ def read_bias(netlist: Path, bias_path=None) -> float:
     if not match:
         raise ModelError(f"{bias_path}: no .param ibias_ua line")
     return float(match[1])
-
-
-def clamp_vds(vds: float) -> float:
-    """VDS into the tables' range; a value under 0.1 V is a saturation failure anyway."""
-    return min(max(vds, 0.1), 1.2)
 
 
 def saturation(ops: dict[str, Op], names, where: str, margin: float = 0.0) -> list[str]:
@@ -274,6 +276,10 @@ class Conditions:
     @classmethod
     def from_spec(cls, spec):
         return cls(spec.supply_v, spec.load_pf * 1e-12, spec.vcm_v, tuple(spec.slew_step_v))
+
+    def at(self, corner) -> "Conditions":
+        """The same load, common mode and step at the corner's own supply."""
+        return dataclasses.replace(self, vdd=corner.vdd_v)
 
 
 @dataclass

@@ -2,11 +2,11 @@
 from __future__ import annotations
 
 import math
-import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cutline.conditions import DesignFiles, corner_deck
 from cutline.ngspice import NgspiceError, run_deck
 
 # bench -> figures compared; the offset bench runs once per mismatch sample
@@ -18,44 +18,8 @@ BENCHES = {
 }
 SAMPLES = 40
 
-_LIB = re.compile(r"(?im)^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+\S+\s*$")
-_DESIGN = re.compile(r"(?m)^\.include\s+\S*designs/\w+/(\w+)\.spice\s*$")
-_DUT = re.compile(r"(?im)^(xdut\s.*\s)(\w+)\s*$")
-_TEMP = re.compile(r"(?im)^\.temp\b.*$")
 
-
-def corner_deck(text: str, netlist: Path, bias: Path, cell: str, corner, mismatch=False) -> str:
-    """A bench with the corner's sections and temperature, the netlist and bias swapped in."""
-    sections = {"cornerMOSlv": f"mos_{corner.process}" + ("_mismatch" if mismatch else ""),
-                "cornerRES": f"res_{corner.res}", "cornerCAP": f"cap_{corner.cap}"}
-    found = set()
-
-    def lib(match):
-        found.add(match[1])
-        return f".lib {match[1]}.lib {sections[match[1]]}"
-
-    text = _LIB.sub(lib, text)
-    if found != set(sections):
-        raise NgspiceError(f"the bench lacks a .lib line of {', '.join(sorted(set(sections) - found))}")
-
-    def include(match):
-        if match[1] == "bias":
-            return f".include {bias.resolve()}"
-        return f".include {netlist.resolve()}"
-
-    text, count = _DESIGN.subn(include, text)
-    if count != 2:
-        raise NgspiceError(f"the bench includes {count} design files, expected the netlist and bias")
-    text, count = _DUT.subn(lambda m: m[1] + cell, text)
-    if count != 1:
-        raise NgspiceError("the bench has no single Xdut line")
-    # A deck's own .temp would win over ours (ngspice takes the last), so it goes.
-    title, rest = text.split("\n", 1)
-    rest = _TEMP.sub("* .temp set by the corner above", rest)
-    return f"{title}\n.temp {corner.temp_c:g}\n{rest}"
-
-
-def simulate(benches: Path, netlist: Path, bias: Path, cell: str, corners, out: Path,
+def simulate(benches: Path, files: DesignFiles, cell: str, corners, out: Path,
              jobs: int = 2, samples: int = SAMPLES, range_bench: Path | None = None) -> dict:
     """Figures per corner: the loop, supply and range benches, and offset over the samples."""
     out = Path(out)
@@ -70,13 +34,13 @@ def simulate(benches: Path, netlist: Path, bias: Path, cell: str, corners, out: 
     def run(task):
         corner, bench, path, seed, mismatch = task
         folder = out / corner.name / (bench if bench != "offset" else f"offset_{seed}")
-        folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{bench}.sp"
-        deck.write_text(corner_deck(path.read_text(), netlist, bias, cell, corner, mismatch))
         want = BENCHES.get(bench, ("vos_mv",))
         try:
+            folder.mkdir(parents=True, exist_ok=True)
+            deck.write_text(corner_deck(path.read_text(), files, cell, corner, mismatch))
             return task, run_deck(deck, folder, want=want, seed=seed, timeout_s=600)
-        except NgspiceError as error:
+        except (NgspiceError, OSError) as error:
             return task, str(error)
 
     # A failed run gives no figure and is listed with its reason; a sample that failed is

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cutline.layout import netlist as spice
-from cutline.models.common import (FREQ, HEADROOM_V, MIN_FINGER_UM, checked, clamp_vds, Conditions,
+from cutline.models.common import (FREQ, HEADROOM_V, MIN_FINGER_UM, checked, Conditions,
                                    CornerResult, Device, diode, diode_width, fingers,
                                    gate_admittance, loop_figures, ModelError, Op, op_at_current,
                                    op_at_vgs, netlist_devices, Prediction, read_bias, read_vars,
@@ -20,7 +20,6 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 CELL = "folded_cascode"
 GROUPS = ("pair", "source", "pcascode", "ncascode", "mirror", "bias")
 DIODES = ("vcp", "vcn")
-VSB_MAX = 0.6
 
 # instance -> nodes, in netlist order, with a comment line ahead of each group
 NODES = {
@@ -92,8 +91,8 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
     ic = v.ratio_source * ib - i1
 
     def at(kind, group, vds, vsb=0.0, **given):
-        return tables.at(kind, corner.process, corner.temp_c, v.l_um[group], clamp_vds(vds),
-                         min(max(vsb, 0.0), VSB_MAX), **given)
+        return tables.at(kind, corner.process, corner.temp_c, v.l_um[group], vds,
+                         max(vsb, 0.0), **given)
 
     def width(kind, group, current, vds, vsb=0.0):
         point = at(kind, group, vds, vsb, gm_id=v.gm_id[group])
@@ -209,7 +208,7 @@ def operating_point(s: Sizing, tables, corner, cond: Conditions, vin: float) -> 
     ib = s.ibias_ua * 1e-6
 
     def body(vsb):
-        return min(max(vsb, 0.0), VSB_MAX)
+        return max(vsb, 0.0)
 
     ops = {"XB1": diode(tables, corner, d["XB1"], ib)}
     vbn = ops["XB1"].vgs
@@ -219,7 +218,7 @@ def operating_point(s: Sizing, tables, corner, cond: Conditions, vin: float) -> 
         gate = ops["XB3"].vgs if gate is None else gate
         vgs = 0.5
         for _ in range(40):
-            ops[feed] = op_at_vgs(tables, corner, d[feed], gate, clamp_vds(vdd - vgs))
+            ops[feed] = op_at_vgs(tables, corner, d[feed], gate, vdd - vgs)
             ops[load] = diode(tables, corner, d[load], ops[feed].id)
             if abs(ops[load].vgs - vgs) < 1e-6:
                 break
@@ -230,32 +229,35 @@ def operating_point(s: Sizing, tables, corner, cond: Conditions, vin: float) -> 
     vcn = ops["XB7"].vgs
 
     # pair, folding nodes and mirror together, by damped fixed-point steps
-    x = {"vgs1": 0.35, "f1": vdd - 0.3, "f2": vdd - 0.3, "d1": 0.45, "s1": 0.2, "s2": 0.2}
+    # The first guess leaves the tail 0.2 V at least, inside the tables; a tail that settles
+    # lower still raises.
+    x = {"vgs1": min(0.35, vin - 0.2), "f1": vdd - 0.3, "f2": vdd - 0.3, "d1": 0.45, "s1": 0.2,
+         "s2": 0.2}
     for _ in range(200):
         tail = vin - x["vgs1"]
-        ops["XM11"] = op_at_vgs(tables, corner, d["XM11"], vbn, clamp_vds(tail))
+        ops["XM11"] = op_at_vgs(tables, corner, d["XM11"], vbn, tail)
         i1 = ops["XM11"].id / 2
         for name, side in (("XM1", "f1"), ("XM2", "f2")):
-            ops[name] = op_at_current(tables, corner, d[name], i1, clamp_vds(x[side] - tail),
+            ops[name] = op_at_current(tables, corner, d[name], i1, x[side] - tail,
                                       body(tail))
         new = {"vgs1": ops["XM1"].vgs}
         for src, casc, side, drain in (("XM3", "XM5", "f1", x["d1"]), ("XM4", "XM6", "f2", out)):
-            ops[src] = op_at_vgs(tables, corner, d[src], vbp, clamp_vds(vdd - x[side]))
+            ops[src] = op_at_vgs(tables, corner, d[src], vbp, vdd - x[side])
             ic = ops[src].id - i1
             if ic <= 0:
                 raise ModelError(f"{corner.name}, vin {vin:g} V: {src} carries "
                                  f"{ops[src].id * 1e6:.1f} uA, under the pair's "
                                  f"{i1 * 1e6:.1f} uA, so the cascode branch is starved")
-            ops[casc] = op_at_current(tables, corner, d[casc], ic, clamp_vds(x[side] - drain),
+            ops[casc] = op_at_current(tables, corner, d[casc], ic, x[side] - drain,
                                       body(vdd - x[side]))
             new[side] = vcp + ops[casc].vgs
         ic1 = ops["XM5"].id
-        ops["XM9"] = op_at_current(tables, corner, d["XM9"], ic1, clamp_vds(x["s1"]))
-        ops["XM7"] = op_at_current(tables, corner, d["XM7"], ic1, clamp_vds(x["d1"] - x["s1"]),
+        ops["XM9"] = op_at_current(tables, corner, d["XM9"], ic1, x["s1"])
+        ops["XM7"] = op_at_current(tables, corner, d["XM7"], ic1, x["d1"] - x["s1"],
                                    body(x["s1"]))
-        ops["XM10"] = op_at_vgs(tables, corner, d["XM10"], x["d1"], clamp_vds(x["s2"]))
+        ops["XM10"] = op_at_vgs(tables, corner, d["XM10"], x["d1"], x["s2"])
         ops["XM8"] = op_at_current(tables, corner, d["XM8"], ops["XM10"].id,
-                                   clamp_vds(out - x["s2"]), body(x["s2"]))
+                                   out - x["s2"], body(x["s2"]))
         new |= {"d1": ops["XM9"].vgs, "s1": vcn - ops["XM7"].vgs, "s2": vcn - ops["XM8"].vgs}
         step = max(abs(new[k] - x[k]) for k in new)
         x = {k: 0.5 * (x[k] + new[k]) for k in x}
@@ -264,7 +266,7 @@ def operating_point(s: Sizing, tables, corner, cond: Conditions, vin: float) -> 
     else:
         raise ModelError(f"{corner.name}, vin {vin:g} V: the operating point did not settle")
 
-    # real VDS kept beside the clamped lookups, so a starved device shows as a violation
+    # VDS at the settled point, so a starved device shows as a violation
     tail = vin - x["vgs1"]
     f1, f2, d1, s1, s2 = (x[k] for k in ("f1", "f2", "d1", "s1", "s2"))
     real = {"XM11": tail, "XM1": f1 - tail, "XM2": f2 - tail, "XM3": vdd - f1, "XM4": vdd - f2,
@@ -394,7 +396,7 @@ def check(ops, where: str) -> list[str]:
 
 def predict(s: Sizing, spec, tables, passives, mismatch) -> Prediction:
     cond = Conditions.from_spec(spec)
-    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond) for c in spec.corners}
+    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond.at(c)) for c in spec.corners}
     return Prediction(s, corners, area(s))
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cutline.layout import netlist as spice
-from cutline.models.common import (FREQ, HEADROOM_V, checked, clamp_vds, Conditions, CornerResult,
+from cutline.models.common import (FREQ, HEADROOM_V, checked, Conditions, CornerResult,
                                    Device, diode, diode_width, fingers, gate_admittance,
                                    loop_figures, ModelError, Op, op_at_current, op_at_vgs,
                                    netlist_devices, Prediction, read_bias, read_vars, same_fingers,
@@ -87,7 +87,7 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
     i7 = v.ratio_second * i8
 
     def width(kind, group, current, vds, vsb=0.0):
-        point = tables.at(kind, corner.process, corner.temp_c, v.l_um[group], clamp_vds(vds), vsb,
+        point = tables.at(kind, corner.process, corner.temp_c, v.l_um[group], vds, vsb,
                           gm_id=v.gm_id[group])
         return current / point.id_w * 1e6, point
 
@@ -96,7 +96,8 @@ def size(v: Vars, tables, passives, cond: Conditions, corner) -> Sizing:
         m8 = fingers("XM8", pair_kind, w8, v.l_um["bias"], v.finger_um["bias"])
         w3, p3 = diode_width(tables, corner, load_kind, v.l_um["mirror"], v.gm_id["mirror"], i1)
         # pair, its body on the rail (NMOS) or in its own well on the source (PMOS)
-        vgs1, vsb = 0.35, 0.0
+        # a first guess that leaves the tail inside the tables
+        vgs1, vsb = min(0.35, vcm - 0.2), 0.0
         for _ in range(30):
             tail = vcm - vgs1
             vsb = tail if v.pair == "nmos" else 0.0
@@ -180,27 +181,29 @@ def operating_point(s: Sizing, tables, corner, cond: Conditions, vcm_real: float
     i8 = s.ibias_ua * 1e-6
     ops = {"XM8": diode(tables, corner, d["XM8"], i8)}
     vgs8 = ops["XM8"].vgs
-    ops["XM7"] = op_at_vgs(tables, corner, d["XM7"], vgs8, clamp_vds(vcm))
+    ops["XM7"] = op_at_vgs(tables, corner, d["XM7"], vgs8, vcm)
     i7 = ops["XM7"].id
-    ops["XM6"] = op_at_current(tables, corner, d["XM6"], i7, clamp_vds(vdd - vcm))
-    vgs1, tail = 0.3, 0.3
+    ops["XM6"] = op_at_current(tables, corner, d["XM6"], i7, vdd - vcm)
+    # a first guess that leaves the tail inside the tables
+    vgs1 = min(0.3, vcm - 0.2)
+    tail = vcm - vgs1
     for _ in range(60):
         tail = vcm - vgs1
-        ops["XM5"] = op_at_vgs(tables, corner, d["XM5"], vgs8, clamp_vds(tail))
+        ops["XM5"] = op_at_vgs(tables, corner, d["XM5"], vgs8, tail)
         i1 = ops["XM5"].id / 2
         ops["XM3"] = diode(tables, corner, d["XM3"], i1)
         vsb = max(tail, 0.0) if s.pair == "nmos" else 0.0
         ops["XM1"] = op_at_current(tables, corner, d["XM1"], i1,
-                                   clamp_vds(vdd - ops["XM3"].vgs - tail), min(vsb, 0.6))
+                                   vdd - ops["XM3"].vgs - tail, vsb)
         if abs(ops["XM1"].vgs - vgs1) < 1e-6:
             break
         vgs1 = 0.5 * (vgs1 + ops["XM1"].vgs)
     # the tail's real VDS is kept, so a starved tail shows as a violation
     ops["XM5"].vds = tail
     n1 = vdd - ops["XM6"].vgs
-    ops["XM2"] = op_at_current(tables, corner, d["XM2"], i1, clamp_vds(n1 - tail), ops["XM1"].vsb)
+    ops["XM2"] = op_at_current(tables, corner, d["XM2"], i1, n1 - tail, ops["XM1"].vsb)
     ops["XM2"].vds = n1 - tail
-    ops["XM4"] = op_at_current(tables, corner, d["XM4"], i1, clamp_vds(ops["XM6"].vgs))
+    ops["XM4"] = op_at_current(tables, corner, d["XM4"], i1, ops["XM6"].vgs)
     ops["XM1"].vds = vdd - ops["XM3"].vgs - tail
     ops["XM7"].vds = vcm
     ops["XM6"].vds = vdd - vcm
@@ -325,7 +328,7 @@ def check(s: Sizing, ops, where: str) -> list[str]:
 
 def predict(s: Sizing, spec, tables, passives, mismatch) -> Prediction:
     cond = Conditions.from_spec(spec)
-    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond) for c in spec.corners}
+    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond.at(c)) for c in spec.corners}
     return Prediction(s, corners, area(s))
 
 

@@ -7,11 +7,15 @@ import math
 import shutil
 from pathlib import Path
 
+from cutline.conditions import conditions_text
+from cutline.spec import SpecError, load_spec
+
 # key -> type of sizing.json; a file without any of them is refused
-KEYS = {"written_by": str, "cell": str, "spec": str, "spec_sha256": str, "seed": int, "trials": int,
+KEYS = {"written_by": str, "cell": str, "spec": str, "spec_read_sha256": str, "seed": int, "trials": int,
         "study": str, "trial": int, "variables": dict, "objective_box_estimate_um2": float,
         "measured_box_um2": float, "figures": dict, "margins": dict, "netlist_sha256": str,
-        "bias_sha256": str}
+        "bias_sha256": str, "conditions_sha256": str}
+FILES = (("bias.spice", "bias_sha256"), ("conditions.spice", "conditions_sha256"))
 ROWS = ("dc_gain", "ugf", "phase_margin", "supply_current", "offset_3sigma", "area")
 
 
@@ -40,7 +44,11 @@ def read_sizing(folder: Path, cell: str, spec_path: Path) -> dict:
         raise AdoptError(f"{path}: written by {data['written_by']!r}, not cutline size")
     if data["cell"] != cell:
         raise AdoptError(f"{path}: cell {data['cell']!r}, expected {cell!r}")
-    if data["spec_sha256"] != hashlib.sha256(Path(spec_path).read_bytes()).hexdigest():
+    try:
+        spec = load_spec(spec_path)
+    except SpecError as error:
+        raise AdoptError(str(error)) from None
+    if data["spec_read_sha256"] != spec.digest():
         raise AdoptError(f"{path}: sized from another version of {spec_path}")
     for row in ROWS:
         entry = data["margins"].get(row)
@@ -49,23 +57,25 @@ def read_sizing(folder: Path, cell: str, spec_path: Path) -> dict:
             raise AdoptError(f"{path}: margins.{row}: no worst-corner margin")
         if entry["margin"] < 0:
             raise AdoptError(f"{path}: margins.{row}: {entry['margin']:g} misses the limit")
-    for name, key in ((f"{cell}.spice", "netlist_sha256"), ("bias.spice", "bias_sha256")):
+    for name, key in ((f"{cell}.spice", "netlist_sha256"), *FILES):
         try:
             found = hashlib.sha256((folder / name).read_bytes()).hexdigest()
         except OSError as error:
             raise AdoptError(f"{folder / name}: {error.strerror}") from None
         if found != data[key]:
             raise AdoptError(f"{folder / name}: differs from the file sizing.json names")
+    if (folder / "conditions.spice").read_text() != conditions_text(spec, cell):
+        raise AdoptError(f"{folder / 'conditions.spice'}: differs from what {spec_path} writes")
     return data
 
 
 def adopt(folder: Path, designs: Path, cell: str, spec_path: Path) -> list[Path]:
-    """Copy the three files, after every check has passed."""
+    """Copy the four files, after every check has passed."""
     folder, target = Path(folder), Path(designs) / cell
     read_sizing(folder, cell, spec_path)
     target.mkdir(parents=True, exist_ok=True)
     copied = []
-    for name in (f"{cell}.spice", "bias.spice", "sizing.json"):
+    for name in (f"{cell}.spice", "bias.spice", "conditions.spice", "sizing.json"):
         shutil.copyfile(folder / name, target / name)
         copied.append(target / name)
     return copied

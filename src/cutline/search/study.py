@@ -1,24 +1,29 @@
 """Least-area two_stage: Optuna's TPE over the model's design variables, judged by ngspice."""
 from __future__ import annotations
 
+import contextlib
 import hashlib
 import json
+import math
+import multiprocessing
 import statistics
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from cutline.conditions import FILE as CONDITIONS, DesignFiles, corner_deck, write_conditions
 from cutline.models import two_stage
 from cutline.models.common import Conditions, ModelError, worst
-from cutline.models.fidelity import corner_deck
 from cutline.ngspice import NgspiceError
 from cutline.search.batch import Outcome, Pool, Run
 from cutline.stability import check
 from cutline.tables.sweep import TableError
 
-# design variables of two_stage: (low, high, step); the pair is NMOS, the only pair the op
-# bench and the layout script draw
+# design variables of two_stage: (low, high, step) for the default spec; space() draws the bias
+# current, Cc and the lengths of another spec from its rows and load. The pair is NMOS, the only
+# pair the op bench and the layout script draw.
 FLOATS = {
     "ibias_ua": (4.0, 16.0, 0.5),
     "cc_pf": (0.3, 1.2, 0.01),
@@ -37,6 +42,16 @@ FLOATS = {
     "finger_um.bias": (1.0, 8.0, 0.5),
 }
 INTEGERS = {"ratio_tail": (1, 6), "ratio_second": (4, 16)}
+# the least bias current drawn, and the bias range as a span of the budget's top
+IBIAS_FLOOR_UA = 0.5
+IBIAS_SPAN = 8.0
+# Cc over the load
+CC_PER_LOAD = (0.15, 0.6)
+# The base lengths hold a gain row of 61 dB (60 dB and its guard band). A higher row lengthens
+# every group by 10^(dB over 61 / 40), near what two gain stages with gm/gds rising about in
+# proportion to L need, up to the tables' longest device.
+GAIN_BASE_DB = 61.0
+L_MAX_UM = 8.0
 
 # benches of every trial, and what each must print
 BENCHES = {
@@ -70,14 +85,23 @@ class Inputs:
 
     @property
     def cond(self) -> Conditions:
-        return Conditions.from_spec(self.spec)
+        return Conditions.from_spec(self.spec).at(self.design_corner)
 
     @property
     def design_corner(self):
-        for corner in self.spec.corners:
-            if corner.name == "tt_27":
-                return corner
-        return self.spec.corners[0]
+        return self.spec.design_corner
+
+    @property
+    def conditions(self) -> Path:
+        """The study's conditions.spice, written from the spec on first use."""
+        path = self.out / CONDITIONS
+        if not path.is_file():
+            write_conditions(self.spec, self.cell, self.out)
+        return path
+
+    @property
+    def space(self) -> dict:
+        return space(self.spec)
 
 
 # rows
@@ -123,11 +147,68 @@ def limits(spec) -> list[Limit]:
 
 # the space
 
-def distributions() -> dict:
+def nice_step(span: float) -> float:
+    """The largest of 1, 2 or 5 times a power of ten that cuts span into 80 steps or more."""
+    raw = span / 80
+    decade = 10 ** math.floor(math.log10(raw))
+    return round(max(k * decade for k in (1, 2, 5) if k * decade <= raw * (1 + 1e-9)), 12)
+
+
+def on_steps(low: float, high: float, step: float) -> tuple[float, float, float]:
+    """low and high on a grid of step, with high reached from low in whole steps."""
+    low = round(round(low / step) * step, 6)
+    count = max(1, math.floor((high - low) / step + 1e-9))
+    return low, round(low + count * step, 6), step
+
+
+def guarded(spec, name: str) -> float | None:
+    """A binding row's limit moved in by its guard band, or None without such a row."""
+    try:
+        row = spec.row(name)
+    except KeyError:
+        return None
+    guard = spec.search.guard_band.get(name, 0.0)
+    return row.min + guard if row.min is not None else row.max - guard
+
+
+def ibias_top(spec) -> float:
+    """The bias current that spends the supply-current budget at the least mirror ratios."""
+    budget = guarded(spec, "supply_current")
+    return budget / (1 + INTEGERS["ratio_tail"][0] + INTEGERS["ratio_second"][0])
+
+
+def space(spec) -> dict[str, tuple]:
+    """(low, high, step) of each float variable and (low, high) of each integer one."""
+    out = dict(FLOATS)
+    top = ibias_top(spec)
+    if top < IBIAS_FLOOR_UA:
+        raise SearchError(f"supply_current: the guarded budget of {guarded(spec, 'supply_current'):g} uA "
+                          f"is under the space's least supply current, "
+                          f"{IBIAS_FLOOR_UA * (1 + INTEGERS['ratio_tail'][0] + INTEGERS['ratio_second'][0]):g} uA "
+                          f"(bias {IBIAS_FLOOR_UA:g} uA at mirror ratios {INTEGERS['ratio_tail'][0]} "
+                          f"and {INTEGERS['ratio_second'][0]})")
+    low = max(IBIAS_FLOOR_UA, top / IBIAS_SPAN)
+    out["ibias_ua"] = on_steps(low, top, nice_step(top - low)) if top > low else (low, low, 0.01)
+    cc_low, cc_high = (k * spec.load_pf for k in CC_PER_LOAD)
+    out["cc_pf"] = on_steps(cc_low, cc_high, nice_step(cc_high - cc_low))
+    gain = guarded(spec, "dc_gain") or GAIN_BASE_DB
+    stretch = 10 ** (max(0.0, gain - GAIN_BASE_DB) / 40)
+    for group in two_stage.GROUPS:
+        low, high, step = FLOATS[f"l_um.{group}"]
+        out[f"l_um.{group}"] = on_steps(low, min(L_MAX_UM, high * stretch), step)
+    return out | {name: INTEGERS[name] for name in INTEGERS}
+
+
+def distributions(spec) -> dict:
     from optuna.distributions import FloatDistribution, IntDistribution
-    space = {name: FloatDistribution(low, high, step=step) for name, (low, high, step) in FLOATS.items()}
-    space |= {name: IntDistribution(low, high) for name, (low, high) in INTEGERS.items()}
-    return space
+    found = {}
+    for name, bounds in space(spec).items():
+        if name in INTEGERS:
+            found[name] = IntDistribution(*bounds)
+        else:
+            low, high, step = bounds
+            found[name] = FloatDistribution(low, high, step=step)
+    return found
 
 
 def design_vars(params: dict) -> two_stage.Vars:
@@ -156,14 +237,17 @@ class Trial:
     margins: dict = field(default_factory=dict)    # row -> worst corner, value, margins
     objective: float = NO_AREA
     stability: str = ""
+    misses: dict = field(default_factory=dict)     # what stopped it (a row, model, routh) -> why
 
     @property
     def feasible(self) -> bool:
         return not self.reason
 
-    def infeasible(self, reason: str):
+    def infeasible(self, reason: str, what: str):
+        """Keep every miss; the reason is the first one."""
         if not self.reason:
             self.reason = reason
+        self.misses.setdefault(what, reason)
 
 
 def model_step(trial: Trial, inputs: Inputs, rows: list[Limit]):
@@ -174,14 +258,14 @@ def model_step(trial: Trial, inputs: Inputs, rows: list[Limit]):
         prediction = two_stage.predict(sizing, inputs.spec, inputs.tables, inputs.passives,
                                        inputs.mismatch)
     except (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError) as error:
-        trial.infeasible(f"model: {type(error).__name__}: {error}")
+        trial.infeasible(f"model: {type(error).__name__}: {error}", "model")
         return
     trial.sizing, trial.prediction = sizing, prediction
     trial.objective = prediction.area["box_estimate_um2"]
     verdict = check.sizing(prediction, inputs.cond.load_f)
     trial.stability = verdict.state
     if verdict.state != "stable":
-        trial.infeasible(f"Routh check {verdict.state}: {verdict.reason}")
+        trial.infeasible(f"Routh check {verdict.state}: {verdict.reason}", "routh")
         return
     # Offset and box have no bench in a trial, so the model's figures decide them. The simulated
     # rows are screened by the model too, which saves the runs of a design the model calls short.
@@ -189,11 +273,11 @@ def model_step(trial: Trial, inputs: Inputs, rows: list[Limit]):
         try:
             corner, value = model_value(trial, row)
         except SearchError as error:
-            trial.infeasible(f"model: {error}")
+            trial.infeasible(f"model: {error}", "model")
             return
         if row.margin(value) < 0:
             trial.infeasible(f"{row.row} {value:.4g} by the model ({corner}) misses "
-                             f"{row.guarded:g} (limit {row.limit:g}, guard band {row.guard:g})")
+                             f"{row.guarded:g} (limit {row.limit:g}, guard band {row.guard:g})", row.row)
 
 
 def model_value(trial: Trial, row: Limit) -> tuple[str, float]:
@@ -224,11 +308,12 @@ def write_design(sizing, folder: Path, title: str) -> tuple[Path, Path]:
 def runs_of(trial: Trial, inputs: Inputs) -> list[Run]:
     folder = folder_of(inputs, trial.number)
     netlist, bias = write_design(trial.sizing, folder, f"trial {trial.number} of {inputs.out.name}")
+    files = DesignFiles(netlist, bias, inputs.conditions)
     out = []
     for corner in inputs.spec.corners:
         for bench, want in BENCHES.items():
             text = (inputs.benches / f"{bench}.sp").read_text()
-            deck = corner_deck(text, netlist, bias, "two_stage", corner)
+            deck = corner_deck(text, files, "two_stage", corner)
             out.append(Run((trial.number, corner.name, bench), deck, folder / corner.name / bench,
                            bench, want, MAY_FAIL.get(bench, ())))
     return out
@@ -243,7 +328,7 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
         else:
             trial.failed.append(f"{corner} {bench}: {outcome.reason}")
     if trial.failed:
-        trial.infeasible(f"{len(trial.failed)} failed runs, first {trial.failed[0]}")
+        trial.infeasible(f"{len(trial.failed)} failed runs, first {trial.failed[0]}", "runs")
     corners = [c.name for c in inputs.spec.corners]
 
     # every device in saturation at the input common mode
@@ -262,7 +347,7 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
             corner, value = worst(values, row.sense) if len(values) == len(corners) else (None, None)
         if value is None:
             constraints[row.row] = 1.0
-            trial.infeasible(f"{row.row}: no {row.figure} at every corner")
+            trial.infeasible(f"{row.row}: no {row.figure} at every corner", row.row)
             continue
         margin = row.margin(value)
         trial.margins[row.row] = {"corner": corner, "value": value, "margin": row.margin(value, False),
@@ -270,17 +355,18 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
         constraints[row.row] = -margin / row.scale
         if margin < 0:
             trial.infeasible(f"{row.row} {value:.4g} at {corner} misses {row.guarded:g} "
-                             f"(limit {row.limit:g}, guard band {row.guard:g})")
+                             f"(limit {row.limit:g}, guard band {row.guard:g})", row.row)
     if len(sat) == len(corners):
         corner, value = worst(sat, "min")
         trial.margins["saturation"] = {"corner": corner, "value": value, "margin": value,
                                        "guarded_margin": value, "by": "op"}
         constraints["saturation"] = -value / SATURATION_SCALE_MV
         if value < 0:
-            trial.infeasible(f"saturation: a device is {-value:.0f} mV short of VDSsat at {corner}")
+            trial.infeasible(f"saturation: a device is {-value:.0f} mV short of VDSsat at {corner}",
+                             "saturation")
     else:
         constraints["saturation"] = 1.0
-        trial.infeasible("saturation: no VDS and VDSsat of every device at every corner")
+        trial.infeasible("saturation: no VDS and VDSsat of every device at every corner", "saturation")
     constraints["stability"] = 0.0 if trial.stability == "stable" else 1.0
     trial.constraints = constraints
 
@@ -304,16 +390,49 @@ def unjudged(trial: Trial, rows: list[Limit]):
     trial.constraints = values
 
 
-def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit]):
+# the model step in forked workers, which share the loaded tables
+_MODEL_INPUTS = None
+
+
+def _model_in_worker(trial: Trial) -> Trial:
+    model_step(trial, _MODEL_INPUTS, limits(_MODEL_INPUTS.spec))
+    return trial
+
+
+@contextlib.contextmanager
+def model_workers(inputs: Inputs, jobs: int):
+    """A process pool for the model step, or None for one job."""
+    global _MODEL_INPUTS
+    if jobs < 2:
+        yield None
+        return
+    # load every table first, so the workers inherit them instead of each reading its own
+    for corner in inputs.spec.corners:
+        for kind in (two_stage.NMOS, two_stage.PMOS):
+            inputs.tables.table(kind, corner.process, corner.temp_c)
+    _MODEL_INPUTS = inputs
+    try:
+        context = multiprocessing.get_context("fork")
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as workers:
+            yield workers
+    finally:
+        _MODEL_INPUTS = None
+
+
+def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit], workers=None):
     """Model, Routh check and ngspice for one batch; the runs of every trial go out together."""
+    if workers is None:
+        for trial in trials:
+            model_step(trial, inputs, rows)
+    else:
+        trials[:] = list(workers.map(_model_in_worker, trials))
     runs = []
     for trial in trials:
-        model_step(trial, inputs, rows)
         if trial.feasible:
             try:
                 runs += runs_of(trial, inputs)
             except (NgspiceError, OSError) as error:
-                trial.infeasible(f"bench: {error}")
+                trial.infeasible(f"bench: {error}", "runs")
     outcomes = pool.run(runs)
     for trial in trials:
         mine = [o for o in outcomes if o.key[0] == trial.number]
@@ -332,17 +451,17 @@ def digest(*parts: bytes) -> str:
     return h.hexdigest()[:12]
 
 
-def study_name(cell: str, spec_path: Path, tables_folder: Path, benches: Path, trials: int) -> str:
-    """The cell, the budget and a hash of the spec, the table headers, the model and the benches."""
+def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int) -> str:
+    """The cell, the budget and a hash of the spec as read, the table headers, the model and the benches."""
     source = Path(__file__).resolve().parents[1]
-    parts = [Path(spec_path).read_bytes()]
+    parts = [spec.canonical().encode()]
     for path in sorted(Path(tables_folder).glob("sg13_lv_*.npz")):
         with np.load(path, allow_pickle=False) as data:
             parts.append(str(data["header"]).encode())
     parts += [(Path(tables_folder) / name).read_bytes() for name in ("mismatch.json", "passives.json")]
     for module in ("models/two_stage.py", "models/common.py", "models/fidelity.py",
                    "stability/check.py", "stability/smallsignal.py", "stability/routh.py",
-                   "search/study.py", "search/batch.py", "ngspice.py"):
+                   "search/study.py", "search/batch.py", "ngspice.py", "conditions.py"):
         parts.append((source / module).read_bytes())
     parts += [(benches / f"{bench}.sp").read_bytes() for bench in (*BENCHES, "offset")]
     return f"{cell}-t{trials}-{digest(*parts)}"
@@ -377,18 +496,18 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
     spec = inputs.spec
     rows = limits(spec)
     study = open_study(inputs, name, spec.search.seed)
-    space = distributions()
+    space = distributions(spec)
     if start is not None and not study.get_trials(deepcopy=False):
         study.enqueue_trial(start)
     done = len(complete(study))
     if done:
         log(f"size: resumed {name} with {done} complete trials")
-    with Pool(jobs) as pool:
+    with Pool(jobs) as pool, model_workers(inputs, jobs) as workers:
         while done < trials:
             batch = min(spec.search.batch, trials - done)
             asked = [study.ask(space) for _ in range(batch)]
             batch_trials = [Trial(t.number, dict(t.params)) for t in asked]
-            evaluate(batch_trials, inputs, pool, rows)
+            evaluate(batch_trials, inputs, pool, rows, workers)
             for asked_trial, trial in zip(asked, batch_trials):
                 record(asked_trial, trial)
                 study.tell(asked_trial, trial.objective)
@@ -406,6 +525,7 @@ def record(asked, trial: Trial):
     for key, value in trial.constraints.items():
         asked.set_constraint(key, float(value))
     asked.set_user_attr("reason", trial.reason)
+    asked.set_user_attr("misses", trial.misses)
     asked.set_user_attr("margins", trial.margins)
     asked.set_user_attr("figures", trial.figures)
     if trial.prediction is not None:
@@ -425,6 +545,29 @@ def ranked(frozens) -> list:
 def least_estimate(frozens):
     found = ranked(frozens)
     return found[0] if found else None
+
+
+def shortfall(frozens) -> str:
+    """What stopped the trials, each with its count, and the closest trial with every miss."""
+    frozens = [t for t in frozens if not feasible(t)]
+    if not frozens:
+        return "no trial was stopped"
+    counts = {}
+    for t in frozens:
+        for what in t.user_attrs.get("misses") or {"unknown": ""}:
+            counts[what] = counts.get(what, 0) + 1
+    order = sorted(counts.items(), key=lambda item: (-item[1], item[0]))
+
+    # closest: the least sum of misses, each in guard bands of its row
+    def distance(t):
+        return sum(max(0.0, x) for x in (t.constraints or {"none": math.inf}).values())
+
+    closest = min(frozens, key=lambda t: (distance(t), t.number))
+    misses = closest.user_attrs.get("misses") or {"unknown": closest.user_attrs.get("reason", "")}
+    lines = [f"stopped {len(frozens)} trials: " + ", ".join(f"{what} {n}" for what, n in order),
+             f"closest trial {closest.number} (misses summed {distance(closest):.3g} guard bands):"]
+    lines += [f"  {why}" for why in misses.values()]
+    return "\n".join(lines)
 
 
 # the candidates laid out
@@ -451,7 +594,8 @@ def offset_runs(candidate: Candidate, inputs: Inputs, folder: Path, samples: int
     text = (inputs.benches / "offset.sp").read_text()
     out = []
     for corner in inputs.spec.corners:
-        deck = corner_deck(text, candidate.netlist, candidate.bias, "two_stage", corner, mismatch=True)
+        deck = corner_deck(text, DesignFiles(candidate.netlist, candidate.bias, inputs.conditions),
+                           "two_stage", corner, mismatch=True)
         for seed in range(1, samples + 1):
             out.append(Run((candidate.number, corner.name, seed), deck,
                            folder / "offset" / corner.name / f"{seed:03d}", "offset", ("vos_mv",),
@@ -552,7 +696,7 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "written_by": "cutline size",
         "cell": inputs.cell,
         "spec": str(inputs.spec.path),
-        "spec_sha256": hashlib.sha256(Path(inputs.spec.path).read_bytes()).hexdigest(),
+        "spec_read_sha256": inputs.spec.digest(),
         "seed": inputs.spec.search.seed,
         "trials": trials,
         "batch": inputs.spec.search.batch,
@@ -571,12 +715,17 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "feasible_trials": len(ranked(complete(study))),
         "netlist_sha256": hashlib.sha256(kept.netlist.read_bytes()).hexdigest(),
         "bias_sha256": hashlib.sha256(kept.bias.read_bytes()).hexdigest(),
+        "conditions_sha256": hashlib.sha256(inputs.conditions.read_bytes()).hexdigest(),
+        "space": {k: list(v) for k, v in inputs.space.items()},
     }
 
 
 def write_result(inputs: Inputs, name: str, trials: int, study, kept: Candidate, candidates,
                  runs: int) -> Path:
-    """CELL.spice, bias.spice and sizing.json of the kept design, in the study's folder."""
+    """CELL.spice, bias.spice and sizing.json of the kept design, in the study's folder.
+
+    conditions.spice, written from the spec when the study started, is beside them.
+    """
     run = (f"sized by cutline size from {inputs.spec.path}, seed {inputs.spec.search.seed}, "
            f"{trials} trials, study {name}, trial {kept.number}")
     netlist, bias = inputs.out / f"{inputs.cell}.spice", inputs.out / "bias.spice"

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from cutline.models.fidelity import corner_deck
+from cutline.conditions import DesignFiles, corner_deck
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.spec import Corner
 from cutline.stability import check, pz, routh
@@ -54,7 +54,7 @@ def grid(name: str) -> list[Point]:
 
 _CC = re.compile(r"(?m)^(XCc\s+nz\s+out\s+cap_cmim)\s+w=\S+\s+l=\S+\s*$")
 _RZ = re.compile(r"(?m)^XRz\s+n1\s+nz\s+(\w+)\s+rppd\s+w=(\S+?)u\s+l=\S+\s+b=0\s*$")
-_LOAD = re.compile(r"(?m)^Cload\s+out\s+0\s+\S+\s*$")
+_LOAD = re.compile(r"(?m)^\.param\s+cload_pf\s*=.*$")
 _RZ_PRINT = re.compile(r"(?m)^let rz_ohm = .*$")
 
 
@@ -76,11 +76,16 @@ def point_netlist(text: str, point: Point, passives) -> str:
     return text[:match.start()] + line + text[match.end():]
 
 
-def point_bench(text: str, netlist: Path, bias: Path, point: Point) -> str:
-    text = corner_deck(text, netlist, bias, CELL, CORNER)
-    text, count = _LOAD.subn(f"Cload out 0 {point.cl_pf:g}p", text)
+def point_conditions(text: str, point: Point) -> str:
+    """The design's conditions.spice with the point's load."""
+    text, count = _LOAD.subn(f".param cload_pf={point.cl_pf:g}", text)
     if count != 1:
-        raise NgspiceError("the bench has no single 'Cload out 0' line")
+        raise NgspiceError("conditions.spice has no single '.param cload_pf' line")
+    return text
+
+
+def point_bench(text: str, files: DesignFiles, point: Point) -> str:
+    text = corner_deck(text, files, CELL, CORNER)
     if point.rz_kohm == 0:
         text = _RZ_PRINT.sub("let rz_ohm = 0", text)
     return text
@@ -148,20 +153,23 @@ def linear_passives(netlist: str, cc_f: float) -> list[str]:
     return lines
 
 
-def run_point(point: Point, benches: Path, base_netlist: Path, bias: Path, out: Path,
+def run_point(point: Point, benches: Path, base: DesignFiles, out: Path,
               passives, transient: bool = True) -> dict:
     folder = out / point.name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = point_netlist(base_netlist.read_text(), point, passives)
+    netlist_text = point_netlist(base.netlist.read_text(), point, passives)
     netlist = folder / f"{CELL}.spice"
     netlist.write_text(netlist_text)
+    conditions = folder / "conditions.spice"
+    conditions.write_text(point_conditions(base.conditions.read_text(), point))
+    files = DesignFiles(netlist, base.bias, conditions)
     row = {"point": asdict(point), "name": point.name}
 
     def run(bench, want=(), may_fail=()):
         run_folder = folder / bench
         run_folder.mkdir(exist_ok=True)
         deck = run_folder / f"{bench}.sp"
-        deck.write_text(point_bench((benches / f"{bench}.sp").read_text(), netlist, bias, point))
+        deck.write_text(point_bench((benches / f"{bench}.sp").read_text(), files, point))
         figures = run_deck(deck, run_folder, want=want, may_fail=may_fail, timeout_s=600)
         return figures, (run_folder / "run.log").read_text(errors="replace")
 
@@ -242,13 +250,13 @@ def agreement(routh_state: str, verdict: str) -> str:
     return "agree" if routh_state == verdict else "disagree"
 
 
-def run_study(points: list[Point], benches: Path, netlist: Path, bias: Path, out: Path,
+def run_study(points: list[Point], benches: Path, base: DesignFiles, out: Path,
               passives, jobs: int = 2, progress=None, transient: bool = True) -> list[dict]:
     out.mkdir(parents=True, exist_ok=True)
 
     def one(point):
         try:
-            return run_point(point, benches, netlist, bias, out, passives, transient)
+            return run_point(point, benches, base, out, passives, transient)
         except NgspiceError as error:
             return {"point": asdict(point), "name": point.name, "error": str(error),
                     "verdict": "undecided", "agreement": "undecided"}

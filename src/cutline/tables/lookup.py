@@ -106,7 +106,7 @@ class Table:
             "sid_id": raw["sid"] / ids,
             "sfl_id": raw["sfl"] / ids,
         }
-        # Deep under threshold (currents of fA, up to VGS 0.17 V for the PMOS at -40 C) some of
+        # Deep under threshold (currents of fA, up to VGS 0.20 V for the PMOS at -40 C) some of
         # gm, Cgg and the noise come out zero or negative. Each curve is used only from the
         # first VGS above its last such point.
         bad = np.zeros(shape, dtype=bool)

@@ -56,10 +56,11 @@ class Grid:
                     yield device, process, temp
 
 
+# VGS and VDS run to 1.4 V so that lookups at a 1.32 V supply stay inside the grid
 FULL = Grid(
     name="full", devices=DEVICES, processes=PROCESSES, temps_c=(-40, 27, 125),
     lengths_um=(0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 8.0),
-    vgs=(0.0, 1.2, 0.01), vds=(0.1, 1.2, 0.1), vsb=(0.0, 0.2, 0.4, 0.6), finger_um=5.0)
+    vgs=(0.0, 1.4, 0.01), vds=(0.1, 1.4, 0.1), vsb=(0.0, 0.2, 0.4, 0.6), finger_um=5.0)
 
 # the tests' own table: real ngspice runs, a few points
 TINY = Grid(

@@ -35,7 +35,7 @@ corners:
 
 search:
   seed: 1
-  trials: 300             # make size
+  trials: 1000            # make size
   ci_trials: 24           # CI's smoke search
   batch: 8                # trials asked and simulated together
   guard_band:             # each binding row tightened by this, in the row's unit

@@ -1,0 +1,190 @@
+"""Before the first trial: the tables cover every corner, and the space can reach every row."""
+from __future__ import annotations
+
+import multiprocessing
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from cutline.models import two_stage
+from cutline.models.common import ModelError
+from cutline.search import study as st
+from cutline.tables.sweep import TableError
+
+# random designs of the space, beside the directed ones below
+PROBES = 32
+
+
+@dataclass
+class Reach:
+    probes: int
+    best: dict = field(default_factory=dict)      # row -> (value, corner, probe name)
+    errors: Counter = field(default_factory=Counter)
+    refused: list = field(default_factory=list)   # a line for each row out of reach
+
+    @property
+    def ok(self) -> bool:
+        return not self.refused
+
+
+def covered(spec, tables) -> list[str]:
+    """A line for each corner the tables do not cover: a missing table or a supply past the sweep."""
+    out = []
+    for corner in spec.corners:
+        for kind in (two_stage.NMOS, two_stage.PMOS):
+            try:
+                table = tables.table(kind, corner.process, corner.temp_c)
+            except TableError as error:
+                out.append(f"corners.{corner.name}: {error}")
+                continue
+            top = min(table.vds[-1], table.vgs[-1])
+            if corner.vdd_v > top + 1e-9:
+                out.append(f"corners.{corner.name}: a supply of {corner.vdd_v:g} V is past the tables "
+                           f"of {kind} (VDS swept to {table.vds[-1]:g} V, VGS to {table.vgs[-1]:g} V)")
+    return out
+
+
+def middle(space: dict) -> dict:
+    out = {}
+    for name, bounds in space.items():
+        if name in st.INTEGERS:
+            out[name] = (bounds[0] + bounds[1]) // 2
+        else:
+            low, high, step = bounds
+            out[name] = round(low + step * round((high - low) / step / 2), 6)
+    return out
+
+
+def directed(space: dict) -> dict[str, dict]:
+    """Designs at the edges that favour one row each."""
+    def edge(name, top):
+        bounds = space[name]
+        return bounds[1] if top else bounds[0]
+
+    base = middle(space)
+    groups = two_stage.GROUPS
+    points = {
+        "least current": {"ibias_ua": edge("ibias_ua", False), "ratio_tail": edge("ratio_tail", False),
+                          "ratio_second": edge("ratio_second", False)},
+        "longest": {f"l_um.{g}": edge(f"l_um.{g}", True) for g in groups}
+        | {"gm_id.pair": edge("gm_id.pair", True), "gm_id.second": edge("gm_id.second", True)},
+        "fastest": {"ibias_ua": edge("ibias_ua", True), "ratio_tail": edge("ratio_tail", True),
+                    "ratio_second": edge("ratio_second", True), "cc_pf": edge("cc_pf", False),
+                    "gm_id.pair": edge("gm_id.pair", True), "l_um.pair": edge("l_um.pair", False)},
+        "steadiest": {"cc_pf": edge("cc_pf", True), "ratio_second": edge("ratio_second", True),
+                      "ratio_tail": edge("ratio_tail", False)},
+        "quietest": {"l_um.pair": edge("l_um.pair", True), "gm_id.pair": edge("gm_id.pair", True),
+                     "l_um.mirror": edge("l_um.mirror", True), "gm_id.mirror": edge("gm_id.mirror", False)},
+        "smallest": {f"l_um.{g}": edge(f"l_um.{g}", False) for g in groups}
+        | {"cc_pf": edge("cc_pf", False), "ibias_ua": edge("ibias_ua", False)},
+    }
+    return {name: base | change for name, change in points.items()}
+
+
+def drawn(space: dict, seed: int, count: int) -> dict[str, dict]:
+    """count designs drawn evenly over every variable's steps, from a fixed seed."""
+    rng = np.random.default_rng(seed)
+    out = {}
+    for k in range(count):
+        params = {}
+        for name, bounds in space.items():
+            if name in st.INTEGERS:
+                params[name] = int(rng.integers(bounds[0], bounds[1] + 1))
+            else:
+                low, high, step = bounds
+                params[name] = round(low + step * int(rng.integers(0, round((high - low) / step) + 1)), 6)
+        out[f"random {k}"] = params
+    return out
+
+
+# one probe, in a forked worker that shares the loaded tables
+_INPUTS = None
+
+
+def _probe(item):
+    name, params = item
+    inputs = _INPUTS
+    try:
+        sizing = two_stage.size(st.design_vars(params), inputs.tables, inputs.passives, inputs.cond,
+                                inputs.design_corner)
+        prediction = two_stage.predict(sizing, inputs.spec, inputs.tables, inputs.passives,
+                                       inputs.mismatch)
+    except (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError) as error:
+        return name, None, f"{type(error).__name__}: {error}"
+    trial = st.Trial(0, params, sizing, prediction)
+    values = {}
+    for row in st.limits(inputs.spec):
+        try:
+            values[row.row] = st.model_value(trial, row)
+        except (st.SearchError, ModelError):
+            continue
+    return name, values, ""
+
+
+def better(sense: str, value: float, held) -> bool:
+    """Whether value beats the held (value, ...) for a row of sense min (more is better) or max."""
+    if held is None:
+        return True
+    return value > held[0] if sense == "min" else value < held[0]
+
+
+def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
+    """The model's best figure of each binding row over designs of the space, and the rows it misses."""
+    global _INPUTS
+    found = Reach(probes=0)
+    found.refused = covered(inputs.spec, inputs.tables)
+    if found.refused:
+        return found
+    space = inputs.space
+    points = directed(space) | drawn(space, inputs.spec.search.seed, count)
+    found.probes = len(points)
+    _INPUTS = inputs
+    try:
+        if jobs > 1:
+            context = multiprocessing.get_context("fork")
+            with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+                results = list(pool.map(_probe, points.items()))
+        else:
+            results = [_probe(item) for item in points.items()]
+    finally:
+        _INPUTS = None
+
+    rows = st.limits(inputs.spec)
+    for name, values, error in results:
+        if values is None:
+            found.errors[error.split(" at ")[0][:120]] += 1
+            continue
+        for row in rows:
+            if row.row not in values:
+                continue
+            corner, value = values[row.row]
+            if better(row.sense, value, found.best.get(row.row)):
+                found.best[row.row] = (value, corner, name)
+    for row in rows:
+        if row.row not in found.best:
+            common = found.errors.most_common(1)
+            why = f", most often {common[0][0]}" if common else ""
+            found.refused.append(f"{row.row}: the model gave no figure for any of the {found.probes} "
+                                 f"designs probed{why}")
+            continue
+        value, corner, name = found.best[row.row]
+        if row.margin(value) < 0:
+            where = "the layout box estimate" if corner == "layout" else f"worst corner {corner}"
+            found.refused.append(
+                f"{row.row}: the model's best over {found.probes} designs of the space is {value:.4g} "
+                f"({where}, design '{name}'), which misses {row.guarded:g} (limit {row.limit:g}, "
+                f"guard band {row.guard:g})")
+    return found
+
+
+def summary(found: Reach, spec) -> str:
+    """A line a row: the best figure the probe found beside the guarded limit."""
+    rows = {r.row: r for r in st.limits(spec)}
+    parts = []
+    for name, (value, corner, _) in found.best.items():
+        row = rows[name]
+        sign = ">=" if row.sense == "min" else "<="
+        parts.append(f"{name} {value:.4g} ({sign} {row.guarded:g})")
+    return ", ".join(parts)

@@ -14,14 +14,14 @@ kit on every machine.
 | process | tt, ss, ff, sf, fs (sections mos_tt and so on of cornerMOSlv.lib) |
 | temperature | -40, 27, 125 C |
 | L | 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 5, 8 um |
-| VGS | 0 to 1.2 V in 10 mV steps (121 points) |
-| VDS | 0.1 to 1.2 V in 0.1 V steps (12 points) |
+| VGS | 0 to 1.4 V in 10 mV steps (141 points) |
+| VDS | 0.1 to 1.4 V in 0.1 V steps (14 points) |
 | VSB | 0, 0.2, 0.4, 0.6 V |
 | width | one finger of 5 um |
 
 For the PMOS every voltage is applied with the opposite sign, and the tables and the lookup
 speak of magnitudes (VSG, VSD, VBS). One deck covers one (device, process, temperature, L): four
-nested DC sweeps, VGS inside VDS, one per VSB. That is 5,808 points a deck and 360 decks in all.
+nested DC sweeps, VGS inside VDS, one per VSB. That is 7,896 points a deck and 360 decks in all.
 At every point the deck saves the PSP operating-point values ids, gm, gds, gmb, cgg, cgs, cgd,
 cdd, cdg (the transcapacitance), cgsol and cgdol (the overlaps), cjd (the drain junction of the
 one finger), vth, vdss, sid and sfl of the device instance. The table file
@@ -34,6 +34,10 @@ PDK=ihp-sg13g2 and one thread. Runs are spread over `JOBS` workers and a line is
 table is written. `cutline tables` compares each table's header with the one its decks would
 write today and runs only the tables that differ, so a second `make tables` runs nothing.
 
+VGS and VDS run to 1.4 V, although the nominal supply is 1.2 V, so that a device at a 1.32 V
+supply (1.2 V plus 10 %) is still looked up inside the grid. A test looks up both devices at
+ff_125 with VGS and VDS at 1.32 V and expects a `RangeError` at 1.45 V.
+
 ## Build time
 
 | run | decks | wall time |
@@ -41,6 +45,11 @@ write today and runs only the tables that differ, so a second `make tables` runs
 | `make tables JOBS=2`, clean clone at commit d1645fa | 360 sweeps, 2 mismatch and 9 passive decks | 62 s |
 | `make tables JOBS=8`, same clone, build/tables removed | 371 | 27.5 s |
 | `make tables JOBS=2` again, nothing changed | 0 | 0.21 s |
+| `make tables JOBS=6` on this machine (8 cores), 2026-12-23, after the sweep was widened to 1.4 V | 360 sweeps (mismatch and passives were current) | 26.6 s |
+| `make tables JOBS=6` again, nothing changed | 0 | 0.19 s |
+
+The first three rows were measured on the earlier grid, which stopped at 1.2 V (5,808 points a
+deck).
 
 The machine has 8 cores. Each ngspice run is held to one thread: ngspice 45 starts two OpenMP
 threads by default, and they spin while they wait, so eight runs at once took 2.8 s of wall time
@@ -64,14 +73,14 @@ log L, VDS and VSB. Positive quantities are interpolated in log scale.
 | sid_id, sfl_id | A^2/Hz per A of drain current, thermal and flicker at 1 Hz |
 
 On the gm/ID side a node accepts values from the top of the VGS sweep up to the weak-inversion
-peak (`gm_id_range` gives the range, for example 1.46 to 31.5 S/A for the NMOS at L 1 um, tt_27,
-and 22.9 S/A at the top for ff_125). Anything outside the swept L, VDS, VSB or gm/ID range
-raises `RangeError`; there is no extrapolation. Temperature and process must be swept values. A
+peak (`gm_id_range` gives the range, for example 0.96 to 31.5 S/A for the NMOS at L 1 um, tt_27,
+VDS 0.6 V and VSB 0, and 22.9 S/A at the top for ff_125). Anything outside the swept L, VDS,
+VSB, VGS or gm/ID range raises `RangeError`; there is no extrapolation. Temperature and process must be swept values. A
 missing or unreadable table, a stale header and a device or process that the kit lacks raise
 `TableError` naming the file or the name.
 
 Deep under threshold, at currents of a few fA, some PSP values come out zero or negative (gm,
-Cgg or the noise densities; up to VGS 0.17 V for the PMOS at ss_m40). Each VGS curve is used
+Cgg or the noise densities; up to VGS 0.20 V for the PMOS at ss_m40 and VDS 1.4 V). Each VGS curve is used
 only above its last such point.
 
 ## Checks
@@ -140,6 +149,10 @@ doc/two_stage-hand.md. A test runs a 15 um rppd and a 15 um cmim directly at wcs
 The plots are written by `make table-plots` (`cutline tables --plots build/tables/plots`) from
 the lookup. The copies in doc/tables/ are the files that this target wrote on the clean-clone
 build above, at commit d1645fa. Each shows tt, VDS 0.6 V and VSB 0 at -40, 27 and 125 C for L 0.13, 0.5, 2 and 8 um.
+They were drawn from the 1.2 V grid. A curve starts at the lowest gm/ID that the lookup accepts or
+at 2 S/A, whichever is higher. On the 1.4 V tables three of the L 0.13 um curves therefore start
+at 2 S/A (NMOS at -40 and 27 C, PMOS at -40 C), where these copies start them at 2.22, 2.01 and
+2.02 S/A.
 
 ![sg13_lv_nmos](tables/sg13_lv_nmos.png)
 
