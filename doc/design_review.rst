@@ -7,7 +7,8 @@ review of the architecture, DR12 to DR16 from its review of the plan's changes, 
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
 built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
 design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
-from the stability study, and S1 to S6 from building the search.
+from the stability study, S1 to S7 from building the search, and U1 to U8 from two user specs
+run through the tool at the third review.
 
 Severity is one of three grades:
 
@@ -131,9 +132,15 @@ named shows it).
    * - DR12
      - A spec with load_pf 5 is still simulated at the decks' 2 pF and 0.6 V.
      - high
-     - Benches read load, common mode, slew step and bias from an include written from the spec.
-     - none yet; only the bias current is read from designs/two_stage/bias.spice
-     - open
+     - Every bench includes conditions.spice (load, common mode, slew step), written from the
+       spec beside the netlist, and bias.spice; no deck holds a load, common mode or bias of
+       its own. The search, the stability study and ``cutline model --simulate`` swap in the
+       design's own three files.
+     - tests/test_conditions.py: tests/cases/specs/load_5p.yaml gives loop decks at 5 pF and
+       a phase margin more than 5 deg lower on the same netlist at ff_m40; every bench of
+       two_stage reads its load and common mode from the include; a bench without the include
+       fails
+     - built
    * - DR13
      - A spec whose file name differs from the topology cannot be signed off, and a settle row
        is refused for its unit.
@@ -165,6 +172,46 @@ named shows it).
      - The layout script stops unless the temporary folder in use is $TMPDIR.
      - tests/test_layout_tempdir.py: TMPDIR naming a missing folder, and TMPDIR unset, both
        stop the layout
+     - built
+   * - DR17
+     - With the input at 0.5 V no design of the search space keeps 50 mV of tail headroom at
+       ss_m40.
+     - high
+     - None yet (the design centre of the search, a later issue).
+     - design:tail_headroom in signoff/pending
+     - open
+   * - DR18
+     - Under rules the committed design misses, CI's smoke search is stopped by the model,
+       simulates nothing and still passes.
+     - high
+     - None yet (a later issue). Today's rules are met by the committed design, whose smoke
+       trial 0 is simulated, picked and laid out in CI.
+     - ``make test`` log: the smoke search's ngspice runs and its kept candidate
+     - open
+   * - DR19
+     - One shifted Routh test cannot give the verdict band of a sector, and the plan's test
+       points contradicted the band.
+     - medium
+     - None yet (a later issue).
+     - none yet
+     - open
+   * - DR20
+     - A gain-margin row in the spec differs from the locked limits, so check-spec stops
+       ``make``.
+     - medium
+     - None yet (a later issue).
+     - design:gain_margin in signoff/pending
+     - open
+   * - DR21
+     - The tables stopped at VDS and VGS 1.2 V, so a 1.32 V corner lay past them, and the models
+       clamped a larger or smaller VDS (and a VSB over 0.6 V) into the grid without a word.
+     - high
+     - The sweep goes to 1.4 V on VGS and VDS. clamp_vds and the VSB clamps are gone, so every
+       lookup outside the grid raises and names the device; the iterations start where the
+       tail lies inside the grid.
+     - tests/test_tables.py: lookups at 1.32 V succeed and at 1.45 V raise, both devices;
+       tests/test_conditions.py: the model at a 1.32 V corner (corner_1v32.yaml) puts 0.12 V
+       more across XM6 and clamps nothing, and a 1.5 V corner is refused
      - built
    * - SR1
      - ``make`` sizes into build/size/ but lays out and signs off designs/, so it can print
@@ -391,3 +438,86 @@ named shows it).
      - None yet. No row of the specification fails; the crossing is listed.
      - doc/crossings.md; crossings:two_stage:ff_wcs_m40 in signoff/pending
      - open
+   * - S7
+     - With the bias current and Cc drawn from the spec, the search of the default spec found no
+       feasible trial in 300 (seed 1): 254 missed UGF by the model, and the closest missed gain
+       and UGF by 0.86 guard bands in all. The model step ran in one process and took most of
+       the 304 s.
+     - medium
+     - The model step runs in forked workers, one a job, and the spec's budget is 1000 trials.
+       The first feasible trial came at 456 and 28 were feasible by trial 848.
+     - ``cutline size specs/two_stage.yaml --trials 1000 --jobs 8`` on the code of c5b529d
+       (doc/search.md); the closest-trial report is tested in tests/test_search.py
+     - fixed
+   * - U1
+     - ``load_pf`` and ``vcm_v`` reached no deck (DR12).
+     - high
+     - See DR12.
+     - tests/test_conditions.py (DR12 test)
+     - built
+   * - U2
+     - The search and the model ran every corner at 1.2 V, and the reader took a nominal supply
+       no corner runs at.
+     - high
+     - corner_deck writes each corner's supply in place of the deck's one ``.param vdd``; the
+       model evaluates each corner at its own supply and sizes at the design corner (tt, 27 C,
+       nominal supply); the reader refuses a supply_v that no corner has, and a common mode or
+       slew step at or over any corner's supply.
+     - tests/test_conditions.py: a 1.08 V corner gives search decks at 1.08 V and a lower supply
+       current; tests/test_spec.py: supply_v 1.3 with every corner at 1.2 V is refused
+     - built
+   * - U3
+     - Every bench included designs/two_stage/bias.spice, so another cell ran at two_stage's
+       bias current.
+     - high
+     - The search, the stability study and ``cutline model --simulate`` swap in the design's
+       own bias.spice and conditions.spice. Signoff's decks still name designs/two_stage/,
+       which only the cell's own configuration can change.
+     - tests/test_search.py: a trial's bias.spice holds its own current; signoff of another cell
+       is spec:cell_name in signoff/pending
+     - part
+   * - U4
+     - The search's ranges were fixed: a 10 uA supply row could not be reached and a 66 dB gain
+       row ran into the length caps, after minutes of search.
+     - high
+     - The bias current runs from the guarded supply budget over 1 + 1 + 4 down by a factor of 8
+       (never under 0.5 uA), Cc from 0.15 to 0.6 times the load, and every length cap grows by
+       10^((guarded gain - 61 dB)/40), up to 8 um. Before the first trial the model probes 38
+       designs of the space (6 at its edges, 32 drawn) and refuses the spec when the best of
+       them misses a guarded row, naming the row and the figure; a corner without tables or
+       past their 1.4 V is refused too.
+     - tests/test_search.py: the default space, the space of a 0.5 pF, 66 dB spec, the supply
+       floor just either side; tests/test_conditions.py: supply_3u.yaml and corner_1v5.yaml
+       refused with no study written, a 90 dB row refused with its best figure
+     - built
+   * - U5
+     - A search without a feasible design said only "no trial met every row", and a trial kept
+       only its first miss.
+     - medium
+     - A trial keeps every miss; the search names what stopped most trials, with counts, and
+       the closest trial with each miss.
+     - tests/test_search.py: both misses of a trial kept; the closest trial in both orders
+     - built
+   * - U6
+     - A guard band as large as its limit was taken as a target of 0 uA.
+     - medium
+     - The reader refuses a guard band that leaves no room under a max row.
+     - tests/test_spec.py: 150 and 160 uA on a 150 uA row refused, 149.99 uA read
+     - built
+   * - U7
+     - ``cutline model --simulate`` on a spec not named two_stage instanced the file's name,
+       every run failed and the command exited 0; its table set model and ngspice side by side
+       without naming the conditions.
+     - medium
+     - The instance is the topology's subcircuit, the command exits 1 when a run fails, and the
+       report names the load, common mode, step and supplies both sides ran at.
+     - tests/test_conditions.py: a run that cannot start makes the command exit 1
+     - built
+   * - U8
+     - The same spec in YAML and TOML started two studies, because the name hashed the file's
+       bytes.
+     - low
+     - The study name and sizing.json hash the spec as read; adopt compares the same.
+     - tests/test_search.py and tests/test_spec.py: YAML and TOML give one study name and one
+       digest, and one edited row gives another
+     - built

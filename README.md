@@ -26,21 +26,24 @@ one break each other, and the layout script stops when it is not given a folder 
 
 `make tables JOBS=N` builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (360 ngspice
 decks, about 30 s on 8 cores) and the Pelgrom coefficients into build/tables/; doc/tables.md
-says what is swept. It runs only the decks of tables that are missing or stale, and CI builds
+says what is swept. VGS and VDS run to 1.4 V, so a 1.32 V corner lies inside, and a lookup
+outside the grid raises, naming the device. It runs only the decks of tables that are missing or stale, and CI builds
 all of them. `make table-plots` also writes their plots.
 
 `cutline model specs/two_stage.yaml --vars FILE` sizes two_stage from design variables (gm/ID,
 L and finger width per device group, bias current, mirror ratios, Cc, Rz x gm6; examples in
 tests/cases/vars/) and prints the sizes, the area and the model's figures at every corner with
-each broken headroom or saturation constraint. `--netlist FILE` reads a sized netlist instead,
-`--write FOLDER` writes the netlist and bias.spice (never under designs/), and `--simulate
-FOLDER` also runs the benches at every corner and prints the model beside ngspice. The same
+each broken headroom or saturation constraint, every corner at its own supply.
+`--netlist FILE` reads a sized netlist instead, `--write FOLDER` writes the netlist,
+bias.spice and conditions.spice (never under designs/), and `--simulate FOLDER` also runs the
+benches at every corner and prints the model beside ngspice at the spec's conditions. It exits
+1 when a run fails. The same
 command sizes the folded cascode from specs/folded_cascode.yaml. `make fidelity` does this for
 the committed design, three other sizings and the folded cascode; doc/model-fidelity.md holds
 the result.
 
 `make stability` runs the stability study (doc/stability.md): 96 points of Cc x CL x Rz around
-the committed design, 384 ngspice runs, about 30 s on 6 cores. For each point it sets the
+the hand sizing (tests/cases/hand/), 384 ngspice runs, about 30 s on 6 cores. For each point it sets the
 Routh verdict of the small-signal model, with its parameters read from ngspice's operating point,
 beside ngspice's .pz and a closed-loop step, and prints how many points agree. It fails when a
 point that does not agree lacks its stability:pz_agreement row in signoff/pending, or when a row
@@ -50,22 +53,33 @@ Routh conditions, as sympy prints them, to build/conditions.txt. The search call
 
 `make size JOBS=N` runs the least-area search of doc/search.md: Optuna's TPE sampler over the
 two_stage model's design variables, the model and the Routh check before any simulation, then
-the op, supply and loop benches at the 7 corners for each trial the model passes, in batches of
-the spec's size. The best three feasible trials by the model's box estimate get the offset bench
-over 40 mismatch samples at every corner and are laid out, and the least measured box is kept.
-It writes build/size/STUDY/ (STUDY is the cell, the trial budget and a hash of the spec, the
-tables, the model and the benches) with two_stage.spice, bias.spice and sizing.json, and exits 1
-when no design is feasible (about 5 minutes and 1200 ngspice runs on 8 cores). `make adopt` checks sizing.json against the two files and the spec,
-and copies the three into designs/two_stage/. It is the only rule that writes designs/.
+the op, supply and loop benches at the spec's corners for each trial the model passes, in
+batches of the spec's size. The bias current, Cc and the length caps are drawn from the spec's
+supply-current row, load and gain row. Before the first trial the model probes 38 designs of
+that space, and a spec whose corners the tables do not cover, or whose rows no probe reaches,
+is refused with the row and the best figure found. The best three feasible trials by the
+model's box estimate get the offset bench over 40 mismatch samples at every corner and are
+laid out, and the least measured box is kept. It writes build/size/STUDY/ (STUDY is the cell,
+the trial budget and a hash of the spec as read, the tables, the model and the benches) with
+two_stage.spice, bias.spice, conditions.spice and sizing.json. When no design is feasible it
+exits 1 and names what stopped most trials and the closest trial with each of its misses. The
+default spec takes about 7 minutes and 2,600 ngspice runs on 8 cores (1000 trials). `make
+adopt` checks sizing.json against the three files and the spec, and copies the four into
+designs/two_stage/. It is the only rule that writes designs/.
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
 `scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted
 netlist, and a test fails when they are stale.
 
-A bench can be run on its own from the project root. Copy the kit's .spiceinit (from
+Every bench reads the operating conditions from designs/two_stage/conditions.spice (load
+`cload_pf`, input common mode `vcm_v`, slew step `step_lo_v` and `step_hi_v`), written from the
+spec, and the bias current from bias.spice beside it, so no deck holds a load, common mode or
+bias of its own. `cutline conditions SPEC --out FOLDER` writes the file for a spec. A bench can
+be run on its own from the project root. Copy the kit's .spiceinit (from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
 PDK_ROOT=/opt/pdk, and run `ngspice -b benches/two_stage/loop.sp`. Run this way, a deck uses the
-tt sections and the committed design, while signoff drops its .lib lines and the cell include
-and supplies its own.
+tt sections, 1.2 V and the committed design. Signoff and the search set each corner's sections,
+temperature and supply, and signoff drops the deck's .lib lines and cell include and supplies
+its own.
 
 `signoff` ends on one verdict line:
 
@@ -80,11 +94,11 @@ and supplies its own.
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool and adopt, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool and adopt, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
-| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, read by every bench; sizing.json, the search's record of it |
+| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode and slew step, both read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
-| tests/ | pytest; tests/cases/ holds the files the tests read; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
+| tests/ | pytest; tests/cases/ holds the files the tests read, with the project's own specs in tests/cases/specs/ (buf_5p.yaml, a 5 pF buffer, and amp_lp.yaml, a 0.5 pF, 30 uA amplifier); tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

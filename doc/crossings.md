@@ -44,9 +44,57 @@ Each run leaves spec/table.md, spec/values.csv and the deck and log of every sim
 `--out` folder (build/signoff/crossings/loop_supply/spec/ and build/signoff/crossings/offset/spec/).
 These folders are build output and are not committed.
 
+## Re-sized design at 1.2 V and at 1.08 V
+
+The design adopted from study two_stage-t1000-162896c71a6d (doc/search.md) was run at commit
+c5b529d's code with the adopted files in place, after `make layout`, with the loop and supply
+commands above (`-j 3`) and the 1.08 V command of the last section. The offset command was not
+run on it. Figures are from build/signoff/crossings/loop_supply/spec/values.csv and
+build/signoff/crossings/vdd_1v08/spec/values.csv of those runs.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
+|---|---|---|---|---|
+| ss_bcs_m40 | 63.41 | 49.69 | 62.47 | 102.37 |
+| ss_bcs_125 | 61.30 | 25.09 | 66.08 | 102.50 |
+| ff_wcs_m40 | 63.51 | 65.18 | 53.90 | 104.83 |
+| ff_wcs_125 | 61.24 | 26.16 | 76.96 | 104.47 |
+| sf_m40 | 63.66 | 54.83 | 62.14 | 102.98 |
+| sf_125 | 61.42 | 24.86 | 72.31 | 103.01 |
+| fs_m40 | 63.24 | 57.41 | 60.18 | 104.20 |
+| fs_125 | 61.21 | 25.69 | 71.68 | 103.97 |
+| sf_wcs_m40 | 63.66 | 61.03 | 58.35 | 102.98 |
+| sf_wcs_125 | 61.42 | 24.66 | 77.86 | 103.01 |
+| fs_wcs_m40 | 63.24 | 63.88 | 55.76 | 104.20 |
+| fs_wcs_125 | 61.21 | 25.60 | 77.16 | 103.97 |
+| sf_bcs_m40 | 63.66 | 50.60 | 61.42 | 102.98 |
+| sf_bcs_125 | 61.42 | 25.53 | 65.99 | 103.01 |
+| fs_bcs_m40 | 63.24 | 52.73 | 60.15 | 104.20 |
+| fs_bcs_125 | 61.21 | 26.29 | 65.39 | 103.97 |
+
+Every loop and supply row is met at the crossings but the phase margin at ff_wcs_m40, 53.90
+deg, and fs_wcs_m40 keeps 0.76 deg over 55 deg. At ff_m40, the specified corner with the fast
+passives, the same design keeps 59.00 deg after extraction. The miss stays listed as
+crossings:two_stage:ff_wcs_m40.
+
+At 1.08 V on the seven specified corners:
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | supply (uA) |
+|---|---|---|---|---|
+| tt_27 | 60.80 | 37.71 | 69.82 | 103.54 |
+| tt_m40 | 61.58 | 54.92 | 61.63 | 103.58 |
+| tt_125 | 59.62 | 25.04 | 71.90 | 103.49 |
+| ss_m40 | 61.50 | 58.58 | 60.83 | 102.35 |
+| ss_125 | 59.54 | 23.85 | 77.91 | 102.48 |
+| ff_m40 | 61.68 | 52.83 | 59.20 | 104.82 |
+| ff_125 | 59.60 | 26.49 | 65.19 | 104.45 |
+
+DC gain falls under 60 dB at the three 125 C corners (59.54 dB at ss_125, the worst), as it did
+for the designs before. UGF, phase margin and supply current are met. This stays listed as
+crossings:two_stage:vdd_1v08.
+
 ## Searched design at 1.2 V
 
-The design that `make size` sized (designs/two_stage/, doc/search.md) was run with the same
+The design that `make size` sized before it (study two_stage-t300-5df26a7a08c5) was run with the same
 three commands at commit 884a1d9, after `make layout`, with `-j 3` in place of `-j 4`. Figures
 are from build/signoff/crossings/*/spec/values.csv of those runs. The crossings configuration
 has no gain-margin row, so gain margin is not given here.
@@ -157,10 +205,10 @@ signoff sim signoff/crossings/two_stage.toml loop supply -j 4 --corner tt_27,tt_
 Its table.md and values.csv are in build/signoff/crossings/vdd_1v08/spec/. The offset testbench
 was not run at 1.08 V.
 
-Note that every deck keeps its own `.param vdd=1.2`, which lands in the generated run.sp after
-the `.param vdd=1.08` that signoff writes. ngspice used the first of the two, so the runs are at
-1.08 V. We checked this by rerunning copies of the generated tt_27 supply deck and ss_125 loop
-deck with `print v(vdd)` added, which printed 1.08 V in both.
+Every deck keeps its own `.param vdd=1.2` for a run by hand. In the run.sp that signoff writes,
+its `.param vdd=1.08` stands both before that line and after the whole deck, and ngspice 45
+takes the last definition of a parameter, so the runs are at 1.08 V. A copy of the generated
+tt_27 supply deck and ss_125 loop deck with `print v(vdd)` added printed 1.08 V in both.
 
 | corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) |
 |---|---|---|---|---|---|
@@ -184,4 +232,4 @@ At 125 C the DC gain falls under 60 dB at every process (59.84 dB at tt_125, 59.
 crossing runs above, where the passives do not move DC gain, so the lower supply costs about
 1.8 dB of gain when hot. The supply current barely changes, because the bias mirrors set it.
 These misses gate nothing, since 1.08 V is outside the specification. The row
-crossings:two_stage:vdd_1v08 in signoff/pending now gives the searched design's figures.
+crossings:two_stage:vdd_1v08 in signoff/pending gives the re-sized design's figures.

@@ -8,30 +8,63 @@ signoff also runs. The design kept is laid out, and its measured bounding box de
 ## Design variables
 
 The search works on the model's own variables (see doc/model-fidelity.md), with the pair fixed
-to NMOS, the only pair the op bench and the layout script draw.
+to NMOS, the only pair the op bench and the layout script draw. Three groups of ranges are drawn
+from the spec, so a buffer for 5 pF and an amplifier of 30 uA each get a space of their own.
 
-| variable | range | step |
-|---|---|---|
-| ibias_ua | 4 to 16 uA | 0.5 |
-| ratio_tail (M5/M8 fingers) | 1 to 6 | 1 |
-| ratio_second (M7/M8 fingers) | 4 to 16 | 1 |
-| cc_pf | 0.3 to 1.2 pF | 0.01 |
-| rz_gm6 (Rz x gm6 at tt_27) | 1 to 12 | 0.1 |
-| gm_id, pair / mirror / second / bias | 10-20 / 6-14 / 8-18 / 6-14 S/A | 0.1 |
-| l_um, pair / mirror / second / bias | 1-5 / 0.5-3 / 0.3-1.5 / 1-5 um | 0.01 |
-| finger_um, each group | 1 to 8 um | 0.5 |
+| variable | range | step | default spec |
+|---|---|---|---|
+| ibias_ua | B/48 to B/6, never under 0.5 uA, where B is the supply-current limit less its guard band | 1, 2 or 5 x 10^k, 80 steps or more | 3 to 23.2 uA, 0.2 |
+| ratio_tail (M5/M8 fingers) | 1 to 6 | 1 | |
+| ratio_second (M7/M8 fingers) | 4 to 16 | 1 | |
+| cc_pf | 0.15 to 0.6 times the load | as ibias_ua | 0.3 to 1.2 pF, 0.01 |
+| rz_gm6 (Rz x gm6 at tt_27) | 1 to 12 | 0.1 | |
+| gm_id, pair / mirror / second / bias | 10-20 / 6-14 / 8-18 / 6-14 S/A | 0.1 | |
+| l_um, pair / mirror / second / bias | from 1 / 0.5 / 0.3 / 1 um to 5 / 3 / 1.5 / 5 um times k, at most 8 um | 0.01 | k = 1 |
+| finger_um, each group | 1 to 8 um | 0.5 | |
 
-A first run over wider ranges (L of M6 down to 0.13 um, gm/ID of the pair from 8 S/A) spent
-most of its trials on designs with 50 to 55 dB of gain, so the ranges were cut to those above.
-Each still holds the hand sizing.
+The top of the bias range spends the whole guarded budget at the least mirror ratios (1 + 1 + 4
+times the bias current). The length factor is k = 10^((G - 61)/40) for a guarded gain row of G
+dB above 61 dB, since each of the two gain stages gains about in proportion to L, and it is 1 for
+the default. A 67 dB row (66 dB and 1 dB of guard band) gets k = 1.41, so the second stage may
+reach 2.11 um where the old fixed cap of 1.5 um stopped it.
+
+A first run over wider fixed ranges (L of M6 down to 0.13 um, gm/ID of the pair from 8 S/A)
+spent most of its trials on designs with 50 to 55 dB of gain, so the gm/ID and lower length
+limits were cut to those above. Each still holds the hand sizing.
+
+## Before the first trial
+
+`cutline size` checks the spec before it opens a study, and refuses it with a line for each
+problem:
+
+* every corner must have its tables, at a supply no higher than the sweep's 1.4 V;
+* the supply-current budget must leave a bias current of 0.5 uA at the least ratios;
+* the model sizes and predicts 38 designs of the space, six at its edges (least current,
+  longest, fastest, steadiest, quietest, smallest) and 32 drawn from the spec's seed, and the
+  best worst-corner figure of every binding row over them must meet the row's guarded limit.
+
+The probe takes about 6 s on 8 jobs. It is a necessary condition only, because each row's best
+may come from a different design, but it turns a search of many minutes into a refusal that
+names the row. For the default spec it prints
+
+```
+size: the model's best over 38 designs of the space: dc_gain 66.28 (>= 61), ugf 70.89 (>= 22), phase_margin 105.7 (>= 58), supply_current 18.81 (<= 140), offset_3sigma 1.728 (<= 9), area 669.3 (<= 2700)
+```
+
+and a 90 dB gain row is refused with "dc_gain: the model's best over 38 designs of the space is
+66.28 ... which misses 91". The reader itself refuses a guard band that leaves no room under a
+max row (10 uA on a 10 uA row), a nominal supply that no corner runs at, and a common mode or
+slew step at or over any corner's supply.
 
 ## How a trial is judged
 
-Every trial goes through these steps, and the first that fails makes it infeasible with the
-reason stored on the trial:
+Every trial goes through these steps. The first miss is the trial's reason, and every miss of
+the step that stopped it is kept beside it:
 
-1. The model sizes the devices at tt_27 and predicts every corner. An exception of the model or
-   of the lookup (a gm/ID past the table's edge, say) ends the trial here.
+1. The model sizes the devices at the design corner (tt, 27 C, the nominal supply) and predicts
+   every corner at that corner's own supply, load and common mode. An exception of the model or
+   of the lookup (a gm/ID past the table's edge, or a starved device whose VDS falls under the
+   tables' 0.1 V) ends the trial here.
 2. The Routh check (`cutline.stability.check.sizing`) runs at every corner. Unstable or
    undecided at any corner ends the trial, and nothing is simulated.
 3. The model's worst corner of each binding row is compared with the row's limit tightened by
@@ -40,9 +73,11 @@ reason stored on the trial:
    margin and supply current are screened the same way, which saves the runs of designs the
    model calls short. The model is within 0.12 dB on gain, 1.2 deg on phase margin and 1 % on
    supply current of ngspice, and reads UGF 2 to 6 % low (doc/model-fidelity.md).
-4. The op, supply and loop benches run at the 7 corners (21 runs, one thread each, in
-   build/size/STUDY/runs/TRIAL/CORNER/BENCH/), with the trial's netlist and bias.spice swapped
-   in. A run that fails, does not converge or prints no figure makes the trial infeasible.
+4. The op, supply and loop benches run at the spec's corners (21 runs for 7 corners, one thread
+   each, in build/size/STUDY/runs/TRIAL/CORNER/BENCH/), with the trial's netlist and bias.spice
+   and the study's conditions.spice swapped in, and each corner's sections, temperature and
+   supply written into the deck. A run that fails, does not converge or prints no figure makes
+   the trial infeasible.
 5. The simulated worst corner of each row must meet its guarded limit, and every device but
    the bias diode must have VDS above VDSsat at every corner (op bench).
 
@@ -72,15 +107,37 @@ printed "singular matrix: check node xdut.nz" before gmin stepping solved it. Bo
 judged saturation at 27 C at every corner (design review S4), so neither design was kept. A
 run killed and resumed is not tested yet (search:resume).
 
+The model step of a batch runs in forked workers, one for each job, which share the tables
+already loaded. It takes about 0.6 s a trial on one core, so a batch of 8 costs as much as one
+trial. Each worker returns the trial with its sizing, prediction and misses, and the batch is
+told in trial order, so the run repeats as before.
+
+## When no design is feasible
+
+`cutline size` exits 1 and prints what stopped the trials, each row or step with the number of
+trials it stopped, and the trial closest to feasible (the least sum of misses, each in guard
+bands of its row) with every miss. This is the 300-trial run of the default spec described
+below:
+
+```
+stopped 300 trials: ugf 254, phase_margin 159, dc_gain 155, supply_current 14, area 9, routh 7, offset_3sigma 5
+closest trial 273 (misses summed 0.855 guard bands):
+  dc_gain 60.53 by the model (ff_125) misses 61 (limit 60, guard band 1)
+  ugf 21.24 by the model (ss_125) misses 22 (limit 20, guard band 2)
+```
+
 ## The pick
 
 The three feasible trials with the least box estimate get the offset bench over 40 fixed-seed
 mismatch samples at every corner (|mean| + 3 sigma must be 9 mV or less) and are laid out by
 the layout script. The least measured box at or under 3000 um2 is kept, the lower trial number
 on a tie. The kept design is written to build/size/STUDY/ as two_stage.spice and bias.spice,
-with sizing.json holding the spec and its hash, the seed, the budget, the study name, the
-variables, the simulated figures per corner, each row's worst corner and margin, and every
-laid-out candidate.
+beside the conditions.spice that the study wrote from the spec, with sizing.json holding the
+spec's path and the hash of the spec as read (equal for the same spec in YAML and TOML), the
+seed, the budget, the study name, the space, the variables, the simulated figures per corner,
+each row's worst corner and margin, and every laid-out candidate. `make adopt` copies the four
+files after checking their hashes, the margins and that conditions.spice is what the spec
+writes.
 
 ## CI's smoke search
 
@@ -93,61 +150,56 @@ no design is feasible, and says so.
 
 ## The run that sized the committed design
 
-`make size JOBS=8` at commit aa99b34 on an 8-core machine: 300 complete trials, study
-two_stage-t300-5df26a7a08c5, 1176 ngspice runs in 274 s of wall time. The runs at 5b38592 and
-eb345ae before it kept the same trial with the same sizes, and the files differ from theirs only
-in the study named on the title line. Of the 300 trials, 4
-stopped at the Routh check and 280 at the model's screen (216 on gain, 41 on UGF, 20 on phase
-margin, 3 on supply current). The other 16 were simulated. Twelve of those had the tail out of
-saturation at ss_125, by 1 to 22 mV, which the model does not screen, and 4 were feasible, the
-first at trial 257. The 1176 runs are 336 for the trials (16 x 21) and 840 for the offset of
-the three candidates (3 x 7 x 40).
+The search was run again after the spec's conditions, each corner's supply and the ranges
+drawn from the spec came in, because the benches, the model and the spec's hash changed the
+study's name. At 300 trials (seed 1, the code of commit c5b529d run with `cutline size
+specs/two_stage.yaml --jobs 8`) it found no feasible design, as shown above: the model stopped
+every trial and no ngspice run was made (design review S7). The budget in the spec is now 1000
+trials.
+
+`make size JOBS=8` at commit c5b529d on an 8-core machine: 1000 complete trials, study
+two_stage-t1000-162896c71a6d, 2625 ngspice runs in 416 s of wall time (417 s for the whole
+command). An earlier run of the same code with `--trials 1000` into another folder gave the
+same trials and kept the same design. Of the 1000 trials, 7 stopped at the Routh check and 908
+at the model's screen (first misses: 389 on UGF, 328 on gain, 189 on phase margin, 2 on supply
+current). The other 85 were simulated. Eighteen of those had a device out of saturation and 15
+missed phase margin, and 52 were feasible, the first at trial 456. The 2625 runs are 1785 for
+the trials (85 x 21) and 840 for the offset of the three candidates (3 x 7 x 40).
 
 | trial | box estimate | measured box | worst offset (40 samples) |
 |---|---|---|---|
-| 257 | 1813 um2 | 1834 um2 (70.48 x 26.02 um, kept) | 6.08 mV at ff_125 |
-| 292 | 2125 um2 | 2510 um2 | met |
-| 281 | 2130 um2 | 2375 um2 | met |
+| 983 | 1459 um2 | 1849 um2 (68.19 x 27.12 um, kept) | 4.08 mV at tt_125 |
+| 913 | 1457 um2 | 2027 um2 | met |
+| 998 | 1506 um2 | 2019 um2 | met |
 
-The estimate ran 1 to 15 % under the measured box on these three.
+The estimate ran 21 to 28 % under the measured box on these three (search:box_estimate). The
+kept design draws a bias current of 17 uA at the least mirror ratios (1 and 4), has Cc 0.62 pF
+and Rz x gm6 of 8.8, and its pair is 16.76 um / 3.1 um at gm/ID 16.
 
-`make JOBS=8` on a fresh clone of commit 884a1d9 ran the whole chain (venv, tables, check-spec,
-size, adopt, layout, signoff) in 371 s on 8 cores. The search kept the same trial, adopt wrote
-files identical to the committed ones (git status showed no change under designs/), and the
-sign-off ended SIGNOFF PASS.
+The kept design against the one it replaces (commit ec36167), each row at its worst corner.
+The schematic figures are the search's benches (designs/two_stage/sizing.json), the extracted
+ones are from `signoff run signoff/two_stage.toml` on the adopted design, which ended SIGNOFF
+PASS.
 
-The kept design against the hand sizing it replaces, each row at its worst corner. The
-schematic figures are the search's benches (designs/two_stage/sizing.json), the extracted ones
-are signoff's.
-
-| row | hand, extracted | sized, schematic | sized, extracted |
+| row | replaced, extracted | sized, schematic | sized, extracted |
 |---|---|---|---|
-| dc_gain (>= 60 dB) | 61.46 dB, ff_125 | 61.19 dB, ff_125 | 61.17 dB, ff_125 |
-| ugf (>= 20 MHz) | 20.95 MHz, ss_125 | 22.68 MHz, ss_125 | 22.56 MHz, ss_125 |
-| phase_margin (>= 55 deg) | 57.95 deg, ff_m40 | 58.72 deg, ff_m40 | 57.54 deg, ff_m40 |
-| supply_current (<= 150 uA) | 136.9 uA, ff_m40 | 106.2 uA, ff_125 | 106.4 uA, ff_m40 |
-| offset_3sigma (<= 10 mV) | 5.03 mV, ff_125 | 6.08 mV, ff_125 | 6.51 mV, ff_125 |
-| area (<= 3000 um2) | 2293.9 um2 | 1833.9 um2 | 1833.9 um2 |
-| gain_margin (stretch, >= 10 dB) | 6.24 dB, ss_m40 | not judged | 8.47 dB, ss_m40 |
+| dc_gain (>= 60 dB) | 61.17 dB, ff_125 | 61.26 dB, ff_125 | 61.24 dB, ff_125 |
+| ugf (>= 20 MHz) | 22.56 MHz, ss_125 | 24.13 MHz, ss_125 | 24.11 MHz, ss_125 |
+| phase_margin (>= 55 deg) | 57.54 deg, ff_m40 | 60.55 deg, ff_m40 | 59.00 deg, ff_m40 |
+| supply_current (<= 150 uA) | 106.4 uA, ff_m40 | 104.9 uA, ff_m40 | 104.8 uA, ff_m40 |
+| offset_3sigma (<= 10 mV) | 6.51 mV, ff_125 | 4.08 mV, tt_125 | 4.40 mV, ff_125 |
+| area (<= 3000 um2) | 1833.9 um2 | 1849.3 um2 | 1849.3 um2 |
+| gain_margin (stretch, >= 10 dB) | 8.47 dB, ss_m40 | not judged | 7.87 dB, ss_m40 |
 
-The hand figures are from `signoff run signoff/two_stage.toml --only lvs,pex,spec` on commit
-098cec2, the sized ones from `signoff run signoff/two_stage.toml` on the adopted design. The
-sized design is 20 % smaller and draws 22 % less current. Its gain, UGF and phase margin sit
-just above the guard bands in the schematic, as a least-area design should, and extraction
-takes 1.2 deg of phase margin and 0.1 MHz of UGF from them. Its offset is higher because the
-pair and the mirror are smaller.
+Extraction took 1.55 deg of phase margin from the schematic, inside its 3 deg guard band, and
+less than 0.1 dB and 0.1 MHz from gain and UGF. Every planted fault was caught in that sign-off:
+m6_half by dc_gain (59.12 dB at ss_125), cc_quarter by phase_margin (3.27 deg at ff_m40),
+open_output_via by lvs, short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). The two
+netlist faults are written from the adopted netlist by scripts/fault-patches.
 
-The corner crossings outside the specification (doc/crossings.md) find the sized design's
-phase margin at 53.50 deg at ff_wcs_m40, a fast process with the slow passives, where the hand
-sizing kept 62.02 deg. The search judges only the specified corners, and a least-area design
-leaves no more margin than the guard bands give, so a crossing can take it. This is listed as
-crossings:two_stage:ff_wcs_m40.
+The search holds every device in saturation at the common mode but asks no headroom, so the
+op bench leaves 5.3 mV at ss_125 (design:tail_headroom), and it does not judge the crossings
+outside the specification, where the extracted phase margin is 53.90 deg at ff_wcs_m40
+(doc/crossings.md).
 
-The search holds every device in saturation at the 0.6 V common mode but asks no headroom of
-the tail. The adopted tail has 0.6 mV of VDS over VDSsat at ss_125 (op bench), so a lower
-common mode starves it. This stays open as design:tail_headroom.
-
-Every planted fault was caught on the sized design in that sign-off run: m6_half by dc_gain
-(59.48 dB at ff_125), cc_quarter by phase_margin (7.17 deg at ff_m40), open_output_via by lvs,
-short_spacing and no_guard_ring by drc. The two netlist faults are written from the adopted
-netlist by scripts/fault-patches.
+OWN_SPECS

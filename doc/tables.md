@@ -34,8 +34,9 @@ PDK=ihp-sg13g2 and one thread. Runs are spread over `JOBS` workers and a line is
 table is written. `cutline tables` compares each table's header with the one its decks would
 write today and runs only the tables that differ, so a second `make tables` runs nothing.
 
-VGS and VDS run to 1.4 V, although the nominal supply is 1.2 V, so that a device at a 1.32 V
-supply (1.2 V plus 10 %) is still looked up inside the grid. A test looks up both devices at
+VGS and VDS run to 1.4 V, although the nominal supply is 1.2 V, so that a corner at 1.32 V
+(1.2 V plus 10 %, tests/cases/specs/corner_1v32.yaml) is still looked up inside the grid, and
+`cutline size` refuses a corner past 1.4 V before its first trial. A test looks up both devices at
 ff_125 with VGS and VDS at 1.32 V and expects a `RangeError` at 1.45 V.
 
 ## Build time
@@ -147,12 +148,9 @@ doc/two_stage-hand.md. A test runs a 15 um rppd and a 15 um cmim directly at wcs
 ## Plots
 
 The plots are written by `make table-plots` (`cutline tables --plots build/tables/plots`) from
-the lookup. The copies in doc/tables/ are the files that this target wrote on the clean-clone
-build above, at commit d1645fa. Each shows tt, VDS 0.6 V and VSB 0 at -40, 27 and 125 C for L 0.13, 0.5, 2 and 8 um.
-They were drawn from the 1.2 V grid. A curve starts at the lowest gm/ID that the lookup accepts or
-at 2 S/A, whichever is higher. On the 1.4 V tables three of the L 0.13 um curves therefore start
-at 2 S/A (NMOS at -40 and 27 C, PMOS at -40 C), where these copies start them at 2.22, 2.01 and
-2.02 S/A.
+the lookup. The copies in doc/tables/ are the files that this target wrote from the 1.4 V tables
+at commit c5b529d. Each shows tt, VDS 0.6 V and VSB 0 at -40, 27 and 125 C for L 0.13, 0.5, 2
+and 8 um.
 
 ![sg13_lv_nmos](tables/sg13_lv_nmos.png)
 
