@@ -202,4 +202,44 @@ op bench leaves 5.3 mV at ss_125 (design:tail_headroom), and it does not judge t
 outside the specification, where the extracted phase margin is 53.90 deg at ff_wcs_m40
 (doc/crossings.md).
 
-OWN_SPECS
+## Two specs of the project's own
+
+The client's several chips need blocks other than the default, so we wrote two specifications a
+group could order, in tests/cases/specs/, and sized them with the same command a user would run.
+Neither file touches the code. Both keep the default's seven corners, 0.6 V common mode and
+0.5 V to 0.7 V slew step.
+
+| spec | load | dc_gain | ugf | phase_margin | supply_current | offset_3sigma | area |
+|---|---|---|---|---|---|---|---|
+| buf_5p.yaml, a buffer for a heavy load | 5 pF | >= 60 dB | >= 10 MHz | >= 60 deg | <= 200 uA | <= 10 mV | <= 4500 um2 |
+| amp_lp.yaml, a low-power amplifier for integrators | 0.5 pF | >= 66 dB | >= 3 MHz | >= 60 deg | <= 30 uA | <= 10 mV | <= 3000 um2 |
+
+Both were run as `cutline size tests/cases/specs/NAME.yaml --jobs 8 --out build/size` on the
+code of commit c5b529d, one after the other on the 8-core machine, with 1000 trials each.
+
+| | buf_5p | amp_lp |
+|---|---|---|
+| study | buf_5p-t1000-c432bb1be9fb | amp_lp-t1000-3cddf96bf586 |
+| wall time | 689 s | 463 s |
+| ngspice runs | 11214 | 5040 |
+| trials simulated | 494 | 200 |
+| feasible trials | 417, the first at trial 103 | 49, the first at trial 750 |
+| stopped by the model (first miss) | 297 gain, 99 UGF, 98 phase margin, 10 supply current, 2 Routh | 631 gain, 89 phase margin, 41 offset, 29 UGF, 10 Routh |
+| kept trial | 997 | 970 |
+| bias current, ratios, Cc | 6.4 uA, 2 and 11, 0.86 pF | 1.14 uA, 1 and 7, 0.234 pF |
+| dc_gain, worst corner | 61.29 dB at ff_125 | 67.74 dB at ff_125 |
+| ugf, worst corner | 11.77 MHz at ss_125 | 3.92 MHz at ss_125 |
+| phase_margin, worst corner | 72.15 deg at ff_m40 | 65.13 deg at ff_125 |
+| supply_current, worst corner | 93.1 uA at ff_m40 | 10.6 uA at ff_m40 |
+| offset_3sigma (40 samples), worst corner | 5.98 mV at ff_125 | 6.98 mV at ss_125 |
+| least saturation margin (op bench) | 15.0 mV at ss_125 | 21.3 mV at ss_125 |
+| box estimate, measured box | 1692 um2, 1882 um2 (61.24 x 30.73 um) | 1039 um2, 1718 um2 (61.94 x 27.74 um) |
+
+The figures are schematic, from each study's sizing.json, every one at the spec's own load and
+common mode and each corner's supply. The 5 pF buffer needs little more area than the default,
+because its 10 MHz UGF lets Cc stay at 0.86 pF. The low-power amplifier reaches 66 dB with a
+pair of L 6.32 um and a second stage of 1.03 um, both past the default's caps of 5 um and 1.5 um,
+which the 67 dB guarded row lengthened. Its long Rz (143 um of rppd for gm6 of a few uA) is why
+the box estimate ran 40 % under the measured box. Neither block is adopted, laid out for sign-off
+or signed off yet, because the cell is still named two_stage everywhere (spec:own_specs and
+spec:cell_name in signoff/pending).
