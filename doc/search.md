@@ -172,6 +172,11 @@ the trials (85 x 21) and 840 for the offset of the three candidates (3 x 7 x 40)
 | 913 | 1457 um2 | 2027 um2 | met |
 | 998 | 1506 um2 | 2019 um2 | met |
 
+`make JOBS=8` on a fresh clone of commit 211fdfd, whose tables a CI run had built, ran
+check-spec, size, adopt, layout and signoff in 437 s. It kept trial 983, adopt wrote files
+identical to the committed ones (git status showed no change) and the sign-off ended SIGNOFF
+PASS.
+
 The estimate ran 21 to 28 % under the measured box on these three (search:box_estimate). The
 kept design draws a bias current of 17 uA at the least mirror ratios (1 and 4), has Cc 0.62 pF
 and Rz x gm6 of 8.8, and its pair is 16.76 um / 3.1 um at gm/ID 16.
