@@ -1,9 +1,7 @@
 """Before the first trial: the tables cover every corner, and the space can reach every row."""
 from __future__ import annotations
 
-import multiprocessing
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -99,30 +97,6 @@ def drawn(space: dict, seed: int, count: int) -> dict[str, dict]:
     return out
 
 
-# one probe, in a forked worker that shares the loaded tables
-_INPUTS = None
-
-
-def _probe(item):
-    name, params = item
-    inputs = _INPUTS
-    try:
-        sizing = two_stage.size(st.design_vars(params), inputs.tables, inputs.passives, inputs.cond,
-                                inputs.design_corner)
-        prediction = two_stage.predict(sizing, inputs.spec, inputs.tables, inputs.passives,
-                                       inputs.mismatch)
-    except (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError) as error:
-        return name, None, f"{type(error).__name__}: {error}"
-    trial = st.Trial(0, params, sizing, prediction)
-    values = {}
-    for row in st.limits(inputs.spec):
-        try:
-            values[row.row] = st.model_value(trial, row)
-        except (st.SearchError, ModelError):
-            continue
-    return name, values, ""
-
-
 def better(sense: str, value: float, held) -> bool:
     """Whether value beats the held (value, ...) for a row of sense min (more is better) or max."""
     if held is None:
@@ -132,7 +106,6 @@ def better(sense: str, value: float, held) -> bool:
 
 def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
     """The model's best figure of each binding row over designs of the space, and the rows it misses."""
-    global _INPUTS
     found = Reach(probes=0)
     found.refused = covered(inputs.spec, inputs.tables)
     if found.refused:
@@ -140,26 +113,26 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
     space = inputs.space
     points = directed(space) | drawn(space, inputs.spec.search.seed, count)
     found.probes = len(points)
-    _INPUTS = inputs
-    try:
-        if jobs > 1:
-            context = multiprocessing.get_context("fork")
-            with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-                results = list(pool.map(_probe, points.items()))
-        else:
-            results = [_probe(item) for item in points.items()]
-    finally:
-        _INPUTS = None
-
     rows = st.limits(inputs.spec)
-    for name, values, error in results:
-        if values is None:
+    trials = [st.Trial(k, params) for k, params in enumerate(points.values())]
+    # the search's own model step, in its forked workers; a Routh verdict does not matter here
+    with st.model_workers(inputs, jobs) as workers:
+        if workers is None:
+            for trial in trials:
+                st.model_step(trial, inputs, rows)
+        else:
+            trials = list(workers.map(st._model_in_worker, trials))
+
+    for name, trial in zip(points, trials):
+        if trial.prediction is None:
+            error = trial.misses.get("model", trial.reason).removeprefix("model: ")
             found.errors[error.split(" at ")[0][:120]] += 1
             continue
         for row in rows:
-            if row.row not in values:
+            try:
+                corner, value = st.model_value(trial, row)
+            except (st.SearchError, ModelError):
                 continue
-            corner, value = values[row.row]
             if better(row.sense, value, found.best.get(row.row)):
                 found.best[row.row] = (value, corner, name)
     for row in rows:
