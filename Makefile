@@ -68,8 +68,10 @@ check-spec: venv
 	$(PY) -m cutline check-spec $(SPEC) --limits $(LIMITS)
 
 # least-area search into $(SIZE_OUT)/STUDY/; fails when no design is feasible
+# trial 0 of the search: the committed design unless START names another
+START ?= $(wildcard designs/$(CELL)/sizing.json)
 size: tables check-spec
-	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT)
+	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(if $(START),--start $(START))
 
 # CI's search on the spec's ci_trials; it never adopts
 size-smoke: tables check-spec
@@ -77,7 +79,7 @@ size-smoke: tables check-spec
 
 # the only rule that writes designs/
 adopt: venv
-	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT)
+	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(if $(START),--start $(START))
 
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds

@@ -177,17 +177,27 @@ named shows it).
      - With the input at 0.5 V no design of the search space keeps 50 mV of tail headroom at
        ss_m40.
      - high
-     - None yet (the design centre of the search, a later issue).
-     - design:tail_headroom in signoff/pending
-     - open
+     - The slew step of specs/two_stage.yaml is 0.6 V to 0.75 V, and the spec says why. Every
+       device but the bias diode is held to VDS - VDSsat of the spec's headroom (50 mV, 5 mV of
+       guard band) at the common mode and both step ends, at every corner and crossing: the
+       model screens it, the op bench (three buffers) judges it, and the check before the
+       trials probes a "most headroom" design and refuses a step no design holds, naming the
+       device, corner and voltage. The mirror, second-stage and bias gm/ID ranges were widened
+       and fingers start at 4 um (doc/search.md).
+     - tests/test_search.py: headroom just past 55 mV either way at M5 low end, M1 high end,
+       M7 common mode; tests/test_conditions.py: a step of 0.6 V to 0.95 V refused naming the
+       device, corner and voltage
+     - built
    * - DR18
      - Under rules the committed design misses, CI's smoke search is stopped by the model,
        simulates nothing and still passes.
      - high
-     - None yet (a later issue). Today's rules are met by the committed design, whose smoke
-       trial 0 is simulated, picked and laid out in CI.
-     - ``make test`` log: the smoke search's ngspice runs and its kept candidate
-     - open
+     - The smoke search simulates its trial 0 (the committed design) at every judged corner
+       whatever the model says, picks it and lays it out, and exits 1 naming every miss when
+       trial 0 is infeasible or is not kept.
+     - tests/test_search.py: a smoke search whose spec asks 20 dB of gain margin fails and
+       names "gain_margin ... misses 21 (limit 20, guard band 1)"
+     - built
    * - DR19
      - One shifted Routh test cannot give the verdict band of a sector, and the plan's test
        points contradicted the band.
@@ -199,9 +209,12 @@ named shows it).
      - A gain-margin row in the spec differs from the locked limits, so check-spec stops
        ``make``.
      - medium
-     - None yet (a later issue).
-     - design:gain_margin in signoff/pending
-     - open
+     - Headroom, gain margin, their guard bands, the crossings and the crossings' guard bands
+       are settings of the spec's search.centre, which check-spec does not read; gain margin
+       and headroom are the project's own rows in signoff/two_stage.toml.
+     - tests/test_search.py: check-spec passes with search.centre.gain_margin_db 12 and
+       refuses a spec with an extra gain_margin row
+     - built
    * - DR21
      - The tables stopped at VDS and VGS 1.2 V, so a 1.32 V corner lay past them, and the models
        clamped a larger or smaller VDS (and a VSB over 0.6 V) into the grid without a word.
@@ -487,7 +500,7 @@ named shows it).
        them misses a guarded row, naming the row and the figure; a corner without tables or
        past their 1.4 V is refused too.
      - tests/test_search.py: the default space, the space of a 0.5 pF, 66 dB spec, the supply
-       floor just either side; tests/test_conditions.py: supply_3u.yaml and corner_1v5.yaml
+       floor just either side; tests/test_conditions.py: supply_1u.yaml and corner_1v5.yaml
        refused with no study written, a 90 dB row refused with its best figure
      - built
    * - U5

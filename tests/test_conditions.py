@@ -29,8 +29,8 @@ DEFAULT = ROOT / "specs" / "two_stage.yaml"
 def inputs_for(spec_path, out, corners=None):
     spec = load_spec(spec_path)
     if corners is not None:
-        import dataclasses
-        spec = dataclasses.replace(spec, corners=tuple(c for c in spec.corners if c.name in corners))
+        from test_search import narrowed
+        spec = narrowed(spec, corners)
     return st.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
                      mismatch.load(TABLES / "mismatch.json"), BENCHES, out)
 
@@ -45,7 +45,7 @@ def committed_trial():
 
 def test_conditions_of_the_default_spec(tmp_path):
     found = read_conditions(write_conditions(load_spec(DEFAULT), "two_stage", tmp_path))
-    assert found == {"cload_pf": 2.0, "vcm_v": 0.6, "step_lo_v": 0.5, "step_hi_v": 0.7}
+    assert found == {"cload_pf": 2.0, "vcm_v": 0.6, "step_lo_v": 0.6, "step_hi_v": 0.75}
 
 
 def test_the_committed_conditions_are_what_the_spec_writes():
@@ -165,7 +165,7 @@ def cutline(*args):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("supply_3u", r"supply_current: the guarded budget of 2.5 uA is under the space's least supply"),
+    ("supply_1u", r"supply_current: the guarded budget of 1 uA is under the space's least supply"),
     ("corner_1v5", r"corners.ff_125_1v5: a supply of 1.5 V is past the tables"),
 ])
 def test_a_spec_out_of_reach_is_refused_before_any_trial(tmp_path, case, says):
@@ -182,8 +182,21 @@ def test_a_row_the_space_cannot_reach_is_refused_with_its_best(tmp_path):
     found = reach.reach(inputs, jobs=2, count=2)
     assert not found.ok
     (line,) = [line for line in found.refused if line.startswith("dc_gain")]
-    assert re.fullmatch(r"dc_gain: the model's best over 8 designs of the space is 6\d\.\d+ .* misses 91 "
-                        r"\(limit 90, guard band 1\)", line), line
+    assert re.fullmatch(r"dc_gain: the model's best over 9 designs of the space is 6\d\.\d+ .* misses "
+                        r"(91 \(limit 90, guard band 1\)|90.5 \(limit 90, guard band 0.5\))", line), line
+
+
+def test_a_step_no_design_can_hold_is_refused_naming_device_corner_and_volts(tmp_path):
+    # DR17: at 0.95 V the pair's drains have no 50 mV left at any corner
+    path = tmp_path / "step_95.yaml"
+    path.write_text(DEFAULT.read_text().replace("slew_step_v: [0.6, 0.75]", "slew_step_v: [0.6, 0.95]", 1))
+    found = reach.reach(inputs_for(path, tmp_path / "out"), jobs=2, count=2)
+    (line,) = [line for line in found.refused if line.startswith("headroom")]
+    # either a figure that misses, or an operating point that leaves the tables, by name
+    assert re.fullmatch(r"headroom: the model's best over 9 designs of the space is -?\d+\.?\d* "
+                        r"\(worst corner \w+, XM\d at 0\.95 V, design '[\w ]+'\), which misses 55 "
+                        r"\(limit 50, guard band 5\)|headroom: the model gave no figure .*; design '[\w ]+' "
+                        r"at \w+, step end 0\.95 V: XM\d: V(DS|SB) .* is outside .*", line), line
 
 
 @pytest.mark.parametrize("sense, first, second, want", [

@@ -3,6 +3,7 @@ import dataclasses
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -35,9 +36,20 @@ def spec():
     return load_spec(ROOT / "specs" / "two_stage.yaml")
 
 
+def narrowed(spec, corners):
+    """The spec with only the corners and crossings named."""
+    centre = spec.search.centre
+    kept = tuple(c for c in centre.crossings if c.name in corners)
+    centre = dataclasses.replace(centre, crossings=kept,
+                                 simulated=tuple(n for n in centre.simulated if n in corners),
+                                 crossing_guard_band=centre.crossing_guard_band if kept else {})
+    return dataclasses.replace(spec, corners=tuple(c for c in spec.corners if c.name in corners),
+                               search=dataclasses.replace(spec.search, centre=centre))
+
+
 def inputs_for(spec, out, benches=ROOT / "benches" / "two_stage", corners=None):
     if corners is not None:
-        spec = dataclasses.replace(spec, corners=tuple(c for c in spec.corners if c.name in corners))
+        spec = narrowed(spec, corners)
     return st.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
                      mismatch.load(TABLES / "mismatch.json"), benches, out)
 
@@ -74,14 +86,14 @@ def fake_prediction(vos_mv=5.0, box=2000.0):
     return SimpleNamespace(corners=corners, area={"box_estimate_um2": box})
 
 
-def outcomes(**change):
-    """Figures of a trial that meets every guarded row at every corner, with change at ff_125."""
+def outcomes(corners=CORNERS, at="ff_125", **change):
+    """Figures of a trial that meets every guarded rule at every corner, with change at one."""
     out = []
-    for corner in CORNERS:
-        op = {f"m{k}_vds_v": 0.40 for k in range(1, 8)} | {f"m{k}_vdsat_v": 0.10 for k in range(1, 8)}
-        loop = {"dc_gain_db": 65.0, "ugf_mhz": 30.0, "pm_deg": 65.0}
+    for corner in corners:
+        op = {name: 100.0 for name in st.BENCHES["op"]}
+        loop = {"dc_gain_db": 65.0, "ugf_mhz": 30.0, "pm_deg": 65.0, "gm_db": 15.0}
         supply = {"idd_ua": 120.0}
-        if corner == "ff_125":
+        if corner == at:
             for figures in (op, loop, supply):
                 figures.update({k: v for k, v in change.items() if k in figures})
         out += [Outcome((0, corner, "op"), op), Outcome((0, corner, "loop"), loop),
@@ -89,9 +101,10 @@ def outcomes(**change):
     return out
 
 
-def judged(spec, results, prediction=None):
+def judged(spec, results, prediction=None, corners=CORNERS):
+    spec = narrowed(spec, corners)
     trial = st.Trial(0, dict(HAND), prediction=prediction or fake_prediction(), stability="stable")
-    st.judge(trial, results, inputs_for(spec, Path("unused")), st.limits(spec))
+    st.judge(trial, results, inputs_for(spec, Path("unused")), st.rules(spec))
     return trial
 
 
@@ -101,6 +114,18 @@ def test_a_trial_inside_every_row_is_feasible(spec):
     assert all(v <= 0 for v in trial.constraints.values())
     assert trial.margins["dc_gain"] == {"corner": "tt_27", "value": 65.0, "margin": 5.0,
                                         "guarded_margin": 4.0, "by": "loop"}
+
+
+def test_the_benches_overrule_the_screen_of_a_trial_simulated_everywhere(spec):
+    trial = st.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
+    trial.infeasible("ugf 19.5 by the model (ss_125) misses 20", "ugf")
+    trial.infeasible("offset_3sigma 9.5 by the model (tt_27) misses 9", "offset_3sigma")
+    st.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), st.rules(spec))
+    assert list(trial.misses) == ["offset_3sigma"] and trial.reason.startswith("offset_3sigma 9.5")
+    trial = st.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
+    trial.infeasible("ugf 19.5 by the model (ss_125) misses 20", "ugf")
+    st.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), st.rules(spec))
+    assert trial.feasible, trial.reason
 
 
 @pytest.mark.parametrize("figure, inside, past, row", [
@@ -122,12 +147,109 @@ def test_modelled_rows_just_past(spec):
     assert judged(spec, outcomes(), fake_prediction(box=2700.1)).reason.startswith("area")
 
 
-def test_saturation_just_past(spec):
-    # every device but the bias diode keeps VDS over VDSsat (0.1 V here)
-    for name in ("m5_vds_v", "m6_vds_v"):
-        assert judged(spec, outcomes(**{name: 0.1001})).feasible
-        trial = judged(spec, outcomes(**{name: 0.0999}))
-        assert trial.reason.startswith("saturation") and "ff_125" in trial.reason
+@pytest.mark.parametrize("name", ["m5_room_lo_mv", "m1_room_hi_mv", "m7_room_cm_mv"])
+def test_headroom_just_past(spec, name):
+    # 50 mV and a 5 mV guard band, for every device but the bias diode at each input
+    assert judged(spec, outcomes(**{name: 55.001})).feasible
+    trial = judged(spec, outcomes(**{name: 54.999}))
+    assert trial.reason.startswith("headroom") and "ff_125" in trial.reason
+    device, point = name.removesuffix("_mv").split("_room_")
+    volts = {"cm": "0.6", "lo": "0.6", "hi": "0.75"}[point]
+    assert f"X{device.upper()} at {volts} V" in trial.reason
+
+
+def test_gain_margin_just_past_and_missing(spec):
+    assert judged(spec, outcomes(gm_db=11.001)).feasible
+    trial = judged(spec, outcomes(gm_db=10.999))
+    assert trial.reason.startswith("gain_margin") and trial.constraints["gain_margin"] > 0
+    # a loop that printed gm_db failed has no figure, never a pass
+    results = [Outcome(o.key, {k: v for k, v in o.figures.items() if k != "gm_db"})
+               if o.key[1:] == ("tt_m40", "loop") else o for o in outcomes()]
+    trial = judged(spec, results)
+    assert trial.reason == "gain_margin: no gm_db at tt_m40" and trial.constraints["gain_margin"] == 1.0
+
+
+# the crossings: judged with their own guard bands beside the spec's corners
+
+CROSSED = (*CORNERS, "ff_wcs_m40", "ss_125_1v08")
+
+
+def test_a_trial_whose_only_miss_is_at_a_crossing_is_infeasible(spec):
+    assert judged(spec, outcomes(CROSSED), corners=CROSSED).feasible
+    # 57.5 deg at a crossing (55 deg and its 2.5 deg band), 58 at a corner of the spec
+    assert judged(spec, outcomes(CROSSED, "ff_wcs_m40", pm_deg=57.501), corners=CROSSED).feasible
+    trial = judged(spec, outcomes(CROSSED, "ff_wcs_m40", pm_deg=57.499), corners=CROSSED)
+    assert not trial.feasible and list(trial.misses) == ["phase_margin"]
+    assert "ff_wcs_m40" in trial.reason and "guard band 2.5" in trial.reason
+    assert judged(spec, outcomes(CROSSED, "ff_m40", pm_deg=57.9), corners=CROSSED).reason.startswith(
+        "phase_margin 57.9 at ff_m40")
+
+
+def test_a_missing_crossing_figure_fails_the_trial(spec):
+    results = [Outcome(o.key, {k: v for k, v in o.figures.items() if k != "idd_ua"})
+               if o.key[1:] == ("ss_125_1v08", "supply") else o for o in outcomes(CROSSED)]
+    trial = judged(spec, results, corners=CROSSED)
+    assert trial.reason == "supply_current: no idd_ua at ss_125_1v08"
+    failed = [o if o.key[1:] != ("ff_wcs_m40", "loop") else Outcome(o.key, None, "loop.sp: crashed")
+              for o in outcomes(CROSSED)]
+    trial = judged(spec, failed, corners=CROSSED)
+    assert not trial.feasible and "ff_wcs_m40 loop: loop.sp: crashed" in trial.reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_corners_and_crossings_in_both_orders(spec, order):
+    row = next(r for r in st.limits(spec) if r.row == "dc_gain")
+    crossings = {"ss_125_1v08"}
+    # 61.2 dB keeps 0.2 dB over a corner's 61; 60.8 dB keeps 0.3 dB over a crossing's 60.5
+    values = dict(list({"ss_125": 61.2, "ss_125_1v08": 60.8}.items())[::order])
+    assert st.assess(row, values, crossings) == ("ss_125", 61.2, pytest.approx(0.2))
+    values = dict(list({"ss_125": 61.4, "ss_125_1v08": 60.6}.items())[::order])
+    assert st.assess(row, values, crossings) == ("ss_125_1v08", 60.6, pytest.approx(0.1))
+
+
+@pytest.mark.parametrize("figure, offset", [("pm_deg", -5.0), ("gm_db", -3.0), ("ugf_mhz", 1.5),
+                                            ("dc_gain_db", 0.0), ("idd_ua", 0.0)])
+def test_the_model_figures_carry_the_offsets(spec, figure, offset):
+    # the search reads the model's figure plus its offset, at a corner and at a crossing alike
+    row = next(r for r in st.rules(spec) if r.figure == figure)
+    corners = {c: SimpleNamespace(figures={figure: 50.0}) for c in ("ff_m40", "ff_wcs_m40")}
+    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}))
+    values, _ = st.model_values(trial, row, ["ff_m40", "ff_wcs_m40"], {"ff_wcs_m40"})
+    assert values == {"ff_m40": 50.0 + offset, "ff_wcs_m40": 50.0 + offset}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_screen_reads_phase_margin_with_its_offset(spec, order):
+    # 63.001 deg by the model is 58.001 with the -5 deg offset, inside 58 (55 and 3 of guard band)
+    trial = st.Trial(0, dict(HAND), stability="stable")
+    names = list(CORNERS)[::order]
+    figures = {"dc_gain_db": 70.0, "ugf_mhz": 40.0, "pm_deg": 70.0, "gm_db": 20.0, "idd_ua": 100.0,
+               "vos_mv": 1.0}
+    corners = {c: SimpleNamespace(figures=dict(figures), rooms={}, violations=[]) for c in names}
+    corners["ff_m40"].figures["pm_deg"] = 63.001
+    trial.prediction = SimpleNamespace(corners=corners, area={"box_estimate_um2": 1000.0})
+    rows = [r for r in st.rules(spec) if r.row != "headroom"]
+    inputs = inputs_for(spec, Path("unused"), corners=CORNERS)
+    fake = SimpleNamespace(state="stable", reason="")
+    import cutline.search.study as module
+    saved = module.check.sizing
+    module.check.sizing = lambda *a: fake
+    try:
+        st.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
+        assert trial.feasible, trial.reason
+        corners["ff_m40"].figures["pm_deg"] = 62.999
+        st.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
+    finally:
+        module.check.sizing = saved
+    assert trial.reason == ("phase_margin 58 by the model with its offset -5 (ff_m40) misses 58 "
+                            "(limit 55, guard band 3)")
+
+
+def test_a_rule_with_no_crossing_band_skips_the_crossings(spec):
+    offset = next(r for r in st.limits(spec) if r.row == "offset_3sigma")
+    assert offset.crossing_guard is None and not st.applies(offset, "ff_wcs_m40", {"ff_wcs_m40"})
+    with pytest.raises(st.SearchError):
+        offset.bound(True, crossing=True)
 
 
 def test_a_failed_run_makes_the_trial_infeasible(spec):
@@ -152,7 +274,7 @@ def test_lookup_past_the_table_edge_is_infeasible_and_runs_nothing(spec, tmp_pat
     inputs = inputs_for(spec, tmp_path)
     trial = st.Trial(0, HAND | {"gm_id.pair": 40.0})
     with Pool(1) as pool:
-        st.evaluate([trial], inputs, pool, st.limits(spec))
+        st.evaluate([trial], inputs, pool, st.rules(spec))
         assert pool.count == 0
     assert not trial.feasible and trial.reason.startswith("model: ")
     assert "gm_id" in trial.reason or "range" in trial.reason
@@ -165,20 +287,21 @@ def test_a_broken_bench_gives_an_infeasible_trial(spec, tmp_path):
     loop = benches / "loop.sp"
     loop.write_text(loop.read_text().replace(".control", ".include /nonexistent/missing.lib\n.control", 1))
     inputs = inputs_for(spec, tmp_path / "out", benches, corners=("tt_27",))
-    trial = st.Trial(0, dict(HAND))
+    trial = st.Trial(0, dict(HAND), everywhere=True)
     with Pool(2) as pool:
-        st.evaluate([trial], inputs, pool, st.limits(spec))
+        st.evaluate([trial], inputs, pool, st.rules(inputs.spec))
         assert pool.count == 3 and pool.failed == 1
-    assert not trial.feasible and "tt_27 loop" in trial.reason
+    assert not trial.feasible and "tt_27 loop" in trial.misses["runs"]
     # the other benches still ran and gave figures
     assert "idd_ua" in trial.figures["tt_27"]
 
 
 def test_the_hand_design_at_one_corner(spec, tmp_path):
     inputs = inputs_for(spec, tmp_path, corners=("tt_27",))
-    trial = st.Trial(3, dict(HAND))
+    # the hand design misses rules by the model, so it is simulated as CI's trial 0 is
+    trial = st.Trial(3, dict(HAND), everywhere=True)
     with Pool(2) as pool:
-        st.evaluate([trial], inputs, pool, st.limits(spec))
+        st.evaluate([trial], inputs, pool, st.rules(inputs.spec))
     assert trial.stability == "stable" and not trial.failed
     # figures as doc/model-fidelity.md gives for tt_27, to within a few per cent
     assert 60 < trial.figures["tt_27"]["dc_gain_db"] < 66
@@ -274,6 +397,18 @@ def test_a_changed_spec_gives_a_new_study_name(tmp_path):
     assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 24)
     path.write_text(path.read_text().replace("phase_margin: 3", "phase_margin: 4"))
     assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+
+
+def test_a_start_file_gives_the_search_parameters_and_a_study_of_its_own(spec):
+    from cutline.models import two_stage
+    params = st.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_hand.yaml"))
+    assert params == HAND
+    with pytest.raises(st.SearchError, match="NMOS pair only"):
+        st.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_pmos.yaml"))
+    benches = ROOT / "benches" / "two_stage"
+    names = {st.study_name("two_stage", spec, TABLES, benches, 10, start)
+             for start in (None, HAND, {**HAND, "cc_pf": 0.74})}
+    assert len(names) == 3
 
 
 def test_yaml_and_toml_of_one_spec_give_one_study():
@@ -396,6 +531,35 @@ def test_the_default_spec_equals_its_limits():
     assert done.returncode == 0, done.stderr
 
 
+def test_check_spec_reads_no_centre_but_refuses_an_extra_row(tmp_path):
+    # DR20: the gain margin lives in the search section, which check-spec does not read
+    text = (ROOT / "specs" / "two_stage.yaml").read_text()
+    path = tmp_path / "two_stage.yaml"
+    path.write_text(text.replace("gain_margin_db: 10 ", "gain_margin_db: 12 "))
+    done = cutline("check-spec", str(path), "--limits", "signoff/two_stage.limits.toml")
+    assert done.returncode == 0, done.stderr
+    row = "  gain_margin:    {figure: loop.gm_db,         min: 10,   unit: dB}\n"
+    path.write_text(text.replace("  noise_1m:", row + "  noise_1m:"))
+    done = cutline("check-spec", str(path), "--limits", "signoff/two_stage.limits.toml")
+    assert done.returncode != 0 and "gain_margin" in done.stderr
+
+
+def test_a_smoke_search_whose_trial_0_misses_a_rule_fails_naming_it(tmp_path):
+    # DR18: a rule tightened past the committed design, inside what the space can reach
+    text = (ROOT / "specs" / "two_stage.yaml").read_text()
+    folder = tmp_path / "spec"
+    folder.mkdir()
+    path = folder / "two_stage.yaml"
+    path.write_text(text.replace("gain_margin_db: 10 ", "gain_margin_db: 20 "))
+    before = designs_digest()
+    done = cutline("size", str(path), "--smoke", "--trials", "1", "--jobs", "2",
+                   "--out", str(tmp_path / "out"))
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "trial 0, the committed design, is infeasible" in done.stderr
+    assert re.search(r"gain_margin [\d.]+ .* misses 21 \(limit 20, guard band 1\)", done.stderr), done.stderr
+    assert "size: 1/1 trials" in done.stdout and designs_digest() == before
+
+
 @pytest.mark.parametrize("bench", [*st.BENCHES, "offset"])
 def test_every_bench_runs_at_the_corner_temperature(spec, bench):
     corner = next(c for c in spec.corners if c.name == "ss_125")
@@ -408,13 +572,13 @@ def test_every_bench_runs_at_the_corner_temperature(spec, bench):
 def test_the_op_bench_sees_the_temperature(spec, tmp_path):
     inputs = inputs_for(spec, tmp_path, corners=("ss_m40", "ss_125"))
     trial = st.Trial(0, dict(HAND))
-    st.model_step(trial, inputs, st.limits(spec))
+    st.model_step(trial, inputs, st.rules(inputs.spec))
     # the hand variables miss the guarded UGF by the model, so the benches are run here directly
     with Pool(2) as pool:
-        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.limits(spec))
+        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.rules(inputs.spec))
     cold, hot = trial.figures["ss_m40"], trial.figures["ss_125"]
-    # VDSsat of the tail rises with temperature at a fixed current
-    assert hot["m5_vdsat_v"] > cold["m5_vdsat_v"] + 0.02
+    # VDSsat of the tail rises with temperature at a fixed current, so its headroom falls
+    assert hot["m5_room_cm_mv"] < cold["m5_room_cm_mv"] - 20
 
 
 def test_saturation_margin_against_the_model(spec, tmp_path):
@@ -425,24 +589,26 @@ def test_saturation_margin_against_the_model(spec, tmp_path):
     trial.sizing = two_stage.from_netlist(ROOT / "tests" / "cases" / "hand" / "two_stage.spice")
     trial.prediction = two_stage.predict(trial.sizing, inputs.spec, inputs.tables, inputs.passives,
                                          inputs.mismatch)
+    trial.stability = "stable"
     with Pool(2) as pool:
-        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.limits(spec))
+        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.rules(inputs.spec))
     for corner in ("tt_27", "ss_125"):
         f = trial.figures[corner]
-        simulated = (f["m5_vds_v"] - f["m5_vdsat_v"]) * 1e3
-        ops = trial.prediction.corners[corner].ops["XM5"]
-        modelled = (ops.vds - ops.vdsat) * 1e3
-        # doc/two_stage-hand.md: 31 mV by op.sp and 28 mV by the model at ss_125
-        assert abs(simulated - modelled) < 10, (corner, simulated, modelled)
-        assert simulated > 0
+        rooms = trial.prediction.corners[corner].rooms
+        # doc/two_stage-hand.md: 31 mV by op.sp and 28 mV by the model at ss_125, vcm 0.6 V
+        for point in ("cm", "lo", "hi"):
+            simulated, modelled = f[f"m5_room_{point}_mv"], rooms[point]["XM5"]
+            assert abs(simulated - modelled) < 10, (corner, point, simulated, modelled)
+        # the step's top end lifts the tail, so M5 gains headroom there
+        assert f["m5_room_hi_mv"] > f["m5_room_cm_mv"] + 50
 
 
 # the space drawn from the spec, and what stopped a search
 
 def test_the_space_of_the_default_spec():
     found = st.space(load_spec(ROOT / "specs" / "two_stage.yaml"))
-    # bias current: 140 uA of guarded budget over 1 + 1 + 4 at the least mirror ratios
-    assert found["ibias_ua"] == (3.0, 23.2, 0.2)
+    # bias current: 140 uA of guarded budget over 1 + 1 + 2 at the least mirror ratios
+    assert found["ibias_ua"] == (4.4, 35.0, 0.2)
     assert found["cc_pf"] == (0.3, 1.2, 0.01)
     for group in ("pair", "mirror", "second", "bias"):
         assert found[f"l_um.{group}"] == st.FLOATS[f"l_um.{group}"]
@@ -455,13 +621,13 @@ def test_the_space_follows_the_load_and_the_gain_row():
     assert low == pytest.approx(0.076) and high == pytest.approx(0.3) and step == 0.002
     assert found["l_um.second"][1] == pytest.approx(1.5 * 10 ** (6 / 40), abs=0.01)
     assert found["l_um.pair"][1] == pytest.approx(5 * 10 ** (6 / 40), abs=0.01)
-    # 27 uA of guarded budget over 6
-    assert found["ibias_ua"][1] == pytest.approx(4.5)
+    # 27 uA of guarded budget over 4
+    assert found["ibias_ua"][1] == pytest.approx(6.75)
 
 
 def test_the_supply_floor_just_either_side(tmp_path):
     text = (ROOT / "specs" / "two_stage.yaml").read_text()
-    for budget, refused in ((3.01, False), (2.99, True)):
+    for budget, refused in ((2.01, False), (1.99, True)):
         path = tmp_path / "floor.yaml"
         path.write_text(text.replace("max: 150,  unit: uA}", f"max: {budget + 10},  unit: uA}}"))
         if refused:
@@ -494,3 +660,13 @@ def test_shortfall_names_the_row_that_stopped_most_and_the_closest_trial(order):
     assert first == "stopped 3 trials: dc_gain 2, routh 1, ugf 1"
     assert closest.startswith("closest trial 7 (misses summed 0.2 guard bands)")
     assert misses == ["  dc_gain 60.8 misses 61"]
+
+
+def test_the_signoff_configuration_holds_every_crossing():
+    import tomllib
+    spec = load_spec(ROOT / "specs" / "two_stage.yaml")
+    data = tomllib.loads((ROOT / "signoff" / "two_stage.toml").read_text())
+    found = {c["name"]: (c["process"], float(c["temp"]), float(c["vdd"]), c.get("res", "typ"),
+                         c.get("cap", "typ")) for c in data["corner"]}
+    want = {c.name: (c.process, c.temp_c, c.vdd_v, c.res, c.cap) for c in spec.search.centre.crossings}
+    assert found == want

@@ -8,7 +8,7 @@ def test_default_spec_loads(default_spec_path):
     spec = load_spec(default_spec_path)
     assert spec.topology == "two_stage"
     assert (spec.supply_v, spec.load_pf, spec.vcm_v) == (1.2, 2.0, 0.6)
-    assert spec.slew_step_v == (0.5, 0.7)
+    assert spec.slew_step_v == (0.6, 0.75)
     assert [r.name for r in spec.binding] == list(BINDING_ROWS)
     assert [r.name for r in spec.stretch] == ["psrr_1k", "slew_rate", "noise_1m"]
     assert spec.corner_names() == ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125",
@@ -16,7 +16,7 @@ def test_default_spec_loads(default_spec_path):
     offset = spec.row("offset_3sigma")
     assert (offset.samples, offset.statistic, offset.max) == (40, "3sigma", 10.0)
     s = spec.search
-    assert (s.trials, s.ci_trials, s.batch) == (1000, 24, 8)
+    assert (s.trials, s.ci_trials, s.batch) == (2000, 24, 8)
     assert set(s.guard_band) == set(BINDING_ROWS)
 
 
@@ -86,7 +86,7 @@ def test_the_design_corner_is_tt_at_27_c_and_the_nominal_supply(tmp_path, defaul
 
 
 def test_a_slew_step_over_a_corner_supply_is_refused(tmp_path, default_spec_path):
-    path = edited(tmp_path, default_spec_path, ("slew_step_v: [0.5, 0.7]", "slew_step_v: [0.5, 1.1]"),
+    path = edited(tmp_path, default_spec_path, ("slew_step_v: [0.6, 0.75]", "slew_step_v: [0.6, 1.1]"),
                   ("ss_125: {process: ss, temp_c: 125, vdd_v: 1.2,", "ss_125: {process: ss, temp_c: 125, vdd_v: 1.08,"))
     with pytest.raises(SpecError, match=r"corners.ss_125.vdd_v"):
         load_spec(path)
@@ -107,3 +107,45 @@ def test_equal_specs_read_equal_and_one_edit_differs(tmp_path, default_spec_path
     assert yaml_spec.canonical() == toml_spec.canonical() and yaml_spec.digest() == toml_spec.digest()
     path = edited(tmp_path, default_spec_path, ("load_pf: 2 ", "load_pf: 5 "))
     assert load_spec(path).digest() != yaml_spec.digest()
+
+
+# the design centre of the search section
+
+CENTRE_REFUSED = [
+    (("headroom_mv: 50 ", "headroom_mv: 49.9 "), r"search.centre.headroom_mv: 49.9 mV: the least headroom is 50 mV"),
+    (("gain_margin_db: 10 ", "gain_margin_db: 9.9 "), r"search.centre.gain_margin_db: 9.9 dB"),
+    (("guard_band: {headroom: 5, gain_margin: 1}", "guard_band: {headroom: 5}"),
+     r"search.centre.guard_band.gain_margin: missing"),
+    (("ss_bcs_m40:   {process: ss", "tt_27:   {process: ss"), r"search.centre.crossings.tt_27: a crossing cannot"),
+    (("simulated: [ss_125_1v08,", "simulated: [ss_125_1v09,"), r"search.centre.simulated: 'ss_125_1v09': no such"),
+    (("ss_m40_1v08:  {process: ss, temp_c: -40, vdd_v: 1.08,", "ss_m40_1v08:  {process: ss, temp_c: -40, vdd_v: 0.7,"),
+     r"search.centre.crossings.ss_m40_1v08.vdd_v: 0.7 V"),
+    (("crossing_guard_band: {dc_gain: 0.5, ugf: 1,", "crossing_guard_band: {dc_gain: 0.5,"),
+     r"search.centre.crossing_guard_band.ugf: missing"),
+]
+
+
+@pytest.mark.parametrize("change, says", CENTRE_REFUSED, ids=[c[1].split(":")[0] + str(k) for k, c in
+                                                          enumerate(CENTRE_REFUSED)])
+def test_a_malformed_centre_is_refused(tmp_path, default_spec_path, change, says):
+    path = edited(tmp_path, default_spec_path, change)
+    with pytest.raises(SpecError, match=says):
+        load_spec(path)
+
+
+def test_the_centre_of_the_default_spec(default_spec_path):
+    spec = load_spec(default_spec_path)
+    centre = spec.search.centre
+    assert (centre.headroom_target_mv, centre.gain_margin_target_db) == (55, 11)
+    assert len(centre.crossings) == 28 and len(spec.judged) == 35
+    assert [c.name for c in spec.simulated][:7] == list(spec.corner_names())
+    assert {c.name for c in spec.simulated[7:]} == set(centre.simulated)
+
+
+def test_a_spec_without_a_centre_holds_the_least_one(tmp_path, default_spec_path):
+    text = default_spec_path.read_text()
+    path = tmp_path / "plain.yaml"
+    path.write_text(text[:text.index("  # The design centre")])
+    centre = load_spec(path).search.centre
+    assert (centre.headroom_mv, centre.gain_margin_db, centre.crossings) == (50, 10, ())
+    assert centre.guard_band == {"headroom": 0.0, "gain_margin": 0.0}

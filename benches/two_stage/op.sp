@@ -23,6 +23,20 @@ vinp inp 0 DC {vcm_v}
 xdut inp out out vdd 0 ibias two_stage
 cl out 0 {cload_pf * 1e-12}
 
+* the same buffer at both ends of the slew step, each with its own supply and bias
+vdd_lo vdd_lo 0 {vdd}
+Ibias_in_lo vdd_lo ibias_lo DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out_lo ibias_lo 0 DC {max(-ibias_ua, 0) * 1e-6}
+vinp_lo inp_lo 0 DC {step_lo_v}
+xlo inp_lo out_lo out_lo vdd_lo 0 ibias_lo two_stage
+cl_lo out_lo 0 {cload_pf * 1e-12}
+vdd_hi vdd_hi 0 {vdd}
+Ibias_in_hi vdd_hi ibias_hi DC {max(ibias_ua, 0) * 1e-6}
+Ibias_out_hi ibias_hi 0 DC {max(-ibias_ua, 0) * 1e-6}
+vinp_hi inp_hi 0 DC {step_hi_v}
+xhi inp_hi out_hi out_hi vdd_hi 0 ibias_hi two_stage
+cl_hi out_hi 0 {cload_pf * 1e-12}
+
 .control
 op
 * supply current and node voltages
@@ -123,5 +137,36 @@ let m8_vdsat_v = abs(@n.xdut.xm8.nsg13_lv_nmos[vdss])
 let m8_vth_v = abs(@n.xdut.xm8.nsg13_lv_nmos[vth])
 let m8_cgg_ff = @n.xdut.xm8.nsg13_lv_nmos[cgg]*1e15
 print m8_id_ua m8_gm_us m8_gds_us m8_gm_id m8_vgs_v m8_vds_v m8_vdsat_v m8_cgg_ff m8_vth_v
+
+* headroom VDS - VDSsat of every device but the bias diode, at the common mode (cm) and
+* both step ends (lo, hi)
+let m1_room_cm_mv = (abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_nmos[vdss]))*1e3
+let m1_room_lo_mv = (abs(@n.xlo.xm1.nsg13_lv_nmos[vds]) - abs(@n.xlo.xm1.nsg13_lv_nmos[vdss]))*1e3
+let m1_room_hi_mv = (abs(@n.xhi.xm1.nsg13_lv_nmos[vds]) - abs(@n.xhi.xm1.nsg13_lv_nmos[vdss]))*1e3
+print m1_room_cm_mv m1_room_lo_mv m1_room_hi_mv
+let m2_room_cm_mv = (abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm2.nsg13_lv_nmos[vdss]))*1e3
+let m2_room_lo_mv = (abs(@n.xlo.xm2.nsg13_lv_nmos[vds]) - abs(@n.xlo.xm2.nsg13_lv_nmos[vdss]))*1e3
+let m2_room_hi_mv = (abs(@n.xhi.xm2.nsg13_lv_nmos[vds]) - abs(@n.xhi.xm2.nsg13_lv_nmos[vdss]))*1e3
+print m2_room_cm_mv m2_room_lo_mv m2_room_hi_mv
+let m3_room_cm_mv = (abs(@n.xdut.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm3.nsg13_lv_pmos[vdss]))*1e3
+let m3_room_lo_mv = (abs(@n.xlo.xm3.nsg13_lv_pmos[vds]) - abs(@n.xlo.xm3.nsg13_lv_pmos[vdss]))*1e3
+let m3_room_hi_mv = (abs(@n.xhi.xm3.nsg13_lv_pmos[vds]) - abs(@n.xhi.xm3.nsg13_lv_pmos[vdss]))*1e3
+print m3_room_cm_mv m3_room_lo_mv m3_room_hi_mv
+let m4_room_cm_mv = (abs(@n.xdut.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm4.nsg13_lv_pmos[vdss]))*1e3
+let m4_room_lo_mv = (abs(@n.xlo.xm4.nsg13_lv_pmos[vds]) - abs(@n.xlo.xm4.nsg13_lv_pmos[vdss]))*1e3
+let m4_room_hi_mv = (abs(@n.xhi.xm4.nsg13_lv_pmos[vds]) - abs(@n.xhi.xm4.nsg13_lv_pmos[vdss]))*1e3
+print m4_room_cm_mv m4_room_lo_mv m4_room_hi_mv
+let m5_room_cm_mv = (abs(@n.xdut.xm5.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm5.nsg13_lv_nmos[vdss]))*1e3
+let m5_room_lo_mv = (abs(@n.xlo.xm5.nsg13_lv_nmos[vds]) - abs(@n.xlo.xm5.nsg13_lv_nmos[vdss]))*1e3
+let m5_room_hi_mv = (abs(@n.xhi.xm5.nsg13_lv_nmos[vds]) - abs(@n.xhi.xm5.nsg13_lv_nmos[vdss]))*1e3
+print m5_room_cm_mv m5_room_lo_mv m5_room_hi_mv
+let m6_room_cm_mv = (abs(@n.xdut.xm6.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm6.nsg13_lv_pmos[vdss]))*1e3
+let m6_room_lo_mv = (abs(@n.xlo.xm6.nsg13_lv_pmos[vds]) - abs(@n.xlo.xm6.nsg13_lv_pmos[vdss]))*1e3
+let m6_room_hi_mv = (abs(@n.xhi.xm6.nsg13_lv_pmos[vds]) - abs(@n.xhi.xm6.nsg13_lv_pmos[vdss]))*1e3
+print m6_room_cm_mv m6_room_lo_mv m6_room_hi_mv
+let m7_room_cm_mv = (abs(@n.xdut.xm7.nsg13_lv_nmos[vds]) - abs(@n.xdut.xm7.nsg13_lv_nmos[vdss]))*1e3
+let m7_room_lo_mv = (abs(@n.xlo.xm7.nsg13_lv_nmos[vds]) - abs(@n.xlo.xm7.nsg13_lv_nmos[vdss]))*1e3
+let m7_room_hi_mv = (abs(@n.xhi.xm7.nsg13_lv_nmos[vds]) - abs(@n.xhi.xm7.nsg13_lv_nmos[vdss]))*1e3
+print m7_room_cm_mv m7_room_lo_mv m7_room_hi_mv
 .endc
 .end

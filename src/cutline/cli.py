@@ -276,11 +276,34 @@ def search_inputs(args):
     root = Path(__file__).resolve().parents[2]
     benches = root / "benches" / spec.topology
     trials = args.trials or (spec.search.ci_trials if args.smoke else spec.search.trials)
-    name = study.study_name(cell, spec, Path(args.tables), benches, trials)
+    start = start_of(args, cell, root)
+    name = study.study_name(cell, spec, Path(args.tables), benches, trials, start)
     inputs = study.Inputs(spec, cell, Tables(args.tables), Passives(Path(args.tables) / "passives.json"),
                           mismatch.load(Path(args.tables) / "mismatch.json"), benches,
                           Path(args.out) / name)
-    return inputs, name, trials, root
+    return inputs, name, trials, root, start
+
+
+def start_of(args, cell, root):
+    """The search parameters of the design trial 0 takes: a committed design's sizing.json or a
+    file of design variables (--start), the committed design for CI's smoke search, or none."""
+    from pathlib import Path
+
+    from cutline.models import two_stage
+    from cutline.search import study
+    from cutline.search.adopt import AdoptError, read_sizing
+
+    path = getattr(args, "start", None)
+    if path is None and not args.smoke:
+        return None
+    if path is None or Path(path).name == "sizing.json":
+        folder = Path(path).parent if path else root / "designs" / cell
+        try:
+            # judged under the spec as it is now, whatever version sized it
+            return read_sizing(folder, cell, Path(args.spec), same_spec=False)["variables"]
+        except AdoptError as error:
+            raise study.SearchError(f"the design to start from: {error}") from None
+    return study.start_params(two_stage.read(path))
 
 
 def size(args) -> int:
@@ -294,7 +317,7 @@ def size(args) -> int:
 
     started = time.monotonic()
     try:
-        inputs, name, trials, root = search_inputs(args)
+        inputs, name, trials, root, start = search_inputs(args)
     except (SpecError, TableError, ModelError, study.SearchError, OSError) as error:
         print(f"cutline size: {error}", file=sys.stderr)
         return 1
@@ -306,6 +329,11 @@ def size(args) -> int:
         return 1
     print(f"size: study {name}, {trials} trials in batches of {inputs.spec.search.batch}, "
           f"seed {inputs.spec.search.seed}, {args.jobs} ngspice runs at once", flush=True)
+    centre = inputs.spec.search.centre
+    print(f"size: judged at {len(inputs.spec.corners)} corners and {len(centre.crossings)} crossings "
+          f"({len(inputs.spec.simulated)} simulated in every trial, the rest by the model until the "
+          f"candidates), headroom {centre.headroom_target_mv:g} mV, gain margin "
+          f"{centre.gain_margin_target_db:g} dB, guard bands included", flush=True)
 
     # the tables cover every corner and the space reaches every row, or nothing is searched
     from cutline.search import reach
@@ -321,33 +349,41 @@ def size(args) -> int:
         return 1
     print(f"size: the model's best over {found.probes} designs of the space: "
           f"{reach.summary(found, inputs.spec)}", flush=True)
-    start = None
-    if args.smoke:
-        # CI's smoke search starts from the committed design, so its benches, pick and layout run
-        from cutline.search.adopt import AdoptError, read_sizing
-        try:
-            start = read_sizing(root / "designs" / inputs.cell, inputs.cell, Path(args.spec))["variables"]
-        except AdoptError as error:
-            print(f"cutline size: the committed design: {error}", file=sys.stderr)
-            return 1
-        print(f"size: trial 0 is the committed design, designs/{inputs.cell}/sizing.json")
+    if start is not None:
+        where = args.start or f"designs/{inputs.cell}/sizing.json, the committed design"
+        print(f"size: trial 0 is {where}, simulated at all {len(inputs.spec.judged)} judged corners")
+    log = lambda line: print(line, flush=True)  # noqa: E731
     try:
-        found = study.search(inputs, trials, args.jobs, name, log=lambda line: print(line, flush=True),
-                             start=start)
+        found = study.search(inputs, trials, args.jobs, name, log=log, start=start)
+        if args.smoke:
+            # the committed design must meet the search's own rules, or a new rule landed
+            # without a design that meets it
+            first = next((t for t in study.complete(found["study"]) if t.number == 0), None)
+            if first is None or not study.feasible(first):
+                misses = (first.user_attrs.get("misses") or {}) if first else {"trial 0": "not complete"}
+                print(f"cutline size: smoke search: trial 0, the committed design, is infeasible under "
+                      f"the search's rules:", file=sys.stderr)
+                for why in misses.values() or ["no reason recorded"]:
+                    print(f"  {why}", file=sys.stderr)
+                return 1
         with Pool(args.jobs) as pool:
-            candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root,
-                                                       log=lambda line: print(line, flush=True))
+            candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root, log=log,
+                                                       include=(0,) if args.smoke else ())
         runs = found["runs"] + offset_runs
+        if args.smoke:
+            zero = next((c for c in candidates if c.number == 0), None)
+            if zero is None or zero.reason or zero.box is None:
+                why = zero.reason if zero else "not picked"
+                print(f"cutline size: smoke search: trial 0, the committed design, was not laid out and "
+                      f"kept: {why}", file=sys.stderr)
+                return 1
+            print(f"size: smoke search: trial 0 met every rule at every judged corner and was laid out "
+                  f"at {zero.box:.0f} um2")
         if kept is None:
             why = ("no trial met every row" if not candidates else
-                   "no laid-out candidate met the offset and area rows")
+                   "no laid-out candidate met the offset and area rows and every judged corner")
             detail = study.shortfall(study.complete(found["study"])) if not candidates else "\n".join(
                 f"candidate trial {c.number}: {c.reason}" for c in candidates)
-            if args.smoke:
-                print(f"size: smoke search: no feasible design in {trials} trials of {name} ({why}); "
-                      f"nothing written, {runs} ngspice runs in {time.monotonic() - started:.0f} s")
-                print(detail)
-                return 0
             print(f"cutline size: no feasible design in {trials} trials of {name}: {why}\n{detail}",
                   file=sys.stderr)
             return 1
@@ -442,6 +478,8 @@ def main(argv=None) -> int:
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")
     command.add_argument("--name", action="store_true", help="print the study's folder and stop")
+    command.add_argument("--start", help="trial 0: a sizing.json or a file of design variables "
+                         "(the smoke search: the committed design)")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=size)
 
@@ -450,6 +488,7 @@ def main(argv=None) -> int:
     command.add_argument("--from", dest="source", help="the study's folder (default: the full budget's)")
     command.add_argument("--designs", help="the designs folder (default: the project's)")
     command.add_argument("--trials", type=int)
+    command.add_argument("--start", help="the design the study began with, as given to size")
     command.add_argument("--smoke", action="store_true")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")

@@ -29,7 +29,14 @@ TOP_KEYS = ("topology", "supply_v", "load_pf", "vcm_v", "slew_step_v",
             "binding", "stretch", "corners", "search")
 ROW_KEYS = ("figure", "min", "max", "unit", "samples", "statistic", "corners")
 CORNER_KEYS = ("process", "temp_c", "vdd_v", "res", "cap")
-SEARCH_KEYS = ("seed", "trials", "ci_trials", "batch", "guard_band")
+SEARCH_KEYS = ("seed", "trials", "ci_trials", "batch", "guard_band", "centre")
+CENTRE_KEYS = ("headroom_mv", "gain_margin_db", "guard_band", "crossings", "crossing_guard_band",
+               "simulated")
+CENTRE_GUARDS = ("headroom", "gain_margin")
+# rows judged at the crossings: those the loop and supply benches print
+CROSSING_ROWS = ("dc_gain", "ugf", "phase_margin", "supply_current")
+LEAST_HEADROOM_MV = 50.0
+LEAST_GAIN_MARGIN_DB = 10.0
 FILE = "(file)"
 
 
@@ -65,12 +72,32 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Centre:
+    """What the search holds besides the rows; check-spec never reads it."""
+    headroom_mv: float = LEAST_HEADROOM_MV     # VDS over VDSsat, every device but the bias diode
+    gain_margin_db: float = LEAST_GAIN_MARGIN_DB
+    guard_band: dict[str, float] = field(default_factory=lambda: {k: 0.0 for k in CENTRE_GUARDS})
+    crossings: tuple[Corner, ...] = ()
+    crossing_guard_band: dict[str, float] = field(default_factory=dict)
+    simulated: tuple[str, ...] = ()    # crossings the benches run in every trial
+
+    @property
+    def headroom_target_mv(self) -> float:
+        return self.headroom_mv + self.guard_band["headroom"]
+
+    @property
+    def gain_margin_target_db(self) -> float:
+        return self.gain_margin_db + self.guard_band["gain_margin"]
+
+
+@dataclass(frozen=True)
 class Search:
     seed: int
     trials: int                        # make size
     ci_trials: int                     # CI's smoke search
     batch: int
     guard_band: dict[str, float]       # binding row -> margin in the row's unit
+    centre: Centre = field(default_factory=Centre)
 
 
 @dataclass(frozen=True)
@@ -101,6 +128,17 @@ class Spec:
 
     def corner_names(self) -> tuple[str, ...]:
         return tuple(c.name for c in self.corners)
+
+    @property
+    def judged(self) -> tuple[Corner, ...]:
+        """The search's corners: the spec's, then the crossings."""
+        return self.corners + self.search.centre.crossings
+
+    @property
+    def simulated(self) -> tuple[Corner, ...]:
+        """The corners every simulated trial runs its benches at."""
+        names = set(self.search.centre.simulated)
+        return self.corners + tuple(c for c in self.search.centre.crossings if c.name in names)
 
     @property
     def design_corner(self) -> Corner:
@@ -261,6 +299,13 @@ class _Reader:
         search = self.search(data["search"])
         for r in binding:
             self.room(r, search.guard_band.get(r.name, 0.0))
+        for c in search.centre.crossings:
+            key = f"search.centre.crossings.{c.name}"
+            if c.name in names:
+                self.fail(key, "a crossing cannot share its name with a corner of the spec")
+            if vcm >= c.vdd_v or step[1] >= c.vdd_v:
+                self.fail(f"{key}.vdd_v", f"{c.vdd_v:g} V: the common mode and the slew step must "
+                                          "lie below every crossing's supply")
         return Spec(topology=topology, supply_v=supply, load_pf=load, vcm_v=vcm,
                     slew_step_v=step, rows=binding + stretch, corners=corners,
                     search=search, path=self.path)
@@ -284,12 +329,12 @@ class _Reader:
             self.fail(key, f"[{lo}, {hi}] V: expected 0 < low < high < supply ({supply} V)")
         return lo, hi
 
-    def corners(self, data) -> tuple[Corner, ...]:
-        if not isinstance(data, dict) or not data:
-            self.fail("corners", "expected a table of corners by name")
+    def corners(self, data, part: str = "corners", empty: bool = False) -> tuple[Corner, ...]:
+        if not isinstance(data, dict) or (not data and not empty):
+            self.fail(part, "expected a table of corners by name")
         out = []
         for name, c in data.items():
-            key = f"corners.{name}"
+            key = f"{part}.{name}"
             if not re.fullmatch(r"[a-z][a-z0-9_]*", str(name)):
                 self.fail(key, "a corner name is lower-case letters, digits and _")
             self.table(c, key, CORNER_KEYS, required=("process", "temp_c", "vdd_v"))
@@ -360,22 +405,60 @@ class _Reader:
                    statistic=statistic, corners=row_corners)
 
     def search(self, data) -> Search:
-        s = self.table(data, "search", SEARCH_KEYS, required=SEARCH_KEYS)
+        s = self.table(data, "search", SEARCH_KEYS, required=SEARCH_KEYS[:-1])
         trials = self.integer(s["trials"], "search.trials", least=1)
         ci_trials = self.integer(s["ci_trials"], "search.ci_trials", least=1)
         if ci_trials > trials:
             self.fail("search.ci_trials", f"{ci_trials}: more than search.trials ({trials})")
-        g = self.table(s["guard_band"], "search.guard_band", BINDING_ROWS,
-                       required=BINDING_ROWS)
-        guard = {}
-        for name, value in g.items():
-            x = self.number(value, f"search.guard_band.{name}")
-            if x < 0:
-                self.fail(f"search.guard_band.{name}", f"{value}: a guard band is not below 0")
-            guard[name] = x
+        guard = self.bands(s["guard_band"], "search.guard_band", BINDING_ROWS)
         return Search(seed=self.integer(s["seed"], "search.seed", least=0), trials=trials,
                       ci_trials=ci_trials, batch=self.integer(s["batch"], "search.batch", 1),
-                      guard_band=guard)
+                      guard_band=guard, centre=self.centre(s.get("centre")))
+
+    def bands(self, data, key: str, names) -> dict[str, float]:
+        g = self.table(data, key, names, required=names)
+        out = {}
+        for name, value in g.items():
+            x = self.number(value, f"{key}.{name}")
+            if x < 0:
+                self.fail(f"{key}.{name}", f"{value}: a guard band is not below 0")
+            out[name] = x
+        return out
+
+    def centre(self, data) -> Centre:
+        """The design centre; without the table, 50 mV of headroom, 10 dB of gain margin and no crossings."""
+        if data is None:
+            return Centre()
+        key = "search.centre"
+        c = self.table(data, key, CENTRE_KEYS, required=("headroom_mv", "gain_margin_db", "guard_band"))
+        headroom = self.number(c["headroom_mv"], f"{key}.headroom_mv")
+        if headroom < LEAST_HEADROOM_MV:
+            self.fail(f"{key}.headroom_mv", f"{headroom:g} mV: the least headroom is "
+                                            f"{LEAST_HEADROOM_MV:g} mV")
+        margin = self.number(c["gain_margin_db"], f"{key}.gain_margin_db")
+        if margin < LEAST_GAIN_MARGIN_DB:
+            self.fail(f"{key}.gain_margin_db", f"{margin:g} dB: the least gain margin is "
+                                               f"{LEAST_GAIN_MARGIN_DB:g} dB")
+        guard = self.bands(c["guard_band"], f"{key}.guard_band", CENTRE_GUARDS)
+        crossings = self.corners(c.get("crossings", {}), f"{key}.crossings", empty=True)
+        crossing_guard = {}
+        if crossings:
+            if "crossing_guard_band" not in c:
+                self.fail(f"{key}.crossing_guard_band", "missing: the crossings need their guard bands")
+            crossing_guard = self.bands(c["crossing_guard_band"], f"{key}.crossing_guard_band",
+                                        CROSSING_ROWS)
+        elif "crossing_guard_band" in c:
+            self.fail(f"{key}.crossing_guard_band", "guard bands without crossings")
+        names = [x.name for x in crossings]
+        simulated = c.get("simulated", names)
+        if not isinstance(simulated, list) or not all(isinstance(x, str) for x in simulated):
+            self.fail(f"{key}.simulated", f"expected a list of crossing names, got {simulated!r}")
+        for name in simulated:
+            if name not in names:
+                self.fail(f"{key}.simulated", f"{name!r}: no such crossing")
+        return Centre(headroom_mv=headroom, gain_margin_db=margin, guard_band=guard,
+                      crossings=crossings, crossing_guard_band=crossing_guard,
+                      simulated=tuple(n for n in names if n in simulated))
 
 
 # comparison with the signoff limits

@@ -3,7 +3,7 @@ topology = "two_stage"
 supply_v = 1.2            # V
 load_pf = 2               # pF
 vcm_v = 0.6               # V
-slew_step_v = [0.5, 0.7]  # V
+slew_step_v = [0.6, 0.75]  # V
 
 [binding]
 dc_gain        = {figure = "loop.dc_gain_db",    min = 60,   unit = "dB"}
@@ -29,7 +29,7 @@ ff_125 = {process = "ff", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
 
 [search]
 seed = 1
-trials = 1000
+trials = 2000
 ci_trials = 24
 batch = 8
 
@@ -40,3 +40,40 @@ phase_margin = 3
 supply_current = 10
 offset_3sigma = 1
 area = 300
+
+[search.centre]
+headroom_mv = 50
+gain_margin_db = 10
+guard_band = {headroom = 5, gain_margin = 1}
+crossing_guard_band = {dc_gain = 0.5, ugf = 1, phase_margin = 2.5, supply_current = 5}
+simulated = ["ss_125_1v08", "ff_125_1v08", "tt_125_1v08", "ff_m40_1v08", "ff_m40_1v32", "ff_wcs_m40", "fs_wcs_m40", "ss_m40_1v08"]
+
+[search.centre.crossings]
+ss_bcs_m40 = {process = "ss", temp_c = -40, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+ss_bcs_125 = {process = "ss", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+ff_wcs_m40 = {process = "ff", temp_c = -40, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+ff_wcs_125 = {process = "ff", temp_c = 125, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+sf_m40 = {process = "sf", temp_c = -40, vdd_v = 1.2, res = "typ", cap = "typ"}
+sf_125 = {process = "sf", temp_c = 125, vdd_v = 1.2, res = "typ", cap = "typ"}
+fs_m40 = {process = "fs", temp_c = -40, vdd_v = 1.2, res = "typ", cap = "typ"}
+fs_125 = {process = "fs", temp_c = 125, vdd_v = 1.2, res = "typ", cap = "typ"}
+sf_wcs_m40 = {process = "sf", temp_c = -40, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+sf_wcs_125 = {process = "sf", temp_c = 125, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+fs_wcs_m40 = {process = "fs", temp_c = -40, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+fs_wcs_125 = {process = "fs", temp_c = 125, vdd_v = 1.2, res = "wcs", cap = "wcs"}
+sf_bcs_m40 = {process = "sf", temp_c = -40, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+sf_bcs_125 = {process = "sf", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+fs_bcs_m40 = {process = "fs", temp_c = -40, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+fs_bcs_125 = {process = "fs", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
+tt_m40_1v08 = {process = "tt", temp_c = -40, vdd_v = 1.08, res = "typ", cap = "typ"}
+tt_125_1v08 = {process = "tt", temp_c = 125, vdd_v = 1.08, res = "typ", cap = "typ"}
+ss_m40_1v08 = {process = "ss", temp_c = -40, vdd_v = 1.08, res = "wcs", cap = "wcs"}
+ss_125_1v08 = {process = "ss", temp_c = 125, vdd_v = 1.08, res = "wcs", cap = "wcs"}
+ff_m40_1v08 = {process = "ff", temp_c = -40, vdd_v = 1.08, res = "bcs", cap = "bcs"}
+ff_125_1v08 = {process = "ff", temp_c = 125, vdd_v = 1.08, res = "bcs", cap = "bcs"}
+tt_m40_1v32 = {process = "tt", temp_c = -40, vdd_v = 1.32, res = "typ", cap = "typ"}
+tt_125_1v32 = {process = "tt", temp_c = 125, vdd_v = 1.32, res = "typ", cap = "typ"}
+ss_m40_1v32 = {process = "ss", temp_c = -40, vdd_v = 1.32, res = "wcs", cap = "wcs"}
+ss_125_1v32 = {process = "ss", temp_c = 125, vdd_v = 1.32, res = "wcs", cap = "wcs"}
+ff_m40_1v32 = {process = "ff", temp_c = -40, vdd_v = 1.32, res = "bcs", cap = "bcs"}
+ff_125_1v32 = {process = "ff", temp_c = 125, vdd_v = 1.32, res = "bcs", cap = "bcs"}

@@ -289,6 +289,18 @@ class CornerResult:
     figures: dict[str, float] = field(default_factory=dict)
     violations: list[str] = field(default_factory=list)
     ops: dict[str, Op] = field(default_factory=dict)
+    # VDS - VDSsat of each device in mV, by input: "cm" for the common mode, "lo" and "hi"
+    # for the step ends; an input whose operating point was not solved is absent
+    rooms: dict[str, dict[str, float]] = field(default_factory=dict)
+    inputs: dict[str, float] = field(default_factory=dict)     # the input in V of each
+
+    def least_room(self, skip=()) -> tuple[str, str, float]:
+        """(input, device, mV) of the least headroom over the inputs solved."""
+        found = [(point, name, mv) for point, devices in self.rooms.items()
+                 for name, mv in devices.items() if name not in skip]
+        if not found:
+            raise ModelError(f"{self.corner}: no operating point solved")
+        return min(found, key=lambda x: (x[2], x[0], x[1]))
 
 
 def stamp(y, rhs, drive, index, terminals, op, w, body_on_source=False):
@@ -330,10 +342,11 @@ def checked(result, solve, check, corner, cond, frame=""):
 
     Returns the operating point at vcm, or None when it could not be solved.
     """
-    points = [(cond.vcm, f"vcm {cond.vcm:g} V{frame}")]
-    points += [(vin, f"step end {vin:g} V") for vin in cond.step]
+    points = [("cm", cond.vcm, f"vcm {cond.vcm:g} V{frame}")]
+    points += [(label, vin, f"step end {vin:g} V") for label, vin in zip(("lo", "hi"), cond.step)]
     ops = None
-    for k, (vin, where) in enumerate(points):
+    result.inputs = {label: vin for label, vin, _ in points}
+    for k, (label, vin, where) in enumerate(points):
         try:
             found = solve(vin)
         except (TableError, ModelError) as error:
@@ -342,6 +355,7 @@ def checked(result, solve, check, corner, cond, frame=""):
                 return None
             continue
         result.violations += check(found, f"{corner.name}, {where}")
+        result.rooms[label] = {name: (op.vds - op.vdsat) * 1e3 for name, op in found.items()}
         if k == 0:
             ops = found
     return ops

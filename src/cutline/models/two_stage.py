@@ -225,34 +225,33 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
     """Loop gain of the unity-gain buffer, driven at inn with inp at AC ground."""
     index = {name: k for k, name in enumerate(NODES_AC)}
     drive = {"inn": 1.0, "inp": 0.0}
-    out = np.empty(len(f), dtype=complex)
-    for n, freq in enumerate(f):
-        w = 2j * math.pi * freq
-        load = w * cload
-        for _ in range(2):
-            y = np.zeros((len(NODES_AC), len(NODES_AC)), dtype=complex)
-            rhs = np.zeros(len(NODES_AC), dtype=complex)
-            for name, terminals in TERMINALS.items():
-                tied = s.pair == "pmos" and name in ("XM1", "XM2")
-                stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
-            a, b, o = index["n1"], index["nz"], index["out"]
-            if rz > 0:
-                for x, z, value in ((a, b, 1 / rz), (b, o, w * cc)):
-                    y[x, x] += value
-                    y[z, z] += value
-                    y[x, z] -= value
-                    y[z, x] -= value
-            else:
-                y[b, b] = 1.0
-                for x, z in ((a, o), (o, a)):
-                    y[x, x] += w * cc
-                    y[x, z] -= w * cc
-            y[o, o] += load
-            v = np.linalg.solve(y, rhs)
-            # M1's gate hangs on out in the closed loop: load out with its gate admittance
-            load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]])
-        out[n] = -v[o]
-    return out
+    size = len(NODES_AC)
+    # every frequency at once: y is (node, node, frequency)
+    w = 2j * math.pi * np.asarray(f, dtype=float)
+    load = w * cload
+    for _ in range(2):
+        y = np.zeros((size, size, len(w)), dtype=complex)
+        rhs = np.zeros((size, len(w)), dtype=complex)
+        for name, terminals in TERMINALS.items():
+            tied = s.pair == "pmos" and name in ("XM1", "XM2")
+            stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
+        a, b, o = index["n1"], index["nz"], index["out"]
+        if rz > 0:
+            for x, z, value in ((a, b, 1 / rz + 0 * w), (b, o, w * cc)):
+                y[x, x] += value
+                y[z, z] += value
+                y[x, z] -= value
+                y[z, x] -= value
+        else:
+            y[b, b] = 1.0
+            for x, z in ((a, o), (o, a)):
+                y[x, x] += w * cc
+                y[x, z] -= w * cc
+        y[o, o] += load
+        v = np.linalg.solve(y.transpose(2, 0, 1), rhs.T[..., None])[..., 0].T
+        # M1's gate hangs on out in the closed loop: load out with its gate admittance
+        load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]])
+    return -v[o]
 
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
@@ -326,10 +325,12 @@ def check(s: Sizing, ops, where: str) -> list[str]:
     return out + saturation(ops, SIGNAL, where)
 
 
-def predict(s: Sizing, spec, tables, passives, mismatch) -> Prediction:
+def predict(s: Sizing, spec, tables, passives, mismatch, corners=None) -> Prediction:
+    """Every corner of the spec, or those named."""
     cond = Conditions.from_spec(spec)
-    corners = {c.name: evaluate(s, tables, passives, mismatch, c, cond.at(c)) for c in spec.corners}
-    return Prediction(s, corners, area(s))
+    found = {c.name: evaluate(s, tables, passives, mismatch, c, cond.at(c))
+             for c in (spec.corners if corners is None else corners)}
+    return Prediction(s, found, area(s))
 
 
 # area

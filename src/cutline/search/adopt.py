@@ -23,7 +23,8 @@ class AdoptError(Exception):
     """A sized design that is not copied, with the reason."""
 
 
-def read_sizing(folder: Path, cell: str, spec_path: Path) -> dict:
+def read_sizing(folder: Path, cell: str, spec_path: Path, same_spec: bool = True) -> dict:
+    """A checked sizing.json; same_spec=False takes a design sized from another version of the spec."""
     path = folder / "sizing.json"
     try:
         data = json.loads(path.read_text())
@@ -48,7 +49,7 @@ def read_sizing(folder: Path, cell: str, spec_path: Path) -> dict:
         spec = load_spec(spec_path)
     except SpecError as error:
         raise AdoptError(str(error)) from None
-    if data["spec_read_sha256"] != spec.digest():
+    if same_spec and data["spec_read_sha256"] != spec.digest():
         raise AdoptError(f"{path}: sized from another version of {spec_path}")
     for row in ROWS:
         entry = data["margins"].get(row)
@@ -64,7 +65,7 @@ def read_sizing(folder: Path, cell: str, spec_path: Path) -> dict:
             raise AdoptError(f"{folder / name}: {error.strerror}") from None
         if found != data[key]:
             raise AdoptError(f"{folder / name}: differs from the file sizing.json names")
-    if (folder / "conditions.spice").read_text() != conditions_text(spec, cell):
+    if same_spec and (folder / "conditions.spice").read_text() != conditions_text(spec, cell):
         raise AdoptError(f"{folder / 'conditions.spice'}: differs from what {spec_path} writes")
     return data
 

@@ -18,9 +18,10 @@ PROBES = 32
 @dataclass
 class Reach:
     probes: int
-    best: dict = field(default_factory=dict)      # row -> (value, corner, probe name)
+    best: dict = field(default_factory=dict)      # rule -> (value, corner, probe name, guarded margin)
     errors: Counter = field(default_factory=Counter)
     refused: list = field(default_factory=list)   # a line for each row out of reach
+    unsolved: dict = field(default_factory=dict)  # rule -> (probe, an operating point not solved)
 
     @property
     def ok(self) -> bool:
@@ -30,7 +31,7 @@ class Reach:
 def covered(spec, tables) -> list[str]:
     """A line for each corner the tables do not cover: a missing table or a supply past the sweep."""
     out = []
-    for corner in spec.corners:
+    for corner in spec.judged:
         for kind in (two_stage.NMOS, two_stage.PMOS):
             try:
                 table = tables.table(kind, corner.process, corner.temp_c)
@@ -75,6 +76,9 @@ def directed(space: dict) -> dict[str, dict]:
                       "ratio_tail": edge("ratio_tail", False)},
         "quietest": {"l_um.pair": edge("l_um.pair", True), "gm_id.pair": edge("gm_id.pair", True),
                      "l_um.mirror": edge("l_um.mirror", True), "gm_id.mirror": edge("gm_id.mirror", False)},
+        "most headroom": {"gm_id.mirror": edge("gm_id.mirror", True), "gm_id.bias": edge("gm_id.bias", True),
+                          "gm_id.pair": 14.0 if space["gm_id.pair"][0] <= 14.0 <= space["gm_id.pair"][1]
+                          else base["gm_id.pair"]},
         "smallest": {f"l_um.{g}": edge(f"l_um.{g}", False) for g in groups}
         | {"cc_pf": edge("cc_pf", False), "ibias_ua": edge("ibias_ua", False)},
     }
@@ -113,8 +117,10 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
     space = inputs.space
     points = directed(space) | drawn(space, inputs.spec.search.seed, count)
     found.probes = len(points)
-    rows = st.limits(inputs.spec)
-    trials = [st.Trial(k, params) for k, params in enumerate(points.values())]
+    rows = st.rules(inputs.spec)
+    crossings = st.crossing_names(inputs.spec)
+    # every judged corner of every probe, whatever the model finds first
+    trials = [st.Trial(k, params, everywhere=True) for k, params in enumerate(points.values())]
     # the search's own model step, in its forked workers; a Routh verdict does not matter here
     with st.model_workers(inputs, jobs) as workers:
         if workers is None:
@@ -130,33 +136,44 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
             continue
         for row in rows:
             try:
-                corner, value = st.model_value(trial, row)
+                corner, value = st.model_value(trial, row, crossings)
             except (st.SearchError, ModelError):
+                # an operating point that could not be solved, for the refusal
+                unsolved = [v for c in trial.prediction.corners.values() for v in c.violations
+                            if "outside" in v or "did not settle" in v]
+                if unsolved:
+                    found.unsolved.setdefault(row.row, (name, unsolved[0]))
                 continue
-            if better(row.sense, value, found.best.get(row.row)):
-                found.best[row.row] = (value, corner, name)
+            # each corner against its own guard band, so the best is the largest guarded margin
+            margin = row.margin(value, True, corner.split(",")[0] in crossings)
+            held = found.best.get(row.row)
+            if better("min", margin, None if held is None else (held[3],)):
+                found.best[row.row] = (value, corner, name, margin)
     for row in rows:
         if row.row not in found.best:
             common = found.errors.most_common(1)
             why = f", most often {common[0][0]}" if common else ""
+            if row.row in found.unsolved:
+                name, text = found.unsolved[row.row]
+                why = f"; design '{name}' at {text}"
             found.refused.append(f"{row.row}: the model gave no figure for any of the {found.probes} "
                                  f"designs probed{why}")
             continue
-        value, corner, name = found.best[row.row]
-        if row.margin(value) < 0:
+        value, corner, name, margin = found.best[row.row]
+        crossing = corner.split(",")[0] in crossings
+        if margin < 0:
             where = "the layout box estimate" if corner == "layout" else f"worst corner {corner}"
             found.refused.append(
                 f"{row.row}: the model's best over {found.probes} designs of the space is {value:.4g} "
-                f"({where}, design '{name}'), which misses {row.guarded:g} (limit {row.limit:g}, "
-                f"guard band {row.guard:g})")
+                f"({where}, design '{name}'), which misses {row.target(crossing)}")
     return found
 
 
 def summary(found: Reach, spec) -> str:
     """A line a row: the best figure the probe found beside the guarded limit."""
-    rows = {r.row: r for r in st.limits(spec)}
+    rows = {r.row: r for r in st.rules(spec)}
     parts = []
-    for name, (value, corner, _) in found.best.items():
+    for name, (value, corner, _, _) in found.best.items():
         row = rows[name]
         sign = ">=" if row.sense == "min" else "<="
         parts.append(f"{name} {value:.4g} ({sign} {row.guarded:g})")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import contextlib
+import dataclasses
 import hashlib
 import json
 import math
@@ -15,7 +16,7 @@ import numpy as np
 
 from cutline.conditions import FILE as CONDITIONS, DesignFiles, corner_deck, write_conditions
 from cutline.models import two_stage
-from cutline.models.common import Conditions, ModelError, worst
+from cutline.models.common import Conditions, ModelError, Prediction, worst
 from cutline.ngspice import NgspiceError
 from cutline.search.batch import Outcome, Pool, Run
 from cutline.stability import check
@@ -23,25 +24,30 @@ from cutline.tables.sweep import TableError
 
 # design variables of two_stage: (low, high, step) for the default spec; space() draws the bias
 # current, Cc and the lengths of another spec from its rows and load. The pair is NMOS, the only
-# pair the op bench and the layout script draw.
+# pair the op bench and the layout script draw. The mirror and bias groups reach gm/ID 22 and 20,
+# because the headroom at the top of the step at 1.08 V needs a low VSG3 and VDSsat5. The
+# second stage's gm/ID, Rz x gm6 and the least second-stage ratio were widened after a 1000-trial
+# study under the design centre ended with its closest trials on those edges. Fingers start at
+# 4 um: the tables are of 5 um fingers, and a 2.5 um pair finger put the model's tail headroom
+# 11 mV above the op bench's (narrow-width threshold shift, doc/search.md).
 FLOATS = {
     "ibias_ua": (4.0, 16.0, 0.5),
     "cc_pf": (0.3, 1.2, 0.01),
-    "rz_gm6": (1.0, 12.0, 0.1),
+    "rz_gm6": (1.0, 20.0, 0.1),
     "gm_id.pair": (10.0, 20.0, 0.1),
-    "gm_id.mirror": (6.0, 14.0, 0.1),
-    "gm_id.second": (8.0, 18.0, 0.1),
-    "gm_id.bias": (6.0, 14.0, 0.1),
+    "gm_id.mirror": (6.0, 22.0, 0.1),
+    "gm_id.second": (8.0, 22.0, 0.1),
+    "gm_id.bias": (6.0, 20.0, 0.1),
     "l_um.pair": (1.0, 5.0, 0.01),
     "l_um.mirror": (0.5, 3.0, 0.01),
     "l_um.second": (0.3, 1.5, 0.01),
     "l_um.bias": (1.0, 5.0, 0.01),
-    "finger_um.pair": (1.0, 8.0, 0.5),
-    "finger_um.mirror": (1.0, 8.0, 0.5),
-    "finger_um.second": (1.0, 8.0, 0.5),
-    "finger_um.bias": (1.0, 8.0, 0.5),
+    "finger_um.pair": (4.0, 8.0, 0.5),
+    "finger_um.mirror": (4.0, 8.0, 0.5),
+    "finger_um.second": (4.0, 8.0, 0.5),
+    "finger_um.bias": (4.0, 8.0, 0.5),
 }
-INTEGERS = {"ratio_tail": (1, 6), "ratio_second": (4, 16)}
+INTEGERS = {"ratio_tail": (1, 6), "ratio_second": (2, 16)}
 # the least bias current drawn, and the bias range as a span of the budget's top
 IBIAS_FLOOR_UA = 0.5
 IBIAS_SPAN = 8.0
@@ -53,16 +59,20 @@ CC_PER_LOAD = (0.15, 0.6)
 GAIN_BASE_DB = 61.0
 L_MAX_UM = 8.0
 
+# headroom is held by every device but the bias diode, at the common mode and both step ends
+ROOM_DEVICES = tuple(f"m{k}" for k in range(1, 8))
+ROOM_INPUTS = ("cm", "lo", "hi")
 # benches of every trial, and what each must print
 BENCHES = {
-    "op": tuple(f"m{k}_{q}" for k in range(1, 8) for q in ("vds_v", "vdsat_v")),
+    "op": tuple(f"{m}_room_{point}_mv" for m in ROOM_DEVICES for point in ROOM_INPUTS),
     "supply": ("idd_ua",),
     "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
 }
+# A loop whose phase never reaches -180 deg by 10 GHz prints gm_db failed; the gain-margin rule
+# then has no figure and the trial is infeasible.
 MAY_FAIL = {"loop": ("gm_db",)}
 # rows judged by the model in every trial and simulated only for the laid-out candidates
 MODELLED = {"offset_3sigma": "vos_mv", "area": "box_estimate_um2"}
-SATURATION_SCALE_MV = 50.0
 CANDIDATES = 3
 # an infeasible trial without a box estimate
 NO_AREA = 1e9
@@ -108,31 +118,46 @@ class Inputs:
 
 @dataclass(frozen=True)
 class Limit:
+    """A binding row or a design-centre rule, with its guard bands."""
     row: str
     bench: str
     figure: str
     sense: str              # min or max
     limit: float
     guard: float
+    crossing_guard: float | None = None     # None: not judged at the crossings
+
+    def bound(self, guarded: bool = True, crossing: bool = False) -> float:
+        if not guarded:
+            return self.limit
+        guard = self.crossing_guard if crossing else self.guard
+        if guard is None:
+            raise SearchError(f"{self.row} is not judged at the crossings")
+        return self.limit + guard if self.sense == "min" else self.limit - guard
 
     @property
     def guarded(self) -> float:
-        return self.limit + self.guard if self.sense == "min" else self.limit - self.guard
+        return self.bound()
 
     @property
     def scale(self) -> float:
         """A constraint's unit: the guard band, so a miss by one guard band reads 1."""
         return self.guard if self.guard > 0 else 0.01 * abs(self.limit)
 
-    def margin(self, value: float, guarded: bool = True) -> float:
+    def margin(self, value: float, guarded: bool = True, crossing: bool = False) -> float:
         """Positive when value meets the limit, in the row's unit."""
-        bound = self.guarded if guarded else self.limit
+        bound = self.bound(guarded, crossing)
         return value - bound if self.sense == "min" else bound - value
+
+    def target(self, crossing: bool = False) -> str:
+        guard = self.crossing_guard if crossing else self.guard
+        return f"{self.bound(True, crossing):g} (limit {self.limit:g}, guard band {guard:g})"
 
 
 def limits(spec) -> list[Limit]:
-    """The binding rows, each with its guard band, in the spec's order."""
+    """The binding rows, each with its guard bands, in the spec's order."""
     out = []
+    crossing = spec.search.centre.crossing_guard_band
     for row in spec.binding:
         bench, figure = row.figure.split(".", 1)
         if row.name in MODELLED:
@@ -141,8 +166,21 @@ def limits(spec) -> list[Limit]:
             raise SearchError(f"row {row.name}: the search runs no bench that prints {row.figure}")
         sense, value = ("min", row.min) if row.min is not None else ("max", row.max)
         out.append(Limit(row.name, bench, figure, sense, float(value),
-                         float(spec.search.guard_band.get(row.name, 0.0))))
+                         float(spec.search.guard_band.get(row.name, 0.0)), crossing.get(row.name)))
     return out
+
+
+def centre_rules(spec) -> list[Limit]:
+    """Headroom and gain margin, judged at every corner and crossing."""
+    centre = spec.search.centre
+    return [Limit("headroom", "op", "room_mv", "min", centre.headroom_mv,
+                  centre.guard_band["headroom"], centre.guard_band["headroom"]),
+            Limit("gain_margin", "loop", "gm_db", "min", centre.gain_margin_db,
+                  centre.guard_band["gain_margin"], centre.guard_band["gain_margin"])]
+
+
+def rules(spec) -> list[Limit]:
+    return limits(spec) + centre_rules(spec)
 
 
 # the space
@@ -163,12 +201,7 @@ def on_steps(low: float, high: float, step: float) -> tuple[float, float, float]
 
 def guarded(spec, name: str) -> float | None:
     """A binding row's limit moved in by its guard band, or None without such a row."""
-    try:
-        row = spec.row(name)
-    except KeyError:
-        return None
-    guard = spec.search.guard_band.get(name, 0.0)
-    return row.min + guard if row.min is not None else row.max - guard
+    return next((r.guarded for r in limits(spec) if r.row == name), None)
 
 
 def ibias_top(spec) -> float:
@@ -222,6 +255,17 @@ def design_vars(params: dict) -> two_stage.Vars:
                           gm_id=group("gm_id"), l_um=group("l_um"), finger_um=group("finger_um"))
 
 
+def start_params(v: two_stage.Vars) -> dict:
+    """Search parameters of design variables, for a trial to begin with."""
+    if v.pair != "nmos":
+        raise SearchError("the search draws an NMOS pair only")
+    out = {"ibias_ua": v.ibias_ua, "ratio_tail": int(v.ratio_tail),
+           "ratio_second": int(v.ratio_second), "cc_pf": v.cc_pf, "rz_gm6": v.rz_gm6}
+    for prefix, values in (("gm_id", v.gm_id), ("l_um", v.l_um), ("finger_um", v.finger_um)):
+        out.update({f"{prefix}.{g}": values[g] for g in two_stage.GROUPS})
+    return out
+
+
 # one trial
 
 @dataclass
@@ -234,10 +278,13 @@ class Trial:
     figures: dict = field(default_factory=dict)    # corner -> simulated figures
     failed: list = field(default_factory=list)     # failed runs with their reasons
     constraints: dict = field(default_factory=dict)   # name -> value, met when <= 0
-    margins: dict = field(default_factory=dict)    # row -> worst corner, value, margins
+    margins: dict = field(default_factory=dict)    # rule -> worst corner, value, margins
     objective: float = NO_AREA
     stability: str = ""
-    misses: dict = field(default_factory=dict)     # what stopped it (a row, model, routh) -> why
+    misses: dict = field(default_factory=dict)     # what stopped it (a rule, model, routh) -> why
+    # simulated at every judged corner whatever the model says (CI's trial 0, the candidates)
+    everywhere: bool = False
+    simulated: list = field(default_factory=list)  # corners its benches ran at
 
     @property
     def feasible(self) -> bool:
@@ -250,47 +297,142 @@ class Trial:
         self.misses.setdefault(what, reason)
 
 
+def crossing_names(spec) -> set[str]:
+    return {c.name for c in spec.search.centre.crossings}
+
+
+# What the search adds to the model's figure of a rule judged by a bench, so that the screen and a
+# crossing no bench runs see about what the bench would print. Over the 80 trials that study
+# two_stage-t2000-f12f0fab67fe simulated at 15 corners, the loop bench read (bench - model) phase
+# margin -6.1 to +1.2 deg (-5.3 to -6.1 at ss_m40, ff_wcs_m40 and fs_wcs_m40), gain margin -2.9 to
+# -3.4 dB at every corner and UGF +1.3 MHz at least (+1.7 to +2.0 mean at 125 C, +3.5 to +7.9
+# at 27 C and -40 C); DC gain, supply current and headroom agree within their guard bands, so
+# they get none (doc/search.md, pending row model:two_stage:loop_cold).
+MODEL_OFFSET = {"pm_deg": -5.0, "gm_db": -3.0, "ugf_mhz": 1.5}
+
+MODEL_ERRORS = (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError)
+
+
 def model_step(trial: Trial, inputs: Inputs, rows: list[Limit]):
-    """Size at the design corner, predict every corner, the Routh check and the modelled rows."""
+    """Size at the design corner, then the Routh check and every rule by the model.
+
+    The crossings are predicted for every trial that the model could size and the Routh check
+    passed at the spec's corners, whatever its other misses, so that the sum of misses that
+    guides the sampler counts the crossings in every trial alike.
+    """
+    spec = inputs.spec
     try:
         v = design_vars(trial.params)
         sizing = two_stage.size(v, inputs.tables, inputs.passives, inputs.cond, inputs.design_corner)
-        prediction = two_stage.predict(sizing, inputs.spec, inputs.tables, inputs.passives,
-                                       inputs.mismatch)
-    except (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError) as error:
+        prediction = two_stage.predict(sizing, spec, inputs.tables, inputs.passives, inputs.mismatch)
+    except MODEL_ERRORS as error:
         trial.infeasible(f"model: {type(error).__name__}: {error}", "model")
         return
     trial.sizing, trial.prediction = sizing, prediction
     trial.objective = prediction.area["box_estimate_um2"]
-    verdict = check.sizing(prediction, inputs.cond.load_f)
-    trial.stability = verdict.state
+    screen(trial, inputs, rows, spec.corners)
+    crossings = spec.search.centre.crossings
+    if not crossings or trial.stability != "stable":
+        return
+    try:
+        more = two_stage.predict(sizing, spec, inputs.tables, inputs.passives, inputs.mismatch,
+                                 corners=crossings)
+    except MODEL_ERRORS as error:
+        trial.infeasible(f"model at the crossings: {type(error).__name__}: {error}", "model")
+        return
+    prediction.corners.update(more.corners)
+    screen(trial, inputs, rows, crossings)
+
+
+def screen(trial: Trial, inputs: Inputs, rows: list[Limit], corners):
+    """The Routh check and every rule by the model at corners; each miss is kept."""
+    names = [c.name for c in corners]
+    part = Prediction(trial.sizing, {k: trial.prediction.corners[k] for k in names},
+                      trial.prediction.area)
+    verdict = check.sizing(part, inputs.cond.load_f)
     if verdict.state != "stable":
+        trial.stability = verdict.state
         trial.infeasible(f"Routh check {verdict.state}: {verdict.reason}", "routh")
         return
+    trial.stability = trial.stability or "stable"
     # Offset and box have no bench in a trial, so the model's figures decide them. The simulated
-    # rows are screened by the model too, which saves the runs of a design the model calls short.
+    # rules are screened by the model too, with its offsets, which saves the runs of a design the
+    # model calls short.
+    crossings = crossing_names(inputs.spec)
     for row in rows:
-        try:
-            corner, value = model_value(trial, row)
-        except SearchError as error:
-            trial.infeasible(f"model: {error}", "model")
-            return
-        if row.margin(value) < 0:
-            trial.infeasible(f"{row.row} {value:.4g} by the model ({corner}) misses "
-                             f"{row.guarded:g} (limit {row.limit:g}, guard band {row.guard:g})", row.row)
+        if row.figure == "box_estimate_um2" and names[0] in crossings:
+            continue
+        values, where = model_values(trial, row, names, crossings)
+        if not values:
+            continue
+        found = assess(row, values, crossings)
+        if isinstance(found, str):
+            trial.infeasible(f"model: {found}", row.row)
+            continue
+        corner, value, margin = found
+        if margin < 0:
+            at = where.get(corner, corner)
+            trial.infeasible(f"{row.row} {value:.4g} by the model{offset_note(row)} ({at}) misses "
+                             f"{row.target(corner in crossings)}", row.row)
 
 
-def model_value(trial: Trial, row: Limit) -> tuple[str, float]:
-    """The model's worst corner of a row, or its box estimate."""
+def offset_note(row: Limit) -> str:
+    offset = MODEL_OFFSET.get(row.figure, 0.0)
+    return f" with its offset {offset:+g}" if offset else ""
+
+
+def applies(row: Limit, corner: str, crossings: set) -> bool:
+    return corner not in crossings or row.crossing_guard is not None
+
+
+def model_values(trial: Trial, row: Limit, corners, crossings) -> tuple[dict, dict]:
+    """The model's figure of a rule at each corner it applies to (None where it has none), and
+    for headroom, the device and input at each corner."""
     if trial.prediction is None:
         raise SearchError("no model prediction")
     if row.figure == "box_estimate_um2":
-        return "layout", trial.prediction.area[row.figure]
-    values = {k: c.figures[row.figure] for k, c in trial.prediction.corners.items()
-              if row.figure in c.figures}
-    if len(values) != len(trial.prediction.corners):
-        raise SearchError(f"the model gives no {row.figure} at every corner")
-    return worst(values, row.sense)
+        return {"layout": trial.prediction.area[row.figure]}, {}
+    values, where = {}, {}
+    for name in corners:
+        if not applies(row, name, crossings):
+            continue
+        result = trial.prediction.corners.get(name)
+        if result is None:
+            values[name] = None
+        elif row.figure == "room_mv":
+            if set(result.rooms) != set(ROOM_INPUTS):
+                values[name] = None
+                continue
+            point, device, mv = result.least_room(skip=("XM8",))
+            values[name] = mv
+            where[name] = f"{name}, {device} at {result.inputs[point]:g} V"
+        else:
+            value = result.figures.get(row.figure)
+            values[name] = None if value is None else value + MODEL_OFFSET.get(row.figure, 0.0)
+    return values, where
+
+
+def assess(row: Limit, values: dict, crossings: set):
+    """(corner, value, guarded margin) of the corner with the least guarded margin, each corner
+    judged with its own guard band; a text naming the corners without a figure."""
+    if not values:
+        return f"{row.row}: no corner to judge"
+    missing = [c for c, v in values.items() if v is None]
+    if missing:
+        return f"{row.row}: no {row.figure} at {', '.join(missing)}"
+    margins = {c: row.margin(v, True, c in crossings) for c, v in values.items()}
+    corner = min(margins, key=margins.get)
+    return corner, values[corner], margins[corner]
+
+
+def model_value(trial: Trial, row: Limit, crossings=frozenset()) -> tuple[str, float]:
+    """The model's worst corner of a rule over every corner it predicted, or its box estimate."""
+    values, where = model_values(trial, row, list(trial.prediction.corners if trial.prediction
+                                                  else ()), crossings)
+    found = assess(row, values, crossings)
+    if isinstance(found, str):
+        raise SearchError(found)
+    return where.get(found[0], found[0]), found[1]
 
 
 def folder_of(inputs: Inputs, number: int) -> Path:
@@ -305,12 +447,14 @@ def write_design(sizing, folder: Path, title: str) -> tuple[Path, Path]:
     return netlist, bias
 
 
-def runs_of(trial: Trial, inputs: Inputs) -> list[Run]:
-    folder = folder_of(inputs, trial.number)
+def runs_of(trial: Trial, inputs: Inputs, folder: Path | None = None) -> list[Run]:
+    folder = folder or folder_of(inputs, trial.number)
     netlist, bias = write_design(trial.sizing, folder, f"trial {trial.number} of {inputs.out.name}")
     files = DesignFiles(netlist, bias, inputs.conditions)
+    corners = inputs.spec.judged if trial.everywhere else inputs.spec.simulated
+    trial.simulated = [c.name for c in corners]
     out = []
-    for corner in inputs.spec.corners:
+    for corner in corners:
         for bench, want in BENCHES.items():
             text = (inputs.benches / f"{bench}.sp").read_text()
             deck = corner_deck(text, files, "two_stage", corner)
@@ -319,73 +463,95 @@ def runs_of(trial: Trial, inputs: Inputs) -> list[Run]:
     return out
 
 
+def simulated_value(trial: Trial, row: Limit, corner: str, spec):
+    """A rule's simulated figure at a corner, None when a bench did not print it; for headroom,
+    the least over every device and input, and where."""
+    f = trial.figures.get(corner, {})
+    if row.figure != "room_mv":
+        return f.get(row.figure), None
+    names = BENCHES["op"]
+    if not all(name in f for name in names):
+        return None, None
+    least = min(names, key=lambda name: (f[name], name))
+    device, point = least.removesuffix("_mv").split("_room_")
+    volts = {"cm": spec.vcm_v, "lo": spec.slew_step_v[0], "hi": spec.slew_step_v[1]}[point]
+    return f[least], f"{corner}, X{device.upper()} at {volts:g} V"
+
+
 def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limit]):
-    """Figures, margins and the constraint vector (each entry <= 0 when met)."""
+    """Figures, margins and the constraint vector (each entry <= 0 when met).
+
+    A corner the benches ran at is judged by its figures, a crossing they did not run at by the
+    model's.
+    """
     for outcome in outcomes:
         _, corner, bench = outcome.key
         if outcome.ok:
             trial.figures.setdefault(corner, {}).update(outcome.figures)
         else:
             trial.failed.append(f"{corner} {bench}: {outcome.reason}")
+    # a trial simulated everywhere ran its benches whatever the model's screen said: the benches
+    # judge their rules, so the screen's misses of those rules give way
+    for row in rows:
+        if row.bench != "model":
+            trial.misses.pop(row.row, None)
+    trial.reason = next(iter(trial.misses.values()), "")
     if trial.failed:
         trial.infeasible(f"{len(trial.failed)} failed runs, first {trial.failed[0]}", "runs")
-    corners = [c.name for c in inputs.spec.corners]
-
-    # every device in saturation at the input common mode
-    sat = {}
-    for corner in corners:
-        f = trial.figures.get(corner, {})
-        if all(f"m{k}_vds_v" in f for k in range(1, 8)):
-            sat[corner] = min(f[f"m{k}_vds_v"] - f[f"m{k}_vdsat_v"] for k in range(1, 8)) * 1e3
+    spec = inputs.spec
+    crossings = crossing_names(spec)
+    simulated = set(trial.simulated or {o.key[1] for o in outcomes})
+    corners = [c.name for c in spec.judged]
     constraints = {}
     for row in rows:
         if row.bench == "model":
-            corner, value = model_value(trial, row) if trial.prediction else (None, None)
+            values, where = model_values(trial, row, [c.name for c in spec.corners], crossings) \
+                if trial.prediction else ({}, {})
+            by = {c: "model" for c in values}
         else:
-            values = {c: trial.figures[c][row.figure] for c in corners
-                      if row.figure in trial.figures.get(c, {})}
-            corner, value = worst(values, row.sense) if len(values) == len(corners) else (None, None)
-        if value is None:
+            values, where, by = {}, {}, {}
+            for corner in corners:
+                if not applies(row, corner, crossings):
+                    continue
+                if corner in simulated:
+                    values[corner], at = simulated_value(trial, row, corner, spec)
+                    by[corner] = row.bench
+                else:
+                    found, at = model_values(trial, row, [corner], crossings) if trial.prediction \
+                        else ({corner: None}, {})
+                    values[corner], at = found.get(corner), at.get(corner)
+                    by[corner] = "model"
+                if at:
+                    where[corner] = at
+        found = assess(row, values, crossings)
+        if isinstance(found, str):
             constraints[row.row] = 1.0
-            trial.infeasible(f"{row.row}: no {row.figure} at every corner", row.row)
+            trial.infeasible(found, row.row)
             continue
-        margin = row.margin(value)
-        trial.margins[row.row] = {"corner": corner, "value": value, "margin": row.margin(value, False),
-                                  "guarded_margin": margin, "by": row.bench}
+        corner, value, margin = found
+        trial.margins[row.row] = {"corner": corner, "value": value,
+                                  "margin": row.margin(value, False), "guarded_margin": margin,
+                                  "by": by.get(corner, "model")}
+        if corner in where:
+            trial.margins[row.row]["where"] = where[corner]
         constraints[row.row] = -margin / row.scale
         if margin < 0:
-            trial.infeasible(f"{row.row} {value:.4g} at {corner} misses {row.guarded:g} "
-                             f"(limit {row.limit:g}, guard band {row.guard:g})", row.row)
-    if len(sat) == len(corners):
-        corner, value = worst(sat, "min")
-        trial.margins["saturation"] = {"corner": corner, "value": value, "margin": value,
-                                       "guarded_margin": value, "by": "op"}
-        constraints["saturation"] = -value / SATURATION_SCALE_MV
-        if value < 0:
-            trial.infeasible(f"saturation: a device is {-value:.0f} mV short of VDSsat at {corner}",
-                             "saturation")
-    else:
-        constraints["saturation"] = 1.0
-        trial.infeasible("saturation: no VDS and VDSsat of every device at every corner", "saturation")
+            trial.infeasible(f"{row.row} {value:.4g} at {where.get(corner, corner)} misses "
+                             f"{row.target(corner in crossings)}", row.row)
     constraints["stability"] = 0.0 if trial.stability == "stable" else 1.0
     trial.constraints = constraints
 
 
-def unjudged(trial: Trial, rows: list[Limit]):
-    """The constraint vector of a trial stopped before simulation."""
+def unjudged(trial: Trial, inputs: Inputs, rows: list[Limit]):
+    """The constraint vector of a trial stopped before simulation, from the model's corners."""
+    crossings = crossing_names(inputs.spec)
     values = {}
     for row in rows:
-        try:
-            corner, value = model_value(trial, row)
-            values[row.row] = -row.margin(value) / row.scale
-        except SearchError:
-            values[row.row] = 1.0
-    values["saturation"] = 1.0
-    if trial.prediction is not None:
-        found = [min(op.vds - op.vdsat for name, op in c.ops.items() if name != "XM8")
-                 for c in trial.prediction.corners.values() if c.ops]
-        if len(found) == len(trial.prediction.corners):
-            values["saturation"] = -min(found) * 1e3 / SATURATION_SCALE_MV
+        found = "no model prediction"
+        if trial.prediction is not None:
+            found = assess(row, model_values(trial, row, list(trial.prediction.corners), crossings)[0],
+                           crossings)
+        values[row.row] = 1.0 if isinstance(found, str) else -found[2] / row.scale
     values["stability"] = 0.0 if trial.stability == "stable" else 1.0
     trial.constraints = values
 
@@ -395,7 +561,7 @@ _MODEL_INPUTS = None
 
 
 def _model_in_worker(trial: Trial) -> Trial:
-    model_step(trial, _MODEL_INPUTS, limits(_MODEL_INPUTS.spec))
+    model_step(trial, _MODEL_INPUTS, rules(_MODEL_INPUTS.spec))
     return trial
 
 
@@ -407,7 +573,7 @@ def model_workers(inputs: Inputs, jobs: int):
         yield None
         return
     # load every table first, so the workers inherit them instead of each reading its own
-    for corner in inputs.spec.corners:
+    for corner in inputs.spec.judged:
         for kind in (two_stage.NMOS, two_stage.PMOS):
             inputs.tables.table(kind, corner.process, corner.temp_c)
     _MODEL_INPUTS = inputs
@@ -419,7 +585,8 @@ def model_workers(inputs: Inputs, jobs: int):
         _MODEL_INPUTS = None
 
 
-def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit], workers=None):
+def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit], workers=None,
+             folder=None):
     """Model, Routh check and ngspice for one batch; the runs of every trial go out together."""
     if workers is None:
         for trial in trials:
@@ -428,9 +595,9 @@ def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit],
         trials[:] = list(workers.map(_model_in_worker, trials))
     runs = []
     for trial in trials:
-        if trial.feasible:
+        if trial.sizing is not None and (trial.feasible or trial.everywhere):
             try:
-                runs += runs_of(trial, inputs)
+                runs += runs_of(trial, inputs, folder(trial) if folder else None)
             except (NgspiceError, OSError) as error:
                 trial.infeasible(f"bench: {error}", "runs")
     outcomes = pool.run(runs)
@@ -439,7 +606,7 @@ def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit],
         if mine:
             judge(trial, mine, inputs, rows)
         else:
-            unjudged(trial, rows)
+            unjudged(trial, inputs, rows)
 
 
 # the study
@@ -451,10 +618,14 @@ def digest(*parts: bytes) -> str:
     return h.hexdigest()[:12]
 
 
-def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int) -> str:
-    """The cell, the budget and a hash of the spec as read, the table headers, the model and the benches."""
+def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int,
+               start: dict | None = None) -> str:
+    """The cell, the budget and a hash of the spec as read, the table headers, the model, the
+    benches and the design the search begins with."""
     source = Path(__file__).resolve().parents[1]
     parts = [spec.canonical().encode()]
+    if start is not None:
+        parts.append(json.dumps(start, sort_keys=True).encode())
     for path in sorted(Path(tables_folder).glob("sg13_lv_*.npz")):
         with np.load(path, allow_pickle=False) as data:
             parts.append(str(data["header"]).encode())
@@ -491,13 +662,15 @@ def complete(study) -> list:
 def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=None) -> dict:
     """Ask and tell in the spec's batches until the study holds trials complete trials.
 
-    start, the variables of a design to try first, is taken only by a study with no trial yet.
+    start, the variables of a design to try first, is taken only by a study with no trial yet,
+    and is simulated at every judged corner whatever the model says.
     """
     spec = inputs.spec
-    rows = limits(spec)
+    rows = rules(spec)
     study = open_study(inputs, name, spec.search.seed)
     space = distributions(spec)
-    if start is not None and not study.get_trials(deepcopy=False):
+    first = start is not None and not study.get_trials(deepcopy=False)
+    if first:
         study.enqueue_trial(start)
     done = len(complete(study))
     if done:
@@ -507,6 +680,8 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
             batch = min(spec.search.batch, trials - done)
             asked = [study.ask(space) for _ in range(batch)]
             batch_trials = [Trial(t.number, dict(t.params)) for t in asked]
+            if first:
+                batch_trials[0].everywhere, first = True, False
             evaluate(batch_trials, inputs, pool, rows, workers)
             for asked_trial, trial in zip(asked, batch_trials):
                 record(asked_trial, trial)
@@ -528,6 +703,7 @@ def record(asked, trial: Trial):
     asked.set_user_attr("misses", trial.misses)
     asked.set_user_attr("margins", trial.margins)
     asked.set_user_attr("figures", trial.figures)
+    asked.set_user_attr("simulated", trial.simulated)
     if trial.prediction is not None:
         asked.set_user_attr("area", trial.prediction.area)
 
@@ -582,6 +758,7 @@ class Candidate:
     box_wh: tuple = ()
     offset: dict = field(default_factory=dict)   # corner -> vos statistics
     reason: str = ""
+    trial: Trial | None = None                   # judged by ngspice at every judged corner
 
 
 def least_box(candidates: list[Candidate]) -> Candidate | None:
@@ -647,30 +824,44 @@ def lay_out(candidate: Candidate, root: Path, folder: Path, area_limit: float):
         candidate.reason = f"measured box {candidate.box:.0f} um2 is over {area_limit:g} um2"
 
 
-def pick(study, inputs: Inputs, pool: Pool, root: Path, count: int = CANDIDATES, log=print):
-    """Lay out and simulate the offset of the best few; keep the least measured box."""
+def pick(study, inputs: Inputs, pool: Pool, root: Path, count: int = CANDIDATES, log=print,
+         include=()):
+    """Simulate the best few at every judged corner, lay them out and simulate their offset;
+    keep the least measured box. include names trials that are candidates whatever their rank."""
     rows = {r.row: r for r in limits(inputs.spec)}
     samples = inputs.spec.row("offset_3sigma").samples or 40
     corners = [c.name for c in inputs.spec.corners]
+    before = pool.count
+    frozens = ranked(complete(study))
+    chosen = frozens[:count] + [t for t in frozens[count:] if t.number in include]
     candidates = []
-    for frozen in ranked(complete(study))[:count]:
+    for frozen in chosen:
         folder = inputs.out / "candidates" / f"{frozen.number:04d}"
+        trial = Trial(frozen.number, dict(frozen.params), everywhere=True)
         sizing = two_stage.size(design_vars(frozen.params), inputs.tables, inputs.passives,
                                 inputs.cond, inputs.design_corner)
         netlist, bias = write_design(sizing, folder, f"trial {frozen.number} of {inputs.out.name}")
-        candidates.append(Candidate(frozen.number, frozen.value, netlist, bias))
-    runs = [r for c in candidates for r in offset_runs(c, inputs, inputs.out / "candidates" /
-                                                      f"{c.number:04d}", samples)]
+        candidates.append(Candidate(frozen.number, frozen.value, netlist, bias, trial=trial))
+    # every judged corner, crossings the trials left to the model included
+    evaluate([c.trial for c in candidates], inputs, pool, rules(inputs.spec),
+             folder=lambda trial: inputs.out / "candidates" / f"{trial.number:04d}" / "corners")
+    for candidate in candidates:
+        if not candidate.trial.feasible:
+            candidate.reason = f"at every judged corner: {candidate.trial.reason}"
+    good = [c for c in candidates if not c.reason]
+    runs = [r for c in good for r in offset_runs(c, inputs, inputs.out / "candidates" /
+                                                 f"{c.number:04d}", samples)]
     outcomes = pool.run(runs)
     for candidate in candidates:
-        judge_offset(candidate, [o for o in outcomes if o.key[0] == candidate.number],
-                     rows["offset_3sigma"], corners)
-        lay_out(candidate, root, inputs.out / "candidates" / f"{candidate.number:04d}",
-                rows["area"].limit)
+        if candidate in good:
+            judge_offset(candidate, [o for o in outcomes if o.key[0] == candidate.number],
+                         rows["offset_3sigma"], corners)
+            lay_out(candidate, root, inputs.out / "candidates" / f"{candidate.number:04d}",
+                    rows["area"].limit)
         box = f"{candidate.box:.0f} um2" if candidate.box is not None else "none"
         log(f"size: candidate trial {candidate.number}: box estimate {candidate.estimate:.0f} um2, "
             f"measured {box}" + (f", dropped: {candidate.reason}" if candidate.reason else ""))
-    return candidates, least_box(candidates), len(runs)
+    return candidates, least_box(candidates), pool.count - before
 
 
 # what make size writes
@@ -679,7 +870,7 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
                 runs: int) -> dict:
     frozen = next(t for t in complete(study) if t.number == kept.number)
     rows = limits(inputs.spec)
-    margins = dict(frozen.user_attrs["margins"])
+    margins = dict(kept.trial.margins)
     offset_corner, offset = worst({c: s["vos_mv"] for c, s in kept.offset.items()}, "max")
     offset_row = next(r for r in rows if r.row == "offset_3sigma")
     margins["offset_3sigma"] = {"corner": offset_corner, "value": offset,
@@ -689,7 +880,7 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
     margins["area"] = {"corner": "layout", "value": kept.box, "margin": area_row.margin(kept.box, False),
                        "guarded_margin": area_row.margin(frozen.value), "by": "layout box",
                        "box_estimate": frozen.value}
-    figures = {c: dict(f) for c, f in frozen.user_attrs["figures"].items()}
+    figures = {c: dict(f) for c, f in kept.trial.figures.items()}
     for corner, stats in kept.offset.items():
         figures.setdefault(corner, {})["offset"] = stats
     return {
@@ -717,6 +908,8 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "bias_sha256": hashlib.sha256(kept.bias.read_bytes()).hexdigest(),
         "conditions_sha256": hashlib.sha256(inputs.conditions.read_bytes()).hexdigest(),
         "space": {k: list(v) for k, v in inputs.space.items()},
+        "judged_corners": [c.name for c in inputs.spec.judged],
+        "simulated_each_trial": [c.name for c in inputs.spec.simulated],
     }
 
 
@@ -736,7 +929,7 @@ def write_result(inputs: Inputs, name: str, trials: int, study, kept: Candidate,
 
     netlist.write_text(f"* two_stage: {run}\n" + body(kept.netlist))
     bias.write_text(f"* bias current of two_stage: {run}\n" + body(kept.bias))
-    kept = Candidate(kept.number, kept.estimate, netlist, bias, kept.box, kept.box_wh, kept.offset)
+    kept = dataclasses.replace(kept, netlist=netlist, bias=bias)
     data = sizing_json(inputs, name, trials, study, kept, candidates, runs)
     path = inputs.out / "sizing.json"
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

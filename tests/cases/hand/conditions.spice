@@ -1,5 +1,5 @@
 * operating conditions of two_stage: written by cutline from its spec
 .param cload_pf=2
 .param vcm_v=0.6
-.param step_lo_v=0.5
-.param step_hi_v=0.7
+.param step_lo_v=0.6
+.param step_hi_v=0.75

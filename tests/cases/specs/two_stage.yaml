@@ -1,10 +1,10 @@
-# The default two_stage spec with one corner added (1.08 V, ss, -40 C), which the locked limits lack.
-# make must stop before the search and name the corner.
+# The default two_stage spec with one corner added (1.08 V, ss, -40 C), which the locked limits lack,
+# and no search centre (its defaults). make must stop before the search and name the corner.
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench
 vcm_v: 0.6                # V, input common mode of the benches
-slew_step_v: [0.5, 0.7]   # V, slew bench steps from the first to the second and back
+slew_step_v: [0.6, 0.75]  # V, slew bench steps from the first to the second and back
 
 # Binding rows gate sign-off: each holds at every corner, on the extracted layout.
 binding:

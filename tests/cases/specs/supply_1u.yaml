@@ -1,4 +1,4 @@
-# The default two_stage spec with a 3 uA supply-current row, under the space's floor.
+# The default two_stage spec with a 1.5 uA supply-current row, under the space's floor.
 topology: two_stage
 supply_v: 1.2             # V
 load_pf: 2                # pF on the output, every bench
@@ -10,7 +10,7 @@ binding:
   dc_gain:        {figure: loop.dc_gain_db,    min: 60,   unit: dB}
   ugf:            {figure: loop.ugf_mhz,       min: 20,   unit: MHz}
   phase_margin:   {figure: loop.pm_deg,        min: 55,   unit: deg}
-  supply_current: {figure: supply.idd_ua,      max: 3,    unit: uA}       # bias current included
+  supply_current: {figure: supply.idd_ua,      max: 1.5,  unit: uA}       # bias current included
   offset_3sigma:  {figure: offset.vos_mv,      max: 10,   unit: mV,       # 3 sigma about the mean
                    samples: 40, statistic: 3sigma}                        # fixed seeds, every corner
   area:           {figure: two_stage.area_um2, max: 3000, unit: um2}      # layout bounding box

@@ -2,7 +2,9 @@
 
 Sizes least-area op-amps on IHP SG13G2 (kit ihp-sg13g2, 1.2 V CMOS) from a specification
 file, lays them out from the kit's PCells, and signs them off with `signoff`. Python 3.11.
-The committed two_stage design was sized by the tool's own search (doc/search.md).
+The committed two_stage design was sized by the tool's own search, begun from a design that a
+model-only search outside the project's code found (doc/search.md, search:start_design in
+signoff/pending).
 
 ## Two commands
 
@@ -53,18 +55,24 @@ Routh conditions, as sympy prints them, to build/conditions.txt. The search call
 
 `make size JOBS=N` runs the least-area search of doc/search.md: Optuna's TPE sampler over the
 two_stage model's design variables, the model and the Routh check before any simulation, then
-the op, supply and loop benches at the spec's corners for each trial the model passes, in
-batches of the spec's size. The bias current, Cc and the length caps are drawn from the spec's
-supply-current row, load and gain row. Before the first trial the model probes 38 designs of
+the op, supply and loop benches at the spec's seven corners and eight of its crossings for each
+trial the model passes, in batches of the spec's size. Every trial is judged at the spec's
+corners and its 28 crossings (process against passives, skewed processes, 1.08 V and 1.32 V)
+for the binding rows and the spec's design centre: 50 mV of VDS over VDSsat for every device
+but the bias diode at the common mode and both ends of the slew step, and 10 dB of gain margin,
+each with its guard band. Trial 0 is the committed design (`START=FILE` names another), simulated
+at all 35 corners. The bias current, Cc and the length caps are drawn from the spec's
+supply-current row, load and gain row. Before the first trial the model probes 39 designs of
 that space, and a spec whose corners the tables do not cover, or whose rows no probe reaches,
 is refused with the row and the best figure found. The best three feasible trials by the
 model's box estimate get the offset bench over 40 mismatch samples at every corner and are
 laid out, and the least measured box is kept. It writes build/size/STUDY/ (STUDY is the cell,
-the trial budget and a hash of the spec as read, the tables, the model and the benches) with
-two_stage.spice, bias.spice, conditions.spice and sizing.json. When no design is feasible it
-exits 1 and names what stopped most trials and the closest trial with each of its misses. The
-default spec takes about 7 minutes and 2,600 ngspice runs on 8 cores (1000 trials). `make
-adopt` checks sizing.json against the three files and the spec, and copies the four into
+the trial budget and a hash of the spec as read, the tables, the model, the benches and the
+design begun from) with two_stage.spice, bias.spice, conditions.spice and sizing.json. When no
+design is feasible it exits 1 and names what stopped most trials and the closest trial with
+each of its misses. The re-size of the default spec took 1043 s and 7,335 ngspice runs on 8
+cores (2000 trials, study two_stage-t2000-16311e8e54e1). `make adopt`
+checks sizing.json against the three files and the spec, and copies the four into
 designs/two_stage/. It is the only rule that writes designs/.
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
 `scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted
@@ -97,8 +105,8 @@ its own.
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool and adopt, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode and slew step, both read by every bench; sizing.json, the search's record of it |
-| signoff/ | two_stage.toml (sign-off set-up), *.limits.toml (locked copies, never edited), pending, crossings/two_stage.toml (the corner crossings, run outside CI with `signoff sim`) |
+| signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with the project's own specs in tests/cases/specs/ (buf_5p.yaml, a 5 pF buffer, and amp_lp.yaml, a 0.5 pF, 30 uA amplifier); tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, run outside CI), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

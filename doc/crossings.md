@@ -3,11 +3,96 @@
 two_stage is the Miller-compensated two-stage op-amp of designs/two_stage/two_stage.spice. Its
 specification (signoff/two_stage.limits.toml) holds it at seven corners at 1.2 V, in which the
 slow process takes the slow resistor and MIM corners and the fast process the fast ones. The
-ranges of the specification also allow the crossings of process and passives below. We ran the
-loop, supply and offset testbenches once at each of them with `signoff sim`, outside CI, on the
-extracted layout (Magic, rc parasitics).
+ranges of the specification also allow the crossings below, and the search judges every trial
+at them as its design centre (doc/search.md).
 
-## Runs
+## The crossings in the sign-off
+
+signoff/two_stage.toml adds the spec's 28 crossings (search.centre.crossings in
+specs/two_stage.yaml) as its own corners beside the seven locked ones, so `signoff run
+signoff/two_stage.toml` (`make signoff`, and every CI pass) runs the loop, supply and headroom
+benches on the extracted layout (Magic, rc parasitics) at all 35. The offset row names its seven
+corners in the locked limits and runs there only. The configuration signoff/crossings/two_stage.toml
+of the earlier runs below is removed; those runs were made at the commits they name.
+
+| crossing | process | res and cap | temperature | supply |
+|---|---|---|---|---|
+| ss_bcs_m40, ss_bcs_125 | ss | bcs | -40 C, 125 C | 1.2 V |
+| ff_wcs_m40, ff_wcs_125 | ff | wcs | -40 C, 125 C | 1.2 V |
+| sf_m40, sf_125, fs_m40, fs_125 | sf, fs | typ | -40 C, 125 C | 1.2 V |
+| sf_wcs_*, fs_wcs_*, sf_bcs_*, fs_bcs_* | sf, fs | wcs, bcs | -40 C, 125 C | 1.2 V |
+| tt_*_1v08, ss_*_1v08, ff_*_1v08 | tt, ss, ff | as the process | -40 C, 125 C | 1.08 V |
+| tt_*_1v32, ss_*_1v32, ff_*_1v32 | tt, ss, ff | as the process | -40 C, 125 C | 1.32 V |
+
+## The design-centre design at every corner and crossing
+
+The design adopted from study two_stage-t2000-16311e8e54e1 (trial 1627, doc/search.md), after
+`make layout`, by `signoff run signoff/two_stage.toml` on the code of this change, which ended
+SIGNOFF PASS. Each cell is the extracted figure, with the search's schematic figure
+(designs/two_stage/sizing.json) in brackets. The headroom is the least VDS - VDSsat over M1 to
+M7 and over the three inputs (cm 0.6 V, lo 0.6 V, hi 0.75 V), with the device and input that
+set it. Figures are from build/signoff/two_stage/spec/values.csv and the headroom bench's
+command.log at each corner.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) | least headroom (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 63.95 (63.97) | 35.28 (35.28) | 74.29 (75.19) | 14.91 (14.78) | 96.69 (96.74) | 123.58 M5 cm (124.48) |
+| tt_m40 | 64.97 (64.98) | 52.37 (52.43) | 65.37 (66.65) | 12.65 (12.54) | 96.85 (96.91) | 128.48 M5 cm (129.37) |
+| tt_125 | 62.58 (62.59) | 23.02 (23.13) | 76.22 (76.81) | 17.38 (17.23) | 96.56 (96.60) | 116.12 M5 cm (117.04) |
+| ss_m40 | 64.86 (64.87) | 56.83 (57.47) | 62.27 (63.42) | 11.80 (11.63) | 95.88 (95.94) | 91.66 M5 cm (92.53) |
+| ss_125 | 62.43 (62.45) | 22.70 (22.79) | 81.61 (82.41) | 16.60 (16.38) | 95.82 (95.86) | 78.21 M5 cm (79.11) |
+| ff_m40 | 65.13 (65.14) | 49.04 (48.88) | 65.00 (65.95) | 13.50 (13.47) | 97.84 (97.90) | 163.99 M5 cm (164.89) |
+| ff_125 | 62.66 (62.66) | 23.75 (23.90) | 70.05 (70.47) | 18.16 (18.06) | 97.31 (97.35) | 101.01 M3 cm (101.02) |
+| ss_bcs_m40 | 64.86 (64.87) | 46.29 (46.32) | 67.67 (68.68) | 13.83 (13.74) | 95.88 (95.94) | 91.66 M5 cm (92.53) |
+| ss_bcs_125 | 62.43 (62.45) | 22.70 (22.90) | 70.69 (71.23) | 18.48 (18.32) | 95.82 (95.86) | 78.21 M5 cm (79.11) |
+| ff_wcs_m40 | 65.13 (65.14) | 59.89 (60.31) | 58.03 (59.07) | 11.48 (11.36) | 97.84 (97.90) | 163.99 M5 cm (164.89) |
+| ff_wcs_125 | 62.66 (62.66) | 24.09 (24.12) | 80.66 (81.36) | 16.28 (16.12) | 97.31 (97.35) | 101.01 M3 cm (101.02) |
+| sf_m40 | 65.24 (65.25) | 51.29 (51.27) | 66.14 (67.39) | 12.82 (12.71) | 96.36 (96.42) | 111.12 M5 cm (111.99) |
+| sf_125 | 62.75 (62.76) | 22.69 (22.79) | 76.33 (76.89) | 17.52 (17.35) | 96.19 (96.23) | 98.67 M5 cm (99.57) |
+| fs_m40 | 64.72 (64.73) | 53.60 (53.76) | 64.47 (65.76) | 12.45 (12.34) | 97.33 (97.40) | 145.16 M5 cm (146.05) |
+| fs_125 | 62.39 (62.41) | 23.38 (23.50) | 76.09 (76.72) | 17.24 (17.09) | 96.92 (96.96) | 132.77 M5 cm (133.69) |
+| sf_wcs_m40 | 65.24 (65.25) | 57.08 (57.48) | 61.28 (62.42) | 11.84 (11.69) | 96.36 (96.42) | 111.12 M5 cm (111.99) |
+| sf_wcs_125 | 62.75 (62.76) | 22.97 (23.02) | 81.34 (82.03) | 16.59 (16.39) | 96.19 (96.23) | 98.67 M5 cm (99.57) |
+| fs_wcs_m40 | 64.72 (64.73) | 59.50 (60.16) | 59.11 (60.16) | 11.47 (11.32) | 97.33 (97.40) | 145.16 M5 cm (146.05) |
+| fs_wcs_125 | 62.39 (62.41) | 23.77 (23.85) | 80.98 (81.77) | 16.31 (16.12) | 96.92 (96.96) | 132.77 M5 cm (133.69) |
+| sf_bcs_m40 | 65.24 (65.25) | 46.63 (46.52) | 66.84 (67.76) | 13.86 (13.80) | 96.36 (96.42) | 111.12 M5 cm (111.99) |
+| sf_bcs_125 | 62.75 (62.76) | 22.90 (23.07) | 70.48 (70.93) | 18.47 (18.33) | 96.19 (96.23) | 98.67 M5 cm (99.57) |
+| fs_bcs_m40 | 64.72 (64.73) | 48.57 (48.56) | 65.89 (66.91) | 13.49 (13.43) | 97.33 (97.40) | 145.16 M5 cm (146.05) |
+| fs_bcs_125 | 62.39 (62.41) | 23.52 (23.71) | 70.28 (70.79) | 18.19 (18.07) | 96.92 (96.96) | 132.77 M5 cm (133.69) |
+| tt_m40_1v08 | 63.03 (63.04) | 51.22 (51.17) | 65.74 (67.03) | 12.63 (12.53) | 96.84 (96.90) | 114.24 M2 hi (114.55) |
+| tt_125_1v08 | 60.86 (60.88) | 22.83 (22.93) | 76.07 (76.63) | 17.36 (17.20) | 96.54 (96.58) | 72.73 M2 hi (73.05) |
+| ss_m40_1v08 | 62.89 (62.91) | 55.58 (56.04) | 62.90 (64.14) | 11.79 (11.63) | 95.86 (95.92) | 88.67 M5 cm (89.53) |
+| ss_125_1v08 | 60.68 (60.70) | 22.50 (22.57) | 81.46 (82.21) | 16.57 (16.36) | 95.81 (95.85) | 60.56 M2 hi (60.87) |
+| ff_m40_1v08 | 63.21 (63.23) | 48.06 (47.82) | 65.13 (66.05) | 13.47 (13.44) | 97.82 (97.89) | 126.98 M2 hi (127.30) |
+| ff_125_1v08 | 60.99 (61.00) | 23.56 (23.69) | 69.91 (70.30) | 18.13 (18.02) | 97.29 (97.34) | 88.46 M2 hi (88.78) |
+| tt_m40_1v32 | 66.58 (66.60) | 53.40 (53.59) | 65.01 (66.27) | 12.67 (12.55) | 96.86 (96.93) | 131.05 M5 cm (131.93) |
+| tt_125_1v32 | 63.99 (64.00) | 23.18 (23.32) | 76.37 (76.99) | 17.42 (17.26) | 96.57 (96.61) | 119.61 M5 cm (120.52) |
+| ss_m40_1v32 | 66.50 (66.52) | 57.97 (58.75) | 61.70 (62.78) | 11.82 (11.62) | 95.89 (95.95) | 94.29 M5 cm (95.16) |
+| ss_125_1v32 | 63.87 (63.89) | 22.87 (22.98) | 81.77 (82.59) | 16.63 (16.40) | 95.84 (95.88) | 81.79 M5 cm (82.68) |
+| ff_m40_1v32 | 66.71 (66.72) | 49.95 (49.88) | 64.89 (65.86) | 13.54 (13.49) | 97.85 (97.91) | 166.48 M5 cm (167.38) |
+| ff_125_1v32 | 64.01 (64.01) | 23.91 (24.08) | 70.20 (70.63) | 18.21 (18.11) | 97.32 (97.36) | 101.04 M3 cm (101.05) |
+
+| row | limit | worst extracted | corner | guard band there | margin past it |
+|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 60.68 dB | ss_125_1v08 | 0.5 dB | 0.18 dB |
+| ugf | at least 20 MHz | 22.50 MHz | ss_125_1v08 | 1 MHz | 1.50 MHz (0.70 MHz at ss_125, band 2) |
+| phase_margin | at least 55 deg | 58.03 deg | ff_wcs_m40 | 2.5 deg | 0.53 deg |
+| supply_current | at most 150 uA | 97.85 uA | ff_m40_1v32 | 5 uA | 47.15 uA |
+| gain_margin (centre) | at least 10 dB | 11.47 dB | fs_wcs_m40 | 1 dB | 0.47 dB |
+| headroom (centre) | at least 50 mV | 60.56 mV, M2 at 0.75 V | ss_125_1v08 | 5 mV | 5.56 mV |
+
+Every row and both design-centre rules are met at all 35 corners after extraction. The design
+it replaces (trial 983 of study two_stage-t1000-162896c71a6d) missed phase margin at ff_wcs_m40
+(53.90 deg), DC gain at 1.08 V (59.54 dB at ss_125), gain margin at the cold corners (7.87 dB at
+ss_m40) and kept 5.3 mV of tail headroom at ss_125 (sections below and doc/search.md).
+
+## Earlier runs
+
+These runs used signoff/crossings/two_stage.toml at the commits they name, on designs since
+replaced. The pending rows they name (crossings:two_stage:ff_wcs_m40, crossings:two_stage:vdd_1v08)
+were removed when the design-centre design above met them.
+
+### Runs
 
 The runs were made in a clone of main at commit 3bc53cc, after `make venv` and `make layout`.
 The configuration signoff/crossings/two_stage.toml includes the locked limits unchanged and adds
@@ -44,7 +129,7 @@ Each run leaves spec/table.md, spec/values.csv and the deck and log of every sim
 `--out` folder (build/signoff/crossings/loop_supply/spec/ and build/signoff/crossings/offset/spec/).
 These folders are build output and are not committed.
 
-## Re-sized design at 1.2 V and at 1.08 V
+### Re-sized design at 1.2 V and at 1.08 V
 
 The design adopted from study two_stage-t1000-162896c71a6d (doc/search.md) was run at commit
 c5b529d's code with the adopted files in place, after `make layout`, with the loop and supply
@@ -92,7 +177,7 @@ DC gain falls under 60 dB at the three 125 C corners (59.54 dB at ss_125, the wo
 for the designs before. UGF, phase margin and supply current are met. This stays listed as
 crossings:two_stage:vdd_1v08.
 
-## Searched design at 1.2 V
+### Searched design at 1.2 V
 
 The design that `make size` sized before it (study two_stage-t300-5df26a7a08c5) was run with the same
 three commands at commit 884a1d9, after `make layout`, with `-j 3` in place of `-j 4`. Figures
@@ -133,7 +218,7 @@ extraction, so no row of the specification fails. The search judged the seven sp
 only and left the phase margin 0.72 deg above its guard band there, which this crossing
 spends. The miss is listed in signoff/pending as crossings:two_stage:ff_wcs_m40.
 
-### Searched design at 1.08 V
+#### Searched design at 1.08 V
 
 The fourth command, at 1.08 V on the seven specified corners:
 
@@ -151,7 +236,7 @@ DC gain falls under 60 dB at ff_125 (59.75 dB) and keeps 0.01 dB at tt_125 and 0
 ss_125. UGF, phase margin and supply current are met. This is outside the specification and is
 listed under crossings:two_stage:vdd_1v08.
 
-## Hand sizing at 1.2 V
+### Hand sizing at 1.2 V
 
 The hand sizing (tests/cases/hand/) was run at commit 3bc53cc with the commands above.
 
@@ -193,7 +278,7 @@ passives (a larger Cc) give the lowest UGF, 21.32 MHz at sf_wcs_125. The fast pa
 lowest phase margin at both temperatures, and the worst is 58.89 deg at fs_bcs_m40. The offset mean is the systematic part (about +0.8 mV at -40 C and +1.9 mV at 125 C),
 and sigma stays near 1 mV at every crossing.
 
-## Hand sizing outside the specification: 1.08 V
+### Hand sizing outside the specification: 1.08 V
 
 The specification is 1.2 V only. We also ran the seven specified corners at 1.08 V, with the loop
 and supply testbenches, by setting the supply on the command line:

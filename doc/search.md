@@ -13,16 +13,16 @@ from the spec, so a buffer for 5 pF and an amplifier of 30 uA each get a space o
 
 | variable | range | step | default spec |
 |---|---|---|---|
-| ibias_ua | B/48 to B/6, never under 0.5 uA, where B is the supply-current limit less its guard band | 1, 2 or 5 x 10^k, 80 steps or more | 3 to 23.2 uA, 0.2 |
+| ibias_ua | B/32, never under 0.5 uA, to B/4, where B is the supply-current limit less its guard band | 1, 2 or 5 x 10^k, 80 steps or more | 4.4 to 35 uA, 0.2 |
 | ratio_tail (M5/M8 fingers) | 1 to 6 | 1 | |
-| ratio_second (M7/M8 fingers) | 4 to 16 | 1 | |
+| ratio_second (M7/M8 fingers) | 2 to 16 | 1 | |
 | cc_pf | 0.15 to 0.6 times the load | as ibias_ua | 0.3 to 1.2 pF, 0.01 |
-| rz_gm6 (Rz x gm6 at tt_27) | 1 to 12 | 0.1 | |
-| gm_id, pair / mirror / second / bias | 10-20 / 6-14 / 8-18 / 6-14 S/A | 0.1 | |
+| rz_gm6 (Rz x gm6 at tt_27) | 1 to 20 | 0.1 | |
+| gm_id, pair / mirror / second / bias | 10-20 / 6-22 / 8-22 / 6-20 S/A | 0.1 | |
 | l_um, pair / mirror / second / bias | from 1 / 0.5 / 0.3 / 1 um to 5 / 3 / 1.5 / 5 um times k, at most 8 um | 0.01 | k = 1 |
-| finger_um, each group | 1 to 8 um | 0.5 | |
+| finger_um, each group | 4 to 8 um | 0.5 | |
 
-The top of the bias range spends the whole guarded budget at the least mirror ratios (1 + 1 + 4
+The top of the bias range spends the whole guarded budget at the least mirror ratios (1 + 1 + 2
 times the bias current). The length factor is k = 10^((G - 61)/40) for a guarded gain row of G
 dB above 61 dB, since each of the two gain stages gains about in proportion to L, and it is 1 for
 the default. A 67 dB row (66 dB and 1 dB of guard band) gets k = 1.41, so the second stage may
@@ -39,56 +39,112 @@ problem:
 
 * every corner must have its tables, at a supply no higher than the sweep's 1.4 V;
 * the supply-current budget must leave a bias current of 0.5 uA at the least ratios;
-* the model sizes and predicts 38 designs of the space, six at its edges (least current,
-  longest, fastest, steadiest, quietest, smallest) and 32 drawn from the spec's seed, and the
-  best worst-corner figure of every binding row over them must meet the row's guarded limit.
+* the model sizes and predicts 39 designs of the space at all 35 judged corners, seven at its
+  edges (least current, longest, fastest, steadiest, quietest, smallest, most headroom) and 32
+  drawn from the spec's seed, and the best worst-corner figure of every binding row and of the
+  headroom and gain margin over them must meet its guarded limit, with the model's offsets
+  (section "The model against the loop bench").
 
-The probe takes about 6 s on 8 jobs. It is a necessary condition only, because each row's best
+The probe is a necessary condition only, because each row's best
 may come from a different design, but it turns a search of many minutes into a refusal that
 names the row. For the default spec it prints
 
 ```
-size: the model's best over 38 designs of the space: dc_gain 66.28 (>= 61), ugf 70.89 (>= 22), phase_margin 105.7 (>= 58), supply_current 18.81 (<= 140), offset_3sigma 1.728 (<= 9), area 669.3 (<= 2700)
+size: the model's best over 39 designs of the space: dc_gain 66.28 (>= 61), ugf 78.3 (>= 22), phase_margin 82.43 (>= 58), supply_current 18.73 (<= 140), offset_3sigma 1.147 (<= 9), area 749.7 (<= 2700), headroom 117.8 (>= 55), gain_margin 21.28 (>= 11)
 ```
 
-and a 90 dB gain row is refused with "dc_gain: the model's best over 38 designs of the space is
+and a 90 dB gain row is refused with "dc_gain: the model's best over 39 designs of the space is
 66.28 ... which misses 91". The reader itself refuses a guard band that leaves no room under a
 max row (10 uA on a 10 uA row), a nominal supply that no corner runs at, and a common mode or
 slew step at or over any corner's supply.
 
 ## How a trial is judged
 
+The spec's search.centre holds the design centre: the headroom and gain margin that every trial
+must keep, their guard bands, and the crossings, the corners outside the specification's seven
+at which the same rules are judged. check-spec never reads it, so the locked limits stay as they
+are (design review DR20). The judged corners are the spec's seven and its 28 crossings: ss with
+the bcs passives and ff with the wcs passives at -40 and 125 C, sf and fs with typ, wcs and bcs
+passives at -40 and 125 C, and tt, ss and ff at 1.08 V and 1.32 V at -40 and 125 C.
+
 Every trial goes through these steps. The first miss is the trial's reason, and every miss of
 the step that stopped it is kept beside it:
 
 1. The model sizes the devices at the design corner (tt, 27 C, the nominal supply) and predicts
-   every corner at that corner's own supply, load and common mode. An exception of the model or
-   of the lookup (a gm/ID past the table's edge, or a starved device whose VDS falls under the
-   tables' 0.1 V) ends the trial here.
+   the spec's corners at each corner's own supply, load and common mode. An exception of the
+   model or of the lookup (a gm/ID past the table's edge, or a starved device whose VDS falls
+   under the tables' 0.1 V) ends the trial here.
 2. The Routh check (`cutline.stability.check.sizing`) runs at every corner. Unstable or
    undecided at any corner ends the trial, and nothing is simulated.
-3. The model's worst corner of each binding row is compared with the row's limit tightened by
-   its guard band. Offset and area have no bench in a trial, so the model decides them (the
-   offset as |systematic| + 3 sigma by Pelgrom, the area as the box estimate). Gain, UGF, phase
-   margin and supply current are screened the same way, which saves the runs of designs the
-   model calls short. The model is within 0.12 dB on gain, 1.2 deg on phase margin and 1 % on
-   supply current of ngspice, and reads UGF 2 to 6 % low (doc/model-fidelity.md).
-4. The op, supply and loop benches run at the spec's corners (21 runs for 7 corners, one thread
-   each, in build/size/STUDY/runs/TRIAL/CORNER/BENCH/), with the trial's netlist and bias.spice
-   and the study's conditions.spice swapped in, and each corner's sections, temperature and
-   supply written into the deck. A run that fails, does not converge or prints no figure makes
-   the trial infeasible.
-5. The simulated worst corner of each row must meet its guarded limit, and every device but
-   the bias diode must have VDS above VDSsat at every corner (op bench).
+3. The model's worst corner of each rule is compared with its limit tightened by its guard band:
+   the binding rows, the headroom (VDS - VDSsat of M1 to M7 at the common mode and at both ends
+   of the slew step) and the gain margin. Offset and area have no bench in a trial, so the model
+   decides them (the offset as |systematic| + 3 sigma by Pelgrom, the area as the box estimate).
+   The others are screened the same way, which saves the runs of designs the model calls short.
+   Every trial that the model sized and the Routh check passed is predicted at the crossings
+   too, whatever it missed at the spec's corners, and screened there with the crossings' guard
+   bands. Wherever the search reads the model's phase margin, gain margin or UGF, it adds the
+   model's offset against the loop bench (section "The model against the loop bench").
+4. The op, supply and loop benches run at the spec's seven corners and at the eight crossings
+   named in search.centre.simulated (45 runs, one thread each, in
+   build/size/STUDY/runs/TRIAL/CORNER/BENCH/), with the trial's netlist and bias.spice and the
+   study's conditions.spice swapped in, and each corner's sections, temperature and supply
+   written into the deck. The op bench holds three copies of the buffer, with the input at the
+   common mode and at each end of the slew step, and prints each device's VDS - VDSsat at each.
+   A run that fails, does not converge or prints no figure makes the trial infeasible, and so
+   does a loop run that prints no gain margin.
+5. The worst of each rule over the judged corners must meet its guarded limit, each corner with
+   its own guard band: a simulated corner by its bench, a crossing that was not simulated by the
+   model. A trial whose only miss is at a crossing is infeasible.
 
-| row | judged by | limit | guard band | guarded |
+| rule | judged by | limit | guard band, spec corners | guard band, crossings |
 |---|---|---|---|---|
-| dc_gain | loop.dc_gain_db | >= 60 dB | 1 dB | 61 dB |
-| ugf | loop.ugf_mhz | >= 20 MHz | 2 MHz | 22 MHz |
-| phase_margin | loop.pm_deg | >= 55 deg | 3 deg | 58 deg |
-| supply_current | supply.idd_ua | <= 150 uA | 10 uA | 140 uA |
-| offset_3sigma | model, then 40 samples at the pick | <= 10 mV | 1 mV | 9 mV |
-| area | box estimate, then the measured box | <= 3000 um2 | 300 um2 on the estimate | 2700 um2 |
+| dc_gain | loop.dc_gain_db | >= 60 dB | 1 dB | 0.5 dB |
+| ugf | loop.ugf_mhz | >= 20 MHz | 2 MHz | 1 MHz |
+| phase_margin | loop.pm_deg | >= 55 deg | 3 deg | 2.5 deg |
+| supply_current | supply.idd_ua | <= 150 uA | 10 uA | 5 uA |
+| offset_3sigma | model, then 40 samples at the pick | <= 10 mV | 1 mV | not judged |
+| area | box estimate, then the measured box | <= 3000 um2 | 300 um2 on the estimate | |
+| headroom (centre) | op.m{k}_room_{cm,lo,hi}_mv, least | >= 50 mV | 5 mV | 5 mV |
+| gain_margin (centre) | loop.gm_db | >= 10 dB | 1 dB | 1 dB |
+
+The crossings are outside the specification, so their guard bands are narrower; each is still
+larger than the row's loss from schematic to extracted netlist at the last sign-off (section
+"Guard bands against extraction" below). The offset row names its seven corners in the locked
+limits and is not judged at the crossings.
+
+Which crossings the benches run in every trial was decided by measurement. Twenty feasible
+trials of an earlier 1000-trial study under the design centre (its spec had the 0.5 V step and
+the narrower gm/ID ranges; probe scripts not committed) were simulated at all 35 corners, and
+the crossings where any of them had its worst figure of a rule were kept: ss_125_1v08 and
+ff_125_1v08 (gain), ss_125_1v08 (UGF), ff_wcs_m40, fs_wcs_m40, ff_m40_1v08 and ff_m40_1v32
+(phase margin), ff_wcs_m40 (gain margin) and ff_m40_1v32 (supply current). tt_125_1v08 and
+ss_m40_1v08 were kept beside them; what we kept of that measurement does not say which figure
+put them there. On the kept design, simulated at all
+35 corners at the pick and extracted at all 35 by the sign-off (doc/crossings.md), every rule's
+worst corner is one of these eight or the spec's seven: gain, UGF and headroom at ss_125_1v08,
+phase margin at ff_wcs_m40, gain margin at fs_wcs_m40, supply current at ff_m40_1v32. The other
+20 crossings are judged by the model in each trial and simulated for the three candidates.
+
+## The slew step and the headroom
+
+The slew step is a bench condition, not a limit, so the spec may place it where the topology can
+hold it. At 0.5 V the NMOS pair's tail has VDS = 0.5 V - VGS1, and over the search's space no
+design keeps 50 mV of tail headroom at ss_m40 (design review DR17); the design it replaces gave
+-58 mV there. The step now starts at the common mode, 0.6 V. At its top the pair and the mirror
+share the headroom with the supply: at 0.8 V and 1.08 V the model found no design leaving M1 and
+M2 their 50 mV, so the top is 0.75 V. The check before the trials probes a "most headroom"
+design (highest gm/ID of every group, longest tail) beside the others, and a spec whose step no
+probe holds is refused with the device, corner and input voltage
+(tests/test_conditions.py).
+
+The mirror, second-stage and bias gm/ID ranges reach 22, 22 and 20 S/A, because a low VSG3 and
+VDSsat5 are what leave room at the step's top at 1.08 V. Fingers start at 4 um: the tables are
+of 5 um fingers, and on a design with 2.5 um pair fingers the model put the tail's headroom 10
+to 12 mV above the op bench's at every judged corner (the narrow finger's higher threshold raises
+VGS1); with 5 um fingers the same design agreed within 0.5 mV. These figures come from a probe
+run during this issue that simulated one searched design at all 35 judged corners, as drawn and
+with every finger at 5 um; its script is not committed.
 
 Each constraint goes to Optuna as the miss divided by the row's guard band, so a miss by one
 guard band reads 1 in every row. A first version divided by the limit, and a 1 dB gain miss
@@ -111,6 +167,61 @@ The model step of a batch runs in forked workers, one for each job, which share 
 already loaded. It takes about 0.6 s a trial on one core, so a batch of 8 costs as much as one
 trial. Each worker returns the trial with its sizing, prediction and misses, and the batch is
 told in trial order, so the run repeats as before.
+
+## The model against the loop bench
+
+The search's second run under the design centre (study two_stage-t2000-f12f0fab67fe, below)
+simulated 97 trials at the 15 corners each trial runs. The model was run again on the same 97
+sizings (a probe script, not committed) and each figure compared with its bench, bench minus
+model:
+
+| figure | mean, range over the corners | least and greatest single trial |
+|---|---|---|
+| DC gain | +0.05 dB at -40 C to +0.26 dB at ff_125 | -0.03 to +0.39 dB |
+| UGF | +1.7 to +2.0 MHz at 125 C, +3.5 at tt_27, +5.0 to +7.9 MHz at -40 C | +1.33 to +9.69 MHz |
+| phase margin | +0.9 to +1.2 deg at 125 C, -1.3 at ff_m40, -5.2 at ss_m40, -5.9 and -6.0 at ff_wcs_m40 and fs_wcs_m40 | -8.21 to +1.80 deg |
+| gain margin | -2.9 to -3.4 dB at every corner | -3.97 to -2.07 dB |
+| supply current | -0.35 to +0.16 uA | -1.09 to +0.61 uA |
+
+The model reads the loop's crossover low, most at -40 C, so it places the crossover too far from
+the second pole and reads phase and gain margin high. DC gain and current agree, so the error is
+in the model's high-frequency part; its cause is not found (model:two_stage:loop_cold in
+signoff/pending). The search therefore adds an offset to the model's figure wherever it reads
+one (the screen, the crossings no bench runs, the check before the trials): -5 deg of phase
+margin, -3 dB of gain margin and +1.5 MHz of UGF (`MODEL_OFFSET` in cutline.search.study). They
+are near the mean at the corners that bind, not the extremes, so the screen still lets some
+designs through that the bench then stops. The benches judge every simulated corner by their
+own figures, with no offset.
+
+Without the offsets, the first two runs found nothing. In the first (study
+two_stage-t2000-970158c1b797) the screen held each rule to its guarded limit, and the
+crossings were predicted only for a trial that met every rule at the seven corners: Optuna was
+led to designs just short of a rule at a spec corner, whose misses summed less than those of
+designs that met the seven corners and then missed at a crossing. Three trials of 2000 were
+simulated (135 runs). In the second the crossings were predicted for every trial and the screen
+held a benched corner to the bare limit: 97 trials were simulated (4365 runs) and every one
+missed phase margin at ff_wcs_m40 (47.5 to 56.7 deg against 57.5) or gain margin at fs_wcs_m40
+(7.8 to 10.6 dB against 11), which the model had read 5 to 8 deg and 3 dB higher.
+
+## Where the search begins
+
+Trial 0 of `make size` is the committed design (designs/two_stage/sizing.json), simulated at all
+35 judged corners whatever the model says; `make size START=FILE` or `cutline size --start FILE`
+begins from another design, a sizing.json or a file of design variables such as
+tests/cases/vars/. The design begun from is part of the study's name, so `make adopt` must be
+given the same START. A search that begins at a feasible design keeps that design among its
+feasible trials and looks for a smaller one around it.
+
+This was needed because the third run of the design centre (study
+two_stage-t2000-9ae0efac3bfb, with the offsets above, stopped by us at 672 trials) had still
+simulated nothing: Optuna had settled on designs of 11 to 13 MHz of UGF at ss_125 that met
+every other rule, and each step toward more UGF cost gain margin or phase margin at the cold
+corners. The design the re-size began from (tests/cases/vars/two_stage_centre.yaml) came from a
+model-only search run outside the project's code: Optuna minimised the summed misses of every
+rule at all 35 corners, with gain margin and phase margin held 3 dB and 3.6 deg over their
+guarded limits. It met every rule at all 35 corners on the benches, but its measured box was
+3102 um2, over the 3000 um2 row. That script is not committed (search:start_design in
+signoff/pending).
 
 ## When no design is feasible
 
@@ -143,19 +254,91 @@ writes.
 
 `make test` runs `make size-smoke`: the same search on the spec's ci_trials (24) into
 build/size/, never adopted. Its first trial is the committed design's variables, read from
-designs/two_stage/sizing.json after the same checks that adopt makes, so the model, the Routh
-check, the benches, the offset samples and the layout all run on every CI pass. Without it the
-24 trials are all stopped by the model and no ngspice run is made. The smoke search passes when
-no design is feasible, and says so.
+designs/two_stage/sizing.json after the same checks that adopt makes, and it is simulated at all
+35 judged corners whatever the model says, so the model, the Routh check, the benches, the
+offset samples and the layout all run on every CI pass. The smoke search fails when trial 0 is
+infeasible under the search's rules, naming each miss (design review DR18), and when trial 0 is
+not laid out and kept among the candidates; it passes when no other trial is feasible.
 
 ## The run that sized the committed design
+
+`make size JOBS=8 START=tests/cases/vars/two_stage_centre.yaml` on the code of this change, on
+the 8-core machine: 2000 complete trials, study two_stage-t2000-16311e8e54e1, 7335 ngspice runs
+in 1043 s. Trial 0, the design begun from, met every rule at all 35 corners. Of the other 1999
+trials, 7 stopped at the Routh check and 1857 at the model's screen (first misses: 600 on UGF,
+557 on phase margin, 330 on gain, 158 on gain margin, 141 on headroom, 50 on supply current, 21
+on area). The other 135 were simulated at the 15 corners; 102 were feasible, the first at trial
+236, and the 33 others all missed UGF on the bench, where the model with its +1.5 MHz offset had
+read enough. The 7335 runs are 105 for trial 0 (35 x 3), 6075 for the simulated trials
+(135 x 45), 315 for the three candidates at all 35 corners and 840 for their offset (3 x 7 x 40).
+
+| trial | box estimate | measured box | worst offset (40 samples) |
+|---|---|---|---|
+| 1627 | 2050 um2 | 2799 um2 (79.56 x 35.18 um, kept) | 4.28 mV at ss_125 |
+| 1393 | 2030 um2 | 2828 um2 | met |
+| 1653 | 2058 um2 | 2885 um2 | met |
+
+`make adopt START=tests/cases/vars/two_stage_centre.yaml` copied it, and `signoff run
+signoff/two_stage.toml` after `make layout` ended SIGNOFF PASS at all 35 corners, with every
+planted fault caught: m6_half by dc_gain (58.29 dB at ss_125_1v08), cc_quarter by phase_margin
+(15.84 deg at ff_m40), open_output_via by lvs, short_spacing by drc (M3.b) and no_guard_ring by
+drc (LU.b). doc/crossings.md gives every corner and crossing.
+
+The kept design draws a bias current of 13.4 uA at ratios 1 and 5, has Cc 0.66 pF and Rz x gm6
+of 12.1, and its pair is 17.14 um / 1.97 um at gm/ID 19.8. Against the design it replaces, each
+rule at its worst corner over all 35, extracted:
+
+| rule | replaced (trial 983), extracted | design centre, schematic | design centre, extracted | past the guard band there |
+|---|---|---|---|---|
+| dc_gain (>= 60 dB) | 59.54 dB, ss_125 at 1.08 V | 60.70 dB, ss_125_1v08 | 60.68 dB, ss_125_1v08 | 0.18 dB |
+| ugf (>= 20 MHz) | 23.85 MHz, ss_125 at 1.08 V | 22.57 MHz, ss_125_1v08 | 22.50 MHz, ss_125_1v08 | 0.70 MHz at ss_125 |
+| phase_margin (>= 55 deg) | 53.90 deg, ff_wcs_m40 | 59.07 deg, ff_wcs_m40 | 58.03 deg, ff_wcs_m40 | 0.53 deg |
+| supply_current (<= 150 uA) | 104.8 uA, ff_m40 | 97.91 uA, ff_m40_1v32 | 97.85 uA, ff_m40_1v32 | 47.15 uA |
+| offset_3sigma (<= 10 mV) | 4.40 mV, ff_125 | 4.28 mV, ss_125 (\|mean\| + 3 sigma) | signoff's row: 2.76 mV at ff_m40, its values -4.90 to 2.76 mV | |
+| gain_margin (>= 10 dB) | 7.87 dB, ss_m40 | 11.32 dB, fs_wcs_m40 | 11.47 dB, fs_wcs_m40 | 0.47 dB |
+| headroom (>= 50 mV) | 5.3 mV, tail at ss_125 (schematic) | 60.87 mV, M2 at 0.75 V, ss_125_1v08 | 60.56 mV, the same | 5.56 mV |
+| area (<= 3000 um2) | 1849.3 um2 | 2798.9 um2 | 2798.9 um2 | |
+
+The replaced design's figures at the crossings are from the runs in doc/crossings.md (the 1.08
+V runs covered the seven corners of the specification, the 1.2 V runs 16 crossings), and its
+gain margin and headroom are from its sign-off and op bench; it was never run at 1.32 V or at
+the 1.08 V crossings at -40 C with wcs passives.
+
+The design centre cost 950 um2 of area (1849 to 2799 um2, 51 %), still 201 um2 under the
+3000 um2 row. Most of it is in the second stage and the bias: the output devices are 134.5 um
+of M6 and 42.3 um of M7 at L 4.25 um (the replaced design's M7 was shorter), the tail and bias
+diode are long for headroom at low VDSsat, and Cc is larger for the phase margin at ff_wcs_m40.
+These causes are read from the two netlists; no run has split the area by device.
+
+## Guard bands against extraction
+
+Each guard band must exceed its rule's loss from schematic to extracted netlist at the last
+sign-off. The losses below are the largest over the judged corners of (schematic - extracted)
+for a min rule and (extracted - schematic) for a max rule, from the sign-off of the replaced
+design (seven corners; doc/crossings.md and the table of the section below) and of the
+design-centre design (35 corners, doc/crossings.md).
+
+| rule | loss, replaced design | loss, design centre | guard band, spec corners | guard band, crossings |
+|---|---|---|---|---|
+| dc_gain | 0.02 dB | 0.02 dB | 1 dB | 0.5 dB |
+| ugf | 0.5 MHz | 0.77 MHz (ss_m40_1v32) | 2 MHz | 1 MHz |
+| phase_margin | 2.18 deg | 1.29 deg (fs_m40) | 3 deg | 2.5 deg |
+| supply_current | 0.07 uA | none (extracted 0.04 to 0.07 uA lower) | 10 uA | 5 uA |
+| offset_3sigma | 0.32 mV (4.08 to 4.40 mV) | not compared: the search's figure is \|mean\| + 3 sigma and signoff's row prints another (above) | 1 mV | not judged |
+| gain_margin | none (extracted 0.005 to 0.13 dB higher) | none (0.03 to 0.22 dB higher) | 1 dB | 1 dB |
+| headroom | not run on the replaced design | 0.92 mV (fs_125) | 5 mV | 5 mV |
+
+Every band exceeds both losses. The narrowest is the crossings' phase-margin band, 2.5 deg
+against 2.18 deg.
+
+### The design it replaced
 
 The search was run again after the spec's conditions, each corner's supply and the ranges
 drawn from the spec came in, because the benches, the model and the spec's hash changed the
 study's name. At 300 trials (seed 1, the code of commit c5b529d run with `cutline size
 specs/two_stage.yaml --jobs 8`) it found no feasible design, as shown above: the model stopped
-every trial and no ngspice run was made (design review S7). The budget in the spec is now 1000
-trials.
+every trial and no ngspice run was made (design review S7). The budget in the spec was then
+raised to 1000 trials, and to 2000 with the design centre.
 
 `make size JOBS=8` at commit c5b529d on an 8-core machine: 1000 complete trials, study
 two_stage-t1000-162896c71a6d, 2625 ngspice runs in 416 s of wall time (417 s for the whole
@@ -202,9 +385,9 @@ m6_half by dc_gain (59.12 dB at ss_125), cc_quarter by phase_margin (3.27 deg at
 open_output_via by lvs, short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). The two
 netlist faults are written from the adopted netlist by scripts/fault-patches.
 
-The search holds every device in saturation at the common mode but asks no headroom, so the
-op bench leaves 5.3 mV at ss_125 (design:tail_headroom), and it does not judge the crossings
-outside the specification, where the extracted phase margin is 53.90 deg at ff_wcs_m40
+The search then held every device in saturation at the common mode but asked no headroom, so the
+op bench left 5.3 mV at ss_125 (design:tail_headroom, now removed), and it did not judge the crossings
+outside the specification, where the extracted phase margin was 53.90 deg at ff_wcs_m40
 (doc/crossings.md).
 
 ## Two specs of the project's own
