@@ -2,7 +2,11 @@
 SHELL    := /bin/bash
 SPEC     ?= specs/two_stage.yaml
 CELL     := $(basename $(notdir $(SPEC)))
-LIMITS   ?= signoff/$(CELL).limits.toml
+# the floorplan and benches follow the spec's topology; the cell is named after the spec file
+TOPOLOGY := $(shell sed -nE 's/^topology *[:=] *"?([a-z_]+)"?.*/\1/p' $(SPEC))
+# a locked cell is judged by its committed limits; any other spec by limits written from it
+SIGNOFF  := $(if $(wildcard signoff/$(CELL).limits.toml),signoff,build/signoff)
+LIMITS   ?= $(SIGNOFF)/$(CELL).limits.toml
 SIZE_OUT ?= build/size
 PYTHON   ?= python3
 JOBS     ?= 2
@@ -13,8 +17,8 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec \
-        size size-smoke adopt layout signoff test pending
+.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files \
+        size size-smoke adopt layout signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -63,8 +67,16 @@ conditions: venv
 	$(PY) -m cutline stability --conditions > build/conditions.txt
 	@echo "wrote build/conditions.txt"
 
+# a spec without locked limits gets NAME.limits.toml, NAME.toml and their benches in build/signoff/
+signoff-files: venv
+ifeq ($(SIGNOFF),build/signoff)
+	$(PY) -m cutline signoff-files $(SPEC) --out build/signoff
+else
+	@echo "signoff/$(CELL).limits.toml is locked; signoff/$(CELL).toml judges $(CELL)"
+endif
+
 # the spec must equal the limits that will judge it, or nothing is sized or signed off
-check-spec: venv
+check-spec: signoff-files
 	$(PY) -m cutline check-spec $(SPEC) --limits $(LIMITS)
 
 # least-area search into $(SIZE_OUT)/STUDY/; fails when no design is feasible
@@ -80,18 +92,30 @@ size-smoke: tables check-spec
 # the only rule that writes designs/
 adopt: venv
 	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(if $(START),--start $(START))
+	$(PY) scripts/fault-patches $(CELL)
 
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
 	mkdir -p build/gds
-	scripts/klayout-run -r src/cutline/layout/$(CELL).py -rd netlist=designs/$(CELL)/$(CELL).spice -rd gds=$@
+	scripts/klayout-run -r src/cutline/layout/$(TOPOLOGY).py -rd netlist=designs/$(CELL)/$(CELL).spice \
+	    -rd gds=$@ -rd cell=$(CELL)
 
-signoff: layout
-	signoff run signoff/$(CELL).toml
+signoff: layout check-spec
+	signoff run $(SIGNOFF)/$(CELL).toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the adopted blocks of the project's own specs: a spec in specs/ without locked limits whose
+# design is committed
+OWN_SPECS := $(foreach s,$(wildcard specs/*.yaml),$(if $(wildcard signoff/$(basename $(notdir $(s))).limits.toml),,$(if $(wildcard designs/$(basename $(notdir $(s)))/sizing.json),$(s))))
+
+# every adopted own block, laid out and signed off against the files written from its spec
+signoff-own:
+	@for spec in $(OWN_SPECS); do \
+	    $(MAKE) signoff SPEC=$$spec || exit 1; \
+	done
 
 # pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
 test: venv tables
@@ -100,4 +124,5 @@ test: venv tables
 	$(MAKE) size-smoke
 	$(MAKE) layout
 	signoff run signoff/two_stage.toml
+	$(MAKE) signoff-own
 	$(MAKE) pending

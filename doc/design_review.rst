@@ -145,17 +145,26 @@ named shows it).
      - A spec whose file name differs from the topology cannot be signed off, and a settle row
        is refused for its unit.
      - high
-     - Cell named after the spec file everywhere; any row whose bench prints it is accepted.
-     - none yet
-     - open
+     - The cell is named after the spec file in the netlist, every bench instance, the GDS top
+       cell, the area figure and designs/NAME/; the layout script takes the cell as a
+       parameter and the topology chooses it; a figure ending in _ns, _us, _khz or _v is
+       taken with its unit.
+     - tests/test_own_cell.py: a spec named buf_a (a copy of the default) gives buf_a in the
+       netlist, the op bench's three instances, the GDS top cell and the written area figure;
+       tests/test_spec.py: a settle row in ns is taken, and refused in us
+     - built
    * - DR14
      - An edited specs/two_stage.yaml (an extra corner, a tighter supply limit) is signed off
        against the locked limits without a word.
      - high
-     - ``make`` compares the spec with its limits file and stops on any difference.
+     - ``make`` compares the spec with its limits file and stops on any difference. A spec
+       named after a locked cell (two_stage, folded_cascode) is judged by the locked limits
+       only; any other spec gets build/signoff/NAME.limits.toml and NAME.toml written from it.
      - tests/test_spec.py: the spec equals the lock, and a limit 1 dB off is a difference;
        tests/test_search.py: tests/cases/specs/two_stage.yaml (one corner more) stops
-       ``make size`` before the search, naming the corner
+       ``make size`` before the search, naming the corner; tests/test_own_cell.py: a locked
+       name is not written, the written limits equal the spec row for row, and a spec edited
+       by one row differs in that row alone
      - built
    * - DR15
      - Dummies that share the pair's diffusion become devices that LVS keeps and the netlist
@@ -484,11 +493,13 @@ named shows it).
        bias current.
      - high
      - The search, the stability study and ``cutline model --simulate`` swap in the design's
-       own bias.spice and conditions.spice. Signoff's decks still name designs/two_stage/,
-       which only the cell's own configuration can change.
-     - tests/test_search.py: a trial's bias.spice holds its own current; signoff of another cell
-       is spec:cell_name in signoff/pending
-     - part
+       own bias.spice and conditions.spice. Another cell's sign-off runs on copies of the benches
+       that ``cutline signoff-files`` writes into build/signoff/NAME.benches/, which include
+       designs/NAME/ and instantiate NAME.
+     - tests/test_search.py: a trial's bias.spice holds its own current;
+       tests/test_own_cell.py: the written loop bench includes designs/buf_a/ and instantiates
+       buf_a, and signoff validates the written configuration
+     - built
    * - U4
      - The search's ranges were fixed: a 10 uA supply row could not be reached and a 66 dB gain
        row ran into the length caps, after minutes of search.

@@ -9,10 +9,20 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_patches_equal_what_the_netlist_gives():
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "fault-patches"), "--check"],
+# two_stage's patches in tests/faults/, each other adopted block's in tests/faults/CELL/
+CELLS = ["two_stage"] + sorted(p.name for p in (ROOT / "tests" / "faults").iterdir() if p.is_dir())
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_patches_equal_what_the_netlist_gives(cell):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "fault-patches"), "--check", cell],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_every_adopted_block_has_its_patches():
+    adopted = sorted(p.name for p in (ROOT / "designs").iterdir() if (p / "sizing.json").is_file())
+    assert adopted == sorted(CELLS)
 
 
 @pytest.mark.parametrize("name", ["cc_quarter", "m6_half"])

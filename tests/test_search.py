@@ -166,7 +166,11 @@ def test_gain_margin_just_past_and_missing(spec):
     results = [Outcome(o.key, {k: v for k, v in o.figures.items() if k != "gm_db"})
                if o.key[1:] == ("tt_m40", "loop") else o for o in outcomes()]
     trial = judged(spec, results)
-    assert trial.reason == "gain_margin: no gm_db at tt_m40" and trial.constraints["gain_margin"] == 1.0
+    assert trial.reason == "gain_margin: no gm_db at tt_m40" and trial.constraints["gain_margin"] == 10.0
+    # a missing figure reads 10 guard bands past the worst figure there is: 9 dB at ff_125 is 2
+    results = [Outcome(o.key, {**o.figures, "gm_db": 9.0}) if o.key[1:] == ("ff_125", "loop") else o
+               for o in results]
+    assert judged(spec, results).constraints["gain_margin"] == pytest.approx(12.0)
 
 
 # the crossings: judged with their own guard bands beside the spec's corners
@@ -207,25 +211,60 @@ def test_worst_over_corners_and_crossings_in_both_orders(spec, order):
     assert st.assess(row, values, crossings) == ("ss_125_1v08", 60.6, pytest.approx(0.1))
 
 
-@pytest.mark.parametrize("figure, offset", [("pm_deg", -5.0), ("gm_db", -3.0), ("ugf_mhz", 1.5),
-                                            ("dc_gain_db", 0.0), ("idd_ua", 0.0)])
-def test_the_model_figures_carry_the_offsets(spec, figure, offset):
-    # the search reads the model's figure plus its offset, at a corner and at a crossing alike
-    row = next(r for r in st.rules(spec) if r.figure == figure)
-    corners = {c: SimpleNamespace(figures={figure: 50.0}) for c in ("ff_m40", "ff_wcs_m40")}
-    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}))
-    values, _ = st.model_values(trial, row, ["ff_m40", "ff_wcs_m40"], {"ff_wcs_m40"})
-    assert values == {"ff_m40": 50.0 + offset, "ff_wcs_m40": 50.0 + offset}
+def history(figure, rows):
+    return [(corner, temp, figure, bench, model) for corner, temp, bench, model in rows]
+
+
+def test_offsets_are_learned_per_corner_then_per_band():
+    # four figures at ff_wcs_m40 give its own mean; two at ff_m40 leave it to the cold band's
+    rows = [("ff_wcs_m40", -40.0, 50.0 - k, 56.0 - k) for k in range(4)] + \
+           [("ff_m40", -40.0, 60.0, 61.0), ("ff_m40", -40.0, 60.0, 61.0)]
+    learned = st.learned_offsets(history("pm_deg", rows))
+    assert learned == {"pm_deg": {"ff_wcs_m40": pytest.approx(-6.0), "cold": pytest.approx(-13 / 3)}}
+    assert st.offset_of(learned, "pm_deg", "ff_m40", -40.0) == pytest.approx(-13 / 3)
+    assert st.offset_of(learned, "pm_deg", "tt_125", 125.0) == 0.0
+    assert st.offset_of(learned, "gm_db", "ff_m40", -40.0) == 0.0
+    # three figures are too few for a band
+    assert st.learned_offsets(history("ugf_mhz", [("ss_125", 125.0, 22.0, 20.0)] * 3)) == {}
+    with pytest.raises(st.SearchError, match="no temperature"):
+        st.offset_of(learned, "pm_deg", "x", None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_history_pairs_each_bench_figure_with_the_model_in_trial_order(order):
+    frozens = [SimpleNamespace(number=n, user_attrs={
+        "figures": {"ss_125": {"ugf_mhz": 22.0 + n}},
+        "model_raw": {"ss_125": {"ugf_mhz": 20.0 + n, "temp_c": 125.0}}}) for n in (3, 5)]
+    frozens.append(SimpleNamespace(number=4, user_attrs={"figures": {}, "model_raw": {}}))
+    found = st.history_of(frozens[::order])
+    assert found == [("ss_125", 125.0, "ugf_mhz", 25.0, 23.0), ("ss_125", 125.0, "ugf_mhz", 27.0, 25.0)]
+
+
+def test_the_model_figures_carry_the_offsets_they_were_given(spec):
+    row = next(r for r in st.rules(spec) if r.figure == "pm_deg")
+    temps = {"tt_m40": -40.0, "ff_wcs_m40": -40.0, "tt_27": 27.0, "tt_125": 125.0}
+    corners = {c: SimpleNamespace(figures={"pm_deg": 50.0}, temp_c=t) for c, t in temps.items()}
+    offsets = {"pm_deg": {"ff_wcs_m40": -6.0, "cold": -2.0, "hot": 1.0}}
+    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
+    values, _ = st.model_values(trial, row, list(temps), {"ff_wcs_m40"})
+    assert values == {"tt_m40": 48.0, "ff_wcs_m40": 44.0, "tt_27": 50.0, "tt_125": 51.0}
+    # idd has no offset, whatever the trial holds
+    idd = next(r for r in st.rules(spec) if r.figure == "idd_ua")
+    corners = {"tt_27": SimpleNamespace(figures={"idd_ua": 100.0}, temp_c=27.0)}
+    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
+    assert st.model_values(trial, idd, ["tt_27"], set())[0] == {"tt_27": 100.0}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_screen_reads_phase_margin_with_its_offset(spec, order):
     # 63.001 deg by the model is 58.001 with the -5 deg offset, inside 58 (55 and 3 of guard band)
-    trial = st.Trial(0, dict(HAND), stability="stable")
+    trial = st.Trial(0, dict(HAND), stability="stable", offsets={"pm_deg": {"cold": -5.0}})
     names = list(CORNERS)[::order]
     figures = {"dc_gain_db": 70.0, "ugf_mhz": 40.0, "pm_deg": 70.0, "gm_db": 20.0, "idd_ua": 100.0,
                "vos_mv": 1.0}
-    corners = {c: SimpleNamespace(figures=dict(figures), rooms={}, violations=[]) for c in names}
+    temps = {c.name: c.temp_c for c in spec.corners}
+    corners = {c: SimpleNamespace(figures=dict(figures), rooms={}, violations=[], temp_c=temps[c])
+               for c in names}
     corners["ff_m40"].figures["pm_deg"] = 63.001
     trial.prediction = SimpleNamespace(corners=corners, area={"box_estimate_um2": 1000.0})
     rows = [r for r in st.rules(spec) if r.row != "headroom"]
@@ -258,14 +297,14 @@ def test_a_failed_run_makes_the_trial_infeasible(spec):
     trial = judged(spec, results)
     assert not trial.feasible and "ss_125 loop: loop.sp: crashed" in trial.reason
     # no loop figure at every corner: the loop rows are unknown, never met
-    assert trial.constraints["dc_gain"] == 1.0 and "dc_gain" not in trial.margins
+    assert trial.constraints["dc_gain"] == 10.0 and "dc_gain" not in trial.margins
 
 
 def test_a_missing_figure_is_never_a_pass(spec):
     results = [Outcome(o.key, {k: v for k, v in o.figures.items() if k != "idd_ua"})
                if o.key[1:] == ("tt_27", "supply") else o for o in outcomes()]
     trial = judged(spec, results)
-    assert not trial.feasible and trial.constraints["supply_current"] == 1.0
+    assert not trial.feasible and trial.constraints["supply_current"] == 10.0
 
 
 # trials against the real model and ngspice
@@ -615,10 +654,14 @@ def test_the_space_of_the_default_spec():
 
 
 def test_the_space_follows_the_load_and_the_gain_row():
-    found = st.space(load_spec(ROOT / "tests" / "cases" / "specs" / "amp_lp.yaml"))
-    # 0.5 pF: Cc from 0.075 pF to 0.3 pF; 67 dB guarded: lengths 10^(6/40) = 1.41 times longer
+    found = st.space(load_spec(ROOT / "specs" / "amp_lp.yaml"))
+    # 0.5 pF: Cc from 0.075 pF to the least top, 1.2 pF, over 0.6 times the load (0.3 pF);
+    # 67 dB guarded: lengths 10^(6/40) = 1.41 times longer
     low, high, step = found["cc_pf"]
-    assert low == pytest.approx(0.076) and high == pytest.approx(0.3) and step == 0.002
+    assert low == pytest.approx(0.08) and high == pytest.approx(1.2) and step == 0.01
+    # 2 pF and 5 pF: 0.6 times the load, 1.2 pF and 3 pF
+    assert st.space(load_spec(ROOT / "specs" / "two_stage.yaml"))["cc_pf"][:2] == pytest.approx((0.3, 1.2))
+    assert st.space(load_spec(ROOT / "specs" / "buf_5p.yaml"))["cc_pf"][:2] == pytest.approx((0.76, 3.0))
     assert found["l_um.second"][1] == pytest.approx(1.5 * 10 ** (6 / 40), abs=0.01)
     assert found["l_um.pair"][1] == pytest.approx(5 * 10 ** (6 / 40), abs=0.01)
     # 27 uA of guarded budget over 4

@@ -149,3 +149,24 @@ def test_a_spec_without_a_centre_holds_the_least_one(tmp_path, default_spec_path
     centre = load_spec(path).search.centre
     assert (centre.headroom_mv, centre.gain_margin_db, centre.crossings) == (50, 10, ())
     assert centre.guard_band == {"headroom": 0.0, "gain_margin": 0.0}
+
+
+def test_a_settle_row_is_taken_with_its_unit_and_refused_with_another(tmp_path, default_spec_path):
+    # DR13: a stretch row of a bench the project may add, in ns
+    row = "  settle_1mv:     {figure: settle.ts_ns,       max: 50,   unit: ns}\n"
+    path = edited(tmp_path, default_spec_path, ("  noise_1m:", row + "  noise_1m:"))
+    assert load_spec(path).row("settle_1mv").unit == "ns"
+    path = edited(tmp_path, default_spec_path, ("  noise_1m:", row.replace("unit: ns", "unit: us") + "  noise_1m:"))
+    with pytest.raises(SpecError, match="wrong unit: settle.ts_ns is in ns"):
+        load_spec(path)
+
+
+def test_the_area_may_name_the_cell_or_the_topology(tmp_path, default_spec_path):
+    text = default_spec_path.read_text()
+    for name, figure in (("buf_a", "buf_a.area_um2"), ("buf_a", "two_stage.area_um2")):
+        path = tmp_path / f"{name}.yaml"
+        path.write_text(text.replace("two_stage.area_um2", figure))
+        assert load_spec(path).row("area").figure == figure
+    path.write_text(text.replace("two_stage.area_um2", "other.area_um2"))
+    with pytest.raises(SpecError, match="the area of this spec is buf_a.area_um2"):
+        load_spec(path)

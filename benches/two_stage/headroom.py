@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "designs" / "two_stage"
+# the cell is the first argument (two_stage when none), its design files in designs/CELL/
 CELL = "two_stage"
 RAILS = {"vdd", "vss"}
 
@@ -104,24 +104,25 @@ def reported(fingers):
     return [(name, instance, model) for name in REPORTED for instance, model in fingers[name]]
 
 
-def deck(header, netlist, ports, fingers):
+def deck(header, netlist, ports, fingers, cell=CELL):
     """An ngspice deck with one unity-gain buffer at each input level, printing vds and vdss of every finger."""
-    lines = [f"* headroom of {CELL} at the common mode and both ends of the slew step",
+    design = ROOT / "designs" / cell
+    lines = [f"* headroom of {cell} at the common mode and both ends of the slew step",
              f".include {header}", f".include {netlist}",
-             f".include {DESIGN / 'bias.spice'}", f".include {DESIGN / 'conditions.spice'}"]
+             f".include {design / 'bias.spice'}", f".include {design / 'conditions.spice'}"]
 
     for level, parameter in LEVELS.items():
         nodes = {"inp": f"inp_{level}", "inn": f"out_{level}", "out": f"out_{level}",
                  "vdd": f"vdd_{level}", "vss": "0", "ibias": f"ibias_{level}"}
         if sorted(ports) != sorted(nodes):
-            raise BenchError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(nodes)}")
+            raise BenchError(f"{cell} has ports {' '.join(ports)}, not {' '.join(nodes)}")
         lines += [
             "",
             f"vdd_{level} vdd_{level} 0 {{vdd}}",
             f"ibias_in_{level} vdd_{level} ibias_{level} DC {{max(ibias_ua, 0) * 1e-6}}",
             f"ibias_out_{level} ibias_{level} 0 DC {{max(-ibias_ua, 0) * 1e-6}}",
             f"vinp_{level} inp_{level} 0 DC {{{parameter}}}",
-            f"x{level} {' '.join(nodes[port] for port in ports)} {CELL}",
+            f"x{level} {' '.join(nodes[port] for port in ports)} {cell}",
             f"cload_{level} out_{level} 0 {{cload_pf * 1e-12}}",
         ]
 
@@ -192,9 +193,12 @@ def main():
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
 
-    ports, devices = read_cell(netlist.read_text())
+    if len(sys.argv) > 2:
+        raise BenchError("usage: headroom.py [CELL]")
+    cell = sys.argv[1] if len(sys.argv) == 2 else CELL
+    ports, devices = read_cell(netlist.read_text(), cell.lower())
     fingers = assign(devices)
-    output = simulate(deck(header, netlist, ports, fingers), folder)
+    output = simulate(deck(header, netlist, ports, fingers, cell), folder)
 
     count = len(reported(fingers))
     names = [f"{kind}_{level}_{index}" for level in LEVELS for index in range(count) for kind in ("vds", "vdss")]

@@ -260,6 +260,24 @@ def check_spec(args) -> int:
     return 0
 
 
+def signoff_files(args) -> int:
+    from pathlib import Path
+
+    from cutline import signoff_files as files
+    from cutline.spec import SpecError, load_spec
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    try:
+        spec = load_spec(args.spec)
+        written = files.write(spec, cell, args.spec, Path(args.out).resolve(), root)
+    except (SpecError, files.SignoffFilesError, OSError) as error:
+        print(f"cutline signoff-files: {error}", file=sys.stderr)
+        return 1
+    print("wrote " + ", ".join(os.path.relpath(p, root) for p in written))
+    return 0
+
+
 def search_inputs(args):
     from pathlib import Path
 
@@ -295,6 +313,9 @@ def start_of(args, cell, root):
 
     path = getattr(args, "start", None)
     if path is None and not args.smoke:
+        return None
+    if path is None and not (root / "designs" / cell / "sizing.json").is_file():
+        # a new cell's first smoke search has no committed design to begin from
         return None
     if path is None or Path(path).name == "sizing.json":
         folder = Path(path).parent if path else root / "designs" / cell
@@ -352,10 +373,13 @@ def size(args) -> int:
     if start is not None:
         where = args.start or f"designs/{inputs.cell}/sizing.json, the committed design"
         print(f"size: trial 0 is {where}, simulated at all {len(inputs.spec.judged)} judged corners")
+    elif args.smoke:
+        print(f"size: designs/{inputs.cell}/sizing.json does not exist: no committed design to "
+              "begin from, so the smoke search starts without one")
     log = lambda line: print(line, flush=True)  # noqa: E731
     try:
         found = study.search(inputs, trials, args.jobs, name, log=log, start=start)
-        if args.smoke:
+        if args.smoke and start is not None:
             # the committed design must meet the search's own rules, or a new rule landed
             # without a design that meets it
             first = next((t for t in study.complete(found["study"]) if t.number == 0), None)
@@ -368,9 +392,9 @@ def size(args) -> int:
                 return 1
         with Pool(args.jobs) as pool:
             candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root, log=log,
-                                                       include=(0,) if args.smoke else ())
+                                                       include=(0,) if start is not None else ())
         runs = found["runs"] + offset_runs
-        if args.smoke:
+        if args.smoke and start is not None:
             zero = next((c for c in candidates if c.number == 0), None)
             if zero is None or zero.reason or zero.box is None:
                 why = zero.reason if zero else "not picked"
@@ -384,8 +408,10 @@ def size(args) -> int:
                    "no laid-out candidate met the offset and area rows and every judged corner")
             detail = study.shortfall(study.complete(found["study"])) if not candidates else "\n".join(
                 f"candidate trial {c.number}: {c.reason}" for c in candidates)
-            print(f"cutline size: no feasible design in {trials} trials of {name}: {why}\n{detail}",
-                  file=sys.stderr)
+            text = f"no feasible design in {trials} trials of {name}: {why}\n{detail}"
+            # what adopt says when it is asked for this study
+            (inputs.out / study.NO_DESIGN).write_text(text + "\n")
+            print(f"cutline size: {text}", file=sys.stderr)
             return 1
         path = study.write_result(inputs, name, trials, found["study"], kept, candidates, runs)
     except (study.SearchError, ModelError, TableError, OSError) as error:
@@ -470,6 +496,12 @@ def main(argv=None) -> int:
     command.add_argument("spec")
     command.add_argument("--limits", required=True, help="the signoff limits file")
     command.set_defaults(run=check_spec)
+
+    command = commands.add_parser("signoff-files", help="write NAME.limits.toml, NAME.toml and the "
+                                  "benches of a spec without locked limits")
+    command.add_argument("spec")
+    command.add_argument("--out", default="build/signoff")
+    command.set_defaults(run=signoff_files)
 
     command = commands.add_parser("size", help="search the least-area sizing into build/size/STUDY/")
     command.add_argument("spec")

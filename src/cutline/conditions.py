@@ -100,9 +100,11 @@ def corner_deck(text: str, files: DesignFiles, cell: str, corner, mismatch=False
     if kinds != ["bias", "conditions", "netlist"]:
         raise NgspiceError(f"the bench includes {', '.join(kinds) or 'no design file'}; expected the "
                            "netlist, bias.spice and conditions.spice once each")
-    text, count = _DUT.subn(lambda m: m[1] + cell, text)
-    if count != 1:
+    duts = _DUT.findall(text)
+    if len(duts) != 1:
         raise NgspiceError("the bench has no single Xdut line")
+    # every instance of the bench's cell (the op bench holds three buffers) becomes the design's
+    text = re.sub(rf"(?im)^(x\w*\s.*\s){re.escape(duts[0][1])}\s*$", lambda m: m[1] + cell, text)
     text, count = _VDD.subn(f".param vdd={corner.vdd_v:g}", text)
     if count != 1:
         raise NgspiceError(f"the bench has {count} '.param vdd' lines, expected one")

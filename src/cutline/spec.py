@@ -19,7 +19,8 @@ BINDING_ROWS = ("dc_gain", "ugf", "phase_margin", "supply_current", "offset_3sig
 # a figure's name ends in its unit
 FIGURE_UNITS = {
     "_db": "dB", "_mhz": "MHz", "_deg": "deg", "_ua": "uA", "_mv": "mV",
-    "_um2": "um2", "_vus": "V/us", "_nv": "nV/rtHz",
+    "_um2": "um2", "_vus": "V/us", "_nv": "nV/rtHz", "_ns": "ns", "_us": "us", "_khz": "kHz",
+    "_v": "V",
 }
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RES_CAP = ("typ", "wcs", "bcs")
@@ -227,6 +228,8 @@ def _join(parent: str, key) -> str:
 class _Reader:
     def __init__(self, path: Path):
         self.path = path
+        # the block is named after the spec file
+        self.cell = Path(path).name.split(".")[0]
 
     def fail(self, key: str, reason: str):
         raise SpecError(self.path, key, reason)
@@ -368,9 +371,10 @@ class _Reader:
         if suffix is None:
             self.fail(f"{key}.figure", f"{figure}: the name must end in its unit "
                                        f"({', '.join(FIGURE_UNITS)})")
-        if figure.endswith(".area_um2") and figure != f"{topology}.area_um2":
+        if figure.endswith(".area_um2") and figure not in (f"{topology}.area_um2",
+                                                             f"{self.cell}.area_um2"):
             self.fail(f"{key}.figure", f"{figure}: the area of this spec is "
-                                       f"{topology}.area_um2")
+                                       f"{self.cell}.area_um2 (or {topology}.area_um2)")
         unit = FIGURE_UNITS[suffix]
         if r["unit"] != unit:
             self.fail(f"{key}.unit", f"{r['unit']!r} is the wrong unit: {figure} is in {unit}")
@@ -488,9 +492,11 @@ def _tables_by_name(path: Path, data: dict, key: str) -> dict:
     return found
 
 
-def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
-    """Where the spec differs from a signoff limits file, numbers compared exactly."""
+def compare_with_limits(spec: Spec, limits_path, cell: str | None = None) -> list[Difference]:
+    """Where the spec differs from a signoff limits file, numbers compared exactly; the spec's
+    area row names the block's area after the cell (by default the limits file's name)."""
     path = Path(limits_path)
+    cell = cell or path.name.split(".")[0]
     data = read_table(path)
     diffs: list[Difference] = []
     if data.get("kit") != KIT:
@@ -520,7 +526,8 @@ def compare_with_limits(spec: Spec, limits_path) -> list[Difference]:
         if a is None or b is None:
             diffs.append(Difference(name, a and a.figure, b and b.get("figure")))
             continue
-        pairs = {"figure": (a.figure, b.get("figure")),
+        figure = f"{cell}.area_um2" if a.figure.endswith(".area_um2") else a.figure
+        pairs = {"figure": (figure, b.get("figure")),
                  "min": (a.min, _num(b.get("min"))),
                  "max": (a.max, _num(b.get("max"))),
                  "unit": (a.unit, b.get("unit")),

@@ -39,6 +39,12 @@ def lines_of(path):
     return out
 
 
+def subcircuits(path):
+    """The names of the subcircuits a netlist defines, in order."""
+    return [line.split()[1] for line in lines_of(path)
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+
+
 def read(path, cell):
     """The X instances of subcircuit cell, by instance name."""
     devices, inside = {}, False

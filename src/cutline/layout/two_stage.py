@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist as spice  # noqa: E402
 from tempdir import require_own_tempdir  # noqa: E402
 
-CELL = "two_stage"
+# the top cell is named after the spec (-rd cell=NAME), two_stage when not given
+CELL = globals().get("cell") or "two_stage"
 LIB = "SG13_dev"
 
 # the topology this layout draws: instance -> (nodes, model)
@@ -743,7 +744,7 @@ def main():
     for index in [c.cell_index() for c in ly.each_cell() if c.is_top() and c.cell_index() != top.cell_index()]:
         ly.delete_cell(index)
     bb = top.dbbox()
-    print(f"two_stage: {bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2; rows: "
+    print(f"{CELL}: {bb.width():.2f} x {bb.height():.2f} um = {bb.width() * bb.height():.0f} um2; rows: "
           f"{len(plan.bias_rows)} bias, {len(plan.pair_rows)} pair, {len(plan.pmos_rows)} PMOS, "
           f"{len(plan.aux_rows)} beside the PMOS ring; Rz in {plan.rz_pieces} piece{'s' if plan.rz_pieces > 1 else ''}")
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)

@@ -293,6 +293,7 @@ class CornerResult:
     # for the step ends; an input whose operating point was not solved is absent
     rooms: dict[str, dict[str, float]] = field(default_factory=dict)
     inputs: dict[str, float] = field(default_factory=dict)     # the input in V of each
+    temp_c: float | None = None                                # the corner's temperature
 
     def least_room(self, skip=()) -> tuple[str, str, float]:
         """(input, device, mV) of the least headroom over the inputs solved."""

@@ -324,7 +324,7 @@ def loop_gain(ops, cload: float, f: np.ndarray) -> np.ndarray:
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
     """Predicted figures at one corner, and every constraint broken there."""
-    res = CornerResult(corner.name, cond.vcm)
+    res = CornerResult(corner.name, cond.vcm, temp_c=corner.temp_c)
     ops = checked(res, lambda vin: operating_point(s, tables, corner, cond, vin), check, corner,
                   cond)
     if ops is None:

@@ -132,11 +132,18 @@ def vars_of(device: Device):
     return device.kind, device.finger_um, device.ng, device.l_um
 
 
-def from_netlist(path, bias_path=None) -> Sizing:
-    """The sizes of a committed two_stage netlist and its bias.spice."""
+def from_netlist(path, bias_path=None, cell: str | None = None) -> Sizing:
+    """The sizes of a committed two_stage netlist and its bias.spice; the subcircuit is cell, or
+    the one subcircuit the file defines."""
     path = Path(path)
     try:
-        devs = spice.read(path, "two_stage")
+        if cell is None:
+            found = spice.subcircuits(path)
+            if len(found) != 1:
+                raise ValueError(f"{len(found)} subcircuits ({', '.join(found) or 'none'}); "
+                                 "name the cell")
+            cell = found[0]
+        devs = spice.read(path, cell)
     except (OSError, ValueError) as error:
         raise ModelError(f"{path}: {error}") from None
     missing = [name for name in (*NODES, "XRz", "XCc") if name not in devs]
@@ -152,21 +159,21 @@ def from_netlist(path, bias_path=None) -> Sizing:
                   round(cc.params["w"] * 1e6, 3), abs(ibias), str(path))
 
 
-def netlist_text(s: Sizing, title: str) -> str:
+def netlist_text(s: Sizing, title: str, cell: str = "two_stage") -> str:
     low, high = ("vss", "vdd") if s.pair == "nmos" else ("vdd", "vss")
-    lines = [f"* two_stage: {title}", ".subckt two_stage inp inn out vdd vss ibias"]
+    lines = [f"* {cell}: {title}", f".subckt {cell} inp inn out vdd vss ibias"]
     for name, nodes in NODES.items():
         body = "vss" if s.pair == "nmos" else "tail"
         lines.append(s.devices[name].spice(nodes.format(low=low, high=high, body=body)))
     lines += [f"XRz n1 nz vss rppd w={s.rz_w_um:g}u l={s.rz_l_um:g}u b=0",
               f"XCc nz out cap_cmim w={s.cc_side_um:g}u l={s.cc_side_um:g}u",
-              ".ends two_stage", ""]
+              f".ends {cell}", ""]
     return "\n".join(lines)
 
 
-def bias_text(s: Sizing, title: str) -> str:
+def bias_text(s: Sizing, title: str, cell: str = "two_stage") -> str:
     signed = s.ibias_ua if s.pair == "nmos" else -s.ibias_ua
-    return f"* bias current of two_stage: {title}\n.param ibias_ua={signed:g}\n"
+    return f"* bias current of {cell}: {title}\n.param ibias_ua={signed:g}\n"
 
 
 # one corner
@@ -256,7 +263,7 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:
     """Predicted figures at one corner, and every constraint broken there."""
-    res = CornerResult(corner.name, cond.vcm)
+    res = CornerResult(corner.name, cond.vcm, temp_c=corner.temp_c)
     frame = "" if s.pair == "nmos" else " (from vdd)"
     ops = checked(res, lambda vin: operating_point(s, tables, corner, cond, vin),
                   lambda found, where: check(s, found, where), corner, cond, frame)

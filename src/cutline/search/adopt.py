@@ -29,6 +29,12 @@ def read_sizing(folder: Path, cell: str, spec_path: Path, same_spec: bool = True
     try:
         data = json.loads(path.read_text())
     except OSError as error:
+        why = folder / "no_design.txt"
+        if not path.exists() and why.is_file():
+            raise AdoptError(f"{folder}: the search kept no design: {why.read_text().strip()}") from None
+        if not path.exists() and not folder.is_dir():
+            raise AdoptError(f"{folder}: no such study; run `make size` with the same spec, START and "
+                             "trials first") from None
         raise AdoptError(f"{path}: {error.strerror}") from None
     except ValueError as error:
         raise AdoptError(f"{path}: not JSON ({error})") from None

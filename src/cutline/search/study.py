@@ -51,8 +51,10 @@ INTEGERS = {"ratio_tail": (1, 6), "ratio_second": (2, 16)}
 # the least bias current drawn, and the bias range as a span of the budget's top
 IBIAS_FLOOR_UA = 0.5
 IBIAS_SPAN = 8.0
-# Cc over the load
+# Cc over the load, and the least top of the Cc range: a light load with a slow UGF row takes a
+# Cc above 0.6 times the load for its phase margin at the cold fast crossings (specs/amp_lp.yaml)
 CC_PER_LOAD = (0.15, 0.6)
+CC_TOP_PF = 1.2
 # The base lengths hold a gain row of 61 dB (60 dB and its guard band). A higher row lengthens
 # every group by 10^(dB over 61 / 40), near what two gain stages with gm/gds rising about in
 # proportion to L need, up to the tables' longest device.
@@ -74,6 +76,8 @@ MAY_FAIL = {"loop": ("gm_db",)}
 # rows judged by the model in every trial and simulated only for the laid-out candidates
 MODELLED = {"offset_3sigma": "vos_mv", "area": "box_estimate_um2"}
 CANDIDATES = 3
+# written into the study's folder by a search that kept no design, with the reason
+NO_DESIGN = "no_design.txt"
 # an infeasible trial without a box estimate
 NO_AREA = 1e9
 
@@ -222,7 +226,7 @@ def space(spec) -> dict[str, tuple]:
                           f"and {INTEGERS['ratio_second'][0]})")
     low = max(IBIAS_FLOOR_UA, top / IBIAS_SPAN)
     out["ibias_ua"] = on_steps(low, top, nice_step(top - low)) if top > low else (low, low, 0.01)
-    cc_low, cc_high = (k * spec.load_pf for k in CC_PER_LOAD)
+    cc_low, cc_high = CC_PER_LOAD[0] * spec.load_pf, max(CC_PER_LOAD[1] * spec.load_pf, CC_TOP_PF)
     out["cc_pf"] = on_steps(cc_low, cc_high, nice_step(cc_high - cc_low))
     gain = guarded(spec, "dc_gain") or GAIN_BASE_DB
     stretch = 10 ** (max(0.0, gain - GAIN_BASE_DB) / 40)
@@ -285,6 +289,8 @@ class Trial:
     # simulated at every judged corner whatever the model says (CI's trial 0, the candidates)
     everywhere: bool = False
     simulated: list = field(default_factory=list)  # corners its benches ran at
+    # what the search adds to the model's figures: figure -> {corner or band: offset}
+    offsets: dict = field(default_factory=dict)
 
     @property
     def feasible(self) -> bool:
@@ -301,14 +307,64 @@ def crossing_names(spec) -> set[str]:
     return {c.name for c in spec.search.centre.crossings}
 
 
-# What the search adds to the model's figure of a rule judged by a bench, so that the screen and a
-# crossing no bench runs see about what the bench would print. Over the 80 trials that study
-# two_stage-t2000-f12f0fab67fe simulated at 15 corners, the loop bench read (bench - model) phase
-# margin -6.1 to +1.2 deg (-5.3 to -6.1 at ss_m40, ff_wcs_m40 and fs_wcs_m40), gain margin -2.9 to
-# -3.4 dB at every corner and UGF +1.3 MHz at least (+1.7 to +2.0 mean at 125 C, +3.5 to +7.9
-# at 27 C and -40 C); DC gain, supply current and headroom agree within their guard bands, so
-# they get none (doc/search.md, pending row model:two_stage:loop_cold).
-MODEL_OFFSET = {"pm_deg": -5.0, "gm_db": -3.0, "ugf_mhz": 1.5}
+# The model's figures that a bench also prints, which the search corrects by what the benches
+# printed before. The first two_stage studies under the design centre found the model reading UGF
+# 1.3 to 9.7 MHz under the loop bench (most at -40 C), phase margin up to 8 deg and gain margin 2
+# to 4 dB over it (doc/search.md), and amp_lp's first 23 simulated trials found UGF within 0.1 MHz
+# and phase margin 0.4 to 1.6 deg under it: no one offset serves every block.
+OFFSET_FIGURES = ("ugf_mhz", "pm_deg", "gm_db", "dc_gain_db")
+# a corner's own mean once it has this many simulated trials, else the mean of its temperature band
+OFFSET_SAMPLES = 4
+
+
+def band(temp_c: float) -> str:
+    return "cold" if temp_c <= -40 else "room" if temp_c <= 27 else "hot"
+
+
+def learned_offsets(history) -> dict:
+    """figure -> {corner or band: mean of bench - model}, from (corner, temp_c, figure, bench,
+    model) of the trials simulated so far; a corner or band with fewer than OFFSET_SAMPLES
+    figures is left out, and the model is then read as it is."""
+    by_corner, by_band = {}, {}
+    for corner, temp_c, figure, bench, model in history:
+        by_corner.setdefault(figure, {}).setdefault(corner, []).append(bench - model)
+        by_band.setdefault(figure, {}).setdefault(band(temp_c), []).append(bench - model)
+    out = {}
+    for figure in OFFSET_FIGURES:
+        found = {key: statistics.fmean(v) for key, v in by_band.get(figure, {}).items()
+                 if len(v) >= OFFSET_SAMPLES}
+        found |= {key: statistics.fmean(v) for key, v in by_corner.get(figure, {}).items()
+                  if len(v) >= OFFSET_SAMPLES}
+        if found:
+            out[figure] = found
+    return out
+
+
+def offset_of(offsets: dict, figure: str, corner: str, temp_c: float | None) -> float:
+    """The offset of a figure at a corner: the corner's own, else its band's, else 0."""
+    found = offsets.get(figure)
+    if not found:
+        return 0.0
+    if corner in found:
+        return found[corner]
+    if temp_c is None:
+        raise SearchError(f"no temperature for the model's {figure} at {corner}")
+    return found.get(band(temp_c), 0.0)
+
+
+def history_of(frozens) -> list:
+    """(corner, temp_c, figure, bench, model) of every simulated corner of the trials told."""
+    out = []
+    for t in sorted(frozens, key=lambda t: t.number):
+        raw = t.user_attrs.get("model_raw") or {}
+        figures = t.user_attrs.get("figures") or {}
+        for corner, entry in sorted(raw.items()):
+            for figure in OFFSET_FIGURES:
+                bench, model = figures.get(corner, {}).get(figure), entry.get(figure)
+                if bench is not None and model is not None:
+                    out.append((corner, entry["temp_c"], figure, bench, model))
+    return out
+
 
 MODEL_ERRORS = (ModelError, TableError, ArithmeticError, ValueError, np.linalg.LinAlgError)
 
@@ -372,13 +428,15 @@ def screen(trial: Trial, inputs: Inputs, rows: list[Limit], corners):
         corner, value, margin = found
         if margin < 0:
             at = where.get(corner, corner)
-            trial.infeasible(f"{row.row} {value:.4g} by the model{offset_note(row)} ({at}) misses "
+            note = offset_note(trial, row, corner)
+            trial.infeasible(f"{row.row} {value:.4g} by the model{note} ({at}) misses "
                              f"{row.target(corner in crossings)}", row.row)
 
 
-def offset_note(row: Limit) -> str:
-    offset = MODEL_OFFSET.get(row.figure, 0.0)
-    return f" with its offset {offset:+g}" if offset else ""
+def offset_note(trial: Trial, row: Limit, corner: str) -> str:
+    result = trial.prediction.corners.get(corner)
+    offset = offset_of(trial.offsets, row.figure, corner, getattr(result, "temp_c", None))
+    return f" with its offset {offset:+.3g}" if offset else ""
 
 
 def applies(row: Limit, corner: str, crossings: set) -> bool:
@@ -408,7 +466,9 @@ def model_values(trial: Trial, row: Limit, corners, crossings) -> tuple[dict, di
             where[name] = f"{name}, {device} at {result.inputs[point]:g} V"
         else:
             value = result.figures.get(row.figure)
-            values[name] = None if value is None else value + MODEL_OFFSET.get(row.figure, 0.0)
+            if value is not None and row.figure in trial.offsets:
+                value += offset_of(trial.offsets, row.figure, name, result.temp_c)
+            values[name] = value
     return values, where
 
 
@@ -425,6 +485,19 @@ def assess(row: Limit, values: dict, crossings: set):
     return corner, values[corner], margins[corner]
 
 
+# what a rule without a figure at some corner (an operating point the model could not solve, a
+# run that printed none) reads as, in guard bands: never less than a real miss of that many
+MISSING_BANDS = 10.0
+
+
+def missing_constraint(row: Limit, values: dict, crossings: set) -> float:
+    """The constraint of a rule that lacks a figure at some corner: MISSING_BANDS more than the
+    worst of the figures it has, so that the sampler never takes it for a near miss."""
+    known = [row.margin(v, True, c in crossings) for c, v in values.items() if v is not None]
+    worst = max([0.0] + [-m / row.scale for m in known])
+    return MISSING_BANDS + worst
+
+
 def model_value(trial: Trial, row: Limit, crossings=frozenset()) -> tuple[str, float]:
     """The model's worst corner of a rule over every corner it predicted, or its box estimate."""
     values, where = model_values(trial, row, list(trial.prediction.corners if trial.prediction
@@ -439,17 +512,18 @@ def folder_of(inputs: Inputs, number: int) -> Path:
     return inputs.out / "runs" / f"{number:04d}"
 
 
-def write_design(sizing, folder: Path, title: str) -> tuple[Path, Path]:
+def write_design(sizing, folder: Path, title: str, cell: str = "two_stage") -> tuple[Path, Path]:
     folder.mkdir(parents=True, exist_ok=True)
-    netlist, bias = folder / "two_stage.spice", folder / "bias.spice"
-    netlist.write_text(two_stage.netlist_text(sizing, title))
-    bias.write_text(two_stage.bias_text(sizing, title))
+    netlist, bias = folder / f"{cell}.spice", folder / "bias.spice"
+    netlist.write_text(two_stage.netlist_text(sizing, title, cell))
+    bias.write_text(two_stage.bias_text(sizing, title, cell))
     return netlist, bias
 
 
 def runs_of(trial: Trial, inputs: Inputs, folder: Path | None = None) -> list[Run]:
     folder = folder or folder_of(inputs, trial.number)
-    netlist, bias = write_design(trial.sizing, folder, f"trial {trial.number} of {inputs.out.name}")
+    netlist, bias = write_design(trial.sizing, folder, f"trial {trial.number} of {inputs.out.name}",
+                                 inputs.cell)
     files = DesignFiles(netlist, bias, inputs.conditions)
     corners = inputs.spec.judged if trial.everywhere else inputs.spec.simulated
     trial.simulated = [c.name for c in corners]
@@ -457,7 +531,7 @@ def runs_of(trial: Trial, inputs: Inputs, folder: Path | None = None) -> list[Ru
     for corner in corners:
         for bench, want in BENCHES.items():
             text = (inputs.benches / f"{bench}.sp").read_text()
-            deck = corner_deck(text, files, "two_stage", corner)
+            deck = corner_deck(text, files, inputs.cell, corner)
             out.append(Run((trial.number, corner.name, bench), deck, folder / corner.name / bench,
                            bench, want, MAY_FAIL.get(bench, ())))
     return out
@@ -525,7 +599,7 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
                     where[corner] = at
         found = assess(row, values, crossings)
         if isinstance(found, str):
-            constraints[row.row] = 1.0
+            constraints[row.row] = missing_constraint(row, values, crossings)
             trial.infeasible(found, row.row)
             continue
         corner, value, margin = found
@@ -547,11 +621,12 @@ def unjudged(trial: Trial, inputs: Inputs, rows: list[Limit]):
     crossings = crossing_names(inputs.spec)
     values = {}
     for row in rows:
-        found = "no model prediction"
+        found, figures = "no model prediction", {}
         if trial.prediction is not None:
-            found = assess(row, model_values(trial, row, list(trial.prediction.corners), crossings)[0],
-                           crossings)
-        values[row.row] = 1.0 if isinstance(found, str) else -found[2] / row.scale
+            figures = model_values(trial, row, list(trial.prediction.corners), crossings)[0]
+            found = assess(row, figures, crossings)
+        values[row.row] = (missing_constraint(row, figures, crossings) if isinstance(found, str)
+                           else -found[2] / row.scale)
     values["stability"] = 0.0 if trial.stability == "stable" else 1.0
     trial.constraints = values
 
@@ -679,7 +754,9 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
         while done < trials:
             batch = min(spec.search.batch, trials - done)
             asked = [study.ask(space) for _ in range(batch)]
-            batch_trials = [Trial(t.number, dict(t.params)) for t in asked]
+            # the model read with what the benches printed against it so far
+            offsets = learned_offsets(history_of(complete(study)))
+            batch_trials = [Trial(t.number, dict(t.params), offsets=offsets) for t in asked]
             if first:
                 batch_trials[0].everywhere, first = True, False
             evaluate(batch_trials, inputs, pool, rows, workers)
@@ -699,6 +776,17 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
 def record(asked, trial: Trial):
     for key, value in trial.constraints.items():
         asked.set_constraint(key, float(value))
+    # the model's own figures where a bench ran, from which later trials learn the offsets
+    if trial.prediction is not None and trial.figures:
+        raw = {}
+        for corner in trial.figures:
+            result = trial.prediction.corners.get(corner)
+            if result is not None:
+                raw[corner] = {f: result.figures[f] for f in OFFSET_FIGURES if f in result.figures}
+                raw[corner]["temp_c"] = result.temp_c
+        asked.set_user_attr("model_raw", raw)
+    if trial.offsets:
+        asked.set_user_attr("offsets", trial.offsets)
     asked.set_user_attr("reason", trial.reason)
     asked.set_user_attr("misses", trial.misses)
     asked.set_user_attr("margins", trial.margins)
@@ -772,7 +860,7 @@ def offset_runs(candidate: Candidate, inputs: Inputs, folder: Path, samples: int
     out = []
     for corner in inputs.spec.corners:
         deck = corner_deck(text, DesignFiles(candidate.netlist, candidate.bias, inputs.conditions),
-                           "two_stage", corner, mismatch=True)
+                           inputs.cell, corner, mismatch=True)
         for seed in range(1, samples + 1):
             out.append(Run((candidate.number, corner.name, seed), deck,
                            folder / "offset" / corner.name / f"{seed:03d}", "offset", ("vos_mv",),
@@ -804,16 +892,17 @@ def judge_offset(candidate: Candidate, outcomes: list[Outcome], row: Limit, corn
                             f"(limit {row.limit:g}, guard band {row.guard:g})")
 
 
-def lay_out(candidate: Candidate, root: Path, folder: Path, area_limit: float):
+def lay_out(candidate: Candidate, root: Path, folder: Path, area_limit: float,
+            cell: str = "two_stage"):
     import re
     import subprocess
 
-    gds = folder / "two_stage.gds"
+    gds = folder / f"{cell}.gds"
     command = [str(root / "scripts" / "klayout-run"), "-r", str(root / "src/cutline/layout/two_stage.py"),
-               "-rd", f"netlist={candidate.netlist}", "-rd", f"gds={gds}"]
+               "-rd", f"netlist={candidate.netlist}", "-rd", f"gds={gds}", "-rd", f"cell={cell}"]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "layout.log").write_text(done.stdout + done.stderr)
-    match = re.search(r"(?m)^two_stage: ([0-9.]+) x ([0-9.]+) um = ", done.stdout)
+    match = re.search(rf"(?m)^{re.escape(cell)}: ([0-9.]+) x ([0-9.]+) um = ", done.stdout)
     if done.returncode != 0 or not match or not gds.is_file():
         tail = (done.stderr or done.stdout).strip().split("\n")[-1:]
         candidate.reason = f"layout failed (exit {done.returncode}): {' '.join(tail)}"
@@ -840,7 +929,8 @@ def pick(study, inputs: Inputs, pool: Pool, root: Path, count: int = CANDIDATES,
         trial = Trial(frozen.number, dict(frozen.params), everywhere=True)
         sizing = two_stage.size(design_vars(frozen.params), inputs.tables, inputs.passives,
                                 inputs.cond, inputs.design_corner)
-        netlist, bias = write_design(sizing, folder, f"trial {frozen.number} of {inputs.out.name}")
+        netlist, bias = write_design(sizing, folder, f"trial {frozen.number} of {inputs.out.name}",
+                                     inputs.cell)
         candidates.append(Candidate(frozen.number, frozen.value, netlist, bias, trial=trial))
     # every judged corner, crossings the trials left to the model included
     evaluate([c.trial for c in candidates], inputs, pool, rules(inputs.spec),
@@ -857,7 +947,7 @@ def pick(study, inputs: Inputs, pool: Pool, root: Path, count: int = CANDIDATES,
             judge_offset(candidate, [o for o in outcomes if o.key[0] == candidate.number],
                          rows["offset_3sigma"], corners)
             lay_out(candidate, root, inputs.out / "candidates" / f"{candidate.number:04d}",
-                    rows["area"].limit)
+                    rows["area"].limit, inputs.cell)
         box = f"{candidate.box:.0f} um2" if candidate.box is not None else "none"
         log(f"size: candidate trial {candidate.number}: box estimate {candidate.estimate:.0f} um2, "
             f"measured {box}" + (f", dropped: {candidate.reason}" if candidate.reason else ""))
@@ -904,6 +994,8 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
                         "dropped": c.reason} for c in candidates],
         "ngspice_runs": runs,
         "feasible_trials": len(ranked(complete(study))),
+        # bench - model learned from every trial the benches ran, as the next trial would read it
+        "model_offsets": learned_offsets(history_of(complete(study))),
         "netlist_sha256": hashlib.sha256(kept.netlist.read_bytes()).hexdigest(),
         "bias_sha256": hashlib.sha256(kept.bias.read_bytes()).hexdigest(),
         "conditions_sha256": hashlib.sha256(inputs.conditions.read_bytes()).hexdigest(),
@@ -927,10 +1019,11 @@ def write_result(inputs: Inputs, name: str, trials: int, study, kept: Candidate,
     def body(path):
         return path.read_text().split("\n", 1)[1]
 
-    netlist.write_text(f"* two_stage: {run}\n" + body(kept.netlist))
-    bias.write_text(f"* bias current of two_stage: {run}\n" + body(kept.bias))
+    netlist.write_text(f"* {inputs.cell}: {run}\n" + body(kept.netlist))
+    bias.write_text(f"* bias current of {inputs.cell}: {run}\n" + body(kept.bias))
     kept = dataclasses.replace(kept, netlist=netlist, bias=bias)
     data = sizing_json(inputs, name, trials, study, kept, candidates, runs)
     path = inputs.out / "sizing.json"
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    (inputs.out / NO_DESIGN).unlink(missing_ok=True)
     return path

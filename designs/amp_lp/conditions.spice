@@ -1,0 +1,5 @@
+* operating conditions of amp_lp: written by cutline from its spec
+.param cload_pf=0.5
+.param vcm_v=0.6
+.param step_lo_v=0.6
+.param step_hi_v=0.75

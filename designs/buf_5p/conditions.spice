@@ -1,0 +1,5 @@
+* operating conditions of buf_5p: written by cutline from its spec
+.param cload_pf=5
+.param vcm_v=0.6
+.param step_lo_v=0.6
+.param step_hi_v=0.75

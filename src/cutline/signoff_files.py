@@ -1,0 +1,160 @@
+"""The sign-off files of a spec without locked limits: NAME.limits.toml, NAME.toml and its decks."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from cutline.spec import KIT
+
+# cells whose limits are locked and committed under signoff/; never written here
+LOCKED = ("two_stage", "folded_cascode")
+# benches the sign-off runs, by topology: deck name -> what the [[bench]] entry adds
+BENCHES = {"two_stage": {"loop": 'may_fail = ["gm_db"]', "supply": "", "offset": 'as_printed = ["vos_mv"]'}}
+# faults planted in every two_stage block: netlist faults from scripts/fault-patches and the
+# layout script's faults, each with the check that must catch it
+FAULTS = {"two_stage": (("cc_quarter", "spec:phase_margin", True), ("m6_half", "spec:dc_gain", True),
+                        ("short_spacing", "drc", False), ("open_output_via", "lvs", False),
+                        ("no_guard_ring", "drc", False))}
+PORTS = {"two_stage": "inp inn out vdd vss ibias"}
+
+
+class SignoffFilesError(Exception):
+    """A spec whose sign-off files are not written, with the reason."""
+
+
+def quoted(text: str) -> str:
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def number(x: float) -> str:
+    return f"{x:g}"
+
+
+def corner_lines(corner) -> list[str]:
+    lines = ["[[corner]]", f"name = {quoted(corner.name)}", f"process = {quoted(corner.process)}",
+             f"vdd = {number(corner.vdd_v)}", f"temp = {number(corner.temp_c)}"]
+    if corner.res != "typ":
+        lines.append(f"res = {quoted(corner.res)}")
+    if corner.cap != "typ":
+        lines.append(f"cap = {quoted(corner.cap)}")
+    return lines + [""]
+
+
+def figure_of(row, spec, cell: str) -> str:
+    """The row's figure, the block's area named after the cell."""
+    if row.figure.endswith(".area_um2"):
+        return f"{cell}.area_um2"
+    return row.figure
+
+
+def limits_text(spec, cell: str, source: str) -> str:
+    """NAME.limits.toml: the spec's kit, corners and rows, nothing else."""
+    lines = [f"# Specification limits of cell {cell}: written by cutline signoff-files from {source}.",
+             "# Not locked: it is written again from the spec before each sign-off.",
+             'kind = "analog"', f"kit = {quoted(KIT)}", ""]
+    for corner in spec.corners:
+        lines += corner_lines(corner)
+    for row in spec.rows:
+        lines += ["[[spec]]", f"name = {quoted(row.name)}",
+                  f"figure = {quoted(figure_of(row, spec, cell))}"]
+        if row.min is not None:
+            lines.append(f"min = {number(row.min)}")
+        if row.max is not None:
+            lines.append(f"max = {number(row.max)}")
+        lines += [f"unit = {quoted(row.unit)}", f"about = {quoted(about(row, spec))}"]
+        if row.samples is not None:
+            lines.append(f"samples = {row.samples}")
+        if row.statistic is not None:
+            lines.append(f"statistic = {quoted(row.statistic)}")
+        if row.samples is not None or row.corners is not None:
+            names = row.corners or spec.corner_names()
+            lines.append("corners = [" + ", ".join(quoted(n) for n in names) + "]")
+        if row.stretch:
+            lines.append("stretch = true")
+        lines.append("")
+    return "\n".join(lines)
+
+
+ABOUT = {"dc_gain": "open-loop DC gain of the unity-gain buffer's loop gain",
+         "ugf": "unity-gain frequency of the loop gain",
+         "phase_margin": "phase margin of the loop gain at the unity-gain frequency",
+         "supply_current": "all current drawn from the supply, the bias current fed to the block included",
+         "offset_3sigma": "input offset of the unity-gain buffer, 3 sigma about the mean of the "
+                          "fixed-seed mismatch samples",
+         "area": "layout area of the whole block"}
+
+
+def about(row, spec) -> str:
+    words = ABOUT.get(row.name, f"{row.name}, as {row.figure.split('.')[0]} prints it")
+    if row.figure.startswith(("loop.", "offset.")):
+        words += f", {spec.load_pf:g} pF load, {spec.vcm_v:g} V common mode"
+    return words
+
+
+def bench_text(text: str, cell: str, topology: str, deck: Path, root: Path) -> str:
+    """A bench of the topology with the cell's design files and instance."""
+    design = os.path.relpath(root / "designs" / cell, deck.parent)
+    text, count = re.subn(rf"\.\./\.\./designs/{topology}/{topology}\.spice", f"{design}/{cell}.spice", text)
+    text, more = re.subn(rf"\.\./\.\./designs/{topology}/", f"{design}/", text)
+    dut, duts = re.subn(rf"(?im)^(xdut\s.*\s){topology}\s*$", rf"\g<1>{cell}", text)
+    if count != 1 or more != 2 or duts != 1:
+        raise SignoffFilesError(f"{deck.name}: expected one netlist, bias and conditions include and "
+                                f"one Xdut line of {topology}")
+    return f"* written by cutline signoff-files for cell {cell}\n" + dut
+
+
+def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
+    """NAME.toml: the written limits, the cell, the design-centre rows, benches and faults."""
+    topology = spec.topology
+    centre = spec.search.centre
+    rel = os.path.relpath(out, root)
+    lines = [f"# sign-off of cell {cell}: written by cutline signoff-files from {source}",
+             f'include = "{rel}/{cell}.limits.toml"', "",
+             "[[cell]]", f"name = {quoted(cell)}", f'layout = "build/gds/{cell}.gds"',
+             f'schematic = "designs/{cell}/{cell}.spice"', f"ports = {quoted(PORTS[topology])}",
+             'parasitics = "rc"', "",
+             "# the design centre the search holds, as rows of the project's own",
+             "[[spec]]", 'name = "gain_margin"', 'figure = "loop.gm_db"',
+             f"min = {number(centre.gain_margin_db)}", 'unit = "dB"',
+             'about = "gain margin of the loop gain at the first -180 deg crossing"', "",
+             "[[spec]]", 'name = "headroom"', 'figure = "headroom.room_mv"',
+             f"min = {number(centre.headroom_mv)}", 'unit = "mV"',
+             'about = "least VDS - VDSsat of every device but the bias diode, at the common mode '
+             'and both ends of the slew step"', ""]
+    for corner in centre.crossings:
+        lines += corner_lines(corner)
+    for name, extra in BENCHES[topology].items():
+        lines += ["[[bench]]", f"name = {quoted(name)}", f'deck = "{rel}/{cell}.benches/{name}.sp"']
+        lines += [extra] if extra else []
+        lines.append("")
+    lines += ["[[bench]]", 'name = "headroom"',
+              f'command = "python3 benches/{topology}/headroom.py {cell}"', f"cell = {quoted(cell)}", ""]
+    for name, fails, own in FAULTS[topology]:
+        patch = f"tests/faults/{cell}/{name}.patch" if own else f"tests/faults/{name}.patch"
+        lines += ["[[fault]]", f"name = {quoted(name)}", f"patch = {quoted(patch)}",
+                  f'build = "make layout SPEC={source}"', f"fails = {quoted(fails)}", ""]
+    return "\n".join(lines)
+
+
+def write(spec, cell: str, source: str, out: Path, root: Path) -> list[Path]:
+    """NAME.limits.toml, NAME.toml and NAME.benches/ under out; a locked cell is refused."""
+    if cell in LOCKED:
+        raise SignoffFilesError(f"{cell} is a locked cell: signoff/{cell}.toml and its locked limits "
+                                "judge it, and the spec must equal them")
+    if spec.topology not in BENCHES:
+        raise SignoffFilesError(f"topology {spec.topology} has no sign-off benches yet")
+    out = Path(out)
+    benches = out / f"{cell}.benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in BENCHES[spec.topology]:
+        deck = benches / f"{name}.sp"
+        text = (root / "benches" / spec.topology / f"{name}.sp").read_text()
+        deck.write_text(bench_text(text, cell, spec.topology, deck, root))
+        written.append(deck)
+    for path, text in ((out / f"{cell}.limits.toml", limits_text(spec, cell, source)),
+                       (out / f"{cell}.toml", config_text(spec, cell, source, out, root))):
+        path.write_text(text)
+        written.append(path)
+    return written

@@ -1,41 +1,0 @@
-# A low-power amplifier for integrators on a light load (0.5 pF), two_stage, 1.2 V.
-topology: two_stage
-supply_v: 1.2             # V
-load_pf: 0.5              # pF on the output, every bench
-vcm_v: 0.6                # V, input common mode of the benches
-slew_step_v: [0.5, 0.7]   # V, slew bench steps from the first to the second and back
-
-binding:
-  dc_gain:        {figure: loop.dc_gain_db,    min: 66,   unit: dB}
-  ugf:            {figure: loop.ugf_mhz,       min: 3,    unit: MHz}
-  phase_margin:   {figure: loop.pm_deg,        min: 60,   unit: deg}
-  supply_current: {figure: supply.idd_ua,      max: 30,   unit: uA}       # bias current included
-  offset_3sigma:  {figure: offset.vos_mv,      max: 10,   unit: mV,       # 3 sigma about the mean
-                   samples: 40, statistic: 3sigma}
-  area:           {figure: two_stage.area_um2, max: 3000, unit: um2}      # layout bounding box
-
-stretch:
-  slew_rate:      {figure: slew.sr_vus,        min: 1,    unit: V/us}
-  noise_1m:       {figure: noise.en_1meg_nv,   max: 60,   unit: nV/rtHz}
-
-corners:
-  tt_27:  {process: tt, temp_c:  27, vdd_v: 1.2, res: typ, cap: typ}
-  tt_m40: {process: tt, temp_c: -40, vdd_v: 1.2, res: typ, cap: typ}
-  tt_125: {process: tt, temp_c: 125, vdd_v: 1.2, res: typ, cap: typ}
-  ss_m40: {process: ss, temp_c: -40, vdd_v: 1.2, res: wcs, cap: wcs}
-  ss_125: {process: ss, temp_c: 125, vdd_v: 1.2, res: wcs, cap: wcs}
-  ff_m40: {process: ff, temp_c: -40, vdd_v: 1.2, res: bcs, cap: bcs}
-  ff_125: {process: ff, temp_c: 125, vdd_v: 1.2, res: bcs, cap: bcs}
-
-search:
-  seed: 1
-  trials: 1000
-  ci_trials: 24
-  batch: 8
-  guard_band:
-    dc_gain: 1            # dB
-    ugf: 0.5              # MHz
-    phase_margin: 3       # deg
-    supply_current: 3     # uA
-    offset_3sigma: 1      # mV
-    area: 300             # um2, on the model's box estimate

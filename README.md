@@ -97,16 +97,44 @@ its own.
 | SIGNOFF OPEN | every failing item is listed in signoff/pending; exit 0, CI passes, not signed off |
 | SIGNOFF FAIL, SIGNOFF ERROR | a failure not in signoff/pending, or a configuration it can't read; CI fails |
 
+## A spec of your own
+
+A block is named after its spec file: specs/NAME.yaml gives the cell NAME in the netlist
+(`.subckt NAME`), every bench's instance, the GDS top cell, the area figure NAME.area_um2 and
+designs/NAME/. The topology in the spec chooses the floorplan and the benches. The steps, in the
+order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
+
+1. Write specs/NAME.yaml, a copy of specs/two_stage.yaml with your load, common mode, slew
+   step, rows, corners and search settings (specs/buf_5p.yaml and specs/amp_lp.yaml are the
+   project's own). The names two_stage and folded_cascode are locked: such a spec must equal
+   signoff/NAME.limits.toml, and `make` stops at check-spec naming each difference.
+2. `make signoff-files SPEC=...` (run by every later step) writes build/signoff/NAME.limits.toml
+   from the spec, and build/signoff/NAME.toml with the design centre's rows, the crossings,
+   NAME's copies of the benches and the planted faults. Each file says that cutline wrote it.
+3. `make size SPEC=...` checks the spec against those limits and searches. A spec the space
+   cannot reach is refused before the first trial with the row and the best figure found
+   ("phase_margin: the model's best over 39 designs of the space is ... which misses ...").
+   When no trial is feasible it exits 1 with what stopped the trials and the closest trial.
+4. `make adopt SPEC=...` copies the kept design into designs/NAME/ and writes its netlist
+   faults into tests/faults/NAME/ (`scripts/fault-patches NAME`), which build/signoff/NAME.toml
+   plants; a test fails while they are missing or stale. After a search that kept none it says
+   "the search kept no design:" and the search's reason; without a search, "no such study".
+5. `make layout SPEC=...` draws build/gds/NAME.gds, and `make signoff SPEC=...` runs
+   `signoff run build/signoff/NAME.toml`. `make test` signs off every adopted block of specs/.
+
+`cutline size specs/NAME.yaml --smoke` before NAME has a committed design says "designs/NAME/
+sizing.json does not exist: no committed design to begin from" and searches without one.
+
 ## Where things are
 
 | path | holds |
 |---|---|
-| specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml |
+| specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool and adopt, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode and slew step, both read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
-| tests/ | pytest; tests/cases/ holds the files the tests read, with the project's own specs in tests/cases/specs/ (buf_5p.yaml, a 5 pF buffer, and amp_lp.yaml, a 0.5 pF, 30 uA amplifier); tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
+| tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

@@ -42,8 +42,7 @@ problem:
 * the model sizes and predicts 39 designs of the space at all 35 judged corners, seven at its
   edges (least current, longest, fastest, steadiest, quietest, smallest, most headroom) and 32
   drawn from the spec's seed, and the best worst-corner figure of every binding row and of the
-  headroom and gain margin over them must meet its guarded limit, with the model's offsets
-  (section "The model against the loop bench").
+  headroom and gain margin over them must meet its guarded limit, the model read as it is.
 
 The probe is a necessary condition only, because each row's best
 may come from a different design, but it turns a search of many minutes into a refusal that
@@ -83,8 +82,9 @@ the step that stopped it is kept beside it:
    The others are screened the same way, which saves the runs of designs the model calls short.
    Every trial that the model sized and the Routh check passed is predicted at the crossings
    too, whatever it missed at the spec's corners, and screened there with the crossings' guard
-   bands. Wherever the search reads the model's phase margin, gain margin or UGF, it adds the
-   model's offset against the loop bench (section "The model against the loop bench").
+   bands. Wherever the search reads the model's UGF, phase margin, gain margin or DC gain, it
+   adds the offset it has learned from the benches so far (section "The model against the
+   loop bench").
 4. The op, supply and loop benches run at the spec's seven corners and at the eight crossings
    named in search.centre.simulated (45 runs, one thread each, in
    build/size/STUDY/runs/TRIAL/CORNER/BENCH/), with the trial's netlist and bias.spice and the
@@ -147,7 +147,11 @@ run during this issue that simulated one searched design at all 35 judged corner
 with every finger at 5 um; its script is not committed.
 
 Each constraint goes to Optuna as the miss divided by the row's guard band, so a miss by one
-guard band reads 1 in every row. A first version divided by the limit, and a 1 dB gain miss
+guard band reads 1 in every row. A rule that lacks a figure at some corner (an operating point
+the model could not solve, a run that printed none) reads 10 more than its worst figure's miss:
+at 1, as it first was, amp_lp's search settled among designs such as trial 549 of study
+amp_lp-t3000-60c70b0f649b, whose headroom was -142 mV at ss_125 but unsolved at ss_m40_1v08, so
+that the rule read as a miss of one guard band. A first version divided by the limit, and a 1 dB gain miss
 then read 0.017 against 0.1 for a 2 MHz UGF miss. That run found no feasible design in 300
 trials, nearly all of them 0.5 to 2 dB short of gain at ff_125.
 
@@ -186,12 +190,22 @@ model:
 The model reads the loop's crossover low, most at -40 C, so it places the crossover too far from
 the second pole and reads phase and gain margin high. DC gain and current agree, so the error is
 in the model's high-frequency part; its cause is not found (model:two_stage:loop_cold in
-signoff/pending). The search therefore adds an offset to the model's figure wherever it reads
-one (the screen, the crossings no bench runs, the check before the trials): -5 deg of phase
-margin, -3 dB of gain margin and +1.5 MHz of UGF (`MODEL_OFFSET` in cutline.search.study). They
-are near the mean at the corners that bind, not the extremes, so the screen still lets some
-designs through that the bench then stops. The benches judge every simulated corner by their
-own figures, with no offset.
+signoff/pending).
+
+The error is not the same for every block: on specs/amp_lp.yaml (0.5 pF, a few uA) the first 23
+simulated trials had the loop bench within 0.1 MHz of the model's UGF and 0.4 to 1.6 deg over its
+phase margin, with gain margin 1.6 to 2.7 dB under it. So the search learns the offsets as it
+goes. Every simulated trial stores the model's own UGF, phase margin, gain margin and DC gain at
+each corner the benches ran, and before each batch the search takes bench minus model over all
+trials told: a corner's own mean once it holds 4 figures, else the mean of its temperature band
+(-40 C and under, up to 27 C, above), else none (`learned_offsets` in cutline.search.study).
+Wherever the search then reads one of these figures from the model (the screen, the crossings no
+bench runs), it adds that offset; sizing.json keeps the offsets as the last batch read them. The
+benches judge every simulated corner by their own figures, with no offset, and the check before
+the trials reads the model as it is.
+
+The two_stage re-size below ran before this, with one offset at every corner (-5 deg of phase
+margin, -3 dB of gain margin, +1.5 MHz of UGF), chosen from the table above.
 
 Without the offsets, the first two runs found nothing. In the first (study
 two_stage-t2000-970158c1b797) the screen held each rule to its guarded limit, and the
@@ -393,41 +407,144 @@ outside the specification, where the extracted phase margin was 53.90 deg at ff_
 ## Two specs of the project's own
 
 The client's several chips need blocks other than the default, so we wrote two specifications a
-group could order, in tests/cases/specs/, and sized them with the same command a user would run.
-Neither file touches the code. Both keep the default's seven corners, 0.6 V common mode and
-0.5 V to 0.7 V slew step.
+group could order, specs/buf_5p.yaml and specs/amp_lp.yaml, and brought them through the same
+chain a user would run (README, "A spec of your own"). Both keep the default's seven corners and
+0.6 V common mode, and both take the default's design centre: the 0.6 V to 0.75 V slew step, 50
+mV of headroom, 10 dB of gain margin and the same 28 crossings, guard bands and simulated
+crossings, which were measured on two_stage, not on these blocks.
 
 | spec | load | dc_gain | ugf | phase_margin | supply_current | offset_3sigma | area |
 |---|---|---|---|---|---|---|---|
 | buf_5p.yaml, a buffer for a heavy load | 5 pF | >= 60 dB | >= 10 MHz | >= 60 deg | <= 200 uA | <= 10 mV | <= 4500 um2 |
 | amp_lp.yaml, a low-power amplifier for integrators | 0.5 pF | >= 66 dB | >= 3 MHz | >= 60 deg | <= 30 uA | <= 10 mV | <= 3000 um2 |
 
-Both were run as `cutline size tests/cases/specs/NAME.yaml --jobs 8 --out build/size` on the
-code of commit c5b529d, one after the other on the 8-core machine, with 1000 trials each.
+Both were run as `make size SPEC=specs/NAME.yaml JOBS=4`, at the same time on the 8-core
+machine, on the code of this change, with 3000 trials each, then `make adopt`, `make signoff`.
+Earlier starts, each stopped by us before its budget, on code that changed between them:
+first, with one model offset at every corner, buf_5p simulated one trial in about 350, its
+closest trials held to a phase margin at ff_125 that the -5 deg offset set 6 deg above what the
+bench needs, and amp_lp, after it was refused before any trial because its Cc range ended at 0.3
+pF (0.6 times the load; the range now reaches at least 1.2 pF), simulated 23 trials in about
+520, every one short of UGF at ss_125_1v08 on the bench though the two_stage offsets had passed
+it; then, with offsets by temperature and then with learned offsets, neither simulated a trial
+in about 470 and 560 trials, while a rule with no figure at some corner read as a miss of one
+guard band (section "How a trial is judged"). The runs below are the fourth.
 
 | | buf_5p | amp_lp |
 |---|---|---|
-| study | buf_5p-t1000-c432bb1be9fb | amp_lp-t1000-3cddf96bf586 |
-| wall time | 689 s | 463 s |
-| ngspice runs | 11214 | 5040 |
-| trials simulated | 494 | 200 |
-| feasible trials | 417, the first at trial 103 | 49, the first at trial 750 |
-| stopped by the model (first miss) | 297 gain, 99 UGF, 98 phase margin, 10 supply current, 2 Routh | 631 gain, 89 phase margin, 41 offset, 29 UGF, 10 Routh |
-| kept trial | 997 | 970 |
-| bias current, ratios, Cc | 6.4 uA, 2 and 11, 0.86 pF | 1.14 uA, 1 and 7, 0.234 pF |
-| dc_gain, worst corner | 61.29 dB at ff_125 | 67.74 dB at ff_125 |
-| ugf, worst corner | 11.77 MHz at ss_125 | 3.92 MHz at ss_125 |
-| phase_margin, worst corner | 72.15 deg at ff_m40 | 65.13 deg at ff_125 |
-| supply_current, worst corner | 93.1 uA at ff_m40 | 10.6 uA at ff_m40 |
-| offset_3sigma (40 samples), worst corner | 5.98 mV at ff_125 | 6.98 mV at ss_125 |
-| least saturation margin (op bench) | 15.0 mV at ss_125 | 21.3 mV at ss_125 |
-| box estimate, measured box | 1692 um2, 1882 um2 (61.24 x 30.73 um) | 1039 um2, 1718 um2 (61.94 x 27.74 um) |
+| study | buf_5p-t3000-958ed4435c2e | amp_lp-t3000-81d90ac05f30 |
+| wall time, ngspice runs | 2542 s, 19020 | 3022 s, 30855 |
+| trials simulated, feasible | 397, 333 (the first at trial 698) | 660, 325 (the first at trial 761) |
+| stopped by the model (first miss) | 1219 UGF, 504 gain, 459 phase margin, 229 headroom, 158 gain margin, 24 supply current, 10 Routh | 910 gain, 608 phase margin, 420 gain margin, 288 UGF, 87 headroom, 18 supply current, 9 Routh |
+| simulated and infeasible (misses) | 64 (33 UGF, 16 headroom, 9 phase margin, 7 gain, 2 gain margin) | 335 (264 headroom, 32 gain margin, 26 phase margin, 25 UGF, 19 gain) |
+| kept trial, measured box | 2360, 1719 um2 (estimate 1602 um2) | 2983, 2035 um2 (estimate 1470 um2) |
+| bias current, ratios, Cc, Rz x gm6 | 8.5 uA, 1 and 5, 0.76 pF, 13.3 | 1.45 uA, 1 and 10, 0.19 pF, 17.9 |
+| sign-off (`make signoff SPEC=...`) | SIGNOFF PASS at 35 corners, 5 faults caught | SIGNOFF PASS at 35 corners, 5 faults caught |
 
-The figures are schematic, from each study's sizing.json, every one at the spec's own load and
-common mode and each corner's supply. The 5 pF buffer needs little more area than the default,
-because its 10 MHz UGF lets Cc stay at 0.86 pF. The low-power amplifier reaches 66 dB with a
-pair of L 6.32 um and a second stage of 1.03 um, both past the default's caps of 5 um and 1.5 um,
-which the 67 dB guarded row lengthened. Its long Rz (143 um of rppd for gm6 of a few uA) is why
-the box estimate ran 40 % under the measured box. Neither block is adopted, laid out for sign-off
-or signed off yet, because the cell is still named two_stage everywhere (spec:own_specs and
-spec:cell_name in signoff/pending).
+Each block's worst figure after extraction over the 35 corners, with the margin past the guard
+band at that corner (signoff's values.csv; schematic figures from designs/NAME/sizing.json):
+
+| rule | buf_5p, extracted | past the band | amp_lp, extracted | past the band |
+|---|---|---|---|---|
+| dc_gain | 60.75 dB, ff_125_1v08 | 0.25 dB | 66.72 dB, ff_125_1v08 | 0.22 dB |
+| ugf | 11.36 MHz, ss_125_1v08 | 0.36 MHz | 4.69 MHz, ss_125_1v08 | 0.69 MHz |
+| phase_margin | 64.34 deg, ff_wcs_m40 | 1.84 deg | 61.98 deg, ff_125 | -1.02 deg: 1.98 deg over the limit, inside the 3 deg band |
+| supply_current | 62.15 uA, ff_m40 | 127.8 uA | 18.28 uA, ff_m40_1v32 | 6.72 uA |
+| offset_3sigma (signoff's row, seven corners) | 6.00 mV, ff_125 | | 5.36 mV, ff_125 | |
+| gain_margin | 13.59 dB, ff_wcs_m40 | 2.59 dB | 14.70 dB, ff_wcs_m40 | 3.70 dB |
+| headroom | 57.01 mV, M5 at 0.6 V, ss_125_1v08 | 2.01 mV | 55.73 mV, M5 at 0.6 V, ss_125_1v08 | 0.73 mV |
+| area | 1718.7 um2 of 4500 | | 2035.3 um2 of 3000 | |
+
+amp_lp lost 1.69 to 1.93 deg of phase margin to extraction at every corner, less than its 3 deg
+guard band, so the extracted 61.98 deg meets the row with 1.98 deg to spare but sits inside the
+band the search held; its other losses are under 0.31 MHz, 0.01 dB and 0.1 mV. buf_5p lost at
+most 0.68 deg, 0.03 MHz and 0.45 mV. Planted faults, as for two_stage: m6_half caught by dc_gain
+(58.76 dB for buf_5p, 64.27 dB for amp_lp, at ss_125_1v08), cc_quarter by phase_margin (17.49
+deg at ff_m40_1v32; 28.22 deg at fs_bcs_125), open_output_via by lvs, short_spacing by drc
+(M3.b), no_guard_ring by drc (LU.b).
+
+On amp_lp the op bench stopped 264 of the 660 simulated trials on headroom that the model had
+passed, so the model's headroom reads high for that block's small currents (it is not among the
+learned offsets); on buf_5p it stopped 16.
+
+### buf_5p at every corner and crossing
+
+Extracted, with the schematic in brackets, as in doc/crossings.md.
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) | least headroom (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 63.87 (63.88) | 18.04 (17.98) | 76.91 (77.21) | 17.46 (17.30) | 61.36 (61.38) | 107.76 M5 cm (108.19) |
+| tt_m40 | 64.92 (64.93) | 26.68 (26.55) | 69.89 (70.41) | 14.94 (14.79) | 61.40 (61.43) | 114.23 M5 cm (114.65) |
+| tt_125 | 62.39 (62.40) | 11.77 (11.78) | 77.98 (78.14) | 20.28 (20.12) | 61.34 (61.36) | 97.76 M5 cm (98.20) |
+| ss_m40 | 64.86 (64.87) | 28.52 (28.46) | 69.05 (69.72) | 14.13 (13.98) | 60.66 (60.69) | 78.02 M5 cm (78.43) |
+| ss_125 | 62.38 (62.39) | 11.47 (11.46) | 83.62 (83.90) | 19.51 (19.35) | 60.78 (60.79) | 60.64 M5 cm (61.07) |
+| ff_m40 | 65.00 (65.01) | 25.44 (25.29) | 67.97 (68.22) | 15.76 (15.61) | 62.15 (62.18) | 149.33 M5 cm (149.76) |
+| ff_125 | 62.23 (62.22) | 12.26 (12.28) | 71.67 (71.74) | 21.04 (20.87) | 61.92 (61.94) | 104.36 M4 cm (104.47) |
+| ss_bcs_m40 | 64.86 (64.87) | 23.74 (23.64) | 70.93 (71.30) | 16.31 (16.17) | 60.66 (60.69) | 78.02 M5 cm (78.43) |
+| ss_bcs_125 | 62.38 (62.39) | 11.65 (11.68) | 72.36 (72.54) | 21.54 (21.37) | 60.78 (60.79) | 60.64 M5 cm (61.07) |
+| ff_wcs_m40 | 65.00 (65.01) | 30.52 (30.41) | 64.34 (64.81) | 13.59 (13.44) | 62.15 (62.18) | 149.33 M5 cm (149.76) |
+| ff_wcs_125 | 62.23 (62.22) | 12.26 (12.23) | 82.65 (82.85) | 19.02 (18.86) | 61.92 (61.94) | 104.36 M4 cm (104.47) |
+| sf_m40 | 65.14 (65.14) | 26.11 (25.96) | 70.46 (70.94) | 15.11 (14.95) | 61.03 (61.06) | 97.12 M5 cm (97.54) |
+| sf_125 | 62.44 (62.44) | 11.58 (11.59) | 78.06 (78.20) | 20.43 (20.26) | 61.06 (61.08) | 80.60 M5 cm (81.03) |
+| fs_m40 | 64.71 (64.72) | 27.35 (27.23) | 69.26 (69.81) | 14.75 (14.61) | 61.77 (61.80) | 130.75 M5 cm (131.17) |
+| fs_125 | 62.30 (62.31) | 11.97 (11.98) | 77.90 (78.10) | 20.13 (19.97) | 61.62 (61.64) | 114.24 M5 cm (114.69) |
+| sf_wcs_m40 | 65.14 (65.14) | 28.82 (28.71) | 67.57 (68.13) | 14.05 (13.89) | 61.03 (61.06) | 97.12 M5 cm (97.54) |
+| sf_wcs_125 | 62.44 (62.44) | 11.63 (11.61) | 83.27 (83.48) | 19.42 (19.25) | 61.06 (61.08) | 80.60 M5 cm (81.03) |
+| fs_wcs_m40 | 64.71 (64.72) | 30.17 (30.12) | 65.88 (66.48) | 13.69 (13.55) | 61.77 (61.80) | 130.75 M5 cm (131.17) |
+| fs_wcs_125 | 62.30 (62.31) | 12.07 (12.06) | 83.03 (83.30) | 19.12 (18.96) | 61.62 (61.64) | 114.24 M5 cm (114.69) |
+| sf_bcs_m40 | 65.14 (65.14) | 24.03 (23.90) | 69.81 (70.07) | 16.23 (16.08) | 61.03 (61.06) | 97.12 M5 cm (97.54) |
+| sf_bcs_125 | 62.44 (62.44) | 11.78 (11.80) | 72.08 (72.19) | 21.44 (21.27) | 61.06 (61.08) | 80.60 M5 cm (81.03) |
+| fs_bcs_m40 | 64.71 (64.72) | 25.08 (24.96) | 69.17 (69.52) | 15.87 (15.73) | 61.77 (61.80) | 130.75 M5 cm (131.17) |
+| fs_bcs_125 | 62.30 (62.31) | 12.13 (12.16) | 71.95 (72.10) | 21.14 (20.98) | 61.62 (61.64) | 114.24 M5 cm (114.69) |
+| tt_m40_1v08 | 63.13 (63.14) | 26.12 (25.96) | 70.33 (70.83) | 14.96 (14.81) | 61.39 (61.42) | 111.48 M5 cm (111.90) |
+| tt_125_1v08 | 60.84 (60.85) | 11.68 (11.68) | 77.88 (78.03) | 20.27 (20.10) | 61.34 (61.35) | 79.94 M1 hi (80.21) |
+| ss_m40_1v08 | 63.03 (63.04) | 27.90 (27.81) | 69.71 (70.38) | 14.16 (14.01) | 60.65 (60.68) | 75.21 M5 cm (75.62) |
+| ss_125_1v08 | 60.78 (60.79) | 11.36 (11.35) | 83.52 (83.77) | 19.51 (19.34) | 60.77 (60.79) | 57.01 M5 cm (57.44) |
+| ff_m40_1v08 | 63.25 (63.25) | 24.95 (24.78) | 68.20 (68.42) | 15.77 (15.62) | 62.14 (62.17) | 146.65 M5 cm (147.09) |
+| ff_125_1v08 | 60.75 (60.75) | 12.17 (12.18) | 71.60 (71.65) | 21.01 (20.84) | 61.91 (61.93) | 94.67 M1 hi (94.93) |
+| tt_m40_1v32 | 66.40 (66.40) | 27.18 (27.08) | 69.51 (70.04) | 14.93 (14.79) | 61.41 (61.44) | 116.66 M5 cm (117.08) |
+| tt_125_1v32 | 63.64 (63.64) | 11.85 (11.86) | 78.08 (78.26) | 20.31 (20.15) | 61.35 (61.37) | 100.93 M5 cm (101.37) |
+| ss_m40_1v32 | 66.37 (66.38) | 29.07 (29.05) | 68.48 (69.15) | 14.11 (13.96) | 60.67 (60.69) | 80.50 M5 cm (80.91) |
+| ss_125_1v32 | 63.67 (63.68) | 11.55 (11.54) | 83.73 (84.03) | 19.53 (19.37) | 60.78 (60.80) | 63.89 M5 cm (64.32) |
+| ff_m40_1v32 | 66.44 (66.44) | 25.87 (25.75) | 67.77 (68.05) | 15.77 (15.63) | 62.16 (62.19) | 151.69 M5 cm (152.12) |
+| ff_125_1v32 | 63.40 (63.38) | 12.34 (12.36) | 71.75 (71.84) | 21.08 (20.92) | 61.92 (61.94) | 103.39 M4 cm (103.50) |
+
+### amp_lp at every corner and crossing
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) | least headroom (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 69.96 (69.94) | 6.54 (6.75) | 68.63 (70.47) | 17.13 (16.69) | 18.05 (18.05) | 105.08 M5 cm (105.17) |
+| tt_m40 | 71.05 (71.04) | 8.12 (8.39) | 71.18 (72.98) | 15.66 (15.31) | 18.08 (18.08) | 111.52 M5 cm (111.60) |
+| tt_125 | 68.42 (68.38) | 5.01 (5.17) | 66.06 (67.93) | 18.69 (18.11) | 18.03 (18.03) | 95.36 M5 cm (95.45) |
+| ss_m40 | 70.96 (70.95) | 7.77 (8.03) | 75.87 (77.71) | 15.12 (14.80) | 17.88 (17.88) | 75.26 M5 cm (75.35) |
+| ss_125 | 68.36 (68.35) | 4.70 (4.85) | 69.94 (71.85) | 18.22 (17.65) | 17.88 (17.88) | 58.48 M5 cm (58.57) |
+| ff_m40 | 71.14 (71.11) | 8.56 (8.85) | 66.32 (68.05) | 16.22 (15.85) | 18.28 (18.27) | 146.96 M5 cm (147.05) |
+| ff_125 | 68.13 (67.98) | 5.36 (5.54) | 61.98 (63.79) | 19.19 (18.59) | 18.19 (18.19) | 95.38 M4 cm (95.39) |
+| ss_bcs_m40 | 70.96 (70.95) | 8.20 (8.50) | 66.44 (68.29) | 16.66 (16.22) | 17.88 (17.88) | 75.26 M5 cm (75.35) |
+| ss_bcs_125 | 68.36 (68.35) | 5.16 (5.35) | 62.04 (63.93) | 19.71 (19.06) | 17.88 (17.88) | 58.48 M5 cm (58.57) |
+| ff_wcs_m40 | 71.14 (71.11) | 8.16 (8.43) | 75.87 (77.58) | 14.70 (14.46) | 18.28 (18.27) | 146.96 M5 cm (147.05) |
+| ff_wcs_125 | 68.13 (67.98) | 4.90 (5.04) | 69.99 (71.81) | 17.71 (17.20) | 18.19 (18.19) | 95.38 M4 cm (95.39) |
+| sf_m40 | 71.27 (71.25) | 7.98 (8.24) | 71.08 (72.86) | 15.84 (15.51) | 17.98 (17.98) | 94.17 M5 cm (94.25) |
+| sf_125 | 68.43 (68.36) | 4.94 (5.10) | 66.08 (67.93) | 18.85 (18.28) | 17.96 (17.96) | 77.96 M5 cm (78.05) |
+| fs_m40 | 70.83 (70.82) | 8.27 (8.55) | 71.30 (73.12) | 15.46 (15.10) | 18.18 (18.17) | 128.43 M5 cm (128.52) |
+| fs_125 | 68.31 (68.29) | 5.07 (5.24) | 66.05 (67.93) | 18.53 (17.94) | 18.11 (18.11) | 112.31 M5 cm (112.40) |
+| sf_wcs_m40 | 71.27 (71.25) | 7.81 (8.06) | 75.71 (77.47) | 15.11 (14.84) | 17.98 (17.98) | 94.17 M5 cm (94.25) |
+| sf_wcs_125 | 68.43 (68.36) | 4.74 (4.88) | 69.96 (71.80) | 18.12 (17.59) | 17.96 (17.96) | 77.96 M5 cm (78.05) |
+| fs_wcs_m40 | 70.83 (70.82) | 8.11 (8.39) | 75.99 (77.80) | 14.73 (14.43) | 18.18 (18.17) | 128.43 M5 cm (128.52) |
+| fs_wcs_125 | 68.31 (68.29) | 4.86 (5.02) | 69.99 (71.87) | 17.80 (17.25) | 18.11 (18.11) | 112.31 M5 cm (112.40) |
+| sf_bcs_m40 | 71.27 (71.25) | 8.24 (8.52) | 66.30 (68.07) | 16.63 (16.24) | 17.98 (17.98) | 94.17 M5 cm (94.25) |
+| sf_bcs_125 | 68.43 (68.36) | 5.19 (5.37) | 62.06 (63.90) | 19.60 (18.98) | 17.96 (17.96) | 77.96 M5 cm (78.05) |
+| fs_bcs_m40 | 70.83 (70.82) | 8.52 (8.82) | 66.43 (68.24) | 16.25 (15.84) | 18.18 (18.17) | 128.43 M5 cm (128.52) |
+| fs_bcs_125 | 68.31 (68.29) | 5.32 (5.51) | 61.98 (63.83) | 19.29 (18.65) | 18.11 (18.11) | 112.31 M5 cm (112.40) |
+| tt_m40_1v08 | 69.26 (69.25) | 8.06 (8.32) | 70.95 (72.69) | 15.71 (15.39) | 18.08 (18.07) | 109.39 M5 cm (109.48) |
+| tt_125_1v08 | 66.88 (66.86) | 4.99 (5.15) | 65.99 (67.83) | 18.73 (18.16) | 18.03 (18.03) | 92.67 M5 cm (92.76) |
+| ss_m40_1v08 | 69.15 (69.14) | 7.71 (7.96) | 75.62 (77.42) | 15.18 (14.87) | 17.88 (17.88) | 73.09 M5 cm (73.17) |
+| ss_125_1v08 | 66.77 (66.76) | 4.69 (4.83) | 69.86 (71.73) | 18.26 (17.71) | 17.88 (17.88) | 55.73 M5 cm (55.81) |
+| ff_m40_1v08 | 69.39 (69.36) | 8.49 (8.77) | 66.09 (67.78) | 16.27 (15.93) | 18.28 (18.27) | 144.89 M5 cm (144.98) |
+| ff_125_1v08 | 66.72 (66.63) | 5.34 (5.51) | 61.91 (63.69) | 19.22 (18.63) | 18.19 (18.19) | 95.92 M4 cm (95.93) |
+| tt_m40_1v32 | 72.50 (72.48) | 8.17 (8.46) | 71.40 (73.24) | 15.61 (15.25) | 18.08 (18.08) | 113.40 M5 cm (113.49) |
+| tt_125_1v32 | 69.63 (69.58) | 5.02 (5.19) | 66.14 (68.03) | 18.67 (18.07) | 18.03 (18.03) | 97.77 M5 cm (97.86) |
+| ss_m40_1v32 | 72.43 (72.42) | 7.81 (8.09) | 76.09 (77.99) | 15.07 (14.73) | 17.89 (17.88) | 77.19 M5 cm (77.27) |
+| ss_125_1v32 | 69.64 (69.62) | 4.71 (4.87) | 70.03 (71.96) | 18.19 (17.61) | 17.89 (17.88) | 60.95 M5 cm (61.03) |
+| ff_m40_1v32 | 72.54 (72.49) | 8.62 (8.93) | 66.53 (68.31) | 16.17 (15.79) | 18.28 (18.28) | 148.80 M5 cm (148.89) |
+| ff_125_1v32 | 69.19 (68.99) | 5.37 (5.56) | 62.05 (63.88) | 19.17 (18.56) | 18.19 (18.19) | 94.93 M4 cm (94.94) |
