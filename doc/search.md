@@ -465,7 +465,7 @@ deg at ff_m40_1v32; 28.22 deg at fs_bcs_125), open_output_via by lvs, short_spac
 
 On amp_lp the op bench stopped 264 of the 660 simulated trials on headroom that the model had
 passed, so the model's headroom reads high for that block's small currents (it is not among the
-learned offsets); on buf_5p it stopped 16.
+learned offsets; pending row model:two_stage:headroom_small); on buf_5p it stopped 16.
 
 ### buf_5p at every corner and crossing
 
