@@ -157,3 +157,18 @@ def test_a_smoke_search_of_a_new_cell_starts_without_a_design(tmp_path):
     folder = next((tmp_path / "out").glob("buf_new-t1-*"))
     assert "no feasible design" in (folder / st.NO_DESIGN).read_text()
     assert not (ROOT / "designs" / "buf_new").exists()
+
+
+def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_configuration(tmp_path):
+    # signoff/two_stage.toml is written by hand; an own block must plant the same faults, caught
+    # by the same checks, and hold the same design-centre rows
+    from cutline.spec import read_table
+    committed = read_table(ROOT / "signoff" / "two_stage.toml")
+    spec = load_spec(copy_spec(tmp_path, "buf_a"))
+    sf.write(spec, "buf_a", "specs/buf_a.yaml", tmp_path / "out", ROOT)
+    written = read_table(tmp_path / "out" / "buf_a.toml")
+    assert {(f["name"], f["fails"]) for f in written["fault"]} == \
+        {(f["name"], f["fails"]) for f in committed["fault"]}
+    assert [(r["name"], r["figure"], r["min"]) for r in written["spec"]] == \
+        [(r["name"], r["figure"], r["min"]) for r in committed["spec"]]
+    assert {b["name"] for b in written["bench"]} == {b["name"] for b in committed["bench"]}

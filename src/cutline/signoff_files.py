@@ -41,7 +41,7 @@ def corner_lines(corner) -> list[str]:
     return lines + [""]
 
 
-def figure_of(row, spec, cell: str) -> str:
+def figure_of(row, cell: str) -> str:
     """The row's figure, the block's area named after the cell."""
     if row.figure.endswith(".area_um2"):
         return f"{cell}.area_um2"
@@ -57,7 +57,7 @@ def limits_text(spec, cell: str, source: str) -> str:
         lines += corner_lines(corner)
     for row in spec.rows:
         lines += ["[[spec]]", f"name = {quoted(row.name)}",
-                  f"figure = {quoted(figure_of(row, spec, cell))}"]
+                  f"figure = {quoted(figure_of(row, cell))}"]
         if row.min is not None:
             lines.append(f"min = {number(row.min)}")
         if row.max is not None:

@@ -143,7 +143,7 @@ VDSsat5 are what leave room at the step's top at 1.08 V. Fingers start at 4 um: 
 of 5 um fingers, and on a design with 2.5 um pair fingers the model put the tail's headroom 10
 to 12 mV above the op bench's at every judged corner (the narrow finger's higher threshold raises
 VGS1); with 5 um fingers the same design agreed within 0.5 mV. These figures come from a probe
-run during this issue that simulated one searched design at all 35 judged corners, as drawn and
+run during the design-centre work that simulated one searched design at all 35 judged corners, as drawn and
 with every finger at 5 um; its script is not committed.
 
 Each constraint goes to Optuna as the miss divided by the row's guard band, so a miss by one
