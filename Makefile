@@ -53,9 +53,13 @@ fidelity: tables
 	$(PY) -m cutline model specs/folded_cascode.yaml --vars tests/cases/vars/folded_cascode.yaml \
 	    --simulate build/fidelity/folded_cascode --jobs $(JOBS)
 
-# Routh verdict against .pz and a step over the grid; fails on a row signoff/pending lacks or keeps
+# Routh verdict against .pz and a step: the study's grid on the hand sizing at tt_27, and a grid
+# off it on the committed design at ss_125; fails on a row signoff/pending lacks or keeps
 stability: tables
 	$(PY) -m cutline stability --study study --jobs $(JOBS) --out build/stability \
+	    --pending signoff/pending
+	$(PY) -m cutline stability --grid tests/cases/stability/off_grid.grid --corner ss_125 \
+	    --netlist designs/two_stage/two_stage.spice --jobs $(JOBS) --out build/stability \
 	    --pending signoff/pending
 
 # the wide pre-scan that placed the study's grid

@@ -3,12 +3,13 @@ Design review
 
 These are the findings against two_stage and its flow, each with the case that fails, how bad
 it is, what was done about it and the test or run that shows it. DR1 to DR11 come from the design
-review of the architecture, DR12 to DR16 from its review of the plan's changes, SR1 to SR3 from
+review of the architecture, DR12 to DR16 from its review of the plan's changes, DR22 from building the verdict band, SR1 to SR3 from
 the cases of the second review of the plan, K1 and C1 to C4 from the first review of the
 built two_stage, T1 to T3 from building the device tables, M1 to M5 from building the
 design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
-from the stability study, S1 to S7 from building the search, and U1 to U8 from two user specs
-run through the tool at the third review.
+from the stability study, S1 to S7 from building the search, U1 to U8 from two user specs
+run through the tool at the third review, V1 to V5 from the review's run of the stability study
+on 180 points off its grid, and V6 from the off-grid run that followed.
 
 Severity is one of three grades:
 
@@ -211,9 +212,31 @@ named shows it).
      - One shifted Routh test cannot give the verdict band of a sector, and the plan's test
        points contradicted the band.
      - medium
-     - None yet (a later issue).
-     - none yet
-     - open
+     - routh.band: stable only when the sector polynomial q(s) = p(e^{j theta} s)
+       p(e^{-j theta} s), sin theta = 0.01, passes Routh; unstable or marginal as DR22 says.
+       The plain sign verdict and its tests stay. The search (check.sizing) and the study
+       judge by the band; a marginal corner makes a trial infeasible, and a marginal point is
+       undecided in the study.
+     - tests/test_routh.py: K = 6(1 +- 1e-3) marginal by the band with the plain verdict
+       unchanged, 6(1 +- 0.05) stable and unstable; (s + 1)(s^2 + s + 1e4) marginal,
+       (s + 1)(s^2 + 4s + 1e4) stable; a pair at Re/abs(p) -+0.0099 and -+0.0101; q's roots
+       are p's turned by +-theta; tests/test_stability_check.py: a Cc at the plain test's edge
+       is marginal for check.sizing
+     - built
+   * - DR22
+     - The plan's unstable half of the band, "not Hurwitz for -theta", tests nothing new:
+       q(s) = p(e^{j theta} s) p(e^{-j theta} s) is the same polynomial for -theta. No count of
+       roots in half-planes through the origin tells a pair right of the band beside a damped
+       pair from two pairs inside the band, one each side of the axis: both give 2 sign changes
+       in the plain array and 4 in the sector array.
+     - medium
+     - A polynomial that fails the sector test is told unstable (a root right of +0.01 abs(p))
+       or marginal by numpy's roots of the scaled polynomial, and those roots must give both
+       Routh counts (2 a root right of the band and 1 a root inside it for the sector array,
+       the right-half-plane roots for the plain one), else the verdict is undecided.
+     - tests/test_routh.py: the two root sets of the failing case give equal sign changes in
+       both arrays, and the band calls one unstable and the other marginal
+     - built
    * - DR20
      - A gain-margin row in the spec differs from the locked limits, so check-spec stops
        ``make``.
@@ -395,7 +418,7 @@ named shows it).
      - high
      - Cdg1, and Cdg6 of M6 beside its Cgd6, are in the small-signal matrix. The order stays
        three at Rz = 0 and four with Rz.
-     - ``make stability``: no point disagrees; test_verdict_agrees_with_the_roots in
+     - ``make stability``: no point of the study's grid disagrees; test_verdict_agrees_with_the_roots in
        tests/test_routh.py has a case with Cdg1 = 0 that turns stable
      - built
    * - P3
@@ -545,3 +568,76 @@ named shows it).
      - tests/test_search.py and tests/test_spec.py: YAML and TOML give one study name and one
        digest, and one edited row gives another
      - built
+   * - V1
+     - Run at review on 180 points off the study's grid (the committed design, tt_27 and
+       ss_125): four points were Routh stable by the plain sign test where .pz and a 20 us step
+       find the loop growing (loop phase margin -0.1 deg, model damping ratio 4e-4 to 7e-4),
+       and over the points .pz decides the model was the more damped at 131 of 142, by a median
+       0.25 % of abs(p).
+     - high
+     - The verdict band (DR19, DR22): a point whose least damped root lies within 0.01 abs(p)
+       of the axis is marginal, counted as undecided and listed. The study prints the model's
+       least damped Re/abs(p) beside .pz's at every point and the median of their difference.
+       The off-grid run (tests/cases/stability/off_grid.grid, committed design, ss_125) has
+       3 marginal points and 3 that disagree by 4.4 % of abs(p) (V6).
+     - ``make stability``: the counts in doc/stability.md; tests/test_routh.py (the band)
+     - built
+   * - V2
+     - A point whose transistor-level pole search gave up without a pole stopped the study:
+       pz.sp's ``print all`` printed ngspice's constants, the reader refused ``i = 0,1``, the
+       row came back without its agreement key, and counts, pending_rows and check_pending
+       raised KeyError. The error read "pz.sp: pz.sp:".
+     - high
+     - pz.sp prints its list only when the current plot is the pole search's (strcmp on
+       $curplot), so a search without poles leaves the point judged by the linearised deck.
+       Any failed or unreadable run makes its point undecided with the reason, once, and the
+       study goes on.
+     - tests/test_stability_study.py: a planted pz.sp that prints the constants
+       (tests/cases/stability/pz_prints_constants.patch) leaves two undecided points and a
+       finished study with counts, pending rows and a table; a planted pz.sp without a pole
+       search (pz_no_search.patch) still judges its point; a linearised deck without a pole
+       list leaves its point undecided
+     - built
+   * - V3
+     - The study took only its two built-in grids, the hand sizing and tt_27; a point's name
+       had no corner, so a second corner would have overwritten the first, and the Routh
+       verdict was labelled tt_27 whatever the corner.
+     - medium
+     - ``cutline stability --grid FILE --corner NAME --netlist FILE``: the point's name ends in
+       its corner, the verdict names the corner, Cc and Rz are drawn once at tt_27 and
+       simulated at the corner, and pending rows are keyed by the grid's name.
+     - tests/test_stability_study.py: the grid file read, ten garbled grid files failing with
+       their line, a missing one failing; the netlist drawn at ss_125 equals the one drawn for
+       tt_27 while the bench runs ss, wcs and 125 C; an unknown corner (nokit_27) refused;
+       ``make stability`` runs the off-grid file on the committed design at ss_125
+     - built
+   * - V4
+     - C1 left out the gate-drain overlap of M2 and M4, and M1's overlap was halved on out and
+       whole on mir.
+     - medium
+     - Every gate-drain overlap but M6's (which is Cgd6 in the matrix) stands whole on both of
+       its nodes; only M1's intrinsic gate charge is halved on out. Over the off-grid run the
+       median of model minus .pz, Re/abs(p) of the least damped root, went from -4.2e-3 to
+       -5.7e-4 (from -2.3e-4 to +5.7e-5 over the study's grid), and three points at Cc 0.03 pF,
+       CL 60 pF turned from stable to marginal; no point turned stable or unstable.
+     - tests/test_stability_check.py: each part's place in C1, C2 and C3; ``make stability``
+     - built
+   * - V5
+     - README said ``make stability`` ran around the committed design; the code and
+       doc/stability.md used the hand sizing.
+     - low
+     - README names both runs: the study's grid on the hand sizing at tt_27 and the off-grid
+       file on the committed design at ss_125.
+     - README, ``make stability``
+     - fixed
+   * - V6
+     - The Routh model leaves out the pair's tail node. At Cc 0.03 pF and CL 1 pF at ss_125 the
+       model's least damped pair sits at Re/abs(p) -0.023 where the linearised deck has +0.021
+       (loop phase margin -2.7 deg), at each of the three Rz.
+     - medium
+     - None yet: the tail node would raise the order of the polynomial. Measured on that
+       point's linearised deck: with the floating overlaps of M1 and M4 put to ground as the
+       model has them the pair stays at +0.017; with the tail node's capacitances removed it
+       moves to -0.022, the model's figure.
+     - the three stability:pz_agreement:off_grid rows at Cc 0.03 pF, CL 1 pF in signoff/pending
+     - open

@@ -98,3 +98,61 @@ def test_verdict_agrees_with_the_roots(change, expect):
 def test_missing_parameter_fails():
     with pytest.raises(KeyError, match="gm6"):
         ss.two_stage_coefficients({k: v for k, v in NOMINAL.items() if k != "gm6"})
+
+
+# the verdict band: stable left of -0.01 |p|, unstable right of +0.01 |p|, marginal between
+
+@pytest.mark.parametrize("k, band, plain", [
+    (6 * (1 - 1e-3), "marginal", "stable"), (6 * (1 + 1e-3), "marginal", "unstable"),
+    (6 * (1 - 0.05), "stable", "stable"), (6 * (1 + 0.05), "unstable", "unstable"),
+])
+def test_band_on_the_third_order_by_hand(k, band, plain):
+    assert routh.band([1, 2, 3, k]).state == band
+    assert routh.verdict([1, 2, 3, k]).state == plain
+
+
+def test_band_on_roots_a_decade_and_more_apart():
+    # (s + 1)(s^2 + s + 1e4): the pair at Re/|p| = -0.005; with 4 s, -0.02
+    assert routh.band(list(np.polymul([1, 1], [1, 1, 1e4]))).state == "marginal"
+    assert routh.band(list(np.polymul([1, 1], [1, 4, 1e4]))).state == "stable"
+
+
+def pair(ratio, magnitude=1.0):
+    """A conjugate pair at Re/|p| = ratio."""
+    root = magnitude * complex(ratio, math.sqrt(1 - ratio ** 2))
+    return [root, root.conjugate()]
+
+
+@pytest.mark.parametrize("ratio, state", [
+    (-0.0101, "stable"), (-0.0099, "marginal"), (0.0099, "marginal"), (0.0101, "unstable"),
+])
+def test_band_just_past_each_edge(ratio, state):
+    roots = pair(ratio, 1e3) + [-2.0, -5e4]
+    assert routh.band(list(np.poly(roots).real), omega=560.0).state == state
+
+
+def test_sector_polynomial_turns_the_roots():
+    p = list(np.poly([-1.0] + pair(-0.3, 10.0)).real)
+    theta = math.asin(0.01)
+    q_roots = sorted(np.roots(routh.sector(p, 0.01)), key=lambda r: (r.real, r.imag))
+    turned = sorted([r * complex(math.cos(t), math.sin(t)) for r in np.roots(p) for t in (theta, -theta)],
+                    key=lambda r: (r.real, r.imag))
+    assert np.allclose(q_roots, turned, rtol=1e-9)
+
+
+def test_clear_pair_and_two_marginal_pairs_give_equal_routh_counts():
+    # one pair right of the band beside a damped pair, and two pairs inside the band, one each
+    # side of the axis: the plain and the sector test count alike (DR22), and the band tells
+    # them apart by the roots
+    clear = list(np.poly(pair(0.02) + pair(-0.3, 2.0)).real)
+    inside = list(np.poly(pair(0.005) + pair(-0.005, 2.0)).real)
+    for test in (lambda p: routh.verdict(p), lambda p: routh.verdict(routh.sector(p, 0.01))):
+        assert test(clear).sign_changes == test(inside).sign_changes
+    assert routh.band(clear).state == "unstable"
+    assert routh.band(inside).state == "marginal"
+
+
+def test_band_of_garbled_coefficients_is_undecided():
+    assert routh.band([1, math.nan, 1]).state == "undecided"
+    assert routh.band([0, 0, 0]).state == "undecided"
+    assert routh.band([1, 1, 1, 1]).state == "undecided"      # roots on the imaginary axis

@@ -65,3 +65,57 @@ def test_worst_over_corners_in_both_orders():
 
 def test_sizing_check_of_the_committed_design(prediction):
     assert check.sizing(prediction, 2e-12).state == "stable"
+
+
+def test_worst_with_a_marginal_corner_in_both_orders():
+    stable = check.routh.Verdict("stable", "a: fine")
+    marginal = check.routh.Verdict("marginal", "b: within the band")
+    unstable = check.routh.Verdict("unstable", "c: growing")
+    undecided = check.routh.Verdict("undecided", "d: zero row")
+    assert check.worst({"a": stable, "b": marginal}).state == "marginal"
+    assert check.worst({"b": marginal, "a": stable}).state == "marginal"
+    assert check.worst({"b": marginal, "c": unstable}).state == "unstable"
+    assert check.worst({"c": unstable, "b": marginal}).state == "unstable"
+    assert check.worst({"b": marginal, "d": undecided}).state == "marginal"
+    assert check.worst({"d": undecided, "b": marginal}).state == "marginal"
+
+
+def test_knife_edge_cc_is_marginal_for_the_search(prediction):
+    # Cc walked down to the model's edge at tt_27: the plain test still calls the loop stable,
+    # the band calls it marginal, and the search's check (check.sizing) does not pass it
+    result = prediction.corners["tt_27"]
+
+    def at(cc_pf, plain=False):
+        changed = CornerResult(result.corner, result.vcm, dict(result.figures, cc_pf=cc_pf), [],
+                               result.ops)
+        return check.two_stage(changed, 2e-12, plain=plain).state
+
+    low, high = 0.001, 0.73
+    assert at(low, plain=True) == "unstable" and at(high, plain=True) == "stable"
+    for _ in range(60):
+        middle = (low * high) ** 0.5
+        low, high = (middle, high) if at(middle, plain=True) == "unstable" else (low, middle)
+    edge = high * 1.0001
+    assert at(edge, plain=True) == "stable"
+    assert at(edge) == "marginal"
+    one = SimpleNamespace(sizing=prediction.sizing, corners={"tt_27": CornerResult(
+        result.corner, result.vcm, dict(result.figures, cc_pf=edge), [], result.ops)})
+    assert check.sizing(one, 2e-12).state == "marginal"
+
+
+def test_every_overlap_stands_whole_on_its_nodes():
+    # each device part a distinct power of two, so each sum names its parts
+    parts = ("cgg", "cgsol", "cgd", "cgdol", "cdd", "cjd", "cdg")
+    devices = [f"XM{k}" for k in range(1, 8)]
+    weight = {(d, p): 2.0 ** (len(parts) * i + j) for i, d in enumerate(devices) for j, p in enumerate(parts)}
+
+    def cap(device, *names):
+        return sum(weight[(device, n)] for n in names)
+
+    v = check.two_stage_nodes(cap, lambda d: 1e-4, lambda d: 1e-6, 0.0, 1e-12, 0.0)
+    assert v["C1"] == cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd", "cgdol") \
+        + cap("XM4", "cdd", "cjd", "cgdol")
+    assert v["C2"] == cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol") \
+        + 0.5 * cap("XM1", "cgg", "cgsol") + cap("XM1", "cgdol")
+    assert v["C3"] == cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol", "cgdol") \
+        + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd")

@@ -1,10 +1,14 @@
 """The study on two transistor-level points, and its bookkeeping against signoff/pending."""
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from cutline.conditions import DesignFiles
-from cutline.stability import study
+from cutline.spec import Corner
+from cutline.stability import pz, study
 from cutline.tables.passives import Passives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,15 +50,144 @@ def test_point_netlist_resizes_cc_and_rz():
         study.point_netlist(text.replace("XCc", "XCx"), study.Point(0.1, 2.0, 0.0), passives)
 
 
-def row(name, agreement):
-    return {"name": name, "agreement": agreement}
+TT = study.DRAW
+SS = Corner("ss_125", "ss", 125.0, 1.2, "wcs", "wcs")
+
+
+def row(name, agreement, corner=TT):
+    return {"name": name, "agreement": agreement, "point": {"corner": {"name": corner.name}}}
 
 
 def test_pending_must_list_exactly_the_points_that_do_not_agree():
-    rows = [row("a", "agree"), row("b", "disagree"), row("c", "undecided")]
-    listed = "stability:pz_agreement:b  disagree\nstability:pz_agreement:c  undecided\n"
-    assert study.check_pending(rows, listed) == []
-    assert len(study.check_pending(rows, "stability:pz_agreement:b  disagree\n")) == 1
-    stale = listed + "stability:pz_agreement:a  disagree\n"
-    assert len(study.check_pending(rows, stale)) == 1
-    assert len(study.check_pending(rows, "")) == 2
+    rows = [row("a_tt_27", "agree"), row("b_tt_27", "disagree"), row("c_tt_27", "undecided")]
+    key = "stability:pz_agreement:g:"
+    listed = f"{key}b_tt_27  disagree\n{key}c_tt_27  undecided\n"
+    assert study.check_pending(rows, listed, "g") == []
+    assert len(study.check_pending(rows, f"{key}b_tt_27  disagree\n", "g")) == 1
+    stale = listed + f"{key}a_tt_27  disagree\n"
+    assert len(study.check_pending(rows, stale, "g")) == 1
+    assert len(study.check_pending(rows, "", "g")) == 2
+    # a row of a point no longer on the grid, at the study's corner, is stale
+    gone = listed + f"{key}d_tt_27  undecided\n"
+    assert "d_tt_27 is listed" in study.check_pending(rows, gone, "g")[0]
+    # rows of another grid, or of this grid at another corner, are not this run's
+    other = listed + "stability:pz_agreement:h:a_tt_27  x\n" + f"{key}a_ss_125  x\n"
+    assert study.check_pending(rows, other, "g") == []
+
+
+def test_point_name_carries_its_corner():
+    assert study.Point(0.1, 2.0, 5.0).name == "cc0.1p_cl2p_rz5k_tt_27"
+    assert study.Point(0.1, 2.0, 5.0, SS).name == "cc0.1p_cl2p_rz5k_ss_125"
+
+
+def test_parts_are_drawn_at_tt_27_and_simulated_at_the_corner(tmp_path):
+    passives = Passives(ROOT / "build" / "tables" / "passives.json")
+    text = (ROOT / "tests" / "cases" / "hand" / "two_stage.spice").read_text()
+    typical = study.point_netlist(text, study.Point(0.3, 2.0, 20.0), passives)
+    assert study.point_netlist(text, study.Point(0.3, 2.0, 20.0, SS), passives) == typical
+    files = DesignFiles.beside(ROOT / "tests" / "cases" / "hand" / "two_stage.spice")
+    bench = study.point_bench((ROOT / "benches" / "two_stage" / "pz.sp").read_text(), files,
+                              study.Point(0.3, 2.0, 20.0, SS))
+    assert ".lib cornerMOSlv.lib mos_ss" in bench and ".lib cornerRES.lib res_wcs" in bench
+    assert ".temp 125" in bench
+
+
+# grid files
+
+def test_grid_file(tmp_path):
+    path = tmp_path / "g.grid"
+    path.write_text("# a grid\ncc_pf 0.1 0.3  # two\n\ncl_pf 2\nrz_kohm 0 5\n")
+    axes = study.read_grid(path)
+    assert axes == {"cc_pf": (0.1, 0.3), "cl_pf": (2.0,), "rz_kohm": (0.0, 5.0)}
+    points = study.grid(axes, SS)
+    assert len(points) == 4 and all(p.corner == SS for p in points)
+
+
+@pytest.mark.parametrize("text, line", [
+    ("cc_pf 0.1\ncl_pf 2\nrz_kohm 0\nrz 5\n", ":4:"),           # not an axis
+    ("cc_pf 0.1\ncl_pf two\nrz_kohm 0\n", ":2:"),                # not a number
+    ("cc_pf 0.1\ncl_pf 2\ncc_pf 0.3\nrz_kohm 0\n", ":3:"),      # an axis twice
+    ("cc_pf 0 0.1\ncl_pf 2\nrz_kohm 0\n", ":1:"),                # Cc not positive
+    ("cc_pf 0.1\ncl_pf 2\nrz_kohm -1\n", ":3:"),                 # Rz under 0
+    ("cc_pf 0.1\ncl_pf 2\nrz_kohm nan\n", ":3:"),                # not finite
+    ("cc_pf 0.1 0.1\ncl_pf 2\nrz_kohm 0\n", ":1:"),              # a repeated value
+    ("cc_pf\ncl_pf 2\nrz_kohm 0\n", ":1:"),                      # no value
+    ("cc_pf 0.1\ncl_pf 2\n", "rz_kohm"),                         # an axis missing
+    ("", "cc_pf"),                                                # empty
+])
+def test_garbled_grid_file_fails_with_its_line(tmp_path, text, line):
+    path = tmp_path / "g.grid"
+    path.write_text(text)
+    with pytest.raises(study.GridError, match=line):
+        study.read_grid(path)
+
+
+def test_missing_grid_file_fails(tmp_path):
+    with pytest.raises(study.GridError):
+        study.read_grid(tmp_path / "none.grid")
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "cutline", "stability", *args], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_cli_refuses_an_unknown_corner_and_two_grids(tmp_path):
+    done = cli("--study", "study", "--corner", "nokit_27", "--out", str(tmp_path))
+    assert done.returncode == 1 and "no corner nokit_27" in done.stderr
+    done = cli("--study", "study", "--grid", "x.grid", "--out", str(tmp_path))
+    assert done.returncode == 1 and "not both" in done.stderr
+    (tmp_path / "bad.grid").write_text("cc_pf 0.1\ncl_pf x\nrz_kohm 0\n")
+    done = cli("--grid", str(tmp_path / "bad.grid"), "--out", str(tmp_path))
+    assert done.returncode == 1 and "bad.grid:2:" in done.stderr
+
+
+# a run that fails or reads wrong leaves its point undecided, and the study goes on
+
+def patched_benches(tmp_path, name):
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "stability" / name)],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return tmp_path / "benches" / "two_stage"
+
+
+def hand():
+    return DesignFiles.beside(ROOT / "tests" / "cases" / "hand" / "two_stage.spice")
+
+
+def test_pz_run_that_prints_no_pole_leaves_the_point_undecided(tmp_path):
+    benches = patched_benches(tmp_path, "pz_prints_constants.patch")
+    points = [study.Point(0.73, 2.0, 5.0), study.Point(0.005, 2.0, 0.0)]
+    rows = study.run_study(points, benches, hand(), tmp_path / "out",
+                           Passives(ROOT / "build" / "tables" / "passives.json"), jobs=2)
+    assert len(rows) == 2
+    for r in rows:
+        assert (r["verdict"], r["agreement"]) == ("undecided", "undecided")
+        assert "i = 0" in r["error"] and "pz.sp: pz.sp:" not in r["error"]
+    found = study.counts(rows)
+    assert (found["undecided"], found["failed"]) == (2, 2)
+    listed = study.pending_rows(rows, "g")
+    assert len(listed) == 2 and all("undecided: pz.sp:" in line for line in listed)
+    assert study.check_pending(rows, "\n".join(listed), "g") == []
+    assert "undecided (pz.sp:" in study.table(rows)
+
+
+def test_no_transistor_pole_list_still_judges_the_point(tmp_path):
+    benches = patched_benches(tmp_path, "pz_no_search.patch")
+    r = study.run_point(study.Point(0.73, 2.0, 5.0), benches, hand(), tmp_path,
+                        Passives(ROOT / "build" / "tables" / "passives.json"))
+    assert "no pole printed" in r["pz_transistor"]["error"]
+    assert (r["pz"]["state"], r["agreement"]) == ("stable", "agree")
+
+
+def test_linearised_deck_without_poles_leaves_the_point_undecided(tmp_path, monkeypatch):
+    written = pz.linear_deck
+
+    def without_search(*args, **kwargs):
+        return written(*args, **kwargs).replace("pz inp 0 out 0 vol pol\n", "")
+
+    monkeypatch.setattr(pz, "linear_deck", without_search)
+    r = run(study.Point(0.73, 2.0, 5.0), tmp_path)
+    assert r["pz"]["state"] == "undecided" and "no pole printed" in r["pz"]["reason"]
+    assert (r["verdict"], r["agreement"]) == ("undecided", "undecided")

@@ -59,7 +59,13 @@ end
 * ngspice gives up on this circuit after some poles ("Pole-zero iteration limit reached"), so
 * the study reads this list beside the complete one of the linearised deck.
 pz inp 0 out 0 vol pol
-print all
+* A search that finds no pole makes no pz plot, and print all would print ngspice's constants.
+strcmp not_pz $curplot pz1
+if $not_pz = 0
+  print all
+else
+  echo pz made no pole list
+end
 .endc
 
 .end

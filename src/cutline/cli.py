@@ -161,10 +161,13 @@ def stability(args) -> int:
     from cutline.stability import routh
     from cutline.stability import smallsignal as ss
 
-    if args.study:
+    if args.study and args.grid:
+        print("cutline stability: give --study or --grid, not both", file=sys.stderr)
+        return 1
+    if args.study or args.grid:
         return stability_study(args)
     if not args.conditions:
-        print("cutline stability: give --conditions or --study", file=sys.stderr)
+        print("cutline stability: give --conditions, --study or --grid", file=sys.stderr)
         return 1
     for with_rz, title in ((False, "Rz = 0, third order"), (True, "with Rz, fourth order")):
         coefficients = ss.two_stage_polynomial(with_rz)
@@ -196,47 +199,75 @@ def stability_study(args) -> int:
     from pathlib import Path
 
     from cutline.conditions import DesignFiles
+    from cutline.spec import SpecError, load_spec
     from cutline.stability import study
     from cutline.tables.passives import Passives
 
     root = Path(__file__).resolve().parents[2]
-    out = Path(args.out) / args.study
-    points = study.grid(args.study)
-    runs = len(points) * study.RUNS_PER_POINT[args.study]
-    print(f"stability study, grid {args.study}: {len(points)} points, {runs} ngspice runs, "
-          f"{args.jobs} at once")
     try:
+        spec = load_spec(args.spec)
+        corners = {c.name: c for c in spec.judged}
+        if args.corner not in corners:
+            print(f"cutline stability: no corner {args.corner} in {args.spec} (it has "
+                  f"{', '.join(corners)})", file=sys.stderr)
+            return 1
+        corner = corners[args.corner]
+        if args.grid:
+            label = Path(args.grid).stem
+            points = study.grid(study.read_grid(args.grid), corner)
+            per_point = study.RUNS_PER_POINT["study"]
+        else:
+            label = args.study
+            points = study.grid(args.study, corner)
+            per_point = study.RUNS_PER_POINT[args.study]
         passives = Passives(Path(args.tables) / "passives.json")
-    except (OSError, ValueError) as error:
+    except (SpecError, study.GridError, OSError, ValueError) as error:
         print(f"cutline stability: {error}", file=sys.stderr)
         return 1
+    netlist = Path(args.netlist)
+    out = Path(args.out) / label
+    print(f"stability study {label}: {netlist} at {corner.name}, {len(points)} points, "
+          f"{len(points) * per_point} ngspice runs, {args.jobs} at once")
 
     def progress(done, total, row):
         print(f"  {done}/{total} {row['name']}: Routh {row.get('routh', {}).get('state', '-')}, "
-              f"study {row['verdict']}, {row['agreement']}", flush=True)
+              f"study {row['verdict']}, {row['agreement']}"
+              + (f" ({row['error']})" if "error" in row else ""), flush=True)
 
-    hand = DesignFiles.beside(root / "tests" / "cases" / "hand" / "two_stage.spice")
-    rows = study.run_study(points, root / "benches" / "two_stage", hand, out, passives,
-                           jobs=args.jobs, progress=progress, transient=args.study != "prescan")
+    started = time.monotonic()
+    rows = study.run_study(points, root / "benches" / "two_stage", DesignFiles.beside(netlist), out,
+                           passives, jobs=args.jobs, progress=progress,
+                           transient=label != "prescan")
+    seconds = time.monotonic() - started
     (out / "table.md").write_text(study.table(rows))
     study.picture(rows, out / "grid.png")
     found = study.counts(rows)
+    errors = study.damping_errors(rows)
     print(f"wrote {out / 'table.md'}, {out / 'grid.png'} and {out / 'study.json'}")
+    print(f"{found['runs']} ngspice runs in {seconds:.0f} s; {found['failed']} points failed a run")
+    print(f"Routh band: {found['routh_stable']} stable, {found['routh_unstable']} unstable, "
+          f"{found['routh_marginal']} marginal, {found['routh_undecided']} undecided")
     print(f".pz: {found['pz_stable']} stable, {found['pz_unstable']} unstable, "
           f"{found['pz_undecided']} undecided; study verdict: {found['verdict_stable']} stable, "
           f"{found['verdict_unstable']} unstable, {found['verdict_undecided']} undecided")
+    if errors:
+        errors.sort()
+        print(f"least damped root, model minus .pz, Re(p)/|p| over {len(errors)} points: median "
+              f"{errors[len(errors) // 2]:+.2e}, model more damped at "
+              f"{sum(e < 0 for e in errors)}")
     print(f"agreement: {found['agree']} of {found['points']} points agree, {found['disagree']} "
           f"disagree, {found['undecided']} undecided")
     status = 0
-    if args.study != "prescan" and (found["verdict_stable"] == 0 or found["verdict_unstable"] == 0):
+    if label != "prescan" and (found["verdict_stable"] == 0 or found["verdict_unstable"] == 0):
         print("cutline stability: the grid must hold stable and unstable points", file=sys.stderr)
         status = 1
     if args.pending:
-        problems = study.check_pending(rows, Path(args.pending).read_text())
+        problems = study.check_pending(rows, Path(args.pending).read_text(), label)
         for line in problems:
             print(f"cutline stability: {line}", file=sys.stderr)
         if problems:
-            print("rows for signoff/pending:\n" + "\n".join(study.pending_rows(rows)), file=sys.stderr)
+            print("rows for signoff/pending:\n" + "\n".join(study.pending_rows(rows, label)),
+                  file=sys.stderr)
             status = 1
     return status
 
@@ -484,7 +515,15 @@ def main(argv=None) -> int:
     command.add_argument("--conditions", action="store_true",
                          help="print the characteristic polynomial and its conditions")
     command.add_argument("--study", choices=("study", "prescan"),
-                         help="run the Routh verdict against .pz and a step over a grid")
+                         help="run the Routh verdict against .pz and a step over a built-in grid")
+    command.add_argument("--grid", metavar="FILE",
+                         help="run the study over the grid in FILE (lines cc_pf, cl_pf, rz_kohm), "
+                              "labelled by its file name")
+    command.add_argument("--corner", default="tt_27",
+                         help="the corner of --spec to simulate at; Cc and Rz are drawn at tt_27")
+    command.add_argument("--netlist", default="tests/cases/hand/two_stage.spice",
+                         help="the sized netlist, with bias.spice and conditions.spice beside it")
+    command.add_argument("--spec", default="specs/two_stage.yaml", help="where --corner is named")
     command.add_argument("--out", default="build/stability")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--pending", metavar="FILE",

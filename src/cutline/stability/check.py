@@ -18,11 +18,13 @@ def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float) -> dict[st
     return {
         "gm1": 0.5 * (gm("XM1") + gm("XM2")), "gm3": gm("XM3"), "gm6": gm("XM6"),
         "g1": gds("XM2") + gds("XM4"), "g2": gds("XM6") + gds("XM7"),
-        "C1": cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd")
-        + cap("XM4", "cdd", "cjd"),
+        # Each gate-drain overlap outside M6 stands whole on both of its nodes; only the
+        # intrinsic gate charge of M1, whose source follows out at half the signal, is halved.
+        "C1": cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd", "cgdol")
+        + cap("XM4", "cdd", "cjd", "cgdol"),
         "C2": cload + cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol")
-        + 0.5 * cap("XM1", "cgg", "cgsol", "cgdol"),
-        "C3": cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol")
+        + 0.5 * cap("XM1", "cgg", "cgsol") + cap("XM1", "cgdol"),
+        "C3": cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol", "cgdol")
         + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd"),
         "Cgd6": cap("XM6", "cgd", "cgdol"), "Cdg6": cap("XM6", "cdg", "cgdol"),
         "Cdg1": 0.5 * (cap("XM1", "cdg") + cap("XM2", "cdg")),
@@ -42,23 +44,33 @@ def two_stage_values(result, cload: float) -> dict[str, float]:
                            result.figures["cc_pf"] * 1e-12, result.figures["rz_kohm"] * 1e3)
 
 
-def judged(corner: str, values: dict[str, float], coefficients, omega_of, sigma) -> routh.Verdict:
-    """The verdict on positive, finite values, scaled by omega_of(values), named by corner."""
+def judged(corner: str, values: dict[str, float], coefficients, omega_of, sigma=None,
+           plain: bool = False) -> routh.Verdict:
+    """The verdict on positive, finite values, scaled by omega_of(values), named by corner.
+
+    The verdict band (routh.band) unless plain asks for the sign test or sigma for the test
+    shifted by sigma.
+    """
     bad = [k for k, v in values.items() if not math.isfinite(v) or (v <= 0 and k != "Rz")]
     if bad:
         return routh.Verdict("undecided", f"{corner}: {', '.join(bad)} not positive")
     numbers = coefficients(values)
     omega = omega_of(values)
-    found = routh.verdict(numbers, omega) if sigma is None else routh.damping(numbers, sigma, omega)
+    if sigma is not None:
+        found = routh.damping(numbers, sigma, omega)
+    elif plain:
+        found = routh.verdict(numbers, omega)
+    else:
+        found = routh.band(numbers, omega)
     return routh.Verdict(found.state, f"{corner}: {found.reason}", found.sign_changes)
 
 
-def two_stage(result, cload: float, sigma: float | None = None) -> routh.Verdict:
-    """Stable, unstable or undecided, with the reason, for one corner of the model."""
+def two_stage(result, cload: float, sigma: float | None = None, plain: bool = False) -> routh.Verdict:
+    """Stable, unstable, marginal or undecided, with the reason, for one corner of the model."""
     if not result.ops or "cc_pf" not in result.figures:
         return routh.Verdict("undecided", f"{result.corner}: the model has no operating point")
     return judged(result.corner, two_stage_values(result, cload), ss.two_stage_coefficients,
-                  lambda v: v["gm1"] / v["Cc"], sigma)
+                  lambda v: v["gm1"] / v["Cc"], sigma, plain)
 
 
 def folded_cascode_values(result, cload: float) -> dict[str, float]:
@@ -104,25 +116,28 @@ def folded_cascode_values(result, cload: float) -> dict[str, float]:
     }
 
 
-def folded_cascode(result, cload: float, sigma: float | None = None) -> routh.Verdict:
-    """Stable, unstable or undecided, with the reason, for one corner of the model."""
+def folded_cascode(result, cload: float, sigma: float | None = None,
+                   plain: bool = False) -> routh.Verdict:
+    """Stable, unstable, marginal or undecided, with the reason, for one corner of the model."""
     if not result.ops:
         return routh.Verdict("undecided", f"{result.corner}: the model has no operating point")
     # the folded cascode has no Cc, so gm1 / Cout sets the scale
     return judged(result.corner, folded_cascode_values(result, cload),
-                  ss.folded_cascode_coefficients, lambda v: v["gm1"] / v["Cout"], sigma)
+                  ss.folded_cascode_coefficients, lambda v: v["gm1"] / v["Cout"], sigma, plain)
 
 
-def corners(prediction, cload: float, sigma: float | None = None) -> dict[str, routh.Verdict]:
+def corners(prediction, cload: float, sigma: float | None = None,
+            plain: bool = False) -> dict[str, routh.Verdict]:
     check = folded_cascode if isinstance(prediction.sizing, fc.Sizing) else two_stage
-    return {name: check(result, cload, sigma) for name, result in prediction.corners.items()}
+    return {name: check(result, cload, sigma, plain) for name, result in prediction.corners.items()}
 
 
 def worst(verdicts: dict[str, routh.Verdict]) -> routh.Verdict:
-    """One verdict over the corners: unstable at any corner wins over undecided, then stable."""
+    """One verdict over the corners: unstable at any corner wins, then marginal, then undecided,
+    and stable only when every corner is."""
     if not verdicts:
         return routh.Verdict("undecided", "no corner was checked")
-    for state in ("unstable", "undecided"):
+    for state in ("unstable", "marginal", "undecided"):
         named = [v.reason for v in verdicts.values() if v.state == state]
         if named:
             return routh.Verdict(state, "; ".join(named))
@@ -130,5 +145,6 @@ def worst(verdicts: dict[str, routh.Verdict]) -> routh.Verdict:
 
 
 def sizing(prediction, cload: float, sigma: float | None = None) -> routh.Verdict:
-    """The check a candidate gets before any simulation."""
+    """The check a candidate gets before any simulation: the verdict band at every corner, so
+    that a marginal corner makes the candidate infeasible."""
     return worst(corners(prediction, cload, sigma))

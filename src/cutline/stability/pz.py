@@ -98,6 +98,14 @@ def _text(p: complex) -> str:
     return f"{p.real:.4g}{p.imag:+.4g}j" if p.imag else f"{p.real:.4g}"
 
 
+def dominant_damping(found: Poles, ugf_hz: float) -> float | None:
+    """Greatest Re(p)/|p| over the poles below 10 x 2 pi x UGF; None when there is none."""
+    if not (ugf_hz > 0 and math.isfinite(ugf_hz)):
+        return None
+    dominant = [p for p in found.poles if abs(p) < DOMINANT_UGF * 2 * math.pi * ugf_hz]
+    return max((p.real / abs(p) for p in dominant), default=None)
+
+
 def damping(found: Poles) -> float:
     """Least -Re(p)/|p| over the list (the damping ratio of the worst pole)."""
     return min(-p.real / abs(p) for p in found.poles)

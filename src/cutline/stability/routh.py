@@ -7,11 +7,13 @@ from dataclasses import dataclass
 import sympy as sp
 
 ZERO = 1e-9     # an entry under this part of the rows it is formed from counts as zero
+# the verdict band: stable left of -BAND |p|, unstable right of +BAND |p|, marginal between
+BAND = 0.01
 
 
 @dataclass(frozen=True)
 class Verdict:
-    state: str          # stable, unstable or undecided
+    state: str          # stable, unstable, undecided, or marginal (the band's, never a pass)
     reason: str
     sign_changes: int | None = None
 
@@ -99,6 +101,67 @@ def shifted(coefficients, sigma: float) -> list[float]:
 def damping(coefficients, sigma: float, omega: float = 1.0) -> Verdict:
     """Stable here means every root lies left of -sigma."""
     return verdict(shifted(coefficients, sigma), omega)
+
+
+def sector(coefficients, sin_theta: float) -> list[float]:
+    """Coefficients of q(s) = p(e^{j theta} s) p(e^{-j theta} s), highest power first.
+
+    q is real, of twice the degree, and its roots are those of p turned by +theta and by
+    -theta. Every root of q lies in the left half-plane exactly when every root r of p lies left
+    of -sin(theta) |r|.
+    """
+    theta = math.asin(sin_theta)
+    a = [float(c) for c in reversed(coefficients)]          # a[k] multiplies s^k
+    n = len(a) - 1
+    q = [sum(a[k] * a[m - k] * math.cos((2 * k - m) * theta)
+             for k in range(max(0, m - n), min(m, n) + 1)) for m in range(2 * n + 1)]
+    return list(reversed(q))
+
+
+def band(coefficients, omega: float = 1.0, margin: float = BAND) -> Verdict:
+    """Stable when every root r lies left of -margin |r|, unstable when one lies right of
+    +margin |r|, marginal between, undecided when the arrays cannot say.
+
+    Stable is the Routh test on the sector polynomial. Its sign changes count 2 for each root
+    right of the band and 1 for each root inside it, and no count of roots in half-planes
+    through the origin tells one root right of the band beside its mirror image left of it from
+    two roots inside it (design review DR22). So a polynomial that fails the sector test is
+    told unstable or marginal by the positions of its roots, which must give both Routh counts.
+    """
+    plain = verdict(coefficients, omega)
+    if plain.state == "undecided":
+        return plain
+    a = scaled(coefficients, omega)
+    # q has twice the degree, so its coefficients spread twice as far; s is scaled again by the
+    # geometric mean of the roots' magnitudes, which brings those to about 1
+    if a[-1] != 0:
+        a = scaled(a, abs(a[-1] / a[0]) ** (1 / (len(a) - 1)))
+    turned = verdict(sector(a, margin))
+    if turned.state == "stable" and plain.state != "stable":
+        return Verdict("undecided", "the sector test passes a polynomial the plain test does not")
+    if turned.state == "undecided":
+        return Verdict("undecided", f"sector test: {turned.reason}")
+    if turned.state == "stable":
+        return Verdict("stable", f"every root left of -{margin:g} |p| (sector test)", plain.sign_changes)
+    ratio = damping_ratios(a)
+    right = sum(x > margin for x in ratio)
+    inside = sum(abs(x) <= margin for x in ratio)
+    if 2 * right + inside != turned.sign_changes or sum(x > 0 for x in ratio) != plain.sign_changes:
+        return Verdict("undecided", f"the roots give {right} right of the band and {inside} inside "
+                                    f"it, against {turned.sign_changes} sign changes of the sector "
+                                    f"test and {plain.sign_changes} of the plain one")
+    worst = max(ratio)
+    if right:
+        return Verdict("unstable", f"{right} root(s) right of +{margin:g} |p|, the least damped at "
+                                   f"Re/|p| = {worst:+.3g}", int(right))
+    return Verdict("marginal", f"{inside} root(s) within {margin:g} |p| of the imaginary axis, the "
+                               f"least damped at Re/|p| = {worst:+.3g}", plain.sign_changes)
+
+
+def damping_ratios(coefficients) -> list[float]:
+    """Re(r) / |r| of every root r, from numpy's companion-matrix roots."""
+    import numpy as np
+    return [float(r.real / abs(r)) for r in np.roots([float(c) for c in coefficients])]
 
 
 def hurwitz_conditions(order: int) -> list[str]:

@@ -15,7 +15,8 @@ from cutline.stability import check, pz, routh
 from cutline.stability import smallsignal as ss
 
 CELL = "two_stage"
-CORNER = Corner("tt_27", "tt", 27.0, 1.2)
+# where Cc and Rz are drawn, as the layout draws them; a point is simulated at its own corner
+DRAW = Corner("tt_27", "tt", 27.0, 1.2)
 DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
 STEP_V = 1e-3
 # agreement between the linearised deck's ac and the transistor-level one
@@ -27,10 +28,11 @@ class Point:
     cc_pf: float
     cl_pf: float
     rz_kohm: float              # 0 is a short in place of the rppd
+    corner: Corner = DRAW       # where the point is simulated
 
     @property
     def name(self) -> str:
-        return f"cc{self.cc_pf:g}p_cl{self.cl_pf:g}p_rz{self.rz_kohm:g}k"
+        return f"cc{self.cc_pf:g}p_cl{self.cl_pf:g}p_rz{self.rz_kohm:g}k_{self.corner.name}"
 
 
 # the study's grid, placed from the pre-scan (doc/stability.md)
@@ -43,11 +45,55 @@ PRESCAN = {"cc_pf": (0.002, 0.01, 0.05, 0.25, 1.0, 3.0),
            "rz_kohm": (0.0, 2.0, 10.0, 50.0, 200.0)}
 GRIDS = {"study": STUDY, "prescan": PRESCAN}
 RUNS_PER_POINT = {"study": 4, "prescan": 3}
+AXES = ("cc_pf", "cl_pf", "rz_kohm")
 
 
-def grid(name: str) -> list[Point]:
-    axes = GRIDS[name]
-    return [Point(cc, cl, rz) for rz in axes["rz_kohm"] for cl in axes["cl_pf"] for cc in axes["cc_pf"]]
+def grid(name, corner: Corner = DRAW) -> list[Point]:
+    """The points of a named grid (study, prescan) or of axes read from a grid file."""
+    axes = GRIDS[name] if isinstance(name, str) else name
+    return [Point(cc, cl, rz, corner)
+            for rz in axes["rz_kohm"] for cl in axes["cl_pf"] for cc in axes["cc_pf"]]
+
+
+class GridError(ValueError):
+    """A grid file that cannot be read."""
+
+
+def read_grid(path) -> dict[str, tuple[float, ...]]:
+    """A grid file: a line an axis, its name (cc_pf, cl_pf, rz_kohm) then its values; '#' starts
+    a comment. Cc and CL must be positive and Rz at least 0. Any other line fails with its number."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GridError(f"{path}: {error.strerror}") from None
+    axes = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        name, values = fields[0], fields[1:]
+        if name not in AXES:
+            raise GridError(f"{where}: '{name}' is not an axis ({', '.join(AXES)})")
+        if name in axes:
+            raise GridError(f"{where}: {name} given twice")
+        if not values:
+            raise GridError(f"{where}: {name} has no value")
+        try:
+            numbers = tuple(float(v) for v in values)
+        except ValueError:
+            raise GridError(f"{where}: {name}: '{' '.join(values)}' holds a word that is not a number") from None
+        least = 0.0 if name == "rz_kohm" else math.ulp(0)
+        if any(not math.isfinite(v) or v < least for v in numbers):
+            raise GridError(f"{where}: {name} must be {'at least 0' if least == 0 else 'positive'} "
+                            "and finite")
+        if len(set(numbers)) != len(numbers):
+            raise GridError(f"{where}: {name} repeats a value")
+        axes[name] = numbers
+    if missing := [a for a in AXES if a not in axes]:
+        raise GridError(f"{path}: no line for {', '.join(missing)}")
+    return axes
 
 
 # netlist and benches of one point
@@ -60,7 +106,7 @@ _RZ_PRINT = re.compile(r"(?m)^let rz_ohm = .*$")
 
 def point_netlist(text: str, point: Point, passives) -> str:
     """The netlist with the point's Cc and Rz drawn from the kit's cmim and rppd."""
-    side = round(passives.cmim_side_um(point.cc_pf * 1e-12, CORNER.cap, CORNER.temp_c) / 0.01) * 0.01
+    side = round(passives.cmim_side_um(point.cc_pf * 1e-12, DRAW.cap, DRAW.temp_c) / 0.01) * 0.01
     text, count = _CC.subn(lambda m: f"{m[1]} w={side:.2f}u l={side:.2f}u", text)
     if count != 1:
         raise NgspiceError(f"{CELL}: no single XCc line to resize")
@@ -71,7 +117,7 @@ def point_netlist(text: str, point: Point, passives) -> str:
         line = "Vrz n1 nz 0"
     else:
         width = float(match[2])
-        length = passives.rppd_length_um(point.rz_kohm * 1e3, CORNER.res, CORNER.temp_c, width)
+        length = passives.rppd_length_um(point.rz_kohm * 1e3, DRAW.res, DRAW.temp_c, width)
         line = f"XRz n1 nz {match[1]} rppd w={width:g}u l={round(length / 0.01) * 0.01:.2f}u b=0"
     return text[:match.start()] + line + text[match.end():]
 
@@ -84,8 +130,8 @@ def point_conditions(text: str, point: Point) -> str:
     return text
 
 
-def point_bench(text: str, files: DesignFiles, point: Point) -> str:
-    text = corner_deck(text, files, CELL, CORNER)
+def point_bench(text: str, files: DesignFiles, point: Point, cell: str = CELL) -> str:
+    text = corner_deck(text, files, cell, point.corner)
     if point.rz_kohm == 0:
         text = _RZ_PRINT.sub("let rz_ohm = 0", text)
     return text
@@ -103,8 +149,16 @@ def op_values(figures: dict[str, float], cload: float) -> dict[str, float]:
                                  figures["cc_f"], figures["rz_ohm"])
 
 
-def routh_verdict(values: dict[str, float]) -> routh.Verdict:
-    return check.judged("tt_27", values, ss.two_stage_coefficients, lambda v: v["gm1"] / v["Cc"], None)
+def routh_verdict(values: dict[str, float], corner: str = DRAW.name, plain: bool = False) -> routh.Verdict:
+    """The verdict band on the study's values (plain: the sign test)."""
+    return check.judged(corner, values, ss.two_stage_coefficients, lambda v: v["gm1"] / v["Cc"],
+                        plain=plain)
+
+
+def model_damping(values: dict[str, float]) -> float:
+    """Greatest Re(p)/|p| over the roots of the Routh model (its least damped root)."""
+    a = ss.two_stage_coefficients(values)
+    return max(routh.damping_ratios(routh.scaled(a, values["gm1"] / values["Cc"])))
 
 
 def step_verdict(early_pp: float, late_pp: float, step: float = STEP_V) -> routh.Verdict:
@@ -153,35 +207,65 @@ def linear_passives(netlist: str, cc_f: float) -> list[str]:
     return lines
 
 
+_SUBCKT = re.compile(r"(?im)^\.subckt\s+(\w+)\s")
+# what a failed run, an unreadable figure or a broken list raises
+RUN_ERRORS = (NgspiceError, pz.PoleError, KeyError, ValueError, OSError)
+
+
+def subckt_name(text: str) -> str:
+    names = _SUBCKT.findall(text)
+    if len(names) != 1:
+        raise NgspiceError(f"the netlist holds {len(names)} subcircuits, expected one")
+    return names[0]
+
+
 def run_point(point: Point, benches: Path, base: DesignFiles, out: Path,
               passives, transient: bool = True) -> dict:
+    """The point's row. A failed or unreadable run leaves the point undecided with its reason."""
+    row = {"point": asdict(point), "name": point.name}
+    try:
+        return _run_point(row, point, benches, base, out, passives, transient)
+    except RUN_ERRORS as error:
+        return failed(row, error)
+
+
+def failed(row: dict, error: Exception) -> dict:
+    """The row of a point whose run failed: undecided, with the reason."""
+    reason = str(error) if isinstance(error, (NgspiceError, pz.PoleError)) else \
+        f"{type(error).__name__}: {error}"
+    return row | {"error": reason, "verdict": "undecided", "agreement": "undecided"}
+
+
+def _run_point(row, point, benches, base, out, passives, transient) -> dict:
     folder = out / point.name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = point_netlist(base.netlist.read_text(), point, passives)
-    netlist = folder / f"{CELL}.spice"
+    source = base.netlist.read_text()
+    cell = subckt_name(source)
+    netlist_text = point_netlist(source, point, passives)
+    netlist = folder / f"{cell}.spice"
     netlist.write_text(netlist_text)
     conditions = folder / "conditions.spice"
     conditions.write_text(point_conditions(base.conditions.read_text(), point))
     files = DesignFiles(netlist, base.bias, conditions)
-    row = {"point": asdict(point), "name": point.name}
+    row["runs"] = 0
 
     def run(bench, want=(), may_fail=()):
         run_folder = folder / bench
         run_folder.mkdir(exist_ok=True)
         deck = run_folder / f"{bench}.sp"
-        deck.write_text(point_bench((benches / f"{bench}.sp").read_text(), files, point))
+        deck.write_text(point_bench((benches / f"{bench}.sp").read_text(), files, point, cell))
+        row["runs"] += 1
         figures = run_deck(deck, run_folder, want=want, may_fail=may_fail, timeout_s=600)
         return figures, (run_folder / "run.log").read_text(errors="replace")
 
     # transistor level: operating point, ac and (partial) pz
-    try:
-        figures, log = run("pz", want=("cc_f", "rz_ohm", "ac_re_0"))
-    except NgspiceError as error:
-        return row | {"error": f"pz.sp: {error}", "verdict": "undecided"}
+    figures, log = run("pz", want=("cc_f", "rz_ohm", "ac_re_0"))
     values = op_values(figures, point.cl_pf * 1e-12)
     row["values"] = values
-    found = routh_verdict(values)
-    row["routh"] = {"state": found.state, "reason": found.reason}
+    found = routh_verdict(values, point.corner.name)
+    sign = routh_verdict(values, point.corner.name, plain=True)
+    row["routh"] = {"state": found.state, "reason": found.reason, "plain": sign.state,
+                    "damping": model_damping(values)}
     try:
         transistor = pz.read_poles(log, "pz.sp")
         row["pz_transistor"] = {"count": transistor.count, "partial": transistor.partial,
@@ -200,19 +284,23 @@ def run_point(point: Point, benches: Path, base: DesignFiles, out: Path,
     lin_folder = folder / "linear"
     lin_folder.mkdir(exist_ok=True)
     deck = lin_folder / "linear.sp"
-    deck.write_text(pz.linear_deck(f"linear: {point.name}, written by cutline stability --study",
-                                   linear_devices(netlist_text), figures, linear_passives(netlist_text, figures["cc_f"]),
-                                   point.cl_pf * 1e-12, CORNER))
+    deck.write_text(pz.linear_deck(f"linear: {point.name}, written by cutline stability",
+                                   linear_devices(netlist_text), figures,
+                                   linear_passives(netlist_text, figures["cc_f"]),
+                                   point.cl_pf * 1e-12, point.corner))
     try:
+        row["runs"] += 1
         lin_figures = run_deck(deck, lin_folder, want=("ac_re_0",), timeout_s=600)
         poles = pz.read_poles((lin_folder / "run.log").read_text(errors="replace"), "linear.sp")
         mismatch = pz.response_mismatch(figures, lin_figures)
-        pole_verdict = pz.verdict(poles, row["loop"]["ugf_mhz"] * 1e6)
+        ugf_hz = row["loop"]["ugf_mhz"] * 1e6
+        pole_verdict = pz.verdict(poles, ugf_hz)
         if mismatch > RESPONSE_TOLERANCE:
             pole_verdict = routh.Verdict("undecided", f"linear ac off by {mismatch:.2g}")
         row["pz"] = {"state": pole_verdict.state, "reason": pole_verdict.reason,
                      "count": poles.count, "mismatch": mismatch,
-                     "poles": [[p.real, p.imag] for p in poles.poles]}
+                     "poles": [[p.real, p.imag] for p in poles.poles],
+                     "damping": pz.dominant_damping(poles, ugf_hz)}
     except (NgspiceError, pz.PoleError) as error:
         log = lin_folder / "run.log"
         gave_up = log.is_file() and "iteration limit" in log.read_text(errors="replace")
@@ -245,7 +333,8 @@ def combined(pole_state: str, step_state: str) -> str:
 
 
 def agreement(routh_state: str, verdict: str) -> str:
-    if routh_state == "undecided" or verdict == "undecided":
+    """A marginal Routh verdict, like an undecided one, is never counted as agreement."""
+    if routh_state in ("undecided", "marginal") or verdict == "undecided":
         return "undecided"
     return "agree" if routh_state == verdict else "disagree"
 
@@ -253,17 +342,10 @@ def agreement(routh_state: str, verdict: str) -> str:
 def run_study(points: list[Point], benches: Path, base: DesignFiles, out: Path,
               passives, jobs: int = 2, progress=None, transient: bool = True) -> list[dict]:
     out.mkdir(parents=True, exist_ok=True)
-
-    def one(point):
-        try:
-            return run_point(point, benches, base, out, passives, transient)
-        except NgspiceError as error:
-            return {"point": asdict(point), "name": point.name, "error": str(error),
-                    "verdict": "undecided", "agreement": "undecided"}
-
     rows = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for k, row in enumerate(pool.map(one, points), 1):
+        for k, row in enumerate(pool.map(
+                lambda point: run_point(point, benches, base, out, passives, transient), points), 1):
             rows.append(row)
             if progress:
                 progress(k, len(points), row)
@@ -274,14 +356,22 @@ def run_study(points: list[Point], benches: Path, base: DesignFiles, out: Path,
 # report
 
 def counts(rows: list[dict]) -> dict[str, int]:
-    found = {"points": len(rows)}
-    for key in ("stable", "unstable", "undecided"):
+    found = {"points": len(rows), "runs": sum(r.get("runs", 0) for r in rows)}
+    for key in ("stable", "unstable", "undecided", "marginal"):
         found[f"pz_{key}"] = sum(r.get("pz", {}).get("state") == key for r in rows)
         found[f"verdict_{key}"] = sum(r["verdict"] == key for r in rows)
         found[f"routh_{key}"] = sum(r.get("routh", {}).get("state") == key for r in rows)
     for key in ("agree", "disagree", "undecided"):
         found[key] = sum(r["agreement"] == key for r in rows)
+    found["failed"] = sum("error" in r for r in rows)
     return found
+
+
+def damping_errors(rows: list[dict]) -> list[float]:
+    """Model minus .pz, Re(p)/|p| of the least damped root, at every point .pz decides."""
+    return [r["routh"]["damping"] - r["pz"]["damping"] for r in rows
+            if r.get("pz", {}).get("state") in ("stable", "unstable")
+            and r["pz"].get("damping") is not None and "damping" in r.get("routh", {})]
 
 
 def _least_damped(row) -> str:
@@ -296,13 +386,14 @@ def _least_damped(row) -> str:
 
 def table(rows: list[dict]) -> str:
     """Markdown, a row a point."""
-    head = ("| Cc (pF) | CL (pF) | Rz (kOhm) | Routh | .pz | least damped pole (rad/s) | poles "
-            "| transistor .pz | step | PM (deg) | study | agreement |")
-    lines = [head, "|" + "---|" * 12]
+    head = ("| corner | Cc (pF) | CL (pF) | Rz (kOhm) | Routh | .pz | least damped pole (rad/s) "
+            "| Re/abs(p): model, .pz | poles | transistor .pz | step | PM (deg) | study | agreement |")
+    lines = [head, "|" + "---|" * 14]
     for r in rows:
         p = r["point"]
-        if "error" in r and "pz" not in r:
-            lines.append(f"| {p['cc_pf']:g} | {p['cl_pf']:g} | {p['rz_kohm']:g} | - | - | - | - | - | - "
+        where = f"| {p['corner']['name']} | {p['cc_pf']:g} | {p['cl_pf']:g} | {p['rz_kohm']:g} "
+        if "error" in r:
+            lines.append(where + f"| {r.get('routh', {}).get('state', '-')} | - | - | - | - | - | - "
                          f"| - | undecided ({r['error']}) | undecided |")
             continue
         transistor = r.get("pz_transistor", {})
@@ -312,41 +403,57 @@ def table(rows: list[dict]) -> str:
         pm = r.get("loop", {}).get("pm_deg", math.nan)
         state = r["pz"]["state"]
         pole_cell = state if state != "undecided" else f"undecided ({r['pz']['reason']})"
+        damped = r["pz"].get("damping")
+        ratios = f"{r['routh']['damping']:+.2e}, " + ("-" if damped is None else f"{damped:+.2e}")
         lines.append(
-            f"| {p['cc_pf']:g} | {p['cl_pf']:g} | {p['rz_kohm']:g} | {r['routh']['state']} | {pole_cell} "
-            f"| {_least_damped(r)} | {r['pz'].get('count', '-')} | {listed} | {r['step']['state']} "
+            where + f"| {r['routh']['state']} | {pole_cell} | {_least_damped(r)} | {ratios} "
+            f"| {r['pz'].get('count', '-')} | {listed} | {r['step']['state']} "
             f"| {pm:.1f} | {r['verdict']} | {r['agreement']} |")
     return "\n".join(lines) + "\n"
 
 
-def pending_rows(rows: list[dict]) -> list[str]:
-    """One signoff/pending row for each point that disagrees or is undecided."""
+PENDING = "stability:pz_agreement"
+
+
+def pending_rows(rows: list[dict], label: str) -> list[str]:
+    """One signoff/pending row for each point that disagrees or is undecided, keyed by the
+    study's label (the grid's name) and the point's name."""
     out = []
     for r in rows:
         if r["agreement"] == "agree":
             continue
-        if "pz" in r:
-            why = (f"{r['agreement']}: Routh {r['routh']['state']}, .pz {r['pz']['state']}"
-                   f" ({r['pz']['reason']}), step {r['step']['state']} ({r['step']['reason']})")
+        if "error" in r:
+            why = f"undecided: {r['error']}"
         else:
-            why = f"undecided: {r.get('error', 'no run')}"
-        out.append(f"stability:pz_agreement:{r['name']}  {why}")
+            routh_state = r["routh"]["state"]
+            if routh_state == "marginal":
+                routh_state += f" ({r['routh']['reason']})"
+            why = (f"{r['agreement']}: Routh {routh_state}, .pz {r['pz']['state']}"
+                   f" ({r['pz']['reason']}), step {r['step']['state']} ({r['step']['reason']})")
+        out.append(f"{PENDING}:{label}:{r['name']}  {why}")
     return out
 
 
-def check_pending(rows: list[dict], pending_text: str) -> list[str]:
-    """Problems between the study's points and the rows signoff/pending keeps for them."""
+def check_pending(rows: list[dict], pending_text: str, label: str) -> list[str]:
+    """Problems between the study's points and the rows signoff/pending keeps under its label
+    at the study's corners (a grid run at another corner keeps rows of its own)."""
     listed = {}
+    prefix = f"{PENDING}:{label}:"
     for line in pending_text.split("\n"):
         fields = line.split(None, 1)
-        if fields and fields[0].startswith("stability:pz_agreement:"):
-            listed[fields[0].split(":", 2)[2]] = line
+        if fields and fields[0].startswith(prefix):
+            listed[fields[0][len(prefix):]] = line
+    names = {r["name"] for r in rows}
     problems = []
     for r in rows:
         if r["agreement"] != "agree" and r["name"] not in listed:
-            problems.append(f"{r['name']} is {r['agreement']} and has no stability:pz_agreement row")
+            problems.append(f"{r['name']} is {r['agreement']} and has no {prefix} row")
         if r["agreement"] == "agree" and r["name"] in listed:
             problems.append(f"{r['name']} agrees, but signoff/pending still lists it")
+    corners = {r["point"]["corner"]["name"] for r in rows}
+    problems += [f"{name} is listed under {prefix} but is not a point of the study"
+                 for name in sorted(set(listed) - names)
+                 if any(name.endswith(f"_{corner}") for corner in corners)]
     return problems
 
 
@@ -371,7 +478,8 @@ def picture(rows: list[dict], path: Path) -> None:
             for i, load in enumerate(cl):
                 for j, comp in enumerate(cc):
                     values = dict(base["values"], Cc=comp * 1e-12, C2=own + load * 1e-12, Rz=rz * 1e3)
-                    grid_state[i, j] = {"stable": 0, "unstable": 1}.get(routh_verdict(values).state, 0.5)
+                    state = routh_verdict(values).state
+                    grid_state[i, j] = {"stable": 0, "unstable": 1}.get(state, 0.5)
             axis.contourf(cc, cl, grid_state, levels=[-0.5, 0.25, 0.75, 1.5],
                           colors=["#e8f5e9", "#eeeeee", "#ffebee"])
             axis.contour(cc, cl, grid_state, levels=[0.5], colors="k", linewidths=1)
@@ -388,8 +496,10 @@ def picture(rows: list[dict], path: Path) -> None:
         axis.set_xlabel("Cc (pF)")
         axis.set_title(f"Rz = {rz:g} kOhm" if rz else "Rz shorted")
     axes[0][0].set_ylabel("CL (pF)")
-    figure.suptitle("two_stage at tt_27: study verdict (o stable, x unstable, square undecided, "
-                    "ringed: Routh disagrees), Routh boundary (line, red side unstable)", fontsize=9)
+    corner = rows[0]["point"]["corner"]["name"] if rows else DRAW.name
+    figure.suptitle(f"two_stage at {corner}: study verdict (o stable, x unstable, square undecided, "
+                    "ringed: Routh disagrees), Routh band (red unstable, grey marginal, line at its edges)",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     pyplot.close(figure)

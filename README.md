@@ -44,14 +44,29 @@ command sizes the folded cascode from specs/folded_cascode.yaml. `make fidelity`
 the committed design, three other sizings and the folded cascode; doc/model-fidelity.md holds
 the result.
 
-`make stability` runs the stability study (doc/stability.md): 96 points of Cc x CL x Rz around
-the hand sizing (tests/cases/hand/), 384 ngspice runs, about 30 s on 6 cores. For each point it sets the
-Routh verdict of the small-signal model, with its parameters read from ngspice's operating point,
-beside ngspice's .pz and a closed-loop step, and prints how many points agree. It fails when a
-point that does not agree lacks its stability:pz_agreement row in signoff/pending, or when a row
-names a point that now agrees. `make conditions` writes the closed-loop polynomials and their
-Routh conditions, as sympy prints them, to build/conditions.txt. The search calls
-`cutline.stability.check.sizing` on each trial before simulating it.
+`make stability` runs the stability study (doc/stability.md) twice: the study's own grid, 96
+points of Cc x CL x Rz on the hand sizing (tests/cases/hand/two_stage.spice, not the committed
+design) at tt_27, and the grid of tests/cases/stability/off_grid.grid, 90 points on the committed
+design (designs/two_stage/) at ss_125; 744 ngspice runs, about 30 s on 8 cores. For each point it
+sets the Routh verdict of the small-signal model, with its parameters read from ngspice's
+operating point, beside ngspice's .pz and a closed-loop step, and prints how many points agree.
+The Routh verdict is the band of doc/stability.md: stable only when every root lies left of
+-0.01 |p|, unstable only when one lies right of +0.01 |p|, marginal between, and a marginal point
+is never counted as agreement. A run that fails leaves its point undecided with the reason. It
+fails when a point that does not agree lacks its stability:pz_agreement row in signoff/pending,
+or when a row names a point that now agrees or is no longer on the grid.
+
+Another grid, design or corner: `cutline stability --grid FILE --corner NAME --netlist FILE`. A
+grid file has one line an axis, `cc_pf`, `cl_pf` and `rz_kohm` followed by their values (Rz 0 is a
+short); `#` starts a comment. The corner is one of the spec's (`--spec`, default
+specs/two_stage.yaml), crossings included. Cc and Rz are drawn from the kit's cmim and rppd at
+tt_27, as the layout draws them, and simulated at the corner. The results go to
+build/stability/GRID/ (table.md, grid.png, study.json), and `--pending signoff/pending` checks the
+rows stability:pz_agreement:GRID:POINT, where the point's name carries its corner.
+
+`make conditions` writes the closed-loop polynomials and their Routh conditions, as sympy prints
+them, to build/conditions.txt. The search calls `cutline.stability.check.sizing` on each trial
+before simulating it, and a trial marginal or unstable at any corner is infeasible.
 
 `make size JOBS=N` runs the least-area search of doc/search.md: Optuna's TPE sampler over the
 two_stage model's design variables, the model and the Routh check before any simulation, then
