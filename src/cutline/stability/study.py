@@ -300,7 +300,8 @@ def _run_point(row, point, benches, base, out, passives, transient) -> dict:
         row["pz"] = {"state": pole_verdict.state, "reason": pole_verdict.reason,
                      "count": poles.count, "mismatch": mismatch,
                      "poles": [[p.real, p.imag] for p in poles.poles],
-                     "damping": pz.dominant_damping(poles, ugf_hz)}
+                     "damping": (pz.dominant_damping(poles, ugf_hz)
+                                 if pole_verdict.state != "undecided" else None)}
     except (NgspiceError, pz.PoleError) as error:
         log = lin_folder / "run.log"
         gave_up = log.is_file() and "iteration limit" in log.read_text(errors="replace")
@@ -471,8 +472,10 @@ def picture(rows: list[dict], path: Path) -> None:
     marks = {"stable": ("o", "tab:green"), "unstable": ("x", "tab:red"), "undecided": ("s", "tab:gray")}
     for axis, rz in zip(axes[0], panels):
         if base is not None:
-            cc = np.logspace(np.log10(0.003), np.log10(2.0), 60)
-            cl = np.logspace(np.log10(0.3), np.log10(80.0), 60)
+            # the picture spans the grid's points and half a decade around them
+            span = {k: [r["point"][k] for r in rows] for k in ("cc_pf", "cl_pf")}
+            cc = np.logspace(np.log10(min(span["cc_pf"]) / 3), np.log10(max(span["cc_pf"]) * 3), 60)
+            cl = np.logspace(np.log10(min(span["cl_pf"]) / 3), np.log10(max(span["cl_pf"]) * 3), 60)
             grid_state = np.zeros((cl.size, cc.size))
             own = base["values"]["C2"] - base["point"]["cl_pf"] * 1e-12
             for i, load in enumerate(cl):

@@ -11,7 +11,7 @@ signoff/pending).
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the stability study and a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the two stability studies and a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
@@ -149,7 +149,7 @@ sizing.json does not exist: no committed design to begin from" and searches with
 | benches/two_stage/ | ngspice decks: loop, supply and offset are run by signoff; op, range and noise (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode and slew step, both read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
-| tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
+| tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search and its runs) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

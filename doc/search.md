@@ -73,8 +73,10 @@ the step that stopped it is kept beside it:
    the spec's corners at each corner's own supply, load and common mode. An exception of the
    model or of the lookup (a gm/ID past the table's edge, or a starved device whose VDS falls
    under the tables' 0.1 V) ends the trial here.
-2. The Routh check (`cutline.stability.check.sizing`) runs at every corner. Unstable or
-   undecided at any corner ends the trial, and nothing is simulated.
+2. The Routh check (`cutline.stability.check.sizing`) runs at every corner with the verdict
+   band of doc/stability.md. Unstable, marginal (a root within 0.01 |p| of the imaginary axis)
+   or undecided at any corner ends the trial, and nothing is simulated. The searches named
+   below ran with the plain sign test, before the band.
 3. The model's worst corner of each rule is compared with its limit tightened by its guard band:
    the binding rows, the headroom (VDS - VDSsat of M1 to M7 at the common mode and at both ends
    of the slew step) and the gain margin. Offset and area have no bench in a trial, so the model
