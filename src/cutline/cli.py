@@ -408,8 +408,22 @@ def size(args) -> int:
         print(f"size: designs/{inputs.cell}/sizing.json does not exist: no committed design to "
               "begin from, so the smoke search starts without one")
     log = lambda line: print(line, flush=True)  # noqa: E731
+    if args.worker is not None:
+        print(f"size: worker {args.worker} on {study.redacted(args.storage)}, sampler seed "
+              f"{inputs.spec.search.seed} + {args.worker}", flush=True)
     try:
-        found = study.search(inputs, trials, args.jobs, name, log=log, start=start)
+        found = study.search(inputs, trials, args.jobs, name, log=log, start=start,
+                             storage=args.storage, worker=args.worker or 0)
+        done = len(study.complete(found["study"]))
+        if args.worker is not None:
+            print(f"size: worker {args.worker} stops: the study holds {done} of {trials} complete "
+                  f"trials; `cutline size {args.spec} --storage URL` picks the design once all are "
+                  f"complete")
+            return 0
+        if done != trials:
+            print(f"cutline size: the study holds {done} of {trials} complete trials; other workers "
+                  "still hold the rest, so no design is picked yet", file=sys.stderr)
+            return 1
         if args.smoke and start is not None:
             # the committed design must meet the search's own rules, or a new rule landed
             # without a design that meets it
@@ -448,10 +462,44 @@ def size(args) -> int:
     except (study.SearchError, ModelError, TableError, OSError) as error:
         print(f"cutline size: {error}", file=sys.stderr)
         return 1
+    if found["resumed"]:
+        print(f"size: {name} was resumed; sizing.json lists the trials asked again")
     print(f"size: kept trial {kept.number}, box estimate {kept.estimate:.0f} um2, measured "
           f"{kept.box:.0f} um2; {runs} ngspice runs in {time.monotonic() - started:.0f} s on "
           f"{args.jobs} jobs")
     print(f"wrote {path} with {inputs.cell}.spice, bias.spice and conditions.spice beside it")
+    return 0
+
+
+def compare(args) -> int:
+    from pathlib import Path
+
+    from cutline.search import compare as arms
+    from cutline.search import study
+    from cutline.spec import SpecError
+
+    try:
+        inputs, _, _, _, _ = search_inputs(args)
+    except (SpecError, study.SearchError, OSError) as error:
+        print(f"cutline compare: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    trials = args.trials or inputs.spec.search.trials
+    started = time.monotonic()
+    print(f"compare: {args.spec}, {trials} trials an arm in batches of {inputs.spec.search.batch}, seeds "
+          f"{', '.join(map(str, args.seeds))}, {args.jobs} ngspice runs at once", flush=True)
+    try:
+        found = arms.compare(inputs, trials, args.seeds, args.jobs, out,
+                             log=lambda line: print(line, flush=True))
+    except study.SearchError as error:
+        print(f"cutline compare: {error}", file=sys.stderr)
+        return 1
+    text = (f"cutline compare {args.spec} --trials {trials} --seeds {' '.join(map(str, args.seeds))}, "
+            f"{time.monotonic() - started:.0f} s on {args.jobs} jobs\n\n" + arms.table(found["results"]))
+    (out / "compare.md").write_text(text)
+    print(text)
+    print(f"wrote {out / 'compare.md'} and {out / 'compare.json'}")
     return 0
 
 
@@ -551,8 +599,22 @@ def main(argv=None) -> int:
     command.add_argument("--name", action="store_true", help="print the study's folder and stop")
     command.add_argument("--start", help="trial 0: a sizing.json or a file of design variables "
                          "(the smoke search: the committed design)")
+    command.add_argument("--storage", help="an Optuna storage URL, postgresql://USER@HOST:PORT/DB "
+                         "for workers on several machines (default: SQLite in the study's folder)")
+    command.add_argument("--worker", type=int, metavar="K",
+                         help="run trials as worker K (sampler seed + K) and stop without picking")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=size)
+
+    command = commands.add_parser("compare", help="the model-guided search against plain Optuna over "
+                                  "raw widths and lengths, on one budget and seed after seed")
+    command.add_argument("spec")
+    command.add_argument("--trials", type=int, help="complete trials an arm (default: the spec's)")
+    command.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/compare")
+    command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    command.set_defaults(run=compare, smoke=False, start=None)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")
@@ -568,6 +630,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:
         parser.error("--jobs must be at least 1")
+    if getattr(args, "worker", None) is not None and (args.worker < 0 or not args.storage):
+        parser.error("--worker takes a number of 0 or more and needs --storage")
     return args.run(args)
 
 

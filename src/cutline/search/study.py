@@ -96,6 +96,7 @@ class Inputs:
     mismatch: dict
     benches: Path               # benches/TOPOLOGY
     out: Path                   # build/size/STUDY
+    plain: bool = False         # raw widths and lengths, no model screen (search/plain.py)
 
     @property
     def cond(self) -> Conditions:
@@ -291,6 +292,7 @@ class Trial:
     simulated: list = field(default_factory=list)  # corners its benches ran at
     # what the search adds to the model's figures: figure -> {corner or band: offset}
     offsets: dict = field(default_factory=dict)
+    runs: int = 0                                  # ngspice runs it took
 
     @property
     def feasible(self) -> bool:
@@ -331,9 +333,10 @@ def learned_offsets(history) -> dict:
         by_band.setdefault(figure, {}).setdefault(band(temp_c), []).append(bench - model)
     out = {}
     for figure in OFFSET_FIGURES:
-        found = {key: statistics.fmean(v) for key, v in by_band.get(figure, {}).items()
+        # fsum rounds once, so the mean does not hang on the order the trials were told in
+        found = {key: math.fsum(v) / len(v) for key, v in by_band.get(figure, {}).items()
                  if len(v) >= OFFSET_SAMPLES}
-        found |= {key: statistics.fmean(v) for key, v in by_corner.get(figure, {}).items()
+        found |= {key: math.fsum(v) / len(v) for key, v in by_corner.get(figure, {}).items()
                   if len(v) >= OFFSET_SAMPLES}
         if found:
             out[figure] = found
@@ -377,6 +380,10 @@ def model_step(trial: Trial, inputs: Inputs, rows: list[Limit]):
     guides the sampler counts the crossings in every trial alike.
     """
     spec = inputs.spec
+    if inputs.plain:
+        from cutline.search import plain
+        plain.step(trial, inputs)
+        return
     try:
         v = design_vars(trial.params)
         sizing = two_stage.size(v, inputs.tables, inputs.passives, inputs.cond, inputs.design_corner)
@@ -612,7 +619,8 @@ def judge(trial: Trial, outcomes: list[Outcome], inputs: Inputs, rows: list[Limi
         if margin < 0:
             trial.infeasible(f"{row.row} {value:.4g} at {where.get(corner, corner)} misses "
                              f"{row.target(corner in crossings)}", row.row)
-    constraints["stability"] = 0.0 if trial.stability == "stable" else 1.0
+    # a raw trial of the plain search has no Routh check; its loop bench judges it
+    constraints["stability"] = 0.0 if trial.stability in ("stable", "not checked") else 1.0
     trial.constraints = constraints
 
 
@@ -678,6 +686,7 @@ def evaluate(trials: list[Trial], inputs: Inputs, pool: Pool, rows: list[Limit],
     outcomes = pool.run(runs)
     for trial in trials:
         mine = [o for o in outcomes if o.key[0] == trial.number]
+        trial.runs = len(mine)
         if mine:
             judge(trial, mine, inputs, rows)
         else:
@@ -707,26 +716,87 @@ def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int,
     parts += [(Path(tables_folder) / name).read_bytes() for name in ("mismatch.json", "passives.json")]
     for module in ("models/two_stage.py", "models/common.py", "models/fidelity.py",
                    "stability/check.py", "stability/smallsignal.py", "stability/routh.py",
-                   "search/study.py", "search/batch.py", "ngspice.py", "conditions.py"):
+                   "search/study.py", "search/batch.py", "search/plain.py", "ngspice.py",
+                   "conditions.py"):
         parts.append((source / module).read_bytes())
     parts += [(benches / f"{bench}.sp").read_bytes() for bench in (*BENCHES, "offset")]
     return f"{cell}-t{trials}-{digest(*parts)}"
 
 
-def open_study(inputs: Inputs, name: str, seed: int):
+class StorageError(SearchError):
+    """A storage URL that cannot be opened or reached, with the reason."""
+
+
+# user attributes a trial asked again keeps from the trial it replaces
+CARRIED = ("everywhere", "offsets")
+
+
+def default_storage(inputs: Inputs) -> str:
+    return f"sqlite:///{inputs.out / 'study.db'}"
+
+
+def sampler_for(seed: int, worker: int, told: int):
+    """TPE seeded by the spec's seed, the worker and the number of complete trials, so that a
+    batch asks the same whether the run went on or was stopped and started again."""
+    import optuna
+    return optuna.samplers.TPESampler(seed=(seed + worker) * 1_000_003 + told, multivariate=True,
+                                      constant_liar=True, n_startup_trials=16)
+
+
+def open_study(inputs: Inputs, name: str, seed: int, storage: str | None = None, worker: int = 0):
+    """The study in its storage; trials this worker left RUNNING become FAIL and are asked again.
+
+    Worker k is one process at a time, so a trial it left RUNNING has no live worker; a trial
+    that a stop left RUNNING before its worker was written is taken as stale too.
+    """
     import optuna
     from optuna.trial import TrialState
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
-                                         n_startup_trials=16)
     inputs.out.mkdir(parents=True, exist_ok=True)
-    study = optuna.create_study(storage=f"sqlite:///{inputs.out / 'study.db'}", sampler=sampler,
-                                study_name=name, direction="minimize", load_if_exists=True)
-    # a trial left RUNNING by a stopped run has no worker
-    for frozen in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
-        study.tell(frozen.number, state=TrialState.FAIL)
-    return study
+    url = storage or default_storage(inputs)
+    try:
+        if url.startswith("postgresql"):
+            import psycopg  # noqa: F401  (the driver SQLAlchemy loads for this URL)
+        study = create(url, name, sampler_for(seed, worker, 0))
+        stale = [t for t in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
+                 if t.user_attrs.get("worker", worker) == worker]
+        for frozen in stale:
+            study.tell(frozen.number, state=TrialState.FAIL)
+            attrs = {k: frozen.user_attrs[k] for k in CARRIED if k in frozen.user_attrs}
+            study.enqueue_trial(dict(frozen.params), user_attrs=attrs | {"asked_again_for": frozen.number},
+                                skip_if_exists=False)
+    except ImportError as error:
+        raise StorageError(f"storage {redacted(url)}: {error}") from None
+    except Exception as error:      # SQLAlchemy's and Optuna's own, whichever the URL raised
+        if isinstance(error, SearchError):
+            raise
+        raise StorageError(f"storage {redacted(url)}: {type(error).__name__}: "
+                           f"{str(error).splitlines()[0] if str(error) else 'no reason given'}") from None
+    return study, [t.number for t in stale]
+
+
+# tries at creating the study: workers that start together on an empty database race to create
+# Optuna's tables, and the one that loses sees a duplicate key or table
+CREATE_TRIES = 3
+
+
+def create(url: str, name: str, sampler):
+    import optuna
+    import sqlalchemy.exc
+    for attempt in range(1, CREATE_TRIES + 1):
+        try:
+            return optuna.create_study(storage=url, sampler=sampler, study_name=name,
+                                       direction="minimize", load_if_exists=True)
+        except (sqlalchemy.exc.IntegrityError, sqlalchemy.exc.ProgrammingError):
+            if attempt == CREATE_TRIES:
+                raise
+
+
+def redacted(url: str) -> str:
+    """The URL without its password."""
+    import re
+    return re.sub(r"(//[^:/@]+:)[^@]*@", r"\1***@", url)
 
 
 def complete(study) -> list:
@@ -734,46 +804,115 @@ def complete(study) -> list:
     return study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
 
 
-def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=None) -> dict:
+def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=None,
+           storage: str | None = None, worker: int = 0) -> dict:
     """Ask and tell in the spec's batches until the study holds trials complete trials.
 
     start, the variables of a design to try first, is taken only by a study with no trial yet,
-    and is simulated at every judged corner whatever the model says.
+    and is simulated at every judged corner whatever the model says. Trials left RUNNING by a
+    stopped run of this worker are asked again first, as one batch, so a stopped and resumed
+    run asks and tells what an uninterrupted one does. With several workers on one storage, each
+    asks while the study holds fewer than trials complete, running or waiting trials, and a trial
+    asked past that count (two workers asking at once) is told FAIL unrun.
     """
     spec = inputs.spec
     rows = rules(spec)
-    study = open_study(inputs, name, spec.search.seed)
-    space = distributions(spec)
-    first = start is not None and not study.get_trials(deepcopy=False)
-    if first:
-        study.enqueue_trial(start)
+    study, stale = open_study(inputs, name, spec.search.seed, storage, worker)
+    if inputs.plain:
+        from cutline.search import plain
+        space = plain.distributions(spec)
+    else:
+        space = distributions(spec)
+    if stale:
+        log(f"size: resumed {name}: trials {', '.join(map(str, stale))} were left running by "
+            f"worker {worker}; they are failed and asked again")
+    # worker 0 asks for the start design once, whenever it joins
+    if start is not None and worker == 0:
+        study.enqueue_trial(start, user_attrs={"everywhere": True}, skip_if_exists=True)
     done = len(complete(study))
     if done:
         log(f"size: resumed {name} with {done} complete trials")
     with Pool(jobs) as pool, model_workers(inputs, jobs) as workers:
-        while done < trials:
-            batch = min(spec.search.batch, trials - done)
-            asked = [study.ask(space) for _ in range(batch)]
-            # the model read with what the benches printed against it so far
-            offsets = learned_offsets(history_of(complete(study)))
-            batch_trials = [Trial(t.number, dict(t.params), offsets=offsets) for t in asked]
-            if first:
-                batch_trials[0].everywhere, first = True, False
-            evaluate(batch_trials, inputs, pool, rows, workers)
-            for asked_trial, trial in zip(asked, batch_trials):
-                record(asked_trial, trial)
-                study.tell(asked_trial, trial.objective)
-            done = len(complete(study))
-            best = least_estimate(complete(study))
-            least = f"least box estimate {best.value:.0f} um2 (trial {best.number})" if best else \
-                "no feasible trial yet"
-            log(f"size: {done}/{trials} trials, {sum(feasible(t) for t in complete(study))} "
-                f"feasible, {least}, {pool.count} ngspice runs ({pool.failed} failed)")
+        try:
+            loop(study, inputs, trials, rows, space, pool, workers, worker, log)
+        except Exception as error:      # the storage's own errors, whichever driver raised them
+            if isinstance(error, SearchError) or not storage_error(error):
+                raise
+            raise StorageError(f"storage {redacted(storage or default_storage(inputs))} lost "
+                               f"after {pool.count} ngspice runs of this worker: {type(error).__name__}: "
+                               f"{str(error).splitlines()[0] if str(error) else 'no reason given'}; "
+                               "every trial told before stays in the study") from None
         runs = pool.count
-    return {"study": study, "runs": runs}
+    return {"study": study, "runs": runs, "resumed": bool(stale) or done > 0}
+
+
+def storage_error(error: Exception) -> bool:
+    """An error of the database behind Optuna's storage."""
+    import optuna
+    try:
+        import sqlalchemy.exc
+        kinds = (sqlalchemy.exc.SQLAlchemyError, optuna.exceptions.StorageInternalError)
+    except ImportError:
+        kinds = (optuna.exceptions.StorageInternalError,)
+    return isinstance(error, kinds)
+
+
+def loop(study, inputs: Inputs, trials: int, rows, space, pool: Pool, workers, worker: int, log):
+    """Batches until the study holds trials complete, running or waiting trials."""
+    from optuna.trial import TrialState
+
+    spec = inputs.spec
+    live = (TrialState.COMPLETE, TrialState.RUNNING, TrialState.WAITING)
+    while True:
+        waiting = study.get_trials(deepcopy=False, states=(TrialState.WAITING,))
+        again = [t for t in waiting if "asked_again_for" in t.user_attrs]
+        held = len(study.get_trials(deepcopy=False, states=live)) - len(waiting)
+        # a batch that a stop cut short is finished on its own, so the batches that follow
+        # begin where they would have
+        batch = min(spec.search.batch, len(again) if again else trials - held)
+        if batch <= 0:
+            break
+        told = len(complete(study))
+        study.sampler = sampler_for(spec.search.seed, worker, told)
+        # the model read with what the benches printed against it so far
+        offsets = learned_offsets(history_of(complete(study)))
+        asked, batch_trials = [], []
+        for _ in range(batch):
+            one = study.ask(space)
+            one.set_user_attr("worker", worker)
+            ahead = sum(t.number < one.number for t in study.get_trials(deepcopy=False, states=live))
+            if ahead >= trials:
+                study.tell(one, state=TrialState.FAIL)
+                continue
+            mine = one.user_attrs.get("offsets", offsets)
+            one.set_user_attr("offsets", mine)
+            trial = Trial(one.number, dict(one.params), offsets=mine,
+                          everywhere=bool(one.user_attrs.get("everywhere")))
+            asked.append(one)
+            batch_trials.append(trial)
+        if not asked:
+            break
+        before = pool.count
+        evaluate(batch_trials, inputs, pool, rows, workers)
+        for asked_trial, trial in zip(asked, batch_trials):
+            record(asked_trial, trial)
+            study.tell(asked_trial, trial.objective)
+        done = len(complete(study))
+        best = least_estimate(complete(study))
+        least = f"least box estimate {best.value:.0f} um2 (trial {best.number})" if best else \
+            "no feasible trial yet"
+        log(f"size: {done}/{trials} trials, {sum(feasible(t) for t in complete(study))} "
+            f"feasible, {least}, {pool.count} ngspice runs ({pool.failed} failed), "
+            f"{pool.count - before} in this batch")
+
+
+def workers_of(study) -> list[int]:
+    """The workers that told complete trials."""
+    return sorted({int(t.user_attrs.get("worker", 0)) for t in complete(study)})
 
 
 def record(asked, trial: Trial):
+    asked.set_user_attr("runs", trial.runs)
     for key, value in trial.constraints.items():
         asked.set_constraint(key, float(value))
     # the model's own figures where a bench ran, from which later trials learn the offsets
@@ -785,8 +924,6 @@ def record(asked, trial: Trial):
                 raw[corner] = {f: result.figures[f] for f in OFFSET_FIGURES if f in result.figures}
                 raw[corner]["temp_c"] = result.temp_c
         asked.set_user_attr("model_raw", raw)
-    if trial.offsets:
-        asked.set_user_attr("offsets", trial.offsets)
     asked.set_user_attr("reason", trial.reason)
     asked.set_user_attr("misses", trial.misses)
     asked.set_user_attr("margins", trial.margins)
@@ -993,6 +1130,11 @@ def sizing_json(inputs: Inputs, name: str, trials: int, study, kept: Candidate, 
         "candidates": [{"trial": c.number, "box_estimate_um2": c.estimate, "measured_box_um2": c.box,
                         "dropped": c.reason} for c in candidates],
         "ngspice_runs": runs,
+        # a study of one worker repeats from its seed; several workers interleave their asks
+        "workers": workers_of(study),
+        "repeatable": len(workers_of(study)) <= 1,
+        "asked_again": sorted(t.user_attrs["asked_again_for"] for t in complete(study)
+                              if "asked_again_for" in t.user_attrs),
         "feasible_trials": len(ranked(complete(study))),
         # bench - model learned from every trial the benches ran, as the next trial would read it
         "model_offsets": learned_offsets(history_of(complete(study))),

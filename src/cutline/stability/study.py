@@ -220,11 +220,13 @@ def subckt_name(text: str) -> str:
 
 
 def run_point(point: Point, benches: Path, base: DesignFiles, out: Path,
-              passives, transient: bool = True) -> dict:
-    """The point's row. A failed or unreadable run leaves the point undecided with its reason."""
+              passives, transient: bool = True, redraw: bool = True) -> dict:
+    """The point's row. A failed or unreadable run leaves the point undecided with its reason.
+
+    redraw False keeps the netlist's own Cc and Rz (the point's values then only name it)."""
     row = {"point": asdict(point), "name": point.name}
     try:
-        return _run_point(row, point, benches, base, out, passives, transient)
+        return _run_point(row, point, benches, base, out, passives, transient, redraw)
     except RUN_ERRORS as error:
         return failed(row, error)
 
@@ -236,12 +238,12 @@ def failed(row: dict, error: Exception) -> dict:
     return row | {"error": reason, "verdict": "undecided", "agreement": "undecided"}
 
 
-def _run_point(row, point, benches, base, out, passives, transient) -> dict:
+def _run_point(row, point, benches, base, out, passives, transient, redraw=True) -> dict:
     folder = out / point.name
     folder.mkdir(parents=True, exist_ok=True)
     source = base.netlist.read_text()
     cell = subckt_name(source)
-    netlist_text = point_netlist(source, point, passives)
+    netlist_text = point_netlist(source, point, passives) if redraw else source
     netlist = folder / f"{cell}.spice"
     netlist.write_text(netlist_text)
     conditions = folder / "conditions.spice"
