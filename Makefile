@@ -17,7 +17,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files \
+.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files compare \
         size size-smoke adopt layout signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
@@ -88,6 +88,13 @@ check-spec: signoff-files
 START ?= $(wildcard designs/$(CELL)/sizing.json)
 size: tables check-spec
 	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(if $(START),--start $(START))
+
+# the model-guided search against plain Optuna, three seeds (doc/search.md); it never adopts
+COMPARE_SPEC ?= tests/cases/specs/compare_10m.yaml
+COMPARE_TRIALS ?= 600
+compare: tables
+	$(PY) -m cutline compare $(COMPARE_SPEC) --trials $(COMPARE_TRIALS) --seeds 1 2 3 --jobs $(JOBS) \
+	    --out build/compare
 
 # CI's search on the spec's ci_trials; it never adopts
 size-smoke: tables check-spec

@@ -107,12 +107,16 @@ named shows it).
      - A killed search resumes with redrawn start-up trials and counts dead trials; two workers
        with one seed repeat each other; a changed spec reuses old trials.
      - high
-     - Study name hashes its inputs, RUNNING trials requeued, budget counts COMPLETE trials.
+     - Study name hashes its inputs; RUNNING trials of the starting worker become FAIL and are
+       asked again as a batch of their own; the sampler of each batch is seeded by the seed, the
+       worker and the complete count; the budget counts COMPLETE trials; worker K seeds with
+       seed + K, and sizing.json says a study of several workers does not repeat.
      - tests/test_search.py: a changed spec or budget gives a new study name, a lookup past the
-       table's edge gives an infeasible trial and runs nothing; the budget counts COMPLETE
-       trials and a RUNNING trial left by a stopped run is told FAIL on start, but it is not
-       asked again and worker seeds are not built (search:resume, search:workers)
-     - part
+       table's edge gives an infeasible trial and runs nothing; tests/test_search_resume.py: a
+       run killed in its first or second batch and started again equals one that was not
+       stopped, a killed worker's trials are asked again when it starts again;
+       tests/test_search_workers.py: two workers on PostgreSQL run the budget once
+     - built
    * - DR10
      - The cmim plates are Metal5 and TopMetal1; routed on Metal1 to Metal3 both float and
        extraction has no Cc.

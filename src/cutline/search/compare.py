@@ -21,15 +21,24 @@ def arm_inputs(inputs: study.Inputs, arm: str, seed: int, name: str, out: Path) 
     return dataclasses.replace(inputs, spec=spec, out=out / name, plain=arm == "plain")
 
 
+def runs_of(frozen) -> int:
+    """The ngspice runs a told trial took; a trial that does not say fails the comparison."""
+    runs = frozen.user_attrs.get("runs")
+    if not isinstance(runs, int) or runs < 0:
+        raise study.SearchError(f"trial {frozen.number} does not say how many ngspice runs it took")
+    return runs
+
+
 def first_feasible(frozens, batch: int) -> dict:
     """The first trial feasible at every judged corner, and the ngspice runs spent up to the end of
     its batch (a batch's runs go out together)."""
     ordered = sorted(frozens, key=lambda t: t.number)
+    spent = [runs_of(t) for t in ordered]
     for k, frozen in enumerate(ordered):
         if study.feasible(frozen):
             end = (k // batch + 1) * batch
-            return {"trial": frozen.number, "runs": sum(t.user_attrs.get("runs", 0) for t in ordered[:end])}
-    return {"trial": None, "runs": sum(t.user_attrs.get("runs", 0) for t in ordered)}
+            return {"trial": frozen.number, "runs": sum(spent[:end])}
+    return {"trial": None, "runs": sum(spent)}
 
 
 def routh_stopped(frozens) -> list[tuple[int, str, str]]:
@@ -37,8 +46,12 @@ def routh_stopped(frozens) -> list[tuple[int, str, str]]:
     out = []
     for frozen in frozens:
         why = (frozen.user_attrs.get("misses") or {}).get("routh")
-        if why and (match := _ROUTH.match(why)):
-            out.append((frozen.number, match[1], match[2]))
+        if not why:
+            continue
+        match = _ROUTH.match(why)
+        if not match:
+            raise study.SearchError(f"trial {frozen.number}: cannot read the Routh miss '{why}'")
+        out.append((frozen.number, match[1], match[2]))
     return out
 
 
@@ -69,14 +82,14 @@ def pz_of_stopped(inputs: study.Inputs, frozens, out: Path, jobs: int) -> list[d
 
 
 def summary(frozens, batch: int) -> dict:
-    complete = [t for t in frozens]
+    complete = list(frozens)
     good = [t for t in complete if study.feasible(t)]
     first = first_feasible(complete, batch)
-    least = min(good, key=lambda t: t.value) if good else None
+    least = min(good, key=lambda t: (t.value, t.number)) if good else None
     return {"complete": len(complete), "feasible": len(good),
             "feasible_fraction": len(good) / len(complete) if complete else 0.0,
             "first_feasible_trial": first["trial"], "runs_to_first_feasible": first["runs"],
-            "runs": sum(t.user_attrs.get("runs", 0) for t in complete),
+            "runs": sum(runs_of(t) for t in complete),
             "least_box_estimate_um2": least.value if least else None,
             "least_trial": least.number if least else None}
 

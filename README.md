@@ -89,6 +89,14 @@ each of its misses. The re-size of the default spec took 1043 s and 7,335 ngspic
 cores (2000 trials, study two_stage-t2000-16311e8e54e1). `make adopt`
 checks sizing.json against the three files and the spec, and copies the four into
 designs/two_stage/. It is the only rule that writes designs/.
+A search stopped by a kill or Ctrl-C goes on from where it stopped when the same command is
+run again: the trials it left running are asked again, and it ends with the same trials as a
+run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PORT/DB --worker K`
+runs worker K of one study on each of several machines (sampler seed + K); `cutline size SPEC
+--storage URL` without --worker then picks the design once the budget is complete. SQLite in the
+study's folder is the default storage (doc/search.md, "Stopping, resuming and several workers").
+`make compare JOBS=N` runs `cutline compare`: the model-guided search against plain Optuna over
+raw widths and lengths, on one spec, budget and three seeds (doc/search.md).
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
 `scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted
 netlist, and a test fails when they are stale.

@@ -167,12 +167,59 @@ parameters, objective, simulated figures and constraints for all 300 trials. Two
 that gmin stepping solved) agreed for trials 0 to 288 and parted at the trial where a loop run
 printed "singular matrix: check node xdut.nz" before gmin stepping solved it. Both of those
 judged saturation at 27 C at every corner (design review S4), so neither design was kept. A
-run killed and resumed is not tested yet (search:resume).
+run killed and resumed asks what an uninterrupted one does (the next section).
 
 The model step of a batch runs in forked workers, one for each job, which share the tables
 already loaded. It takes about 0.6 s a trial on one core, so a batch of 8 costs as much as one
 trial. Each worker returns the trial with its sizing, prediction and misses, and the batch is
 told in trial order, so the run repeats as before.
+
+## Stopping, resuming and several workers
+
+The study lives in an Optuna storage: SQLite in build/size/STUDY/study.db unless
+`cutline size SPEC --storage URL` names another. A search stopped by a kill, a crash or Ctrl-C
+is started again with the same command and goes on where it stopped:
+
+- A trial that the stopped run left RUNNING becomes FAIL and its parameters are asked again,
+  with the model offsets it was asked with and its "simulated at every judged corner" mark. The
+  trials asked again form a batch of their own, so the batches that follow begin at the same
+  trial counts as in a run that was not stopped.
+- The sampler of each batch is TPE seeded by the spec's seed, the worker and the number of
+  complete trials, so a batch asks the same parameters whether the run went on or was stopped
+  and started again. The model offsets are means rounded once (math.fsum), so they do not hang
+  on the order in which the trials were told.
+- The budget counts COMPLETE trials. The start design is asked once, by worker 0, and a trial
+  with the same parameters is never asked for it again.
+- sizing.json lists the trials asked again (asked_again) and the workers that told complete
+  trials, and says `"repeatable": false` when there was more than one.
+
+tests/test_search_resume.py runs a search whose trials are scored by a formula in place of the
+model and ngspice (tests/search_stub.py, 20 trials in batches of 8), kills its process in the
+first and in the second batch, starts it again, and compares it with a run that was not
+stopped: 20 complete trials, the 8 running ones failed and asked again once each, the start
+design complete once, and the same parameters and values in the same order.
+
+Several machines run one study through PostgreSQL: `cutline size SPEC --storage
+postgresql://USER@HOST:PORT/DB --worker K` on each machine, K = 0, 1, ..., and then `cutline
+size SPEC --storage URL` on one machine, which finds the budget complete and picks, lays out
+and writes the design as a single run does. Worker K seeds its sampler with the spec's seed plus
+K. A worker asks while the study holds fewer complete, running and waiting trials than the
+budget; when two workers ask at once, a trial asked past the budget is told FAIL without being
+run, so the count of complete trials is exact. At start, worker K fails and asks again only the
+trials that worker K left running: it is one process at a time, so those have no live worker,
+while another worker's running trials may still be in hand. A worker that was stopped for good
+leaves its trials running until it is started again with its number. Workers that start
+together on an empty database race to create Optuna's tables; the loser tries again, up to three
+times.
+
+tests/test_search_workers.py starts a PostgreSQL server on loopback (initdb and pg_ctl in a
+temporary folder, as the postgres user when run as root; .ci/run installs Debian's postgresql),
+runs two stub workers on one study of 40 trials, and checks that 40 trials are complete, that no
+trial ran twice, that both workers told trials and that the start design ran once. A second test
+stops the server under a worker in its third batch: the worker fails with "storage ... lost",
+the 16 trials told before stay complete, and the worker started again after the server ends
+with 24. A URL that cannot be reached, or is not a storage URL, fails with its reason and with
+the password left out (tests/test_search_resume.py).
 
 ## The model against the loop bench
 
