@@ -9,7 +9,8 @@ built two_stage, T1 to T3 from building the device tables, M1 to M5 from buildin
 design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
 from the stability study, S1 to S7 from building the search, U1 to U8 from two user specs
 run through the tool at the third review, V1 to V5 from the review's run of the stability study
-on 180 points off its grid, and V6 from the off-grid run that followed.
+on 180 points off its grid, V6 from the off-grid run that followed, and W1 to W4 from building
+the resume, the workers and the comparison of the search.
 
 Severity is one of three grades:
 
@@ -645,3 +646,46 @@ named shows it).
        moves to -0.022, the model's figure.
      - the three stability:pz_agreement:off_grid rows at Cc 0.03 pF, CL 1 pF in signoff/pending
      - open
+   * - W1
+     - A search stopped and started again would not have repeated: the sampler started again from
+       the seed instead of where the stopped run was, a batch cut short moved every batch after
+       it, the trials asked again lost the model offsets and the "everywhere" mark they were
+       asked with, and the offsets' means hung on the order the trials were told in.
+     - medium
+     - Each batch's sampler is seeded by the seed, the worker and the complete count; the trials
+       asked again form a batch of their own and keep their offsets and mark; means by
+       math.fsum.
+     - tests/test_search_resume.py: killed in the first and in the second batch, then resumed,
+       the same trials and values as a run that was not stopped
+     - built
+   * - W2
+     - SQLAlchemy 2.1 loads psycopg (version 3) for a postgresql:// URL, so psycopg2 alone gave
+       "Failed to import DB access module"; two workers starting on an empty database raced to
+       create Optuna's tables and one stopped on a duplicate key.
+     - medium
+     - psycopg[binary] is the project's driver; creating the study is tried up to three times.
+     - tests/test_search_workers.py (two workers started together, three runs in a row passed)
+     - built
+   * - W3
+     - A trial that one worker left RUNNING cannot be told from one in the hands of a live worker
+       on another machine without a heartbeat, which would be a limit in seconds.
+     - low
+     - Worker K fails and asks again only the trials that worker K left running; a worker stopped
+       for good leaves its trials running until it is started again with its number. A running
+       trial not yet marked with its worker is stale only in the default storage: in a shared
+       one it was, once, the newest trial of a worker that had just asked it, and failing it
+       stopped that worker with "Trial#0 has already finished".
+     - tests/test_search_resume.py: worker 0 leaves worker 1's running trials alone, worker 1
+       started again asks them again
+     - built
+   * - W4
+     - On the default spec's rows (compare_7c.yaml, 480 trials, seed 1) the comparison could give
+       no ratio: the guided search begun without a design found no feasible trial and ran no
+       simulation, and the plain search found none in its first 136 trials (2,856 runs). On
+       compare_10m.yaml the guided search found one at seeds 1 and 3 but not at seed 2.
+     - medium
+     - The comparison runs on compare_10m.yaml (UGF 10 MHz, the seven corners, the design
+       centre), where the guided search has designs to find within 600 trials; the seed
+       dependence of the search from scratch stays listed.
+     - ``make compare`` (doc/search.md, its table); search:from_scratch in signoff/pending
+     - part

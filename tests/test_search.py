@@ -438,6 +438,37 @@ def test_a_changed_spec_gives_a_new_study_name(tmp_path):
     assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
 
 
+def test_a_changed_table_header_model_or_bench_gives_a_new_study_name(tmp_path, spec):
+    import shutil
+
+    import numpy as np
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    for name in ("mismatch.json", "passives.json"):
+        shutil.copy(TABLES / name, tables / name)
+    np.savez(tables / "sg13_lv_nmos_tt_27.npz", header=np.array("sweep 1"))
+    source = tmp_path / "cutline"
+    shutil.copytree(ROOT / "src" / "cutline", source)
+    benches = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches" / "two_stage", benches)
+
+    def name():
+        return st.study_name("two_stage", spec, tables, benches, 300, source=source)
+
+    first = name()
+    assert first == name()
+    np.savez(tables / "sg13_lv_nmos_tt_27.npz", header=np.array("sweep 2"))
+    second = name()
+    assert second != first
+    model = source / "models" / "two_stage.py"
+    model.write_text(model.read_text() + "\n# an edit\n")
+    third = name()
+    assert third != second
+    deck = benches / "loop.sp"
+    deck.write_text(deck.read_text().replace(".end", "* an edit\n.end", 1))
+    assert name() != third
+
+
 def test_a_start_file_gives_the_search_parameters_and_a_study_of_its_own(spec):
     from cutline.models import two_stage
     params = st.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_hand.yaml"))

@@ -703,10 +703,11 @@ def digest(*parts: bytes) -> str:
 
 
 def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int,
-               start: dict | None = None) -> str:
+               start: dict | None = None, source: Path | None = None) -> str:
     """The cell, the budget and a hash of the spec as read, the table headers, the model, the
-    benches and the design the search begins with."""
-    source = Path(__file__).resolve().parents[1]
+    benches and the design the search begins with; source is the package's folder (a test
+    gives a copy)."""
+    source = Path(source) if source else Path(__file__).resolve().parents[1]
     parts = [spec.canonical().encode()]
     if start is not None:
         parts.append(json.dumps(start, sort_keys=True).encode())
@@ -746,8 +747,10 @@ def sampler_for(seed: int, worker: int, told: int):
 def open_study(inputs: Inputs, name: str, seed: int, storage: str | None = None, worker: int = 0):
     """The study in its storage; trials this worker left RUNNING become FAIL and are asked again.
 
-    Worker k is one process at a time, so a trial it left RUNNING has no live worker; a trial
-    that a stop left RUNNING before its worker was written is taken as stale too.
+    Worker k is one process at a time, so a trial it left RUNNING has no live worker. A trial is
+    asked before its worker is written, so a RUNNING trial without a worker is stale only in the
+    default storage, which no other worker shares; in a storage given by URL it may be a live
+    worker's newest trial, and is left alone.
     """
     import optuna
     from optuna.trial import TrialState
@@ -759,8 +762,9 @@ def open_study(inputs: Inputs, name: str, seed: int, storage: str | None = None,
         if url.startswith("postgresql"):
             import psycopg  # noqa: F401  (the driver SQLAlchemy loads for this URL)
         study = create(url, name, sampler_for(seed, worker, 0))
+        unowned = None if storage else worker
         stale = [t for t in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
-                 if t.user_attrs.get("worker", worker) == worker]
+                 if t.user_attrs.get("worker", unowned) == worker]
         for frozen in stale:
             study.tell(frozen.number, state=TrialState.FAIL)
             attrs = {k: frozen.user_attrs[k] for k in CARRIED if k in frozen.user_attrs}

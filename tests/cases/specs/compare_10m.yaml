@@ -39,7 +39,7 @@ corners:
 
 search:
   seed: 1
-  trials: 240             # each arm of cutline compare
+  trials: 240             # make compare gives --trials 600
   ci_trials: 8            # unused: no smoke search runs this spec
   batch: 8                # trials asked and simulated together
   guard_band:             # each binding row tightened by this, in the row's unit

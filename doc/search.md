@@ -207,8 +207,12 @@ K. A worker asks while the study holds fewer complete, running and waiting trial
 budget; when two workers ask at once, a trial asked past the budget is told FAIL without being
 run, so the count of complete trials is exact. At start, worker K fails and asks again only the
 trials that worker K left running: it is one process at a time, so those have no live worker,
-while another worker's running trials may still be in hand. A worker that was stopped for good
-leaves its trials running until it is started again with its number. Workers that start
+while another worker's running trials may still be in hand. A trial is asked a moment before
+its worker is written on it; in the default storage, which no other worker shares, a running
+trial without a worker is stale, but in a storage given by URL it may be a live worker's newest
+trial and is left alone (before this rule, two workers started together stopped on it in 5
+of 12 runs of the test; after it, 6 of 6 passed). A worker that was stopped for good leaves its trials running until it is
+started again with its number. Workers that start
 together on an empty database race to create Optuna's tables; the loser tries again, up to three
 times.
 
@@ -220,6 +224,63 @@ stops the server under a worker in its third batch: the worker fails with "stora
 the 16 trials told before stay complete, and the worker started again after the server ends
 with 24. A URL that cannot be reached, or is not a storage URL, fails with its reason and with
 the password left out (tests/test_search_resume.py).
+
+## Model-guided search against plain Optuna
+
+`cutline compare SPEC --trials N --seeds 1 2 3` (`make compare`) runs two searches a seed on one
+spec, trial budget, batch and seed, with the same benches, corners and constraints:
+
+- guided: the search above, Optuna's TPE over the model's design variables, with the model's
+  screen and the Routh check (the verdict band) before any simulation;
+- plain: the same TPE over raw sizes (total width and length of the pair, the mirror, M6 and M8,
+  the mirror ratios, the bias current, Cc and Rz in kOhm; search/plain.py), no model screen and
+  no Routh check, every trial simulated at every judged corner. The model is read only for the
+  offset row, which has no bench in a trial in either search, and the objective is the same box
+  estimate, which is geometry.
+
+For each it reports the ngspice runs up to the end of the batch that found the first trial
+feasible at every judged corner (a batch's runs go out together), the feasible fraction, the
+least box estimate, and for the guided search the trials that the Routh check stopped, each
+then run through the linearised .pz of the stability study at the first corner the check named,
+on the trial's own netlist.
+
+The spec is tests/cases/specs/compare_10m.yaml: the default spec's rows, corners and design
+centre with a UGF of 10 MHz in place of 20 and without the crossings. Plain Optuna simulates
+every judged corner of every trial, so with the 35 judged corners of the default spec each of
+its trials would cost 105 runs; with the seven it costs 21. A first run on the default spec's
+rows (tests/cases/specs/compare_7c.yaml, 480 trials) found no feasible design in the guided
+search at seed 1: its model screen or Routh check stopped all 480 trials, 448 of them short of
+UGF among their misses, and it ran no simulation; the plain search was stopped at 136 trials (0 feasible, 2,856 runs) to move
+to the lower UGF, so that the guided search has designs to find within the budget.
+
+Run: `cutline compare tests/cases/specs/compare_10m.yaml --trials 600 --seeds 1 2 3 --jobs 7` at
+commit ed2f210 on this 8-core machine, 2252 s (build/compare/compare.md). The plain studies'
+names hash a search/study.py with one docstring edited during the run, so they differ from what
+ed2f210 gives; the code that ran is ed2f210's.
+
+| seed | search | ngspice runs to the first all-corner feasible design | its trial | feasible fraction | least box estimate (um2) | ngspice runs in all | stopped by Routh (.pz stable / unstable / undecided) |
+|---|---|---|---|---|---|---|---|
+| 1 | guided | 42 | 347 | 67/600 (11.2 %) | 2201 (trial 596) | 1512 | 11 (1 / 5 / 5) |
+| 1 | plain | none in 12600 | None | 0/600 (0.0 %) | none | 12600 | - |
+| 2 | guided | none in 42 | None | 0/600 (0.0 %) | none | 42 | 7 (1 / 6 / 0) |
+| 2 | plain | none in 12600 | None | 0/600 (0.0 %) | none | 12600 | - |
+| 3 | guided | 21 | 151 | 215/600 (35.8 %) | 1446 (trial 582) | 4998 | 6 (0 / 4 / 2) |
+| 3 | plain | 11256 | 530 | 7/600 (1.2 %) | 2580 (trial 530) | 12600 | - |
+
+Ratio of ngspice runs to the first all-corner feasible design, plain over guided: 536 at seed 3
+(11,256 against 21); more than 300 at seed 1, where the plain search found none in 12,600 runs
+against the guided search's 42; none at seed 2, where neither found one. At seed 2 the guided
+search's screen passed two trials to the benches in 600 (42 runs), and its closest trial, 519,
+was 0.08 guard bands short of UGF by the model; the plain search's closest trials at seeds 1
+and 2 were 0.01 and 0.27 guard bands short of UGF at ss_125. The guided search from scratch
+thus depends on its seed at this budget (search:from_scratch in signoff/pending); the committed
+designs began from a given design (search:start_design).
+
+The Routh check stopped 11, 7 and 6 trials. By the linearised .pz, 2 of those 24 were stable:
+trial 23 of seed 1, marginal by the band and by .pz too (least damped pole at Re/|p| -0.0022,
+inside the band, which .pz's own test of 1e-6 calls stable), and trial 14 of seed 2, marginal by
+the model where .pz found Re/|p| -0.035, a miss of the model. 15 were unstable by .pz, and 7
+undecided because ngspice's pole search gave up.
 
 ## The model against the loop bench
 
