@@ -38,7 +38,11 @@ class Server:
         if os.geteuid() == 0:
             user = pwd.getpwnam("postgres")
             os.chown(self.folder, user.pw_uid, user.pw_gid)
-            self.prefix = ["runuser", "-u", "postgres", "--"]
+            # runuser lives in sbin, which a CI's PATH may leave out
+            runuser = shutil.which("runuser", path=os.environ.get("PATH", "") + ":/usr/sbin:/sbin")
+            if runuser is None:
+                pytest.fail("no runuser to start PostgreSQL as the postgres user (util-linux)")
+            self.prefix = [runuser, "-u", "postgres", "--"]
         with socket.socket() as probe:
             probe.bind(("127.0.0.1", 0))
             self.port = probe.getsockname()[1]
