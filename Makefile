@@ -17,7 +17,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files compare \
+.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files compare bench-checks \
         size size-smoke adopt layout signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
@@ -88,6 +88,10 @@ check-spec: signoff-files
 START ?= $(wildcard designs/$(CELL)/sizing.json)
 size: tables check-spec
 	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(if $(START),--start $(START))
+
+# each bench of the committed design beside a second simulation or a hand calculation at tt_27
+bench-checks: tables
+	$(PY) -m cutline bench-checks --out build/benchcheck
 
 # the model-guided search against plain Optuna, three seeds (doc/search.md); it never adopts
 COMPARE_SPEC ?= tests/cases/specs/compare_10m.yaml

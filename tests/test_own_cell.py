@@ -169,6 +169,9 @@ def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_confi
     written = read_table(tmp_path / "out" / "buf_a.toml")
     assert {(f["name"], f["fails"]) for f in written["fault"]} == \
         {(f["name"], f["fails"]) for f in committed["fault"]}
-    assert [(r["name"], r["figure"], r["min"]) for r in written["spec"]] == \
-        [(r["name"], r["figure"], r["min"]) for r in committed["spec"]]
+    def rows(table):
+        return [(r["name"], r["figure"], r.get("min"), r.get("max"), r.get("unit"), r.get("about"),
+                 r.get("stretch", False)) for r in table["spec"]]
+
+    assert rows(written) == rows(committed)
     assert {b["name"] for b in written["bench"]} == {b["name"] for b in committed["bench"]}

@@ -1,4 +1,4 @@
-* noise: input-referred noise of the two_stage unity-gain buffer (schematic, not signed off yet)
+* noise: input-referred noise of the two_stage unity-gain buffer
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,7 +6,7 @@
 * Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/two_stage/two_stage.spice
 
-* a run by hand gets 1.2 V, and the model's comparison sets each corner's own supply
+* a run by hand gets 1.2 V, and signoff and the search set each corner's own supply
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
@@ -28,14 +28,25 @@ Cload out 0 {cload_pf * 1e-12}
 noise v(out) vinp dec 20 10 100meg
 setplot noise1
 let f = real(frequency)
-* with 20 points a decade from 10 Hz, 1 kHz and 1 MHz are points 40 and 100
-if (abs(f[40] / 1e3 - 1) gt 1e-6) or (abs(f[100] / 1e6 - 1) gt 1e-6)
+let idx = vector(length(f))
+
+* The figures are read at the sweep's points nearest 1 kHz and 1 MHz. Where the sweep holds no
+* point within 1 ppm of one of them, that figure prints failed, never a nearby value.
+let d1k = abs(f / 1e3 - 1)
+let k = vecmax((d1k le vecmin(d1k)) * idx)
+if d1k[k] gt 1e-6
   echo "en_1k_nv = failed"
+else
+  let en_1k_nv = inoise_spectrum[k] * 1e9
+  print en_1k_nv
+end
+let d1meg = abs(f / 1e6 - 1)
+let k = vecmax((d1meg le vecmin(d1meg)) * idx)
+if d1meg[k] gt 1e-6
   echo "en_1meg_nv = failed"
 else
-  let en_1k_nv = inoise_spectrum[40] * 1e9
-  let en_1meg_nv = inoise_spectrum[100] * 1e9
-  print en_1k_nv en_1meg_nv
+  let en_1meg_nv = inoise_spectrum[k] * 1e9
+  print en_1meg_nv
 end
 .endc
 

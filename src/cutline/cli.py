@@ -503,6 +503,27 @@ def compare(args) -> int:
     return 0
 
 
+def bench_checks(args) -> int:
+    from pathlib import Path
+
+    from cutline.benchcheck import report
+    from cutline.ngspice import NgspiceError
+
+    root = Path(__file__).resolve().parents[2]
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        rows = report.run(root, out, args.corner)
+    except (NgspiceError, ValueError, KeyError, OSError) as error:
+        print(f"cutline bench-checks: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    text = report.table(rows)
+    (out / "checks.md").write_text(text)
+    print(text)
+    print(f"wrote {out / 'checks.md'} and {out / 'checks.json'}")
+    return 0
+
+
 def adopt(args) -> int:
     from pathlib import Path
 
@@ -615,6 +636,12 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="build/compare")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=compare, smoke=False, start=None)
+
+    command = commands.add_parser("bench-checks", help="each bench of the committed design beside a "
+                                  "second simulation or a hand calculation, at one corner")
+    command.add_argument("--corner", default="tt_27")
+    command.add_argument("--out", default="build/benchcheck")
+    command.set_defaults(run=bench_checks)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")

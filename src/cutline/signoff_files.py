@@ -10,7 +10,26 @@ from cutline.spec import KIT
 # cells whose limits are locked and committed under signoff/; never written here
 LOCKED = ("two_stage", "folded_cascode")
 # benches the sign-off runs, by topology: deck name -> what the [[bench]] entry adds
-BENCHES = {"two_stage": {"loop": 'may_fail = ["gm_db"]', "supply": "", "offset": 'as_printed = ["vos_mv"]'}}
+BENCHES = {"two_stage": {"loop": 'may_fail = ["gm_db"]', "supply": "", "offset": 'as_printed = ["vos_mv"]',
+                         "psrr": "", "cmrr": "", "slew": "", "settle": "", "noise": "", "swing": ""}}
+# figures without a limit in the specification, printed at every corner as stretch rows of the
+# project's own without a bound: name, figure, unit, about
+PRINTED = {"two_stage": (
+    ("psrr_vss_1k", "psrr.psrr_vss_1k_db", "dB", "rejection of the vss rail at 1 kHz, unity-gain buffer"),
+    ("cmrr_1k", "cmrr.cmrr_1k_db", "dB", "common-mode rejection at 1 kHz, open-loop differential over "
+                                         "common-mode gain"),
+    ("slew_rise", "slew.sr_rise_vus", "V/us", "rising edge of the slew step, unity-gain buffer, 10 to 90 %"),
+    ("slew_fall", "slew.sr_fall_vus", "V/us", "falling edge of the slew step, unity-gain buffer, 10 to 90 %"),
+    ("settling", "settle.ts_ns", "ns", "settling to 0.1 % after a small step, unity-gain buffer"),
+    ("noise_1k", "noise.en_1k_nv", "nV/rtHz", "input-referred noise density at 1 kHz"),
+    ("swing_low", "swing.vout_lo_v", "V", "lowest output of an inverting gain of -1 within 1 % of its "
+                                          "ideal incremental gain"),
+    ("swing_high", "swing.vout_hi_v", "V", "highest output of an inverting gain of -1 within 1 % of its "
+                                           "ideal incremental gain"),
+    ("input_low", "swing.vin_lo_v", "V", "lowest input of the unity-gain buffer within 1 % of its ideal "
+                                         "incremental gain"),
+    ("input_high", "swing.vin_hi_v", "V", "highest input of the unity-gain buffer within 1 % of its ideal "
+                                          "incremental gain"))}
 # faults planted in every two_stage block: netlist faults from scripts/fault-patches and the
 # layout script's faults, each with the check that must catch it
 FAULTS = {"two_stage": (("cc_quarter", "spec:phase_margin", True), ("m6_half", "spec:dc_gain", True),
@@ -122,6 +141,10 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
              f"min = {number(centre.headroom_mv)}", 'unit = "mV"',
              'about = "least VDS - VDSsat of every device but the bias diode, at the common mode '
              'and both ends of the slew step"', ""]
+    lines.append("# figures without a limit in the spec, printed at every corner")
+    for name, figure, unit, words in PRINTED[topology]:
+        lines += ["[[spec]]", f"name = {quoted(name)}", f"figure = {quoted(figure)}",
+                  f"unit = {quoted(unit)}", f"about = {quoted(words)}", "stretch = true", ""]
     for corner in centre.crossings:
         lines += corner_lines(corner)
     for name, extra in BENCHES[topology].items():

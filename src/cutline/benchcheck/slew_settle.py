@@ -1,0 +1,235 @@
+"""Second check of the slew and settle benches, from the two_stage's operating point and poles."""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from cutline.conditions import DesignFiles, corner_deck, read_conditions
+from cutline.ngspice import NUMBER, NgspiceError, run_deck
+from cutline.spec import load_spec
+from cutline.stability import pz, study
+
+CELL = "two_stage"
+BENCHES = Path("benches") / CELL
+SLEW = BENCHES / "slew.sp"
+SETTLE = BENCHES / "settle.sp"
+OPERATING_POINT = BENCHES / "check" / "slew_op.sp"
+POINT = ("lo_i5_a", "lo_i7_a", "hi_i5_a", "hi_i7_a", "cc_f", "rz_ohm", "cl_f")
+SLEW_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_vus")
+SETTLE_FIGURES = ("ts_rise_ns", "ts_fall_ns", "ts_ns")
+BAND = 1e-3
+# the linearised deck's pole search, asked for zeros as well
+_POLES_ONLY = re.compile(r"(?m)^pz inp 0 out 0 vol pol$")
+_ZERO = re.compile(rf"^\s*zero\((\d+)\)\s*=\s*({NUMBER}),\s*({NUMBER})\s*$")
+_GAVE_UP = re.compile(r"Pole-zero iteration limit reached", re.I)
+# poles this close, relative to their size, count as one repeated pole
+REPEATED = 1e-9
+GRID = 200_000
+
+
+def _number(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ValueError(f"{what} {x!r} is not a finite number")
+    return float(x)
+
+
+def _positive(x, what: str) -> float:
+    if (x := _number(x, what)) <= 0:
+        raise ValueError(f"{what} {x!r} is not positive")
+    return x
+
+
+# slew
+
+def slew_limits_vus(i5_a, i7_a, cc_f, cl_f) -> tuple[float, float]:
+    """I5/Cc and I7/(CL + Cc) in V/us."""
+    i5_a, i7_a = _positive(i5_a, "I5"), _positive(i7_a, "I7")
+    cc_f, cl_f = _positive(cc_f, "Cc"), _positive(cl_f, "CL")
+    return i5_a / cc_f / 1e6, i7_a / (cl_f + cc_f) / 1e6
+
+
+def nearer(bench, own, other) -> str:
+    """Which formula, "own" or "other", the bench figure lies nearer to by ratio (a tie is own)."""
+    bench = _positive(bench, "bench figure")
+    own, other = _positive(own, "own formula"), _positive(other, "other formula")
+    return "own" if abs(math.log(bench / own)) <= abs(math.log(bench / other)) else "other"
+
+
+def slew_rows(bench: dict, point: dict, corner: str) -> list[dict]:
+    """The rising edge against I5/Cc at step_lo_v and the falling one against I7/(CL + Cc) at
+    step_hi_v, each also against the other edge's formula at its own end of the step."""
+    try:
+        rise, fall = bench["sr_rise_vus"], bench["sr_fall_vus"]
+        lo = slew_limits_vus(point["lo_i5_a"], point["lo_i7_a"], point["cc_f"], point["cl_f"])
+        hi = slew_limits_vus(point["hi_i5_a"], point["hi_i7_a"], point["cc_f"], point["cl_f"])
+    except KeyError as error:
+        raise ValueError(f"no figure {error}") from None
+    rise, fall = _positive(rise, "sr_rise_vus"), _positive(fall, "sr_fall_vus")
+    cc_pf, cl_pf = point["cc_f"] * 1e12, point["cl_f"] * 1e12
+    rows = [("slew_rise", "sr_rise_vus", rise, lo[0], lo[1],
+             f"rising 10-90 % rate against I5/Cc ({point['lo_i5_a'] * 1e6:.3g} uA over {cc_pf:.3g} pF) "
+             "at step_lo_v, and against I7/(CL + Cc) as the other formula"),
+            ("slew_fall", "sr_fall_vus", fall, hi[1], hi[0],
+             f"falling 10-90 % rate against I7/(CL + Cc) ({point['hi_i7_a'] * 1e6:.3g} uA over "
+             f"{cl_pf:.3g} + {cc_pf:.3g} pF) at step_hi_v, and against I5/Cc as the other formula")]
+    return [{"kind": kind, "figure": figure, "corner": corner, "bench": value, "second": own,
+             "ratio": value / own, "other": other, "other_ratio": value / other,
+             "nearer": nearer(value, own, other), "how": how}
+            for kind, figure, value, own, other, how in rows]
+
+
+# settling
+
+def read_zeros(text: str, what: str = "pz") -> list[complex]:
+    """Every zero(k) line of a run's output; a garbled, partial or empty list raises."""
+    zeros = {}
+    for line in text.split("\n"):
+        if _GAVE_UP.search(line):
+            raise pz.PoleError(f"{what}: ngspice's pole-zero search gave up (iteration limit)")
+        if not line.lstrip().lower().startswith("zero"):
+            continue
+        match = _ZERO.match(line)
+        if not match:
+            raise pz.PoleError(f"{what}: cannot read '{line.strip()}'")
+        k = int(match[1])
+        if k in zeros:
+            raise pz.PoleError(f"{what}: zero({k}) printed twice")
+        zeros[k] = complex(float(match[2]), float(match[3]))
+        if not (math.isfinite(zeros[k].real) and math.isfinite(zeros[k].imag)):
+            raise pz.PoleError(f"{what}: zero({k}) is not finite")
+    if not zeros:
+        raise pz.PoleError(f"{what}: no zero printed")
+    if sorted(zeros) != list(range(1, len(zeros) + 1)):
+        raise pz.PoleError(f"{what}: the zero numbers are not 1 to {len(zeros)}")
+    return [zeros[k] for k in sorted(zeros)]
+
+
+def step_terms(poles, zeros) -> np.ndarray:
+    """c_i of the unit step response 1 + sum c_i exp(p_i t) of prod(1 - s/z)/prod(1 - s/p)."""
+    poles, zeros = np.asarray(poles, dtype=complex), np.asarray(zeros, dtype=complex)
+    if poles.size == 0:
+        raise ValueError("no pole")
+    if not (np.isfinite(poles).all() and np.isfinite(zeros).all()):
+        raise ValueError("a pole or zero is not finite")
+    if (poles.real >= 0).any():
+        raise ValueError(f"a pole at {poles[poles.real >= 0][0]:.4g} rad/s never decays")
+    if (zeros == 0).any():
+        raise ValueError("a zero at the origin leaves no final value")
+    for i, p in enumerate(poles):
+        others = np.delete(poles, i)
+        if (np.abs(others - p) <= REPEATED * abs(p)).any():
+            raise ValueError(f"repeated pole at {p:.4g} rad/s")
+        if abs(p.imag) > REPEATED * abs(p) and not (np.abs(others - p.conjugate()) <= 1e-6 * abs(p)).any():
+            raise ValueError(f"complex pole {p:.4g} rad/s without its conjugate")
+    return np.array([-np.prod(1 - p / zeros) / np.prod(1 - p / np.delete(poles, i))
+                     for i, p in enumerate(poles)])
+
+
+def settling_time(poles, zeros=(), band: float = BAND) -> float:
+    """Seconds after an ideal unit step until the response stays within band of 1."""
+    band = _positive(band, "band")
+    poles = np.asarray(poles, dtype=complex)
+    terms = step_terms(poles, zeros)
+    rates = poles.real
+
+    def error(t):
+        value = 1 + (terms * np.exp(np.multiply.outer(t, poles))).sum(axis=-1)
+        if np.any(np.abs(value.imag) > 1e-9 * np.maximum(1, np.abs(value.real))):
+            raise ValueError("the step response is not real")
+        return np.abs(value.real - 1)
+
+    # past the end, the sum of |c_i| exp(Re(p_i) t) bounds the error under half the band
+    end = 1 / np.abs(rates).min()
+    for _ in range(200):
+        if (np.abs(terms) * np.exp(rates * end)).sum() < band / 2:
+            break
+        end *= 2
+    else:
+        raise ValueError("the step response does not fall into the band")
+    t = np.linspace(0, end, GRID + 1)
+    outside = np.nonzero(error(t) > band)[0]
+    if outside.size == 0:
+        raise ValueError("the step response never leaves the band")
+    lo, hi = t[outside[-1]], t[outside[-1] + 1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if error(mid) > band else (lo, mid)
+    return (lo + hi) / 2
+
+
+def zeros_deck(linear_text: str) -> str:
+    """The stability study's linearised deck with its pole search asked for zeros too."""
+    text, count = _POLES_ONLY.subn("pz inp 0 out 0 vol pz", linear_text)
+    if count != 1:
+        raise NgspiceError("the linearised deck has no single 'pz inp 0 out 0 vol pol' line")
+    return text
+
+
+def same_poles(first, second) -> bool:
+    first, second = sorted(first, key=lambda p: (p.real, p.imag)), sorted(second, key=lambda p: (p.real, p.imag))
+    return len(first) == len(second) and all(abs(a - b) <= 1e-6 * abs(a) for a, b in zip(first, second))
+
+
+# runs
+
+def _run(deck: Path, files: DesignFiles, corner, folder: Path, want) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / deck.name
+    path.write_text(corner_deck(deck.read_text(), files, CELL, corner))
+    return run_deck(path, folder, want=want, timeout_s=300)
+
+
+def settle_poles(root: Path, files: DesignFiles, corner, point: dict, folder: Path):
+    """Poles and zeros of the buffer linearised at the corner's operating point."""
+    cl_pf = read_conditions(files.conditions)["cload_pf"]
+    where = study.Point(round(point["cc_f"] * 1e12, 4), cl_pf, round(point["rz_ohm"] / 1e3, 3), corner)
+    # The netlist keeps its own Cc and Rz (redraw False), so no passives table is needed and
+    # the point's values only name its folder.
+    row = study.run_point(where, root / BENCHES, files, folder, None, transient=False, redraw=False)
+    if "error" in row:
+        raise NgspiceError(f"stability point {row['name']}: {row['error']}")
+    if row["pz"]["state"] != "stable":
+        raise NgspiceError(f"stability point {row['name']}: .pz {row['pz']['state']} ({row['pz']['reason']})")
+
+    linear = folder / row["name"] / "linear" / "linear.sp"
+    zeros_folder = folder / row["name"] / "zeros"
+    zeros_folder.mkdir(parents=True, exist_ok=True)
+    (zeros_folder / "zeros.sp").write_text(zeros_deck(linear.read_text()))
+    run_deck(zeros_folder / "zeros.sp", zeros_folder, want=("ac_re_0",), timeout_s=300)
+    log = (zeros_folder / "run.log").read_text(errors="replace")
+    found = pz.read_poles(log, "zeros.sp")
+    if found.partial:
+        raise pz.PoleError(f"zeros.sp: partial pole list ({'; '.join(found.notes)})")
+    if not same_poles(found.poles, [complex(*p) for p in row["pz"]["poles"]]):
+        raise pz.PoleError("zeros.sp: its poles differ from the stability study's")
+    return found.poles, read_zeros(log, "zeros.sp")
+
+
+def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
+    """The slew and settle figures of the committed schematic beside hand figures.
+
+    Each slew row also holds the other edge's formula (other, other_ratio) and which of the two
+    the bench figure lies nearer to (nearer)."""
+    root, out = Path(root), Path(out)
+    corners = {c.name: c for c in load_spec(root / "specs" / f"{CELL}.yaml").judged}
+    if corner_name not in corners:
+        raise ValueError(f"no corner {corner_name} in specs/{CELL}.yaml")
+    corner = corners[corner_name]
+    files = DesignFiles.beside(root / "designs" / CELL / f"{CELL}.spice")
+    folder = out / corner_name
+
+    slew = _run(root / SLEW, files, corner, folder / "slew", SLEW_FIGURES)
+    settle = _run(root / SETTLE, files, corner, folder / "settle", SETTLE_FIGURES)
+    point = _run(root / OPERATING_POINT, files, corner, folder / "op", POINT)
+    rows = slew_rows(slew, point, corner_name)
+
+    poles, zeros = settle_poles(root, files, corner, point, folder / "stability")
+    second = settling_time(poles, zeros) * 1e9
+    rows.append({"kind": "settle", "figure": "ts_ns", "corner": corner_name, "bench": settle["ts_ns"],
+                 "second": second, "ratio": settle["ts_ns"] / second,
+                 "how": "0.1 % settling of the unit step response summed from the poles and zeros of "
+                        "the stability study's linearised deck"})
+    return rows

@@ -1,0 +1,190 @@
+"""The slew and settle benches on the committed two_stage against their second figures."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cutline.benchcheck import slew_settle as check
+from cutline.conditions import DesignFiles, corner_deck
+from cutline.ngspice import run_deck
+from cutline.spec import load_spec
+from cutline.stability.pz import PoleError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# the 10-90 % rate of a step this size lies between these fractions of the slew limit
+LIMIT_RANGE = (0.4, 1.0)
+
+
+@pytest.fixture(scope="module")
+def rows(tmp_path_factory):
+    found = check.checks(ROOT, tmp_path_factory.mktemp("slew_settle"))
+    for row in found:
+        print(row)
+    return {row["kind"]: row for row in found}
+
+
+def test_rows_name_their_figures(rows):
+    assert sorted(rows) == ["settle", "slew_fall", "slew_rise"]
+    assert [rows[k]["figure"] for k in ("slew_rise", "slew_fall", "settle")] == ["sr_rise_vus", "sr_fall_vus", "ts_ns"]
+    for row in rows.values():
+        assert row["corner"] == "tt_27"
+        assert row["ratio"] == pytest.approx(row["bench"] / row["second"])
+        assert math.isfinite(row["ratio"]) and row["ratio"] > 0
+
+
+def test_settling_agrees_with_the_poles_and_zeros(rows):
+    # 1.00 at tt_27 with the committed design
+    assert 0.9 < rows["settle"]["ratio"] < 1.1
+
+
+def test_slew_lies_under_the_slew_limit(rows):
+    # Both edges are bounded by the smaller of I5/Cc and I7/(CL + Cc). The spec's 150 mV step
+    # leaves the pair fully switched only early in each edge, so the rate reads half to three
+    # quarters of it.
+    for kind in ("slew_rise", "slew_fall"):
+        limit = min(rows[kind]["second"], rows[kind]["other"])
+        assert LIMIT_RANGE[0] < rows[kind]["bench"] / limit < LIMIT_RANGE[1], kind
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "At tt_27 I7/(CL + Cc) (27 V/us) exceeds I5/Cc (20 to 21 V/us), so the falling edge is "
+    "bounded by I5/Cc as well and reads nearer it (ratio 0.73) than its own formula (0.56). The "
+    "rising edge reads 0.54 of I5/Cc, because the 0.6 V to 0.75 V step switches the pair fully "
+    "only early in the edge (see the large step below)."))
+def test_each_edge_matches_its_own_formula(rows):
+    for kind in ("slew_rise", "slew_fall"):
+        assert rows[kind]["nearer"] == "own", kind
+        assert 0.6 < rows[kind]["ratio"] < 1.6, kind
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "The model's formula min(I5/Cc, I7/(CL + Cc)) gives 20 V/us on the schematic's operating "
+    "point at tt_27, where the spec's 150 mV step reads 10.7 V/us, so a slew rate from that "
+    "formula is about twice the bench's."))
+def test_sr_vus_near_the_models_slew_limit(rows):
+    limit = min(rows["slew_rise"]["second"], rows["slew_rise"]["other"])
+    assert 0.8 < min(rows["slew_rise"]["bench"], rows["slew_fall"]["bench"]) / limit < 1.25
+
+
+def test_a_large_step_slews_at_i5_over_cc(rows, tmp_path):
+    # From 0.4 V to 0.95 V both edges slew for most of their swing, at I5/Cc, and the falling
+    # edge stays well under I7/(CL + Cc).
+    corner = {c.name: c for c in load_spec(ROOT / "specs" / "two_stage.yaml").judged}["tt_27"]
+    conditions = tmp_path / "conditions.spice"
+    conditions.write_text(".param cload_pf=2\n.param vcm_v=0.6\n.param step_lo_v=0.4\n.param step_hi_v=0.95\n")
+    design = ROOT / "designs" / "two_stage"
+    files = DesignFiles(design / "two_stage.spice", design / "bias.spice", conditions)
+    (tmp_path / "slew.sp").write_text(corner_deck((ROOT / check.SLEW).read_text(), files, "two_stage", corner))
+    got = run_deck(tmp_path / "slew.sp", tmp_path, want=("sr_rise_vus", "sr_fall_vus"), timeout_s=120)
+    i5_cc = (rows["slew_rise"]["second"], rows["slew_fall"]["other"])
+    print(got["sr_rise_vus"], got["sr_fall_vus"], "I5/Cc", i5_cc, "I7/(CL + Cc)", rows["slew_fall"]["second"])
+    assert 0.8 < got["sr_rise_vus"] / i5_cc[0] < 1.05
+    assert 0.8 < got["sr_fall_vus"] / i5_cc[1] < 1.05
+    assert got["sr_fall_vus"] / rows["slew_fall"]["second"] < 0.75
+
+
+# slew helpers
+
+def test_slew_limits():
+    assert check.slew_limits_vus(10e-6, 60e-6, 1e-12, 2e-12) == pytest.approx((10.0, 20.0))
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, math.nan, math.inf, "1p", None, True])
+def test_slew_limits_refuse_garbled_values(bad):
+    with pytest.raises(ValueError):
+        check.slew_limits_vus(10e-6, 60e-6, bad, 2e-12)
+
+
+def point(i5=10e-6, i7=60e-6):
+    # I5/Cc = 10 V/us, I7/(CL + Cc) = 20 V/us at both ends of the step
+    return {"lo_i5_a": i5, "lo_i7_a": i7, "hi_i5_a": i5, "hi_i7_a": i7, "cc_f": 1e-12, "cl_f": 2e-12}
+
+
+@pytest.mark.parametrize("rise, fall, nearer", [(9.0, 19.0, "own"), (19.0, 9.0, "other")])
+def test_slew_rows_tell_the_edges_apart(rise, fall, nearer):
+    found = {r["kind"]: r for r in check.slew_rows({"sr_rise_vus": rise, "sr_fall_vus": fall}, point(), "tt_27")}
+    assert found["slew_rise"]["second"] == pytest.approx(10.0) and found["slew_rise"]["other"] == pytest.approx(20.0)
+    assert found["slew_fall"]["second"] == pytest.approx(20.0) and found["slew_fall"]["other"] == pytest.approx(10.0)
+    assert found["slew_rise"]["ratio"] == pytest.approx(rise / 10) and found["slew_fall"]["ratio"] == pytest.approx(fall / 20)
+    assert found["slew_rise"]["nearer"] == found["slew_fall"]["nearer"] == nearer
+
+
+@pytest.mark.parametrize("bench, own, other, expected", [(11, 10, 20, "own"), (11, 20, 10, "other"),
+                                                         (14.5, 10, 20, "other"), (14.5, 20, 10, "own")])
+def test_nearer_by_ratio(bench, own, other, expected):
+    # 14.5 lies over sqrt(10 x 20), nearer 20 by ratio, where a difference would place it nearer 10
+    assert check.nearer(bench, own, other) == expected
+
+
+@pytest.mark.parametrize("bench, where", [({"sr_rise_vus": 9.0}, point()),
+                                          ({"sr_rise_vus": 9.0, "sr_fall_vus": math.nan}, point()),
+                                          ({"sr_rise_vus": -9.0, "sr_fall_vus": 9.0}, point()),
+                                          ({"sr_rise_vus": 9.0, "sr_fall_vus": 9.0}, point(i7=0.0)),
+                                          ({"sr_rise_vus": 9.0, "sr_fall_vus": 9.0},
+                                           {k: v for k, v in point().items() if k != "cc_f"})])
+def test_slew_rows_refuse_missing_or_garbled_figures(bench, where):
+    with pytest.raises(ValueError):
+        check.slew_rows(bench, where, "tt_27")
+
+
+# settling helpers
+
+def test_first_order_settles_in_tau_ln_1000():
+    assert check.settling_time([-1 / 10e-9]) == pytest.approx(10e-9 * math.log(1000), rel=1e-6)
+
+
+def test_second_order_settling_against_its_closed_form():
+    zeta, wn = 0.5, 2 * math.pi * 10e6
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    t = np.linspace(0, 1e-6, 2_000_001)
+    error = np.exp(-zeta * wn * t) * np.abs(np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    hand = t[np.nonzero(error > 1e-3)[0][-1]]
+    poles = [complex(-zeta * wn, wd), complex(-zeta * wn, -wd)]
+    assert check.settling_time(poles) == pytest.approx(hand, abs=1e-12)
+
+
+@pytest.mark.parametrize("poles", [[-1e7, -1e8], [-1e8, -1e7]])
+def test_a_doublet_settles_on_its_residue_in_either_order(poles):
+    # The zero 1 % above the slow pole leaves it a residue of (1 - 1/1.01)/0.9, near 0.011, so
+    # the slow pole ends the settling at ln(1000 x 0.011)/1e7 s, not at ln(1000)/1e7 s.
+    zero = -1.01e7
+    terms = check.step_terms(poles, [zero])
+    slow = terms[poles.index(-1e7)]
+    assert abs(slow) == pytest.approx((1 - 1 / 1.01) / 0.9, rel=1e-9)
+    found = check.settling_time(poles, [zero])
+    assert found == pytest.approx(math.log(1000 * abs(slow)) / 1e7, rel=1e-3)
+    assert found < math.log(1000) / 1e7 / 2
+
+
+@pytest.mark.parametrize("poles, zeros", [([], []), ([1e6], []), ([-1e6, complex(0, 1e6), complex(0, -1e6)], []),
+                                          ([math.nan], []), ([-1e6], [0.0]), ([-1e6, -1e6], []),
+                                          ([complex(-1e6, 1e6)], []), ([-1e6], [math.inf])])
+def test_settling_refuses_a_garbled_list(poles, zeros):
+    with pytest.raises(ValueError):
+        check.settling_time(poles, zeros)
+
+
+def test_read_zeros():
+    text = "pole(1) = -1.0e+07,0.0\nzero(1) = -2.0e+07,0.0e+00\nzero(2) = 3.0e+08,-4.0e+08\n"
+    assert check.read_zeros(text) == [complex(-2e7, 0), complex(3e8, -4e8)]
+
+
+@pytest.mark.parametrize("text", ["pole(1) = -1e7,0\n", "zero(1) = -2e7\n", "zero(1) = -2e7,abc\n",
+                                  "zero(1) = -2e7,0\nzero(1) = -3e7,0\n", "zero(2) = -2e7,0\n",
+                                  "zero(1) = nan,0\n",
+                                  "zero(1) = -2e7,0\nError: Pole-zero iteration limit reached; giving up\n"])
+def test_read_zeros_refuses_garbled_text(text):
+    with pytest.raises(PoleError):
+        check.read_zeros(text)
+
+
+def test_zeros_deck_needs_its_one_pz_line():
+    text = "* linear\n.control\npz inp 0 out 0 vol pol\nprint all\n.endc\n"
+    assert "pz inp 0 out 0 vol pz\n" in check.zeros_deck(text)
+    with pytest.raises(check.NgspiceError):
+        check.zeros_deck(text.replace("vol pol", "cur pol"))
+    with pytest.raises(check.NgspiceError):
+        check.zeros_deck(text + "pz inp 0 out 0 vol pol\n")
