@@ -9,8 +9,9 @@ built two_stage, T1 to T3 from building the device tables, M1 to M5 from buildin
 design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P2 and P3
 from the stability study, S1 to S7 from building the search, U1 to U8 from two user specs
 run through the tool at the third review, V1 to V5 from the review's run of the stability study
-on 180 points off its grid, V6 from the off-grid run that followed, and W1 to W4 from building
-the resume, the workers and the comparison of the search.
+on 180 points off its grid, V6 from the off-grid run that followed, W1 to W4 from building
+the resume, the workers and the comparison of the search, and X1 to X4 from building the
+remaining benches.
 
 Severity is one of three grades:
 
@@ -84,8 +85,10 @@ named shows it).
      - Model holds tail headroom at vcm and both step ends; step 0.5 V to 0.7 V; VSB to 0.6 V.
      - tests/test_spec.py holds the step; the device tables sweep VSB to 0.6 V and
        tests/test_tables.py holds the VSB edges; the model checks headroom and saturation at
-       vcm and both step ends at every corner (tests/test_model_two_stage.py); the slew and
-       swing benches are not built (benches:slew, benches:swing)
+       vcm and both step ends at every corner (tests/test_model_two_stage.py); slew.sp steps
+       step_lo_v to step_hi_v and printed both edges at all 35 corners after extraction
+       (doc/benches.md); swing.sp prints the input range, whose low end by the gain criterion
+       lies far under the tail's saturation edge (tests:input_range_low)
      - part
    * - DR7
      - Phase at 0 dB of -195 deg wraps to +165 deg and passes an unstable loop; a flat loop gain
@@ -94,7 +97,10 @@ named shows it).
      - Unwrapped phase referred to its low-frequency value, last 0 dB crossing, gm_db in
        may_fail.
      - tests/test_loop_measures.py (PM -10 deg, three crossings, no downward crossing) and
-       tests/test_loop_probe.py
+       tests/test_loop_probe.py; the new benches pick their worst the same way on behavioural
+       cases in both orders: the slower slew edge and settling edge
+       (tests/test_bench_slew_settle.py), the worse rail of PSRR (tests/test_bench_psrr_cmrr.py),
+       the swing's and the input range's ends (tests/test_bench_swing_noise.py)
      - built
    * - DR8
      - The kit's run_lvs.py exits 0 on a mismatch, and a wildcard pending row hides a row that
@@ -689,3 +695,45 @@ named shows it).
        dependence of the search from scratch stays listed.
      - ``make compare`` (doc/search.md, its table); search:from_scratch in signoff/pending
      - part
+   * - X1
+     - The stretch rows psrr_1k, slew_rate and noise_1m had no bench, so sign-off printed them
+       as not measured, and CMRR, settling, output swing and input range were measured
+       nowhere.
+     - medium
+     - psrr.sp, cmrr.sp, slew.sp, settle.sp, noise.sp and swing.sp run in signoff at every
+       corner on the extracted netlist; the figures without a limit are stretch rows of the
+       project's own without a bound; own specs get the same benches and rows from
+       signoff-files. The committed design misses all three stretch rows (benches:psrr,
+       benches:slew, benches:noise).
+     - the tests of each bench on behavioural cases, a case just past each limit, a garbled and
+       a missing figure; ``make bench-checks`` (doc/benches.md); tests/test_own_cell.py holds
+       the written rows to signoff/two_stage.toml
+     - built
+   * - X2
+     - A single CMRR run with one AC source in series with both inputs reads
+       (1 + Adm - Acm/2)/Acm, about 1/Adm high: 40.79 dB where a gain-of-10 case has 40.00 dB.
+     - low
+     - cmrr.sp divides the signal run by the common-mode run and takes off 1/2, which gives
+       Adm/Acm exactly.
+     - tests/test_bench_psrr_cmrr.py (the cmrr_low_gain case)
+     - built
+   * - X3
+     - A swing read where the DC error leaves a 10 mV band ran nearly rail to rail (0.011 V to
+       1.184 V at tt_27), far past the output devices' saturation (0.201 V, 1.074 V), because
+       the loop holds the DC error small with those devices in triode.
+     - medium
+     - The swing and the input range end where the incremental gain departs by 1 % from 1:
+       0.142 V and 1.100 V at tt_27, 0.71 and 0.80 of the saturation-based figures.
+     - tests/test_bench_swing_noise.py (the ends on behavioural cases, a 2 % band);
+       tests/test_benchcheck_swing_noise.py (the ratios, and a 5 % band flagged)
+     - built
+   * - X4
+     - The spec's 150 mV slew step does not slew the buffer fully, and I7/(CL + Cc) exceeds
+       I5/Cc, so both edges are limited by I5/Cc and read about half of it; the models' slew
+       rate reads twice the bench's.
+     - medium
+     - None yet: the step is the spec's and stays. The second check holds each edge between 0.4
+       and 1.0 of I5/Cc and runs a 0.4 V to 0.95 V step, at which both edges read 0.9 of I5/Cc.
+     - tests/test_benchcheck_slew_settle.py; tests:slew_edges and model:two_stage:slew_swing in
+       signoff/pending
+     - open

@@ -76,7 +76,8 @@ def test_no_bench_holds_a_load_common_mode_or_bias_of_its_own(bench):
         if fields and fields[0].startswith("c") and "out" in fields[1:3]:
             assert fields[3] == "{cload_pf", line
         if fields and fields[0] == "vinp":
-            assert "{vcm_v}" in line, line
+            # the common mode, or the slew step's ends
+            assert "{vcm_v" in line or ("{step_lo_v}" in line and "{step_hi_v}" in line), line
     assert re.search(r"(?m)^\.include \.\./\.\./designs/two_stage/conditions\.spice$", text)
     assert re.search(r"(?m)^\.include \.\./\.\./designs/two_stage/bias\.spice$", text)
     assert not re.search(r"(?mi)^\.param\s+(ibias_ua|vcm|cload)", text)

@@ -12,7 +12,7 @@ from cutline.models import two_stage
 from cutline.models.common import ModelError
 from cutline.search import study as st
 from cutline.search.adopt import AdoptError, adopt
-from cutline.spec import compare_with_limits, load_spec
+from cutline.spec import compare_with_limits, load_spec, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
@@ -104,6 +104,47 @@ def test_the_written_configuration_names_the_cell_and_its_benches(tmp_path):
     done = subprocess.run(["signoff", "validate", "build/test_own_cell/buf_a.toml"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_every_written_bench_runs_on_an_adopted_block(tmp_path):
+    # every bench of an own block's sign-off, written for buf_5p, runs on its schematic at one
+    # corner and prints each figure of the block's rows; signoff only notes a stretch row whose
+    # bench printed nothing, so such a bench is caught here
+    from cutline.ngspice import run_deck
+    spec = load_spec(ROOT / "specs" / "buf_5p.yaml")
+    out = tmp_path / "out"
+    sf.write(spec, "buf_5p", "specs/buf_5p.yaml", out, ROOT)
+    config = read_table(out / "buf_5p.toml")
+    limits = read_table(out / "buf_5p.limits.toml")
+    wanted = {}
+    for row in config["spec"] + limits["spec"]:
+        bench, figure = row["figure"].split(".", 1)
+        wanted.setdefault(bench, set()).add(figure)
+    corner = spec.corners[0]
+    decks = {b["name"]: b for b in config["bench"] if "deck" in b}
+    assert set(wanted) - {"headroom", "buf_5p"} <= set(decks)
+    for name, entry in decks.items():
+        if name == "offset":
+            continue
+        # beside the written deck, whose includes are relative to its own folder
+        text = (out / "buf_5p.benches" / f"{name}.sp").read_text()
+        deck = out / "buf_5p.benches" / f"{name}_{corner.name}.sp"
+        deck.write_text(corner_deck_like(text, corner))
+        (tmp_path / name).mkdir()
+        figures = run_deck(deck, tmp_path / name, want=tuple(wanted.get(name, ())),
+                           may_fail=tuple(entry.get("may_fail", ())))
+        assert set(wanted.get(name, ())) <= set(figures), name
+
+
+def corner_deck_like(text, corner):
+    """The deck at a corner, as signoff sets it: the sections, the supply and the temperature."""
+    import re
+    text = re.sub(r"(?m)^\.lib cornerMOSlv\.lib \S+$", f".lib cornerMOSlv.lib mos_{corner.process}", text)
+    text = re.sub(r"(?m)^\.lib cornerRES\.lib \S+$", f".lib cornerRES.lib res_{corner.res}", text)
+    text = re.sub(r"(?m)^\.lib cornerCAP\.lib \S+$", f".lib cornerCAP.lib cap_{corner.cap}", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={corner.vdd_v:g}", text)
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.temp {corner.temp_c:g}\n{rest}"
 
 
 def test_a_locked_name_is_not_written(tmp_path):

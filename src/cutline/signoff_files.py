@@ -116,7 +116,9 @@ def bench_text(text: str, cell: str, topology: str, deck: Path, root: Path) -> s
     design = os.path.relpath(root / "designs" / cell, deck.parent)
     text, count = re.subn(rf"\.\./\.\./designs/{topology}/{topology}\.spice", f"{design}/{cell}.spice", text)
     text, more = re.subn(rf"\.\./\.\./designs/{topology}/", f"{design}/", text)
-    dut, duts = re.subn(rf"(?im)^(xdut\s.*\s){topology}\s*$", rf"\g<1>{cell}", text)
+    duts = len(re.findall(rf"(?im)^xdut\s.*\s{topology}\s*$", text))
+    # every instance of the cell (swing.sp holds two) becomes the block's
+    dut = re.sub(rf"(?im)^(x\w*\s.*\s){topology}\s*$", rf"\g<1>{cell}", text)
     if count != 1 or more != 2 or duts != 1:
         raise SignoffFilesError(f"{deck.name}: expected one netlist, bias and conditions include and "
                                 f"one Xdut line of {topology}")
