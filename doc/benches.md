@@ -67,6 +67,23 @@ rising edge is the slower one at every corner, and it falls under 10 V/us at the
 The noise at 1 MHz is 31.4 to 32.6 nV/rtHz at every 125 C corner. The search sizes for the
 binding rows and the design centre only, so these stand in signoff/pending with their figures.
 
+The same benches run on the blocks of the project's own specs, whose sign-off files
+signoff-files writes. Run: `signoff run build/signoff/NAME.toml --only spec` at commit 2c3fea8,
+extracted, 35 corners each, every figure printed at every corner. The full `make signoff` of both,
+run before the swing bench's second instance was renamed for an own cell, ended SIGNOFF PASS with
+the four swing rows "not measured", because a stretch row gates nothing; tests/test_own_cell.py
+now runs every written bench of buf_5p and fails on a figure that is not printed.
+
+| figure | buf_5p: limit, worst, where | amp_lp: limit, worst, where |
+|---|---|---|
+| psrr_1k_db | at least 60 dB: 65.05 dB, ff_125_1v08 | no row in its spec |
+| sr_vus | at least 5 V/us: 3.17 V/us, ss_125_1v08 (23 of 35 under) | at least 1 V/us: 2.20 V/us, ss_125_1v08 |
+| en_1meg_nv | at most 30 nV/rtHz: 42.72, ss_125_1v32 (18 of 35 over) | at most 60 nV/rtHz: 106.4, ss_125_1v32 (28 of 35 over) |
+| cmrr_1k_db | 54.59 dB to 65.32 dB | 57.03 dB to 67.16 dB |
+| ts_ns | 74.3 ns to 137.8 ns | 149.2 ns to 303.0 ns |
+| vout_lo_v, vout_hi_v | 0.100 V to 0.205 V, 0.951 V to 1.242 V | 0.100 V to 0.203 V, 0.962 V to 1.250 V |
+| vin_lo_v, vin_hi_v | 0.024 V to 0.237 V, 0.824 V to 1.193 V | 0.023 V to 0.206 V, 0.843 V to 1.201 V |
+
 ## Second checks
 
 Each kind of figure was compared once, at tt_27 on the schematic of the committed design, with a
