@@ -4,11 +4,8 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from cutline.conditions import DesignFiles, corner_deck
-from cutline.ngspice import run_deck
-from cutline.spec import load_spec
+from cutline.benchcheck.common import CELL, committed, number, positive, run_at
 
-CELL = "two_stage"
 BENCHES = Path("benches") / CELL
 OPEN_LOOP = BENCHES / "check" / "psrr_cmrr_open_loop.sp"
 GAINS = ("adm_1k", "acm_1k", "avdd_1k", "avss_1k")
@@ -22,15 +19,10 @@ HOW = ("open-loop |Adm|/|{}| at 1 kHz with the loop closed at DC through 1 GH an
        "driven through 1 F, ratio of the linear rejections bench/second")
 
 
-def _number(x, what: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ValueError(f"{what} {x!r} is not a finite number")
-    return float(x)
-
 
 def rejection_db(signal, leak) -> float:
     """20 log10(signal/leak) of two gain magnitudes in V/V."""
-    signal, leak = _number(signal, "gain"), _number(leak, "gain")
+    signal, leak = number(signal, "gain"), number(leak, "gain")
     if signal <= 0 or leak <= 0:
         raise ValueError(f"gains {signal!r} and {leak!r} must both be positive")
     return 20 * math.log10(signal / leak)
@@ -38,30 +30,19 @@ def rejection_db(signal, leak) -> float:
 
 def linear_ratio(bench_db, second_db) -> float:
     """Two rejections in dB as the linear ratio bench over second."""
-    return 10 ** ((_number(bench_db, "bench") - _number(second_db, "second")) / 20)
+    return 10 ** ((number(bench_db, "bench") - number(second_db, "second")) / 20)
 
-
-def _run(deck: Path, files: DesignFiles, corner, folder: Path, want) -> dict[str, float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / deck.name
-    path.write_text(corner_deck(deck.read_text(), files, CELL, corner))
-    return run_deck(path, folder, want=want)
 
 
 def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
     """The psrr and cmrr figures of the committed schematic beside the open-loop ones."""
-    root, out = Path(root), Path(out)
-    corners = {c.name: c for c in load_spec(root / "specs" / f"{CELL}.yaml").judged}
-    if corner_name not in corners:
-        raise ValueError(f"no corner {corner_name} in specs/{CELL}.yaml")
-    corner = corners[corner_name]
-    files = DesignFiles.beside(root / "designs" / CELL / f"{CELL}.spice")
-    folder = out / corner_name
+    root = Path(root)
+    corner, files, folder = committed(root, out, corner_name)
 
     bench = {}
     for deck, want in FIGURES.items():
-        bench |= _run(root / BENCHES / deck, files, corner, folder / Path(deck).stem, want)
-    gains = _run(root / OPEN_LOOP, files, corner, folder / "open_loop", GAINS)
+        bench |= run_at(root / BENCHES / deck, files, corner, folder / Path(deck).stem, want)
+    gains = run_at(root / OPEN_LOOP, files, corner, folder / "open_loop", GAINS)
 
     rows = []
     for kind, (figure, leak, symbol) in KINDS.items():

@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from cutline.conditions import DesignFiles, corner_deck, read_conditions
+from cutline.conditions import DesignFiles, read_conditions
 from cutline.ngspice import NUMBER, NgspiceError, run_deck
-from cutline.spec import load_spec
 from cutline.stability import pz, study
+from cutline.benchcheck.common import CELL, committed, positive, run_at
 
-CELL = "two_stage"
 BENCHES = Path("benches") / CELL
 SLEW = BENCHES / "slew.sp"
 SETTLE = BENCHES / "settle.sp"
@@ -30,31 +29,21 @@ REPEATED = 1e-9
 GRID = 200_000
 
 
-def _number(x, what: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ValueError(f"{what} {x!r} is not a finite number")
-    return float(x)
-
-
-def _positive(x, what: str) -> float:
-    if (x := _number(x, what)) <= 0:
-        raise ValueError(f"{what} {x!r} is not positive")
-    return x
 
 
 # slew
 
 def slew_limits_vus(i5_a, i7_a, cc_f, cl_f) -> tuple[float, float]:
     """I5/Cc and I7/(CL + Cc) in V/us."""
-    i5_a, i7_a = _positive(i5_a, "I5"), _positive(i7_a, "I7")
-    cc_f, cl_f = _positive(cc_f, "Cc"), _positive(cl_f, "CL")
+    i5_a, i7_a = positive(i5_a, "I5"), positive(i7_a, "I7")
+    cc_f, cl_f = positive(cc_f, "Cc"), positive(cl_f, "CL")
     return i5_a / cc_f / 1e6, i7_a / (cl_f + cc_f) / 1e6
 
 
 def nearer(bench, own, other) -> str:
     """Which formula, "own" or "other", the bench figure lies nearer to by ratio (a tie is own)."""
-    bench = _positive(bench, "bench figure")
-    own, other = _positive(own, "own formula"), _positive(other, "other formula")
+    bench = positive(bench, "bench figure")
+    own, other = positive(own, "own formula"), positive(other, "other formula")
     return "own" if abs(math.log(bench / own)) <= abs(math.log(bench / other)) else "other"
 
 
@@ -67,7 +56,7 @@ def slew_rows(bench: dict, point: dict, corner: str) -> list[dict]:
         hi = slew_limits_vus(point["hi_i5_a"], point["hi_i7_a"], point["cc_f"], point["cl_f"])
     except KeyError as error:
         raise ValueError(f"no figure {error}") from None
-    rise, fall = _positive(rise, "sr_rise_vus"), _positive(fall, "sr_fall_vus")
+    rise, fall = positive(rise, "sr_rise_vus"), positive(fall, "sr_fall_vus")
     cc_pf, cl_pf = point["cc_f"] * 1e12, point["cl_f"] * 1e12
     rows = [("slew_rise", "sr_rise_vus", rise, lo[0], lo[1],
              f"rising 10-90 % rate against I5/Cc ({point['lo_i5_a'] * 1e6:.3g} uA over {cc_pf:.3g} pF) "
@@ -130,7 +119,7 @@ def step_terms(poles, zeros) -> np.ndarray:
 
 def settling_time(poles, zeros=(), band: float = BAND) -> float:
     """Seconds after an ideal unit step until the response stays within band of 1."""
-    band = _positive(band, "band")
+    band = positive(band, "band")
     poles = np.asarray(poles, dtype=complex)
     terms = step_terms(poles, zeros)
     rates = poles.real
@@ -175,12 +164,6 @@ def same_poles(first, second) -> bool:
 
 # runs
 
-def _run(deck: Path, files: DesignFiles, corner, folder: Path, want) -> dict[str, float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / deck.name
-    path.write_text(corner_deck(deck.read_text(), files, CELL, corner))
-    return run_deck(path, folder, want=want, timeout_s=300)
-
 
 def settle_poles(root: Path, files: DesignFiles, corner, point: dict, folder: Path):
     """Poles and zeros of the buffer linearised at the corner's operating point."""
@@ -213,17 +196,12 @@ def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
 
     Each slew row also holds the other edge's formula (other, other_ratio) and which of the two
     the bench figure lies nearer to (nearer)."""
-    root, out = Path(root), Path(out)
-    corners = {c.name: c for c in load_spec(root / "specs" / f"{CELL}.yaml").judged}
-    if corner_name not in corners:
-        raise ValueError(f"no corner {corner_name} in specs/{CELL}.yaml")
-    corner = corners[corner_name]
-    files = DesignFiles.beside(root / "designs" / CELL / f"{CELL}.spice")
-    folder = out / corner_name
+    root = Path(root)
+    corner, files, folder = committed(root, out, corner_name)
 
-    slew = _run(root / SLEW, files, corner, folder / "slew", SLEW_FIGURES)
-    settle = _run(root / SETTLE, files, corner, folder / "settle", SETTLE_FIGURES)
-    point = _run(root / OPERATING_POINT, files, corner, folder / "op", POINT)
+    slew = run_at(root / SLEW, files, corner, folder / "slew", SLEW_FIGURES)
+    settle = run_at(root / SETTLE, files, corner, folder / "settle", SETTLE_FIGURES)
+    point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT)
     rows = slew_rows(slew, point, corner_name)
 
     poles, zeros = settle_poles(root, files, corner, point, folder / "stability")

@@ -4,11 +4,10 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from cutline.conditions import DesignFiles, corner_deck, read_conditions
-from cutline.ngspice import NgspiceError, run_deck
-from cutline.spec import load_spec
+from cutline.conditions import read_conditions
+from cutline.ngspice import NgspiceError
+from cutline.benchcheck.common import CELL, committed, number, positive, run_at
 
-CELL = "two_stage"
 BENCHES = Path("benches") / CELL
 SWING = BENCHES / "swing.sp"
 NOISE = BENCHES / "noise.sp"
@@ -23,21 +22,11 @@ OUTPUT_OFF_CM_V = 0.05
 PAIR_SPREAD = 0.1
 
 
-def _number(x, what: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ValueError(f"{what} {x!r} is not a finite number")
-    return float(x)
-
-
-def _positive(x, what: str) -> float:
-    if (x := _number(x, what)) <= 0:
-        raise ValueError(f"{what} {x!r} is not positive")
-    return x
 
 
 def pair_mean(first, second, what: str = "gm") -> float:
     """The mean of two matched devices' values, which must agree within PAIR_SPREAD."""
-    first, second = _positive(first, what), _positive(second, what)
+    first, second = positive(first, what), positive(second, what)
     if abs(first - second) > PAIR_SPREAD * max(first, second):
         raise ValueError(f"{what} {first:g} and {second:g} differ by more than {PAIR_SPREAD:.0%}")
     return (first + second) / 2
@@ -45,8 +34,8 @@ def pair_mean(first, second, what: str = "gm") -> float:
 
 def swing_second(supply_v, m6_vdsat_v, m7_vdsat_v) -> tuple[float, float]:
     """The output's low and high ends where XM7 (the sink) and XM6 (the PMOS) leave saturation."""
-    supply_v = _positive(supply_v, "supply")
-    m6_vdsat_v, m7_vdsat_v = _positive(m6_vdsat_v, "VDSsat of XM6"), _positive(m7_vdsat_v, "VDSsat of XM7")
+    supply_v = positive(supply_v, "supply")
+    m6_vdsat_v, m7_vdsat_v = positive(m6_vdsat_v, "VDSsat of XM6"), positive(m7_vdsat_v, "VDSsat of XM7")
     if m6_vdsat_v + m7_vdsat_v >= supply_v:
         raise ValueError(f"VDSsat of XM6 and XM7 ({m6_vdsat_v:g} V, {m7_vdsat_v:g} V) leave no swing "
                          f"in {supply_v:g} V")
@@ -55,8 +44,8 @@ def swing_second(supply_v, m6_vdsat_v, m7_vdsat_v) -> tuple[float, float]:
 
 def headroom_ratio(supply_v, bench_high_v, second_high_v) -> float:
     """(vdd - bench) / (vdd - second) for the output's high end."""
-    supply_v = _positive(supply_v, "supply")
-    bench_high_v, second_high_v = _number(bench_high_v, "vout_hi_v"), _number(second_high_v, "second high end")
+    supply_v = positive(supply_v, "supply")
+    bench_high_v, second_high_v = number(bench_high_v, "vout_hi_v"), number(second_high_v, "second high end")
     if second_high_v >= supply_v:
         raise ValueError(f"the second high end {second_high_v:g} V leaves no headroom in {supply_v:g} V")
     return (supply_v - bench_high_v) / (supply_v - second_high_v)
@@ -64,33 +53,22 @@ def headroom_ratio(supply_v, bench_high_v, second_high_v) -> float:
 
 def noise_second_nv(gm_pair, gm_mirror, temp_c) -> float:
     """sqrt(16kT/(3 gm1) (1 + gm3/gm1)) in nV/rtHz, thermal noise of the pair and the mirror."""
-    gm_pair, gm_mirror = _positive(gm_pair, "gm of the pair"), _positive(gm_mirror, "gm of the mirror")
-    kelvin = _number(temp_c, "temperature") + 273.15
+    gm_pair, gm_mirror = positive(gm_pair, "gm of the pair"), positive(gm_mirror, "gm of the mirror")
+    kelvin = number(temp_c, "temperature") + 273.15
     if kelvin <= 0:
         raise ValueError(f"temperature {temp_c!r} C is below absolute zero")
     return math.sqrt(16 * BOLTZMANN * kelvin / (3 * gm_pair) * (1 + gm_mirror / gm_pair)) * 1e9
 
 
-def _run(deck: Path, files: DesignFiles, corner, folder: Path, want) -> dict[str, float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / deck.name
-    path.write_text(corner_deck(deck.read_text(), files, CELL, corner))
-    return run_deck(path, folder, want=want, timeout_s=120)
-
 
 def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
     """The swing and noise figures of the committed schematic beside hand figures from its .op."""
-    root, out = Path(root), Path(out)
-    corners = {c.name: c for c in load_spec(root / "specs" / f"{CELL}.yaml").judged}
-    if corner_name not in corners:
-        raise ValueError(f"no corner {corner_name} in specs/{CELL}.yaml")
-    corner = corners[corner_name]
-    files = DesignFiles.beside(root / "designs" / CELL / f"{CELL}.spice")
-    folder = out / corner_name
+    root = Path(root)
+    corner, files, folder = committed(root, out, corner_name)
 
-    swing = _run(root / SWING, files, corner, folder / "swing", ("vout_lo_v", "vout_hi_v"))
-    noise = _run(root / NOISE, files, corner, folder / "noise", ("en_1meg_nv",))
-    point = _run(root / OPERATING_POINT, files, corner, folder / "op", POINT)
+    swing = run_at(root / SWING, files, corner, folder / "swing", ("vout_lo_v", "vout_hi_v"))
+    noise = run_at(root / NOISE, files, corner, folder / "noise", ("en_1meg_nv",))
+    point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT)
 
     # operating point at the output's common mode
     vcm_v = read_conditions(files.conditions)["vcm_v"]
