@@ -33,3 +33,13 @@ def swap_include(deck_text: str, design_file: str, case: Path) -> str:
     text, count = re.subn(pattern, f".include {case}", deck_text)
     assert count == 1, f"the bench includes {design_file} on one line"
     return text
+
+
+def case_parameters(path: Path, pattern: str = r"(\w+)=(\S+)") -> dict[str, float]:
+    """The .param values of a behavioural case, with SPICE suffixes read."""
+    from cutline.layout.netlist import value
+    found = {}
+    for line in Path(path).read_text().split("\n"):
+        if line.lower().startswith(".param"):
+            found |= {name: value(text) for name, text in re.findall(pattern, line)}
+    return found

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case_parameters
 from cutline.conditions import DesignFiles, conditions_text, corner_deck, read_conditions
 from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, read_figures, run_deck
@@ -24,11 +25,8 @@ BAND = 1e-3
 
 
 def parameters(case):
-    found = {}
-    for line in (CASES / f"{case}.spice").read_text().split("\n"):
-        if line.lower().startswith(".param"):
-            found |= {name: number(value) for name, value in re.findall(r"(\w+)=([^\s{}]+)(?=\s|$)", line)}
-    return found
+    # a value in braces is an expression, not a number, and is left out
+    return case_parameters(CASES / f"{case}.spice", r"(\w+)=([^\s{}]+)(?=\s|$)")
 
 
 def run(bench, case, tmp_path, want=(), may_fail=()):

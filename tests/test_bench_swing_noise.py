@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import case_parameters
 from cutline.conditions import DesignFiles, conditions_text, corner_deck
 from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, read_figures, run_deck
@@ -24,11 +25,7 @@ LIMIT_NV = 30.0  # noise_1m stretch row
 
 
 def parameters(case):
-    found = {}
-    for line in (CASES / f"{case}.spice").read_text().split("\n"):
-        if line.lower().startswith(".param"):
-            found |= {name: number(value) for name, value in re.findall(r"(\w+)=(\S+)", line)}
-    return found
+    return case_parameters(CASES / f"{case}.spice")
 
 
 def corner(name):

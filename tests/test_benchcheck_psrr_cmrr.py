@@ -1,15 +1,14 @@
 """The open-loop second check of psrr.sp and cmrr.sp."""
 
 import math
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import case_parameters
 from cutline.benchcheck.psrr_cmrr import OPEN_LOOP, checks, linear_ratio, rejection_db
 from cutline.conditions import DesignFiles, conditions_text, corner_deck
-from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.spec import load_spec
 
@@ -26,11 +25,7 @@ def agrees(row):
 
 
 def parameters(case):
-    found = {}
-    for line in (CASES / f"{case}.spice").read_text().split("\n"):
-        if line.lower().startswith(".param"):
-            found |= {name: number(value) for name, value in re.findall(r"(\w+)=(\S+)", line)}
-    return found
+    return case_parameters(CASES / f"{case}.spice")
 
 
 def own_root(tmp_path, case, psrr=None, cmrr=None):

@@ -1,14 +1,12 @@
 """The loop.sp measures on behavioural loops of known loop gain."""
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from conftest import swap_include
+from conftest import case_parameters, swap_include
 from cutline.conditions import conditions_text, read_conditions
-from cutline.layout.netlist import value as number
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.spec import load_spec
 
@@ -29,11 +27,7 @@ SHAPES = {
 
 
 def parameters(case):
-    found = {}
-    for line in (CASES / f"{case}.spice").read_text().split("\n"):
-        if line.lower().startswith(".param"):
-            found |= {name: number(value) for name, value in re.findall(r"(\w+)=(\S+)", line)}
-    return found
+    return case_parameters(CASES / f"{case}.spice")
 
 
 def expected(case):
