@@ -61,7 +61,9 @@ benches, faults 5 of 5).
 | vin_lo_v | none | 0.215 V | ss_m40_1v08 | 0.026 V | |
 | vin_hi_v | none | 0.805 V | ss_125_1v08 | 0.975 V | |
 
-The committed design misses all three stretch rows. The supply rejection is 56.5 to 58.6 dB at the
+The slew step of 0.6 V to 0.75 V lies inside the input range at every corner: the range's low
+end is at most 0.215 V and its high end at least 0.805 V. The committed design misses all three
+stretch rows. The supply rejection is 56.5 to 58.6 dB at the
 seven corners of the specification and passes 60 dB only at three cold 1.32 V crossings. The
 rising edge is the slower one at every corner, and it falls under 10 V/us at the hot corners.
 The noise at 1 MHz is 31.4 to 32.6 nV/rtHz at every 125 C corner. The search sizes for the
