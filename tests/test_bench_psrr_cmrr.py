@@ -27,7 +27,7 @@ def parameters(case):
 
 
 def expected(case):
-    """The case's figures by hand, leaving out any whose gain is zero."""
+    """The case's figures from its parameters, leaving out any whose gain is zero."""
     # out = A (inp - inn) + acm (inp + inn)/2 + add v(vdd) + ass v(vss), A = ad/(1 + jf/fp).
     # In the buffer the signal gain is (A + acm/2)/D and a rail's is add/D or ass/D, with
     # D = 1 + A - acm/2, so D drops out of each PSRR.

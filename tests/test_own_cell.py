@@ -201,8 +201,8 @@ def test_a_smoke_search_of_a_new_cell_starts_without_a_design(tmp_path):
 
 
 def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_configuration(tmp_path):
-    # signoff/two_stage.toml is written by hand; an own block must plant the same faults, caught
-    # by the same checks, and hold the same design-centre rows
+    # signoff/two_stage.toml is committed, not written by signoff-files; an own block must
+    # plant the same faults, caught by the same checks, and hold the same rows
     from cutline.spec import read_table
     committed = read_table(ROOT / "signoff" / "two_stage.toml")
     spec = load_spec(copy_spec(tmp_path, "buf_a"))

@@ -5,7 +5,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../../designs/two_stage/two_stage.spice
 
-* a run by hand gets 1.2 V, and the study sets its corner's own supply
+* a deck run on its own gets 1.2 V, and the study sets its corner's own supply
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@
 * Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
 .include ../../designs/two_stage/two_stage.spice
 
-* a run by hand gets 1.2 V, and signoff and the search set each corner's own supply
+* a deck run on its own gets 1.2 V, and signoff and the second check set each corner's own supply
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}

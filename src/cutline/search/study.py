@@ -772,12 +772,18 @@ def open_study(inputs: Inputs, name: str, seed: int, storage: str | None = None,
                                 skip_if_exists=False)
     except ImportError as error:
         raise StorageError(f"storage {redacted(url)}: {error}") from None
-    except Exception as error:      # SQLAlchemy's and Optuna's own, whichever the URL raised
-        if isinstance(error, SearchError):
+    except Exception as error:
+        # a URL Optuna cannot parse raises ValueError, a database that cannot be reached the driver's
+        if not (isinstance(error, ValueError) or storage_error(error)):
             raise
-        raise StorageError(f"storage {redacted(url)}: {type(error).__name__}: "
-                           f"{str(error).splitlines()[0] if str(error) else 'no reason given'}") from None
+        raise StorageError(f"storage {redacted(url)}: {reason(error)}") from None
     return study, [t.number for t in stale]
+
+
+def reason(error: Exception) -> str:
+    """The error's type and the first line of its text."""
+    text = str(error).splitlines()[0] if str(error) else "no reason given"
+    return f"{type(error).__name__}: {text}"
 
 
 # tries at creating the study: workers that start together on an empty database race to create
@@ -812,8 +818,8 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
            storage: str | None = None, worker: int = 0) -> dict:
     """Ask and tell in the spec's batches until the study holds trials complete trials.
 
-    start, the variables of a design to try first, is taken only by a study with no trial yet,
-    and is simulated at every judged corner whatever the model says. Trials left RUNNING by a
+    start, the variables of a design to try first, is asked by worker 0 unless a trial of the
+    study already has them, and is simulated at every judged corner whatever the model says. Trials left RUNNING by a
     stopped run of this worker are asked again first, as one batch, so a stopped and resumed
     run asks and tells what an uninterrupted one does. With several workers on one storage, each
     asks while the study holds fewer than trials complete, running or waiting trials, and a trial
@@ -839,12 +845,11 @@ def search(inputs: Inputs, trials: int, jobs: int, name: str, log=print, start=N
     with Pool(jobs) as pool, model_workers(inputs, jobs) as workers:
         try:
             loop(study, inputs, trials, rows, space, pool, workers, worker, log)
-        except Exception as error:      # the storage's own errors, whichever driver raised them
-            if isinstance(error, SearchError) or not storage_error(error):
+        except Exception as error:
+            if not storage_error(error):
                 raise
             raise StorageError(f"storage {redacted(storage or default_storage(inputs))} lost "
-                               f"after {pool.count} ngspice runs of this worker: {type(error).__name__}: "
-                               f"{str(error).splitlines()[0] if str(error) else 'no reason given'}; "
+                               f"after {pool.count} ngspice runs of this worker: {reason(error)}; "
                                "every trial told before stays in the study") from None
         runs = pool.count
     return {"study": study, "runs": runs, "resumed": bool(stale) or done > 0}
