@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import statistics
 import sys
 import time
 
@@ -237,7 +238,7 @@ def stability_study(args) -> int:
     started = time.monotonic()
     rows = study.run_study(points, root / "benches" / "two_stage", DesignFiles.beside(netlist), out,
                            passives, jobs=args.jobs, progress=progress,
-                           transient=label != "prescan")
+                           transient=args.study != "prescan")
     seconds = time.monotonic() - started
     (out / "table.md").write_text(study.table(rows))
     study.picture(rows, out / "grid.png")
@@ -251,14 +252,13 @@ def stability_study(args) -> int:
           f"{found['pz_undecided']} undecided; study verdict: {found['verdict_stable']} stable, "
           f"{found['verdict_unstable']} unstable, {found['verdict_undecided']} undecided")
     if errors:
-        errors.sort()
         print(f"least damped root, model minus .pz, Re(p)/|p| over {len(errors)} points: median "
-              f"{errors[len(errors) // 2]:+.2e}, model more damped at "
+              f"{statistics.median(errors):+.2e}, model more damped at "
               f"{sum(e < 0 for e in errors)}")
     print(f"agreement: {found['agree']} of {found['points']} points agree, {found['disagree']} "
           f"disagree, {found['undecided']} undecided")
     status = 0
-    if label != "prescan" and (found["verdict_stable"] == 0 or found["verdict_unstable"] == 0):
+    if args.study != "prescan" and (found["verdict_stable"] == 0 or found["verdict_unstable"] == 0):
         print("cutline stability: the grid must hold stable and unstable points", file=sys.stderr)
         status = 1
     if args.pending:
