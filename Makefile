@@ -17,7 +17,7 @@ export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tables table-plots fidelity stability stability-prescan conditions check-spec signoff-files compare bench-checks \
+.PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
         size size-smoke adopt layout signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
@@ -42,24 +42,36 @@ tables: venv
 table-plots: venv
 	$(PY) -m cutline tables --jobs $(JOBS) --out build/tables --plots build/tables/plots
 
-# the models beside ngspice at every corner, for doc/model-fidelity.md
+# the models beside ngspice at every corner, for doc/model-fidelity.md; every sizing runs, and
+# the target fails after them when a run of any failed
+FIDELITY := two_stage:--netlist:designs/two_stage/two_stage.spice:committed \
+            two_stage:--netlist:tests/cases/hand/two_stage.spice:two_stage \
+            two_stage:--vars:tests/cases/vars/two_stage_small.yaml:two_stage_small \
+            two_stage:--vars:tests/cases/vars/two_stage_pmos.yaml:two_stage_pmos \
+            folded_cascode:--vars:tests/cases/vars/folded_cascode.yaml:folded_cascode
 fidelity: tables
-	$(PY) -m cutline model specs/two_stage.yaml --netlist tests/cases/hand/two_stage.spice \
-	    --simulate build/fidelity/two_stage --jobs $(JOBS)
-	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_small.yaml \
-	    --simulate build/fidelity/two_stage_small --jobs $(JOBS)
-	$(PY) -m cutline model specs/two_stage.yaml --vars tests/cases/vars/two_stage_pmos.yaml \
-	    --simulate build/fidelity/two_stage_pmos --jobs $(JOBS)
-	$(PY) -m cutline model specs/folded_cascode.yaml --vars tests/cases/vars/folded_cascode.yaml \
-	    --simulate build/fidelity/folded_cascode --jobs $(JOBS)
+	@status=0; for entry in $(FIDELITY); do \
+	    IFS=: read -r spec source file name <<< "$$entry"; \
+	    $(PY) -m cutline model specs/$$spec.yaml $$source $$file --simulate build/fidelity/$$name \
+	        --jobs $(JOBS) || status=1; \
+	done; exit $$status
+
+# the two_stage model beside ngspice's operating point, element by element, for
+# doc/model-fidelity.md
+elements: tables
+	$(PY) -m cutline elements specs/two_stage.yaml --netlist designs/two_stage/two_stage.spice \
+	    --corner tt_27 ss_m40 ff_m40 --out build/elements
 
 # Routh verdict against .pz and a step: the study's grid on the hand sizing at tt_27, and a grid
-# off it on the committed design at ss_125; fails on a row signoff/pending lacks or keeps
+# off it on the committed design at ss_125 and ff_m40; fails on a row signoff/pending lacks or keeps
 stability: tables
 	$(PY) -m cutline stability --study study --jobs $(JOBS) --out build/stability \
 	    --pending signoff/pending
 	$(PY) -m cutline stability --grid tests/cases/stability/off_grid.grid --corner ss_125 \
-	    --netlist designs/two_stage/two_stage.spice --jobs $(JOBS) --out build/stability \
+	    --netlist designs/two_stage/two_stage.spice --jobs $(JOBS) --out build/stability/ss_125 \
+	    --pending signoff/pending
+	$(PY) -m cutline stability --grid tests/cases/stability/off_grid.grid --corner ff_m40 \
+	    --netlist designs/two_stage/two_stage.spice --jobs $(JOBS) --out build/stability/ff_m40 \
 	    --pending signoff/pending
 
 # the wide pre-scan that placed the study's grid

@@ -105,7 +105,7 @@ def test_knife_edge_cc_is_marginal_for_the_search(prediction):
 
 def test_every_overlap_stands_whole_on_its_nodes():
     # each device part a distinct power of two, so each sum names its parts
-    parts = ("cgg", "cgsol", "cgd", "cgdol", "cdd", "cjd", "cdg")
+    parts = ("cgg", "cgsol", "cgd", "cgdol", "cdd", "cjd", "cdg", "cgs", "cgb")
     devices = [f"XM{k}" for k in range(1, 8)]
     weight = {(d, p): 2.0 ** (len(parts) * i + j) for i, d in enumerate(devices) for j, p in enumerate(parts)}
 
@@ -116,6 +116,11 @@ def test_every_overlap_stands_whole_on_its_nodes():
     assert v["C1"] == cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd", "cgdol") \
         + cap("XM4", "cdd", "cjd", "cgdol")
     assert v["C2"] == cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol") \
-        + 0.5 * cap("XM1", "cgg", "cgsol") + cap("XM1", "cgdol")
+        + 0.5 * cap("XM1", "cgs", "cgsol") + cap("XM1", "cgd", "cgdol", "cgb")
     assert v["C3"] == cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol", "cgdol") \
         + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd")
+
+    # a PMOS pair in its own well on tail: the gate's charge to the body follows the source
+    tied = check.two_stage_nodes(cap, lambda d: 1e-4, lambda d: 1e-6, 0.0, 1e-12, 0.0, body_on_source=True)
+    assert tied["C2"] == cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol") \
+        + 0.5 * cap("XM1", "cgs", "cgsol", "cgb") + cap("XM1", "cgd", "cgdol")

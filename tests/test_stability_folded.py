@@ -106,7 +106,7 @@ def test_committed_sizing_is_stable_at_every_corner(prediction):
 
 
 def test_loop_gain_agrees_with_the_model(prediction):
-    # the UGF comes out 0.6 to 2.2 % high, the DC gain within 0.03 dB
+    # the UGF comes out 4.1 to 5.6 % high, the DC gain within 0.03 dB
     for result in prediction.corners.values():
         values = check.folded_cascode_values(result, 2e-12)
         ours = loop_figures(fc.FREQ, ss.folded_cascode_loop_gain(values, fc.FREQ))

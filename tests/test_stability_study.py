@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from cutline.conditions import DesignFiles
+from cutline.ngspice import NgspiceError, read_figures
 from cutline.spec import Corner
 from cutline.stability import pz, study
 from cutline.tables.passives import Passives
@@ -177,7 +178,7 @@ def test_no_transistor_pole_list_still_judges_the_point(tmp_path):
     benches = patched_benches(tmp_path, "pz_no_search.patch")
     r = study.run_point(study.Point(0.73, 2.0, 5.0), benches, hand(), tmp_path,
                         Passives(ROOT / "build" / "tables" / "passives.json"))
-    assert "no pole printed" in r["pz_transistor"]["error"]
+    assert "no poles" in r["pz_transistor"]["error"]
     assert (r["pz"]["state"], r["agreement"]) == ("stable", "agree")
 
 
@@ -189,5 +190,53 @@ def test_linearised_deck_without_poles_leaves_the_point_undecided(tmp_path, monk
 
     monkeypatch.setattr(pz, "linear_deck", without_search)
     r = run(study.Point(0.73, 2.0, 5.0), tmp_path)
-    assert r["pz"]["state"] == "undecided" and "no pole printed" in r["pz"]["reason"]
+    assert r["pz"]["state"] == "undecided" and "no poles" in r["pz"]["reason"]
     assert (r["verdict"], r["agreement"]) == ("undecided", "undecided")
+
+
+# a pole search that gives up before its first pole (committed design, ss_125, Cc 0.9 pF,
+# CL 0.5 pF, Rz 2.7 kOhm): ngspice leaves plot pz1 empty
+
+CASES = ROOT / "tests" / "cases" / "stability"
+GAVE_UP = Corner("ss_125", "ss", 125.0, 1.2, "wcs", "wcs")
+
+
+def printout(name):
+    text = (CASES / name).read_text()
+    out, _, err = text.partition("\n* stderr\n")
+    return text, out, err
+
+
+def test_an_empty_pz_plot_prints_its_marker_and_no_pole():
+    _, out, err = printout("pz_gave_up_empty.out")
+    figures = read_figures(out, err, want=("cc_f", "rz_ohm", "xm1_cgb", "ac_re_4"))
+    assert figures["cc_f"] > 0
+    with pytest.raises(pz.PoleError, match="no poles"):
+        pz.read_poles(out, "pz.sp")
+
+
+def test_print_all_on_an_empty_plot_read_as_figures_fails():
+    # the printout before pz.sp gave pz1 a vector of its own: ngspice's constants, i among them
+    _, out, err = printout("pz_gave_up_constants.out")
+    with pytest.raises(NgspiceError, match="'i = 0"):
+        read_figures(out, err, want=("cc_f",))
+
+
+def test_a_point_whose_pole_search_gives_up_keeps_its_routh_verdict(tmp_path, monkeypatch):
+    text, out, err = printout("pz_gave_up_empty.out")
+    real = study.run_deck
+
+    def stored(deck, folder, want=(), **kwargs):
+        if Path(deck).name != "pz.sp":
+            return real(deck, folder, want=want, **kwargs)
+        (Path(folder) / "run.log").write_text(text)
+        return read_figures(out, err, want=want)
+
+    monkeypatch.setattr(study, "run_deck", stored)
+    point = study.Point(0.9, 0.5, 2.7, GAVE_UP)
+    row = study.run_point(point, ROOT / "benches" / "two_stage",
+                          DesignFiles.beside(ROOT / "designs" / "two_stage" / "two_stage.spice"),
+                          tmp_path, Passives(ROOT / "build" / "tables" / "passives.json"))
+    assert "error" not in row
+    assert row["routh"]["state"] in ("stable", "unstable")
+    assert row["pz_transistor"] == {"error": "pz.sp: no poles"}

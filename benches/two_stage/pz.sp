@@ -59,9 +59,12 @@ end
 * ngspice gives up on this circuit after some poles ("Pole-zero iteration limit reached"), so
 * the study reads this list beside the complete one of the linearised deck.
 pz inp 0 out 0 vol pol
-* A search that finds no pole makes no pz plot, and print all would print ngspice's constants.
+* A search that finds no pole makes no pz plot, and one that gives up before its first pole
+* leaves pz1 empty. print all would then print ngspice's constants, so pz1 gets a vector of
+* its own first.
 strcmp not_pz $curplot pz1
 if $not_pz = 0
+  let pz_plot = 1
   print all
 else
   echo pz made no pole list

@@ -9,7 +9,7 @@ import time
 
 
 def tables(args) -> int:
-    from cutline.tables import mismatch, passives, sweep
+    from cutline.tables import geometry, mismatch, passives, sweep
     from cutline.tables.sweep import TableError
 
     grid = sweep.GRIDS[args.grid]
@@ -19,6 +19,7 @@ def tables(args) -> int:
         if args.grid == "full":
             mismatch.build(args.out)
             passives.build(args.out)
+            geometry.build(args.out)
     except TableError as error:
         print(f"cutline tables: {error}", file=sys.stderr)
         return 1
@@ -127,6 +128,52 @@ def model(args) -> int:
             print(f"cutline model: {len(failed)} runs failed, so the comparison is incomplete",
                   file=sys.stderr)
             return 1
+    return 0
+
+
+def elements(args) -> int:
+    from pathlib import Path
+
+    from cutline.conditions import DesignFiles
+    from cutline.models import two_stage
+    from cutline.models.common import ModelError
+    from cutline.ngspice import NgspiceError
+    from cutline.spec import SpecError, load_spec
+    from cutline.stability import elements as compare
+    from cutline.stability import pz
+    from cutline.tables import mismatch
+    from cutline.tables.lookup import Tables
+    from cutline.tables.passives import Passives
+    from cutline.tables.sweep import TableError
+
+    root = Path(__file__).resolve().parents[2]
+    out = Path(args.out)
+    try:
+        spec = load_spec(args.spec)
+        if spec.topology != "two_stage":
+            raise SpecError(args.spec, "topology", f"{spec.topology}: only two_stage has its elements compared")
+        corners = {c.name: c for c in spec.judged}
+        unknown = [name for name in args.corner if name not in corners]
+        if unknown:
+            raise SpecError(args.spec, "corners", f"no corner {', '.join(unknown)}")
+        sizing = two_stage.from_netlist(args.netlist, args.bias)
+        tables = Tables(args.tables)
+        passives = Passives(Path(args.tables) / "passives.json")
+        pelgrom = mismatch.load(Path(args.tables) / "mismatch.json")
+        files = DesignFiles.beside(args.netlist, args.bias)
+        parts = [f"# two_stage elements: {args.netlist}, written by cutline elements\n"]
+        for name in args.corner:
+            found = compare.compare(sizing, spec, tables, passives, pelgrom, corners[name], files,
+                                    root, out)
+            parts.append(compare.report(found))
+    except (SpecError, ModelError, TableError, NgspiceError, pz.PoleError, OSError) as error:
+        print(f"cutline elements: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(parts)
+    (out / "elements.md").write_text(text)
+    print(text)
+    print(f"wrote {out / 'elements.md'}")
     return 0
 
 
@@ -252,9 +299,13 @@ def stability_study(args) -> int:
           f"{found['pz_undecided']} undecided; study verdict: {found['verdict_stable']} stable, "
           f"{found['verdict_unstable']} unstable, {found['verdict_undecided']} undecided")
     if errors:
-        print(f"least damped root, model minus .pz, Re(p)/|p| over {len(errors)} points: median "
+        print(f"least damped root, the Routh model minus .pz, Re(p)/|p| over {len(errors)} points: median "
               f"{statistics.median(errors):+.2e}, model more damped at "
               f"{sum(e < 0 for e in errors)}")
+    own = study.nodal_errors(rows)
+    if own:
+        print(f"least damped root, the nodal matrix on the same values minus .pz, over {len(own)} "
+              f"points: median {statistics.median(own):+.2e}, greatest {max(own, key=abs):+.2e}")
     print(f"agreement: {found['agree']} of {found['points']} points agree, {found['disagree']} "
           f"disagree, {found['undecided']} undecided")
     status = 0
@@ -574,6 +625,16 @@ def main(argv=None) -> int:
                          help="also run the benches at every corner and compare (writes FOLDER)")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=model)
+
+    command = commands.add_parser("elements", help="the two_stage model beside ngspice's operating "
+                                  "point, element by element, with its loop and poles")
+    command.add_argument("spec")
+    command.add_argument("--netlist", default="designs/two_stage/two_stage.spice")
+    command.add_argument("--bias", help="bias.spice of --netlist, if not beside it")
+    command.add_argument("--corner", nargs="+", default=["tt_27", "ss_m40", "ff_m40"])
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/elements")
+    command.set_defaults(run=elements)
 
     command = commands.add_parser("conditions", help="write conditions.spice of a spec into a folder")
     command.add_argument("spec")

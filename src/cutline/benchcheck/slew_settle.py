@@ -2,14 +2,14 @@
 from __future__ import annotations
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from cutline.conditions import DesignFiles, read_conditions
-from cutline.ngspice import NUMBER, NgspiceError, run_deck
+from cutline.ngspice import NgspiceError, run_deck
 from cutline.stability import pz, study
+from cutline.stability.pz import read_zeros, zeros_deck
 from cutline.benchcheck.common import CELL, committed, positive, run_at
 
 BENCHES = Path("benches") / CELL
@@ -21,9 +21,6 @@ SLEW_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_vus")
 SETTLE_FIGURES = ("ts_rise_ns", "ts_fall_ns", "ts_ns")
 BAND = 1e-3
 # the linearised deck's pole search, asked for zeros as well
-_POLES_ONLY = re.compile(r"(?m)^pz inp 0 out 0 vol pol$")
-_ZERO = re.compile(rf"^\s*zero\((\d+)\)\s*=\s*({NUMBER}),\s*({NUMBER})\s*$")
-_GAVE_UP = re.compile(r"Pole-zero iteration limit reached", re.I)
 # poles this close, relative to their size, count as one repeated pole
 REPEATED = 1e-9
 GRID = 200_000
@@ -71,30 +68,6 @@ def slew_rows(bench: dict, point: dict, corner: str) -> list[dict]:
 
 
 # settling
-
-def read_zeros(text: str, what: str = "pz") -> list[complex]:
-    """Every zero(k) line of a run's output; a garbled, partial or empty list raises."""
-    zeros = {}
-    for line in text.split("\n"):
-        if _GAVE_UP.search(line):
-            raise pz.PoleError(f"{what}: ngspice's pole-zero search gave up (iteration limit)")
-        if not line.lstrip().lower().startswith("zero"):
-            continue
-        match = _ZERO.match(line)
-        if not match:
-            raise pz.PoleError(f"{what}: cannot read '{line.strip()}'")
-        k = int(match[1])
-        if k in zeros:
-            raise pz.PoleError(f"{what}: zero({k}) printed twice")
-        zeros[k] = complex(float(match[2]), float(match[3]))
-        if not (math.isfinite(zeros[k].real) and math.isfinite(zeros[k].imag)):
-            raise pz.PoleError(f"{what}: zero({k}) is not finite")
-    if not zeros:
-        raise pz.PoleError(f"{what}: no zero printed")
-    if sorted(zeros) != list(range(1, len(zeros) + 1)):
-        raise pz.PoleError(f"{what}: the zero numbers are not 1 to {len(zeros)}")
-    return [zeros[k] for k in sorted(zeros)]
-
 
 def step_terms(poles, zeros) -> np.ndarray:
     """c_i of the unit step response 1 + sum c_i exp(p_i t) of prod(1 - s/z)/prod(1 - s/p)."""
@@ -147,14 +120,6 @@ def settling_time(poles, zeros=(), band: float = BAND) -> float:
         mid = (lo + hi) / 2
         lo, hi = (mid, hi) if error(mid) > band else (lo, mid)
     return (lo + hi) / 2
-
-
-def zeros_deck(linear_text: str) -> str:
-    """The stability study's linearised deck with its pole search asked for zeros too."""
-    text, count = _POLES_ONLY.subn("pz inp 0 out 0 vol pz", linear_text)
-    if count != 1:
-        raise NgspiceError("the linearised deck has no single 'pz inp 0 out 0 vol pol' line")
-    return text
 
 
 def same_poles(first, second) -> bool:

@@ -59,6 +59,10 @@ def same_fingers(name: str, like: Device, ng: int) -> Device:
     return Device(name, like.kind, like.finger_um, int(ng), like.l_um)
 
 
+# capacitances whose size per width depends on the finger width and count
+GEOMETRIC = ("cgsol", "cgdol", "cjd", "cjs")
+
+
 @dataclass
 class Op:
     """One device at one corner."""
@@ -67,6 +71,9 @@ class Op:
     vds: float
     vsb: float
     point: Point
+    # each of GEOMETRIC per width of this device over that of the tables' 5 um finger; a device
+    # of one 5 um finger has none
+    geometry: dict[str, float] = field(default_factory=dict)
 
     @property
     def gm(self) -> float:
@@ -96,9 +103,32 @@ class Op:
     def cgd(self) -> float:
         return self.point.cgd_id * self.id
 
+    def cap(self, *parts: str) -> float:
+        """The sum of the named capacitances (F), each -dQi/dVj of PSP's charge matrix, or an
+        overlap or junction; cgb, cdb and cbb follow from the rows summing to zero."""
+        p, total = self.point, 0.0
+        for part in parts:
+            if part == "cgb":
+                value = p.cgg_id - p.cgd_id - p.cgs_id
+            elif part == "cdb":
+                value = p.cdd_id - p.cdg_id - p.cds_id
+            elif part == "cbb":
+                value = p.cbg_id + p.cbd_id + p.cbs_id
+            else:
+                value = getattr(p, f"{part}_id")
+                if part in GEOMETRIC:
+                    value *= self.geometry.get(part, 1.0)
+            total += value
+        return total * self.id
+
     def noise(self, f_hz: float) -> float:
         """Drain current noise density at f_hz, A^2/Hz."""
         return (self.point.sid_id + self.point.sfl_id / f_hz) * self.id
+
+
+def geometry(tables: Tables, device: Device) -> dict[str, float]:
+    found = tables.geometry
+    return {part: found.factor(device.kind, part, device.finger_um, device.ng) for part in GEOMETRIC}
 
 
 def op_at_current(tables: Tables, corner, device: Device, current: float, vds: float,
@@ -108,7 +138,7 @@ def op_at_current(tables: Tables, corner, device: Device, current: float, vds: f
                           id_w=current / device.w_m)
     except RangeError as error:
         raise RangeError(f"{device.name}: {error}") from None
-    return Op(device, current, vds, vsb, point)
+    return Op(device, current, vds, vsb, point, geometry(tables, device))
 
 
 def op_at_vgs(tables: Tables, corner, device: Device, vgs: float, vds: float,
@@ -117,7 +147,7 @@ def op_at_vgs(tables: Tables, corner, device: Device, vgs: float, vds: float,
         point = tables.at(device.kind, corner.process, corner.temp_c, device.l_um, vds, vsb, vgs=vgs)
     except RangeError as error:
         raise RangeError(f"{device.name}: {error}") from None
-    return Op(device, point.id_w * device.w_m, vds, vsb, point)
+    return Op(device, point.id_w * device.w_m, vds, vsb, point, geometry(tables, device))
 
 
 def diode(tables: Tables, corner, device: Device, current: float, vsb: float = 0.0,
@@ -305,24 +335,36 @@ class CornerResult:
 
 
 def stamp(y, rhs, drive, index, terminals, op, w, body_on_source=False):
-    """One transistor, quasi-static: gm, gds, gmb, intrinsic charges, overlaps and junction."""
-    p = op.point
-    i = op.id
+    """One transistor, quasi-static: gm, gds, gmb, PSP's charge matrix, overlaps and junctions.
+
+    The body sits at AC ground, or on the source when body_on_source (a PMOS pair in its own
+    well). The charges to the body matter only where the source moves while the body stays on
+    its rail (the input pair on its tail). Taken as charge to the source, they left the committed
+    design's gain margin 2.5 to 3.1 dB and its phase margin up to 4.4 deg over the loop bench.
+    """
     gm, gds = op.gm, op.gds
-    # the body sits at AC ground unless it is tied to the source (a PMOS pair in its own well)
-    gmb = p.gmb_gm * gm if terminals[2] is not None and not body_on_source else 0.0
-    cgg, cgd, cdd, cdg = p.cgg_id * i, p.cgd_id * i, p.cdd_id * i, p.cdg_id * i
-    cgsol, cgdol, cjd = p.cgsol_id * i, p.cgdol_id * i, p.cjd_id * i
-    d, g, src = terminals
-    # currents leaving each terminal as a function of (vg, vd, vs): {terminal: {terminal: y}}
+    gmb = op.point.gmb_gm * gm
+    c = op.cap
+    # currents leaving each terminal per volt on each: {terminal: {terminal: y}}
     rows = {
-        "d": {"g": gm - w * cdg - w * cgdol, "d": gds + w * (cdd + cjd + cgdol),
-              "s": -(gm + gds + gmb) + w * (cdg - cdd)},
-        "g": {"g": w * (cgg + cgsol + cgdol), "d": -w * (cgd + cgdol),
-              "s": -w * (cgg - cgd) - w * cgsol},
+        "d": {"g": -w * (c("cdg") + c("cgdol")), "d": gds + w * (c("cdd") + c("cgdol") + c("cjd")),
+              "s": -w * c("cds"), "b": -w * (c("cdb") + c("cjd"))},
+        "g": {"g": w * (c("cgg") + c("cgsol") + c("cgdol")), "d": -w * (c("cgd") + c("cgdol")),
+              "s": -w * (c("cgs") + c("cgsol")), "b": -w * c("cgb")},
+        "b": {"g": -w * c("cbg"), "d": -w * (c("cbd") + c("cjd")), "s": -w * (c("cbs") + c("cjs")),
+              "b": w * (c("cbb") + c("cjd") + c("cjs"))},
     }
-    rows["s"] = {k: -(rows["d"][k] + rows["g"][k]) for k in ("g", "d", "s")}
-    node = {"d": d, "g": g, "s": src}
+    rows["d"]["g"] = rows["d"]["g"] + gm
+    rows["d"]["s"] = rows["d"]["s"] - (gm + gds + gmb)
+    rows["d"]["b"] = rows["d"]["b"] + gmb
+    rows["s"] = {k: -(rows["d"][k] + rows["g"][k] + rows["b"][k]) for k in ("g", "d", "s", "b")}
+    d, g, src = terminals
+    if body_on_source:
+        for row in rows.values():
+            row["s"] = row["s"] + row.pop("b")
+        rows["s"] = {k: rows["s"][k] + rows["b"][k] for k in ("g", "d", "s")}
+        del rows["b"]
+    node = {"d": d, "g": g, "s": src, "b": None}
     for row, entries in rows.items():
         r = index.get(node[row])
         if r is None:
@@ -362,13 +404,34 @@ def checked(result, solve, check, corner, cond, frame=""):
     return ops
 
 
-def gate_admittance(op: Op, w, v_drain, v_source):
-    """Current into a gate per volt on it, its drain and source at v_drain and v_source."""
-    p, i = op.point, op.id
-    current = w * (p.cgg_id + p.cgsol_id + p.cgdol_id) * i
-    current -= w * (p.cgd_id + p.cgdol_id) * i * v_drain
-    current -= w * (p.cgg_id - p.cgd_id + p.cgsol_id) * i * v_source
-    return current
+def gate_admittance(op: Op, w, v_drain, v_source, body_on_source=False):
+    """Current into a gate per volt on it, its drain and source at v_drain and v_source and its
+    body at AC ground or on the source."""
+    c = op.cap
+    to_source = c("cgs", "cgsol") + (c("cgb") if body_on_source else 0.0)
+    return w * (c("cgg", "cgsol", "cgdol") - c("cgd", "cgdol") * v_drain - to_source * v_source)
+
+
+def pencil_roots(a: np.ndarray, b: np.ndarray) -> np.ndarray:
+    """Every finite s with det(A + sB) = 0, for an invertible A."""
+    try:
+        mu = np.linalg.eigvals(np.linalg.solve(a, b))
+    except np.linalg.LinAlgError as error:
+        raise ModelError(f"no poles or zeros: the matrix at DC is singular ({error})") from None
+    scale = max(np.abs(mu).max(initial=0.0), 1e-300)
+    return np.array(sorted((-1 / m for m in mu if abs(m) > 1e-12 * scale), key=abs))
+
+
+def poles_zeros(g, c, b0, b1, out: int) -> tuple[np.ndarray, np.ndarray]:
+    """Poles and zeros of v(out) / input of (G + sC) v = b0 + s b1."""
+    poles = pencil_roots(g, c)
+    size = len(g)
+    a = np.zeros((size + 1, size + 1))
+    b = np.zeros((size + 1, size + 1))
+    a[:size, :size], b[:size, :size] = g, c
+    a[:size, size], b[:size, size] = -b0, -b1
+    a[size, out] = 1.0
+    return poles, pencil_roots(a, b)
 
 
 def loop_figures(f: np.ndarray, t: np.ndarray) -> dict[str, float]:

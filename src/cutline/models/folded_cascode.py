@@ -342,7 +342,7 @@ def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) ->
     r_down = (m8.gm * (1 + m8.point.gmb_gm) / m8.gds) / m10.gds
     rout = 1 / (1 / r_up + 1 / r_down)
     two_pi = 2 * math.pi
-    c_fold = m2.cdd + m4.cdd + m6.cgg + m2.point.cjd_id * m2.id + m4.point.cjd_id * m4.id
+    c_fold = m2.cdd + m4.cdd + m6.cgg + m2.cap("cjd") + m4.cap("cjd")
     c_mirror = 2 * m9.cgg + ops["XM7"].cdd + ops["XM5"].cdd
     g["rout_mohm"] = rout / 1e6
     g["gm1_us"] = m1.gm * 1e6

@@ -257,8 +257,38 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
         y[o, o] += load
         v = np.linalg.solve(y.transpose(2, 0, 1), rhs.T[..., None])[..., 0].T
         # M1's gate hangs on out in the closed loop: load out with its gate admittance
-        load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]])
+        load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]],
+                                           body_on_source=s.pair == "pmos")
     return -v[o]
+
+
+def closed_loop(s: Sizing, ops, rz: float, cc: float, cload: float):
+    """The buffer with inn on out, driven at inp: (G + sC) v = b0 + s b1, and out's index."""
+    index = {name: k for k, name in enumerate(NODES_AC)}
+    size = len(NODES_AC)
+
+    def nodal(w):
+        y = np.zeros((size, size), dtype=complex)
+        rhs = np.zeros(size, dtype=complex)
+        for name, terminals in TERMINALS.items():
+            tied = s.pair == "pmos" and name in ("XM1", "XM2")
+            terminals = tuple("out" if t == "inn" else t for t in terminals)
+            stamp(y, rhs, {"inp": 1.0}, index, terminals, ops[name], w, body_on_source=tied)
+        a, b, o = index["n1"], index["nz"], index["out"]
+        pairs = ((a, b, 1 / rz), (b, o, w * cc)) if rz > 0 else ((a, o, w * cc),)
+        if rz <= 0:
+            y[b, b] = 1.0
+        for x, z, value in pairs:
+            y[x, x] += value
+            y[z, z] += value
+            y[x, z] -= value
+            y[z, x] -= value
+        y[o, o] += w * cload
+        return y, rhs
+
+    y0, r0 = nodal(0.0)
+    y1, r1 = nodal(1.0)
+    return y0.real, (y1 - y0).real, r0.real, (r1 - r0).real, index["out"]
 
 
 def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) -> CornerResult:

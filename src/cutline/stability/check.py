@@ -8,13 +8,18 @@ from cutline.stability import routh
 from cutline.stability import smallsignal as ss
 
 
-def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float) -> dict[str, float]:
+def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float,
+                    body_on_source: bool = False) -> dict[str, float]:
     """The Routh model's parameters, summed per node from each device's values.
 
     cap(device, *parts) is the sum of the named capacitances of a device, gm(device) and
     gds(device) its conductances, all in SI units; the study reads them from ngspice and the
-    sizing model from its tables.
+    sizing model from its tables. body_on_source is a pair in its own well on tail.
     """
+    # M1's gate on out: only the part to its source, which follows out at half the signal, is
+    # halved; the parts to its drain and to a body on the rail stand whole
+    to_source = ("cgs", "cgsol", "cgb") if body_on_source else ("cgs", "cgsol")
+    to_rest = ("cgd", "cgdol") if body_on_source else ("cgd", "cgdol", "cgb")
     return {
         "gm1": 0.5 * (gm("XM1") + gm("XM2")), "gm3": gm("XM3"), "gm6": gm("XM6"),
         "g1": gds("XM2") + gds("XM4"), "g2": gds("XM6") + gds("XM7"),
@@ -23,7 +28,7 @@ def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float) -> dict[st
         "C1": cap("XM6", "cgg", "cgsol") - cap("XM6", "cgd") + cap("XM2", "cdd", "cjd", "cgdol")
         + cap("XM4", "cdd", "cjd", "cgdol"),
         "C2": cload + cap("XM6", "cdd", "cjd") + cap("XM7", "cdd", "cjd", "cgdol")
-        + 0.5 * cap("XM1", "cgg", "cgsol") + cap("XM1", "cgdol"),
+        + 0.5 * cap("XM1", *to_source) + cap("XM1", *to_rest),
         "C3": cap("XM3", "cgg", "cgsol", "cgdol") + cap("XM4", "cgg", "cgsol", "cgdol")
         + cap("XM1", "cdd", "cjd", "cgdol") + cap("XM3", "cdd", "cjd"),
         "Cgd6": cap("XM6", "cgd", "cgdol"), "Cdg6": cap("XM6", "cdg", "cgdol"),
@@ -35,13 +40,10 @@ def two_stage_nodes(cap, gm, gds, cload: float, cc: float, rz: float) -> dict[st
 def two_stage_values(result, cload: float) -> dict[str, float]:
     """Small-signal parameters of two_stage at one corner, from the model's operating point."""
     ops = result.ops
-
-    def cap(name, *parts):
-        op = ops[name]
-        return sum(getattr(op.point, f"{part}_id") for part in parts) * op.id
-
-    return two_stage_nodes(cap, lambda name: ops[name].gm, lambda name: ops[name].gds, cload,
-                           result.figures["cc_pf"] * 1e-12, result.figures["rz_kohm"] * 1e3)
+    return two_stage_nodes(lambda name, *parts: ops[name].cap(*parts), lambda name: ops[name].gm,
+                           lambda name: ops[name].gds, cload, result.figures["cc_pf"] * 1e-12,
+                           result.figures["rz_kohm"] * 1e3,
+                           body_on_source=ops["XM1"].device.kind == "sg13_lv_pmos")
 
 
 def judged(corner: str, values: dict[str, float], coefficients, omega_of, sigma=None,
@@ -82,8 +84,7 @@ def folded_cascode_values(result, cload: float) -> dict[str, float]:
     ops = result.ops
 
     def cap(name, *parts):
-        op = ops[name]
-        return sum(getattr(op.point, f"{part}_id") for part in parts) * op.id
+        return ops[name].cap(*parts)
 
     def drain(name):
         return cap(name, "cdd", "cjd", "cgdol")

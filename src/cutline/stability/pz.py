@@ -5,13 +5,15 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from cutline.ngspice import NUMBER
+from cutline.ngspice import NUMBER, NgspiceError
 from cutline.stability.routh import Verdict
 
 _POLE = re.compile(rf"^\s*pole\((\d+)\)\s*=\s*({NUMBER}),\s*({NUMBER})\s*$")
 # ngspice's print all names a lone pole "all"
 _LONE = re.compile(rf"^\s*all\s*=\s*({NUMBER}),\s*({NUMBER})\s*$")
 _GAVE_UP = re.compile(r"Pole-zero iteration limit reached", re.I)
+_ZERO = re.compile(rf"^\s*zero\((\d+)\)\s*=\s*({NUMBER}),\s*({NUMBER})\s*$")
+_POLES_ONLY = re.compile(r"(?m)^pz inp 0 out 0 vol pol$")
 
 # PSP values per device that the linearised deck needs
 QUANTITIES = ("gm", "gmb", "gds", "cdd", "cdg", "cds", "cdb", "cgd", "cgg", "cgs", "cgb", "csd",
@@ -63,7 +65,7 @@ def read_poles(text: str, what: str = "pz") -> Poles:
                 raise PoleError(f"{what}: pole({k}) is not finite")
             poles[k] = value
     if not poles:
-        raise PoleError(f"{what}: no pole printed")
+        raise PoleError(f"{what}: no poles")
     if sorted(poles) != list(range(1, len(poles) + 1)):
         raise PoleError(f"{what}: the pole numbers are not 1 to {len(poles)}")
     listed = [poles[k] for k in sorted(poles)]
@@ -73,6 +75,30 @@ def read_poles(text: str, what: str = "pz") -> Poles:
         partial = True
         notes.append(f"{len(unpaired)} complex pole(s) without a conjugate")
     return Poles(listed, partial, notes)
+
+
+def read_zeros(text: str, what: str = "pz") -> list[complex]:
+    """Every zero(k) line of a run's output; a garbled, partial or empty list raises."""
+    zeros = {}
+    for line in text.split("\n"):
+        if _GAVE_UP.search(line):
+            raise PoleError(f"{what}: ngspice's pole-zero search gave up (iteration limit)")
+        if not line.lstrip().lower().startswith("zero"):
+            continue
+        match = _ZERO.match(line)
+        if not match:
+            raise PoleError(f"{what}: cannot read '{line.strip()}'")
+        k = int(match[1])
+        if k in zeros:
+            raise PoleError(f"{what}: zero({k}) printed twice")
+        zeros[k] = complex(float(match[2]), float(match[3]))
+        if not (math.isfinite(zeros[k].real) and math.isfinite(zeros[k].imag)):
+            raise PoleError(f"{what}: zero({k}) is not finite")
+    if not zeros:
+        raise PoleError(f"{what}: no zero printed")
+    if sorted(zeros) != list(range(1, len(zeros) + 1)):
+        raise PoleError(f"{what}: the zero numbers are not 1 to {len(zeros)}")
+    return [zeros[k] for k in sorted(zeros)]
 
 
 def verdict(found: Poles, ugf_hz: float) -> Verdict:
@@ -150,7 +176,11 @@ def linear_deck(title: str, devices: dict[str, tuple[str, ...]], values: dict[st
               "ac dec 1 1e5 1e9", "let h_re = real(v(out))", "let h_im = imag(v(out))",
               "foreach k 0 1 2 3 4", "  let ac_re_{$k} = h_re[$k]", "  let ac_im_{$k} = h_im[$k]",
               "  print ac_re_{$k} ac_im_{$k}", "end",
-              "pz inp 0 out 0 vol pol", "print all", ".endc", "", ".end", ""]
+              "pz inp 0 out 0 vol pol",
+              # a search that gives up before its first pole leaves pz1 empty, and print all
+              # would then print ngspice's constants
+              "strcmp not_pz $curplot pz1", "if $not_pz = 0", "  let pz_plot = 1", "  print all",
+              "else", "  echo pz made no pole list", "end", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -167,3 +197,11 @@ def response_mismatch(real: dict[str, float], linear: dict[str, float]) -> float
             raise PoleError(f"ac point {k} of the transistor-level deck is zero")
         worst = max(worst, abs(b - a) / abs(a))
     return worst
+
+
+def zeros_deck(linear_text: str) -> str:
+    """The stability study's linearised deck with its pole search asked for zeros too."""
+    text, count = _POLES_ONLY.subn("pz inp 0 out 0 vol pz", linear_text)
+    if count != 1:
+        raise NgspiceError("the linearised deck has no single 'pz inp 0 out 0 vol pol' line")
+    return text

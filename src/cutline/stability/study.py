@@ -9,9 +9,10 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from cutline.conditions import DesignFiles, corner_deck
+from cutline.models.common import ModelError
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.spec import Corner
-from cutline.stability import check, pz, routh
+from cutline.stability import check, nodal, pz, routh
 from cutline.stability import smallsignal as ss
 
 CELL = "two_stage"
@@ -282,6 +283,13 @@ def _run_point(row, point, benches, base, out, passives, transient, redraw=True)
     except NgspiceError as error:
         row["loop"] = {"error": str(error), "ugf_mhz": math.nan}
 
+    # the sizing model's nodal matrix on the same printed values, tail node included
+    try:
+        row["nodal"] = {"damping": nodal.damping(figures, point.cl_pf * 1e-12,
+                                                 row["loop"]["ugf_mhz"] * 1e6)}
+    except ModelError as error:
+        row["nodal"] = {"error": str(error)}
+
     # linearised deck: complete pole list
     lin_folder = folder / "linear"
     lin_folder.mkdir(exist_ok=True)
@@ -377,6 +385,14 @@ def damping_errors(rows: list[dict]) -> list[float]:
             and r["pz"].get("damping") is not None and "damping" in r.get("routh", {})]
 
 
+def nodal_errors(rows: list[dict]) -> list[float]:
+    """The nodal matrix minus .pz, Re(p)/|p| of the least damped root, where .pz decides."""
+    return [r["nodal"]["damping"] - r["pz"]["damping"] for r in rows
+            if r.get("pz", {}).get("state") in ("stable", "unstable")
+            and r["pz"].get("damping") is not None
+            and r.get("nodal", {}).get("damping") is not None]
+
+
 def _least_damped(row) -> str:
     poles = [complex(*p) for p in row.get("pz", {}).get("poles", [])]
     ugf = row.get("loop", {}).get("ugf_mhz", math.nan) * 1e6
@@ -390,7 +406,7 @@ def _least_damped(row) -> str:
 def table(rows: list[dict]) -> str:
     """Markdown, a row a point."""
     head = ("| corner | Cc (pF) | CL (pF) | Rz (kOhm) | Routh | .pz | least damped pole (rad/s) "
-            "| Re/abs(p): model, .pz | poles | transistor .pz | step | PM (deg) | study | agreement |")
+            "| Re/abs(p): Routh, nodal, .pz | poles | transistor .pz | step | PM (deg) | study | agreement |")
     lines = [head, "|" + "---|" * 14]
     for r in rows:
         p = r["point"]
@@ -407,7 +423,9 @@ def table(rows: list[dict]) -> str:
         state = r["pz"]["state"]
         pole_cell = state if state != "undecided" else f"undecided ({r['pz']['reason']})"
         damped = r["pz"].get("damping")
-        ratios = f"{r['routh']['damping']:+.2e}, " + ("-" if damped is None else f"{damped:+.2e}")
+        own = r.get("nodal", {}).get("damping")
+        ratios = (f"{r['routh']['damping']:+.2e}, " + ("-" if own is None else f"{own:+.2e}") + ", "
+                  + ("-" if damped is None else f"{damped:+.2e}"))
         lines.append(
             where + f"| {r['routh']['state']} | {pole_cell} | {_least_damped(r)} | {ratios} "
             f"| {r['pz'].get('count', '-')} | {listed} | {r['step']['state']} "
@@ -433,6 +451,10 @@ def pending_rows(rows: list[dict], label: str) -> list[str]:
                 routh_state += f" ({r['routh']['reason']})"
             why = (f"{r['agreement']}: Routh {routh_state}, .pz {r['pz']['state']}"
                    f" ({r['pz']['reason']}), step {r['step']['state']} ({r['step']['reason']})")
+            own = r.get("nodal", {}).get("damping")
+            if r["agreement"] == "disagree" and own is not None:
+                why += (f"; least damped Re/|p|: Routh {r['routh']['damping']:+.3f}, the nodal matrix "
+                        f"on the same values {own:+.3f}, .pz {r['pz'].get('damping', math.nan):+.3f}")
         out.append(f"{PENDING}:{label}:{r['name']}  {why}")
     return out
 

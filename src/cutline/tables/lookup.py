@@ -43,14 +43,27 @@ class Point:
     cgsol_id: float     # F/A, gate overlap on the source side
     cgdol_id: float     # F/A, gate overlap on the drain side
     cjd_id: float       # F/A, drain junction of one 5 um finger
+    # the rest of the intrinsic charge matrix, each -dQi/dVj (F/A); a source that moves while
+    # the body stays on its rail needs them
+    cgs_id: float
+    cds_id: float
+    cbg_id: float
+    cbd_id: float
+    cbs_id: float
+    cjs_id: float       # F/A, source junction of one 5 um finger
     sid_id: float       # thermal drain noise, A^2/Hz per A of drain current
     sfl_id: float       # flicker drain noise at 1 Hz, A^2/Hz per A
 
 
 # interpolated in log (positive by nature) and in linear scale
-LOG_VALUES = ("id_w", "gm_gds", "cgg_id", "ft_hz", "sid_id", "sfl_id")
-LINEAR_VALUES = ("gm_id", "vgs", "vdsat", "vth", "gmb_gm", "cgd_id", "cdd_id", "cdg_id",
-                 "cgsol_id", "cgdol_id", "cjd_id")
+LOG_VALUES = ("id_w", "gm_gds", "cgg_id", "ft_hz", "sid_id", "sfl_id", "cgsol_id", "cgdol_id", "cjd_id",
+              "cjs_id")
+LINEAR_VALUES = ("gm_id", "vgs", "vdsat", "vth", "gmb_gm")
+# The intrinsic charges are interpolated as fractions of Cgg, which itself goes in log. Each of
+# them grows about as L squared at a fixed gm/ID, and taken in linear scale the pair's Cgs of
+# the hand sizing (L 4 um, between the 3 and 5 um tables) read 5 % high and its Cgb 43 % low.
+CHARGES = ("cgd", "cdd", "cdg", "cgs", "cds", "cbg", "cbd", "cbs")
+FRACTIONS = tuple(f"{q}_cgg" for q in CHARGES)
 
 
 class Table:
@@ -97,15 +110,16 @@ class Table:
             "vdsat": np.abs(raw["vdss"]),
             "vth": np.abs(raw["vth"]),
             "gmb_gm": raw["gmb"] / raw["gm"],
-            "cgd_id": raw["cgd"] / ids,
-            "cdd_id": raw["cdd"] / ids,
-            "cdg_id": raw["cdg"] / ids,
             "cgsol_id": raw["cgsol"] / ids,
             "cgdol_id": raw["cgdol"] / ids,
             "cjd_id": raw["cjd"] / ids,
+            "cjs_id": raw["cjs"] / ids,
             "sid_id": raw["sid"] / ids,
             "sfl_id": raw["sfl"] / ids,
         }
+        with np.errstate(divide="ignore", invalid="ignore"):
+            for q in CHARGES:
+                self.values[f"{q}_cgg"] = raw[q] / raw["cgg"]
         # Deep under threshold (currents of fA, up to VGS 0.20 V for the PMOS at -40 C) some of
         # gm, Cgg and the noise come out zero or negative. Each curve is used only from the
         # first VGS above its last such point.
@@ -130,7 +144,7 @@ class Table:
             nodes.append(_bracket(axis, value, name, scale, where))
 
         # invert at each grid node along VGS, then interpolate between the nodes
-        total = {name: 0.0 for name in LOG_VALUES + LINEAR_VALUES}
+        total = {name: 0.0 for name in LOG_VALUES + LINEAR_VALUES + FRACTIONS}
         for i, wi in nodes[0]:
             for j, wj in nodes[1]:
                 for k, wk in nodes[2]:
@@ -138,10 +152,12 @@ class Table:
                     got = self._invert(i, j, k, gm_id, id_w, vgs, where)
                     for name in LOG_VALUES:
                         total[name] += weight * math.log(got[name])
-                    for name in LINEAR_VALUES:
+                    for name in LINEAR_VALUES + FRACTIONS:
                         total[name] += weight * got[name]
         for name in LOG_VALUES:
             total[name] = math.exp(total[name])
+        for q in CHARGES:
+            total[f"{q}_id"] = total.pop(f"{q}_cgg") * total["cgg_id"]
         total = {name: float(value) for name, value in total.items()}
         if gm_id is not None:
             total["gm_id"] = gm_id
@@ -216,7 +232,7 @@ class Table:
         for name in LOG_VALUES:
             values = self.values[name][i, j, k]
             out[name] = math.exp((1 - t) * math.log(values[a]) + t * math.log(values[b]))
-        for name in LINEAR_VALUES:
+        for name in LINEAR_VALUES + FRACTIONS:
             values = self.values[name][i, j, k]
             out[name] = (1 - t) * values[a] + t * values[b]
         return out
@@ -255,6 +271,15 @@ class Tables:
     def __init__(self, folder=DEFAULT_FOLDER, grid: Grid = FULL):
         self.folder, self.grid = Path(folder), grid
         self._loaded: dict[tuple, Table] = {}
+        self._geometry = None
+
+    @property
+    def geometry(self):
+        """The finger geometry of the overlap and junction capacitances (geometry.json)."""
+        if self._geometry is None:
+            from cutline.tables.geometry import Geometry
+            self._geometry = Geometry(self.folder / "geometry.json")
+        return self._geometry
 
     def table(self, device: str, process: str, temp_c: float) -> Table:
         check_names(self.grid, device, process, temp_c)

@@ -21,8 +21,8 @@ from cutline.ngspice import NgspiceError, run_deck
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # PSP operating-point values saved at every sweep point
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cgsol", "cgdol", "cjd",
-              "vth", "vdss", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs",
+              "cgsol", "cgdol", "cjd", "cjs", "vth", "vdss", "sid", "sfl")
 # files whose change makes every table stale
 MODEL_FILES = ("models/cornerMOSlv.lib", "models/sg13g2_moslv_parm.lib",
                "models/sg13g2_moslv_mod.lib", "osdi/psp103.osdi")
