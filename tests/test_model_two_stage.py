@@ -303,3 +303,21 @@ def test_a_failed_bench_is_listed_not_read(built, tmp_path):
     row = next(line for line in fidelity.table(prediction, simulated).split("\n")
                if line.startswith("| supply current"))
     assert "failed" in row
+
+
+def test_gain_margin_row_reads_a_loop_without_a_crossing(built):
+    tt = corner(built, "tt_27")
+    prediction = ts.predict(hand(built), SimpleNamespace(corners=[tt], supply_v=1.2, load_pf=2,
+                                                         vcm_v=0.6, slew_step_v=(0.5, 0.7)),
+                            built.tables, built.passives, built.mismatch)
+    crossed = {"tt_27": {"failed": [], "gm_db": 8.1}}
+    never = {"tt_27": {"failed": []}}
+    broken = {"tt_27": {"failed": ["loop: ngspice exit code 1"]}}
+
+    def row(simulated):
+        return next(line for line in fidelity.table(prediction, simulated).split("\n")
+                    if line.startswith("| gain margin"))
+
+    assert "/ 8.1 (" in row(crossed)
+    assert "no -180 deg crossing" in row(never)
+    assert "failed" in row(broken)

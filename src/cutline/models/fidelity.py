@@ -11,11 +11,13 @@ from cutline.ngspice import NgspiceError, run_deck
 
 # bench -> figures compared; the offset bench runs once per mismatch sample
 BENCHES = {
-    "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "loop": ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db"),
     "supply": ("idd_ua",),
     "range": ("vin_lo_v", "vin_hi_v"),
     "noise": ("en_1k_nv", "en_1meg_nv"),
 }
+# a loop whose phase never reaches -180 deg in the sweep prints no gain margin
+MAY_FAIL = {"loop": ("gm_db",)}
 SAMPLES = 40
 
 
@@ -35,11 +37,12 @@ def simulate(benches: Path, files: DesignFiles, cell: str, corners, out: Path,
         corner, bench, path, seed, mismatch = task
         folder = out / corner.name / (bench if bench != "offset" else f"offset_{seed}")
         deck = folder / f"{bench}.sp"
-        want = BENCHES.get(bench, ("vos_mv",))
+        may_fail = MAY_FAIL.get(bench, ())
+        want = [k for k in BENCHES.get(bench, ("vos_mv",)) if k not in may_fail]
         try:
             folder.mkdir(parents=True, exist_ok=True)
             deck.write_text(corner_deck(path.read_text(), files, cell, corner, mismatch))
-            return task, run_deck(deck, folder, want=want, seed=seed, timeout_s=600)
+            return task, run_deck(deck, folder, want=want, may_fail=may_fail, seed=seed, timeout_s=600)
         except (NgspiceError, OSError) as error:
             return task, str(error)
 
@@ -56,7 +59,7 @@ def simulate(benches: Path, files: DesignFiles, cell: str, corners, out: Path,
             elif bench == "offset":
                 offsets[corner.name].append(figures["vos_mv"])
             else:
-                entry.update({k: figures[k] for k in BENCHES[bench]})
+                entry.update({k: figures[k] for k in BENCHES[bench] if k in figures})
     for name, values in offsets.items():
         results[name]["vos_samples"] = len(values)
         if len(values) >= 2:
@@ -70,6 +73,7 @@ COMPARED = (
     ("DC gain", "dc_gain_db", "dB", "difference"),
     ("UGF", "ugf_mhz", "MHz", "ratio"),
     ("phase margin", "pm_deg", "deg", "difference"),
+    ("gain margin", "gm_db", "dB", "difference"),
     ("supply current", "idd_ua", "uA", "ratio"),
     ("offset, mean + 3 sigma", "vos_mv", "mV", "ratio"),
     ("input range, low end", "vin_lo_v", "V", "difference"),
@@ -94,7 +98,9 @@ def table(prediction, simulated: dict) -> str:
         for name in names:
             model = prediction.corners[name].figures.get(key, math.nan)
             sim = simulated[name].get(key)
-            if sim is None:
+            if sim is None and key == "gm_db" and not simulated[name]["failed"]:
+                cells.append(f"{model:.4g} / no -180 deg crossing")
+            elif sim is None:
                 cells.append(f"{model:.4g} / failed")
             else:
                 cells.append(f"{model:.4g} / {sim:.4g} ({error(model, sim, how, unit)})")
