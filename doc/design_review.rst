@@ -10,8 +10,8 @@ design-equation models, P1 from a first probe of ngspice's pole-zero analysis, P
 from the stability study, S1 to S7 from building the search, U1 to U8 from two user specs
 run through the tool at the third review, V1 to V5 from the review's run of the stability study
 on 180 points off its grid, V6 from the off-grid run that followed, W1 to W4 from building
-the resume, the workers and the comparison of the search, and X1 to X4 from building the
-remaining benches.
+the resume, the workers and the comparison of the search, X1 to X4 from building the
+remaining benches, and Y1 to Y5 from finding the model's loop error at -40 C element by element.
 
 Severity is one of three grades:
 
@@ -646,11 +646,15 @@ named shows it).
        model's least damped pair sits at Re/abs(p) -0.023 where the linearised deck has +0.021
        (loop phase margin -2.7 deg), at each of the three Rz.
      - medium
-     - None yet: the tail node would raise the order of the polynomial. Measured on that
-       point's linearised deck: with the floating overlaps of M1 and M4 put to ground as the
-       model has them the pair stays at +0.017; with the tail node's capacitances removed it
-       moves to -0.022, the model's figure.
-     - the three stability:pz_agreement:off_grid rows at Cc 0.03 pF, CL 1 pF in signoff/pending
+     - None yet: the tail node would raise the order of the polynomial that "cutline-sizer:
+       architecture", section 6, sets. Measured on that point's linearised deck: with the
+       floating overlaps of M1 and M4 put to ground as the model has them the pair stays at
+       +0.017; with the tail node's capacitances removed it moves to -0.022, the model's figure.
+       The sizing model's nodal matrix, which holds the tail node, reads .pz's figure from the
+       same printed values at every such point (Y4), and the run at ff_m40 adds 2 disagreeing and
+       4 marginal points of the same kind.
+     - the stability:pz_agreement:off_grid rows in signoff/pending; the nodal column of
+       `make stability`
      - open
    * - W1
      - A search stopped and started again would not have repeated: the sampler started again from
@@ -737,3 +741,56 @@ named shows it).
      - tests/test_benchcheck_slew_settle.py; tests:slew_edges and model:two_stage:slew_swing in
        signoff/pending
      - open
+   * - Y1
+     - Every multi-finger device took the overlaps and drain junction of the tables' single
+       5 um finger per width. On the committed design the model's Cgsol and Cgdol were 1.19 to
+       1.40 times ngspice's and Cjd 1.57 to 1.82 times, which put its UGF 4 to 7 MHz under the
+       loop bench at -40 C.
+     - high
+     - `make tables` fits each of Cgsol, Cgdol, Cjd and Cjs as linear in W, finger width, ng and
+       1 for odd and even finger counts (build/tables/geometry.json), and the model scales the
+       table's values by the device's own geometry.
+     - tests/test_model_elements.py (the fit, a bent and a non-positive input, a missing and a
+       stale table, and the elements of the committed and hand designs against pz.sp);
+       `make elements`
+     - built
+   * - Y2
+     - The model stamped each transistor as three-terminal, so the input pair's charge to the
+       body (Cgb 17 % of Cgg) acted on the tail. Its gain margin read 2.5 to 3.1 dB and its
+       phase margin up to 4.4 deg over the loop bench on the committed design, with every
+       element taken from ngspice.
+     - high
+     - The stamp carries PSP's whole charge matrix, the body at AC ground or on the source, and
+       the tables hold Cgs, Cds, Cbg, Cbd, Cbs and Cjs. The folded cascode's phase margin, 4 to
+       6 deg low for the same reason, now lies within 1.3 deg.
+     - tests/test_model_elements.py (current conservation of the stamp, the loop within 5 %,
+       1.5 deg and 1 dB of the bench at ff_m40 and ss_m40); doc/model-fidelity.md
+     - built
+   * - Y3
+     - The intrinsic charges were interpolated between the tables in linear scale though each
+       grows about as L squared: the hand sizing's pair (L 4 um) read Cgs 5 % high, Cgb 43 %
+       low and phase margin 2.3 deg low at ss_m40.
+     - medium
+     - The charges are interpolated as fractions of Cgg, which goes in log; overlaps and
+       junctions go in log.
+     - tests/test_model_elements.py (the hand design at ss_m40)
+     - built
+   * - Y4
+     - A disagreement between the Routh verdict and .pz could not be told apart into wrong
+       values and a wrong structure of the Routh model.
+     - medium
+     - Each study point also gets the sizing model's nodal matrix on the printed values; its
+       least damped root lies within 3e-4 of .pz's at every marginal or disagreeing point of
+       the off-grid runs at ss_125 and ff_m40.
+     - tests/test_model_elements.py (the nodal matrix refuses a missing or dead value, and takes
+       the least damped of unequal poles in both orders); `make stability`
+     - built
+   * - Y5
+     - A pole search that gave up before its first pole left plot pz1 empty, `print all` printed
+       ngspice's constants, the run failed on "i = 0,1" and the point lost its Routh verdict.
+     - medium
+     - pz.sp and the linearised deck give pz1 a vector of their own before printing; an empty
+       list reads "no poles".
+     - tests/test_stability_study.py (both stored printouts, and a point whose transistor-level
+       search gave up)
+     - built

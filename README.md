@@ -27,7 +27,8 @@ The kit's PCell library writes fixed file names in the temporary folder, so two 
 one break each other, and the layout script stops when it is not given a folder of its own.
 
 `make tables JOBS=N` builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (360 ngspice
-decks, about 30 s on 8 cores) and the Pelgrom coefficients into build/tables/; doc/tables.md
+decks, about 40 s on 8 cores), the Pelgrom coefficients and the finger geometry of the overlaps
+and junctions into build/tables/; doc/tables.md
 says what is swept. VGS and VDS run to 1.4 V, so a 1.32 V corner lies inside, and a lookup
 outside the grid raises, naming the device. It runs only the decks of tables that are missing or stale, and CI builds
 all of them. `make table-plots` also writes their plots.
@@ -41,15 +42,22 @@ bias.spice and conditions.spice (never under designs/), and `--simulate FOLDER` 
 benches at every corner and prints the model beside ngspice at the spec's conditions. It exits
 1 when a run fails. The same
 command sizes the folded cascode from specs/folded_cascode.yaml. `make fidelity` does this for
-the committed design, three other sizings and the folded cascode; doc/model-fidelity.md holds
-the result.
+the committed design, three other sizings and the folded cascode, and fails after all of them
+when a run of any failed (the range deck fails on the PMOS-pair sizing, model:two_stage:pmos_range);
+doc/model-fidelity.md holds the result. `make elements` runs `cutline elements`: at tt_27, ss_m40
+and ff_m40 it puts every element of every device of the committed design (gm, gmb, gds, the
+charge matrix, overlaps, junctions, Cc and Rz) beside ngspice's operating point, the model's loop
+with each group of elements taken from ngspice beside the loop bench, and the model's
+closed-loop poles and zeros beside .pz of the linearised deck, into build/elements/elements.md.
 
-`make stability` runs the stability study (doc/stability.md) twice: the study's own grid, 96
-points of Cc x CL x Rz on the hand sizing (tests/cases/hand/two_stage.spice, not the committed
+`make stability` runs the stability study (doc/stability.md) three times: the study's own grid,
+96 points of Cc x CL x Rz on the hand sizing (tests/cases/hand/two_stage.spice, not the committed
 design) at tt_27, and the grid of tests/cases/stability/off_grid.grid, 90 points on the committed
-design (designs/two_stage/) at ss_125; 744 ngspice runs, about 30 s on 8 cores. For each point it
+design (designs/two_stage/) at ss_125 and again at ff_m40; 1104 ngspice runs, about 70 s on 8
+cores. For each point it
 sets the Routh verdict of the small-signal model, with its parameters read from ngspice's
-operating point, beside ngspice's .pz and a closed-loop step, and prints how many points agree.
+operating point, beside ngspice's .pz and a closed-loop step, and prints how many points agree,
+with the least damped root of the sizing model's nodal matrix on the same values beside them.
 The Routh verdict is the band of doc/stability.md: stable only when every root lies left of
 -0.01 |p|, unstable only when one lies right of +0.01 |p|, marginal between, and a marginal point
 is never counted as agreement. A run that fails leaves its point undecided with the reason. It

@@ -9,11 +9,23 @@ their error is known before the search leans on them.
 For a fixed sizing the model re-solves each device at every corner from that corner's table: the
 bias diode M8 sets VGS for the tail M5 and the sink M7, the tail current splits over the pair,
 the mirror diode M3 and the second stage M6 are solved at their currents, and every VDS follows
-from the node voltages at the input common mode. Each device then carries its own gm, gds,
-intrinsic charges (Cgg, Cgd, Cdd and the transcapacitance Cdg), overlaps and drain junction.
-These go into a quasi-static nodal matrix of the unity-gain buffer (nodes mir, n1, nz, out,
-tail and ibias, driven at inn), which gives the loop gain from 1 Hz to 10 GHz. DC gain, UGF (the
-last 0 dB crossing), phase margin and gain margin are read from it as the loop bench reads them.
+from the node voltages at the input common mode. Each device then carries its own gm, gmb, gds,
+the whole of PSP's intrinsic charge matrix (each -dQi/dVj of gate, drain and body, so the charge
+to the body is kept apart from the charge to the source), its overlaps and both junctions. These
+go into a quasi-static nodal matrix of the unity-gain buffer (nodes mir, n1, nz, out, tail and
+ibias, driven at inn), which gives the loop gain from 1 Hz to 10 GHz. DC gain, UGF (the last
+0 dB crossing), phase margin and gain margin are read from it as the loop bench reads them, and
+the same matrix with inn on out gives the closed-loop poles and zeros.
+
+The tables hold one 5 um finger, while a sized device has ng fingers of its own width. The
+overlaps and junctions do not scale with width alone: the kit's subcircuit shares a drain
+between two fingers and PSP adds an edge term per finger, so on a 19-finger M6 the overlaps come
+to 0.70 and the drain junction to 0.58 of the one-finger value per width. `make tables` fits
+each of Cgsol, Cgdol, Cjd and Cjs as a linear function of W, finger width, ng and 1, for odd and
+even finger counts apart, from one ngspice deck per device (build/tables/geometry.json; the fit
+holds to 4e-10 of each value), and the model scales the table's values by it. The intrinsic
+charges are interpolated between the tables as fractions of Cgg, which goes in log, because each
+grows about as L squared.
 
 Note that the transcapacitance matters here. The 4 um input pair has an fT of about 49 MHz,
 close to the 32 MHz UGF, and a matrix without Cdg read 89.6 deg of phase margin at tt_27 where the
@@ -54,7 +66,91 @@ M1 (high end) leaves saturation, read from the device paths over a DC sweep of t
 
 Each cell below reads model / ngspice (error). The error is the difference for dB, degrees and
 volts, and the ratio for the rest. The tables are the fidelity.md files that `make fidelity`
-wrote at commit d300f7e on this machine (8 cores, JOBS=4).
+wrote at commit 9ae3508 on this machine (8 cores, JOBS=2); the figures of commit 9ecaf2b,
+before the mend of the next section, come from the same command on that commit with 9ae3508's
+src/cutline/models/fidelity.py (which adds the gain margin) and are quoted where they differ.
+
+## The loop at -40 C, element by element
+
+Over the trials of the search's studies the loop bench read UGF 5 to 8 MHz over the model at
+-40 C and gain margin about 3 dB under it, with DC gain and supply current in agreement
+(doc/search.md). `cutline elements` (`make elements`) finds where. It runs pz.sp at a corner,
+which prints every device's gm, gmb, gds, charge matrix, overlaps and junctions at ngspice's
+operating point, and puts each beside the model's value for the same sizing. It then reads the
+model's loop with one group of elements at a time taken from ngspice, runs the loop bench, and
+puts the model's closed-loop poles and zeros beside .pz of the buffer linearised at that
+operating point (the stability study's deck). The Routh model's node sums are compared the same
+way. build/elements/elements.md holds the whole report.
+
+On the committed design at commit 9ecaf2b, model over ngspice:
+
+| element (range over tt_27, ss_m40, ff_m40) | XM1, XM2 (ng 2) | XM3, XM4 (ng 11) | XM6 (ng 19) | XM7 (ng 5) | XM5, XM8 (ng 1) |
+|---|---|---|---|---|---|
+| gm, gds, Cgg, Cdg | 0.99 to 1.03 | 0.99 to 1.04 | 0.99 to 1.02 | 1.00 to 1.10 | 0.99 to 1.09 |
+| Cgsol, Cgdol | 1.19 to 1.21 | 1.21 to 1.24 | 1.22 to 1.26 | 1.36 to 1.40 | 1.00 to 1.02 |
+| Cjd | 1.80 to 1.81 | 1.72 to 1.74 | 1.80 to 1.82 | 1.57 to 1.59 | 1.00 to 1.03 |
+
+Cc matched ngspice exactly and Rz within 1 %. Every
+multi-finger device carried the overlaps and junction of one 5 um finger per width, and the
+ratio does not depend on the corner. Taking every element from ngspice still left the model's
+gain margin 3 dB high, so the rest lay in how the elements were stamped. The model took each
+device as three-terminal: the gate's and drain's charge to the body was read as charge to the
+source. That holds wherever the source is on a rail, but the pair's source is the tail, which
+moves with out while the body stays on vss, and the pair's Cgb is 17 % of its Cgg.
+
+The mends, one after another, on the committed design: the model's UGF (MHz), phase margin
+(deg) and gain margin (dB), with the old stamp and one-finger capacitances run by a script kept
+out of the repository on today's table lookup.
+
+| corner (bench UGF, PM, GM) | before | + overlaps by finger | + junctions by finger | + charge to the body (today's model) |
+|---|---|---|---|---|
+| tt_27 (35.28 MHz, 75.19 deg, 14.78 dB) | 32.66, 74.93, 18.23 | 34.19, 76.27, 17.90 | 34.44, 76.89, 17.89 | 35.06, 75.81, 14.85 |
+| ss_m40 (57.47, 63.42, 11.63) | 50.99, 67.75, 14.88 | 54.71, 67.32, 14.42 | 55.37, 67.82, 14.42 | 57.03, 64.67, 11.69 |
+| ff_m40 (48.88, 65.95, 13.47) | 44.84, 66.82, 16.61 | 47.34, 67.79, 16.23 | 47.72, 68.33, 16.23 | 48.66, 66.78, 13.54 |
+| ff_wcs_m40 (60.31, 59.07, 11.36) | 54.06, 63.56, 14.39 | 58.10, 62.82, 13.92 | 58.71, 63.21, 13.93 | 60.24, 60.12, 11.43 |
+
+So the overlaps carried about 60 % of the UGF error and the junctions 10 %, and the charge to
+the body about a quarter, with the whole of the gain margin error (3 dB) and most of the phase
+margin error (3 to 4 deg at ss_m40 and ff_wcs_m40). The error grew at -40 C because there the
+Rz zero sits near the crossover and the loop gain stays close to 0 dB past it (doc/two_stage-hand.md),
+so a fixed error in the high-frequency gain moves the crossing furthest. A last piece came from
+the hand sizing, whose pair (L 4 um) lies between the 3 and 5 um tables: interpolated in linear
+scale, its Cgs read 5 % high and Cgb 43 % low, and phase margin 2.3 deg low at ss_m40. Taken as
+fractions of Cgg, both are within 1 %.
+
+At ff_m40 each of the model's closed-loop poles and zeros, in rad/s, lies within 1.5 % in
+magnitude of its counterpart in .pz of the linearised deck (`make elements` at commit 62f8de0):
+
+| source | poles | zeros |
+|---|---|---|
+| model | -8.76e7, -1.73e8, -4.33e8, -1.99e8 +- 5.14e8j, -1.86e9 | -8.74e7, -2.30e8, -6.87e8, -1.75e9, 1.12e9 +- 1.95e9j |
+| .pz, linearised deck | -8.85e7, -1.73e8, -4.33e8, -1.95e8 +- 5.09e8j, -1.87e9 | -8.83e7, -2.29e8, -6.86e8, -1.76e9, 1.10e9 +- 1.94e9j |
+
+Over the five sizings of `make fidelity` at the seven corners, model minus ngspice, at commit
+9ecaf2b and now:
+
+| sizing | UGF error (%) | phase margin error (deg) | gain margin error (dB) |
+|---|---|---|---|
+| committed design | -11.4 to -4.7, now -0.8 to -0.0 | -1.32 to +4.14, now +0.32 to +1.25 | +3.03 to +3.60, now +0.02 to +0.07 |
+| hand sizing | -6.0 to -2.1, now +0.4 to +1.4 | -1.15 to +0.24, now -0.13 to +0.18 | +0.40 to +0.61, now -0.02 to +0.01 |
+| two_stage_small | -2.4 to -1.8, now +0.2 to +1.0 | -1.05 to -0.76, now +0.06 to +0.12 | +0.85 to +1.14, now +0.02 to +0.04 |
+| PMOS pair | -6.5 to -2.8, now -3.8 to -0.1 | -1.35 to -0.29, now +0.05 to +1.13 | +0.01 to +0.24, now +0.06 to +0.34 |
+| folded cascode | -3.3 to -0.1, now -2.5 to +0.5 | -6.23 to -4.07, now -1.30 to +0.49 | +1.81 to +2.48, now -0.06 to +1.09 |
+
+The learned offsets of the search (bench minus model, doc/search.md) measure the same thing over
+many sizings. Two studies of the default spec, seed 1 and 2000 trials each, begun at the
+committed design, one on the code of commit 9ecaf2b and one on that of commit 62f8de0, ended
+with these offsets at -40 C, each the mean of bench minus model over every simulated trial at
+every corner at -40 C the benches ran (1873 figures before, 1953 after), then the range of the
+corners' own means and of single figures:
+
+| figure | before (two_stage-t2000-e01920c28dfb) | after (two_stage-t2000-4ed48dca0692) |
+|---|---|---|
+| UGF (MHz) | +4.91 (corners +3.61 to +6.02, single +2.31 to +9.10) | +0.01 (corners -0.07 to +0.13, single -0.83 to +1.40) |
+| phase margin (deg) | -1.06 (corners -2.39 to +0.22, single -6.30 to +1.25) | -0.48 (corners -0.52 to -0.43, single -1.87 to +0.04) |
+| gain margin (dB) | -3.34 (corners -3.54 to -3.19, single -4.42 to -1.98) | -0.04 (corners -0.05 to -0.02, single -0.21 to +0.08) |
+
+The offsets stay in the search as a safety net.
 
 ## two_stage, hand sizes
 
@@ -64,21 +160,23 @@ as tests/cases/hand/two_stage.spice, read with `--netlist`.
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|
 | DC gain (dB) | 62.84 / 62.87 (-0.03) | 63.65 / 63.65 (-0.00) | 61.64 / 61.66 (-0.02) | 63.63 / 63.63 (-0.01) | 61.61 / 61.67 (-0.06) | 63.68 / 63.68 (-0.01) | 61.38 / 61.5 (-0.12) |
-| UGF (MHz) | 31.71 / 32.74 (-3.1 %) | 43.8 / 45.97 (-4.7 %) | 22.36 / 22.84 (-2.1 %) | 44.19 / 47 (-6.0 %) | 20.62 / 21.16 (-2.6 %) | 44.66 / 46.52 (-4.0 %) | 24.25 / 24.81 (-2.2 %) |
-| phase margin (deg) | 68.26 / 69.24 (-0.98) | 65.38 / 65.65 (-0.26) | 68.28 / 69.38 (-1.10) | 70.15 / 69.91 (+0.24) | 74.44 / 75.58 (-1.15) | 58.98 / 59.39 (-0.41) | 61.58 / 62.49 (-0.91) |
+| UGF (MHz) | 33.07 / 32.74 (+1.0 %) | 46.57 / 45.97 (+1.3 %) | 23.07 / 22.84 (+1.0 %) | 47.66 / 47 (+1.4 %) | 21.24 / 21.16 (+0.4 %) | 47.1 / 46.52 (+1.3 %) | 25.05 / 24.81 (+1.0 %) |
+| phase margin (deg) | 69.38 / 69.24 (+0.14) | 65.63 / 65.65 (-0.02) | 69.5 / 69.38 (+0.13) | 69.78 / 69.91 (-0.13) | 75.77 / 75.58 (+0.18) | 59.46 / 59.39 (+0.06) | 62.64 / 62.49 (+0.15) |
+| gain margin (dB) | 8.085 / 8.101 (-0.02) | 6.593 / 6.613 (-0.02) | 9.631 / 9.652 (-0.02) | 6.086 / 6.102 (-0.02) | 9.373 / 9.363 (+0.01) | 7.021 / 7.038 (-0.02) | 9.754 / 9.761 (-0.01) |
 | supply current (uA) | 136.1 / 134.9 (+0.9 %) | 136.2 / 135.1 (+0.8 %) | 136 / 134.7 (+1.0 %) | 134.5 / 133.5 (+0.8 %) | 134.6 / 133.5 (+0.8 %) | 137.8 / 136.7 (+0.8 %) | 137.3 / 135.9 (+1.0 %) |
-| offset, mean + 3 sigma (mV) | 4.143 / 3.736 (+10.9 %) | 3.634 / 3.197 (+13.7 %) | 5.064 / 4.711 (+7.5 %) | 3.64 / 3.206 (+13.5 %) | 4.999 / 4.678 (+6.9 %) | 3.638 / 3.211 (+13.3 %) | 5.161 / 4.759 (+8.5 %) |
+| offset, mean + 3 sigma (mV) | 4.143 / 3.736 (+10.9 %) | 3.634 / 3.197 (+13.7 %) | 5.064 / 4.711 (+7.5 %) | 3.64 / 3.206 (+13.5 %) | 4.999 / 4.678 (+6.9 %) | 3.638 / 3.192 (+14.0 %) | 5.161 / 4.759 (+8.5 %) |
 | input range, low end (V) | 0.5157 / 0.5 (+0.016) | 0.5018 / 0.484 (+0.018) | 0.538 / 0.524 (+0.014) | 0.5356 / 0.524 (+0.012) | 0.572 / 0.564 (+0.008) | 0.4689 / 0.448 (+0.021) | 0.5044 / 0.484 (+0.020) |
 | input range, high end (V) | 0.8845 / 0.912 (-0.028) | 0.9204 / 0.95 (-0.030) | 0.8434 / 0.868 (-0.025) | 0.9086 / 0.938 (-0.029) | 0.8288 / 0.852 (-0.023) | 0.936 / 0.966 (-0.030) | 0.8622 / 0.888 (-0.026) |
 | input noise at 1 kHz (nV/rtHz) | 285.9 / 286.1 (-0.1 %) | 231.8 / 232.1 (-0.1 %) | 372.4 / 372.4 (-0.0 %) | 241.7 / 242 (-0.1 %) | 384.8 / 385 (-0.1 %) | 222.2 / 222.5 (-0.1 %) | 359.4 / 359.4 (+0.0 %) |
 | input noise at 1 MHz (nV/rtHz) | 22.22 / 22.3 (-0.4 %) | 17.38 / 17.45 (-0.4 %) | 30.25 / 30.37 (-0.4 %) | 17.78 / 17.85 (-0.4 %) | 30.79 / 30.86 (-0.2 %) | 16.98 / 17.05 (-0.4 %) | 29.75 / 29.87 (-0.4 %) |
 
-One offset sample at ff_m40 (seed 29) stopped on "singular matrix: check node xdut.nz", which
-the run reader fails, so that corner's offset is over 39 samples (design review, M2).
+Every offset sample ran. At commit 9ecaf2b one sample at ff_m40 (seed 29) stopped on "singular
+matrix: check node xdut.nz", which the run reader fails (design review, M2); it did not recur on
+this run, and its cause was not looked into.
 
-DC gain, supply current and noise agree within 0.12 dB, 1 % and 0.4 %. The UGF reads 2 to 6 %
-low, most at the cold corners, where Rz's zero sits near the UGF and the loop gain stays near
-0 dB past it (doc/two_stage-hand.md). Phase margin is within 1.2 deg, mostly on the low side. The
+DC gain, supply current and noise agree within 0.12 dB, 1 % and 0.4 %. The UGF reads 0.4 to
+1.4 % high and phase margin is within 0.2 deg (at commit 9ecaf2b: UGF 2 to 6 % low, most at the
+cold corners, and phase margin within 1.2 deg). The
 offset runs 7 to 14 % high: the model adds the beta terms of the pair and the mirror to the
 threshold terms, and 40 samples estimate sigma only to about 11 %. The input range is 8 to 21 mV
 narrow at the low end and 23 to 30 mV narrow at the high end, because the model reads VGS and
@@ -89,17 +187,40 @@ has 28 mV over VDSsat at vcm, under the 50 mV the model holds, and at the 0.5 V 
 step the tail's VDS is under VDSsat + 50 mV at every corner. No spec row fails on either; both are
 listed in signoff/pending (design:tail_headroom).
 
+## two_stage, the committed design
+
+designs/two_stage/ (study two_stage-t2000-16311e8e54e1, trial 1627), read with `--netlist`.
+
+| figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | 63.87 / 63.97 (-0.09) | 64.91 / 64.98 (-0.07) | 62.45 / 62.59 (-0.15) | 64.81 / 64.87 (-0.06) | 62.31 / 62.45 (-0.14) | 65.08 / 65.14 (-0.06) | 62.48 / 62.66 (-0.19) |
+| UGF (MHz) | 35.06 / 35.28 (-0.6 %) | 52.05 / 52.43 (-0.7 %) | 23.06 / 23.13 (-0.3 %) | 57.03 / 57.47 (-0.8 %) | 22.64 / 22.79 (-0.6 %) | 48.66 / 48.88 (-0.4 %) | 23.89 / 23.9 (-0.0 %) |
+| phase margin (deg) | 75.81 / 75.19 (+0.63) | 67.69 / 66.65 (+1.05) | 77.16 / 76.81 (+0.35) | 64.67 / 63.42 (+1.25) | 82.73 / 82.41 (+0.32) | 66.78 / 65.95 (+0.83) | 70.86 / 70.47 (+0.39) |
+| gain margin (dB) | 14.85 / 14.78 (+0.07) | 12.61 / 12.54 (+0.07) | 17.26 / 17.23 (+0.03) | 11.69 / 11.63 (+0.06) | 16.39 / 16.38 (+0.02) | 13.54 / 13.47 (+0.07) | 18.1 / 18.06 (+0.04) |
+| supply current (uA) | 97.31 / 96.74 (+0.6 %) | 97.4 / 96.91 (+0.5 %) | 97.3 / 96.6 (+0.7 %) | 96.43 / 95.94 (+0.5 %) | 96.51 / 95.86 (+0.7 %) | 98.46 / 97.9 (+0.6 %) | 98.14 / 97.35 (+0.8 %) |
+| offset, mean + 3 sigma (mV) | 4.301 / 3.941 (+9.1 %) | 4.18 / 3.792 (+10.2 %) | 4.491 / 4.189 (+7.2 %) | 4.213 / 3.821 (+10.3 %) | 4.587 / 4.275 (+7.3 %) | 4.151 / 3.764 (+10.3 %) | 4.42 / 4.132 (+7.0 %) |
+| input range, low end (V) | 0.4868 / 0.458 (+0.029) | 0.4818 / 0.454 (+0.028) | 0.4946 / 0.464 (+0.031) | 0.5194 / 0.494 (+0.025) | 0.5329 / 0.508 (+0.025) | 0.4457 / 0.414 (+0.032) | 0.4578 / 0.422 (+0.036) |
+| input range, high end (V) | 0.989 / 1.026 (-0.037) | 1.013 / 1.052 (-0.039) | 0.9661 / 1.004 (-0.038) | 1.004 / 1.042 (-0.038) | 0.9557 / 0.992 (-0.036) | 1.025 / 1.066 (-0.041) | 0.9804 / 1.02 (-0.040) |
+| input noise at 1 kHz (nV/rtHz) | 188.4 / 188.4 (+0.0 %) | 158.5 / 158.5 (+0.0 %) | 231.6 / 231.6 (+0.0 %) | 165.2 / 165.1 (+0.0 %) | 240.7 / 240.6 (+0.0 %) | 151.7 / 151.6 (+0.0 %) | 222.2 / 222.2 (-0.0 %) |
+| input noise at 1 MHz (nV/rtHz) | 23.77 / 23.69 (+0.3 %) | 18.66 / 18.58 (+0.4 %) | 32.05 / 31.98 (+0.2 %) | 19.01 / 18.93 (+0.5 %) | 32.52 / 32.43 (+0.3 %) | 18.27 / 18.21 (+0.4 %) | 31.54 / 31.49 (+0.2 %) |
+
+UGF is within 0.8 %, phase margin 0.3 to 1.3 deg high, most at -40 C, and gain margin within
+0.07 dB. At commit 9ecaf2b the same runs read UGF 4.7 to 11.4 % low, phase margin from 1.3 deg
+low (ss_125) to 4.1 deg high (ss_m40) and gain margin 3.0 to 3.6 dB high. The offset runs 7 to 10 % high for the reason given below for the hand sizing.
+
 ## two_stage, a model-sized design
 
 tests/cases/vars/two_stage_small.yaml (pair L 2 um, M6 0.4 um, Cc 0.5 pF), sized by the model at
 tt_27 and written to build/fidelity/two_stage_small/. It misses the 60 dB gain row at every
-corner, in both columns.
+corner, in both columns. UGF is within 1 % and phase margin within 0.12 deg (at commit 9ecaf2b:
+UGF 1.8 to 2.4 % low, phase margin 0.8 to 1.1 deg low).
 
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|
 | DC gain (dB) | 58.25 / 58.38 (-0.13) | 59.13 / 59.29 (-0.16) | 57.04 / 57.15 (-0.12) | 59.09 / 59.26 (-0.17) | 56.94 / 57.04 (-0.10) | 59.22 / 59.38 (-0.16) | 57.16 / 57.25 (-0.09) |
-| UGF (MHz) | 42.83 / 43.73 (-2.1 %) | 55.51 / 56.83 (-2.3 %) | 31.54 / 32.12 (-1.8 %) | 53.88 / 55.19 (-2.4 %) | 29.15 / 29.7 (-1.8 %) | 58.17 / 59.48 (-2.2 %) | 34.28 / 34.92 (-1.8 %) |
-| phase margin (deg) | 68.83 / 69.79 (-0.96) | 68.67 / 69.61 (-0.94) | 68.33 / 69.22 (-0.89) | 74.62 / 75.66 (-1.05) | 73.79 / 74.75 (-0.96) | 62.05 / 62.89 (-0.83) | 62.46 / 63.23 (-0.76) |
+| UGF (MHz) | 43.97 / 43.73 (+0.5 %) | 57.3 / 56.83 (+0.8 %) | 32.24 / 32.12 (+0.4 %) | 55.72 / 55.19 (+1.0 %) | 29.77 / 29.7 (+0.2 %) | 59.98 / 59.48 (+0.8 %) | 35.08 / 34.92 (+0.5 %) |
+| phase margin (deg) | 69.89 / 69.79 (+0.10) | 69.73 / 69.61 (+0.12) | 69.28 / 69.22 (+0.06) | 75.72 / 75.66 (+0.06) | 74.83 / 74.75 (+0.08) | 63.01 / 62.89 (+0.12) | 63.31 / 63.23 (+0.08) |
+| gain margin (dB) | 16.17 / 16.14 (+0.03) | 14.5 / 14.47 (+0.03) | 17.89 / 17.87 (+0.02) | 14.05 / 14.04 (+0.02) | 17.75 / 17.74 (+0.02) | 14.79 / 14.75 (+0.04) | 17.77 / 17.75 (+0.02) |
 | supply current (uA) | 133.8 / 133.4 (+0.3 %) | 134 / 133.4 (+0.4 %) | 133.7 / 133.3 (+0.3 %) | 132.1 / 131.5 (+0.4 %) | 132.2 / 131.8 (+0.3 %) | 135.9 / 135.3 (+0.4 %) | 135.3 / 134.8 (+0.3 %) |
 | offset, mean + 3 sigma (mV) | 4.975 / 4.415 (+12.7 %) | 4.871 / 4.293 (+13.5 %) | 5.11 / 4.599 (+11.1 %) | 4.924 / 4.355 (+13.1 %) | 5.229 / 4.708 (+11.1 %) | 4.813 / 4.229 (+13.8 %) | 5.023 / 4.502 (+11.6 %) |
 | input range, low end (V) | 0.5244 / 0.522 (+0.002) | 0.5125 / 0.508 (+0.004) | 0.5441 / 0.544 (+0.000) | 0.5494 / 0.552 (-0.003) | 0.5816 / 0.588 (-0.006) | 0.4766 / 0.466 (+0.011) | 0.5077 / 0.5 (+0.008) |
@@ -117,8 +238,9 @@ pair's devices, so it fails on this netlist and the input range has no simulated
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|
 | DC gain (dB) | 63.22 / 63.3 (-0.08) | 64.37 / 64.39 (-0.01) | 60.54 / 61.29 (-0.75) | 64.68 / 64.71 (-0.03) | 61.5 / 61.92 (-0.42) | 64.07 / 64.12 (-0.04) | 57.79 / 59.57 (-1.78) |
-| UGF (MHz) | 31.04 / 32.41 (-4.2 %) | 41.64 / 44.54 (-6.5 %) | 22.68 / 23.33 (-2.8 %) | 39.62 / 41.98 (-5.6 %) | 21.28 / 21.93 (-3.0 %) | 43.37 / 44.61 (-2.8 %) | 23.56 / 24.42 (-3.5 %) |
-| phase margin (deg) | 58.58 / 59.59 (-1.02) | 57.3 / 57.59 (-0.29) | 55.75 / 57.1 (-1.35) | 62.35 / 62.68 (-0.32) | 61.87 / 63.17 (-1.29) | 51.21 / 52.4 (-1.18) | 49.14 / 50.37 (-1.23) |
+| UGF (MHz) | 31.77 / 32.41 (-2.0 %) | 42.86 / 44.54 (-3.8 %) | 23.15 / 23.33 (-0.8 %) | 40.86 / 41.98 (-2.7 %) | 21.72 / 21.93 (-1.0 %) | 44.58 / 44.61 (-0.1 %) | 24.07 / 24.42 (-1.4 %) |
+| phase margin (deg) | 60.07 / 59.59 (+0.48) | 58.72 / 57.59 (+1.13) | 57.15 / 57.1 (+0.05) | 63.75 / 62.68 (+1.07) | 63.37 / 63.17 (+0.20) | 52.54 / 52.4 (+0.14) | 50.52 / 50.37 (+0.15) |
+| gain margin (dB) | 9.748 / 9.556 (+0.19) | 7.309 / 7.049 (+0.26) | 12.92 / 12.71 (+0.21) | 7.385 / 7.221 (+0.16) | 12.9 / 12.74 (+0.15) | 7.471 / 7.407 (+0.06) | 13.15 / 12.8 (+0.34) |
 | supply current (uA) | 129 / 129.4 (-0.3 %) | 128.5 / 129.1 (-0.5 %) | 129.9 / 130 (-0.1 %) | 127.1 / 127.4 (-0.3 %) | 128.9 / 129.1 (-0.2 %) | 130 / 130 (+0.0 %) | 130.6 / 130.5 (+0.0 %) |
 | offset, mean + 3 sigma (mV) | 2.431 / 2.403 (+1.2 %) | 2.361 / 2.711 (-12.9 %) | 2.851 / 2.633 (+8.3 %) | 2.582 / 2.963 (-12.9 %) | 2.481 / 2.33 (+6.5 %) | 2.535 / 2.527 (+0.3 %) | 3.485 / 2.958 (+17.8 %) |
 | input range, low end (V) | 0.08844 / failed | 0.04796 / failed | 0.1662 / failed | 0.03548 / failed | 0.1534 / failed | 0.0638 / failed | 0.181 / failed |
@@ -126,8 +248,9 @@ pair's devices, so it fails on this netlist and the input range has no simulated
 | input noise at 1 kHz (nV/rtHz) | 138.9 / 139.2 (-0.2 %) | 122.2 / 122.6 (-0.4 %) | 159.2 / 159.4 (-0.2 %) | 125.9 / 126.2 (-0.2 %) | 164.8 / 165 (-0.1 %) | 118.3 / 118.6 (-0.3 %) | 153.5 / 153.7 (-0.1 %) |
 | input noise at 1 MHz (nV/rtHz) | 20.4 / 20.26 (+0.7 %) | 16.81 / 16.64 (+1.0 %) | 25.5 / 25.44 (+0.2 %) | 17.19 / 17.07 (+0.7 %) | 25.99 / 25.89 (+0.4 %) | 16.41 / 16.42 (-0.1 %) | 25.13 / 25.13 (+0.0 %) |
 
-The model's tail headroom is broken at vcm at six of the seven corners, as the architecture
-expects of a PMOS pair at 0.6 V. The gain at ff_125 comes out 1.8 dB low; the cause has not been
+UGF is within 3.8 % and phase margin within 1.13 deg (at commit 9ecaf2b: UGF 2.8 to 6.5 % low,
+phase margin 0.3 to 1.4 deg low). The model's tail headroom is broken at vcm at six of the seven
+corners, as the architecture expects of a PMOS pair at 0.6 V. The gain at ff_125 comes out 1.8 dB low; the cause has not been
 looked into.
 
 ## folded_cascode
@@ -141,8 +264,9 @@ binding row at every corner (worst DC gain 61.58 dB at ff_125, UGF 32.09 MHz, ph
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|
 | DC gain (dB) | 63.76 / 64.81 (-1.05) | 64.83 / 66.74 (-1.91) | 61.09 / 61.93 (-0.84) | 65 / 67.1 (-2.10) | 61.17 / 62.17 (-1.01) | 64.67 / 66.28 (-1.62) | 60.99 / 61.58 (-0.59) |
-| UGF (MHz) | 43 / 43.94 (-2.1 %) | 53.2 / 54.91 (-3.1 %) | 32.83 / 32.85 (-0.1 %) | 51.69 / 53.39 (-3.2 %) | 32.06 / 32.09 (-0.1 %) | 54.88 / 56.73 (-3.3 %) | 33.19 / 33.59 (-1.2 %) |
-| phase margin (deg) | 60.47 / 65.21 (-4.75) | 59.16 / 63.47 (-4.31) | 62.41 / 66.87 (-4.46) | 59.48 / 63.55 (-4.07) | 62.65 / 66.96 (-4.31) | 58.75 / 63.23 (-4.48) | 59.87 / 66.1 (-6.23) |
+| UGF (MHz) | 43.33 / 43.94 (-1.4 %) | 53.67 / 54.91 (-2.3 %) | 33.02 / 32.85 (+0.5 %) | 52.06 / 53.39 (-2.5 %) | 32.18 / 32.09 (+0.3 %) | 55.48 / 56.73 (-2.2 %) | 33.58 / 33.59 (-0.0 %) |
+| phase margin (deg) | 65.24 / 65.21 (+0.03) | 63.85 / 63.47 (+0.38) | 66.94 / 66.87 (+0.07) | 64.04 / 63.55 (+0.49) | 67.02 / 66.96 (+0.05) | 63.64 / 63.23 (+0.42) | 64.8 / 66.1 (-1.30) |
+| gain margin (dB) | 13.1 / 13.16 (-0.06) | 12.45 / 12.41 (+0.04) | 14.2 / 14.18 (+0.02) | 12.76 / 12.74 (+0.02) | 14.4 / 14.37 (+0.03) | 12.15 / 12.09 (+0.06) | 15.55 / 14.46 (+1.09) |
 | supply current (uA) | 123 / 123.4 (-0.4 %) | 121.4 / 121.8 (-0.3 %) | 126.2 / 125.5 (+0.5 %) | 117 / 117.6 (-0.5 %) | 122.8 / 122.3 (+0.4 %) | 125.6 / 126.1 (-0.4 %) | 130 / 128.9 (+0.9 %) |
 | offset, mean + 3 sigma (mV) | 3.825 / 4.437 (-13.8 %) | 3.675 / 4.23 (-13.1 %) | 3.917 / 4.588 (-14.6 %) | 3.639 / 4.224 (-13.9 %) | 3.879 / 4.64 (-16.4 %) | 3.703 / 4.193 (-11.7 %) | 3.955 / 4.511 (-12.3 %) |
 | input range, low end (V) | 0.4149 / 0.382 (+0.033) | 0.425 / 0.396 (+0.029) | 0.3989 / 0.358 (+0.041) | 0.4627 / 0.438 (+0.025) | 0.4363 / 0.402 (+0.034) | 0.3887 / 0.354 (+0.035) | 0.3633 / 0.318 (+0.045) |
@@ -150,8 +274,10 @@ binding row at every corner (worst DC gain 61.58 dB at ff_125, UGF 32.09 MHz, ph
 | input noise at 1 kHz (nV/rtHz) | 169.3 / 178.9 (-5.4 %) | 138.6 / 144.7 (-4.2 %) | 210 / 223.6 (-6.1 %) | 143.3 / 149.8 (-4.3 %) | 216.9 / 231.5 (-6.3 %) | 133.7 / 138.5 (-3.5 %) | 202.9 / 215.1 (-5.6 %) |
 | input noise at 1 MHz (nV/rtHz) | 10.56 / 10.7 (-1.3 %) | 8.303 / 8.375 (-0.9 %) | 13.97 / 14.23 (-1.9 %) | 8.485 / 8.558 (-0.9 %) | 14.21 / 14.49 (-1.9 %) | 8.111 / 8.157 (-0.6 %) | 13.69 / 13.95 (-1.8 %) |
 
-The model is pessimistic by 0.6 to 2.1 dB on gain and 4 to 6 deg on phase margin, and its offset
-runs 12 to 16 % low. Its input range at the high end is up to 0.11 V wide at the cold corners,
+The model is pessimistic by 0.6 to 2.1 dB on gain, its phase margin is within 0.5 deg but for
+1.3 deg low at ff_125, and its offset runs 12 to 16 % low. At commit 9ecaf2b the phase margin was
+4 to 6 deg low: the cascodes' sources move while their bodies sit on the rails, and the model
+read their charge to the body as charge to the source, as it did for the two_stage pair. Its input range at the high end is up to 0.11 V wide at the cold corners,
 because its formula does not see the output leaving the cascodes' range.
 
 The model reports three violations, XM8 (the output-side NMOS cascode) out of saturation at the
@@ -187,6 +313,10 @@ cascode is not laid out, so its box estimate (2352 um2) reuses this factor unche
 ## What the comparison does not cover
 
 Slew rate and output swing are predicted but not simulated, because the slew and swing benches
-do not exist yet (model:two_stage:slew_swing). The test that gates CI holds DC gain, UGF and
+do not exist yet (model:two_stage:slew_swing). The tests that gate CI hold DC gain, UGF and
 supply current at tt_27 within 30 % of ngspice, for each model (tests/test_model_two_stage.py
-and tests/test_model_folded_cascode.py); the errors above are listed as measured, not gated.
+and tests/test_model_folded_cascode.py), and the two_stage loop within 5 % of UGF, 1.5 deg of
+phase margin and 1 dB of gain margin of the loop bench on the committed design at ff_m40 and the
+hand sizing at ss_m40, with every device's gm, overlaps and junctions and the signal devices'
+Cgg, Cgs and Cgb within 5 % of ngspice's (tests/test_model_elements.py); the other errors above are listed as measured, not
+gated.

@@ -297,12 +297,21 @@ model:
 | gain margin | -2.9 to -3.4 dB at every corner | -3.97 to -2.07 dB |
 | supply current | -0.35 to +0.16 uA | -1.09 to +0.61 uA |
 
-The model reads the loop's crossover low, most at -40 C, so it places the crossover too far from
-the second pole and reads phase and gain margin high. DC gain and current agree, so the error is
-in the model's high-frequency part; its cause is not found (model:two_stage:loop_cold in
-signoff/pending).
+The model read the loop's crossover low, most at -40 C, so it placed the crossover too far from
+the second pole and read phase and gain margin high. DC gain and current agreed, so the error
+was in the model's high-frequency part. Found element by element (doc/model-fidelity.md, "The
+loop at -40 C, element by element"), it lay in the overlaps and drain junctions of every
+multi-finger device, which the model took from the tables' single 5 um finger (1.2 to 1.4 and
+1.6 to 1.8 times ngspice's), and in the input pair's charge to the body, which the model read as
+charge to its source although the tail moves and the body does not. With both mended the
+committed design reads UGF within 0.8 % and phase margin within 1.3 deg of the loop bench at the
+seven corners, and the learned offsets at -40 C of a 2000-trial study fell from +4.9 MHz,
+-1.1 deg and -3.3 dB to +0.01 MHz, -0.48 deg and -0.04 dB
+(studies two_stage-t2000-e01920c28dfb and two_stage-t2000-4ed48dca0692, seed 1, begun at the
+committed design).
 
-The error is not the same for every block: on specs/amp_lp.yaml (0.5 pF, a few uA) the first 23
+The paragraphs below tell how the search has lived with the error so far. The error was not the
+same for every block: on specs/amp_lp.yaml (0.5 pF, a few uA) the first 23
 simulated trials had the loop bench within 0.1 MHz of the model's UGF and 0.4 to 1.6 deg over its
 phase margin, with gain margin 1.6 to 2.7 dB under it. So the search learns the offsets as it
 goes. Every simulated trial stores the model's own UGF, phase margin, gain margin and DC gain at

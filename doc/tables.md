@@ -3,7 +3,8 @@
 The sizing tool reads the kit's transistors through tables that it builds itself with ngspice.
 `make tables` (or `cutline tables --jobs N`) sweeps sg13_lv_nmos and sg13_lv_pmos and writes one
 table per device, process and temperature into build/tables/, plus the Pelgrom coefficients in
-build/tables/mismatch.json. Nothing of it is committed, because the tables are rebuilt from the
+build/tables/mismatch.json and the finger geometry of the overlaps and junctions in
+build/tables/geometry.json (doc/model-fidelity.md). Nothing of it is committed, because the tables are rebuilt from the
 kit on every machine.
 
 ## What is swept
@@ -22,8 +23,9 @@ kit on every machine.
 For the PMOS every voltage is applied with the opposite sign, and the tables and the lookup
 speak of magnitudes (VSG, VSD, VBS). One deck covers one (device, process, temperature, L): four
 nested DC sweeps, VGS inside VDS, one per VSB. That is 7,896 points a deck and 360 decks in all.
-At every point the deck saves the PSP operating-point values ids, gm, gds, gmb, cgg, cgs, cgd,
-cdd, cdg (the transcapacitance), cgsol and cgdol (the overlaps), cjd (the drain junction of the
+At every point the deck saves the PSP operating-point values ids, gm, gds, gmb, the charge
+matrix cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd and cbs (each -dQi/dVj, the rest follows from rows
+and columns summing to zero), cgsol and cgdol (the overlaps), cjd and cjs (the junctions of the
 one finger), vth, vdss, sid and sfl of the device instance. The table file
 (build/tables/DEVICE_PROCESS_TEMP.npz, for example sg13_lv_nmos_ss_m40.npz) holds them as arrays
 over (L, VSB, VDS, VGS) with a JSON header that names the ngspice version, the kit's CHANGELOG
@@ -62,13 +64,15 @@ where one run alone took 0.3 s. Every .spiceinit copy the project makes now ends
 `cutline.tables.lookup.Tables` loads a table once and answers `at(device, process, temp_c, l_um,
 vds, vsb, gm_id=...)` or `at(..., id_w=...)`. At each grid node around the requested L, VDS and
 VSB it inverts the VGS sweep on gm/ID (or on ID/W), then interpolates the nodes linearly in
-log L, VDS and VSB. Positive quantities are interpolated in log scale.
+log L, VDS and VSB. Positive quantities are interpolated in log scale, and the intrinsic
+charges as fractions of Cgg (each grows about as L squared, and in linear scale the hand
+sizing's 4 um pair, between the 3 and 5 um tables, read its Cgb 43 % low).
 
 | returned | unit |
 |---|---|
 | id_w | A/m (the same number as uA/um) |
 | gm_gds, gmb_gm | |
-| cgg_id, cgd_id, cdd_id, cdg_id, cgsol_id, cgdol_id, cjd_id | F/A |
+| cgg_id, cgs_id, cgd_id, cdd_id, cdg_id, cds_id, cbg_id, cbd_id, cbs_id, cgsol_id, cgdol_id, cjd_id, cjs_id | F/A |
 | ft_hz | Hz, gm / (2 pi Cgg) |
 | vgs, vdsat, vth | V |
 | sid_id, sfl_id | A^2/Hz per A of drain current, thermal and flicker at 1 Hz |
