@@ -228,34 +228,44 @@ TERMINALS = {
 }
 
 
+def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn"):
+    """The nodal matrix and drive of the buffer at w (a number or an array, then y is
+    (node, node, frequency)); inn names the node that M1's gate sits on."""
+    index = {name: k for k, name in enumerate(NODES_AC)}
+    size = len(NODES_AC)
+    extra = np.shape(w)
+    y = np.zeros((size, size, *extra), dtype=complex)
+    rhs = np.zeros((size, *extra), dtype=complex)
+    for name, terminals in TERMINALS.items():
+        tied = s.pair == "pmos" and name in ("XM1", "XM2")
+        terminals = tuple(inn if t == "inn" else t for t in terminals)
+        stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
+    a, b, o = index["n1"], index["nz"], index["out"]
+    if rz > 0:
+        pairs = ((a, b, 1 / rz + 0 * w), (b, o, w * cc))
+    else:
+        # Rz shorted: nz is held at 0 and Cc joins n1 and out
+        y[b, b] = 1.0
+        pairs = ((a, o, w * cc),)
+    for x, z, value in pairs:
+        y[x, x] += value
+        y[z, z] += value
+        y[x, z] -= value
+        y[z, x] -= value
+    return y, rhs, index
+
+
 def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray) -> np.ndarray:
     """Loop gain of the unity-gain buffer, driven at inn with inp at AC ground."""
-    index = {name: k for k, name in enumerate(NODES_AC)}
-    drive = {"inn": 1.0, "inp": 0.0}
-    size = len(NODES_AC)
-    # every frequency at once: y is (node, node, frequency)
+    # every frequency at once
     w = 2j * math.pi * np.asarray(f, dtype=float)
+    y, rhs, index = nodal(s, ops, rz, cc, w, {"inn": 1.0, "inp": 0.0})
+    o = index["out"]
     load = w * cload
     for _ in range(2):
-        y = np.zeros((size, size, len(w)), dtype=complex)
-        rhs = np.zeros((size, len(w)), dtype=complex)
-        for name, terminals in TERMINALS.items():
-            tied = s.pair == "pmos" and name in ("XM1", "XM2")
-            stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
-        a, b, o = index["n1"], index["nz"], index["out"]
-        if rz > 0:
-            for x, z, value in ((a, b, 1 / rz + 0 * w), (b, o, w * cc)):
-                y[x, x] += value
-                y[z, z] += value
-                y[x, z] -= value
-                y[z, x] -= value
-        else:
-            y[b, b] = 1.0
-            for x, z in ((a, o), (o, a)):
-                y[x, x] += w * cc
-                y[x, z] -= w * cc
-        y[o, o] += load
-        v = np.linalg.solve(y.transpose(2, 0, 1), rhs.T[..., None])[..., 0].T
+        loaded = y.copy()
+        loaded[o, o] += load
+        v = np.linalg.solve(loaded.transpose(2, 0, 1), rhs.T[..., None])[..., 0].T
         # M1's gate hangs on out in the closed loop: load out with its gate admittance
         load = w * cload + gate_admittance(ops["XM1"], w, v[index["mir"]], v[index["tail"]],
                                            body_on_source=s.pair == "pmos")
@@ -264,30 +274,12 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
 
 def closed_loop(s: Sizing, ops, rz: float, cc: float, cload: float):
     """The buffer with inn on out, driven at inp: (G + sC) v = b0 + s b1, and out's index."""
-    index = {name: k for k, name in enumerate(NODES_AC)}
-    size = len(NODES_AC)
-
-    def nodal(w):
-        y = np.zeros((size, size), dtype=complex)
-        rhs = np.zeros(size, dtype=complex)
-        for name, terminals in TERMINALS.items():
-            tied = s.pair == "pmos" and name in ("XM1", "XM2")
-            terminals = tuple("out" if t == "inn" else t for t in terminals)
-            stamp(y, rhs, {"inp": 1.0}, index, terminals, ops[name], w, body_on_source=tied)
-        a, b, o = index["n1"], index["nz"], index["out"]
-        pairs = ((a, b, 1 / rz), (b, o, w * cc)) if rz > 0 else ((a, o, w * cc),)
-        if rz <= 0:
-            y[b, b] = 1.0
-        for x, z, value in pairs:
-            y[x, x] += value
-            y[z, z] += value
-            y[x, z] -= value
-            y[z, x] -= value
-        y[o, o] += w * cload
-        return y, rhs
-
-    y0, r0 = nodal(0.0)
-    y1, r1 = nodal(1.0)
+    found = []
+    for w in (0.0, 1.0):
+        y, rhs, index = nodal(s, ops, rz, cc, w, {"inp": 1.0}, inn="out")
+        y[index["out"], index["out"]] += w * cload
+        found.append((y, rhs))
+    (y0, r0), (y1, r1) = found
     return y0.real, (y1 - y0).real, r0.real, (r1 - r0).real, index["out"]
 
 

@@ -40,6 +40,28 @@ class Poles:
         return len(self.poles)
 
 
+def _entry(line: str, word: str, pattern, found: dict, what: str) -> None:
+    """One word(k) = re,im line into found; a garbled, repeated or infinite value raises."""
+    match = pattern.match(line)
+    if not match:
+        raise PoleError(f"{what}: cannot read '{line.strip()}'")
+    k = int(match[1])
+    if k in found:
+        raise PoleError(f"{what}: {word}({k}) printed twice")
+    value = complex(float(match[2]), float(match[3]))
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise PoleError(f"{what}: {word}({k}) is not finite")
+    found[k] = value
+
+
+def _listed(found: dict, word: str, what: str, empty: str) -> list[complex]:
+    if not found:
+        raise PoleError(f"{what}: {empty}")
+    if sorted(found) != list(range(1, len(found) + 1)):
+        raise PoleError(f"{what}: the {word} numbers are not 1 to {len(found)}")
+    return [found[k] for k in sorted(found)]
+
+
 def read_poles(text: str, what: str = "pz") -> Poles:
     """Every pole(k) line of a run's output; a garbled, empty or broken list raises PoleError."""
     poles, notes, partial = {}, [], False
@@ -54,21 +76,8 @@ def read_poles(text: str, what: str = "pz") -> Poles:
             poles[1] = complex(float(lone[1]), float(lone[2]))
             continue
         if line.lstrip().lower().startswith("pole"):
-            match = _POLE.match(line)
-            if not match:
-                raise PoleError(f"{what}: cannot read '{line.strip()}'")
-            k = int(match[1])
-            if k in poles:
-                raise PoleError(f"{what}: pole({k}) printed twice")
-            value = complex(float(match[2]), float(match[3]))
-            if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-                raise PoleError(f"{what}: pole({k}) is not finite")
-            poles[k] = value
-    if not poles:
-        raise PoleError(f"{what}: no poles")
-    if sorted(poles) != list(range(1, len(poles) + 1)):
-        raise PoleError(f"{what}: the pole numbers are not 1 to {len(poles)}")
-    listed = [poles[k] for k in sorted(poles)]
+            _entry(line, "pole", _POLE, poles, what)
+    listed = _listed(poles, "pole", what, "no poles")
     unpaired = [p for p in listed if abs(p.imag) > 1e-9 * abs(p) and
                 not any(abs(q - p.conjugate()) <= 1e-6 * abs(p) for q in listed)]
     if unpaired:
@@ -83,22 +92,9 @@ def read_zeros(text: str, what: str = "pz") -> list[complex]:
     for line in text.split("\n"):
         if _GAVE_UP.search(line):
             raise PoleError(f"{what}: ngspice's pole-zero search gave up (iteration limit)")
-        if not line.lstrip().lower().startswith("zero"):
-            continue
-        match = _ZERO.match(line)
-        if not match:
-            raise PoleError(f"{what}: cannot read '{line.strip()}'")
-        k = int(match[1])
-        if k in zeros:
-            raise PoleError(f"{what}: zero({k}) printed twice")
-        zeros[k] = complex(float(match[2]), float(match[3]))
-        if not (math.isfinite(zeros[k].real) and math.isfinite(zeros[k].imag)):
-            raise PoleError(f"{what}: zero({k}) is not finite")
-    if not zeros:
-        raise PoleError(f"{what}: no zero printed")
-    if sorted(zeros) != list(range(1, len(zeros) + 1)):
-        raise PoleError(f"{what}: the zero numbers are not 1 to {len(zeros)}")
-    return [zeros[k] for k in sorted(zeros)]
+        if line.lstrip().lower().startswith("zero"):
+            _entry(line, "zero", _ZERO, zeros, what)
+    return _listed(zeros, "zero", what, "no zero printed")
 
 
 def verdict(found: Poles, ugf_hz: float) -> Verdict:
