@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size size-smoke adopt layout signoff signoff-own test pending
+        size phase-one size-smoke adopt layout signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -95,11 +95,19 @@ endif
 check-spec: signoff-files
 	$(PY) -m cutline check-spec $(SPEC) --limits $(LIMITS)
 
-# least-area search into $(SIZE_OUT)/STUDY/; fails when no design is feasible
-# trial 0 of the search: the committed design unless START names another
-START ?= $(wildcard designs/$(CELL)/sizing.json)
+# least-area search into $(SIZE_OUT)/STUDY/; fails when no design is feasible. It begins from
+# nothing (phase one on the model, its least boxes on the benches) unless START names a design,
+# a sizing.json or a file of design variables; SEED replaces the spec's seed.
+START ?=
+SEED ?=
+SIZE_FLAGS = $(if $(START),--start $(START)) $(if $(SEED),--seed $(SEED))
 size: tables check-spec
-	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(if $(START),--start $(START))
+	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(SIZE_FLAGS)
+
+# phase one alone on the model for a fixed count of trials; fails when no trial meets every rule
+PHASE_ONE_TRIALS ?= 600
+phase-one: tables check-spec
+	$(PY) -m cutline phase-one $(SPEC) --trials $(PHASE_ONE_TRIALS) --jobs $(JOBS) --out build/phase-one
 
 # each bench of the committed design beside a second simulation or a hand calculation at tt_27
 bench-checks: tables
@@ -118,7 +126,7 @@ size-smoke: tables check-spec
 
 # the only rule that writes designs/
 adopt: venv
-	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(if $(START),--start $(START))
+	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(SIZE_FLAGS)
 	$(PY) scripts/fault-patches $(CELL)
 
 # layout from the sized netlist
@@ -148,6 +156,7 @@ signoff-own:
 test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
 	$(MAKE) stability
+	$(MAKE) phase-one
 	$(MAKE) size-smoke
 	$(MAKE) layout
 	signoff run signoff/two_stage.toml

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cutline.search import study
+from cutline.search import judge, rules, space, study
 from cutline.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +27,7 @@ def main():
     args = parser.parse_args()
 
     spec = load_spec(ROOT / "specs" / "two_stage.yaml")
-    inputs = study.Inputs(spec, "two_stage", None, None, {}, ROOT / "benches" / "two_stage", Path(args.out))
+    inputs = space.Inputs(spec, "two_stage", None, None, {}, ROOT / "benches" / "two_stage", Path(args.out))
     sizing = json.loads((ROOT / "designs" / "two_stage" / "sizing.json").read_text())
     batches = []
 
@@ -48,11 +48,11 @@ def main():
             if p["gm_id.pair"] > 17.0:
                 trial.infeasible("gm_id.pair over 17", "pair")
 
-    study.evaluate = scored
+    judge.evaluate = scored
     try:
         found = study.search(inputs, args.trials, 1, "stub", log=print, start=sizing["variables"],
                              storage=args.storage, worker=args.worker)
-    except study.SearchError as error:
+    except rules.SearchError as error:
         print(f"search_stub: {error}", file=sys.stderr)
         return 1
     print(f"complete {len(study.complete(found['study']))}")

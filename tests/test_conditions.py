@@ -10,7 +10,7 @@ from cutline.conditions import (DesignFiles, conditions_text, corner_deck, read_
 from cutline.models import two_stage
 from cutline.ngspice import NgspiceError, run_deck
 from cutline.search import reach
-from cutline.search import study as st
+from cutline.search import judge, rules, space
 from cutline.search.batch import Pool
 from cutline.spec import load_spec
 from cutline.stability import study as stability
@@ -31,12 +31,12 @@ def inputs_for(spec_path, out, corners=None):
     if corners is not None:
         from test_search import narrowed
         spec = narrowed(spec, corners)
-    return st.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
+    return space.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
                      mismatch.load(TABLES / "mismatch.json"), BENCHES, out)
 
 
 def committed_trial():
-    trial = st.Trial(0, {})
+    trial = rules.Trial(0, {})
     trial.sizing = two_stage.from_netlist(DESIGN / "two_stage.spice")
     return trial
 
@@ -102,7 +102,7 @@ def test_a_bench_with_two_supply_lines_fails():
 
 def test_a_corner_at_1v08_reaches_the_search_decks_at_1v08(tmp_path):
     inputs = inputs_for(CASES / "two_stage.yaml", tmp_path, corners=("tt_27", "ss_m40_1v08"))
-    runs = st.runs_of(committed_trial(), inputs)
+    runs = judge.runs_of(committed_trial(), inputs)
     for run in runs:
         supplies = re.findall(r"(?m)^\.param vdd=(\S+)$", run.deck)
         assert supplies == (["1.08"] if run.key[1] == "ss_m40_1v08" else ["1.2"]), run.key
@@ -117,7 +117,7 @@ def test_dr12_a_5pf_load_reaches_the_decks_and_lowers_the_phase_margin(tmp_path)
     figures = {}
     for name, spec_path in (("2p", DEFAULT), ("5p", CASES / "load_5p.yaml")):
         inputs = inputs_for(spec_path, tmp_path / name, corners=("ff_m40",))
-        runs = [r for r in st.runs_of(committed_trial(), inputs) if r.key[2] == "loop"]
+        runs = [r for r in judge.runs_of(committed_trial(), inputs) if r.key[2] == "loop"]
         (conditions,) = re.findall(r"(?m)^\.include (\S*conditions\.spice)$", runs[0].deck)
         figures[name] = read_conditions(conditions)["cload_pf"]
         with Pool(1) as pool:

@@ -10,7 +10,7 @@ from cutline import signoff_files as sf
 from cutline.conditions import DesignFiles, corner_deck
 from cutline.models import two_stage
 from cutline.models.common import ModelError
-from cutline.search import study as st
+from cutline.search import judge, pick
 from cutline.search.adopt import AdoptError, adopt
 from cutline.spec import compare_with_limits, load_spec, read_table
 
@@ -33,15 +33,15 @@ def cutline(*args):
 def test_buf_a_names_the_netlist_the_gds_and_the_area(tmp_path):
     spec = load_spec(copy_spec(tmp_path, "buf_a"))
     sizing = two_stage.from_netlist(ROOT / "designs" / "two_stage" / "two_stage.spice")
-    netlist, bias = st.write_design(sizing, tmp_path / "design", "test", "buf_a")
+    netlist, bias = judge.write_design(sizing, tmp_path / "design", "test", "buf_a")
     assert netlist.name == "buf_a.spice"
     text = netlist.read_text()
     assert ".subckt buf_a inp inn out vdd vss ibias" in text and ".ends buf_a" in text
     assert "two_stage" not in text and "buf_a" in bias.read_text()
     assert two_stage.from_netlist(netlist).devices == sizing.devices
     # the GDS top cell, and the layout script's line the search reads the box from
-    c = st.Candidate(0, 0.0, netlist, bias)
-    st.lay_out(c, ROOT, tmp_path, 3000, "buf_a")
+    c = pick.Candidate(0, 0.0, netlist, bias)
+    pick.lay_out(c, ROOT, tmp_path, 3000, "buf_a")
     assert not c.reason, c.reason
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     read = subprocess.run([python, "-c", "import klayout.db as db; l = db.Layout(); "
@@ -179,7 +179,7 @@ def test_adopt_after_a_search_without_a_design_names_its_reason(tmp_path):
     spec = copy_spec(tmp_path, "buf_a")
     study = tmp_path / "study"
     study.mkdir()
-    (study / st.NO_DESIGN).write_text("no feasible design in 8 trials of buf_a-t8-x: no trial met every row\n")
+    (study / pick.NO_DESIGN).write_text("no feasible design in 8 trials of buf_a-t8-x: no trial met every row\n")
     with pytest.raises(AdoptError, match="the search kept no design: no feasible design in 8 trials"):
         adopt(study, tmp_path / "designs", "buf_a", spec)
     with pytest.raises(AdoptError, match="no such study"):
@@ -196,7 +196,7 @@ def test_a_smoke_search_of_a_new_cell_starts_without_a_design(tmp_path):
     # one trial the model stops keeps no design, and says why
     assert done.returncode == 1 and "no feasible design in 1 trials" in done.stderr
     folder = next((tmp_path / "out").glob("buf_new-t1-*"))
-    assert "no feasible design" in (folder / st.NO_DESIGN).read_text()
+    assert "no feasible design" in (folder / pick.NO_DESIGN).read_text()
     assert not (ROOT / "designs" / "buf_new").exists()
 
 

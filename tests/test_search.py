@@ -13,7 +13,8 @@ import pytest
 
 from cutline.conditions import DesignFiles, corner_deck, write_conditions
 from cutline.models.common import ModelError
-from cutline.search import study as st
+from cutline.models.common import worst
+from cutline.search import judge, pick, rules, screen, space, study
 from cutline.search.adopt import AdoptError, adopt
 from cutline.search.batch import Outcome, Pool, Run, run_one
 from cutline.spec import load_spec
@@ -50,14 +51,14 @@ def narrowed(spec, corners):
 def inputs_for(spec, out, benches=ROOT / "benches" / "two_stage", corners=None):
     if corners is not None:
         spec = narrowed(spec, corners)
-    return st.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
+    return space.Inputs(spec, "two_stage", Tables(TABLES), Passives(TABLES / "passives.json"),
                      mismatch.load(TABLES / "mismatch.json"), benches, out)
 
 
 # rows and worst corners
 
 def test_limits_carry_the_guard_bands(spec):
-    rows = {r.row: r for r in st.limits(spec)}
+    rows = {r.row: r for r in rules.limits(spec)}
     assert rows["dc_gain"].guarded == 61 and rows["ugf"].guarded == 22
     assert rows["phase_margin"].guarded == 58 and rows["supply_current"].guarded == 140
     assert rows["offset_3sigma"].guarded == 9 and rows["area"].guarded == 2700
@@ -71,12 +72,12 @@ def test_limits_carry_the_guard_bands(spec):
     ("max", {"b": 131.0, "a": 120.0}, ("b", 131.0)),
 ])
 def test_worst_corner_in_both_orders(sense, values, want):
-    assert st.worst(values, sense) == want
+    assert worst(values, sense) == want
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(ModelError):
-        st.worst({}, "min")
+        worst({}, "min")
 
 
 # judging a trial from printed figures
@@ -90,7 +91,7 @@ def outcomes(corners=CORNERS, at="ff_125", **change):
     """Figures of a trial that meets every guarded rule at every corner, with change at one."""
     out = []
     for corner in corners:
-        op = {name: 100.0 for name in st.BENCHES["op"]}
+        op = {name: 100.0 for name in rules.BENCHES["op"]}
         loop = {"dc_gain_db": 65.0, "ugf_mhz": 30.0, "pm_deg": 65.0, "gm_db": 15.0}
         supply = {"idd_ua": 120.0}
         if corner == at:
@@ -103,8 +104,8 @@ def outcomes(corners=CORNERS, at="ff_125", **change):
 
 def judged(spec, results, prediction=None, corners=CORNERS):
     spec = narrowed(spec, corners)
-    trial = st.Trial(0, dict(HAND), prediction=prediction or fake_prediction(), stability="stable")
-    st.judge(trial, results, inputs_for(spec, Path("unused")), st.rules(spec))
+    trial = rules.Trial(0, dict(HAND), prediction=prediction or fake_prediction(), stability="stable")
+    judge.judge(trial, results, inputs_for(spec, Path("unused")), rules.rules(spec))
     return trial
 
 
@@ -117,14 +118,14 @@ def test_a_trial_inside_every_row_is_feasible(spec):
 
 
 def test_the_benches_overrule_the_screen_of_a_trial_simulated_everywhere(spec):
-    trial = st.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
+    trial = rules.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
     trial.infeasible("ugf 19.5 by the model (ss_125) misses 20", "ugf")
     trial.infeasible("offset_3sigma 9.5 by the model (tt_27) misses 9", "offset_3sigma")
-    st.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), st.rules(spec))
+    judge.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), rules.rules(spec))
     assert list(trial.misses) == ["offset_3sigma"] and trial.reason.startswith("offset_3sigma 9.5")
-    trial = st.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
+    trial = rules.Trial(0, dict(HAND), prediction=fake_prediction(), stability="stable", everywhere=True)
     trial.infeasible("ugf 19.5 by the model (ss_125) misses 20", "ugf")
-    st.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), st.rules(spec))
+    judge.judge(trial, outcomes(), inputs_for(narrowed(spec, CORNERS), Path("unused")), rules.rules(spec))
     assert trial.feasible, trial.reason
 
 
@@ -202,13 +203,13 @@ def test_a_missing_crossing_figure_fails_the_trial(spec):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_over_corners_and_crossings_in_both_orders(spec, order):
-    row = next(r for r in st.limits(spec) if r.row == "dc_gain")
+    row = next(r for r in rules.limits(spec) if r.row == "dc_gain")
     crossings = {"ss_125_1v08"}
     # 61.2 dB keeps 0.2 dB over a corner's 61; 60.8 dB keeps 0.3 dB over a crossing's 60.5
     values = dict(list({"ss_125": 61.2, "ss_125_1v08": 60.8}.items())[::order])
-    assert st.assess(row, values, crossings) == ("ss_125", 61.2, pytest.approx(0.2))
+    assert rules.assess(row, values, crossings) == ("ss_125", 61.2, pytest.approx(0.2))
     values = dict(list({"ss_125": 61.4, "ss_125_1v08": 60.6}.items())[::order])
-    assert st.assess(row, values, crossings) == ("ss_125_1v08", 60.6, pytest.approx(0.1))
+    assert rules.assess(row, values, crossings) == ("ss_125_1v08", 60.6, pytest.approx(0.1))
 
 
 def history(figure, rows):
@@ -219,15 +220,15 @@ def test_offsets_are_learned_per_corner_then_per_band():
     # four figures at ff_wcs_m40 give its own mean; two at ff_m40 leave it to the cold band's
     rows = [("ff_wcs_m40", -40.0, 50.0 - k, 56.0 - k) for k in range(4)] + \
            [("ff_m40", -40.0, 60.0, 61.0), ("ff_m40", -40.0, 60.0, 61.0)]
-    learned = st.learned_offsets(history("pm_deg", rows))
+    learned = screen.learned_offsets(history("pm_deg", rows))
     assert learned == {"pm_deg": {"ff_wcs_m40": pytest.approx(-6.0), "cold": pytest.approx(-13 / 3)}}
-    assert st.offset_of(learned, "pm_deg", "ff_m40", -40.0) == pytest.approx(-13 / 3)
-    assert st.offset_of(learned, "pm_deg", "tt_125", 125.0) == 0.0
-    assert st.offset_of(learned, "gm_db", "ff_m40", -40.0) == 0.0
+    assert screen.offset_of(learned, "pm_deg", "ff_m40", -40.0) == pytest.approx(-13 / 3)
+    assert screen.offset_of(learned, "pm_deg", "tt_125", 125.0) == 0.0
+    assert screen.offset_of(learned, "gm_db", "ff_m40", -40.0) == 0.0
     # three figures are too few for a band
-    assert st.learned_offsets(history("ugf_mhz", [("ss_125", 125.0, 22.0, 20.0)] * 3)) == {}
-    with pytest.raises(st.SearchError, match="no temperature"):
-        st.offset_of(learned, "pm_deg", "x", None)
+    assert screen.learned_offsets(history("ugf_mhz", [("ss_125", 125.0, 22.0, 20.0)] * 3)) == {}
+    with pytest.raises(rules.SearchError, match="no temperature"):
+        screen.offset_of(learned, "pm_deg", "x", None)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -236,29 +237,29 @@ def test_the_history_pairs_each_bench_figure_with_the_model_in_trial_order(order
         "figures": {"ss_125": {"ugf_mhz": 22.0 + n}},
         "model_raw": {"ss_125": {"ugf_mhz": 20.0 + n, "temp_c": 125.0}}}) for n in (3, 5)]
     frozens.append(SimpleNamespace(number=4, user_attrs={"figures": {}, "model_raw": {}}))
-    found = st.history_of(frozens[::order])
+    found = screen.history_of(frozens[::order])
     assert found == [("ss_125", 125.0, "ugf_mhz", 25.0, 23.0), ("ss_125", 125.0, "ugf_mhz", 27.0, 25.0)]
 
 
 def test_the_model_figures_carry_the_offsets_they_were_given(spec):
-    row = next(r for r in st.rules(spec) if r.figure == "pm_deg")
+    row = next(r for r in rules.rules(spec) if r.figure == "pm_deg")
     temps = {"tt_m40": -40.0, "ff_wcs_m40": -40.0, "tt_27": 27.0, "tt_125": 125.0}
     corners = {c: SimpleNamespace(figures={"pm_deg": 50.0}, temp_c=t) for c, t in temps.items()}
     offsets = {"pm_deg": {"ff_wcs_m40": -6.0, "cold": -2.0, "hot": 1.0}}
-    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
-    values, _ = st.model_values(trial, row, list(temps), {"ff_wcs_m40"})
+    trial = rules.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
+    values, _ = screen.model_values(trial, row, list(temps), {"ff_wcs_m40"})
     assert values == {"tt_m40": 48.0, "ff_wcs_m40": 44.0, "tt_27": 50.0, "tt_125": 51.0}
     # idd has no offset, whatever the trial holds
-    idd = next(r for r in st.rules(spec) if r.figure == "idd_ua")
+    idd = next(r for r in rules.rules(spec) if r.figure == "idd_ua")
     corners = {"tt_27": SimpleNamespace(figures={"idd_ua": 100.0}, temp_c=27.0)}
-    trial = st.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
-    assert st.model_values(trial, idd, ["tt_27"], set())[0] == {"tt_27": 100.0}
+    trial = rules.Trial(0, {}, prediction=SimpleNamespace(corners=corners, area={}), offsets=offsets)
+    assert screen.model_values(trial, idd, ["tt_27"], set())[0] == {"tt_27": 100.0}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_screen_reads_phase_margin_with_its_offset(spec, order):
     # 63.001 deg by the model is 58.001 with the -5 deg offset, inside 58 (55 and 3 of guard band)
-    trial = st.Trial(0, dict(HAND), stability="stable", offsets={"pm_deg": {"cold": -5.0}})
+    trial = rules.Trial(0, dict(HAND), stability="stable", offsets={"pm_deg": {"cold": -5.0}})
     names = list(CORNERS)[::order]
     figures = {"dc_gain_db": 70.0, "ugf_mhz": 40.0, "pm_deg": 70.0, "gm_db": 20.0, "idd_ua": 100.0,
                "vos_mv": 1.0}
@@ -267,17 +268,17 @@ def test_the_screen_reads_phase_margin_with_its_offset(spec, order):
                for c in names}
     corners["ff_m40"].figures["pm_deg"] = 63.001
     trial.prediction = SimpleNamespace(corners=corners, area={"box_estimate_um2": 1000.0})
-    rows = [r for r in st.rules(spec) if r.row != "headroom"]
+    rows = [r for r in rules.rules(spec) if r.row != "headroom"]
     inputs = inputs_for(spec, Path("unused"), corners=CORNERS)
     fake = SimpleNamespace(state="stable", reason="")
-    import cutline.search.study as module
+    import cutline.search.screen as module
     saved = module.check.sizing
     module.check.sizing = lambda *a: fake
     try:
-        st.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
+        screen.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
         assert trial.feasible, trial.reason
         corners["ff_m40"].figures["pm_deg"] = 62.999
-        st.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
+        screen.screen(trial, inputs, rows, [c for c in inputs.spec.corners])
     finally:
         module.check.sizing = saved
     assert trial.reason == ("phase_margin 58 by the model with its offset -5 (ff_m40) misses 58 "
@@ -285,9 +286,9 @@ def test_the_screen_reads_phase_margin_with_its_offset(spec, order):
 
 
 def test_a_rule_with_no_crossing_band_skips_the_crossings(spec):
-    offset = next(r for r in st.limits(spec) if r.row == "offset_3sigma")
-    assert offset.crossing_guard is None and not st.applies(offset, "ff_wcs_m40", {"ff_wcs_m40"})
-    with pytest.raises(st.SearchError):
+    offset = next(r for r in rules.limits(spec) if r.row == "offset_3sigma")
+    assert offset.crossing_guard is None and not rules.applies(offset, "ff_wcs_m40", {"ff_wcs_m40"})
+    with pytest.raises(rules.SearchError):
         offset.bound(True, crossing=True)
 
 
@@ -311,9 +312,9 @@ def test_a_missing_figure_is_never_a_pass(spec):
 
 def test_lookup_past_the_table_edge_is_infeasible_and_runs_nothing(spec, tmp_path):
     inputs = inputs_for(spec, tmp_path)
-    trial = st.Trial(0, HAND | {"gm_id.pair": 40.0})
+    trial = rules.Trial(0, HAND | {"gm_id.pair": 40.0})
     with Pool(1) as pool:
-        st.evaluate([trial], inputs, pool, st.rules(spec))
+        judge.evaluate([trial], inputs, pool, rules.rules(spec))
         assert pool.count == 0
     assert not trial.feasible and trial.reason.startswith("model: ")
     assert "gm_id" in trial.reason or "range" in trial.reason
@@ -326,9 +327,9 @@ def test_a_broken_bench_gives_an_infeasible_trial(spec, tmp_path):
     loop = benches / "loop.sp"
     loop.write_text(loop.read_text().replace(".control", ".include /nonexistent/missing.lib\n.control", 1))
     inputs = inputs_for(spec, tmp_path / "out", benches, corners=("tt_27",))
-    trial = st.Trial(0, dict(HAND), everywhere=True)
+    trial = rules.Trial(0, dict(HAND), everywhere=True)
     with Pool(2) as pool:
-        st.evaluate([trial], inputs, pool, st.rules(inputs.spec))
+        judge.evaluate([trial], inputs, pool, rules.rules(inputs.spec))
         assert pool.count == 3 and pool.failed == 1
     assert not trial.feasible and "tt_27 loop" in trial.misses["runs"]
     # the other benches still ran and gave figures
@@ -338,9 +339,9 @@ def test_a_broken_bench_gives_an_infeasible_trial(spec, tmp_path):
 def test_the_hand_design_at_one_corner(spec, tmp_path):
     inputs = inputs_for(spec, tmp_path, corners=("tt_27",))
     # the hand design misses rules by the model, so it is simulated as CI's trial 0 is
-    trial = st.Trial(3, dict(HAND), everywhere=True)
+    trial = rules.Trial(3, dict(HAND), everywhere=True)
     with Pool(2) as pool:
-        st.evaluate([trial], inputs, pool, st.rules(inputs.spec))
+        judge.evaluate([trial], inputs, pool, rules.rules(inputs.spec))
     assert trial.stability == "stable" and not trial.failed
     # figures as doc/model-fidelity.md gives for tt_27, to within a few per cent
     assert 60 < trial.figures["tt_27"]["dc_gain_db"] < 66
@@ -357,40 +358,40 @@ def test_run_one_reports_a_crash_as_a_reason(tmp_path):
 # the pick
 
 def candidate(number, box, reason=""):
-    return st.Candidate(number, 0.0, Path("n"), Path("b"), box=box, reason=reason)
+    return pick.Candidate(number, 0.0, Path("n"), Path("b"), box=box, reason=reason)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_least_box_in_both_orders(order):
     found = [candidate(5, 1500.0), candidate(9, 1400.0)]
-    assert st.least_box([found[k] for k in order]).number == 9
+    assert pick.least_box([found[k] for k in order]).number == 9
 
 
 def test_least_box_ties_and_drops():
-    assert st.least_box([candidate(9, 1400.0), candidate(4, 1400.0)]).number == 4
-    assert st.least_box([candidate(9, 1000.0, "offset"), candidate(4, 1400.0)]).number == 4
-    assert st.least_box([candidate(9, None)]) is None
-    assert st.least_box([]) is None
+    assert pick.least_box([candidate(9, 1400.0), candidate(4, 1400.0)]).number == 4
+    assert pick.least_box([candidate(9, 1000.0, "offset"), candidate(4, 1400.0)]).number == 4
+    assert pick.least_box([candidate(9, None)]) is None
+    assert pick.least_box([]) is None
 
 
 def test_offset_statistics_by_hand():
-    stats = st.offset_statistics([1.0, 2.0, 3.0, 4.0])
+    stats = pick.offset_statistics([1.0, 2.0, 3.0, 4.0])
     # mean 2.5, sample sigma sqrt(5/3) = 1.291
     assert stats["mean_mv"] == 2.5 and abs(stats["sigma_mv"] - 1.2910) < 1e-4
     assert abs(stats["vos_mv"] - (2.5 + 3 * 1.2910)) < 1e-3
-    with pytest.raises(st.SearchError):
-        st.offset_statistics([1.0])
+    with pytest.raises(rules.SearchError):
+        pick.offset_statistics([1.0])
 
 
 def test_offset_just_past_and_a_failed_sample(spec):
-    row = next(r for r in st.limits(spec) if r.row == "offset_3sigma")
+    row = next(r for r in rules.limits(spec) if r.row == "offset_3sigma")
 
     def run(values, fail=False):
         c = candidate(1, None)
         results = [Outcome((1, "tt_27", k), {"vos_mv": v}) for k, v in enumerate(values)]
         if fail:
             results.append(Outcome((1, "tt_27", 99), None, "no convergence"))
-        st.judge_offset(c, results, row, ["tt_27"])
+        pick.judge_offset(c, results, row, ["tt_27"])
         return c
 
     # sigma 1 mV about a 5.99 mV mean: 8.99 mV, inside 9; 6.01 mV: 9.01 mV, past it
@@ -402,8 +403,8 @@ def test_offset_just_past_and_a_failed_sample(spec):
 def test_measured_box_against_the_gds(tmp_path):
     """The box read from the layout script's line against the GDS read back by KLayout."""
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    c = st.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
-    st.lay_out(c, ROOT, tmp_path, 3000)
+    c = pick.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
+    pick.lay_out(c, ROOT, tmp_path, 3000)
     assert not c.reason, c.reason
     read = subprocess.run([python, "-c", "import klayout.db as db, sys; l = db.Layout(); "
                            f"l.read('{tmp_path / 'two_stage.gds'}'); b = l.top_cell().dbbox(); "
@@ -414,14 +415,14 @@ def test_measured_box_against_the_gds(tmp_path):
 
 
 def test_a_layout_that_fails_drops_the_candidate(tmp_path):
-    c = st.Candidate(0, 0.0, tmp_path / "missing.spice", Path("b"))
-    st.lay_out(c, ROOT, tmp_path, 3000)
+    c = pick.Candidate(0, 0.0, tmp_path / "missing.spice", Path("b"))
+    pick.lay_out(c, ROOT, tmp_path, 3000)
     assert c.box is None and c.reason.startswith("layout failed")
 
 
 def test_a_box_over_the_limit_drops_the_candidate(tmp_path):
-    c = st.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
-    st.lay_out(c, ROOT, tmp_path, 1000)
+    c = pick.Candidate(0, 0.0, ROOT / "designs" / "two_stage" / "two_stage.spice", Path("b"))
+    pick.lay_out(c, ROOT, tmp_path, 1000)
     assert c.box > 1000 and "over 1000" in c.reason
 
 
@@ -431,11 +432,11 @@ def test_a_changed_spec_gives_a_new_study_name(tmp_path):
     path = tmp_path / "two_stage.yaml"
     path.write_text((ROOT / "specs" / "two_stage.yaml").read_text())
     benches = ROOT / "benches" / "two_stage"
-    first = st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
-    assert first == st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
-    assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 24)
+    first = study.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+    assert first == study.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+    assert first != study.study_name("two_stage", load_spec(path), TABLES, benches, 24)
     path.write_text(path.read_text().replace("phase_margin: 3", "phase_margin: 4"))
-    assert first != st.study_name("two_stage", load_spec(path), TABLES, benches, 300)
+    assert first != study.study_name("two_stage", load_spec(path), TABLES, benches, 300)
 
 
 def test_a_changed_table_header_model_or_bench_gives_a_new_study_name(tmp_path, spec):
@@ -453,7 +454,7 @@ def test_a_changed_table_header_model_or_bench_gives_a_new_study_name(tmp_path, 
     shutil.copytree(ROOT / "benches" / "two_stage", benches)
 
     def name():
-        return st.study_name("two_stage", spec, tables, benches, 300, source=source)
+        return study.study_name("two_stage", spec, tables, benches, 300, source=source)
 
     first = name()
     assert first == name()
@@ -471,12 +472,12 @@ def test_a_changed_table_header_model_or_bench_gives_a_new_study_name(tmp_path, 
 
 def test_a_start_file_gives_the_search_parameters_and_a_study_of_its_own(spec):
     from cutline.models import two_stage
-    params = st.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_hand.yaml"))
+    params = space.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_hand.yaml"))
     assert params == HAND
-    with pytest.raises(st.SearchError, match="NMOS pair only"):
-        st.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_pmos.yaml"))
+    with pytest.raises(rules.SearchError, match="NMOS pair only"):
+        space.start_params(two_stage.read(ROOT / "tests" / "cases" / "vars" / "two_stage_pmos.yaml"))
     benches = ROOT / "benches" / "two_stage"
-    names = {st.study_name("two_stage", spec, TABLES, benches, 10, start)
+    names = {study.study_name("two_stage", spec, TABLES, benches, 10, start)
              for start in (None, HAND, {**HAND, "cc_pf": 0.74})}
     assert len(names) == 3
 
@@ -486,8 +487,8 @@ def test_yaml_and_toml_of_one_spec_give_one_study():
     yaml_spec = load_spec(ROOT / "specs" / "two_stage.yaml")
     toml_spec = load_spec(ROOT / "tests" / "cases" / "spec_two_stage.toml")
     assert yaml_spec == toml_spec
-    assert st.study_name("two_stage", yaml_spec, TABLES, benches, 300) == \
-        st.study_name("two_stage", toml_spec, TABLES, benches, 300)
+    assert study.study_name("two_stage", yaml_spec, TABLES, benches, 300) == \
+        study.study_name("two_stage", toml_spec, TABLES, benches, 300)
 
 
 # adopt
@@ -574,7 +575,8 @@ def cutline(*args):
 
 def test_a_short_search_leaves_designs_as_it_was(tmp_path):
     before = designs_digest()
-    done = cutline("size", "specs/two_stage.yaml", "--trials", "2", "--jobs", "2", "--out", str(tmp_path))
+    done = cutline("size", "specs/two_stage.yaml", "--smoke", "--start", "none", "--trials", "2", "--jobs", "2",
+                   "--out", str(tmp_path))
     assert "size: 2/2 trials" in done.stdout, done.stdout + done.stderr
     assert designs_digest() == before
     (folder,) = tmp_path.iterdir()
@@ -630,7 +632,7 @@ def test_a_smoke_search_whose_trial_0_misses_a_rule_fails_naming_it(tmp_path):
     assert "size: 1/1 trials" in done.stdout and designs_digest() == before
 
 
-@pytest.mark.parametrize("bench", [*st.BENCHES, "offset"])
+@pytest.mark.parametrize("bench", [*rules.BENCHES, "offset"])
 def test_every_bench_runs_at_the_corner_temperature(spec, bench):
     corner = next(c for c in spec.corners if c.name == "ss_125")
     text = (ROOT / "benches" / "two_stage" / f"{bench}.sp").read_text()
@@ -641,11 +643,11 @@ def test_every_bench_runs_at_the_corner_temperature(spec, bench):
 
 def test_the_op_bench_sees_the_temperature(spec, tmp_path):
     inputs = inputs_for(spec, tmp_path, corners=("ss_m40", "ss_125"))
-    trial = st.Trial(0, dict(HAND))
-    st.model_step(trial, inputs, st.rules(inputs.spec))
+    trial = rules.Trial(0, dict(HAND))
+    screen.model_step(trial, inputs, rules.rules(inputs.spec))
     # the hand variables miss the guarded UGF by the model, so the benches are run here directly
     with Pool(2) as pool:
-        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.rules(inputs.spec))
+        judge.judge(trial, pool.run(judge.runs_of(trial, inputs)), inputs, rules.rules(inputs.spec))
     cold, hot = trial.figures["ss_m40"], trial.figures["ss_125"]
     # VDSsat of the tail rises with temperature at a fixed current, so its headroom falls
     assert hot["m5_room_cm_mv"] < cold["m5_room_cm_mv"] - 20
@@ -655,13 +657,13 @@ def test_saturation_margin_against_the_model(spec, tmp_path):
     """The op bench's tail margin (VDS - VDSsat) beside the model's, on the hand sizing."""
     from cutline.models import two_stage
     inputs = inputs_for(spec, tmp_path, corners=("tt_27", "ss_125"))
-    trial = st.Trial(0, {})
+    trial = rules.Trial(0, {})
     trial.sizing = two_stage.from_netlist(ROOT / "tests" / "cases" / "hand" / "two_stage.spice")
     trial.prediction = two_stage.predict(trial.sizing, inputs.spec, inputs.tables, inputs.passives,
                                          inputs.mismatch)
     trial.stability = "stable"
     with Pool(2) as pool:
-        st.judge(trial, pool.run(st.runs_of(trial, inputs)), inputs, st.rules(inputs.spec))
+        judge.judge(trial, pool.run(judge.runs_of(trial, inputs)), inputs, rules.rules(inputs.spec))
     for corner in ("tt_27", "ss_125"):
         f = trial.figures[corner]
         rooms = trial.prediction.corners[corner].rooms
@@ -676,23 +678,23 @@ def test_saturation_margin_against_the_model(spec, tmp_path):
 # the space drawn from the spec, and what stopped a search
 
 def test_the_space_of_the_default_spec():
-    found = st.space(load_spec(ROOT / "specs" / "two_stage.yaml"))
+    found = space.space(load_spec(ROOT / "specs" / "two_stage.yaml"))
     # bias current: 140 uA of guarded budget over 1 + 1 + 2 at the least mirror ratios
     assert found["ibias_ua"] == (4.4, 35.0, 0.2)
     assert found["cc_pf"] == (0.3, 1.2, 0.01)
     for group in ("pair", "mirror", "second", "bias"):
-        assert found[f"l_um.{group}"] == st.FLOATS[f"l_um.{group}"]
+        assert found[f"l_um.{group}"] == space.FLOATS[f"l_um.{group}"]
 
 
 def test_the_space_follows_the_load_and_the_gain_row():
-    found = st.space(load_spec(ROOT / "specs" / "amp_lp.yaml"))
+    found = space.space(load_spec(ROOT / "specs" / "amp_lp.yaml"))
     # 0.5 pF: Cc from 0.075 pF to the least top, 1.2 pF, over 0.6 times the load (0.3 pF);
     # 67 dB guarded: lengths 10^(6/40) = 1.41 times longer
     low, high, step = found["cc_pf"]
     assert low == pytest.approx(0.08) and high == pytest.approx(1.2) and step == 0.01
     # 2 pF and 5 pF: 0.6 times the load, 1.2 pF and 3 pF
-    assert st.space(load_spec(ROOT / "specs" / "two_stage.yaml"))["cc_pf"][:2] == pytest.approx((0.3, 1.2))
-    assert st.space(load_spec(ROOT / "specs" / "buf_5p.yaml"))["cc_pf"][:2] == pytest.approx((0.76, 3.0))
+    assert space.space(load_spec(ROOT / "specs" / "two_stage.yaml"))["cc_pf"][:2] == pytest.approx((0.3, 1.2))
+    assert space.space(load_spec(ROOT / "specs" / "buf_5p.yaml"))["cc_pf"][:2] == pytest.approx((0.76, 3.0))
     assert found["l_um.second"][1] == pytest.approx(1.5 * 10 ** (6 / 40), abs=0.01)
     assert found["l_um.pair"][1] == pytest.approx(5 * 10 ** (6 / 40), abs=0.01)
     # 27 uA of guarded budget over 4
@@ -705,10 +707,10 @@ def test_the_supply_floor_just_either_side(tmp_path):
         path = tmp_path / "floor.yaml"
         path.write_text(text.replace("max: 150,  unit: uA}", f"max: {budget + 10},  unit: uA}}"))
         if refused:
-            with pytest.raises(st.SearchError, match="supply_current"):
-                st.space(load_spec(path))
+            with pytest.raises(rules.SearchError, match="supply_current"):
+                space.space(load_spec(path))
         else:
-            assert st.space(load_spec(path))["ibias_ua"][0] == pytest.approx(0.5)
+            assert space.space(load_spec(path))["ibias_ua"][0] == pytest.approx(0.5)
 
 
 def test_every_miss_of_a_trial_is_kept(spec):
@@ -729,7 +731,7 @@ def test_shortfall_names_the_row_that_stopped_most_and_the_closest_trial(order):
                      {"dc_gain": 2.0, "ugf": 1.0, "stability": 0.0}),
               frozen(7, {"dc_gain": "dc_gain 60.8 misses 61"}, {"dc_gain": 0.2, "ugf": -1.0}),
               frozen(9, {"routh": "Routh check unstable"}, {"dc_gain": 1.0, "stability": 1.0})]
-    text = st.shortfall([trials[k] for k in order])
+    text = study.shortfall([trials[k] for k in order])
     first, closest, *misses = text.split("\n")
     assert first == "stopped 3 trials: dc_gain 2, routh 1, ugf 1"
     assert closest.startswith("closest trial 7 (misses summed 0.2 guard bands)")

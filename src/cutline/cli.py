@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import statistics
 import sys
@@ -361,9 +362,16 @@ def signoff_files(args) -> int:
 
 
 def search_inputs(args):
+    """What a search reads, its study's name and where it begins. A search from nothing (no
+    --start, no smoke) names its phase-two study by phase one's stored pick, and has none until
+    phase one has picked."""
+    import dataclasses
     from pathlib import Path
+    from types import SimpleNamespace
 
-    from cutline.search import study
+    from cutline.search import phase_one, study
+    from cutline.search.rules import SearchError
+    from cutline.search.space import Inputs
     from cutline.spec import load_spec
     from cutline.tables import mismatch
     from cutline.tables.lookup import Tables
@@ -371,30 +379,57 @@ def search_inputs(args):
 
     spec = load_spec(args.spec)
     if spec.topology != "two_stage":
-        raise study.SearchError(f"{args.spec}: topology {spec.topology} has no search space yet")
+        raise SearchError(f"{args.spec}: topology {spec.topology} has no search space yet")
+    if getattr(args, "seed", None) is not None:
+        spec = dataclasses.replace(spec, search=dataclasses.replace(spec.search, seed=args.seed))
     cell = Path(args.spec).stem
     root = Path(__file__).resolve().parents[2]
     benches = root / "benches" / spec.topology
     trials = args.trials or (spec.search.ci_trials if args.smoke else spec.search.trials)
     start = start_of(args, cell, root)
-    name = study.study_name(cell, spec, Path(args.tables), benches, trials, start)
-    inputs = study.Inputs(spec, cell, Tables(args.tables), Passives(Path(args.tables) / "passives.json"),
-                          mismatch.load(Path(args.tables) / "mismatch.json"), benches,
-                          Path(args.out) / name)
-    return inputs, name, trials, root, start
+    inputs = Inputs(spec, cell, Tables(args.tables), Passives(Path(args.tables) / "passives.json"),
+                    mismatch.load(Path(args.tables) / "mismatch.json"), benches, Path(args.out))
+    found = SimpleNamespace(inputs=inputs, name=None, trials=trials, root=root, start=start,
+                            first=None, first_name=None, pick=None)
+    if start is None and not args.smoke:
+        found.first_name = study.study_name(cell, spec, Path(args.tables), benches,
+                                            spec.search.phase_one.trials, phase="p1")
+        found.first = dataclasses.replace(inputs, out=Path(args.out) / found.first_name)
+        found.pick = phase_one.read_pick(found.first.out)
+        if found.pick is None:
+            return found
+        found.start = found.pick["variables"]
+    name_phase_two(found, args)
+    return found
+
+
+def name_phase_two(found, args):
+    """The study's name and folder, once its start is known."""
+    import dataclasses
+    from pathlib import Path
+
+    from cutline.search import study
+
+    inputs = found.inputs
+    tag = f"p1t{found.pick['trial']}" if found.pick else ""
+    found.name = study.study_name(inputs.cell, inputs.spec, Path(args.tables), inputs.benches,
+                                  found.trials, found.start, tag=tag)
+    found.inputs = dataclasses.replace(inputs, out=Path(args.out) / found.name)
 
 
 def start_of(args, cell, root):
     """The search parameters of the design trial 0 takes: a committed design's sizing.json or a
-    file of design variables (--start), the committed design for CI's smoke search, or none."""
+    file of design variables (--start), the committed design for CI's smoke search, or none
+    (also --start none)."""
     from pathlib import Path
 
     from cutline.models import two_stage
-    from cutline.search import study
     from cutline.search.adopt import AdoptError, read_sizing
+    from cutline.search.rules import SearchError
+    from cutline.search.space import start_params
 
     path = getattr(args, "start", None)
-    if path is None and not args.smoke:
+    if path == "none" or (path is None and not args.smoke):
         return None
     if path is None and not (root / "designs" / cell / "sizing.json").is_file():
         # a new cell's first smoke search has no committed design to begin from
@@ -405,67 +440,90 @@ def start_of(args, cell, root):
             # judged under the spec as it is now, whatever version sized it
             return read_sizing(folder, cell, Path(args.spec), same_spec=False)["variables"]
         except AdoptError as error:
-            raise study.SearchError(f"the design to start from: {error}") from None
-    return study.start_params(two_stage.read(path))
+            raise SearchError(f"the design to start from: {error}") from None
+    return start_params(two_stage.read(path))
 
 
 def size(args) -> int:
-    from pathlib import Path
-
     from cutline.models.common import ModelError
-    from cutline.search import study
+    from cutline.search import phase_one, pick, study
     from cutline.search.batch import Pool
+    from cutline.search.rules import SearchError
     from cutline.spec import SpecError
     from cutline.tables.sweep import TableError
 
     started = time.monotonic()
     try:
-        inputs, name, trials, root, start = search_inputs(args)
-    except (SpecError, TableError, ModelError, study.SearchError, OSError) as error:
+        found = search_inputs(args)
+    except (SpecError, TableError, ModelError, SearchError, OSError) as error:
         print(f"cutline size: {error}", file=sys.stderr)
         return 1
+    inputs, trials, root = found.inputs, found.trials, found.root
     if args.name:
-        print(inputs.out)
+        print(found.first.out if found.name is None else found.inputs.out)
         return 0
     if "designs" in inputs.out.resolve().parts:
         print(f"cutline size: {inputs.out}: the search never writes under designs/", file=sys.stderr)
         return 1
-    print(f"size: study {name}, {trials} trials in batches of {inputs.spec.search.batch}, "
-          f"seed {inputs.spec.search.seed}, {args.jobs} ngspice runs at once", flush=True)
-    centre = inputs.spec.search.centre
-    print(f"size: judged at {len(inputs.spec.corners)} corners and {len(centre.crossings)} crossings "
-          f"({len(inputs.spec.simulated)} simulated in every trial, the rest by the model until the "
+    spec = inputs.spec
+    centre = spec.search.centre
+    print(f"size: {trials} trials in batches of {spec.search.batch}, seed {spec.search.seed}, "
+          f"{args.jobs} ngspice runs at once", flush=True)
+    print(f"size: judged at {len(spec.corners)} corners and {len(centre.crossings)} crossings "
+          f"({len(spec.simulated)} simulated in every trial, the rest by the model until the "
           f"candidates), headroom {centre.headroom_target_mv:g} mV, gain margin "
           f"{centre.gain_margin_target_db:g} dB, guard bands included", flush=True)
 
     # the tables cover every corner and the space reaches every row, or nothing is searched
     from cutline.search import reach
     try:
-        found = reach.reach(inputs, jobs=args.jobs)
-    except (study.SearchError, ModelError, TableError) as error:
+        probe = reach.reach(inputs, jobs=args.jobs)
+    except (SearchError, ModelError, TableError) as error:
         print(f"cutline size: {error}", file=sys.stderr)
         return 1
-    if not found.ok:
+    if not probe.ok:
         print(f"cutline size: {args.spec} is refused before any trial:", file=sys.stderr)
-        for line in found.refused:
+        for line in probe.refused:
             print(f"  {line}", file=sys.stderr)
         return 1
-    print(f"size: the model's best over {found.probes} designs of the space: "
-          f"{reach.summary(found, inputs.spec)}", flush=True)
-    if start is not None:
+    print(f"size: the model's best over {probe.probes} designs of the space: "
+          f"{reach.summary(probe, spec)}", flush=True)
+    log = lambda line: print(line, flush=True)  # noqa: E731
+
+    # from nothing: phase one on the model, its least boxes on the benches
+    if found.first is not None:
+        settings = spec.search.phase_one
+        held = ", ".join(f"{k} {v:g}" for k, v in sorted(settings.hold.items()))
+        print(f"size: from nothing, phase one {found.first_name}: the model alone until "
+              f"{settings.feasible} designs meet every rule (held past the guarded limits by "
+              f"{held}) or {settings.trials} trials are spent, then the {settings.benched} least "
+              f"box estimates at every judged corner", flush=True)
+        try:
+            found.pick = phase_one.start(found.first, found.first_name, args.jobs, log=log)
+        except (SearchError, ModelError, TableError, OSError) as error:
+            print(f"cutline size: {error}", file=sys.stderr)
+            return 1
+        found.start = found.pick["variables"]
+        name_phase_two(found, args)
+        inputs = found.inputs
+    name, start = found.name, found.start
+    print(f"size: study {name}", flush=True)
+    if found.pick is not None:
+        print(f"size: trial 0 is trial {found.pick['trial']} of phase one "
+              f"({found.first_name}), simulated at all {len(spec.judged)} judged corners")
+    elif start is not None:
         where = args.start or f"designs/{inputs.cell}/sizing.json, the committed design"
-        print(f"size: trial 0 is {where}, simulated at all {len(inputs.spec.judged)} judged corners")
+        print(f"size: trial 0 is {where}, simulated at all {len(spec.judged)} judged corners")
     elif args.smoke:
         print(f"size: designs/{inputs.cell}/sizing.json does not exist: no committed design to "
               "begin from, so the smoke search starts without one")
-    log = lambda line: print(line, flush=True)  # noqa: E731
     if args.worker is not None:
         print(f"size: worker {args.worker} on {study.redacted(args.storage)}, sampler seed "
-              f"{inputs.spec.search.seed} + {args.worker}", flush=True)
+              f"{spec.search.seed} + {args.worker}", flush=True)
     try:
-        found = study.search(inputs, trials, args.jobs, name, log=log, start=start,
-                             storage=args.storage, worker=args.worker or 0)
-        done = len(study.complete(found["study"]))
+        searched = study.search(inputs, trials, args.jobs, name, log=log, start=start,
+                                storage=args.storage, worker=args.worker or 0)
+        done = len(study.complete(searched["study"]))
         if args.worker is not None:
             print(f"size: worker {args.worker} stops: the study holds {done} of {trials} complete "
                   f"trials; `cutline size {args.spec} --storage URL` picks the design once all are "
@@ -478,7 +536,7 @@ def size(args) -> int:
         if args.smoke and start is not None:
             # the committed design must meet the search's own rules, or a new rule landed
             # without a design that meets it
-            first = next((t for t in study.complete(found["study"]) if t.number == 0), None)
+            first = next((t for t in study.complete(searched["study"]) if t.number == 0), None)
             if first is None or not study.feasible(first):
                 misses = (first.user_attrs.get("misses") or {}) if first else {"trial 0": "not complete"}
                 print(f"cutline size: smoke search: trial 0, the committed design, is infeasible under "
@@ -487,9 +545,8 @@ def size(args) -> int:
                     print(f"  {why}", file=sys.stderr)
                 return 1
         with Pool(args.jobs) as pool:
-            candidates, kept, offset_runs = study.pick(found["study"], inputs, pool, root, log=log,
-                                                       include=(0,) if start is not None else ())
-        runs = found["runs"] + offset_runs
+            candidates, kept, pick_runs = pick.pick(searched["study"], inputs, pool, root, log=log,
+                                                    include=(0,) if start is not None else ())
         if args.smoke and start is not None:
             zero = next((c for c in candidates if c.number == 0), None)
             if zero is None or zero.reason or zero.box is None:
@@ -502,23 +559,70 @@ def size(args) -> int:
         if kept is None:
             why = ("no trial met every row" if not candidates else
                    "no laid-out candidate met the offset and area rows and every judged corner")
-            detail = study.shortfall(study.complete(found["study"])) if not candidates else "\n".join(
+            detail = study.shortfall(study.complete(searched["study"])) if not candidates else "\n".join(
                 f"candidate trial {c.number}: {c.reason}" for c in candidates)
             text = f"no feasible design in {trials} trials of {name}: {why}\n{detail}"
             # what adopt says when it is asked for this study
-            (inputs.out / study.NO_DESIGN).write_text(text + "\n")
+            (inputs.out / pick.NO_DESIGN).write_text(text + "\n")
             print(f"cutline size: {text}", file=sys.stderr)
             return 1
-        path = study.write_result(inputs, name, trials, found["study"], kept, candidates, runs)
-    except (study.SearchError, ModelError, TableError, OSError) as error:
+        begun = ({"phase_one": found.first_name, "trial": found.pick["trial"],
+                  "bench_runs": found.pick["bench_runs"]} if found.pick is not None else
+                 {"design": args.start or f"designs/{inputs.cell}/sizing.json"} if start is not None
+                 else {"nothing": "no phase one (smoke search)"})
+        path = pick.write_result(inputs, name, trials, searched["study"], kept, candidates,
+                                 pick_runs, begun)
+        runs = json.loads(path.read_text())["ngspice_runs"]
+    except (SearchError, ModelError, TableError, OSError) as error:
         print(f"cutline size: {error}", file=sys.stderr)
         return 1
-    if found["resumed"]:
+    if searched["resumed"]:
         print(f"size: {name} was resumed; sizing.json lists the trials asked again")
     print(f"size: kept trial {kept.number}, box estimate {kept.estimate:.0f} um2, measured "
-          f"{kept.box:.0f} um2; {runs} ngspice runs in {time.monotonic() - started:.0f} s on "
+          f"{kept.box:.0f} um2; {runs} ngspice runs in all, {time.monotonic() - started:.0f} s on "
           f"{args.jobs} jobs")
     print(f"wrote {path} with {inputs.cell}.spice, bias.spice and conditions.spice beside it")
+    return 0
+
+
+def phase_one(args) -> int:
+    """Phase one alone, on the model, for a fixed count of trials; fails when none is feasible."""
+    import dataclasses
+    from pathlib import Path
+
+    from cutline.models.common import ModelError
+    from cutline.search import phase_one as first
+    from cutline.search import study
+    from cutline.search.rules import SearchError
+    from cutline.spec import SpecError
+    from cutline.tables.sweep import TableError
+
+    args.smoke, args.start = False, "none"
+    started = time.monotonic()
+    try:
+        found = search_inputs(args)
+        spec = found.inputs.spec
+        trials = args.trials or spec.search.phase_one.trials
+        name = study.study_name(found.inputs.cell, spec, Path(args.tables), found.inputs.benches,
+                                trials, phase="p1")
+        inputs = dataclasses.replace(found.inputs, out=Path(args.out) / name)
+        print(f"phase-one: {args.spec}, study {name}, at most {trials} model trials in batches of "
+              f"{spec.search.batch}, seed {spec.search.seed}, stopping at {spec.search.phase_one.feasible} "
+              f"that meet every rule", flush=True)
+        result = first.run(inputs, name, args.jobs, trials=trials, log=lambda line: print(line, flush=True))
+    except (SpecError, TableError, ModelError, SearchError, OSError) as error:
+        print(f"cutline phase-one: {error}", file=sys.stderr)
+        return 1
+    seconds = time.monotonic() - started
+    if not result["feasible"]:
+        print(f"cutline phase-one: no design met every rule by the model in {result['trials']} trials\n"
+              + first.closest(study.complete(result["study"])),
+              file=sys.stderr)
+        return 1
+    for frozen in result["feasible"][:spec.search.phase_one.benched]:
+        print(f"phase-one: trial {frozen.number}, box estimate {frozen.user_attrs['box_estimate_um2']:.0f} um2")
+    print(f"phase-one: {len(result['feasible'])} of {result['trials']} trials meet every rule by the "
+          f"model, {seconds:.0f} s on {args.jobs} jobs")
     return 0
 
 
@@ -526,12 +630,12 @@ def compare(args) -> int:
     from pathlib import Path
 
     from cutline.search import compare as arms
-    from cutline.search import study
+    from cutline.search.rules import SearchError
     from cutline.spec import SpecError
 
     try:
-        inputs, _, _, _, _ = search_inputs(args)
-    except (SpecError, study.SearchError, OSError) as error:
+        inputs = search_inputs(args).inputs
+    except (SpecError, SearchError, OSError) as error:
         print(f"cutline compare: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
@@ -543,7 +647,7 @@ def compare(args) -> int:
     try:
         found = arms.compare(inputs, trials, args.seeds, args.jobs, out,
                              log=lambda line: print(line, flush=True))
-    except study.SearchError as error:
+    except SearchError as error:
         print(f"cutline compare: {error}", file=sys.stderr)
         return 1
     text = (f"cutline compare {args.spec} --trials {trials} --seeds {' '.join(map(str, args.seeds))}, "
@@ -579,8 +683,9 @@ def adopt(args) -> int:
     from pathlib import Path
 
     from cutline.models.common import ModelError
-    from cutline.search import study
+    from cutline.search import phase_one
     from cutline.search.adopt import AdoptError, adopt as copy
+    from cutline.search.rules import SearchError
     from cutline.spec import SpecError
     from cutline.tables.sweep import TableError
 
@@ -589,11 +694,16 @@ def adopt(args) -> int:
         if args.source:
             folder = Path(args.source)
         else:
-            folder = search_inputs(args)[0].out
+            found = search_inputs(args)
+            if found.name is None:
+                raise SearchError(f"{found.first.out}: phase one has picked no start (no "
+                                  f"{phase_one.PICK}); run `make size` with the same spec, seed "
+                                  "and trials first")
+            folder = found.inputs.out
         cell = Path(args.spec).stem
         copied = copy(folder, Path(args.designs) if args.designs else root / "designs", cell,
                       Path(args.spec))
-    except (AdoptError, SpecError, TableError, ModelError, study.SearchError, OSError) as error:
+    except (AdoptError, SpecError, TableError, ModelError, SearchError, OSError) as error:
         print(f"cutline adopt: {error}", file=sys.stderr)
         return 1
     print("adopted " + ", ".join(str(p) for p in copied) + f" from {folder}")
@@ -679,14 +789,26 @@ def main(argv=None) -> int:
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")
     command.add_argument("--name", action="store_true", help="print the study's folder and stop")
-    command.add_argument("--start", help="trial 0: a sizing.json or a file of design variables "
-                         "(the smoke search: the committed design)")
+    command.add_argument("--start", help="trial 0: a sizing.json or a file of design variables, "
+                         "which skips phase one; none (the default) begins from nothing, and the "
+                         "smoke search begins at the committed design")
+    command.add_argument("--seed", type=int, help="the sampler's seed in place of the spec's")
     command.add_argument("--storage", help="an Optuna storage URL, postgresql://USER@HOST:PORT/DB "
                          "for workers on several machines (default: SQLite in the study's folder)")
     command.add_argument("--worker", type=int, metavar="K",
                          help="run trials as worker K (sampler seed + K) and stop without picking")
     command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
     command.set_defaults(run=size)
+
+    command = commands.add_parser("phase-one", help="phase one of a search from nothing alone, on "
+                                  "the model; fails when no trial meets every rule")
+    command.add_argument("spec")
+    command.add_argument("--trials", type=int, help="model trials at most (default: the spec's)")
+    command.add_argument("--seed", type=int, help="the sampler's seed in place of the spec's")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/phase-one")
+    command.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    command.set_defaults(run=phase_one, smoke=False, start="none")
 
     command = commands.add_parser("compare", help="the model-guided search against plain Optuna over "
                                   "raw widths and lengths, on one budget and seed after seed")
@@ -710,6 +832,7 @@ def main(argv=None) -> int:
     command.add_argument("--designs", help="the designs folder (default: the project's)")
     command.add_argument("--trials", type=int)
     command.add_argument("--start", help="the design the study began with, as given to size")
+    command.add_argument("--seed", type=int, help="the seed given to size")
     command.add_argument("--smoke", action="store_true")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")

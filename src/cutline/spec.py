@@ -30,7 +30,10 @@ TOP_KEYS = ("topology", "supply_v", "load_pf", "vcm_v", "slew_step_v",
             "binding", "stretch", "corners", "search")
 ROW_KEYS = ("figure", "min", "max", "unit", "samples", "statistic", "corners")
 CORNER_KEYS = ("process", "temp_c", "vdd_v", "res", "cap")
-SEARCH_KEYS = ("seed", "trials", "ci_trials", "batch", "guard_band", "centre")
+SEARCH_KEYS = ("seed", "trials", "ci_trials", "batch", "guard_band", "centre", "phase_one")
+PHASE_ONE_KEYS = ("feasible", "trials", "benched", "hold")
+# rules phase one may hold past their guarded limits
+HELD_RULES = BINDING_ROWS + ("headroom", "gain_margin")
 CENTRE_KEYS = ("headroom_mv", "gain_margin_db", "guard_band", "crossings", "crossing_guard_band",
                "simulated")
 CENTRE_GUARDS = ("headroom", "gain_margin")
@@ -92,6 +95,17 @@ class Centre:
 
 
 @dataclass(frozen=True)
+class PhaseOne:
+    """A search from nothing: the model alone until this many designs meet every rule, or its
+    trials are spent; then the least boxes are simulated at every judged corner."""
+    feasible: int = 24
+    trials: int = 4000
+    benched: int = 8
+    # rule -> how far past its guarded limit the model must read, in the rule's unit
+    hold: dict[str, float] = field(default_factory=lambda: {"phase_margin": 0.5, "gain_margin": 0.1})
+
+
+@dataclass(frozen=True)
 class Search:
     seed: int
     trials: int                        # make size
@@ -99,6 +113,7 @@ class Search:
     batch: int
     guard_band: dict[str, float]       # binding row -> margin in the row's unit
     centre: Centre = field(default_factory=Centre)
+    phase_one: PhaseOne = field(default_factory=PhaseOne)
 
 
 @dataclass(frozen=True)
@@ -409,7 +424,7 @@ class _Reader:
                    statistic=statistic, corners=row_corners)
 
     def search(self, data) -> Search:
-        s = self.table(data, "search", SEARCH_KEYS, required=SEARCH_KEYS[:-1])
+        s = self.table(data, "search", SEARCH_KEYS, required=SEARCH_KEYS[:5])
         trials = self.integer(s["trials"], "search.trials", least=1)
         ci_trials = self.integer(s["ci_trials"], "search.ci_trials", least=1)
         if ci_trials > trials:
@@ -417,10 +432,28 @@ class _Reader:
         guard = self.bands(s["guard_band"], "search.guard_band", BINDING_ROWS)
         return Search(seed=self.integer(s["seed"], "search.seed", least=0), trials=trials,
                       ci_trials=ci_trials, batch=self.integer(s["batch"], "search.batch", 1),
-                      guard_band=guard, centre=self.centre(s.get("centre")))
+                      guard_band=guard, centre=self.centre(s.get("centre")),
+                      phase_one=self.phase_one(s.get("phase_one")))
 
-    def bands(self, data, key: str, names) -> dict[str, float]:
-        g = self.table(data, key, names, required=names)
+    def phase_one(self, data) -> PhaseOne:
+        """Phase one of a search from nothing; without the table, PhaseOne's defaults."""
+        if data is None:
+            return PhaseOne()
+        key = "search.phase_one"
+        p = self.table(data, key, PHASE_ONE_KEYS, required=())
+        base = PhaseOne()
+        feasible = self.integer(p.get("feasible", base.feasible), f"{key}.feasible", least=1)
+        benched = self.integer(p.get("benched", base.benched), f"{key}.benched", least=1)
+        trials = self.integer(p.get("trials", base.trials), f"{key}.trials", least=1)
+        if benched > feasible:
+            self.fail(f"{key}.benched", f"{benched}: more than {key}.feasible ({feasible})")
+        hold = dict(base.hold)
+        if "hold" in p:
+            hold = self.bands(p["hold"], f"{key}.hold", HELD_RULES, required=())
+        return PhaseOne(feasible=feasible, trials=trials, benched=benched, hold=hold)
+
+    def bands(self, data, key: str, names, required=None) -> dict[str, float]:
+        g = self.table(data, key, names, required=names if required is None else required)
         out = {}
         for name, value in g.items():
             x = self.number(value, f"{key}.{name}")

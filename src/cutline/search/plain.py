@@ -3,6 +3,8 @@ from __future__ import annotations
 
 from cutline.models import two_stage
 from cutline.models.common import Device, ModelError, Prediction, fingers, same_fingers
+from cutline.search.rules import MODEL_ERRORS
+from cutline.search.space import INTEGERS, space
 
 # (low, high, step) of each raw variable of two_stage; widths are each device's total. The ranges
 # hold the hand sizing and the committed design with room on both sides.
@@ -21,13 +23,12 @@ def distributions(spec) -> dict:
     """The raw variables, with the bias current, Cc and the mirror ratios of the model's space."""
     from optuna.distributions import FloatDistribution, IntDistribution
 
-    from cutline.search import study
-    guided = study.space(spec)
+    guided = space(spec)
     found = {name: FloatDistribution(low, high, step=step) for name, (low, high, step) in FLOATS.items()}
     for name in ("ibias_ua", "cc_pf"):
         low, high, step = guided[name]
         found[name] = FloatDistribution(low, high, step=step)
-    for name in study.INTEGERS:
+    for name in INTEGERS:
         found[name] = IntDistribution(*guided[name])
     return found
 
@@ -54,7 +55,6 @@ def sizing(params: dict, passives) -> two_stage.Sizing:
 def step(trial, inputs):
     """A raw trial: sizes, and the model read only for the offset row, which has no bench in a
     trial; its benches run at every judged corner whatever the model would say."""
-    from cutline.search import study
     trial.everywhere = True
     trial.stability = "not checked"
     try:
@@ -66,5 +66,5 @@ def step(trial, inputs):
     try:
         trial.prediction = two_stage.predict(trial.sizing, inputs.spec, inputs.tables, inputs.passives,
                                              inputs.mismatch)
-    except study.MODEL_ERRORS:
+    except MODEL_ERRORS:
         trial.prediction = Prediction(trial.sizing, {}, two_stage.area(trial.sizing))

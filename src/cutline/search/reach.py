@@ -8,7 +8,8 @@ import numpy as np
 
 from cutline.models import two_stage
 from cutline.models.common import ModelError
-from cutline.search import study as st
+from cutline.search import judge, rules, screen
+from cutline.search.space import INTEGERS
 from cutline.tables.sweep import TableError
 
 # random designs of the space, beside the directed ones below
@@ -48,7 +49,7 @@ def covered(spec, tables) -> list[str]:
 def middle(space: dict) -> dict:
     out = {}
     for name, bounds in space.items():
-        if name in st.INTEGERS:
+        if name in INTEGERS:
             out[name] = (bounds[0] + bounds[1]) // 2
         else:
             low, high, step = bounds
@@ -92,7 +93,7 @@ def drawn(space: dict, seed: int, count: int) -> dict[str, dict]:
     for k in range(count):
         params = {}
         for name, bounds in space.items():
-            if name in st.INTEGERS:
+            if name in INTEGERS:
                 params[name] = int(rng.integers(bounds[0], bounds[1] + 1))
             else:
                 low, high, step = bounds
@@ -117,17 +118,17 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
     space = inputs.space
     points = directed(space) | drawn(space, inputs.spec.search.seed, count)
     found.probes = len(points)
-    rows = st.rules(inputs.spec)
-    crossings = st.crossing_names(inputs.spec)
+    rows = rules.rules(inputs.spec)
+    crossings = rules.crossing_names(inputs.spec)
     # every judged corner of every probe, whatever the model finds first
-    trials = [st.Trial(k, params, everywhere=True) for k, params in enumerate(points.values())]
+    trials = [rules.Trial(k, params, everywhere=True) for k, params in enumerate(points.values())]
     # the search's own model step, in its forked workers; a Routh verdict does not matter here
-    with st.model_workers(inputs, jobs) as workers:
+    with judge.model_workers(inputs, jobs) as workers:
         if workers is None:
             for trial in trials:
-                st.model_step(trial, inputs, rows)
+                screen.model_step(trial, inputs, rows)
         else:
-            trials = list(workers.map(st._model_in_worker, trials))
+            trials = list(workers.map(judge._model_in_worker, trials, [rows] * len(trials)))
 
     for name, trial in zip(points, trials):
         if trial.prediction is None:
@@ -136,8 +137,8 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
             continue
         for row in rows:
             try:
-                corner, value = st.model_value(trial, row, crossings)
-            except (st.SearchError, ModelError):
+                corner, value = screen.model_value(trial, row, crossings)
+            except (rules.SearchError, ModelError):
                 # an operating point that could not be solved, for the refusal
                 unsolved = [v for c in trial.prediction.corners.values() for v in c.violations
                             if "outside" in v or "did not settle" in v]
@@ -171,7 +172,7 @@ def reach(inputs, jobs: int = 1, count: int = PROBES) -> Reach:
 
 def summary(found: Reach, spec) -> str:
     """A line a row: the best figure the probe found beside the guarded limit."""
-    rows = {r.row: r for r in st.rules(spec)}
+    rows = {r.row: r for r in rules.rules(spec)}
     parts = []
     for name, (value, corner, _, _) in found.best.items():
         row = rows[name]

@@ -144,18 +144,16 @@ class Table:
             nodes.append(_bracket(axis, value, name, scale, where))
 
         # invert at each grid node along VGS, then interpolate between the nodes
-        total = {name: 0.0 for name in LOG_VALUES + LINEAR_VALUES + FRACTIONS}
+        logs, lines = 0.0, 0.0
         for i, wi in nodes[0]:
             for j, wj in nodes[1]:
                 for k, wk in nodes[2]:
                     weight = wi * wj * wk
-                    got = self._invert(i, j, k, gm_id, id_w, vgs, where)
-                    for name in LOG_VALUES:
-                        total[name] += weight * math.log(got[name])
-                    for name in LINEAR_VALUES + FRACTIONS:
-                        total[name] += weight * got[name]
-        for name in LOG_VALUES:
-            total[name] = math.exp(total[name])
+                    log_part, linear_part = self._invert(i, j, k, gm_id, id_w, vgs, where)
+                    logs = logs + weight * log_part
+                    lines = lines + weight * linear_part
+        total = dict(zip(LOG_VALUES, np.exp(logs).tolist()))
+        total.update(zip(LINEAR_VALUES + FRACTIONS, lines.tolist()))
         for q in CHARGES:
             total[f"{q}_id"] = total.pop(f"{q}_cgg") * total["cgg_id"]
         total = {name: float(value) for name, value in total.items()}
@@ -177,8 +175,18 @@ class Table:
         return narrowest([self._falling(i, j, k)[2:] for i, _ in nodes[0]
                           for j, _ in nodes[1] for k, _ in nodes[2]])
 
+    def _cache(self) -> dict:
+        """What _invert works out once for a grid node."""
+        return self.__dict__.setdefault("_nodes", {})
+
     def _falling(self, i, j, k):
         """The VGS indices over which gm/ID falls to the top of the sweep, and its range there."""
+        key = ("falling", i, j, k)
+        if key not in self._cache():
+            self._cache()[key] = self._falling_at(i, j, k)
+        return self._cache()[key]
+
+    def _falling_at(self, i, j, k):
         # walk down from the top of the sweep while gm/ID keeps rising, so that noise under
         # threshold never becomes the peak
         curve = self.values["gm_id"][i, j, k]
@@ -188,15 +196,39 @@ class Table:
             top -= 1
         return top, end, float(curve[end - 1]), float(curve[top])
 
-    def _invert(self, i, j, k, gm_id, id_w, vgs, where) -> dict[str, float]:
-        node = f"{where}, L {self.l_um[i]:g} um, VSB {self.vsb[j]:g} V, VDS {self.vds[k]:g} V"
+    def _log_id(self, i, j, k, node):
+        """log ID/W from the first good VGS, and its indices, checked once a grid node."""
+        key = ("log_id", i, j, k)
+        if key not in self._cache():
+            start = self.start[i, j, k]
+            x = np.log(self.values["id_w"][i, j, k][start:])
+            if np.any(np.diff(x) <= 0):
+                raise TableError(f"{self.path}: ID does not rise with VGS at {node()}")
+            self._cache()[key] = (x, np.arange(start, len(x) + start))
+        return self._cache()[key]
+
+    def _curves(self, i, j, k):
+        """The log of every LOG_VALUES curve and every linear curve at a grid node, as arrays."""
+        key = ("curves", i, j, k)
+        if key not in self._cache():
+            with np.errstate(divide="ignore", invalid="ignore"):
+                logs = np.log(np.array([self.values[name][i, j, k] for name in LOG_VALUES]))
+            lines = np.array([self.values[name][i, j, k] for name in LINEAR_VALUES + FRACTIONS])
+            self._cache()[key] = (logs, lines)
+        return self._cache()[key]
+
+    def _invert(self, i, j, k, gm_id, id_w, vgs, where) -> tuple[np.ndarray, np.ndarray]:
+        """The logs of LOG_VALUES and the linear values at the target, along VGS at a grid node."""
+        def node():
+            return f"{where}, L {self.l_um[i]:g} um, VSB {self.vsb[j]:g} V, VDS {self.vds[k]:g} V"
+
         if gm_id is not None:
             # gm/ID falls from its weak-inversion peak to the top of the VGS sweep
             curve = self.values["gm_id"][i, j, k]
             top, end, low, high = self._falling(i, j, k)
             if not low <= gm_id <= high:
                 raise RangeError(f"gm/ID {gm_id:g} S/A is outside the swept range "
-                                 f"{low:.4g} to {high:.4g} S/A at {node}")
+                                 f"{low:.4g} to {high:.4g} S/A at {node()}")
             x = curve[top:end][::-1]
             index = np.arange(top, end)[::-1]
             target = gm_id
@@ -207,17 +239,13 @@ class Table:
             target = vgs
             if not (math.isfinite(vgs) and x[0] <= vgs <= x[-1]):
                 raise RangeError(f"VGS {vgs:g} V is outside the swept range {x[0]:g} to "
-                                 f"{x[-1]:g} V at {node}")
+                                 f"{x[-1]:g} V at {node()}")
         else:
-            start = self.start[i, j, k]
-            x = np.log(self.values["id_w"][i, j, k][start:])
-            index = np.arange(start, len(x) + start)
-            if np.any(np.diff(x) <= 0):
-                raise TableError(f"{self.path}: ID does not rise with VGS at {node}")
+            x, index = self._log_id(i, j, k, node)
             target = math.log(id_w) if id_w > 0 else -math.inf
             if not x[0] <= target <= x[-1]:
                 raise RangeError(f"ID/W {id_w:g} A/m is outside the swept range "
-                                 f"{math.exp(x[0]):.4g} to {math.exp(x[-1]):.4g} A/m at {node}")
+                                 f"{math.exp(x[0]):.4g} to {math.exp(x[-1]):.4g} A/m at {node()}")
         # linear between the two VGS samples that bracket the target
         n = int(np.searchsorted(x, target, side="left"))
         n = min(max(n, 1), len(x) - 1) if len(x) > 1 else 0
@@ -228,14 +256,8 @@ class Table:
             a, b = index[n - 1], index[n]
             span = x[n] - x[n - 1]
             t = 0.0 if span == 0 else (target - x[n - 1]) / span
-        out = {}
-        for name in LOG_VALUES:
-            values = self.values[name][i, j, k]
-            out[name] = math.exp((1 - t) * math.log(values[a]) + t * math.log(values[b]))
-        for name in LINEAR_VALUES + FRACTIONS:
-            values = self.values[name][i, j, k]
-            out[name] = (1 - t) * values[a] + t * values[b]
-        return out
+        logs, lines = self._curves(i, j, k)
+        return (1 - t) * logs[:, a] + t * logs[:, b], (1 - t) * lines[:, a] + t * lines[:, b]
 
 
 def narrowest(ranges) -> tuple[float, float]:
