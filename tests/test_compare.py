@@ -61,3 +61,17 @@ def test_table_names_a_search_without_a_feasible_design():
              "feasible": 0, "complete": 20, "feasible_fraction": 0.0, "least_box_estimate_um2": None,
              "least_trial": None, "runs": 420}]
     assert "| 1 | plain | none in 420 |" in compare.table(rows)
+
+
+def test_table_names_phase_one_and_a_guided_arm_without_a_start():
+    base = {"seed": 2, "feasible": 0, "complete": 0, "feasible_fraction": 0.0, "least_box_estimate_um2": None,
+            "least_trial": None, "routh_stopped": 0, "routh_stopped_pz": {"stable": 0, "unstable": 0, "undecided": 0}}
+    begun = base | {"arm": "guided", "runs_to_first_feasible": 189, "first_feasible_trial": 0, "runs": 900,
+                    "feasible": 5, "complete": 40, "feasible_fraction": 0.125, "least_box_estimate_um2": 1500.0,
+                    "least_trial": 7, "phase_one": {"trials": 420, "model_feasible": 24, "passed": 6,
+                                                    "benched": 8, "trial": 311}}
+    none = base | {"arm": "guided", "runs_to_first_feasible": 168, "first_feasible_trial": None, "runs": 168,
+                   "phase_one": {"reason": "phase one: none of the 8 least box estimates passed"}}
+    text = compare.table([begun, none])
+    assert "| 2 | guided | 189 | 0 |" in text and "420 trials, 24 met every rule, 6 of 8 benched passed, trial 311" in text
+    assert "| 2 | guided | none in 168 |" in text and "no start: phase one: none of the 8" in text

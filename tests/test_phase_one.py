@@ -230,3 +230,10 @@ def test_the_stored_pick_names_the_study_and_adopt_needs_it(tmp_path):
     assert named.returncode == 0 and Path(named.stdout.strip()).name.endswith("-p1t17"), named.stdout
     seeded = cutline("size", "specs/two_stage.yaml", "--name", "--seed", "2", "--out", str(tmp_path))
     assert Path(seeded.stdout.strip()).name.startswith("two_stage-p1-t") and seeded.stdout != done.stdout
+
+
+def test_phase_one_alone_fails_when_no_trial_meets_every_rule(tmp_path):
+    done = cutline("phase-one", "specs/two_stage.yaml", "--trials", "8", "--jobs", "2", "--out", str(tmp_path))
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "no design met every rule by the model in 8 trials" in done.stderr
+    assert "closest trial" in done.stderr and "phase one: 8 trials on the model, 0 meet" in done.stdout

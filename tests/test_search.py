@@ -622,13 +622,13 @@ def test_a_smoke_search_whose_trial_0_misses_a_rule_fails_naming_it(tmp_path):
     folder = tmp_path / "spec"
     folder.mkdir()
     path = folder / "two_stage.yaml"
-    path.write_text(text.replace("gain_margin_db: 10 ", "gain_margin_db: 20 "))
+    path.write_text(text.replace("gain_margin_db: 10 ", "gain_margin_db: 13 "))
     before = designs_digest()
     done = cutline("size", str(path), "--smoke", "--trials", "1", "--jobs", "2",
                    "--out", str(tmp_path / "out"))
     assert done.returncode == 1, done.stdout + done.stderr
     assert "trial 0, the committed design, is infeasible" in done.stderr
-    assert re.search(r"gain_margin [\d.]+ .* misses 21 \(limit 20, guard band 1\)", done.stderr), done.stderr
+    assert re.search(r"gain_margin [\d.]+ .* misses 14 \(limit 13, guard band 1\)", done.stderr), done.stderr
     assert "size: 1/1 trials" in done.stdout and designs_digest() == before
 
 

@@ -28,7 +28,7 @@ ff_m40 = {process = "ff", temp_c = -40, vdd_v = 1.2, res = "bcs", cap = "bcs"}
 ff_125 = {process = "ff", temp_c = 125, vdd_v = 1.2, res = "bcs", cap = "bcs"}
 
 [search]
-seed = 1
+seed = 3
 trials = 2000
 ci_trials = 24
 batch = 8
