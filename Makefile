@@ -105,7 +105,7 @@ size: tables check-spec
 	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(SIZE_FLAGS)
 
 # phase one alone on the model for a fixed count of trials; fails when no trial meets every rule
-PHASE_ONE_TRIALS ?= 600
+PHASE_ONE_TRIALS ?= 800
 phase-one: tables check-spec
 	$(PY) -m cutline phase-one $(SPEC) --trials $(PHASE_ONE_TRIALS) --jobs $(JOBS) --out build/phase-one
 

@@ -11,7 +11,8 @@ from the stability study, S1 to S7 from building the search, U1 to U8 from two u
 run through the tool at the third review, V1 to V5 from the review's run of the stability study
 on 180 points off its grid, V6 from the off-grid run that followed, W1 to W4 from building
 the resume, the workers and the comparison of the search, X1 to X4 from building the
-remaining benches, and Y1 to Y5 from finding the model's loop error at -40 C element by element.
+remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
+and DR26, DR27 and Z1 to Z6 from building the search that begins from nothing.
 
 Severity is one of three grades:
 
@@ -695,10 +696,14 @@ named shows it).
        compare_10m.yaml the guided search found one at seeds 1 and 3 but not at seed 2.
      - medium
      - The comparison runs on compare_10m.yaml (UGF 10 MHz, the seven corners, the design
-       centre), where the guided search has designs to find within 600 trials; the seed
-       dependence of the search from scratch stays listed.
-     - ``make compare`` (doc/search.md, its table); search:from_scratch in signoff/pending
-     - part
+       centre), where the guided search has designs to find within 600 trials. With phase one
+       (DR26) the guided arm on compare_7c.yaml found a design feasible at every corner at
+       seeds 1, 2 and 3 after 189 runs each, where the plain arm found one at seed 3 only, after
+       5040.
+     - ``make compare`` (doc/search.md, its table); ``cutline compare
+       tests/cases/specs/compare_7c.yaml --seeds 1 2 3`` (doc/search.md, "From nothing, on the
+       default rows")
+     - built
    * - X1
      - The stretch rows psrr_1k, slew_rate and noise_1m had no bench, so sign-off printed them
        as not measured, and CMRR, settling, output swing and input range were measured
@@ -793,4 +798,79 @@ named shows it).
        list reads "no poles".
      - tests/test_stability_study.py (both stored printouts, and a point whose transistor-level
        search gave up)
+     - built
+   * - DR26
+     - Phase one's least box is the likeliest start to miss phase margin, and no hold on the
+       model alone both admits good starts and keeps out bad ones (before the model's mend, the
+       bench read 5.9 deg under the model at ff_wcs_m40 on average, and the committed design was
+       1.07 deg past its guarded limit).
+     - high
+     - The benches run phase one's eight least box estimates at every judged corner (840 runs);
+       phase two begins from the least that passed, and none passing stops ``cutline size`` with
+       the closest design's misses. The hold is 0.5 deg and 0.1 dB, the mended model's mean error.
+     - tests/test_phase_one.py (the least passing box in both orders, none passing, nothing
+       found); three seeds of ``make size`` from nothing: 7, 8 and 8 of the eight passed
+       (doc/search.md, "Sized from nothing: the committed design")
+     - built
+   * - DR27
+     - CI never ran phase one: the smoke search begins at the committed design.
+     - medium
+     - ``make phase-one``, a step of ``make test`` of its own, runs phase one alone on the
+       default spec and fails when no trial meets every rule by the model. It runs 800 trials,
+       not 400, because at the spec's seed the first such design came at trial 651
+       (ci:phase_one_400 in signoff/pending).
+     - tests/test_phase_one.py (eight trials find none and fail); CI's log
+     - built
+   * - Z1
+     - TPE alone on the model closed in too slowly on the narrow region where gain at 1.08 V,
+       UGF at ss_125 and the margins meet: three seeds of 430 trials had no design meeting every
+       rule at the spec's corners.
+     - high
+     - Phase one asks 32 trials of TPE (the directed probes among them), then CMA-ES from the
+       best, 16 a generation; the crossings are predicted only for a trial that meets every rule
+       at the spec's corners, and a trial without them counts 10 guard bands more.
+     - tests/test_phase_one.py (the value in both orders, the unpredicted crossings); three seeds
+       of ``make size`` and three of ``cutline compare`` each found a start
+     - built
+   * - Z2
+     - search/study.py (1,200 lines) imported search/plain.py, which imported it back.
+     - low
+     - Split into rules, space, screen, judge, study, pick and phase_one; plain imports the rules
+       and the space only. Every study name hashes all of them.
+     - the whole test suite on the split code
+     - built
+   * - Z3
+     - ``make`` began at the committed design, so a full budget from it replaced designs/ on a
+       fresh clone (trial 1893, 2391 um2, at the review).
+     - high
+     - ``make`` begins from nothing at the spec's seed; of seeds 1 to 3 seed 3 measured the least
+       box (1771 um2), the spec's seed is 3, and that design is committed. ``make adopt`` without
+       phase one's pick stops and says so.
+     - tests/test_phase_one.py (the stored pick names phase two's study, adopt without it);
+       ``make JOBS=6`` on a fresh clone repeated the search trial for trial (doc/search.md)
+     - built
+   * - Z4
+     - A run's ngspice count in sizing.json was the runs of that process, so a resumed search
+       wrote fewer runs than an uninterrupted one and sizing.json differed.
+     - low
+     - The count is summed from the study's trials, the pick and phase one's benches.
+     - a resumed search's sizing.json beside an uninterrupted one's (not run at this change)
+     - part
+   * - Z5
+     - ngspice's zero search gave up on the linearised deck of the design sized from nothing,
+       so the settling check of ``make bench-checks`` could not run.
+     - medium
+     - When every pole came, the zeros are taken from the nodal matrix on pz.sp's printed values,
+       only if its transfer function meets the deck's five ac points within 1 %; its fit there
+       is 0.84 %. The settling ratio is 1.16 (tests:settle_doublet in signoff/pending).
+     - tests/test_benchcheck_slew_settle.py (a full and a short zero list, an ac point either
+       side of the tolerance, a missing or zero ac point)
+     - built
+   * - Z6
+     - The off-grid stability runs are placed on the committed design, so a new design changes
+       their points.
+     - low
+     - The rows of signoff/pending were written from ``make stability`` on the new design: 77, 0
+       and 13 at ss_125, 73, 0 and 17 at ff_m40.
+     - ``make stability``
      - built

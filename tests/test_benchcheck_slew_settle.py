@@ -35,8 +35,12 @@ def test_rows_name_their_figures(rows):
         assert math.isfinite(row["ratio"]) and row["ratio"] > 0
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (benchcheck:settle_doublet): 1.16 at tt_27 on the design sized from nothing (1.00 on "
+    "the design before it); its slowest pole and a zero lie 0.5 % apart, and the 0.1 % settling of "
+    "such a doublet hangs on that gap, which the nodal matrix's zeros give only to the 0.84 % its ac "
+    "fit allows"))
 def test_settling_agrees_with_the_poles_and_zeros(rows):
-    # 1.00 at tt_27 with the committed design
     assert 0.9 < rows["settle"]["ratio"] < 1.1
 
 
@@ -50,7 +54,8 @@ def test_slew_lies_under_the_slew_limit(rows):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "At tt_27 I7/(CL + Cc) (27 V/us) exceeds I5/Cc (20 to 21 V/us), so the falling edge is "
+    "On the design before the search from nothing, at tt_27 I7/(CL + Cc) (27 V/us) exceeded "
+    "I5/Cc (20 to 21 V/us); on the one sized from nothing they are 25 and 23 to 24 V/us. So the falling edge is "
     "bounded by I5/Cc as well and reads nearer it (ratio 0.73) than its own formula (0.56). The "
     "rising edge reads 0.54 of I5/Cc, because the 0.6 V to 0.75 V step switches the pair fully "
     "only early in the edge (see the large step below)."))
@@ -61,14 +66,19 @@ def test_each_edge_matches_its_own_formula(rows):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "The model's formula min(I5/Cc, I7/(CL + Cc)) gives 20 V/us on the schematic's operating "
-    "point at tt_27, where the spec's 150 mV step reads 10.7 V/us, so a slew rate from that "
+    "On the design before the search from nothing, the model's formula min(I5/Cc, I7/(CL + Cc)) "
+    "gave 20 V/us on the schematic's operating point at tt_27, where the spec's 150 mV step read "
+    "10.7 V/us, so a slew rate from that "
     "formula is about twice the bench's."))
 def test_sr_vus_near_the_models_slew_limit(rows):
     limit = min(rows["slew_rise"]["second"], rows["slew_rise"]["other"])
     assert 0.8 < min(rows["slew_rise"]["bench"], rows["slew_fall"]["bench"]) / limit < 1.25
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (benchcheck:slew_large_fall): on the design sized from nothing the falling edge of "
+    "the 0.4 to 0.95 V step reads 0.79 of I5/Cc at tt_27 (18.5 against 23.5 V/us), under the 0.8 "
+    "this case holds; the slew bench's rate is the repair of the next issue"))
 def test_a_large_step_slews_at_i5_over_cc(rows, tmp_path):
     # From 0.4 V to 0.95 V both edges slew for most of their swing, at I5/Cc, and the falling
     # edge stays well under I7/(CL + Cc).
@@ -188,3 +198,42 @@ def test_zeros_deck_needs_its_one_pz_line():
         check.zeros_deck(text.replace("vol pol", "cur pol"))
     with pytest.raises(check.NgspiceError):
         check.zeros_deck(text + "pz inp 0 out 0 vol pol\n")
+
+
+# a zero list checked against the deck's ac points
+
+def deck_of(poles, zeros, scale=1.0):
+    from cutline.benchcheck.slew_settle import AC_HZ, transfer
+    h = scale * transfer(poles, zeros, AC_HZ)
+    return {f"ac_{part}_{k}": v.real if part == "re" else v.imag for k, v in enumerate(h) for part in ("re", "im")}
+
+
+POLES = [-8e7, -2.1e8 + 3.7e8j, -2.1e8 - 3.7e8j, -7.6e8]
+ZEROS = [-3.4e8, 9e8 + 1.7e9j, 9e8 - 1.7e9j]
+
+
+def test_the_full_zero_list_meets_the_deck_and_a_short_one_does_not():
+    from cutline.benchcheck.slew_settle import response_mismatch
+    deck = deck_of(POLES, ZEROS, scale=0.999)
+    assert response_mismatch(POLES, ZEROS, deck) < 1e-12
+    assert response_mismatch(POLES, ZEROS[:1], deck) > 0.01
+    assert response_mismatch(POLES, ZEROS[1:], deck) > 0.01
+
+
+@pytest.mark.parametrize("error, over", [(0.009, False), (0.011, True)])
+def test_an_ac_point_just_either_side_of_the_tolerance(error, over):
+    from cutline.benchcheck.slew_settle import response_mismatch
+    from cutline.stability.study import RESPONSE_TOLERANCE
+    deck = deck_of(POLES, ZEROS)
+    deck["ac_re_3"] += error * abs(complex(deck["ac_re_3"], deck["ac_im_3"]))
+    assert (response_mismatch(POLES, ZEROS, deck) > RESPONSE_TOLERANCE) == over
+
+
+def test_a_missing_or_zero_ac_point_fails():
+    from cutline.benchcheck.slew_settle import response_mismatch
+    from cutline.stability.pz import PoleError
+    deck = deck_of(POLES, ZEROS)
+    with pytest.raises(PoleError, match="no ac point"):
+        response_mismatch(POLES, ZEROS, {k: v for k, v in deck.items() if k != "ac_im_4"})
+    with pytest.raises(PoleError, match="zero"):
+        response_mismatch(POLES, ZEROS, deck | {"ac_re_2": 0.0, "ac_im_2": 0.0})

@@ -157,10 +157,10 @@ def test_cell_without_the_devices_raises(tmp_path):
 
 
 def test_buffer_off_the_common_mode_raises(tmp_path):
-    # XM2 at half its width puts the buffer's output 56 mV under vcm
+    # XM2 at an eighth of its width puts the buffer's output more than 50 mV off vcm
     netlist = tmp_path / "skewed.spice"
     text = (DESIGN / "two_stage.spice").read_text()
-    netlist.write_text(re.sub(r"(?m)^(XM2\s.*\bw=)([\d.]+)u", lambda m: f"{m[1]}{float(m[2]) / 2:g}u", text))
+    netlist.write_text(re.sub(r"(?m)^(XM2\s.*\bw=)([\d.]+)u", lambda m: f"{m[1]}{float(m[2]) / 8:g}u", text))
     assert netlist.read_text() != text
     with pytest.raises(NgspiceError, match="not at vcm"):
         checks(own_root(tmp_path, netlist=netlist), tmp_path / "out")

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from cutline.conditions import DesignFiles, read_conditions
-from cutline.ngspice import NgspiceError, run_deck
-from cutline.stability import pz, study
+from cutline.models.common import ModelError
+from cutline.ngspice import NgspiceError, read_figures, run_deck
+from cutline.stability import nodal, pz, study
 from cutline.stability.pz import read_zeros, zeros_deck
 from cutline.benchcheck.common import CELL, committed, positive, run_at
 
@@ -24,6 +25,8 @@ BAND = 1e-3
 # poles this close, relative to their size, count as one repeated pole
 REPEATED = 1e-9
 GRID = 200_000
+# the linearised deck's five ac points (ac dec 1 1e5 1e9 in pz.linear_deck)
+AC_HZ = tuple(10.0 ** k for k in range(5, 10))
 
 
 
@@ -130,8 +133,44 @@ def same_poles(first, second) -> bool:
 # runs
 
 
+def transfer(poles, zeros, hz) -> np.ndarray:
+    """prod(1 - s/z) / prod(1 - s/p) at the frequencies hz."""
+    s = 2j * np.pi * np.asarray(hz, dtype=float)
+    shape = np.ones_like(s)
+    for z in zeros:
+        shape *= 1 - s / z
+    for p in poles:
+        shape /= 1 - s / p
+    return shape
+
+
+def response_mismatch(poles, zeros, figures: dict) -> float:
+    """Greatest |H - H_deck| / |H_deck| over the deck's five ac points, where H is the transfer
+    function of poles and zeros scaled to the deck at the first point."""
+    try:
+        deck = np.array([complex(figures[f"ac_re_{k}"], figures[f"ac_im_{k}"]) for k in range(len(AC_HZ))])
+    except KeyError as error:
+        raise pz.PoleError(f"no ac point {error}") from None
+    if (deck == 0).any():
+        raise pz.PoleError("an ac point of the linearised deck is zero")
+    shape = transfer(poles, zeros, AC_HZ)
+    own = shape * deck[0] / shape[0]
+    return float(np.max(np.abs(own - deck) / np.abs(deck)))
+
+
+def nodal_poles_zeros(point_folder: Path, cload_f: float):
+    """Poles and zeros of the sizing model's nodal matrix on the values pz.sp printed."""
+    text = (point_folder / "pz" / "run.log").read_text(errors="replace").split("\n* stderr\n")[0]
+    figures = read_figures(text, want=("cc_f", "rz_ohm"), what="pz.sp")
+    try:
+        return nodal.poles_zeros_of(figures, cload_f)
+    except ModelError as error:
+        raise pz.PoleError(f"the nodal matrix on pz.sp's values: {error}") from None
+
+
 def settle_poles(root: Path, files: DesignFiles, corner, point: dict, folder: Path):
-    """Poles and zeros of the buffer linearised at the corner's operating point."""
+    """Poles and zeros of the buffer linearised at the corner's operating point, and where the
+    zeros came from."""
     cl_pf = read_conditions(files.conditions)["cload_pf"]
     where = study.Point(round(point["cc_f"] * 1e12, 4), cl_pf, round(point["rz_ohm"] / 1e3, 3), corner)
     # The netlist keeps its own Cc and Rz (redraw False), so no passives table is needed and
@@ -146,14 +185,24 @@ def settle_poles(root: Path, files: DesignFiles, corner, point: dict, folder: Pa
     zeros_folder = folder / row["name"] / "zeros"
     zeros_folder.mkdir(parents=True, exist_ok=True)
     (zeros_folder / "zeros.sp").write_text(zeros_deck(linear.read_text()))
-    run_deck(zeros_folder / "zeros.sp", zeros_folder, want=("ac_re_0",), timeout_s=300)
+    ac = run_deck(zeros_folder / "zeros.sp", zeros_folder, want=("ac_re_0",), timeout_s=300)
     log = (zeros_folder / "run.log").read_text(errors="replace")
     found = pz.read_poles(log, "zeros.sp")
-    if found.partial:
-        raise pz.PoleError(f"zeros.sp: partial pole list ({'; '.join(found.notes)})")
     if not same_poles(found.poles, [complex(*p) for p in row["pz"]["poles"]]):
-        raise pz.PoleError("zeros.sp: its poles differ from the stability study's")
-    return found.poles, read_zeros(log, "zeros.sp")
+        why = f"partial pole list ({'; '.join(found.notes)})" if found.partial else \
+            "its poles differ from the stability study's"
+        raise pz.PoleError(f"zeros.sp: {why}")
+    if not found.partial:
+        return found.poles, read_zeros(log, "zeros.sp"), "zeros.sp"
+    # Every pole came, so ngspice gave up in its zero search, and the zeros it printed may be
+    # short of some. The nodal matrix on the same printed values gives them instead, taken only
+    # when its transfer function meets the deck's ac points.
+    poles, zeros = nodal_poles_zeros(folder / row["name"], read_conditions(files.conditions)["cload_pf"] * 1e-12)
+    mismatch = response_mismatch(poles, zeros, ac)
+    if mismatch > study.RESPONSE_TOLERANCE:
+        raise pz.PoleError(f"zeros.sp: ngspice's zero search gave up, and the nodal matrix's poles and "
+                           f"zeros miss the deck's ac points by {mismatch:.3g}")
+    return poles, zeros, f"the nodal matrix (ngspice's zero search gave up; ac points met within {mismatch:.2g})"
 
 
 def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
@@ -169,10 +218,10 @@ def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
     point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT)
     rows = slew_rows(slew, point, corner_name)
 
-    poles, zeros = settle_poles(root, files, corner, point, folder / "stability")
+    poles, zeros, source = settle_poles(root, files, corner, point, folder / "stability")
     second = settling_time(poles, zeros) * 1e9
     rows.append({"kind": "settle", "figure": "ts_ns", "corner": corner_name, "bench": settle["ts_ns"],
                  "second": second, "ratio": settle["ts_ns"] / second,
                  "how": "0.1 % settling of the unit step response summed from the poles and zeros of "
-                        "the stability study's linearised deck"})
+                        f"the stability study's linearised deck, the zeros from {source}"})
     return rows

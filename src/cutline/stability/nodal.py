@@ -30,12 +30,17 @@ def printed_op(figures: dict, device: str) -> Op:
     return Op(Device(device, "", 1.0, 1, 1.0), 1.0, 0.0, 0.0, Point(**fields), {})
 
 
+def poles_zeros_of(figures: dict, cload: float) -> tuple[list[complex], list[complex]]:
+    """Closed-loop poles and zeros of the NMOS-pair buffer with every device as ngspice printed it."""
+    ops = {name: printed_op(figures, name) for name in ts.TERMINALS}
+    found, zeros = poles_zeros(*ts.closed_loop(SimpleNamespace(pair="nmos"), ops, figures["rz_ohm"],
+                                               figures["cc_f"], cload))
+    return [complex(p) for p in found], [complex(z) for z in zeros]
+
+
 def poles(figures: dict, cload: float) -> list[complex]:
     """Closed-loop poles of the NMOS-pair buffer with every device as ngspice printed it."""
-    ops = {name: printed_op(figures, name) for name in ts.TERMINALS}
-    found, _ = poles_zeros(*ts.closed_loop(SimpleNamespace(pair="nmos"), ops, figures["rz_ohm"],
-                                           figures["cc_f"], cload))
-    return [complex(p) for p in found]
+    return poles_zeros_of(figures, cload)[0]
 
 
 def damping(figures: dict, cload: float, ugf_hz: float) -> float | None:

@@ -2,16 +2,15 @@
 
 Sizes least-area op-amps on IHP SG13G2 (kit ihp-sg13g2, 1.2 V CMOS) from a specification
 file, lays them out from the kit's PCells, and signs them off with `signoff`. Python 3.11.
-The committed two_stage design was sized by the tool's own search, begun from a design that a
-model-only search outside the project's code found (doc/search.md, search:start_design in
-signoff/pending).
+The committed two_stage design is what `make` gives on a fresh clone: the tool's own search,
+begun from nothing (doc/search.md).
 
 ## Two commands
 
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the two stability studies and a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model for 800 trials, a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
@@ -76,14 +75,20 @@ rows stability:pz_agreement:GRID:POINT, where the point's name carries its corne
 them, to build/conditions.txt. The search calls `cutline.stability.check.sizing` on each trial
 before simulating it, and a trial marginal or unstable at any corner is infeasible.
 
-`make size JOBS=N` runs the least-area search of doc/search.md: Optuna's TPE sampler over the
+`make size JOBS=N` runs the least-area search of doc/search.md from nothing, in two phases.
+Phase one searches the same design variables on the model alone (TPE, then CMA-ES) until 24
+designs meet every rule at every judged corner by the model, and the benches then run its eight
+least box estimates at all 35 corners; phase two begins from the least of them that passed, or
+`cutline size` stops naming the closest design and its misses. `START=FILE` begins from a given
+design instead and skips phase one, `START=none` is the default, and `SEED=N` replaces the
+spec's seed. Phase two is Optuna's TPE sampler over the
 two_stage model's design variables, the model and the Routh check before any simulation, then
 the op, supply and loop benches at the spec's seven corners and eight of its crossings for each
 trial the model passes, in batches of the spec's size. Every trial is judged at the spec's
 corners and its 28 crossings (process against passives, skewed processes, 1.08 V and 1.32 V)
 for the binding rows and the spec's design centre: 50 mV of VDS over VDSsat for every device
 but the bias diode at the common mode and both ends of the slew step, and 10 dB of gain margin,
-each with its guard band. Trial 0 is the committed design (`START=FILE` names another), simulated
+each with its guard band. Trial 0 is phase one's pick (or the START design), simulated
 at all 35 corners. The bias current, Cc and the length caps are drawn from the spec's
 supply-current row, load and gain row. Before the first trial the model probes 39 designs of
 that space, and a spec whose corners the tables do not cover, or whose rows no probe reaches,
@@ -91,10 +96,10 @@ is refused with the row and the best figure found. The best three feasible trial
 model's box estimate get the offset bench over 40 mismatch samples at every corner and are
 laid out, and the least measured box is kept. It writes build/size/STUDY/ (STUDY is the cell,
 the trial budget and a hash of the spec as read, the tables, the model, the benches and the
-design begun from) with two_stage.spice, bias.spice, conditions.spice and sizing.json. When no
+design begun from, ending in p1tN when it began at trial N of phase one) with two_stage.spice, bias.spice, conditions.spice and sizing.json. When no
 design is feasible it exits 1 and names what stopped most trials and the closest trial with
-each of its misses. The re-size of the default spec took 1043 s and 7,335 ngspice runs on 8
-cores (2000 trials, study two_stage-t2000-16311e8e54e1). `make adopt`
+each of its misses. The committed design's search from nothing took 74 min and 12,880 ngspice runs on 2 jobs
+(seed 3, study two_stage-t2000-cd240e4282b0-p1t692, doc/search.md). `make adopt`
 checks sizing.json against the three files and the spec, and copies the four into
 designs/two_stage/. It is the only rule that writes designs/.
 A search stopped by a kill or Ctrl-C goes on from where it stopped when the same command is
@@ -103,6 +108,9 @@ run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PO
 runs worker K of one study on each of several machines (sampler seed + K); `cutline size SPEC
 --storage URL` without --worker then picks the design once the budget is complete. SQLite in the
 study's folder is the default storage (doc/search.md, "Stopping, resuming and several workers").
+`make phase-one` runs `cutline phase-one SPEC --trials 800`: phase one alone, on the model, for
+a fixed count of trials, which fails when no trial meets every rule (CI runs it on the default
+spec).
 `make compare JOBS=N` runs `cutline compare`: the model-guided search against plain Optuna over
 raw widths and lengths, on one spec, budget and three seeds (doc/search.md).
 `make bench-checks` runs `cutline bench-checks`: each bench of the committed design at tt_27

@@ -273,14 +273,37 @@ against the guided search's 42; none at seed 2, where neither found one. At seed
 search's screen passed two trials to the benches in 600 (42 runs), and its closest trial, 519,
 was 0.08 guard bands short of UGF by the model; the plain search's closest trials at seeds 1
 and 2 were 0.01 and 0.27 guard bands short of UGF at ss_125. The guided search from scratch
-thus depends on its seed at this budget (search:from_scratch in signoff/pending); the committed
-designs began from a given design (search:start_design).
+thus depended on its seed at this budget before phase one existed (section "From nothing, on the
+default rows" below).
 
 The Routh check stopped 11, 7 and 6 trials. By the linearised .pz, 2 of those 24 were stable:
 trial 23 of seed 1, marginal by the band and by .pz too (least damped pole at Re/|p| -0.0022,
 inside the band, which .pz's own test of 1e-6 calls stable), and trial 14 of seed 2, marginal by
 the model where .pz found Re/|p| -0.035, a miss of the model. 15 were unstable by .pz, and 7
 undecided because ngspice's pole search gave up.
+
+### From nothing, on the default rows
+
+With phase one, the guided arm begins from nothing as `make size` does: phase one on the
+model, its eight least box estimates on the benches at the judged corners (here the seven of
+the spec, 168 runs), then the search from the least that passed, which is trial 0. Its runs
+count the benched ones. Run: `cutline compare tests/cases/specs/compare_7c.yaml --seeds 1 2 3
+--jobs 2` (240 trials an arm, the spec's) on a clone of commit 1878e57, 59 min, alongside other
+runs on the 8-core machine (build/compare7c/compare.md):
+
+| seed | search | ngspice runs to the first all-corner feasible design | its trial | feasible fraction | least box estimate (um2) | ngspice runs in all | stopped by Routh (.pz stable / unstable / undecided) | phase one |
+|---|---|---|---|---|---|---|---|---|
+| 1 | guided | 189 | 0 | 18/240 (7.5 %) | 1800 (trial 0) | 588 | 6 (0 / 4 / 2) | 671 trials, 25 met every rule, 6 of 8 benched passed, trial 534 |
+| 1 | plain | none in 5040 | None | 0/240 (0.0 %) | none | 5040 | - | - |
+| 2 | guided | 189 | 0 | 20/240 (8.3 %) | 1804 (trial 184) | 630 | 5 (1 / 3 / 1) | 767 trials, 25 met every rule, 8 of 8 benched passed, trial 466 |
+| 2 | plain | none in 5040 | None | 0/240 (0.0 %) | none | 5040 | - | - |
+| 3 | guided | 189 | 0 | 7/240 (2.9 %) | 1255 (trial 220) | 315 | 5 (0 / 4 / 1) | 655 trials, 24 met every rule, 8 of 8 benched passed, trial 265 |
+| 3 | plain | 5040 | 238 | 1/240 (0.4 %) | 2328 (trial 238) | 5040 | - | - |
+
+Ratio of ngspice runs to the first all-corner feasible design, plain over guided: 26.7 at seed 3
+(5040 against 189), and more than 26.7 at seeds 1 and 2, where the plain search found none in
+5040 runs against the guided search's 189. The guided arm found its first feasible design at
+every seed, where the same rows found none in 480 trials before phase one existed.
 
 ## The model against the loop bench
 
@@ -338,23 +361,65 @@ missed phase margin at ff_wcs_m40 (47.5 to 56.7 deg against 57.5) or gain margin
 
 ## Where the search begins
 
-Trial 0 of `make size` is the committed design (designs/two_stage/sizing.json), simulated at all
-35 judged corners whatever the model says; `make size START=FILE` or `cutline size --start FILE`
-begins from another design, a sizing.json or a file of design variables such as
-tests/cases/vars/. The design begun from is part of the study's name, so `make adopt` must be
-given the same START. A search that begins at a feasible design keeps that design among its
-feasible trials and looks for a smaller one around it.
+`make size` begins from nothing. It runs in two phases, and `cutline size` prints both.
 
-This was needed because the third run of the design centre (study
-two_stage-t2000-9ae0efac3bfb, with the offsets above, stopped by us at 672 trials) had still
-simulated nothing: Optuna had settled on designs of 11 to 13 MHz of UGF at ss_125 that met
-every other rule, and each step toward more UGF cost gain margin or phase margin at the cold
-corners. The design the re-size began from (tests/cases/vars/two_stage_centre.yaml) came from a
-model-only search run outside the project's code: Optuna minimised the summed misses of every
-rule at all 35 corners, with gain margin and phase margin held 3 dB and 3.6 deg over their
-guarded limits. It met every rule at all 35 corners on the benches, but its measured box was
-3102 um2, over the 3000 um2 row. That script is not committed (search:start_design in
-signoff/pending).
+Phase one is Optuna on the model alone, over the same space, with no ngspice run. Each trial is
+sized, given the Routh check and judged by every rule at the spec's corners; only a trial that
+meets every rule there is predicted at the 28 crossings as well, because the crossings cost four
+times as much as the seven corners. Optuna minimises the summed misses, each in guard bands of
+its rule. A failed Routh check, a model that could not size or solve, and crossings left
+unpredicted each add 10 guard bands. A trial that meets every rule at every judged corner scores
+its box estimate over 10^6 um2, less one, so it sorts under every trial that misses. Phase margin
+and gain margin are held past their guarded limits by the spec's search.phase_one.hold (0.5 deg
+and 0.1 dB by default), which is about the mean error of the mended model at -40 C (section "The
+model against the loop bench"). Phase one stops when search.phase_one.feasible designs (24) meet
+every rule or after search.phase_one.trials (4000).
+
+The sampler is TPE for the first 32 trials, the seven directed probes of the check before the
+trials among them, and then CMA-ES from the best of those, 16 trials a generation. TPE alone
+came close too slowly: three seeds of 430 trials each had no design that met every rule at the
+spec's corners, most of them a fraction of a dB short of gain at ff_125 or a few MHz short of UGF
+at ss_125. CMA-ES without the margin for stepped variables, separable CMA-ES, a smaller starting
+sigma and a population of 24 did no better than the chosen sampler in 500 trials at seeds 1 and
+3. These trial runs were made while the code of this change was written and are not kept. In
+the three runs from nothing below, the first design meeting every rule by the model came at
+trial 424, 816 and 651 of phase one (seeds 1, 2 and 3), and every rule at the spec's corners was
+first met at trial 384, 387 and 265.
+
+The benches then run phase one's eight least box estimates at every judged corner (8 x 35 x 3 =
+840 runs), judged by every rule without the hold. Phase two, the simulated search of the
+sections above, begins from the least of those that passed: it is trial 0, simulated at all 35
+corners. When none passes, or phase one found no design, `cutline size` stops with exit 1 and
+names the closest design with each miss, and writes the text to no_start.txt in phase one's
+folder. Holding the model's phase margin further out does not help (design review DR26). Before
+the mend of the model, the loop bench read 5.9 deg under the model at ff_wcs_m40 on average and
+8.2 deg at worst, and the committed design sat 1.07 deg past its guarded limit. A hold that kept
+out every start failing on the bench would also have kept out the committed design.
+
+Phase one has a study of its own, build/size/CELL-p1-tTRIALS-HASH/, and stores its pick beside
+it in pick.json: the trial, its variables, the eight benched with their misses, and the ngspice
+runs. Phase two's study name carries the pick (its hash covers the variables, and the name ends
+in p1tN for trial N), so a resumed `make size` and `make adopt` read pick.json to find the study.
+A run stopped in phase one resumes it, and a run stopped after the pick skips phase one. `make
+adopt` without a pick stops and says so.
+
+`make size START=FILE` (or `cutline size --start FILE`) begins from a given design instead, a
+sizing.json or a file of design variables such as tests/cases/vars/, and phase one is skipped.
+`START=none` is the default, from nothing. `SEED=N` (`--seed N`) replaces the spec's seed, and the
+study names follow, since they hash the spec as read. The design begun from is part of phase
+two's name, so `make adopt` must be given the same START and SEED.
+
+Before this, the default spec needed a start from outside. The third run of the design centre
+(study two_stage-t2000-9ae0efac3bfb, stopped by us at 672 trials) had simulated nothing: Optuna
+had settled on designs of 11 to 13 MHz of UGF at ss_125 that met every other rule. The design
+centre re-size began from tests/cases/vars/two_stage_centre.yaml, which a model-only search
+outside the project's code had found. Phase one is that search, built into the tool.
+
+The search's code was split at this change into rules.py (the rules and how a worst corner is
+found), space.py (the design variables), screen.py (the model step and its learned offsets),
+judge.py (a batch on the benches), study.py (the Optuna loop and its storage), pick.py (the
+candidates and what `make size` writes) and phase_one.py. Every study name hashes these files,
+so the names of earlier studies in this document are not what the code gives now.
 
 ## When no design is feasible
 
@@ -385,7 +450,12 @@ writes.
 
 ## CI's smoke search
 
-`make test` runs `make size-smoke`: the same search on the spec's ci_trials (24) into
+`make test` runs `make phase-one`, phase one alone on the default spec for a fixed count of
+model trials (no benches), which fails when no trial meets every rule by the model (design
+review DR27). The count is 800, not the 400 of the plan: at the spec's seed (3) the first design
+that met every rule came at trial 651, and at seeds 1 and 2 at 424 and 816, so 400 trials would
+fail on a spec that sizes. The step asks the same trials as the first 800 of `make size`'s phase
+one. Then it runs `make size-smoke`: the same search on the spec's ci_trials (24) into
 build/size/, never adopted. Its first trial is the committed design's variables, read from
 designs/two_stage/sizing.json after the same checks that adopt makes, and it is simulated at all
 35 judged corners whatever the model says, so the model, the Routh check, the benches, the
@@ -393,10 +463,83 @@ offset samples and the layout all run on every CI pass. The smoke search fails w
 infeasible under the search's rules, naming each miss (design review DR18), and when trial 0 is
 not laid out and kept among the candidates; it passes when no other trial is feasible.
 
-## The run that sized the committed design
+## Sized from nothing: the committed design
 
-`make size JOBS=8 START=tests/cases/vars/two_stage_centre.yaml` on the code of this change, on
-the 8-core machine: 2000 complete trials, study two_stage-t2000-16311e8e54e1, 7335 ngspice runs
+`make size SEED=N JOBS=2` ran from nothing at seeds 1, 2 and 3 at the same time on the 8-core
+machine, on a clone of commit 1878e57 (the code of this change), with no committed design and no
+START. Each phase one stopped at 24 designs that met every rule by the model; all eight benched
+at seeds 2 and 3 passed at every judged corner, and seven of eight at seed 1 (trial 851 had
+51.99 mV of headroom at ss_125_1v08 against 55 mV). Phase two's trial 0, the pick, met every
+rule at all 35 corners, so each run's first feasible design came after the 840 runs of the
+benched eight and the 105 of trial 0.
+
+| seed | phase one: trials, first meeting every rule, pick (box estimate) | phase two: kept trial, box estimate, measured box | candidates' measured boxes (trial 0 included) | ngspice runs, wall time |
+|---|---|---|---|---|
+| 1 | 903, trial 424, trial 813 (2021 um2) | 1835, 1764 um2, 2127 um2 | 2156, 2127, 2317, 2530 um2 | 9100, 66 min |
+| 2 | 991, trial 816, trial 836 (2354 um2) | 1239, 2129 um2, 2131 um2 | 2195, 2131, 2152, 2638 um2 | 8380, 66 min |
+| 3 | 839, trial 651, trial 692 (1893 um2) | 1451, 1582 um2, 1771 um2 | 1992, 1771, 2059, 2233 um2 | 12880, 74 min |
+
+The least measured box is seed 3's trial 1451 of study two_stage-t2000-cd240e4282b0-p1t692: 63.29
+x 27.99 um = 1771 um2, against 2799 um2 for the design it replaces. Its bias current is 11.6 uA
+at ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3, and `make`
+gives this design. `make adopt`, `make layout` and `signoff run signoff/two_stage.toml` on it
+ended SIGNOFF PASS at all 35 corners with the five faults caught: m6_half by dc_gain (58.36 dB at
+ss_125_1v08), cc_quarter by phase_margin (10.21 deg at ff_m40_1v32), open_output_via by lvs,
+short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). `make JOBS=6` on a fresh clone of
+commit 2bc9365, the commit that holds this design and seed, repeated the search trial for trial:
+phase one picked trial 692 of two_stage-p1-t4000-ff0b9d6578a4, phase two kept trial 1451 at
+1771 um2 after 12880 ngspice runs (2006 s for the search on 6 jobs), and `make adopt` left
+designs/ as committed.
+
+Extracted figures at every corner and crossing of that sign-off (signoff's values.csv; the least
+headroom is the op bench's, on the schematic):
+
+| corner | DC gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB) | supply (uA) | least headroom (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 63.83 | 32.42 | 66.52 | 14.84 | 83.85 | 110.37 |
+| tt_m40 | 64.92 | 43.83 | 64.41 | 12.84 | 83.96 | 114.07 |
+| tt_125 | 62.33 | 23.18 | 66.62 | 17.00 | 83.77 | 104.94 |
+| ss_m40 | 64.87 | 44.28 | 68.75 | 12.36 | 83.05 | 75.43 |
+| ss_125 | 62.25 | 21.90 | 72.25 | 16.74 | 83.09 | 65.28 |
+| ff_m40 | 65.01 | 44.40 | 58.74 | 13.20 | 84.87 | 151.42 |
+| ff_125 | 62.31 | 24.70 | 60.56 | 17.01 | 84.46 | 113.98 |
+| ss_bcs_m40 | 64.87 | 42.08 | 60.79 | 13.68 | 83.05 | 75.43 |
+| ss_bcs_125 | 62.25 | 23.66 | 61.34 | 17.38 | 83.09 | 65.28 |
+| ff_wcs_m40 | 65.01 | 47.51 | 65.41 | 11.88 | 84.87 | 151.42 |
+| ff_wcs_125 | 62.31 | 23.04 | 71.53 | 16.34 | 84.46 | 113.98 |
+| sf_m40 | 65.16 | 43.15 | 64.64 | 12.97 | 83.50 | 95.82 |
+| sf_125 | 62.45 | 22.91 | 66.77 | 17.12 | 83.43 | 86.67 |
+| fs_m40 | 64.69 | 44.65 | 64.14 | 12.69 | 84.40 | 131.63 |
+| fs_125 | 62.18 | 23.48 | 66.47 | 16.88 | 84.10 | 122.39 |
+| sf_wcs_m40 | 65.16 | 44.93 | 67.57 | 12.27 | 83.50 | 95.82 |
+| sf_wcs_125 | 62.45 | 22.15 | 72.04 | 16.66 | 83.43 | 86.67 |
+| fs_wcs_m40 | 64.69 | 46.70 | 66.70 | 11.99 | 84.40 | 131.63 |
+| fs_wcs_125 | 62.18 | 22.75 | 71.76 | 16.42 | 84.10 | 122.39 |
+| sf_bcs_m40 | 65.16 | 42.53 | 59.94 | 13.59 | 83.50 | 95.82 |
+| sf_bcs_125 | 62.45 | 23.89 | 61.13 | 17.31 | 83.43 | 86.67 |
+| fs_bcs_m40 | 64.69 | 43.83 | 59.64 | 13.32 | 84.40 | 131.63 |
+| fs_bcs_125 | 62.18 | 24.45 | 60.79 | 17.08 | 84.10 | 122.39 |
+| tt_m40_1v08 | 63.06 | 43.00 | 64.53 | 12.85 | 83.94 | 111.07 |
+| tt_125_1v08 | 60.70 | 23.00 | 66.54 | 16.96 | 83.76 | 96.53 |
+| ss_m40_1v08 | 62.99 | 43.34 | 69.01 | 12.37 | 83.04 | 72.37 |
+| ss_125_1v08 | 60.59 | 21.73 | 72.13 | 16.70 | 83.07 | 61.13 |
+| ff_m40_1v08 | 63.19 | 43.63 | 58.82 | 13.20 | 84.85 | 148.51 |
+| ff_125_1v08 | 60.74 | 24.50 | 60.51 | 16.95 | 84.45 | 110.13 |
+| tt_m40_1v32 | 66.45 | 44.60 | 64.28 | 12.84 | 83.97 | 116.70 |
+| tt_125_1v32 | 63.66 | 23.34 | 66.71 | 17.05 | 83.78 | 108.57 |
+| ss_m40_1v32 | 66.43 | 45.17 | 68.49 | 12.35 | 83.07 | 78.11 |
+| ss_125_1v32 | 63.62 | 22.05 | 72.35 | 16.77 | 83.10 | 69.00 |
+| ff_m40_1v32 | 66.51 | 45.11 | 58.67 | 13.21 | 84.88 | 153.97 |
+| ff_125_1v32 | 63.59 | 24.87 | 60.61 | 17.06 | 84.47 | 114.02 |
+
+The stretch rows of that sign-off: psrr_1k 59.69 dB at ss_125_1v08 (missed, at least 60),
+slew_rate 10.08 V/us at ss_125_1v08 (met), noise_1m 35.49 nV/rtHz at ss_125_1v32 (missed, at most
+30).
+
+## The design before, begun from a given design
+
+The design committed before the search began from nothing came from `make size JOBS=8
+START=tests/cases/vars/two_stage_centre.yaml` on the 8-core machine: 2000 complete trials, study two_stage-t2000-16311e8e54e1, 7335 ngspice runs
 in 1043 s. Trial 0, the design begun from, met every rule at all 35 corners. Of the other 1999
 trials, 7 stopped at the Routh check and 1857 at the model's screen (first misses: 600 on UGF,
 557 on phase margin, 330 on gain, 158 on gain margin, 141 on headroom, 50 on supply current, 21
@@ -667,3 +810,37 @@ Extracted, with the schematic in brackets, as in doc/crossings.md.
 | ss_125_1v32 | 69.64 (69.62) | 4.71 (4.87) | 70.03 (71.96) | 18.19 (17.61) | 17.89 (17.88) | 60.95 M5 cm (61.03) |
 | ff_m40_1v32 | 72.54 (72.49) | 8.62 (8.93) | 66.53 (68.31) | 16.17 (15.79) | 18.28 (18.28) | 148.80 M5 cm (148.89) |
 | ff_125_1v32 | 69.19 (68.99) | 5.37 (5.56) | 62.05 (63.88) | 19.17 (18.56) | 18.19 (18.19) | 94.93 M4 cm (94.94) |
+
+### Two more specs, sized from nothing
+
+To show that a spec unlike the committed ones sizes from nothing, we wrote two more into
+tests/cases/specs/, each at least three times away from every committed spec in load and twice
+in its supply-current row, with the default's corners, common mode, slew step and design centre
+(the crossings' guard bands scaled to their rows). Neither is adopted or signed off; the figures
+are the schematic's at all 35 judged corners, from the pick.
+
+| spec | load | dc_gain | ugf | phase_margin | supply_current | offset_3sigma | area | trials |
+|---|---|---|---|---|---|---|---|---|
+| drv_15p.yaml, a driver for a long line or a large sampling array | 15 pF | >= 60 dB | >= 5 MHz | >= 60 deg | <= 400 uA | <= 10 mV | <= 9000 um2 | 1200 |
+| amp_150f.yaml, an integrator amplifier for a small switched-capacitor stage | 0.15 pF | >= 60 dB | >= 2 MHz | >= 60 deg | <= 12 uA | <= 10 mV | <= 2500 um2 | 1200 |
+
+Each ran as `make size SPEC=tests/cases/specs/NAME.yaml JOBS=1` on a clone of commit 1878e57,
+alongside the three seeds above, at seed 1.
+
+| | drv_15p | amp_150f |
+|---|---|---|
+| phase one: trials, first meeting every rule, benched that passed, pick | 503, trial 147, 8 of 8, trial 319 (3166 um2) | 343, trial 186, 7 of 8, trial 256 (1243 um2) |
+| phase two: feasible trials, kept trial, measured box | 440 of 1200, trial 1014, 2926 um2 (64.27 x 45.52 um) | 580 of 1200, trial 1083, 1006 um2 (41.59 x 24.20 um) |
+| ngspice runs, wall time | 23275, 132 min | 29305, 154 min |
+| bias current, ratios, Cc, Rz x gm6 | 12.0 uA, 1 and 2, 2.25 pF, 11.0 | 0.8 uA, 3 and 8, 0.25 pF, 1.4 |
+| dc_gain, worst | 61.45 dB, ss_125_1v08 | 61.88 dB, ss_125_1v08 |
+| ugf, worst | 5.86 MHz, ss_bcs_125 | 9.04 MHz, ss_125 |
+| phase_margin, worst | 62.91 deg, ff_wcs_m40 | 65.91 deg, ff_125 |
+| supply_current, worst | 49.43 uA, ff_125 | 10.06 uA, ff_125 |
+| offset_3sigma (40 samples), worst | 3.80 mV, ss_m40 | 8.41 mV, ss_125 |
+| gain margin, worst | 19.37 dB, ff_wcs_m40 | 16.17 dB, ff_125_1v08 |
+| least headroom | 65.07 mV, M5 at 0.6 V, ss_125_1v08 | 77.36 mV, M5 at 0.6 V, ss_m40_1v08 |
+
+amp_150f's trial 189 was the benched one that failed, on headroom at ss_125_1v08 (48.31 mV
+against 55 mV), the small-current case of model:two_stage:headroom_small.
+

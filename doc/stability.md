@@ -269,6 +269,14 @@ marginal by the band: Cc 0.1 pF with CL 50 pF, at Rz 0 and 5 kOhm, where the Rou
 damped pair sits at -3.4e-3 and -7.8e-3 |p| (.pz: -3.0e-3 and -7.5e-3) and the loop's phase
 margin is 0.3 and 0.9 deg.
 
+The off-grid grid is placed on the committed design, and the design changed when the search
+began from nothing (doc/search.md, "Sized from nothing: the committed design"). On that design
+(commit 2bc9365) `make stability` gave 77 agree, 0 disagree and 13 undecided at ss_125 and 73,
+0 and 17 at ff_m40; the study's own grid, on the hand sizing, stayed at 77, 0 and 19. Of the 30
+undecided, ngspice's pole search gave up at 22 and the other 8 are marginal by the band;
+signoff/pending lists each. The two paragraphs below are of the design before, at the counts
+83, 3, 4 and 70, 2, 18, and the Routh model's missing tail node (design review V6) still stands.
+
 In the off-grid run at ss_125, 3 points are marginal (Cc 0.03 pF, CL 60 pF, each Rz: the Routh
 model -8.9e-3 to -9.3e-3 |p|, .pz -8.3e-3 to -8.6e-3, stable by .pz and the step), 1 is
 undecided because the pole search gave up (Cc 2 pF, CL 1 pF, Rz 2.84 kOhm), and 3 disagree: at
