@@ -377,11 +377,13 @@ every rule or after search.phase_one.trials (4000).
 
 The sampler is TPE for the first 32 trials, the seven directed probes of the check before the
 trials among them, and then CMA-ES from the best of those, 16 trials a generation. TPE alone
-came close too slowly: three seeds of 430 trials each had no design that met every rule at the
-spec's corners, most of them a fraction of a dB short of gain at ff_125 or a few MHz short of UGF
-at ss_125. CMA-ES without the margin for stepped variables, separable CMA-ES, a smaller starting
-sigma and a population of 24 did no better than the chosen sampler in 500 trials at seeds 1 and
-3. These trial runs were made while the code of this change was written and are not kept. In
+came close too slowly: three seeds of 430 trials each (with the holds then at 2 deg and 1 dB)
+had no design that met every rule at the spec's corners, most of them a fraction of a dB short of
+gain at ff_125 or a few MHz short of UGF at ss_125. Other settings were tried at seeds 1 to 3 in
+runs of 400 to 600 trials (64 TPE trials, populations of 12 and 24, CMA-ES without the margin for
+stepped variables, separable CMA-ES, a starting sigma of 0.1); the soonest design that met every
+rule came at trial 424 (64 TPE trials, 16 a generation, seed 1) and 452 (12 a generation, seed
+2), and most found none. The choice rests on those few runs. These trial runs were made while the code of this change was written and are not kept. In
 the three runs from nothing below, the first design meeting every rule by the model came at
 trial 424, 816 and 651 of phase one (seeds 1, 2 and 3), and every rule at the spec's corners was
 first met at trial 384, 387 and 265.
