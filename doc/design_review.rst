@@ -12,7 +12,8 @@ run through the tool at the third review, V1 to V5 from the review's run of the 
 on 180 points off its grid, V6 from the off-grid run that followed, W1 to W4 from building
 the resume, the workers and the comparison of the search, X1 to X4 from building the
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
-and DR26, DR27 and Z1 to Z6 from building the search that begins from nothing.
+DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, and DR23, DR24 and
+B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review.
 
 Severity is one of three grades:
 
@@ -873,4 +874,72 @@ named shows it).
      - The rows of signoff/pending were written from ``make stability`` on the new design: 77, 0
        and 13 at ss_125, 73, 0 and 17 at ff_m40.
      - ``make stability``
+     - built
+   * - B1
+     - The slew bench's 10-90 % rate of the spec's 150 mV follower step is a linear rate: a peer
+       OTA read 12.2, 0.13 and 19.7 V/us for 0.2 V, 2 mV and 0.35 V steps against I5/CL = 76 V/us,
+       and a one-pole block with no slew limit read 2.73 V/us.
+     - high
+     - slew.py, a command bench: an inverting gain of -1 stepped across slew_lo_v to slew_hi_v
+       (a new condition of the spec, 0.3 V to 0.9 V), its rate read only where the pair's
+       conducting side carries 0.95 of the pair's current; a block without a MOS pair prints
+       failed. Measured: two_stage slew_rate 17.47 V/us at ss_m40_1v08 (10.08 before), buf_5p
+       7.32 V/us (3.17), amp_lp 3.46 V/us (2.20), each at its worst corner (doc/benches.md).
+     - tests/test_slew_bench.py (a known current into a known capacitor in both orders, within
+       5 % of I/C; a degenerated pair that never reaches 0.95 prints failed; the one-pole block;
+       drawn waveforms just either side of 0.95 and of a tenth of the swing; garbled and missing
+       waveforms); ``signoff run`` of the three blocks
+     - built
+   * - B2
+     - swing.sp printed a zero-width range (vout_lo = vout_hi, vin_lo = vin_hi = vcm) when the
+       1 % band was never entered, and its 100 kOhm network loaded a uA-level output.
+     - medium
+     - An end whose band is never entered prints failed; the network is 100 MOhm each, 5 nS on
+       out against 4.3 uS or more of open-loop output conductance (1 GOhm needed ngspice's
+       transient fallback for the operating point at ss_m40_1v08).
+     - tests/test_bench_swing_noise.py (the one-pole block fails both ends; a block of gain 380
+       behind 380 kOhm enters the band with 100 MOhm and not with 100 kOhm)
+     - built
+   * - B3
+     - A loop whose phase never reaches -180 deg in the sweep printed gm_db = failed, and the
+       search made such a trial infeasible.
+     - medium
+     - loop.sp prints the loop's attenuation at 10 GHz as gm_db with gm_bound = 1; the model
+       gives the same bound; the search and signoff read it as the figure (no may_fail).
+     - tests/test_loop_measures.py (the one-pole block reads 62.0 dB as a bound; a loop that
+       crosses -180 deg at 5 GHz reads its margin with gm_bound = 0; the positive-feedback loop);
+       the full ``make`` from nothing on the default spec repeated the committed design
+     - built
+   * - B4
+     - ngspice resolves ../../designs against the working folder first, so a deck run from
+       another folder could read another design.
+     - medium
+     - Each deck says it runs by hand from its own folder; corner_deck refuses a deck that reads
+       any file but the kit's corner libraries by a relative path, so the search, the stability
+       study and the second checks name every design file absolutely; the command benches do too.
+     - tests/test_conditions.py (a one-pole decoy at ../../designs above a run folder is not read;
+       three relative includes refused)
+     - built
+   * - DR23
+     - An inverting slew bench at the spec's step still does not slew: the conducting side
+       carries 0.67 to 0.78 of the tail current at mid-edge on the committed design.
+     - high
+     - The output step is 0.3 V to 0.9 V; the rate is read only in the window where the
+       fraction holds 0.95, and the window and the fraction are printed. On two_stage's extracted
+       netlist the window spans 8 to 18 ns and 0.16 V to 0.32 V of the step; at tt_27 the rising
+       edge reads 19.54 V/us from 0.364 V to 0.628 V (13.5 ns, fraction 0.968 at mid-edge), at
+       ss_125 17.94 V/us over 9.5 ns (0.910), at ff_m40 21.46 V/us over 15 ns (0.990).
+     - the degenerated block of tests/test_slew_bench.py prints failed (peak fraction 0.73);
+       ``signoff run signoff/two_stage.toml`` (doc/benches.md)
+     - built
+   * - DR24
+     - No resistor suits the inverting network: 100 kOhm drew 3 uA at the step's ends, 1 MOhm put
+       a pole in the loop and overshot 250 mV.
+     - medium
+     - Two equal capacitors, the larger of cload/2 and ten times the inn side's gate capacitance,
+       with 1 GOhm across the feedback one; Cload gives back their load on out. two_stage: 1 pF
+       each against 0.10 pF of gate, overshoot at most 0.66 mV rising and 14.7 mV falling,
+       0.31 nA drawn from out; amp_lp: 0.70 pF against 0.070 pF, at most 28.0 and 13.5 mV,
+       0.33 nA; buf_5p: 2.5 pF, 0.21 and 145.9 mV (its falling edge is M7's), 0.37 nA.
+     - ``signoff run`` of the three blocks, the slew bench's printed figures at every corner
      - built

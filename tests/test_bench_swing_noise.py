@@ -149,6 +149,32 @@ def test_lower_supply_keeps_the_clipped_limits(tmp_path):
     assert_hand(got, swing_hand("swing_lo_near", 1.08))
 
 
+def test_a_band_never_entered_fails_both_ends(tmp_path):
+    # the one-pole block's gain of 38 leaves the inverting gain 1/(1 + 2/38) = 0.95 and the
+    # buffer's 38/39 = 0.974, both outside the 1 % band at the common mode
+    with pytest.raises(NgspiceError, match="failed"):
+        run(tmp_path, "swing.sp", "../one_pole", want=SWING_FIGURES)
+    log = (tmp_path / "run" / "run.log").read_text()
+    for name in SWING_FIGURES[1:]:
+        assert f"{name} = failed" in log
+    assert not re.search(r"(?m)^vout_lo_v = \d", log)
+
+
+@pytest.mark.parametrize("network, entered", [("100meg", True), ("100k", False)])
+def test_the_network_does_not_load_a_high_impedance_output(tmp_path, network, entered):
+    text = (BENCHES / "swing.sp").read_text()
+    assert "Rin drive inn 100meg\nRfb out inn 100meg\n" in text
+    text = text.replace("Rin drive inn 100meg\nRfb out inn 100meg\n", f"Rin drive inn {network}\nRfb out inn {network}\n")
+    names = ("vout_lo_v", "vout_hi_v")
+    if entered:
+        got = run(tmp_path, "swing.sp", "swing_high_impedance", text=text, want=names, may_fail=("vin_lo_v", "vin_hi_v"))
+        # linear everywhere, so both ends read the sweep's ends
+        assert got["vout_lo_v"] < 0.01 and got["vout_hi_v"] > 1.19
+    else:
+        with pytest.raises(NgspiceError, match="failed"):
+            run(tmp_path, "swing.sp", "swing_high_impedance", text=text, want=names, may_fail=("vin_lo_v", "vin_hi_v"))
+
+
 def test_missing_case_fails(tmp_path):
     conditions = tmp_path / "conditions.spice"
     conditions.write_text(conditions_text(load_spec(SPEC), "two_stage"))

@@ -1,4 +1,4 @@
-"""The slew and settle benches on the committed two_stage against their second figures."""
+"""The slew and settle benches on the committed blocks against their second figures."""
 
 import math
 from pathlib import Path
@@ -7,15 +7,13 @@ import numpy as np
 import pytest
 
 from cutline.benchcheck import slew_settle as check
-from cutline.conditions import DesignFiles, corner_deck
-from cutline.ngspice import run_deck
-from cutline.spec import load_spec
 from cutline.stability.pz import PoleError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the 10-90 % rate of a step this size lies between these fractions of the slew limit
-LIMIT_RANGE = (0.4, 1.0)
+# The rate in the 0.95 window lies between these fractions of the slew limit. Up to 0.05 of the
+# tail current flows on the other side in the window, so the net current is 0.9 to 1.0 of it.
+LIMIT_RANGE = (0.8, 1.05)
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +25,8 @@ def rows(tmp_path_factory):
 
 
 def test_rows_name_their_figures(rows):
-    assert sorted(rows) == ["settle", "slew_fall", "slew_rise"]
+    kinds = ("slew_rise", "slew_fall", "slew_model")
+    assert sorted(rows) == sorted(["settle", *kinds, *(f"{k}:{cell}" for k in kinds for cell in check.OTHER_CELLS)])
     assert [rows[k]["figure"] for k in ("slew_rise", "slew_fall", "settle")] == ["sr_rise_vus", "sr_fall_vus", "ts_ns"]
     for row in rows.values():
         assert row["corner"] == "tt_27"
@@ -45,55 +44,68 @@ def test_settling_agrees_with_the_poles_and_zeros(rows):
 
 
 def test_slew_lies_under_the_slew_limit(rows):
-    # Both edges are bounded by the smaller of I5/Cc and I7/(CL + Cc). The spec's 150 mV step
-    # leaves the pair fully switched only early in each edge, so the rate reads half to three
-    # quarters of it.
+    # the rising edge is bounded by I5/Cc, the falling one by the smaller of I5/Cc and I7/(CL + Cc)
     for kind in ("slew_rise", "slew_fall"):
-        limit = min(rows[kind]["second"], rows[kind]["other"])
-        assert LIMIT_RANGE[0] < rows[kind]["bench"] / limit < LIMIT_RANGE[1], kind
+        assert LIMIT_RANGE[0] < rows[kind]["ratio"] < LIMIT_RANGE[1], kind
+        assert rows[kind]["window_ns"] > 0
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "On the design before the search from nothing, at tt_27 I7/(CL + Cc) (27 V/us) exceeded "
-    "I5/Cc (20 to 21 V/us); on the one sized from nothing they are 25 and 23 to 24 V/us. So the falling edge is "
-    "bounded by I5/Cc as well and reads nearer it (ratio 0.73) than its own formula (0.56). The "
-    "rising edge reads 0.54 of I5/Cc, because the 0.6 V to 0.75 V step switches the pair fully "
-    "only early in the edge (see the large step below)."))
+    "listed miss (tests:slew_edges): on two_stage at tt_27 I7/(CL + Cc) is 22.7 V/us at slew_lo_v and "
+    "25.6 V/us at slew_hi_v against I5/Cc of 22.8 V/us, so M7 can sink I5 (1 + CL/Cc) and both edges "
+    "are bounded by I5/Cc; the rising edge (0.86 of I5/Cc) lies as near the formula it must not "
+    "follow, and a swapped edge reads alike; buf_5p below tells its edges apart"))
 def test_each_edge_matches_its_own_formula(rows):
     for kind in ("slew_rise", "slew_fall"):
         assert rows[kind]["nearer"] == "own", kind
         assert 0.6 < rows[kind]["ratio"] < 1.6, kind
+    assert abs(math.log(rows["slew_fall"]["second"] / rows["slew_rise"]["other"])) > math.log(1.2)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "On the design before the search from nothing, the model's formula min(I5/Cc, I7/(CL + Cc)) "
-    "gave 20 V/us on the schematic's operating point at tt_27, where the spec's 150 mV step read "
-    "10.7 V/us, so a slew rate from that "
-    "formula is about twice the bench's."))
+def test_buf_5p_tells_the_edges_apart(rows):
+    # buf_5p's M7 cannot sink I5 (1 + CL/Cc) into 5 pF, so it falls at I7/(CL + Cc), 0.75 of I5/Cc
+    rise, fall = rows["slew_rise:buf_5p"], rows["slew_fall:buf_5p"]
+    assert fall["second"] < 0.8 * rise["second"]
+    assert rise["nearer"] == fall["nearer"] == "own"
+    assert 0.85 < rise["ratio"] < 1.05 and 0.85 < fall["ratio"] < 1.05
+    swapped = check.slew_rows({"sr_rise_vus": fall["bench"], "sr_fall_vus": rise["bench"]},
+                              {"lo_i5_a": 1, "lo_i7_a": 1, "hi_i5_a": 1, "hi_i7_a": 1, "cc_f": 1, "cl_f": 1} |
+                              rows_point(rise, fall), "tt_27")
+    assert [row["nearer"] for row in swapped] == ["other", "other"]
+
+
+def rows_point(rise, fall):
+    """An operating point with the two formulas of the rows, I5/Cc and I7/(CL + Cc), at both ends."""
+    cc, cl = 1e-12, 1e-12
+    i5, i7 = rise["second"] * 1e6 * cc, fall["second"] * 1e6 * (cl + cc)
+    return {"lo_i5_a": i5, "lo_i7_a": i7, "hi_i5_a": i5, "hi_i7_a": i7, "cc_f": cc, "cl_f": cl}
+
+
 def test_sr_vus_near_the_models_slew_limit(rows):
-    limit = min(rows["slew_rise"]["second"], rows["slew_rise"]["other"])
-    assert 0.8 < min(rows["slew_rise"]["bench"], rows["slew_fall"]["bench"]) / limit < 1.25
+    for kind in ("slew_model", "slew_model:buf_5p"):
+        assert 0.8 < rows[kind]["ratio"] < 1.25, kind
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss (benchcheck:slew_large_fall): on the design sized from nothing the falling edge of "
-    "the 0.4 to 0.95 V step reads 0.79 of I5/Cc at tt_27 (18.5 against 23.5 V/us), under the 0.8 "
-    "this case holds; the slew bench's rate is the repair of the next issue"))
-def test_a_large_step_slews_at_i5_over_cc(rows, tmp_path):
-    # From 0.4 V to 0.95 V both edges slew for most of their swing, at I5/Cc, and the falling
-    # edge stays well under I7/(CL + Cc).
-    corner = {c.name: c for c in load_spec(ROOT / "specs" / "two_stage.yaml").judged}["tt_27"]
-    conditions = tmp_path / "conditions.spice"
-    conditions.write_text(".param cload_pf=2\n.param vcm_v=0.6\n.param step_lo_v=0.4\n.param step_hi_v=0.95\n")
-    design = ROOT / "designs" / "two_stage"
-    files = DesignFiles(design / "two_stage.spice", design / "bias.spice", conditions)
-    (tmp_path / "slew.sp").write_text(corner_deck((ROOT / check.SLEW).read_text(), files, "two_stage", corner))
-    got = run_deck(tmp_path / "slew.sp", tmp_path, want=("sr_rise_vus", "sr_fall_vus"), timeout_s=120)
-    i5_cc = (rows["slew_rise"]["second"], rows["slew_fall"]["other"])
-    print(got["sr_rise_vus"], got["sr_fall_vus"], "I5/Cc", i5_cc, "I7/(CL + Cc)", rows["slew_fall"]["second"])
-    assert 0.8 < got["sr_rise_vus"] / i5_cc[0] < 1.05
-    assert 0.8 < got["sr_fall_vus"] / i5_cc[1] < 1.05
-    assert got["sr_fall_vus"] / rows["slew_fall"]["second"] < 0.75
+    "listed miss (model:two_stage:slew_swing): on amp_lp the model's min(I5/Cc, I7/(CL + Cc)) reads "
+    "7.52 V/us at tt_27 where the bench reads 4.58 V/us in its 0.95 window (0.61); its rising edge "
+    "reads 0.61 of I5/Cc"))
+def test_amp_lp_sr_vus_near_the_models_slew_limit(rows):
+    assert 0.8 < rows["slew_model:amp_lp"]["ratio"] < 1.25
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (tests:slew_large_fall): the slew bench's 0.3 to 0.9 V output step is this case's "
+    "large step; on the design sized from nothing the falling edge reads 0.85 of I7/(CL + Cc) at "
+    "tt_27 (21.8 against 25.6 V/us), over the 0.75 this case holds, because M7's limit lies only "
+    "1.13 times above I5/Cc"))
+def test_a_large_step_slews_at_i5_over_cc(rows):
+    # Both edges slew at I5/Cc, and the falling edge stays well under I7/(CL + Cc).
+    rise, fall = rows["slew_rise"], rows["slew_fall"]
+    i7 = max(fall["second"], fall["other"])
+    assert 0.8 < rise["ratio"] < 1.05
+    assert 0.8 < fall["bench"] / min(fall["second"], fall["other"]) < 1.05
+    assert fall["bench"] / i7 < 0.75
 
 
 # slew helpers
@@ -109,17 +121,27 @@ def test_slew_limits_refuse_garbled_values(bad):
 
 
 def point(i5=10e-6, i7=60e-6):
-    # I5/Cc = 10 V/us, I7/(CL + Cc) = 20 V/us at both ends of the step
+    # I5/Cc = 10 V/us and I7/(CL + Cc) = 20 V/us at both ends of the step, 5 V/us with i7=15e-6
     return {"lo_i5_a": i5, "lo_i7_a": i7, "hi_i5_a": i5, "hi_i7_a": i7, "cc_f": 1e-12, "cl_f": 2e-12}
 
 
-@pytest.mark.parametrize("rise, fall, nearer", [(9.0, 19.0, "own"), (19.0, 9.0, "other")])
+@pytest.mark.parametrize("rise, fall, nearer", [(9.0, 4.5, "own"), (4.5, 9.0, "other")])
 def test_slew_rows_tell_the_edges_apart(rise, fall, nearer):
-    found = {r["kind"]: r for r in check.slew_rows({"sr_rise_vus": rise, "sr_fall_vus": fall}, point(), "tt_27")}
-    assert found["slew_rise"]["second"] == pytest.approx(10.0) and found["slew_rise"]["other"] == pytest.approx(20.0)
-    assert found["slew_fall"]["second"] == pytest.approx(20.0) and found["slew_fall"]["other"] == pytest.approx(10.0)
-    assert found["slew_rise"]["ratio"] == pytest.approx(rise / 10) and found["slew_fall"]["ratio"] == pytest.approx(fall / 20)
+    # M7 limits the falling edge at 5 V/us
+    found = {r["kind"]: r for r in check.slew_rows({"sr_rise_vus": rise, "sr_fall_vus": fall},
+                                                   point(i7=15e-6), "tt_27")}
+    assert found["slew_rise"]["second"] == pytest.approx(10.0) and found["slew_rise"]["other"] == pytest.approx(5.0)
+    assert found["slew_fall"]["second"] == pytest.approx(5.0) and found["slew_fall"]["other"] == pytest.approx(10.0)
+    assert found["slew_rise"]["ratio"] == pytest.approx(rise / 10) and found["slew_fall"]["ratio"] == pytest.approx(fall / 5)
     assert found["slew_rise"]["nearer"] == found["slew_fall"]["nearer"] == nearer
+
+
+@pytest.mark.parametrize("i7, fall_own", [(60e-6, 10.0), (15e-6, 5.0), (30.3e-6, 10.0), (29.7e-6, 9.9)])
+def test_the_falling_edge_takes_the_smaller_limit(i7, fall_own):
+    # I7/(CL + Cc) passes I5/Cc at I7 = 30 uA
+    found = {r["kind"]: r for r in check.slew_rows({"sr_rise_vus": 9.0, "sr_fall_vus": 9.0}, point(i7=i7), "tt_27")}
+    assert found["slew_fall"]["second"] == pytest.approx(fall_own)
+    assert found["slew_rise"]["second"] == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("bench, own, other, expected", [(11, 10, 20, "own"), (11, 20, 10, "other"),

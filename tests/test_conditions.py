@@ -45,7 +45,8 @@ def committed_trial():
 
 def test_conditions_of_the_default_spec(tmp_path):
     found = read_conditions(write_conditions(load_spec(DEFAULT), "two_stage", tmp_path))
-    assert found == {"cload_pf": 2.0, "vcm_v": 0.6, "step_lo_v": 0.6, "step_hi_v": 0.75}
+    assert found == {"cload_pf": 2.0, "vcm_v": 0.6, "step_lo_v": 0.6, "step_hi_v": 0.75,
+                     "slew_lo_v": 0.3, "slew_hi_v": 0.9}
 
 
 def test_the_committed_conditions_are_what_the_spec_writes():
@@ -98,6 +99,33 @@ def test_a_bench_with_two_supply_lines_fails():
     text = (BENCHES / "loop.sp").read_text().replace(".param vdd=1.2\n", ".param vdd=1.2\n.param vdd=1.1\n")
     with pytest.raises(NgspiceError, match="2 '.param vdd' lines"):
         corner_deck(text, DesignFiles.beside("n.spice"), "two_stage", spec.corners[0])
+
+
+@pytest.mark.parametrize("line", [".include ../models/extra.spice", ".lib ../../lib/cornerMOSlv.lib mos_tt",
+                                  ".inc 'near.spice'"])
+def test_a_bench_reading_a_file_by_a_relative_path_fails(line):
+    spec = load_spec(DEFAULT)
+    text = (BENCHES / "loop.sp").read_text().replace(".param vdd=1.2\n", f".param vdd=1.2\n{line}\n")
+    with pytest.raises(NgspiceError, match="relative path"):
+        corner_deck(text, DesignFiles.beside("n.spice"), "two_stage", spec.corners[0])
+
+
+def test_a_stray_designs_folder_above_the_run_folder_is_not_read(tmp_path):
+    # ngspice would find the one-pole decoy at ../../designs from the run folder; the deck names
+    # the committed files by absolute paths instead
+    spec = load_spec(DEFAULT)
+    decoy = tmp_path / "designs" / "two_stage"
+    decoy.mkdir(parents=True)
+    (decoy / "two_stage.spice").write_text((CASES.parent / "one_pole.spice").read_text())
+    folder = tmp_path / "a" / "run"
+    folder.mkdir(parents=True)
+    deck = folder / "loop.sp"
+    deck.write_text(corner_deck((BENCHES / "loop.sp").read_text(), DesignFiles.beside(DESIGN / "two_stage.spice"),
+                                "two_stage", spec.corners[0]))
+    assert "../" not in "".join(line for line in deck.read_text().split("\n") if line.startswith((".inc", ".lib")))
+    figures = run_deck(deck, folder, want=("dc_gain_db",), timeout_s=120)
+    # the decoy's gain of 38 reads 31.6 dB
+    assert figures["dc_gain_db"] > 55
 
 
 def test_a_corner_at_1v08_reaches_the_search_decks_at_1v08(tmp_path):

@@ -23,6 +23,8 @@ SHAPES = {
     "pm_m10": lambda p: (1, [p["fp1"], p["fp2"], p["fp2"]], []),
     "three_cross": lambda p: (1, [p["fp1"], p["fp2"], p["fp3"], p["fp4"]], [p["fz1"], p["fz2"]]),
     "positive": lambda p: (-1, [p["fp1"], p["fp2"]], []),
+    "one_pole": lambda p: (1, [], []),
+    "top_decade": lambda p: (1, [p["fp1"], p["fp2"]], []),
 }
 
 
@@ -67,6 +69,11 @@ def expected(case):
                "ugf_mhz": crossings[-1] / 1e6, "pm_deg": 180 + phase(crossings[-1])}
     if lags:
         figures["gm_db"] = -20 * math.log10(abs(gain(lags[0])))
+        figures["gm_bound"] = 0.0
+    else:
+        figures["gm_db"] = -20 * math.log10(abs(gain(1e10)))
+        figures["gm_bound"] = 1.0
+    figures["lags"] = lags
     return figures
 
 
@@ -78,7 +85,7 @@ def measure(case, tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg")):
     deck = swap_include(LOOP.read_text(), "two_stage.spice", CASES / f"{case}.spice")
     deck = swap_include(deck, "conditions.spice", conditions)
     (tmp_path / "loop.sp").write_text(deck)
-    return run_deck(tmp_path / "loop.sp", tmp_path / "run", want=want, may_fail=["gm_db"], timeout_s=120)
+    return run_deck(tmp_path / "loop.sp", tmp_path / "run", want=want, timeout_s=120)
 
 
 def show(case, got, hand):
@@ -143,8 +150,40 @@ def test_no_downward_last_crossing_fails(tmp_path, case):
     assert "ugf_mhz = failed" in log and "pm_deg = failed" in log
 
 
-def test_no_minus_180_crossing_leaves_gm_out(tmp_path):
+def test_no_minus_180_crossing_prints_a_bound(tmp_path):
     # the positive-feedback loop starts below -180 deg and never crosses it
-    got = measure("positive", tmp_path)
-    assert "gm_db" not in got and "gm_db" not in expected("positive")
-    assert "gm_db = failed" in (tmp_path / "run" / "run.log").read_text()
+    got, hand = measure("positive", tmp_path, want=("gm_db", "gm_bound")), expected("positive")
+    assert not hand["lags"] and got["gm_bound"] == 1
+    assert got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.1)
+
+
+def test_one_pole_block_reads_its_attenuation_as_a_bound(tmp_path):
+    got, hand = measure("one_pole", tmp_path, want=("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db", "gm_bound")), \
+        expected("one_pole")
+    show("one_pole", got, hand)
+    assert got["dc_gain_db"] == pytest.approx(20 * math.log10(38), abs=0.01)
+    # gm / (2 pi cl) = 7.96 MHz, and |T| = gm / (2 pi f cl) at 10 GHz, 62.0 dB down
+    assert got["ugf_mhz"] == pytest.approx(7.96, rel=0.01)
+    assert got["pm_deg"] == pytest.approx(hand["pm_deg"], abs=0.1)
+    assert got["gm_bound"] == 1
+    assert got["gm_db"] == pytest.approx(-20 * math.log10(100e-6 / (2 * math.pi * 1e10 * CL)), abs=0.05)
+    assert got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.05)
+
+
+def test_crossing_in_the_top_decade_is_a_margin_not_a_bound(tmp_path):
+    got, hand = measure("top_decade", tmp_path, want=("gm_db", "gm_bound")), expected("top_decade")
+    show("top_decade", got, hand)
+    assert len(hand["lags"]) == 1 and 1e9 < hand["lags"][0] < 1e10
+    assert got["gm_bound"] == 0
+    assert got["gm_db"] == pytest.approx(hand["gm_db"], abs=0.1)
+
+
+def test_the_model_reads_the_same_bound():
+    from cutline.models.common import FREQ, loop_figures
+    one_pole = 38 / (1 + 1j * FREQ / (1 / (2 * math.pi * 380e3 * CL)))
+    found = loop_figures(FREQ, one_pole)
+    assert found["gm_bound"] == 1
+    assert found["gm_db"] == pytest.approx(-20 * math.log10(abs(one_pole[-1])), abs=1e-9)
+    three_poles = one_pole / (1 + 1j * FREQ / 1e8) ** 2
+    crossed = loop_figures(FREQ, three_poles)
+    assert crossed["gm_bound"] == 0 and crossed["gm_db"] < found["gm_db"]

@@ -305,7 +305,7 @@ def test_a_failed_bench_is_listed_not_read(built, tmp_path):
     assert "failed" in row
 
 
-def test_gain_margin_row_reads_a_loop_without_a_crossing(built):
+def test_gain_margin_row_without_a_printed_figure_fails(built):
     tt = corner(built, "tt_27")
     prediction = ts.predict(hand(built), SimpleNamespace(corners=[tt], supply_v=1.2, load_pf=2,
                                                          vcm_v=0.6, slew_step_v=(0.5, 0.7)),
@@ -318,6 +318,7 @@ def test_gain_margin_row_reads_a_loop_without_a_crossing(built):
         return next(line for line in fidelity.table(prediction, simulated).split("\n")
                     if line.startswith("| gain margin"))
 
+    # loop.sp prints a bound when the phase never reaches -180 deg, so a missing gm_db is a failure
     assert "/ 8.1 (" in row(crossed)
-    assert "no -180 deg crossing" in row(never)
+    assert "failed" in row(never)
     assert "failed" in row(broken)

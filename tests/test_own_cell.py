@@ -122,7 +122,10 @@ def test_every_written_bench_runs_on_an_adopted_block(tmp_path):
         wanted.setdefault(bench, set()).add(figure)
     corner = spec.corners[0]
     decks = {b["name"]: b for b in config["bench"] if "deck" in b}
-    assert set(wanted) - {"headroom", "buf_5p"} <= set(decks)
+    commands = {b["name"]: b["command"] for b in config["bench"] if "command" in b}
+    assert commands == {"slew": "python3 benches/two_stage/slew.py buf_5p",
+                        "headroom": "python3 benches/two_stage/headroom.py buf_5p"}
+    assert set(wanted) - {"buf_5p"} <= set(decks) | set(commands)
     for name, entry in decks.items():
         if name == "offset":
             continue

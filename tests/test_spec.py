@@ -9,6 +9,7 @@ def test_default_spec_loads(default_spec_path):
     assert spec.topology == "two_stage"
     assert (spec.supply_v, spec.load_pf, spec.vcm_v) == (1.2, 2.0, 0.6)
     assert spec.slew_step_v == (0.6, 0.75)
+    assert spec.slew_output_v == (0.3, 0.9)
     assert [r.name for r in spec.binding] == list(BINDING_ROWS)
     assert [r.name for r in spec.stretch] == ["psrr_1k", "slew_rate", "noise_1m"]
     assert spec.corner_names() == ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125",
@@ -89,6 +90,21 @@ def test_a_slew_step_over_a_corner_supply_is_refused(tmp_path, default_spec_path
     path = edited(tmp_path, default_spec_path, ("slew_step_v: [0.6, 0.75]", "slew_step_v: [0.6, 1.1]"),
                   ("ss_125: {process: ss, temp_c: 125, vdd_v: 1.2,", "ss_125: {process: ss, temp_c: 125, vdd_v: 1.08,"))
     with pytest.raises(SpecError, match=r"corners.ss_125.vdd_v"):
+        load_spec(path)
+
+
+def test_the_slew_output_step_defaults_to_a_quarter_and_three_quarters_of_the_supply(tmp_path, default_spec_path):
+    path = edited(tmp_path, default_spec_path, ("slew_output_v: [0.3, 0.9]", "# slew_output_v left out"))
+    assert load_spec(path).slew_output_v == pytest.approx((0.3, 0.9))
+    assert load_spec(path).canonical() == load_spec(default_spec_path).canonical()
+
+
+@pytest.mark.parametrize("value, says", [("[0.9, 0.3]", "0 < low < high"), ("[0.3]", "expected \\[low, high\\]"),
+                                         ("[0.3, 1.2]", "0 < low < high < supply"),
+                                         ("[0.3, 1.08]", "corners.ss_m40_x.vdd_v|crossings.tt_m40_1v08.vdd_v")])
+def test_a_slew_output_step_out_of_the_supply_is_refused(tmp_path, default_spec_path, value, says):
+    path = edited(tmp_path, default_spec_path, ("slew_output_v: [0.3, 0.9]", f"slew_output_v: {value}"))
+    with pytest.raises(SpecError, match=says):
         load_spec(path)
 
 

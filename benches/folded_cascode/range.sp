@@ -3,7 +3,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+* Run by hand from benches/folded_cascode/, because ngspice looks for ../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../designs/folded_cascode/folded_cascode.spice
 
 * a run by hand gets 1.2 V, and the model's comparison sets each corner's own supply

@@ -169,20 +169,20 @@ def least_rooms(fingers, values):
     return rooms
 
 
-def simulate(text, folder):
+def simulate(text, folder, name="headroom"):
     """Run the deck in folder with one thread and return ngspice's output."""
-    (folder / "headroom.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, env=environment,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace",
                               timeout=600)
     except subprocess.TimeoutExpired:
         raise BenchError("ngspice did not end within 600 s") from None
     output = done.stdout + done.stderr
-    (folder / "headroom.log").write_text(output)
+    (folder / f"{name}.log").write_text(output)
     if done.returncode != 0:
-        raise BenchError(f"ngspice exit code {done.returncode}, see {folder / 'headroom.log'}")
+        raise BenchError(f"ngspice exit code {done.returncode}, see {folder / f'{name}.log'}")
     return output
 
 

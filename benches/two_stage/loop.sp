@@ -3,7 +3,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+* Run by hand from benches/two_stage/, because ngspice looks for ../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../designs/two_stage/two_stage.spice
 
 * a run by hand gets 1.2 V, and signoff and the search set each corner's own supply
@@ -78,16 +79,21 @@ else
 end
 
 * gain margin at the first -180 deg
+* A phase that never reaches -180 deg within the sweep leaves a margin of at least the loop's
+* attenuation at 10 GHz. That bound is printed as gm_db, with gm_bound = 1.
 let lag = tph lt -180
 let pcross = lag[0,n-2] ne lag[1,n-1]
 let kg = vecmin(pcross * idx + (1 - pcross) * n)
 if kg ge n - 1
-  echo "gm_db = failed"
+  let gm_db = -tdb[n-1]
+  let gm_bound = 1
 else
   let y = (tph[kg] + 180) / (tph[kg] - tph[kg+1])
   let gm_db = -(tdb[kg] + y * (tdb[kg+1] - tdb[kg]))
-  print gm_db
+  let gm_bound = 0
 end
+print gm_db
+print gm_bound
 .endc
 
 .end

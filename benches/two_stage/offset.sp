@@ -3,7 +3,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+* Run by hand from benches/two_stage/, because ngspice looks for ../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../designs/two_stage/two_stage.spice
 
 * a run by hand gets 1.2 V, and signoff and the search set each corner's own supply

@@ -8,6 +8,8 @@
 * a run by hand gets 1.2 V, and the search sets each corner's own supply
 .param vdd=1.2
 
+* Run by hand from benches/two_stage/, because ngspice looks for ../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../designs/two_stage/two_stage.spice
 
 vdd vdd 0 {vdd}

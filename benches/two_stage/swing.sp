@@ -3,7 +3,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-* Keep this path relative to the deck's folder, where ngspice and signoff both resolve it.
+* Run by hand from benches/two_stage/, because ngspice looks for ../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../designs/two_stage/two_stage.spice
 
 * a deck run on its own gets 1.2 V, and signoff and the second check set each corner's own supply
@@ -29,9 +30,13 @@ Vsweep sweep 0 DC {vcm_v}
 Vtwice twice 0 DC {2 * vcm_v}
 Einv drive twice sweep 0 -1
 
-* inverting gain of -1, 100 kOhm each to load the output lightly
-Rin drive inn 100k
-Rfb out inn 100k
+* inverting gain of -1
+* 100 MOhm each puts 5 nS on out, 0.12 % of the least open-loop output conductance of the
+* project's blocks (gds6 + gds7 at tt_27: 4.3 uS on amp_lp, 18 uS on buf_5p, 21 uS on two_stage).
+* A DC sweep has no pole to fear from so large a network. At 1 GOhm the operating point at
+* ss_m40_1v08 needed ngspice's transient fallback.
+Rin drive inn 100meg
+Rfb out inn 100meg
 
 * unity-gain buffer
 * Xbuf gets bias sources of its own, because two bias diodes on one ibias node would share
@@ -68,47 +73,58 @@ let gain_buf = deriv(v(out_buf)) / deriv(vin)
 
 * Each end walks out from the common mode and stops at the last point inside the band. The
 * walk never reads past the vector, and a side that stays inside up to the sweep's end, which
-* is a rail, reads that end.
+* is a rail, reads that end. When the common mode itself lies outside the band, the band is
+* never entered and both ends print failed.
 
 * output swing
 let dev = abs(gain_out - 1)
-let k = k0
-while k gt 0
-  if dev[k - 1] gt band
-    break
+if dev[k0] gt band
+  echo "vout_lo_v = failed"
+  echo "vout_hi_v = failed"
+else
+  let k = k0
+  while k gt 0
+    if dev[k - 1] gt band
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vout_lo_v = v(out)[k]
-let k = k0
-while k lt last
-  if dev[k + 1] gt band
-    break
+  let vout_lo_v = v(out)[k]
+  let k = k0
+  while k lt last
+    if dev[k + 1] gt band
+      break
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let vout_hi_v = v(out)[k]
+  print vout_lo_v vout_hi_v
 end
-let vout_hi_v = v(out)[k]
-print vout_lo_v vout_hi_v
 
 * input range
 let dev = abs(gain_buf - 1)
-let k = k0
-while k gt 0
-  if dev[k - 1] gt band
-    break
+if dev[k0] gt band
+  echo "vin_lo_v = failed"
+  echo "vin_hi_v = failed"
+else
+  let k = k0
+  while k gt 0
+    if dev[k - 1] gt band
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vin_lo_v = vin[k]
-let k = k0
-while k lt last
-  if dev[k + 1] gt band
-    break
+  let vin_lo_v = vin[k]
+  let k = k0
+  while k lt last
+    if dev[k + 1] gt band
+      break
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let vin_hi_v = vin[k]
+  print vin_lo_v vin_hi_v
 end
-let vin_hi_v = vin[k]
-print vin_lo_v vin_hi_v
 .endc
 
 .end

@@ -1,2 +1,2 @@
-* bias current of two_stage: sized by cutline size from specs/two_stage.yaml, seed 3, 2000 trials, study two_stage-t2000-cd240e4282b0-p1t692, trial 1451
+* bias current of two_stage: sized by cutline size from specs/two_stage.yaml, seed 3, 2000 trials, study two_stage-t2000-2873e168ddde-p1t692, trial 1451
 .param ibias_ua=11.6

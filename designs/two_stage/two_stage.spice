@@ -1,4 +1,4 @@
-* two_stage: sized by cutline size from specs/two_stage.yaml, seed 3, 2000 trials, study two_stage-t2000-cd240e4282b0-p1t692, trial 1451
+* two_stage: sized by cutline size from specs/two_stage.yaml, seed 3, 2000 trials, study two_stage-t2000-2873e168ddde-p1t692, trial 1451
 .subckt two_stage inp inn out vdd vss ibias
 XM1 mir inn tail vss sg13_lv_nmos w=13.68u l=1.74u ng=4
 XM2 n1 inp tail vss sg13_lv_nmos w=13.68u l=1.74u ng=4

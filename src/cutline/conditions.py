@@ -9,7 +9,7 @@ from cutline.ngspice import NgspiceError
 
 FILE = "conditions.spice"
 # the parameters every bench reads from conditions.spice
-PARAMS = ("cload_pf", "vcm_v", "step_lo_v", "step_hi_v")
+PARAMS = ("cload_pf", "vcm_v", "step_lo_v", "step_hi_v", "slew_lo_v", "slew_hi_v")
 
 
 @dataclass(frozen=True)
@@ -29,12 +29,15 @@ class DesignFiles:
 def conditions_text(spec, cell: str, load_pf: float | None = None) -> str:
     """conditions.spice of a spec; load_pf replaces the spec's load (the stability study's grid)."""
     lo, hi = spec.slew_step_v
+    out_lo, out_hi = spec.slew_output_v
     load = spec.load_pf if load_pf is None else load_pf
     return (f"* operating conditions of {cell}: written by cutline from its spec\n"
             f".param cload_pf={load:.6g}\n"
             f".param vcm_v={spec.vcm_v:.6g}\n"
             f".param step_lo_v={lo:.6g}\n"
-            f".param step_hi_v={hi:.6g}\n")
+            f".param step_hi_v={hi:.6g}\n"
+            f".param slew_lo_v={out_lo:.6g}\n"
+            f".param slew_hi_v={out_hi:.6g}\n")
 
 
 def write_conditions(spec, cell: str, folder, load_pf: float | None = None) -> Path:
@@ -69,6 +72,8 @@ def read_conditions(path) -> dict[str, float]:
 
 _LIB = re.compile(r"(?im)^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+\S+\s*$")
 _DESIGN = re.compile(r"(?m)^\.include\s+\S*designs/\w+/(\w+)\.spice\s*$")
+_FILES = re.compile(r"(?im)^\.(?:include|inc|lib)\s+['\"]?([^\s'\"]+)")
+_LIB_NAME = re.compile(r"corner\w+\.lib")
 _DUT = re.compile(r"(?im)^(xdut\s.*\s)(\w+)\s*$")
 _TEMP = re.compile(r"(?im)^\.temp\b.*$")
 _VDD = re.compile(r"(?im)^\.param\s+vdd\s*=.*$")
@@ -100,6 +105,12 @@ def corner_deck(text: str, files: DesignFiles, cell: str, corner, mismatch=False
     if kinds != ["bias", "conditions", "netlist"]:
         raise NgspiceError(f"the bench includes {', '.join(kinds) or 'no design file'}; expected the "
                            "netlist, bias.spice and conditions.spice once each")
+    # ngspice reads a relative path against the working folder first, so only the kit's own
+    # library names may stay relative.
+    for path in _FILES.findall(text):
+        if not Path(path).is_absolute() and not _LIB_NAME.fullmatch(path):
+            raise NgspiceError(f"the bench reads {path} by a relative path, which the run folder "
+                               "would resolve")
     duts = _DUT.findall(text)
     if len(duts) != 1:
         raise NgspiceError("the bench has no single Xdut line")

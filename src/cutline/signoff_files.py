@@ -10,16 +10,20 @@ from cutline.spec import KIT
 # cells whose limits are locked and committed under signoff/; never written here
 LOCKED = ("two_stage", "folded_cascode")
 # benches the sign-off runs, by topology: deck name -> what the [[bench]] entry adds
-BENCHES = {"two_stage": {"loop": 'may_fail = ["gm_db"]', "supply": "", "offset": 'as_printed = ["vos_mv"]',
-                         "psrr": "", "cmrr": "", "slew": "", "settle": "", "noise": "", "swing": ""}}
+BENCHES = {"two_stage": {"loop": "", "supply": "", "offset": 'as_printed = ["vos_mv"]',
+                         "psrr": "", "cmrr": "", "settle": "", "noise": "", "swing": ""}}
+# benches that are commands, run with the cell's name: bench -> script
+COMMANDS = {"two_stage": {"slew": "slew.py", "headroom": "headroom.py"}}
 # figures without a limit in the specification, printed at every corner as stretch rows of the
 # project's own without a bound: name, figure, unit, about
 PRINTED = {"two_stage": (
     ("psrr_vss_1k", "psrr.psrr_vss_1k_db", "dB", "rejection of the vss rail at 1 kHz, unity-gain buffer"),
     ("cmrr_1k", "cmrr.cmrr_1k_db", "dB", "common-mode rejection at 1 kHz, open-loop differential over "
                                          "common-mode gain"),
-    ("slew_rise", "slew.sr_rise_vus", "V/us", "rising edge of the slew step, unity-gain buffer, 10 to 90 %"),
-    ("slew_fall", "slew.sr_fall_vus", "V/us", "falling edge of the slew step, unity-gain buffer, 10 to 90 %"),
+    ("slew_rise", "slew.sr_rise_vus", "V/us", "rising edge of an inverting gain of -1, output slew_lo_v to "
+                                              "slew_hi_v, read where the pair carries 0.95 of its current"),
+    ("slew_fall", "slew.sr_fall_vus", "V/us", "falling edge of an inverting gain of -1, output slew_hi_v to "
+                                              "slew_lo_v, read where the pair carries 0.95 of its current"),
     ("settling", "settle.ts_ns", "ns", "settling to 0.1 % after a small step, unity-gain buffer"),
     ("noise_1k", "noise.en_1k_nv", "nV/rtHz", "input-referred noise density at 1 kHz"),
     ("swing_low", "swing.vout_lo_v", "V", "lowest output of an inverting gain of -1 within 1 % of its "
@@ -138,7 +142,8 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
              "# the design centre the search holds, as rows of the project's own",
              "[[spec]]", 'name = "gain_margin"', 'figure = "loop.gm_db"',
              f"min = {number(centre.gain_margin_db)}", 'unit = "dB"',
-             'about = "gain margin of the loop gain at the first -180 deg crossing"', "",
+             'about = "gain margin of the loop gain at the first -180 deg crossing, or at least the '
+             'loop\'s attenuation at 10 GHz without one"', "",
              "[[spec]]", 'name = "headroom"', 'figure = "headroom.room_mv"',
              f"min = {number(centre.headroom_mv)}", 'unit = "mV"',
              'about = "least VDS - VDSsat of every device but the bias diode, at the common mode '
@@ -153,8 +158,9 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
         lines += ["[[bench]]", f"name = {quoted(name)}", f'deck = "{rel}/{cell}.benches/{name}.sp"']
         lines += [extra] if extra else []
         lines.append("")
-    lines += ["[[bench]]", 'name = "headroom"',
-              f'command = "python3 benches/{topology}/headroom.py {cell}"', f"cell = {quoted(cell)}", ""]
+    for name, script in COMMANDS[topology].items():
+        lines += ["[[bench]]", f"name = {quoted(name)}",
+                  f'command = "python3 benches/{topology}/{script} {cell}"', f"cell = {quoted(cell)}", ""]
     for name, fails, own in FAULTS[topology]:
         patch = f"tests/faults/{cell}/{name}.patch" if own else f"tests/faults/{name}.patch"
         lines += ["[[fault]]", f"name = {quoted(name)}", f"patch = {quoted(patch)}",

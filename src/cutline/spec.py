@@ -26,7 +26,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RES_CAP = ("typ", "wcs", "bcs")
 STATISTICS = ("3sigma", "sigma", "mean", "sigma/mean")
 
-TOP_KEYS = ("topology", "supply_v", "load_pf", "vcm_v", "slew_step_v",
+TOP_KEYS = ("topology", "supply_v", "load_pf", "vcm_v", "slew_step_v", "slew_output_v",
             "binding", "stretch", "corners", "search")
 ROW_KEYS = ("figure", "min", "max", "unit", "samples", "statistic", "corners")
 CORNER_KEYS = ("process", "temp_c", "vdd_v", "res", "cap")
@@ -123,6 +123,7 @@ class Spec:
     load_pf: float
     vcm_v: float
     slew_step_v: tuple[float, float]
+    slew_output_v: tuple[float, float]
     rows: tuple[Row, ...]
     corners: tuple[Corner, ...]
     search: Search
@@ -287,7 +288,8 @@ class _Reader:
     # parts of the file
 
     def spec(self, data: dict) -> Spec:
-        self.table(data, "", TOP_KEYS, required=[k for k in TOP_KEYS if k != "stretch"])
+        self.table(data, "", TOP_KEYS,
+                   required=[k for k in TOP_KEYS if k not in ("stretch", "slew_output_v")])
         topology = self.word(data["topology"], "topology", TOPOLOGIES)
         supply = self.positive(data["supply_v"], "supply_v", "V")
         load = self.positive(data["load_pf"], "load_pf", "pF")
@@ -295,15 +297,17 @@ class _Reader:
         if vcm >= supply:
             self.fail("vcm_v", f"{vcm} V: must lie below the supply ({supply} V)")
         step = self.slew_step(data["slew_step_v"], supply)
+        default = [round(0.25 * supply, 6), round(0.75 * supply, 6)]
+        output = self.slew_step(data.get("slew_output_v", default), supply, "slew_output_v")
         corners = self.corners(data["corners"])
         if not any(c.vdd_v == supply for c in corners):
             found = ", ".join(sorted({f"{c.vdd_v:g}" for c in corners}))
             self.fail("supply_v", f"{supply:g} V: no corner runs at the nominal supply "
                                   f"(the corners run at {found} V)")
         for c in corners:
-            if vcm >= c.vdd_v or step[1] >= c.vdd_v:
+            if vcm >= c.vdd_v or max(step[1], output[1]) >= c.vdd_v:
                 self.fail(f"corners.{c.name}.vdd_v", f"{c.vdd_v:g} V: the common mode and the slew "
-                                                     "step must lie below every corner's supply")
+                                                     "steps must lie below every corner's supply")
         names = tuple(c.name for c in corners)
         binding = self.rows(data["binding"], "binding", topology, names, stretch=False)
         for name in BINDING_ROWS:
@@ -321,11 +325,11 @@ class _Reader:
             key = f"search.centre.crossings.{c.name}"
             if c.name in names:
                 self.fail(key, "a crossing cannot share its name with a corner of the spec")
-            if vcm >= c.vdd_v or step[1] >= c.vdd_v:
-                self.fail(f"{key}.vdd_v", f"{c.vdd_v:g} V: the common mode and the slew step must "
+            if vcm >= c.vdd_v or max(step[1], output[1]) >= c.vdd_v:
+                self.fail(f"{key}.vdd_v", f"{c.vdd_v:g} V: the common mode and the slew steps must "
                                           "lie below every crossing's supply")
         return Spec(topology=topology, supply_v=supply, load_pf=load, vcm_v=vcm,
-                    slew_step_v=step, rows=binding + stretch, corners=corners,
+                    slew_step_v=step, slew_output_v=output, rows=binding + stretch, corners=corners,
                     search=search, path=self.path)
 
     def room(self, r: Row, guard: float):
@@ -337,8 +341,7 @@ class _Reader:
             self.fail(key, f"{guard:g} {r.unit} on each side leaves no room between "
                            f"{r.min:g} and {r.max:g} {r.unit}")
 
-    def slew_step(self, value, supply: float) -> tuple[float, float]:
-        key = "slew_step_v"
+    def slew_step(self, value, supply: float, key: str = "slew_step_v") -> tuple[float, float]:
         if not isinstance(value, list) or len(value) != 2:
             self.fail(key, f"expected [low, high] in V, got {value!r}")
         lo = self.number(value[0], key)

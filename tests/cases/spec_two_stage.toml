@@ -4,6 +4,7 @@ supply_v = 1.2            # V
 load_pf = 2               # pF
 vcm_v = 0.6               # V
 slew_step_v = [0.6, 0.75]  # V
+slew_output_v = [0.3, 0.9]
 
 [binding]
 dc_gain        = {figure = "loop.dc_gain_db",    min = 60,   unit = "dB"}

@@ -4,6 +4,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 * relative to this deck's folder
+* Run by hand from benches/two_stage/check/, because ngspice looks for ../../../designs in the working folder
+* before the deck's own folder, and from anywhere else it may read another design.
 .include ../../../designs/two_stage/two_stage.spice
 
 .param vdd=1.2

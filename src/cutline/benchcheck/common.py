@@ -23,19 +23,21 @@ def positive(x, what: str) -> float:
     return x
 
 
-def committed(root: Path, out: Path, corner_name: str):
-    """The corner of the default spec, the committed design's files and the corner's folder."""
+def committed(root: Path, out: Path, corner_name: str, cell: str = CELL):
+    """The corner of the cell's spec, the committed design's files and the corner's folder."""
     root, out = Path(root), Path(out)
-    corners = {c.name: c for c in load_spec(root / "specs" / f"{CELL}.yaml").judged}
+    corners = {c.name: c for c in load_spec(root / "specs" / f"{cell}.yaml").judged}
     if corner_name not in corners:
-        raise ValueError(f"no corner {corner_name} in specs/{CELL}.yaml")
-    files = DesignFiles.beside(root / "designs" / CELL / f"{CELL}.spice")
-    return corners[corner_name], files, out / corner_name
+        raise ValueError(f"no corner {corner_name} in specs/{cell}.yaml")
+    files = DesignFiles.beside(root / "designs" / cell / f"{cell}.spice")
+    folder = out / corner_name if cell == CELL else out / cell / corner_name
+    return corners[corner_name], files, folder
 
 
-def run_at(deck: Path, files: DesignFiles, corner, folder: Path, want, timeout_s: float = 600.0) -> dict:
+def run_at(deck: Path, files: DesignFiles, corner, folder: Path, want, timeout_s: float = 600.0,
+           cell: str = CELL) -> dict:
     """A bench or check deck at a corner on the design's files, in a folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / deck.name
-    path.write_text(corner_deck(deck.read_text(), files, CELL, corner))
+    path.write_text(corner_deck(deck.read_text(), files, cell, corner))
     return run_deck(path, folder, want=want, timeout_s=timeout_s)

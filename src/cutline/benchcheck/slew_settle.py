@@ -2,10 +2,14 @@
 from __future__ import annotations
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
+from cutline import kit
 from cutline.conditions import DesignFiles, read_conditions
 from cutline.models.common import ModelError
 from cutline.ngspice import NgspiceError, read_figures, run_deck
@@ -14,13 +18,15 @@ from cutline.stability.pz import read_zeros, zeros_deck
 from cutline.benchcheck.common import CELL, committed, positive, run_at
 
 BENCHES = Path("benches") / CELL
-SLEW = BENCHES / "slew.sp"
+SLEW = BENCHES / "slew.py"
 SETTLE = BENCHES / "settle.sp"
 OPERATING_POINT = BENCHES / "check" / "slew_op.sp"
 POINT = ("lo_i5_a", "lo_i7_a", "hi_i5_a", "hi_i7_a", "cc_f", "rz_ohm", "cl_f")
-SLEW_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_vus")
+SLEW_FIGURES = ("sr_rise_vus", "sr_fall_vus", "sr_vus", "rise_window_ns", "fall_window_ns")
 SETTLE_FIGURES = ("ts_rise_ns", "ts_fall_ns", "ts_ns")
 BAND = 1e-3
+# the other committed blocks, whose slew is checked as well
+OTHER_CELLS = ("buf_5p", "amp_lp")
 # the linearised deck's pole search, asked for zeros as well
 # poles this close, relative to their size, count as one repeated pole
 REPEATED = 1e-9
@@ -48,8 +54,11 @@ def nearer(bench, own, other) -> str:
 
 
 def slew_rows(bench: dict, point: dict, corner: str) -> list[dict]:
-    """The rising edge against I5/Cc at step_lo_v and the falling one against I7/(CL + Cc) at
-    step_hi_v, each also against the other edge's formula at its own end of the step."""
+    """The rising edge against I5/Cc at slew_lo_v, and the falling one against the smaller of I5/Cc
+    and I7/(CL + Cc) at slew_hi_v; each also against the other formula at its own end of the step.
+
+    Out rises as fast as the first stage can pull Cc, because M6 has no limit. Out falls at I5/Cc
+    too unless M7 cannot sink I5 (1 + CL/Cc), and then at I7/(CL + Cc)."""
     try:
         rise, fall = bench["sr_rise_vus"], bench["sr_fall_vus"]
         lo = slew_limits_vus(point["lo_i5_a"], point["lo_i7_a"], point["cc_f"], point["cl_f"])
@@ -58,16 +67,78 @@ def slew_rows(bench: dict, point: dict, corner: str) -> list[dict]:
         raise ValueError(f"no figure {error}") from None
     rise, fall = positive(rise, "sr_rise_vus"), positive(fall, "sr_fall_vus")
     cc_pf, cl_pf = point["cc_f"] * 1e12, point["cl_f"] * 1e12
+    i5 = f"I5/Cc ({point['lo_i5_a'] * 1e6:.3g} uA over {cc_pf:.3g} pF)"
+    i7 = f"I7/(CL + Cc) ({point['hi_i7_a'] * 1e6:.3g} uA over {cl_pf:.3g} + {cc_pf:.3g} pF)"
+    sink_limits = hi[1] < hi[0]
     rows = [("slew_rise", "sr_rise_vus", rise, lo[0], lo[1],
-             f"rising 10-90 % rate against I5/Cc ({point['lo_i5_a'] * 1e6:.3g} uA over {cc_pf:.3g} pF) "
-             "at step_lo_v, and against I7/(CL + Cc) as the other formula"),
-            ("slew_fall", "sr_fall_vus", fall, hi[1], hi[0],
-             f"falling 10-90 % rate against I7/(CL + Cc) ({point['hi_i7_a'] * 1e6:.3g} uA over "
-             f"{cl_pf:.3g} + {cc_pf:.3g} pF) at step_hi_v, and against I5/Cc as the other formula")]
+             f"rising rate in the pair's 0.95 window against {i5} at slew_lo_v, and against "
+             "I7/(CL + Cc) as the other formula"),
+            ("slew_fall", "sr_fall_vus", fall, min(hi), max(hi),
+             f"falling rate in the pair's 0.95 window against the smaller of I5/Cc and {i7} at "
+             f"slew_hi_v ({'I7/(CL + Cc)' if sink_limits else 'I5/Cc'}), and against the larger as the "
+             "other formula")]
     return [{"kind": kind, "figure": figure, "corner": corner, "bench": value, "second": own,
              "ratio": value / own, "other": other, "other_ratio": value / other,
              "nearer": nearer(value, own, other), "how": how}
             for kind, figure, value, own, other, how in rows]
+
+
+def run_slew(root: Path, files: DesignFiles, cell: str, corner, folder: Path) -> dict:
+    """The slew bench, a command, at a corner on the design's netlist, in a folder of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.copy_spiceinit(folder)
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner.name}", *kit.lib_lines(corner.process, corner.res, corner.cap),
+                                 f".temp {corner.temp_c:g}", f".param vdd={corner.vdd_v:g}", ""]))
+    environment = kit.ngspice_env() | {"SPICE_USERINIT_DIR": str(folder), "SIGNOFF_HEADER": str(header),
+                                       "SIGNOFF_NETLIST": str(Path(files.netlist).resolve()),
+                                       "SIGNOFF_DIR": str(folder)}
+    done = subprocess.run([sys.executable, str(root / SLEW), cell, str(Path(files.netlist).resolve().parent)],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=900,
+                          stdin=subprocess.DEVNULL)
+    (folder / "slew.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise NgspiceError(f"slew.py: exit code {done.returncode}: {done.stderr.strip()[-300:]}")
+    return read_figures(done.stdout, want=SLEW_FIGURES, what="slew.py")
+
+
+def slew_checks(root: Path, out: Path, corner_name: str = "tt_27", cell: str = CELL) -> list[dict]:
+    """The slew bench on a committed block beside I5/Cc and I7/(CL + Cc) from its operating point."""
+    root = Path(root)
+    corner, files, folder = committed(root, out, corner_name, cell)
+    slew = run_slew(root, files, cell, corner, folder / "slew")
+    point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT, cell=cell)
+    rows = slew_rows(slew, point, corner_name)
+    for row in rows:
+        edge = row["kind"].split("_")[1]
+        row["cell"], row["window_ns"] = cell, slew[f"{edge}_window_ns"]
+    model = model_slew_vus(root, files, cell, corner)
+    rows.append({"kind": "slew_model", "figure": "sr_vus", "corner": corner_name, "cell": cell,
+                 "bench": slew["sr_vus"], "second": model, "ratio": slew["sr_vus"] / model,
+                 "how": "the slower edge against the sizing model's min(I5/Cc, I7/(CL + Cc)) on its own "
+                        "operating point"})
+    if cell != CELL:
+        for row in rows:
+            row["kind"] = f"{row['kind']}:{cell}"
+    return rows
+
+
+def model_slew_vus(root: Path, files: DesignFiles, cell: str, corner) -> float:
+    """The sizing model's slew rate of the committed netlist at the corner."""
+    import dataclasses
+
+    from cutline.models import two_stage
+    from cutline.spec import load_spec
+    from cutline.tables import mismatch
+    from cutline.tables.lookup import Tables
+    from cutline.tables.passives import Passives
+
+    tables = root / "build" / "tables"
+    spec = dataclasses.replace(load_spec(root / "specs" / f"{cell}.yaml"), corners=(corner,))
+    sizing = two_stage.from_netlist(files.netlist, files.bias)
+    prediction = two_stage.predict(sizing, spec, Tables(tables), Passives(tables / "passives.json"),
+                                   mismatch.load(tables / "mismatch.json"))
+    return positive(prediction.corners[corner.name].figures["slew_vus"], "the model's slew_vus")
 
 
 # settling
@@ -213,10 +284,11 @@ def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
     root = Path(root)
     corner, files, folder = committed(root, out, corner_name)
 
-    slew = run_at(root / SLEW, files, corner, folder / "slew", SLEW_FIGURES)
+    rows = slew_checks(root, out, corner_name)
+    for cell in OTHER_CELLS:
+        rows += slew_checks(root, out, corner_name, cell)
     settle = run_at(root / SETTLE, files, corner, folder / "settle", SETTLE_FIGURES)
     point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT)
-    rows = slew_rows(slew, point, corner_name)
 
     poles, zeros, source = settle_poles(root, files, corner, point, folder / "stability")
     second = settling_time(poles, zeros) * 1e9

@@ -454,6 +454,11 @@ def loop_figures(f: np.ndarray, t: np.ndarray) -> dict[str, float]:
         j = int(cross[0])
         x = (phase[j] + 180) / (phase[j] - phase[j + 1])
         out["gm_db"] = float(-(db[j] + x * (db[j + 1] - db[j])))
+        out["gm_bound"] = 0.0
+    else:
+        # the bound loop.sp prints, the attenuation at the sweep's top
+        out["gm_db"] = float(-db[-1])
+        out["gm_bound"] = 1.0
     return out
 
 

@@ -16,8 +16,7 @@ BENCHES = {
     "range": ("vin_lo_v", "vin_hi_v"),
     "noise": ("en_1k_nv", "en_1meg_nv"),
 }
-# a loop whose phase never reaches -180 deg in the sweep prints no gain margin
-MAY_FAIL = {"loop": ("gm_db",)}
+MAY_FAIL: dict[str, tuple[str, ...]] = {}
 SAMPLES = 40
 
 
@@ -98,9 +97,7 @@ def table(prediction, simulated: dict) -> str:
         for name in names:
             model = prediction.corners[name].figures.get(key, math.nan)
             sim = simulated[name].get(key)
-            if sim is None and key == "gm_db" and not simulated[name]["failed"]:
-                cells.append(f"{model:.4g} / no -180 deg crossing")
-            elif sim is None:
+            if sim is None:
                 cells.append(f"{model:.4g} / failed")
             else:
                 cells.append(f"{model:.4g} / {sim:.4g} ({error(model, sim, how, unit)})")

@@ -16,11 +16,11 @@ ROOM_INPUTS = ("cm", "lo", "hi")
 BENCHES = {
     "op": tuple(f"{m}_room_{point}_mv" for m in ROOM_DEVICES for point in ROOM_INPUTS),
     "supply": ("idd_ua",),
-    "loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "loop": ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db"),
 }
-# A loop whose phase never reaches -180 deg by 10 GHz prints gm_db failed; the gain-margin rule
-# then has no figure and the trial is infeasible.
-MAY_FAIL = {"loop": ("gm_db",)}
+# A loop whose phase never reaches -180 deg by 10 GHz prints its attenuation there as gm_db, a
+# bound the gain-margin rule reads as the figure.
+MAY_FAIL: dict[str, tuple[str, ...]] = {}
 # rows judged by the model in every trial and simulated only for the laid-out candidates
 MODELLED = {"offset_3sigma": "vos_mv", "area": "box_estimate_um2"}
 # an infeasible trial without a box estimate

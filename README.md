@@ -115,7 +115,8 @@ spec).
 raw widths and lengths, on one spec, budget and three seeds (doc/search.md).
 `make bench-checks` runs `cutline bench-checks`: each bench of the committed design at tt_27
 beside a second simulation or a hand calculation (open-loop gains for PSRR and CMRR, I5/Cc and
-I7/(CL + Cc) for the slew edges, the linearised loop's poles and zeros for settling, VDSsat of the
+the smaller of I5/Cc and I7/(CL + Cc) for the slew edges of two_stage, buf_5p and amp_lp and the
+model's slew rate beside them, the linearised loop's poles and zeros for settling, VDSsat of the
 output devices for the swing, 16kT/(3 gm1) (1 + gm3/gm1) for the noise), written to
 build/benchcheck/checks.md; doc/benches.md holds the figures.
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
@@ -123,15 +124,19 @@ build/benchcheck/checks.md; doc/benches.md holds the figures.
 netlist, and a test fails when they are stale.
 
 Every bench reads the operating conditions from designs/two_stage/conditions.spice (load
-`cload_pf`, input common mode `vcm_v`, slew step `step_lo_v` and `step_hi_v`), written from the
-spec, and the bias current from bias.spice beside it, so no deck holds a load, common mode or
-bias of its own. `cutline conditions SPEC --out FOLDER` writes the file for a spec. A bench can
-be run on its own from the project root. Copy the kit's .spiceinit (from
-$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into the working folder, set PDK=ihp-sg13g2 and
-PDK_ROOT=/opt/pdk, and run `ngspice -b benches/two_stage/loop.sp`. Run this way, a deck uses the
-tt sections, 1.2 V and the committed design. Signoff and the search set each corner's sections,
-temperature and supply, and signoff drops the deck's .lib lines and cell include and supplies
-its own.
+`cload_pf`, input common mode `vcm_v`, the input range `step_lo_v` to `step_hi_v` that the
+design centre's headroom holds, and the slew bench's output step `slew_lo_v` to `slew_hi_v`),
+written from the spec, and the bias current from bias.spice beside it, so no deck holds a load,
+common mode or bias of its own. `cutline conditions SPEC --out FOLDER` writes the file for a
+spec. A deck can be run on its own from its folder, because ngspice looks for its
+`../../designs` include in the working folder first: copy the kit's .spiceinit (from
+$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice) into build/spiceinit/, set PDK=ihp-sg13g2,
+PDK_ROOT=/opt/pdk and SPICE_USERINIT_DIR=$PWD/build/spiceinit, and run `cd benches/two_stage &&
+ngspice -b loop.sp`. Run this way, a deck uses the tt sections, 1.2 V and the committed design.
+Signoff and the search set each corner's sections, temperature and supply; the search's decks
+name every design file by an absolute path, and signoff supplies its own cell and models. The
+slew and headroom benches are commands (`python3 benches/two_stage/slew.py [CELL]`) that signoff
+runs with its header, netlist and folder in SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
 
 `signoff` ends on one verdict line:
 
@@ -148,8 +153,9 @@ A block is named after its spec file: specs/NAME.yaml gives the cell NAME in the
 designs/NAME/. The topology in the spec chooses the floorplan and the benches. The steps, in the
 order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
 
-1. Write specs/NAME.yaml, a copy of specs/two_stage.yaml with your load, common mode, slew
-   step, rows, corners and search settings (specs/buf_5p.yaml and specs/amp_lp.yaml are the
+1. Write specs/NAME.yaml, a copy of specs/two_stage.yaml with your load, common mode, input
+   range (slew_step_v), the slew bench's output step (slew_output_v, a quarter to three quarters
+   of the supply when left out), rows, corners and search settings (specs/buf_5p.yaml and specs/amp_lp.yaml are the
    project's own). The names two_stage and folded_cascode are locked: such a spec must equal
    signoff/NAME.limits.toml, and `make` stops at check-spec naming each difference.
 2. `make signoff-files SPEC=...` (run by every later step) writes build/signoff/NAME.limits.toml
@@ -175,8 +181,8 @@ sizing.json does not exist: no committed design to begin from" and searches with
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, cli.py is the `cutline` command, layout/ lays two_stage out in KLayout |
-| benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, slew, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), headroom.py is its command for the headroom row; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks |
-| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode and slew step, both read by every bench; sizing.json, the search's record of it |
+| benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks |
+| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches |

@@ -2,32 +2,91 @@
 
 Every bench is a plain ngspice deck under benches/two_stage/ that instances the block, feeds it
 from {vdd} and a bias current from an ideal source, and prints "name = number". The load, the
-input common mode, the slew step and the bias current come from conditions.spice and bias.spice
-beside the netlist, written from the spec, so the same decks serve every cell of the topology
-(signoff-files copies them for an own spec). None of them probes a device inside the block, so
-signoff runs them on the extracted netlist at every judged corner. A figure that a run cannot
-make is printed as "failed", never as a number, and the run is then void.
+input common mode, the input range, the slew bench's output step and the bias current come from
+conditions.spice and bias.spice beside the netlist, written from the spec, so the same decks
+serve every cell of the topology (signoff-files copies them for an own spec). None of the decks
+probes a device inside the block, so signoff runs them on the extracted netlist at every judged
+corner. Two benches must read device currents or voltages, and those are Python commands that
+find each finger of the extracted netlist by its nets and write their own decks: slew.py and
+headroom.py. A figure that a run cannot make is printed as "failed", never as a number.
 
 | bench | set-up | prints |
 |---|---|---|
-| loop | unity-gain buffer, Tian probe in the feedback wire, 1 Hz to 10 GHz | dc_gain_db, ugf_mhz, pm_deg, gm_db |
+| loop | unity-gain buffer, Tian probe in the feedback wire, 1 Hz to 10 GHz | dc_gain_db, ugf_mhz, pm_deg, gm_db, gm_bound |
 | supply | operating point | idd_ua |
 | offset | unity-gain buffer, 40 mismatch samples | vos_mv |
 | psrr | unity-gain buffer; AC on the input, on Vdd, and on a source in series with the block's vss pin | psrr_1k_db, psrr_vss_1k_db, psrr_100k_db, psrr_vss_100k_db |
 | cmrr | unity-gain buffer with one AC source in series with both inputs, and a second run with AC on the input alone | cmrr_1k_db |
-| slew | unity-gain buffer, the spec's step (step_lo_v to step_hi_v) up at 100 ns and down at 1100 ns | sr_rise_vus, sr_fall_vus, sr_vus (the slower edge), rise_overshoot_mv, fall_undershoot_mv |
+| slew (command) | inverting gain of -1 set by two equal capacitors, non-inverting input at vcm_v, output stepped from slew_lo_v to slew_hi_v at 2 us and back at 4 us | sr_rise_vus, sr_fall_vus, sr_vus (the slower edge), each edge's window, fractions and overshoot, the network's values and load |
 | settle | unity-gain buffer, 10 mV up from vcm_v at 100 ns and back at 1100 ns | ts_rise_ns, ts_fall_ns, ts_ns (the slower edge), to 0.1 % of the step |
 | noise | .noise of the unity-gain buffer, referred to its input | en_1k_nv, en_1meg_nv |
-| swing | one DC sweep of two instances: an inverting gain of -1 (100 kOhm each) and a unity-gain buffer | vout_lo_v, vout_hi_v, vin_lo_v, vin_hi_v, swing_gain_error_pct |
-| headroom | the project's own command: VDS - VDSsat of every finger of the extracted netlist | room_mv |
+| swing | one DC sweep of two instances: an inverting gain of -1 (100 MOhm each) and a unity-gain buffer | vout_lo_v, vout_hi_v, vin_lo_v, vin_hi_v, swing_gain_error_pct |
+| headroom (command) | VDS - VDSsat of every finger of the extracted netlist at vcm_v, step_lo_v and step_hi_v | room_mv |
 
-Slew rates are read from 10 % to 90 % of the output's own swing, and an edge counts only if the
-output followed the step to within 10 % and moved less than 1 % of it in the last 400 ns of its
-hold. Settling is timed from the middle of the input edge until the output stays within 0.1 % of
-the step (10 uV) of its final value, with reltol 1e-6 and a 0.1 ns largest time step. The swing
-and the input range end where the incremental gain of the circuit, d v(out) / d v(sweep) on a
-1 mV sweep, first departs by more than 1 % from its ideal value of 1, walking out from the common
-mode. A side that never leaves that band reads the end of the sweep, which is a rail.
+### Slew
+
+A slew rate is the output's rate while the input pair is switched fully, so the bench drives
+the block hard enough to switch it and reads the rate only where it is switched. The spec's step of
+150 mV does not do that. The design review of the architecture (DR23) measured the committed
+design at that step, as an inverting gain of -1 from 0.6 V to 0.75 V, with 0.67 to 0.78 of the
+pair's current on one side at mid-edge, and a 10-90 % rate of such a step scales with the step
+(a linear block with no slew limit read 2.7 V/us on the follower bench before this one). The bench is an inverting gain of -1 around vcm_v
+with an output step across most of the swing, slew_lo_v to slew_hi_v (0.3 V and 0.9 V in the
+project's specs, a quarter and three quarters of the supply when a spec leaves it out). The
+step puts half of itself, 0.3 V, across the pair at the start of each edge.
+
+The gain is set by two equal capacitors, from the drive to inn and from out to inn, with
+1 GOhm across the feedback one so that the loop has a DC path. Their value is the larger of
+cload/2 and ten times the inn side's gate capacitance (the sum of cgg over its fingers at the
+operating point), and at most 2 cload. Their series pair loads out with about half their value,
+and Cload gives that back, so out carries the spec's load. A resistive network cannot do this:
+100 kOhm draws 3 uA from out at the ends of the step, which is most of a small output stage's
+current, and 1 MOhm with the pair's gate capacitance puts a pole in the loop that overshot by
+250 mV. The 1 GOhm resistor draws 0.3 nA at most.
+
+The deck saves the drain current of every finger gated by inp or inn. At each time point the
+conducting side's share of the pair's current is max(I_inp, I_inn)/(I_inp + I_inn). An edge is
+read between 10 % and 90 % of its swing, up to its first pass of 90 %, and its rate is the
+output's change over the longest run of points there where the share is at least 0.95, divided
+by that run's time. The run must cover a tenth of the swing, or the edge prints "failed" with the
+greatest share it reached. An edge also fails when the output did not reach its level within
+10 % or still moved by more than 1 % of the step in the last quarter of its hold. Up to 0.05 of
+the tail current flows on the other side inside the window, so the net current into Cc is 0.9 to
+1.0 of the tail current, and a block of known current reads about 3 % under I/C
+(tests/test_slew_bench.py). A block without a MOS pair on inp and inn prints "failed" for every
+rate, because it has no tail to switch.
+
+### Swing and input range
+
+The swing and the input range end where the incremental gain of the circuit, d v(out) / d
+v(sweep) on a 1 mV sweep, first departs by more than 1 % from its ideal value of 1, walking out
+from the common mode. A side that never leaves that band reads the end of the sweep, which is a
+rail. When the common mode itself lies outside the band, both ends print "failed": a linear
+block of gain 38 reads an inverting gain of 0.95, and the old bench printed its common mode as
+both ends. The inverting instance uses 100 MOhm resistors, which put 5 nS on out, 0.12 % of the
+least open-loop output conductance of the project's blocks (gds6 + gds7 at tt_27: 4.3 uS on
+amp_lp, 18 uS on buf_5p, 21 uS on two_stage). The 100 kOhm network before it loaded a peer's
+uA-level output to an inverting gain of 0.318.
+
+### Gain margin
+
+The gain margin is read at the first -180 deg crossing of the loop's phase. A loop whose phase
+never reaches -180 deg within the sweep has a margin of at least its attenuation at 10 GHz, and
+loop.sp prints that bound as gm_db with gm_bound = 1 (0 for a margin read at a crossing). The
+search and signoff read the bound as the figure, so a one-pole block no longer fails its gain
+margin row. Settling and the rest are read as before: settling from the middle of the input edge
+until the output stays within 0.1 % of the step (10 uV) of its final value, with reltol 1e-6 and
+a 0.1 ns largest time step.
+
+### Where a deck runs
+
+ngspice resolves a relative .include against the working folder before the deck's own folder,
+so a deck run from another folder may read another design's files. Each deck says that it runs
+by hand from its own folder. The project's commands never run a deck with a relative path: the
+search, the stability study and the second checks write each deck with absolute paths to the
+design's files (a deck that still reads a file by a relative path is refused), and the two
+command benches include absolute paths. A test places a one-pole decoy at ../../designs above a
+run folder and reads the committed design's gain.
 
 The specification gives limits for three of these figures, as stretch rows: psrr_1k (60 dB),
 slew_rate (10 V/us) and noise_1m (30 nV/rtHz). The others have no limit there, so they are

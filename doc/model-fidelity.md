@@ -310,10 +310,31 @@ the rings and the trunk channel do not shrink with the devices, which has not be
 its own. The test holds each within 15 %. The folded
 cascode is not laid out, so its box estimate (2352 um2) reuses this factor unchecked.
 
+## Slew rate
+
+The slew bench (doc/benches.md) reads each edge's rate only where the pair's conducting side
+carries 0.95 of its current, so it measures the slew limit the model predicts. `make
+bench-checks` (at tt_27, on the committed schematics of the three blocks) puts the model's
+min(I5/Cc, I7/(CL + Cc)) on its own operating point beside the slower edge.
+
+| block | bench, slower edge | model | bench / model | I5/Cc | I7/(CL + Cc) at slew_hi_v |
+|---|---|---|---|---|---|
+| two_stage | 19.64 V/us (rising) | 23.02 V/us | 0.853 | 22.76 V/us | 25.62 V/us |
+| buf_5p | 7.524 V/us (falling) | 7.773 V/us | 0.968 | 10.87 V/us | 8.19 V/us |
+| amp_lp | 4.579 V/us (rising) | 7.519 V/us | 0.609 | 7.45 V/us | 23.11 V/us |
+
+The formula assumes that all of the conducting side's current flows through Cc. In the bench's
+window at tt_27 (a run of the slew deck that also saved v(n1), Cc's current taken as
+Cc d(v(out) - v(n1))/dt), the conducting side carries 11.2 uA on two_stage's rising edge and Cc
+takes 9.5 uA of it; on amp_lp's rising edge it carries 1.41 uA and Cc takes 0.83 uA. The rest
+stays at n1, in the mirror's output M4 and n1's own capacitance, which were not measured apart.
+amp_lp reads 0.61 of the formula (a listed miss in tests/test_benchcheck_slew_settle.py, and
+model:two_stage:slew_swing in signoff/pending). The falling edge of buf_5p, where M7 sets the
+limit, reads 0.92 of I7/(CL + Cc).
+
 ## What the comparison does not cover
 
-Slew rate and output swing are predicted but not simulated, because the slew and swing benches
-do not exist yet (model:two_stage:slew_swing). The tests that gate CI hold DC gain, UGF and
+Output swing is predicted but not compared with swing.sp (model:two_stage:slew_swing). The tests that gate CI hold DC gain, UGF and
 supply current at tt_27 within 30 % of ngspice, for each model (tests/test_model_two_stage.py
 and tests/test_model_folded_cascode.py), and the two_stage loop within 5 % of UGF, 1.5 deg of
 phase margin and 1 dB of gain margin of the loop bench on the committed design at ff_m40 and the
