@@ -87,9 +87,9 @@ named shows it).
      - Model holds tail headroom at vcm and both step ends; step 0.5 V to 0.7 V; VSB to 0.6 V.
      - tests/test_spec.py holds the step; the device tables sweep VSB to 0.6 V and
        tests/test_tables.py holds the VSB edges; the model checks headroom and saturation at
-       vcm and both step ends at every corner (tests/test_model_two_stage.py); slew.sp steps
-       step_lo_v to step_hi_v and printed both edges at all 35 corners after extraction
-       (doc/benches.md); swing.sp prints the input range, whose low end by the gain criterion
+       vcm and both step ends at every corner (tests/test_model_two_stage.py); the follower slew
+       bench stepped step_lo_v to step_hi_v and printed both edges at all 35 corners after
+       extraction before the slew bench moved to slew_output_v (B1); swing.sp prints the input range, whose low end by the gain criterion
        lies far under the tail's saturation edge (tests:input_range_low)
      - part
    * - DR7
@@ -710,11 +710,11 @@ named shows it).
        as not measured, and CMRR, settling, output swing and input range were measured
        nowhere.
      - medium
-     - psrr.sp, cmrr.sp, slew.sp, settle.sp, noise.sp and swing.sp run in signoff at every
-       corner on the extracted netlist; the figures without a limit are stretch rows of the
-       project's own without a bound; own specs get the same benches and rows from
-       signoff-files. The committed design misses all three stretch rows (benches:psrr,
-       benches:slew, benches:noise).
+     - psrr.sp, cmrr.sp, slew.sp (slew.py since B1), settle.sp, noise.sp and swing.sp run in
+       signoff at every corner on the extracted netlist; the figures without a limit are
+       stretch rows of the project's own without a bound; own specs get the same benches and
+       rows from signoff-files. The design sized from nothing misses psrr_1k and noise_1m
+       (benches:psrr, benches:noise) and meets slew_rate on the slew bench of B1.
      - the tests of each bench on behavioural cases, a case just past each limit, a garbled and
        a missing figure; ``make bench-checks`` (doc/benches.md); tests/test_own_cell.py holds
        the written rows to signoff/two_stage.toml

@@ -96,87 +96,136 @@ in signoff/two_stage.toml). Neither kind gates the sign-off.
 
 ## Figures at every corner after extraction
 
-Run: `signoff run signoff/two_stage.toml` at commit 08aa83a on the committed design (trial 1627 of
-two_stage-t2000-16311e8e54e1), extracted netlist, the 7 corners of the specification and the 28
-crossings. Every figure below was printed at all 35 corners, none voided. The worst corner is the
-lowest for a figure that should be high and the highest for one that should be low. A second full
-run on the same benches, after changes to tests and documents only, printed the same figures
-and ended SIGNOFF PASS two_stage (spec 191 s on this 8-core machine against 24 s before these
-benches, faults 5 of 5).
+Run: `make signoff` (`signoff run signoff/two_stage.toml`) at commit e60c782 on the design sized
+from nothing (trial 1451 of two_stage-t2000-2873e168ddde-p1t692), extracted netlist, the 7
+corners of the specification and the 28 crossings. Every figure below was printed at all 35
+corners, none failed, and the run ended SIGNOFF PASS two_stage (spec 376 s on 4 cores of this
+machine, faults 5 of 5). The worst corner is the lowest for a figure that should be high and the
+highest for one that should be low.
 
 | figure | limit | worst | where | tt_27 | corners past the limit |
 |---|---|---|---|---|---|
-| psrr_1k_db | at least 60 dB | 54.59 dB | ss_125_1v08 | 57.79 dB | 32 of 35 |
-| psrr_vss_1k_db | none | 75.30 dB | ff_125_1v08 | 79.71 dB | |
-| cmrr_1k_db | none | 59.63 dB | ss_125_1v08 | 62.42 dB | |
-| sr_vus (slower edge) | at least 10 V/us | 7.08 V/us | ss_125_1v08 | 10.94 V/us | 18 of 35 |
-| sr_rise_vus | none | 7.08 V/us | ss_125_1v08 | 10.94 V/us | |
-| sr_fall_vus | none | 10.63 V/us | ss_125_1v32 | 15.08 V/us | |
-| ts_ns | none | 66.54 ns | ss_125 | 48.47 ns | |
-| en_1meg_nv | at most 30 nV/rtHz | 32.56 nV/rtHz | ss_125_1v32 | 23.73 nV/rtHz | 17 of 35 |
-| en_1k_nv | none | 241.7 nV/rtHz | ss_125_1v08 | 188.5 nV/rtHz | |
-| vout_lo_v | none | 0.211 V | ss_125_1v08 | 0.143 V | |
-| vout_hi_v | none | 0.946 V | ss_125_1v08 | 1.099 V | |
-| vin_lo_v | none | 0.215 V | ss_m40_1v08 | 0.026 V | |
-| vin_hi_v | none | 0.805 V | ss_125_1v08 | 0.975 V | |
+| psrr_1k_db | at least 60 dB | 59.69 dB | ss_125_1v08 | 62.82 dB | 1 of 35 |
+| psrr_vss_1k_db | none | 79.95 dB | ss_125_1v08 | 92.09 dB | |
+| cmrr_1k_db | none | 74.39 dB | ss_m40_1v08 | 85.43 dB | |
+| sr_vus (slower edge) | at least 10 V/us | 17.47 V/us | ss_m40_1v08 | 19.54 V/us | 0 of 35 |
+| sr_rise_vus | none | 17.47 V/us | ss_m40_1v08 | 19.54 V/us | |
+| sr_fall_vus | none | 19.82 V/us | ss_125_1v08 | 21.50 V/us | |
+| ts_ns | none | 40.84 ns | ff_wcs_m40 | 31.27 ns | |
+| en_1meg_nv | at most 30 nV/rtHz | 35.49 nV/rtHz | ss_125_1v32 | 25.95 nV/rtHz | 17 of 35 |
+| en_1k_nv | none | 365.4 nV/rtHz | ss_125_1v08 | 282.8 nV/rtHz | |
+| vout_lo_v | none | 0.202 V | ss_125_1v08 | 0.138 V | |
+| vout_hi_v | none | 0.949 V | ss_125_1v08 | 1.100 V | |
+| vin_lo_v | none | 0.255 V | ss_m40_1v08 | 0.027 V | |
+| vin_hi_v | none | 0.846 V | ss_125_1v08 | 1.009 V | |
+| gm_db (design centre) | at least 10 dB | 11.88 dB | ff_wcs_m40 | 14.84 dB | 0 of 35 |
 
-The slew step of 0.6 V to 0.75 V lies inside the input range at every corner: the range's low
-end is at most 0.215 V and its high end at least 0.805 V. The committed design misses all three
-stretch rows. The supply rejection is 56.5 to 58.6 dB at the
-seven corners of the specification and passes 60 dB only at three cold 1.32 V crossings. The
-rising edge is the slower one at every corner, and it falls under 10 V/us at the hot corners.
-The noise at 1 MHz is 31.4 to 32.6 nV/rtHz at every 125 C corner. The search sizes for the
-binding rows and the design centre only, so these stand in signoff/pending with their figures.
+The input range of 0.6 V to 0.75 V that the design centre holds lies inside the measured range
+at every corner: its low end is at most 0.255 V and its high end at least 0.846 V. The slew
+rate meets its 10 V/us at every corner; the rising edge is the slower one at 32 of 35 corners. The
+gain margin is read at a -180 deg crossing at every corner (gm_bound 0). The supply rejection
+misses 60 dB at ss_125_1v08 only, and the noise at 1 MHz misses 30 nV/rtHz at 17 corners, all
+hot or slow; both stand in signoff/pending with their figures. The old bench, the unity-gain
+buffer's 10-90 % rate of the 150 mV step, read 10.08 V/us at ss_125_1v08 on the same netlist
+(signoff run at 2bc9365).
+
+### Slew windows
+
+The slew bench prints, for each edge, the window it read, the share of the pair's current at
+mid-edge and the output's overshoot past its final level. On two_stage's extracted netlist
+(same run):
+
+| corner | edge | rate | window | output in the window | share at mid-edge | overshoot |
+|---|---|---|---|---|---|---|
+| tt_27 | rising | 19.54 V/us | 13.5 ns | 0.364 V to 0.628 V | 0.968 | 0.57 mV |
+| tt_27 | falling | 21.50 V/us | 12.0 ns | 0.836 V to 0.578 V | 0.965 | 0.59 mV |
+| ss_125 | rising | 17.94 V/us | 9.5 ns | 0.366 V to 0.536 V | 0.910 | 0.55 mV |
+| ss_125 | falling | 20.08 V/us | 8.0 ns | 0.831 V to 0.671 V | 0.915 | 0.56 mV |
+| ff_m40 | rising | 21.46 V/us | 15.0 ns | 0.370 V to 0.692 V | 0.990 | 0.57 mV |
+| ff_m40 | falling | 22.95 V/us | 14.0 ns | 0.841 V to 0.519 V | 0.990 | 14.2 mV |
+
+The network is 1 pF each (ten times the inn side's 0.10 pF of gate capacitance at tt_27), and its
+resistor draws at most 0.31 nA from out. The share at mid-edge is 0.908 at its lowest
+(ss_bcs_125), so the window ends before mid-edge at the hot slow corners and covers 0.16 V to
+0.17 V of the step there.
+
+The blocks of the project's own specs, at their worst corners (`make signoff SPEC=...` at commit
+e60c782, extracted, 35 corners each; the formulas from `cutline bench-checks`' slew check at the
+same corner on the schematic):
+
+| block | edge | before (10-90 % of the follower step) | now | where | window | I5/Cc | I7/(CL + Cc) | overshoot, at most | load on out |
+|---|---|---|---|---|---|---|---|---|---|
+| two_stage | rising | 10.08 V/us, ss_125_1v08 | 17.47 V/us | ss_m40_1v08 | 18.0 ns | 19.86 V/us | 21.91 V/us | 0.66 mV | 1 pF, 0.31 nA |
+| two_stage | falling | 10.61 V/us, ss_125_1v08 | 19.82 V/us | ss_125_1v08 | 8.0 ns | 20.72 V/us | 24.57 V/us | 14.7 mV | |
+| buf_5p | rising | 3.17 V/us (sr_vus), ss_125_1v08 | 9.493 V/us | ss_m40_1v08 | 31.5 ns | 9.45 V/us | 6.95 V/us | 0.21 mV | 2.5 pF, 0.37 nA |
+| buf_5p | falling | | 7.322 V/us | ss_m40_1v32 | 41.5 ns | 9.47 V/us | 8.09 V/us | 145.9 mV | |
+| amp_lp | rising | 2.20 V/us (sr_vus), ss_125_1v08 | 3.457 V/us | ss_125_1v08 | 38.5 ns | 6.79 V/us | 20.0 V/us | 28.0 mV | 0.70 pF, 0.33 nA |
+| amp_lp | falling | | 4.892 V/us | ss_125_1v08 | 29.0 ns | 6.79 V/us | 22.06 V/us | 13.5 mV | |
+
+buf_5p's falling edge is M7's: it reads 0.91 of I7/(CL + Cc), and the loop's recovery from it
+undershoots by up to 146 mV (ss_bcs_m40). The old figures of buf_5p and amp_lp are the slower
+edge only.
 
 The same benches run on the blocks of the project's own specs, whose sign-off files
-signoff-files writes. Run: `signoff run build/signoff/NAME.toml --only spec` at commit 2c3fea8,
-extracted, 35 corners each, every figure printed at every corner. The full `make signoff` of both,
-run before the swing bench's second instance was renamed for an own cell, ended SIGNOFF PASS with
-the four swing rows "not measured", because a stretch row gates nothing; tests/test_own_cell.py
-now runs every written bench of buf_5p and fails on a figure that is not printed.
+signoff-files writes. Run: `make signoff SPEC=specs/NAME.yaml` at commit e60c782, extracted, 35
+corners each, every figure printed at every corner; both ended SIGNOFF PASS. tests/test_own_cell.py
+runs every written bench of buf_5p and fails on a figure that is not printed.
 
 | figure | buf_5p: limit, worst, where | amp_lp: limit, worst, where |
 |---|---|---|
 | psrr_1k_db | at least 60 dB: 65.05 dB, ff_125_1v08 | no row in its spec |
-| sr_vus | at least 5 V/us: 3.17 V/us, ss_125_1v08 (23 of 35 under) | at least 1 V/us: 2.20 V/us, ss_125_1v08 |
+| sr_vus | at least 5 V/us: 7.322 V/us, ss_m40_1v32 (the falling edge) | at least 1 V/us: 3.457 V/us, ss_125_1v08 (the rising edge) |
 | en_1meg_nv | at most 30 nV/rtHz: 42.72, ss_125_1v32 (18 of 35 over) | at most 60 nV/rtHz: 106.4, ss_125_1v32 (28 of 35 over) |
 | cmrr_1k_db | 54.59 dB to 65.32 dB | 57.03 dB to 67.16 dB |
 | ts_ns | 74.3 ns to 137.8 ns | 149.2 ns to 303.0 ns |
-| vout_lo_v, vout_hi_v | 0.100 V to 0.205 V, 0.951 V to 1.242 V | 0.100 V to 0.203 V, 0.962 V to 1.250 V |
+| vout_lo_v, vout_hi_v | 0.093 V to 0.190 V, 0.958 V to 1.246 V | 0.075 V to 0.159 V, 0.976 V to 1.258 V |
 | vin_lo_v, vin_hi_v | 0.024 V to 0.237 V, 0.824 V to 1.193 V | 0.023 V to 0.206 V, 0.843 V to 1.201 V |
+
+With the 100 kOhm network the swing of both blocks read 0.100 V to 0.205 V at its low end (signoff
+run at 2c3fea8); the 100 MOhm network no longer loads their outputs, and the low end now reaches
+0.075 V to 0.093 V at the best corners.
 
 ## Second checks
 
 Each kind of figure was compared once, at tt_27 on the schematic of the committed design, with a
 second simulation or a hand calculation (`make bench-checks`, which runs `cutline bench-checks`;
-run at commit 08aa83a). The ratio is bench over second; for the rejections it is the ratio of the
+run at commit e60c782 on the design sized from nothing, and for the slew rows on buf_5p and amp_lp
+too). The ratio is bench over second; for the rejections it is the ratio of the
 linear rejections, and for the high end of the swing it is the ratio of the headrooms to vdd.
 
 | kind | bench | second | ratio | second figure |
 |---|---|---|---|---|
-| psrr (vdd) | 57.770 dB | 57.773 dB | 1.000 | open-loop Adm/Avdd at 1 kHz, loop closed at DC through 1 GH, inputs driven through 1 F |
-| psrr (vss) | 79.372 dB | 79.376 dB | 1.000 | open-loop Adm/Avss, the same deck |
-| cmrr | 62.321 dB | 62.321 dB | 1.000 | open-loop Adm/Acm, the same deck |
-| slew, rising | 10.73 V/us | 20.01 V/us | 0.536 | I5/Cc (13.2 uA over 0.66 pF) |
-| slew, falling | 15.13 V/us | 27.05 V/us | 0.559 | I7/(CL + Cc) (72 uA over 2.66 pF) |
-| settling | 47.84 ns | 47.84 ns | 1.000 | step response summed from the poles and zeros of the stability study's linearised deck |
-| swing, low | 0.142 V | 0.201 V | 0.706 | VDSsat of XM7 in the buffer at vcm |
-| swing, high | 1.100 V | 1.074 V | 0.800 | vdd - VDSsat of XM6, headroom 0.100 V against 0.126 V |
-| noise at 1 MHz | 23.69 nV/rtHz | 18.66 nV/rtHz | 1.269 | sqrt(16kT/(3 gm1) (1 + gm3/gm1)) from the .op's gm |
+| psrr (vdd) | 62.782 dB | 62.782 dB | 1.000 | open-loop Adm/Avdd at 1 kHz, loop closed at DC through 1 GH, inputs driven through 1 F |
+| psrr (vss) | 91.976 dB | 91.976 dB | 1.000 | open-loop Adm/Avss, the same deck |
+| cmrr | 84.824 dB | 84.824 dB | 1.000 | open-loop Adm/Acm, the same deck |
+| slew, rising | 19.64 V/us | 22.76 V/us | 0.863 | I5/Cc (11.4 uA over 0.50 pF) |
+| slew, falling | 21.76 V/us | 22.76 V/us | 0.956 | the smaller of I5/Cc and I7/(CL + Cc) (64.1 uA over 2.5 pF, 25.62 V/us) |
+| slew, buf_5p rising | 10.94 V/us | 10.87 V/us | 1.006 | I5/Cc (8.27 uA over 0.76 pF) |
+| slew, buf_5p falling | 7.524 V/us | 8.189 V/us | 0.919 | I7/(CL + Cc) (47.2 uA over 5.76 pF), under I5/Cc |
+| slew, amp_lp rising | 4.579 V/us | 7.452 V/us | 0.614 | I5/Cc (1.42 uA over 0.19 pF) |
+| slew, amp_lp falling | 5.912 V/us | 7.451 V/us | 0.793 | I5/Cc, under I7/(CL + Cc) (23.1 V/us) |
+| settling | 29.77 ns | 25.72 ns | 1.157 | step response summed from the poles and zeros of the stability study's linearised deck, the zeros from the nodal matrix (tests:settle_doublet) |
+| swing, low | 0.137 V | 0.196 V | 0.700 | VDSsat of XM7 in the buffer at vcm |
+| swing, high | 1.101 V | 1.075 V | 0.792 | vdd - VDSsat of XM6, headroom 0.099 V against 0.125 V |
+| noise at 1 MHz | 25.92 nV/rtHz | 19.80 nV/rtHz | 1.309 | sqrt(16kT/(3 gm1) (1 + gm3/gm1)) from the .op's gm |
 
 The PSRR bench reads |Adm + Acm/2| / |Avdd|, where the open loop gives |Adm| / |Avdd|, hence the
-0.003 dB between them. The settling check needs the zeros as well as the poles: the slowest pole
-(-7.28e7 rad/s) is nearly cancelled by a zero at -7.26e7 rad/s, and ln(1000)/sigma of that pole
-alone would give 95 ns. The noise exceeds the thermal formula by 27 %, part of which is flicker
-noise still present at 1 MHz (the white floor is about 23.2 nV/rtHz at 3 MHz).
+small difference between them. The settling check needs the zeros as well as the poles, because
+the slowest pole is nearly cancelled by a zero. On the design sized from nothing they lie 0.5 %
+apart, ngspice's zero search gave up, and the zeros from the nodal matrix leave the check at 1.16
+(tests:settle_doublet). The noise exceeds the thermal formula by 31 %; on the design before it,
+part of the excess was flicker noise still present at 1 MHz.
 
-The slew check does not tell the two edges apart. The spec's step of 150 mV switches the pair
-fully only early in each edge, and the current in Cc peaks at 8 to 9 uA against 13.5 uA in the
-tail, so both edges read about half of their formula. I7/(CL + Cc) is also above I5/Cc here, so
-the falling edge is limited by I5/Cc as well; its figure lies nearer I5/Cc (ratio 0.733) than its
-own formula. With a step of 0.4 V to 0.95 V the edges read 18.6 and 18.1 V/us, both near I5/Cc.
-The tests hold each edge between 0.4 and 1.0 of I5/Cc at tt_27, which catches a factor of 2
-either way but not a swapped edge (a listed miss, tests/test_benchcheck_slew_settle.py).
+The slew rows are taken on the schematics of the three blocks. The operating point for the formulas is the inverting gain of -1 held
+at DC at each end of the output step (benches/two_stage/check/slew_op.sp). The rising edge is
+bounded by I5/Cc, because M6 has no limit. The falling edge is bounded by I5/Cc as well unless M7
+cannot sink I5 (1 + CL/Cc), and then by I7/(CL + Cc). buf_5p is such a block, and its two edges
+read their own formulas to 1.006 and 0.919, so a swapped edge would read 0.69 and 1.46 and fail.
+On two_stage I7/(CL + Cc) lies only 1.13 times above I5/Cc, so both edges are bounded by I5/Cc
+and the check cannot tell them apart there (tests:slew_edges). amp_lp reads 0.61 of I5/Cc on its
+rising edge, because Cc takes only part of the switched current (doc/model-fidelity.md, "Slew
+rate"). The tests hold two_stage's edges between 0.8 and 1.05 of their limit, which catches a
+factor of 2 either way.
 
 ## What the benches leave out
 
@@ -184,7 +233,7 @@ The rejections are taken without mismatch, so cmrr_1k_db shows only the design's
 imbalance, and the bias current source is ideal, so nothing reaches the output through it. The
 PSRR bench reads magnitudes, so a buffer with its inputs swapped still reads about 60 dB (a listed
 miss; loop.sp's phase margin catches that fault). The input range by the gain criterion starts at
-0.026 V at tt_27, while range.sp (schematic only) finds the tail leaving saturation at 0.458 V:
+0.027 V at tt_27, while range.sp (schematic only) finds the tail leaving saturation at 0.458 V:
 with the tail in triode the buffer's DC gain stays within 1 % of 1 down to about 30 mV, so the
 figure says where the buffer still tracks at DC, not where its devices keep their headroom (a
 listed miss in tests/test_benchcheck_swing_noise.py).

@@ -130,8 +130,9 @@ phase margin at ff_wcs_m40, gain margin at fs_wcs_m40, supply current at ff_m40_
 
 ## The slew step and the headroom
 
-The slew step is a bench condition, not a limit, so the spec may place it where the topology can
-hold it. At 0.5 V the NMOS pair's tail has VDS = 0.5 V - VGS1, and over the search's space no
+The slew step (slew_step_v) is a bench condition, not a limit, so the spec may place it where the
+topology can hold it. It is the input range that the design centre's headroom holds; the slew
+bench itself steps its output across slew_output_v (doc/benches.md). At 0.5 V the NMOS pair's tail has VDS = 0.5 V - VGS1, and over the search's space no
 design keeps 50 mV of tail headroom at ss_m40 (design review DR17); the design it replaces gave
 -58 mV there. The step now starts at the common mode, 0.6 V. At its top the pair and the mirror
 share the headroom with the supply: at 0.8 V and 1.08 V the model found no design leaving M1 and
@@ -535,8 +536,9 @@ headroom is the op bench's, on the schematic):
 | ff_125_1v32 | 63.59 | 24.87 | 60.61 | 17.06 | 84.47 | 114.02 |
 
 The stretch rows of that sign-off: psrr_1k 59.69 dB at ss_125_1v08 (missed, at least 60),
-slew_rate 10.08 V/us at ss_125_1v08 (met), noise_1m 35.49 nV/rtHz at ss_125_1v32 (missed, at most
-30).
+slew_rate 10.08 V/us at ss_125_1v08 on the follower bench of the time, whose rate was a linear
+rate (17.47 V/us at ss_m40_1v08 on the slew bench that replaced it, doc/benches.md), noise_1m
+35.49 nV/rtHz at ss_125_1v32 (missed, at most 30).
 
 ## The design before, begun from a given design
 
