@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt layout signoff signoff-own test pending
+        size phase-one size-smoke adopt box-check layout layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -129,12 +129,25 @@ adopt: venv
 	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(SIZE_FLAGS)
 	$(PY) scripts/fault-patches $(CELL)
 
+# the model's box estimate against the drawn box on ten sizings drawn over the search's space
+box-check: tables
+	$(PY) scripts/box-check 10 29
+
 # layout from the sized netlist
 layout: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layout/*.py) scripts/klayout-run
 	mkdir -p build/gds
 	scripts/klayout-run -r src/cutline/layout/$(TOPOLOGY).py -rd netlist=designs/$(CELL)/$(CELL).spice \
 	    -rd gds=$@ -rd cell=$(CELL)
+
+# area split and matched centroids read back from the GDS, and the picture in doc/layout/
+layout-report: layout
+	mkdir -p build/layout
+	scripts/klayout-run -r src/cutline/layout/measure.py -rd gds=build/gds/$(CELL).gds -rd cell=$(CELL) \
+	    -rd netlist=designs/$(CELL)/$(CELL).spice > build/layout/$(CELL).txt
+	scripts/klayout-run -r src/cutline/layout/picture.py -rd gds=build/gds/$(CELL).gds \
+	    -rd png=doc/layout/$(CELL).png -rd width=1000
+	cat build/layout/$(CELL).txt
 
 signoff: layout check-spec
 	signoff run $(SIGNOFF)/$(CELL).toml

@@ -8,12 +8,13 @@ LAUNCHER = ROOT / "scripts/klayout-run"
 DESIGN = ROOT / "designs/two_stage/two_stage.spice"
 
 
-def arguments(netlist, gds):
-    return ["-r", str(SCRIPT), "-rd", f"netlist={netlist}", "-rd", f"gds={gds}"]
+def arguments(netlist, gds, cell=None):
+    return ["-r", str(SCRIPT), "-rd", f"netlist={netlist}", "-rd", f"gds={gds}",
+            *(["-rd", f"cell={cell}"] if cell else [])]
 
 
-def layout(netlist, gds):
-    return subprocess.run([str(LAUNCHER), *arguments(netlist, gds)], capture_output=True, text=True,
+def layout(netlist, gds, cell=None):
+    return subprocess.run([str(LAUNCHER), *arguments(netlist, gds, cell)], capture_output=True, text=True,
                           cwd=ROOT, timeout=600)
 
 

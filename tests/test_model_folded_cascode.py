@@ -152,7 +152,7 @@ def test_bias_without_param_or_drawn_out_is_refused(sized, tmp_path):
 def test_area_has_the_two_stage_keys(sized, built):
     a = fc.area(sized)
     hand = ts.from_netlist(built.root / "tests" / "cases" / "hand" / "two_stage.spice")
-    assert set(a) == set(ts.area(hand))
+    assert set(ts.area(hand)) <= set(a)
     assert a["mim_um2"] == a["rppd_um2"] == 0 and a["objective_um2"] == a["gate_um2"]
     assert a["box_estimate_um2"] == pytest.approx(ts.ROUTING * a["footprint_um2"])
 

@@ -196,19 +196,31 @@ def test_bench_without_corner_lines_fails(built):
 
 # box estimate against the layout script
 
-@pytest.mark.parametrize("name, within", [
-    ("two_stage_hand", 0.03), ("two_stage_small", 0.15), ("two_stage_large", 0.15)])
-def test_box_estimate_against_the_layout(built, cases, tmp_path, name, within):
+def drawn_box(netlist, gds, cell):
+    run = layout(netlist, gds, cell)
+    assert run.returncode == 0, run.stderr
+    match = re.search(rf"{cell}: ([\d.]+) x ([\d.]+) um", run.stdout)
+    return float(match[1]) * float(match[2])
+
+
+@pytest.mark.parametrize("name", ["two_stage", "buf_5p", "amp_lp"])
+def test_box_estimate_of_the_committed_blocks(built, tmp_path, name):
+    netlist = built.root / "designs" / name / f"{name}.spice"
+    box = drawn_box(netlist, tmp_path / f"{name}.gds", name)
+    estimate = ts.area(ts.from_netlist(netlist, cell=name))["box_estimate_um2"]
+    print(f"{name}: box {box:.0f} um2, estimate {estimate:.0f} um2")
+    assert estimate == pytest.approx(box, rel=0.10)
+
+
+@pytest.mark.parametrize("name", ["two_stage_hand", "two_stage_small", "two_stage_large"])
+def test_box_estimate_of_sized_variables(built, cases, tmp_path, name):
     s = ts.size(ts.read(cases / "vars" / f"{name}.yaml"), built.tables, built.passives,
                 Conditions(), corner(built, "tt_27"))
     netlist = tmp_path / "two_stage.spice"
     netlist.write_text(ts.netlist_text(s, name))
-    run = layout(netlist, tmp_path / "two_stage.gds")
-    assert run.returncode == 0, run.stderr
-    match = re.search(r"two_stage: ([\d.]+) x ([\d.]+) um", run.stdout)
-    box = float(match[1]) * float(match[2])
+    box = drawn_box(netlist, tmp_path / "two_stage.gds", "two_stage")
     print(f"{name}: box {box:.0f} um2, estimate {ts.area(s)['box_estimate_um2']:.0f} um2")
-    assert ts.area(s)["box_estimate_um2"] == pytest.approx(box, rel=within)
+    assert ts.area(s)["box_estimate_um2"] == pytest.approx(box, rel=0.10)
 
 
 # passives against direct runs

@@ -465,6 +465,10 @@ def test_a_changed_table_header_model_or_bench_gives_a_new_study_name(tmp_path, 
     model.write_text(model.read_text() + "\n# an edit\n")
     third = name()
     assert third != second
+    floorplan = source / "layout" / "plan.py"
+    floorplan.write_text(floorplan.read_text() + "\n# an edit\n")
+    assert name() != third
+    third = name()
     deck = benches / "loop.sp"
     deck.write_text(deck.read_text().replace(".end", "* an edit\n.end", 1))
     assert name() != third

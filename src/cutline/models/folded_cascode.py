@@ -13,7 +13,7 @@ from cutline.models.common import (FREQ, HEADROOM_V, MIN_FINGER_UM, checked, Con
                                    gate_admittance, loop_figures, ModelError, Op, op_at_current,
                                    op_at_vgs, netlist_devices, Prediction, read_bias, read_vars,
                                    same_fingers, saturation, stamp, VarReader)
-from cutline.models.two_stage import ROUTING, ROW_UM, activ_width_um
+from cutline.models.two_stage import ROUTING
 from cutline.tables.sweep import TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -401,6 +401,15 @@ def predict(s: Sizing, spec, tables, passives, mismatch) -> Prediction:
 
 
 # area
+
+PITCH_UM = 0.38         # PCell finger pitch beyond L
+ACTIV_END_UM = 0.30     # Activ beyond the fingers, both ends together
+ROW_UM = 2.2            # straps, bar gaps and tracks of a row beyond the finger width
+
+
+def activ_width_um(d: Device) -> float:
+    return ACTIV_END_UM + d.ng * (d.l_um + PITCH_UM)
+
 
 def area(s: Sizing, routing: float | None = None) -> dict[str, float]:
     """Sum of W x L (the pair's dummies too) and the box estimate (um2); no MIM or rppd."""

@@ -3,11 +3,13 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from cutline.layout import netlist as spice
+from cutline.layout.plan import floorplan
 from cutline.models.common import (FREQ, HEADROOM_V, checked, Conditions, CornerResult,
                                    Device, diode, diode_width, fingers, gate_admittance,
                                    loop_figures, ModelError, Op, op_at_current, op_at_vgs,
@@ -240,6 +242,8 @@ def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn"
         tied = s.pair == "pmos" and name in ("XM1", "XM2")
         terminals = tuple(inn if t == "inn" else t for t in terminals)
         stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
+    for node, value in wiring_f(s).items():
+        y[index[node], index[node]] += w * value
     a, b, o = index["n1"], index["nz"], index["out"]
     if rz > 0:
         pairs = ((a, b, 1 / rz + 0 * w), (b, o, w * cc))
@@ -308,8 +312,9 @@ def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) ->
         res.violations.append(f"{corner.name}: {error}")
 
     # poles and zero by the usual approximations, Hz
-    c1 = m6.cgg + ops["XM2"].cdd + ops["XM4"].cdd
-    c2 = cond.load_f + m6.cdd + m7.cdd
+    wiring = wiring_f(s)
+    c1 = m6.cgg + ops["XM2"].cdd + ops["XM4"].cdd + wiring["n1"]
+    c2 = cond.load_f + m6.cdd + m7.cdd + wiring["out"]
     two_pi = 2 * math.pi
     g["p1_hz"] = (ops["XM2"].gds + ops["XM4"].gds) * (m6.gds + m7.gds) / (m6.gm * cc) / two_pi
     g["p2_hz"] = m6.gm * cc / (c1 * c2 + cc * (c1 + c2)) / two_pi
@@ -317,7 +322,7 @@ def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) ->
     g["ugf_single_pole_mhz"] = m1.gm / (two_pi * cc) / 1e6
 
     i5 = m5.id
-    g["slew_vus"] = min(i5 / cc, m7.id / (cond.load_f + cc)) / 1e6
+    g["slew_vus"] = min(i5 / cc, m7.id / (cond.load_f + wiring["out"] + cc)) / 1e6
     g["idd_ua"] = (m8.id + i5 + m7.id) * 1e6
 
     # offset: systematic from VSG3 against VSG6, random by Pelgrom on the pair and the mirror
@@ -364,40 +369,52 @@ def predict(s: Sizing, spec, tables, passives, mismatch, corners=None) -> Predic
 
 # area
 
-PITCH_UM = 0.38         # PCell finger pitch beyond L
-ACTIV_END_UM = 0.30     # Activ beyond the fingers, both ends together
-MIM_OVER_UM = 0.6       # cmim PCell beyond its plate on each side
-RPPD_W_UM, RPPD_HEAD_UM = 1.4, 1.22   # rppd PCell box: width, length beyond l
+def layout_plan(s: Sizing):
+    """The floorplan the layout script draws for this sizing (cutline.layout.plan)."""
+    sizes = tuple(sorted((name, round(d.finger_um * 1000), round(d.l_um * 1000), d.ng)
+                         for name, d in s.devices.items()))
+    return _plan(sizes, round(s.cc_side_um * 1000), round(s.rz_l_um * 1000))
 
 
-def activ_width_um(d: Device) -> float:
-    return ACTIV_END_UM + d.ng * (d.l_um + PITCH_UM)
+@lru_cache(maxsize=256)
+def _plan(sizes, cc_side_nm, rz_l_nm):
+    return floorplan({name: (wf, l, ng) for name, wf, l, ng in sizes}, cc_side_nm, rz_l_nm)
 
 
-def area(s: Sizing, routing: float | None = None) -> dict[str, float]:
-    """Sum of W x L (dummies too), the MIM and rppd areas, and the box estimate (um2)."""
+# Cc's Metal5 plate over its Metal4 shield, and a 0.26 um Metal2 track under the shield, from the
+# kit's Magic extraction rules (typical): aF/um2 and aF/um of edge
+PLATE_AF_UM2, PLATE_AF_UM = 67.225, 49.517
+TRACK_AF_UM = 0.26 * 23.122 + 2 * 36.335
+
+
+def wiring_f(s: Sizing) -> dict[str, float]:
+    """Capacitance to vss that the layout adds on out (Cc's plate over the shield and tracks)
+    and on n1 and mir (their tracks under the shield), F."""
+    plan = layout_plan(s)
+    side = plan.cc[2] / 1000
+    tracks = plan.shielded()
+    found = {net: tracks.get(net, 0) / 1000 * TRACK_AF_UM * 1e-18 for net in ("out", "n1", "mir")}
+    found["out"] += (side ** 2 * PLATE_AF_UM2 + 4 * side * PLATE_AF_UM) * 1e-18
+    return found
+
+
+def area(s: Sizing) -> dict[str, float]:
+    """Sum of W x L (dummies too), the MIM and rppd areas, and the box of the layout's floorplan (um2)."""
     d = s.devices
-    dummies = 2 * d["XM1"].finger_um * d["XM1"].l_um
+    plan = layout_plan(s)
+    dummies = sum(2 * item.rows * item.wf * item.l for item in
+                  [b.pair for b in plan.bands if b.pair] + [i for r in plan.pmos_rows for i in r
+                                                            if hasattr(i, "rows")]) / 1e6
     gates = sum(x.w_um * x.l_um for x in d.values()) + dummies
     mim = s.cc_side_um ** 2
     rppd = s.rz_w_um * s.rz_l_um
-    # footprints: each device's Activ with its gap and a row's straps and tracks
-    foot = 0.0
-    for x in d.values():
-        foot += (activ_width_um(x) + 0.6) * (x.finger_um + ROW_UM)
-    pair = d["XM1"]
-    foot += 2 * (activ_width_um(Device("dummy", pair.kind, pair.finger_um, 1, pair.l_um)) + 0.5) \
-        * (pair.finger_um + ROW_UM)
-    passives = (s.cc_side_um + 2 * MIM_OVER_UM + 1.0) ** 2 + RPPD_W_UM * (s.rz_l_um + RPPD_HEAD_UM)
-    factor = ROUTING if routing is None else routing
     return {"gate_um2": gates, "mim_um2": mim, "rppd_um2": rppd,
             "objective_um2": gates + mim + rppd,
-            "footprint_um2": foot + passives,
-            "box_estimate_um2": factor * (foot + passives)}
+            "box_estimate_um2": plan.width * plan.height / 1e6}
 
 
-ROW_UM = 2.2            # straps, bar gaps and tracks of a row beyond the finger width
-# Rings, ties, trunks and the space the row packing leaves, as one factor on the footprints.
-# Fitted on the hand layout: its box is 78.91 um x 29.07 um = 2293.9 um2 over 1689.8 um2 of
+# Rings, ties, trunks and the space the row packing leaves, as one factor on the device
+# footprints; the folded cascode, which has no layout yet, still uses it. Fitted on the
+# two_stage hand layout: its box was 78.91 um x 29.07 um = 2293.9 um2 over 1689.8 um2 of
 # footprints (designs/two_stage/two_stage.spice at commit b0f3247).
 ROUTING = 2293.9137 / 1689.78

@@ -44,7 +44,7 @@ def study_name(cell: str, spec, tables_folder: Path, benches: Path, trials: int,
         with np.load(path, allow_pickle=False) as data:
             parts.append(str(data["header"]).encode())
     parts += [(Path(tables_folder) / name).read_bytes() for name in ("mismatch.json", "passives.json")]
-    for module in ("models/two_stage.py", "models/common.py", "models/fidelity.py",
+    for module in ("models/two_stage.py", "models/common.py", "models/fidelity.py", "layout/plan.py",
                    "stability/check.py", "stability/smallsignal.py", "stability/routh.py",
                    *(f"search/{name}.py" for name in SEARCH_MODULES), "ngspice.py", "conditions.py"):
         parts.append((source / module).read_bytes())

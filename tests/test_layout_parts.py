@@ -1,0 +1,105 @@
+"""The kit's DRC on a small case of each placement function in parts.py."""
+import collections
+import os
+import re
+import subprocess
+from pathlib import Path
+from xml.etree import ElementTree
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "tests/cases/layout/parts_case.py"
+LAUNCHER = ROOT / "scripts/klayout-run"
+PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
+DECK = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+ENV = os.environ | {"PDK_ROOT": PDK_ROOT, "PDK": "ihp-sg13g2"}
+
+CLEAN = ["row", "pair_two_rows", "pair_one_row", "mirror_odd", "ring", "via_stack", "mim",
+         "rz_along_x", "rz_along_y"]
+
+# the sign-off tool's two runs of the main deck
+COMMON = {"thr": 1, "threads": 1}
+RUNS = {
+    "front": {"run_mode": "deep", "log": os.devnull, "no_recommended": "false",
+              **{f"no_{part}": "true" for part in ("beol", "offgrid", "angle", "pin", "forbidden")}},
+    "back": {"run_mode": "flat", "log": os.devnull, "no_recommended": "false", "no_feol": "true"},
+}
+
+# A report can be empty because the deck skipped its rules, so every run must declare these.
+DECLARED = {"front": {"Act.a", "Cnt.c", "LU.b"},
+            "back": {"M1.b", "TM2.a", "cont_drw_Offgrid", "metal1_drw_Angle45"}}
+FINISHED = re.compile(r"tables '[\w ]+' completed")
+
+
+def build(case, folder):
+    gds = folder / f"{case}.gds"
+    run = subprocess.run([str(LAUNCHER), "-r", str(SCRIPT), "-rd", f"case={case}", "-rd", f"gds={gds}"],
+                         capture_output=True, text=True, cwd=ROOT, env=ENV, timeout=300)
+    assert run.returncode == 0, run.stderr
+    assert gds.is_file(), f"{case}: the case script wrote no GDS"
+    return gds
+
+
+def report_items(report, top):
+    """Item count of each category in a .lyrdb, and the categories it declares."""
+    try:
+        root = ElementTree.parse(report).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        pytest.fail(f"{report.name} is missing or unreadable: {error}")
+    if root.findtext("top-cell") != top or root.find("items") is None:
+        pytest.fail(f"{report.name} is no report on {top}")
+    declared = {entry.findtext("name").strip("'\"") for entry in root.iterfind(".//categories/category")}
+    found = collections.Counter(item.findtext("category", "").strip("'\"")
+                                for item in root.iterfind("items/item"))
+    return found, declared
+
+
+def drc(gds, top, folder):
+    """Items of each run of the deck on gds, by category; both runs at once, one core each."""
+    started = {}
+    try:
+        for run in RUNS:
+            temp = folder / f"tmp_{run}"
+            temp.mkdir()
+            switches = {"input": gds, "report": folder / f"{run}.lyrdb", "top_cell": top, "topcell": top} \
+                | COMMON | RUNS[run]
+            argv = ["klayout", "-b", "-r", str(DECK), *(word for key, value in switches.items()
+                                                          for word in ("-rd", f"{key}={value}"))]
+            started[run] = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                            env=ENV | {"TMPDIR": str(temp)})
+        found = {}
+        for run, process in started.items():
+            out, err = process.communicate(timeout=600)
+            assert process.returncode == 0, f"{run} DRC exited {process.returncode}:\n{out[-2000:]}{err[-2000:]}"
+            assert FINISHED.search(out), f"{run} DRC stopped early:\n{out[-2000:]}{err[-2000:]}"
+            found[run], declared = report_items(folder / f"{run}.lyrdb", top)
+            missing = DECLARED[run] - declared
+            assert not missing, f"{run} DRC did not run {sorted(missing)}"
+        return found
+    finally:
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
+def summary(found):
+    return "; ".join(f"{run}: " + ", ".join(f"{rule} x{count}" for rule, count in sorted(items.items()))
+                     for run, items in found.items() if items)
+
+
+@pytest.mark.parametrize("case", CLEAN)
+def test_case_is_drc_clean(case, tmp_path):
+    gds = build(case, tmp_path)
+    found = drc(gds, case, tmp_path)
+    assert not any(found.values()), f"{case}: {summary(found)}"
+
+
+def test_short_pair_is_caught(tmp_path):
+    # pair_one_row with the left dummy's Activ run on to 100 nm from the core
+    gds = build("short_pair", tmp_path)
+    found = drc(gds, "short_pair", tmp_path)
+    assert found["front"]["Act.b"] >= 1, f"no Act.b: {summary(found) or 'no item at all'}"
+    assert set(found["front"]) == {"Act.b"} and not found["back"], summary(found)
