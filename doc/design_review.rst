@@ -12,8 +12,9 @@ run through the tool at the third review, V1 to V5 from the review's run of the 
 on 180 points off its grid, V6 from the off-grid run that followed, W1 to W4 from building
 the resume, the workers and the comparison of the search, X1 to X4 from building the
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
-DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, and DR23, DR24 and
-B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review.
+DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23, DR24 and
+B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
+and DR25 and L1 to L4 from building the whole layout.
 
 Severity is one of three grades:
 
@@ -138,10 +139,10 @@ named shows it).
        win the area row.
      - medium
      - Box estimate in the model constrains the area row; best candidates laid out and measured.
-     - the box estimate is within 1 %, 8 % and 10 % of three layouts by the layout script
-       (tests/test_model_two_stage.py, doc/model-fidelity.md); the search constrains the area
-       row by it and doc/search.md lists estimate and measured box for each laid-out candidate;
-       it runs 30 to 45 % low for fingers near 1 um (search:box_estimate)
+       The estimate is the box of the layout's own floorplan (src/cutline/layout/plan.py).
+     - tests/test_model_two_stage.py: the three committed blocks and three sizings of
+       tests/cases/vars/ within 10 % of the drawn box (0.1 to 1.3 % under at commit 354d45e);
+       ``make box-check``: ten sizings drawn over the search's space within 1.4 % (doc/search.md)
      - built
    * - DR12
      - A spec with load_pf 5 is still simulated at the decks' 2 pF and 0.6 V.
@@ -184,9 +185,10 @@ named shows it).
      - Dummies that share the pair's diffusion become devices that LVS keeps and the netlist
        lacks.
      - high
-     - The pair's dummies are drawn in their own diffusion, every terminal on vss.
-     - signoff lvs on the whole cell is clean; an LVS run of the pair function alone is not
-       built (layout:common_centroid)
+     - The dummies of the pair and of the mirror are drawn in diffusions of their own, every
+       terminal on the rail (vss or vdd), so the netlist carries none.
+     - signoff lvs of two_stage, buf_5p and amp_lp is clean at commit 354d45e; an LVS run of the
+       pair function alone is not built (layout:pair_lvs_alone)
      - part
    * - DR16
      - Python's tempfile falls back to /tmp when $TMPDIR does not exist, which brings back the
@@ -336,9 +338,12 @@ named shows it).
      - The mirror is drawn A A B B, not A B B A as the code said, without dummies and with the
        NWell edge 3.0 um from M3 and 5.7 um from M4 on average.
      - medium
-     - The code says what it draws; the common-centroid mirror is part of the layout issue.
-     - layout:mirror_centroid in signoff/pending
-     - open
+     - The mirror is drawn in common centroid (A B B A A B B A, or split for an odd ng) with a
+       dummy at each end (doc/layout.md).
+     - src/cutline/layout/measure.py reads the mirror's and the pair's centroids from the GDS:
+       equal in x and y on the three blocks at commit 354d45e (tests/test_layout_measure.py
+       holds it for two_stage)
+     - built
    * - T1
      - ngspice 45 starts two OpenMP threads a run and they spin while they wait, so eight runs
        at once took 2.8 s where one took 0.3 s, and the 12 table decks of one device took 174 s
@@ -484,10 +489,12 @@ named shows it).
      - The box estimate runs 30 to 45 % under the drawn box for fingers near 1 um and short,
        wide rows, so the search can favour sizings whose real box is larger.
      - medium
-     - None yet. The pick measures the boxes of three candidates, which catches a wrong order
-       among them but not a good sizing the estimate ranked out.
-     - search:box_estimate in signoff/pending
-     - open
+     - The estimate is the box of the layout's own floorplan, computed by the same code; the pick
+       still measures the boxes of three candidates. The committed designs come from searches
+       that ranked by the older estimate.
+     - within 1.4 % on 16 sizings (DR11); no search from nothing has been run with the new
+       estimate (search:box_estimate)
+     - part
    * - S6
      - The search judges the seven specified corners only, and its least-area design keeps 0.72
        deg of phase margin over the guard band there. At the crossing ff_wcs_m40 (fast process,
@@ -943,3 +950,49 @@ named shows it).
        0.33 nA; buf_5p: 2.5 pF, 0.21 and 145.9 mV (its falling edge is M7's), 0.37 nA.
      - ``signoff run`` of the three blocks, the slew bench's printed figures at every corner
      - built
+   * - DR25
+     - Cc does not fit over the bias row: its cmim is 22.1 um square on two_stage against a
+       10.1 um bias row, and a vss plate under only part of it leaves n1 and mir coupled to out.
+     - medium
+     - Cc sits over the right end of both rings, from the bottom bar up, over whichever rows it
+       covers, with a Metal4 plate on vss under the whole cmim tied to the ptap ring's lower
+       right corner. The model adds the plate's capacitance to vss on out and the shielded
+       tracks' on out, n1 and mir (``wiring_f``).
+     - extraction at commits b8dde64 and 354d45e: out to vss 6.5 to 31.7 fF on two_stage (model
+       32.2 fF), 7.8 to 43.4 fF on buf_5p (46.0 fF), 5.8 to 16.0 fF on amp_lp (14.7 fF); n1 to
+       out 7.5 to 6.7 fF on two_stage (doc/layout.md); ``signoff run`` of the three blocks ends
+       SIGNOFF PASS on the extracted netlists
+     - built
+   * - L1
+     - A matched group with an odd ng cannot be balanced in one diffusion: one finger of B is
+       always left over, and buf_5p's mirror (ng 3) would sit a third of a finger pitch off.
+     - medium
+     - The row is split after A B B and the rest placed one finger pitch further on (a gap of
+       l + 80 nm), where its extra A balances the row.
+     - src/cutline/layout/measure.py reads buf_5p's mirror centroids equal in x and y at commit
+       354d45e; tests/test_layout_parts.py draws an ng 3 mirror DRC clean
+     - built
+   * - L2
+     - The first PMOS dummies had their gate strap above the Activ, which put poly and contacts
+       on the ntap bar (Cnt.b, Cnt.f and Cnt.j, 16 items).
+     - medium
+     - A dummy's strap side and tie side are chosen apart: the mirror's dummies have their strap
+       below, as the mirror does, and tie up to the ntap bar.
+     - signoff drc of the three blocks; tests/test_layout_parts.py case mirror_odd
+     - built
+   * - L3
+     - The floorplan search took up to 1.3 s a sizing (amp_lp), too slow for a model that runs
+       on every trial.
+     - low
+     - Row widths that give the same rows are tried once, and the plan is kept per sizing for the
+       corners; 30 to 90 ms a sizing, timed by hand on this machine while other runs were going.
+     - none beyond the timing by hand
+     - fixed
+   * - L4
+     - A via1 or via2 drawn alone leaves a Metal2 pad of 0.29 x 0.26 um, under M2.d's 0.144
+       um2; the kit's main deck does not flag it and the maximal deck does.
+     - low
+     - None yet; the floorplan always joins a track to these vias.
+     - tests/test_layout_parts.py::test_lone_via_is_clean_in_the_maximal_deck, a strict xfail
+       (layout:via_area)
+     - open

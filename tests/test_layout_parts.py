@@ -14,6 +14,7 @@ SCRIPT = ROOT / "tests/cases/layout/parts_case.py"
 LAUNCHER = ROOT / "scripts/klayout-run"
 PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 DECK = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+MAXIMAL = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 ENV = os.environ | {"PDK_ROOT": PDK_ROOT, "PDK": "ihp-sg13g2"}
 
 CLEAN = ["row", "pair_two_rows", "pair_one_row", "mirror_odd", "ring", "via_stack", "mim",
@@ -103,3 +104,17 @@ def test_short_pair_is_caught(tmp_path):
     found = drc(gds, "short_pair", tmp_path)
     assert found["front"]["Act.b"] >= 1, f"no Act.b: {summary(found) or 'no item at all'}"
     assert set(found["front"]) == {"Act.b"} and not found["back"], summary(found)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss layout:via_area: via1 alone leaves a 0.29 x 0.26 um "
+                                       "Metal2 pad, under M2.d's 0.144 um2, which the maximal deck flags")
+def test_lone_via_is_clean_in_the_maximal_deck(tmp_path):
+    gds = build("lone_via", tmp_path)
+    switches = {"input": gds, "report": tmp_path / "extra.lyrdb", "top_cell": "lone_via",
+                "topcell": "lone_via", "run_mode": "flat", "log": os.devnull, "no_recommended": "false"} | COMMON
+    argv = ["klayout", "-b", "-r", str(MAXIMAL), *(word for key, value in switches.items()
+                                                    for word in ("-rd", f"{key}={value}"))]
+    run = subprocess.run(argv, capture_output=True, text=True, env=ENV | {"TMPDIR": str(tmp_path)}, timeout=600)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found, _ = report_items(tmp_path / "extra.lyrdb", "lone_via")
+    assert not found, ", ".join(f"{rule} x{count}" for rule, count in sorted(found.items()))

@@ -230,9 +230,10 @@ TERMINALS = {
 }
 
 
-def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn"):
+def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn", wiring=None):
     """The nodal matrix and drive of the buffer at w (a number or an array, then y is
-    (node, node, frequency)); inn names the node that M1's gate sits on."""
+    (node, node, frequency)); inn names the node that M1's gate sits on, and wiring gives
+    capacitance to ground on nodes by name."""
     index = {name: k for k, name in enumerate(NODES_AC)}
     size = len(NODES_AC)
     extra = np.shape(w)
@@ -242,7 +243,7 @@ def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn"
         tied = s.pair == "pmos" and name in ("XM1", "XM2")
         terminals = tuple(inn if t == "inn" else t for t in terminals)
         stamp(y, rhs, drive, index, terminals, ops[name], w, body_on_source=tied)
-    for node, value in wiring_f(s).items():
+    for node, value in (wiring or {}).items():
         y[index[node], index[node]] += w * value
     a, b, o = index["n1"], index["nz"], index["out"]
     if rz > 0:
@@ -259,11 +260,11 @@ def nodal(s: Sizing, ops, rz: float, cc: float, w, drive: dict, inn: str = "inn"
     return y, rhs, index
 
 
-def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray) -> np.ndarray:
+def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray, wiring=None) -> np.ndarray:
     """Loop gain of the unity-gain buffer, driven at inn with inp at AC ground."""
     # every frequency at once
     w = 2j * math.pi * np.asarray(f, dtype=float)
-    y, rhs, index = nodal(s, ops, rz, cc, w, {"inn": 1.0, "inp": 0.0})
+    y, rhs, index = nodal(s, ops, rz, cc, w, {"inn": 1.0, "inp": 0.0}, wiring=wiring)
     o = index["out"]
     load = w * cload
     for _ in range(2):
@@ -276,11 +277,11 @@ def loop_gain(s: Sizing, ops, rz: float, cc: float, cload: float, f: np.ndarray)
     return -v[o]
 
 
-def closed_loop(s: Sizing, ops, rz: float, cc: float, cload: float):
+def closed_loop(s: Sizing, ops, rz: float, cc: float, cload: float, wiring=None):
     """The buffer with inn on out, driven at inp: (G + sC) v = b0 + s b1, and out's index."""
     found = []
     for w in (0.0, 1.0):
-        y, rhs, index = nodal(s, ops, rz, cc, w, {"inp": 1.0}, inn="out")
+        y, rhs, index = nodal(s, ops, rz, cc, w, {"inp": 1.0}, inn="out", wiring=wiring)
         y[index["out"], index["out"]] += w * cload
         found.append((y, rhs))
     (y0, r0), (y1, r1) = found
@@ -306,13 +307,13 @@ def evaluate(s: Sizing, tables, passives, mismatch, corner, cond: Conditions) ->
     a1 = m1.gm / (ops["XM2"].gds + ops["XM4"].gds)
     a2 = m6.gm / (m6.gds + m7.gds)
     g["a1_db"], g["a2_db"] = 20 * math.log10(a1), 20 * math.log10(a2)
+    wiring = wiring_f(s)
     try:
-        g.update(loop_figures(FREQ, loop_gain(s, ops, rz, cc, cond.load_f, FREQ)))
+        g.update(loop_figures(FREQ, loop_gain(s, ops, rz, cc, cond.load_f, FREQ, wiring)))
     except ModelError as error:
         res.violations.append(f"{corner.name}: {error}")
 
     # poles and zero by the usual approximations, Hz
-    wiring = wiring_f(s)
     c1 = m6.cgg + ops["XM2"].cdd + ops["XM4"].cdd + wiring["n1"]
     c2 = cond.load_f + m6.cdd + m7.cdd + wiring["out"]
     two_pi = 2 * math.pi

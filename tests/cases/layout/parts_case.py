@@ -139,7 +139,13 @@ def case_rz(cv):
     via_stack(cv, nzx, nzy, 1, 6)
 
 
-CASES = {"row": case_row, "pair_two_rows": case_pair, "pair_one_row": case_pair, "short_pair": case_pair,
+def case_lone_via(cv):
+    """Via1 on the first head of a one-piece Rz, with no track on its Metal2 pad."""
+    (n1x, n1y), _ = parts.folded_rz(cv, 1000, Rz(pieces=1, piece=5000, place="column", vertical=True))
+    via1(cv, n1x, n1y)
+
+
+CASES = {"lone_via": case_lone_via, "row": case_row, "pair_two_rows": case_pair, "pair_one_row": case_pair, "short_pair": case_pair,
          "mirror_odd": case_mirror_odd, "ring": case_ring, "via_stack": case_via_stack, "mim": case_mim,
          "rz_along_x": case_rz, "rz_along_y": case_rz}
 

@@ -186,5 +186,5 @@ sizing.json does not exist: no committed design to begin from" and searches with
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes two of the fault patches; scripts/box-check lays out sizings drawn over the search's space and compares the model's box estimate with the drawn box (`make box-check`) |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search, its runs and the comparison with plain Optuna), benches.md (the benches, their figures at every corner and their second checks) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search, its runs and the comparison with plain Optuna), benches.md (the benches, their figures at every corner and their second checks), layout.md (the floorplan, the matched groups, the area split and the pictures in doc/layout/, which `make layout-report` writes) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

@@ -291,24 +291,29 @@ of signoff/pending (model:folded_cascode:near_edge, model:folded_cascode:narrow)
 
 ## Box estimate
 
-The layout box is estimated from the device footprints (Activ width at the PCells' finger pitch
-of L + 0.38 um plus 0.3 um, with a row gap, times the finger width plus 2.2 um of straps and
-tracks), the MIM with its 0.6 um enclosure and the rppd, times one routing factor. That factor,
-1.3575, was fitted on the hand layout. The other three rows are layouts drawn by the layout
-script from model-sized netlists (test_box_estimate_against_the_layout in
-tests/test_model_two_stage.py, at commit d300f7e).
+The box estimate is the box of the floorplan that the layout script draws: the model calls
+`floorplan()` of src/cutline/layout/plan.py on the sizing (doc/layout.md), with the PCells'
+Activ width of 0.3 um + ng (L + 0.38 um), the cmim's plate 0.6 um beyond the MIM and the rppd's
+box 1.22 um beyond l. Layouts drawn by the layout script at commit 354d45e
+(tests/test_model_two_stage.py):
 
-| sizing | sum of W x L + MIM + rppd | box estimate | laid-out box | error |
-|---|---|---|---|---|
-| committed hand sizes (fitted here) | 1138 um2 | 2294 um2 | 2294 um2 (78.91 x 29.07 um) | 0 % |
-| tests/cases/vars/two_stage_hand.yaml | 1149 um2 | 2307 um2 | 2326 um2 | -0.8 % |
-| tests/cases/vars/two_stage_small.yaml | 523 um2 | 1182 um2 | 1284 um2 | -8.0 % |
-| tests/cases/vars/two_stage_large.yaml | 1079 um2 | 2173 um2 | 2407 um2 | -9.7 % |
+| sizing | box estimate | laid-out box | error |
+|---|---|---|---|
+| designs/two_stage | 1356 um2 | 1370 um2 (58.89 x 23.26 um) | -1.0 % |
+| designs/buf_5p | 1134 um2 | 1138 um2 | -0.4 % |
+| designs/amp_lp | 1743 um2 | 1745 um2 | -0.1 % |
+| tests/cases/vars/two_stage_hand.yaml | 1937 um2 | 1954 um2 | -0.9 % |
+| tests/cases/vars/two_stage_small.yaml | 890 um2 | 902 um2 | -1.3 % |
+| tests/cases/vars/two_stage_large.yaml | 1507 um2 | 1512 um2 | -0.3 % |
 
-The estimate runs low on the two layouts away from the fitting point. The likely cause is that
-the rings and the trunk channel do not shrink with the devices, which has not been measured on
-its own. The test holds each within 15 %. The folded
-cascode is not laid out, so its box estimate (2352 um2) reuses this factor unchecked.
+The estimate runs a little under because the PCells' pSD and NWell reach past the outline the
+plan counts. The test holds each within 10 %. Before this, one routing factor fitted on the hand
+layout ran 27 to 45 % under the drawn box. The folded cascode is not laid out, so its box
+estimate (2352 um2) still uses that factor, unchecked.
+
+The model also counts the capacitance that the layout adds to vss: Cc's Metal5 plate over its
+Metal4 shield on out, and the tracks under the shield on out, n1 and mir (`wiring_f`). On
+two_stage it gives 32.2 fF on out against 31.7 fF in the extraction (doc/layout.md, "Floorplan").
 
 ## Slew rate
 

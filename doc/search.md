@@ -158,8 +158,12 @@ that the rule read as a miss of one guard band. A first version divided by the l
 then read 0.017 against 0.1 for a 2 MHz UGF miss. That run found no feasible design in 300
 trials, nearly all of them 0.5 to 2 dB short of gain at ff_125.
 
-The objective is the model's box estimate of the laid-out cell (active devices, their rows and
-rings, Cc and Rz), not the sum of W x L. The sampler is TPE with the spec's seed, multivariate,
+The objective is the model's box estimate of the laid-out cell, not the sum of W x L. Since
+commit dda9f2d the estimate is the box of the floorplan the layout script draws (doc/layout.md),
+computed by the same code; before it, a routing factor on the device footprints ran 21 to 45 %
+under the drawn box. The committed designs were sized with that older estimate, so the
+box_estimate_um2 in their sizing.json is the older one, and a search from nothing with the new
+estimate, which has not been run, may rank its candidates differently. The sampler is TPE with the spec's seed, multivariate,
 with a constant liar for the trials still running and 16 start-up trials. Trials are asked and
 told in batches of the spec's size (8), in trial order, so a run repeats. The runs at commits
 eb345ae and 5b38592, whose differences the full search does not reach, gave the same
@@ -848,3 +852,24 @@ alongside the three seeds above, at seed 1.
 amp_150f's trial 189 was the benched one that failed, on headroom at ss_125_1v08 (48.31 mV
 against 55 mV), the small-current case of model:two_stage:headroom_small.
 
+## Box estimate on drawn sizings
+
+`make box-check` (scripts/box-check) draws ten sizings evenly over the search's space of the
+default spec (seed 29, sizes from the model at tt_27), lays each out with the layout script and
+puts the model's box estimate beside the drawn box. Run at commit 354d45e:
+
+| sizing | drawn box | estimate | estimate / box - 1 |
+|---|---|---|---|
+| 0 | 13638 um2 | 13591 um2 | -0.3 % |
+| 1 | 2651 um2 | 2630 um2 | -0.8 % |
+| 2 | 9605 um2 | 9593 um2 | -0.1 % |
+| 3 | 3402 um2 | 3383 um2 | -0.6 % |
+| 4 | 2796 um2 | 2775 um2 | -0.8 % |
+| 5 | 9757 um2 | 9744 um2 | -0.1 % |
+| 6 | 4535 um2 | 4516 um2 | -0.4 % |
+| 7 | 1495 um2 | 1489 um2 | -0.4 % |
+| 8 | 1253 um2 | 1270 um2 | +1.4 % |
+| 9 | 15274 um2 | 15243 um2 | -0.2 % |
+
+Every estimate is within 1.4 % of its box, against the 10 % the search needs. The sizings were
+not judged against the spec, so most of them would fail it.
