@@ -104,10 +104,13 @@ SIZE_FLAGS = $(if $(START),--start $(START)) $(if $(SEED),--seed $(SEED))
 size: tables check-spec
 	$(PY) -m cutline size $(SPEC) --jobs $(JOBS) --out $(SIZE_OUT) $(SIZE_FLAGS)
 
-# phase one alone on the model for a fixed count of trials; fails when no trial meets every rule
-PHASE_ONE_TRIALS ?= 800
+# phase one alone on the model, up to a fixed count of trials and stopping at the first design
+# that meets every rule; fails when none does
+PHASE_ONE_TRIALS ?= 2000
+PHASE_ONE_STOP ?= 1
 phase-one: tables check-spec
-	$(PY) -m cutline phase-one $(SPEC) --trials $(PHASE_ONE_TRIALS) --jobs $(JOBS) --out build/phase-one
+	$(PY) -m cutline phase-one $(SPEC) --trials $(PHASE_ONE_TRIALS) --stop $(PHASE_ONE_STOP) --jobs $(JOBS) \
+	    --out build/phase-one
 
 # each bench of the committed design beside a second simulation or a hand calculation at tt_27
 bench-checks: tables

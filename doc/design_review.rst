@@ -824,9 +824,10 @@ named shows it).
      - CI never ran phase one: the smoke search begins at the committed design.
      - medium
      - ``make phase-one``, a step of ``make test`` of its own, runs phase one alone on the
-       default spec and fails when no trial meets every rule by the model. It runs 800 trials,
-       not 400, because at the spec's seed the first such design came at trial 651
-       (ci:phase_one_400 in signoff/pending).
+       default spec and fails when no trial meets every rule by the model. It runs up to 2000
+       trials and stops at the first such design, not 400, because at the spec's seed the
+       first came at trial 651, and at trial 1617 since the box estimate became the layout's
+       floorplan (ci:phase_one_400 in signoff/pending).
      - tests/test_phase_one.py (eight trials find none and fail); CI's log
      - built
    * - Z1

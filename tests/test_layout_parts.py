@@ -40,6 +40,7 @@ def build(case, folder):
                          capture_output=True, text=True, cwd=ROOT, env=ENV, timeout=300)
     assert run.returncode == 0, run.stderr
     assert gds.is_file(), f"{case}: the case script wrote no GDS"
+    build.stdout = run.stdout
     return gds
 
 
@@ -54,7 +55,16 @@ def report_items(report, top):
     declared = {entry.findtext("name").strip("'\"") for entry in root.iterfind(".//categories/category")}
     found = collections.Counter(item.findtext("category", "").strip("'\"")
                                 for item in root.iterfind("items/item"))
+    report_items.places = [(item.findtext("category", "").strip("'\""), item.findtext("cell"),
+                            first_x(item.findtext("values/value") or ""))
+                           for item in root.iterfind("items/item")]
     return found, declared
+
+
+def first_x(value):
+    """The first x of an item's geometry, um; None when it has none."""
+    match = re.search(r"\(([-\d.]+),", value)
+    return float(match[1]) if match else None
 
 
 def drc(gds, top, folder):
@@ -71,11 +81,13 @@ def drc(gds, top, folder):
             started[run] = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                             env=ENV | {"TMPDIR": str(temp)})
         found = {}
+        drc.places = []
         for run, process in started.items():
             out, err = process.communicate(timeout=600)
             assert process.returncode == 0, f"{run} DRC exited {process.returncode}:\n{out[-2000:]}{err[-2000:]}"
             assert FINISHED.search(out), f"{run} DRC stopped early:\n{out[-2000:]}{err[-2000:]}"
             found[run], declared = report_items(folder / f"{run}.lyrdb", top)
+            drc.places += report_items.places
             missing = DECLARED[run] - declared
             assert not missing, f"{run} DRC did not run {sorted(missing)}"
         return found
@@ -91,11 +103,33 @@ def summary(found):
                      for run, items in found.items() if items)
 
 
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    """The clean cases side by side in one flat cell, checked in one run of the deck: each
+    case's x range and every item the deck reported, as (rule, cell, x)."""
+    folder = tmp_path_factory.mktemp("clean")
+    gds = build("clean", folder)
+    ranges = {name: (float(x0), float(x1)) for name, x0, x1 in re.findall(r"^case (\w+) ([\d.]+) ([\d.]+)$",
+                                                                          build.stdout, re.M)}
+    assert sorted(ranges) == sorted(CLEAN), build.stdout
+    drc(gds, "clean", folder)
+    return ranges, drc.places
+
+
 @pytest.mark.parametrize("case", CLEAN)
-def test_case_is_drc_clean(case, tmp_path):
-    gds = build(case, tmp_path)
-    found = drc(gds, case, tmp_path)
-    assert not any(found.values()), f"{case}: {summary(found)}"
+def test_case_is_drc_clean(case, clean):
+    ranges, places = clean
+    x0, x1 = ranges[case]
+    inside = [(rule, x) for rule, cell, x in places if x is not None and x0 - 1 <= x <= x1 + 1]
+    assert not inside, f"{case}: {inside}"
+
+
+def test_every_item_lies_in_a_case(clean):
+    # an item without a place, or in another cell than the flat top, cannot be told to a case
+    ranges, places = clean
+    stray = [(rule, cell, x) for rule, cell, x in places
+             if cell != "clean" or x is None or not any(a - 1 <= x <= b + 1 for a, b in ranges.values())]
+    assert not stray
 
 
 def test_short_pair_is_caught(tmp_path):

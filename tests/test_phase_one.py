@@ -237,3 +237,12 @@ def test_phase_one_alone_fails_when_no_trial_meets_every_rule(tmp_path):
     assert done.returncode == 1, done.stdout + done.stderr
     assert "no design met every rule by the model in 8 trials" in done.stderr
     assert "closest trial" in done.stderr and "phase one: 8 trials on the model, 0 meet" in done.stdout
+
+
+def test_phase_one_alone_stops_where_asked_and_refuses_none(tmp_path):
+    done = cutline("phase-one", "specs/two_stage.yaml", "--trials", "8", "--stop", "1", "--jobs", "2",
+                   "--out", str(tmp_path))
+    assert "stopping at 1 that meet every rule" in done.stdout
+    assert done.returncode == 1 and "in 8 trials" in done.stderr
+    refused = cutline("phase-one", "specs/two_stage.yaml", "--trials", "8", "--stop", "0", "--out", str(tmp_path))
+    assert refused.returncode == 1 and "--stop 0" in refused.stderr

@@ -605,7 +605,13 @@ def phase_one(args) -> int:
         trials = args.trials or spec.search.phase_one.trials
         name = study.study_name(found.inputs.cell, spec, Path(args.tables), found.inputs.benches,
                                 trials, phase="p1")
-        inputs = dataclasses.replace(found.inputs, out=Path(args.out) / name)
+        if args.stop is not None and args.stop < 1:
+            raise SearchError(f"--stop {args.stop}: at least one trial must meet every rule")
+        if args.stop:
+            # CI needs one design that meets every rule, not the search's count
+            spec = dataclasses.replace(spec, search=dataclasses.replace(
+                spec.search, phase_one=dataclasses.replace(spec.search.phase_one, feasible=args.stop)))
+        inputs = dataclasses.replace(found.inputs, out=Path(args.out) / name, spec=spec)
         print(f"phase-one: {args.spec}, study {name}, at most {trials} model trials in batches of "
               f"{spec.search.batch}, seed {spec.search.seed}, stopping at {spec.search.phase_one.feasible} "
               f"that meet every rule", flush=True)
@@ -804,6 +810,8 @@ def main(argv=None) -> int:
                                   "the model; fails when no trial meets every rule")
     command.add_argument("spec")
     command.add_argument("--trials", type=int, help="model trials at most (default: the spec's)")
+    command.add_argument("--stop", type=int, help="stop at this many trials that meet every rule "
+                         "(default: the spec's search.phase_one.feasible)")
     command.add_argument("--seed", type=int, help="the sampler's seed in place of the spec's")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/phase-one")

@@ -145,14 +145,31 @@ def case_lone_via(cv):
     via1(cv, n1x, n1y)
 
 
-CASES = {"lone_via": case_lone_via, "row": case_row, "pair_two_rows": case_pair, "pair_one_row": case_pair, "short_pair": case_pair,
-         "mirror_odd": case_mirror_odd, "ring": case_ring, "via_stack": case_via_stack, "mim": case_mim,
-         "rz_along_x": case_rz, "rz_along_y": case_rz}
+CASES = {"row": case_row, "pair_two_rows": case_pair, "pair_one_row": case_pair, "mirror_odd": case_mirror_odd,
+         "ring": case_ring, "via_stack": case_via_stack, "mim": case_mim, "rz_along_x": case_rz,
+         "rz_along_y": case_rz, "short_pair": case_pair, "lone_via": case_lone_via}
+CLEAN = ["row", "pair_two_rows", "pair_one_row", "mirror_odd", "ring", "via_stack", "mim", "rz_along_x", "rz_along_y"]
+GAP = 20000
 
-if CASE not in CASES:
-    fail(f"no case '{CASE}'; the cases are {', '.join(CASES)}")
+if CASE not in CASES and CASE != "clean":
+    fail(f"no case '{CASE}'; the cases are clean, {', '.join(CASES)}")
 if not GDS:
     fail("no output given (-rd gds=PATH)")
 canvas = parts.Canvas(CASE, fail)
-CASES[CASE](canvas)
+if CASE == "clean":
+    # every clean case side by side in one flat cell, so the deck runs once; each case's x range
+    # is printed for the test to sort the deck's items by
+    top, x = canvas.top, 0
+    for name in CLEAN:
+        CASE = name
+        canvas.top = canvas.ly.create_cell(name)
+        CASES[name](canvas)
+        box = canvas.top.bbox()
+        top.insert(pya.CellInstArray(canvas.top.cell_index(), pya.Trans(x - box.left, 0)))
+        print(f"case {name} {x / 1000:.3f} {(x + box.width()) / 1000:.3f}")
+        x += box.width() + GAP
+    canvas.top = top
+    top.flatten(True)
+else:
+    CASES[CASE](canvas)
 canvas.write(GDS)

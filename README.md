@@ -10,7 +10,7 @@ begun from nothing (doc/search.md).
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model for 800 trials, a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
@@ -108,9 +108,9 @@ run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PO
 runs worker K of one study on each of several machines (sampler seed + K); `cutline size SPEC
 --storage URL` without --worker then picks the design once the budget is complete. SQLite in the
 study's folder is the default storage (doc/search.md, "Stopping, resuming and several workers").
-`make phase-one` runs `cutline phase-one SPEC --trials 800`: phase one alone, on the model, for
-a fixed count of trials, which fails when no trial meets every rule (CI runs it on the default
-spec).
+`make phase-one` runs `cutline phase-one SPEC --trials 2000 --stop 1`: phase one alone, on the
+model, up to a fixed count of trials and stopping at the first that meets every rule, which fails
+when none does (CI runs it on the default spec).
 `make compare JOBS=N` runs `cutline compare`: the model-guided search against plain Optuna over
 raw widths and lengths, on one spec, budget and three seeds (doc/search.md).
 `make bench-checks` runs `cutline bench-checks`: each bench of the committed design at tt_27

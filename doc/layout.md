@@ -30,8 +30,9 @@ The drawing is split so that the folded cascode can reuse it.
 
 tests/test_layout_parts.py draws each placement function on a small case
 (tests/cases/layout/parts_case.py) and runs the kit's KLayout deck on it, front end and back end
-as signoff runs them. Every case is clean, and a planted case with a 0.1 um Activ gap is caught
-by Act.b.
+as signoff runs them. The nine clean cases stand side by side, 20 um apart, in one flat cell, so
+the deck runs once and each case's test takes the items inside its own x range. Every case is
+clean, and a planted case with a 0.1 um Activ gap is caught by Act.b.
 
 ## Matched devices
 

@@ -459,10 +459,12 @@ writes.
 
 `make test` runs `make phase-one`, phase one alone on the default spec for a fixed count of
 model trials (no benches), which fails when no trial meets every rule by the model (design
-review DR27). The count is 800, not the 400 of the plan: at the spec's seed (3) the first design
-that met every rule came at trial 651, and at seeds 1 and 2 at 424 and 816, so 400 trials would
-fail on a spec that sizes. The step asks the same trials as the first 800 of `make size`'s phase
-one. Then it runs `make size-smoke`: the same search on the spec's ci_trials (24) into
+review DR27). It runs up to 2000 trials and stops at the first design that meets every rule,
+not the 400 of the plan. Since the box estimate became the layout's own floorplan (commit
+dda9f2d), at the spec's seed (3) the first such design comes at trial 1617 of study
+two_stage-p1-t4000-9b5d0a3e09b6, and at seeds 1 and 2 at 679 and 783 (`cutline phase-one
+--stop 1 --seed N` at commit 08d406d); with the older estimate they came at 651, 424 and 816.
+The step asks the same trials as the first ones of `make size`'s phase one. Then it runs `make size-smoke`: the same search on the spec's ci_trials (24) into
 build/size/, never adopted. Its first trial is the committed design's variables, read from
 designs/two_stage/sizing.json after the same checks that adopt makes, and it is simulated at all
 35 judged corners whatever the model says, so the model, the Routh check, the benches, the
