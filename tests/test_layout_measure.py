@@ -79,6 +79,24 @@ def test_pair_and_mirror_share_centroids(measured):
         assert abs(measured[name]) < 0.01, name
 
 
+def test_centroids_sit_where_the_floorplan_puts_the_groups(measured, devices):
+    # a second calculation: the plan's x of each group's centre and y of its band, nm
+    from cutline.layout import plan as p
+    sizes = {name: (*finger_nm(d)[:1], round(d.nm("l")), finger_nm(d)[1])
+             for name, d in devices.items() if name.startswith("XM")}
+    plan = p.floorplan(sizes, round(devices["XCc"].nm("w")), round(devices["XRz"].nm("l")))
+    band = next(b for b in plan.bands if b.pair)
+    x0 = plan.nmos_x0 + p.BAR_P + p.ROW_MARGIN + (p.row_width(band.bias) + p.LIFT_GAP if band.bias else 0)
+    y0 = p.BAR_P + sum(b.height + p.BAR_P for b in plan.bands[:plan.bands.index(band)])
+    mirror = next(i for i in plan.pmos_rows[0] if isinstance(i, p.Matched))
+    mirror_y = plan.nw_y0 + p.NW_OVER + p.BAR_N + p.GAP_BAR + p.STRAP_OFF + p.STRAP_POLY + mirror.wf / 2
+    expected = {"pair_a_x_um": x0 + band.pair.width / 2, "pair_a_y_um": y0 + p.pair_h(band.pair) / 2,
+                "mirror_a_x_um": plan.pmos_x0 + p.BAR_N + p.ROW_MARGIN + mirror.width / 2,
+                "mirror_a_y_um": mirror_y}
+    for name, nm in expected.items():
+        assert measured[name] == pytest.approx((nm - plan.left) / 1000, abs=0.01), name
+
+
 @pytest.mark.parametrize("case, reason", [
     ("missing", "no GDS"), ("garbled", "does not read as a layout"), ("no cell", "has no cell two_stage"),
     ("no inp label", "no net labelled inp"), ("inp and inn swapped", "reaches neither"),
