@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt box-check layout layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -143,6 +143,15 @@ build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layo
 	scripts/klayout-run -r src/cutline/layout/$(TOPOLOGY).py -rd netlist=designs/$(CELL)/$(CELL).spice \
 	    -rd gds=$@ -rd cell=$(CELL)
 
+# the layout rule script and the kit's KLayout LVS on the drawn cell; src/ comes first, so a
+# planted copy runs its own code
+check-layout: layout | $(VENV)/.done
+	PYTHONPATH=src $(PY) -m cutline check-layout build/gds/$(CELL).gds --cell $(CELL)
+
+klayout-lvs: layout | $(VENV)/.done
+	PYTHONPATH=src $(PY) -m cutline klayout-lvs build/gds/$(CELL).gds --netlist designs/$(CELL)/$(CELL).spice \
+	    --cell $(CELL) --out build/klayout-lvs/$(CELL)
+
 # area split and matched centroids read back from the GDS, and the picture in doc/layout/
 layout-report: layout
 	mkdir -p build/layout
@@ -168,6 +177,12 @@ signoff-own:
 	    $(MAKE) signoff SPEC=$$spec || exit 1; \
 	done
 
+# the layout rule script and the kit's KLayout LVS on every adopted block
+layout-checks:
+	@for spec in specs/two_stage.yaml $(OWN_SPECS); do \
+	    $(MAKE) check-layout klayout-lvs SPEC=$$spec || exit 1; \
+	done
+
 # pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
 test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
@@ -175,6 +190,7 @@ test: venv tables
 	$(MAKE) phase-one
 	$(MAKE) size-smoke
 	$(MAKE) layout
+	$(MAKE) layout-checks
 	signoff run signoff/two_stage.toml
 	$(MAKE) signoff-own
 	$(MAKE) pending

@@ -14,7 +14,7 @@ the resume, the workers and the comparison of the search, X1 to X4 from building
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
 DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23, DR24 and
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
-and DR25 and L1 to L4 from building the whole layout.
+and DR25 and L1 to L8 from building the whole layout and its layout checks.
 
 Severity is one of three grades:
 
@@ -110,9 +110,10 @@ named shows it).
        was met and is missed later.
      - high
      - klayout-lvs passes only on the kit's match line; exact pending keys.
-     - signoff/pending has no two_stage wildcard; ``make klayout-lvs`` is not built
-       (layout:klayout_lvs)
-     - part
+     - signoff/pending has no two_stage wildcard; tests/test_klayout_lvs.py fails the kit's
+       stored mismatch printout (exit 0) and its crash printout (exit 1, "Status PASS"); the
+       fault open_output_via_klayout of every block is caught by ``make klayout-lvs``
+     - built
    * - DR9
      - A killed search resumes with redrawn start-up trials and counts dead trials; two workers
        with one seed repeat each other; a changed spec reuses old trials.
@@ -997,3 +998,43 @@ named shows it).
      - tests/test_layout_parts.py::test_lone_via_is_clean_in_the_maximal_deck, a strict xfail
        (layout:via_area)
      - open
+   * - L5
+     - The folded Rz was drawn in equal pieces rounded to the 10 nm grid, so two_stage's 26.17 um
+       Rz was drawn 26.16 um long. Magic and netgen in signoff's LVS matched it; the kit's
+       KLayout LVS, which compares l exactly, did not.
+     - medium
+     - The last pieces take the 10 nm steps left over, so the pieces sum to the netlist's l, and
+       the layout script refuses an Rz off the grid.
+     - tests/test_layout_grid.py (pieces that sum, an off-grid Rz refused); ``make klayout-lvs``
+       of the three blocks reads l=26.17u for two_stage's Rz
+     - built
+   * - L6
+     - The kit's ptap1 and ntap1 PCells carry a sub! or well label. With it the kit's KLayout
+       LVS extracts every ring as a tap resistor between the rail and a bulk net of its own, and
+       keeps the dummies (vss vss vss on that bulk), so the sized netlist, whose bulks are on vss
+       and vdd, cannot match. signoff's LVS reads the same rings as plain ties.
+     - high
+     - The rings are drawn from the PCells' shapes without the label. The kit's LVS then reads
+       the taps as ties, the bulks on the rails and the dummies with every terminal on one net,
+       which it drops, as netgen does.
+     - ``make klayout-lvs`` and signoff's lvs of the three blocks, both matching
+     - built
+   * - L7
+     - The kit's run_lvs.py reads the sized netlist's X instances of the kit's models as calls
+       of subcircuits it does not have and compares against an empty schematic.
+     - high
+     - ``cutline klayout-lvs`` writes the netlist in the form of the kit's xschem symbols'
+       lvs_format (M, R with $SUB and $[rppd], C) beside the run and gives the kit that file.
+     - tests/test_klayout_lvs.py::test_lvs_netlist_of_the_committed_design and the netlists it
+       refuses
+     - built
+   * - L8
+     - A guard ring that is open, narrower than the kit's tie, not tied or missing, matched
+       centroids apart or a row without a dummy were caught only where signoff's DRC or LVS
+       happened to fail on them (LU.b for a missing ring).
+     - medium
+     - ``cutline check-layout`` reads the rings, the fingers and the nets from the GDS with the
+       klayout module and names each miss; ``make check-layout`` runs it on every adopted block.
+     - tests/test_check_layout.py (14 drawn cores, garbled and missing inputs); the fault
+       no_guard_ring_check_layout of every block
+     - built

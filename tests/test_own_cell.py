@@ -211,8 +211,12 @@ def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_confi
     spec = load_spec(copy_spec(tmp_path, "buf_a"))
     sf.write(spec, "buf_a", "specs/buf_a.yaml", tmp_path / "out", ROOT)
     written = read_table(tmp_path / "out" / "buf_a.toml")
-    assert {(f["name"], f["fails"]) for f in written["fault"]} == \
-        {(f["name"], f["fails"]) for f in committed["fault"]}
+    def faults(table):
+        # a make target of a written file names its spec
+        return {(f["name"], f.get("fails"), (f.get("command") or "").split(" SPEC=")[0], f.get("says"),
+                 f["patch"].split("/")[-1]) for f in table["fault"]}
+
+    assert faults(written) == faults(committed)
     def rows(table):
         return [(r["name"], r["figure"], r.get("min"), r.get("max"), r.get("unit"), r.get("about"),
                  r.get("stretch", False)) for r in table["spec"]]

@@ -716,6 +716,38 @@ def adopt(args) -> int:
     return 0
 
 
+def check_layout(args) -> int:
+    from cutline.layout.check import check
+    from cutline.layout.extract import LayoutError
+
+    try:
+        report = check(args.gds, args.cell)
+    except LayoutError as error:
+        print(f"cutline check-layout: {error}", file=sys.stderr)
+        return 2
+    for line in report.lines:
+        print(line)
+    for line in report.misses:
+        print(f"miss: {line}")
+    if report.misses:
+        print(f"check-layout {args.cell}: {len(report.misses)} miss{'es' if len(report.misses) > 1 else ''}")
+        return 1
+    print(f"check-layout {args.cell}: pass")
+    return 0
+
+
+def klayout_lvs(args) -> int:
+    from cutline.layout.klayout_lvs import LvsError, run
+
+    try:
+        passed, lines = run(args.gds, args.netlist, args.cell, args.out)
+    except (LvsError, OSError) as error:
+        print(f"cutline klayout-lvs: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(f"klayout-lvs: {line}" if k == 0 else f"  {line}" for k, line in enumerate(lines)))
+    return 0 if passed else 1
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -833,6 +865,20 @@ def main(argv=None) -> int:
     command.add_argument("--corner", default="tt_27")
     command.add_argument("--out", default="build/benchcheck")
     command.set_defaults(run=bench_checks)
+
+    command = commands.add_parser("check-layout", help="guard rings, matched centroids and dummies of a "
+                                  "laid-out cell, from its GDS")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True)
+    command.set_defaults(run=check_layout)
+
+    command = commands.add_parser("klayout-lvs", help="the kit's KLayout LVS of a laid-out cell against "
+                                  "its sized netlist")
+    command.add_argument("gds")
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--cell", required=True)
+    command.add_argument("--out", required=True, help="the run folder")
+    command.set_defaults(run=klayout_lvs)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")

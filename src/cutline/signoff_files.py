@@ -35,10 +35,14 @@ PRINTED = {"two_stage": (
     ("input_high", "swing.vin_hi_v", "V", "highest input of the unity-gain buffer within 1 % of its ideal "
                                           "incremental gain"))}
 # faults planted in every two_stage block: netlist faults from scripts/fault-patches and the
-# layout script's faults, each with the check that must catch it
-FAULTS = {"two_stage": (("cc_quarter", "spec:phase_margin", True), ("m6_half", "spec:dc_gain", True),
-                        ("short_spacing", "drc", False), ("open_output_via", "lvs", False),
-                        ("no_guard_ring", "drc", False))}
+# layout script's faults, each with the check that must catch it, or the make target and its words
+FAULTS = {"two_stage": (("cc_quarter", "cc_quarter", "spec:phase_margin", True),
+                        ("m6_half", "m6_half", "spec:dc_gain", True),
+                        ("short_spacing", "short_spacing", "drc", False),
+                        ("open_output_via", "open_output_via", "lvs", False),
+                        ("no_guard_ring", "no_guard_ring", "drc", False),
+                        ("no_guard_ring_check_layout", "no_guard_ring", ("check-layout", "guard ring"), False),
+                        ("open_output_via_klayout", "open_output_via", ("klayout-lvs", "netlists differ"), False))}
 PORTS = {"two_stage": "inp inn out vdd vss ibias"}
 
 
@@ -161,10 +165,14 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
     for name, script in COMMANDS[topology].items():
         lines += ["[[bench]]", f"name = {quoted(name)}",
                   f'command = "python3 benches/{topology}/{script} {cell}"', f"cell = {quoted(cell)}", ""]
-    for name, fails, own in FAULTS[topology]:
-        patch = f"tests/faults/{cell}/{name}.patch" if own else f"tests/faults/{name}.patch"
+    for name, patch, fails, own in FAULTS[topology]:
+        patch = f"tests/faults/{cell}/{patch}.patch" if own else f"tests/faults/{patch}.patch"
         lines += ["[[fault]]", f"name = {quoted(name)}", f"patch = {quoted(patch)}",
-                  f'build = "make layout SPEC={source}"', f"fails = {quoted(fails)}", ""]
+                  f'build = "make layout SPEC={source}"']
+        if isinstance(fails, tuple):
+            lines += [f'command = "make {fails[0]} SPEC={source}"', f"says = {quoted(fails[1])}", ""]
+        else:
+            lines += [f"fails = {quoted(fails)}", ""]
     return "\n".join(lines)
 
 

@@ -44,6 +44,20 @@ class Canvas:
             self.fail(f"the library {LIB} has no PCell {name}; is KLAYOUT_PATH set to the kit's klayout folder?")
         return cell
 
+    def tie(self, kind, **params):
+        """The ptap1 or ntap1 PCell's shapes in a plain cell, without its sub! or well label."""
+        # With the label the kit's KLayout LVS extracts each bar as a tap resistor between the rail
+        # and a bulk net of its own, which the sized netlist does not have; the rings are ties.
+        variant = self.pcell(kind, **params)
+        cell = self.ly.create_cell(f"{kind}_tie")
+        cell.copy_tree(variant)
+        cell.flatten(True)
+        for index in self.ly.layer_indexes():
+            shapes = cell.shapes(index)
+            for text in [t for t in shapes.each(pya.Shapes.STexts) if t.text_string in ("sub!", "well")]:
+                shapes.erase(text)
+        return cell
+
     def shapes_in(self, cell, layer):
         found, it = set(), cell.begin_shapes_rec(self.layer[layer])
         while not it.at_end():
@@ -176,10 +190,10 @@ def tie_ring(cv, kind, x0, x1, bars):
     bw = BAR_P if kind == "ptap1" else BAR_N
     y0, y1 = bars[0], bars[-1] + bw
     for x in (x0, x1 - bw):
-        cv.place(cv.pcell(kind, w=um(bw), l=um(y1 - y0)), pya.Trans(x, y0))
+        cv.place(cv.tie(kind, w=um(bw), l=um(y1 - y0)), pya.Trans(x, y0))
     inner = x1 - x0 - 2 * (bw + JOINT)
     for y in bars:
-        cv.place(cv.pcell(kind, w=um(inner), l=um(bw)), pya.Trans(x0 + bw + JOINT, y))
+        cv.place(cv.tie(kind, w=um(inner), l=um(bw)), pya.Trans(x0 + bw + JOINT, y))
         for xj in (x0 + bw, x1 - bw - JOINT):
             cv.box("activ", xj, y, xj + JOINT, y + bw)
             cv.box("m1", xj - 500, y + 100, xj + JOINT + 500, y + bw - 100)
@@ -191,18 +205,21 @@ def tie_ring(cv, kind, x0, x1, bars):
 # passives
 
 def folded_rz(cv, w, rz):
-    """Rz in rz.pieces pieces of rz.piece in the box at (rz.x, rz.y), joined head to head in
+    """Rz in rz.pieces pieces of rz.lengths in the box at (rz.x, rz.y), joined head to head in
     Metal1; returns the centres of the first piece's free head and the last piece's."""
-    cell = cv.pcell("rppd", w=um(w), l=um(rz.piece), b="0")
-    bb = cell.bbox()
-    heads = sorted(cv.shapes_in(cell, "m1"), key=lambda b: b.bottom)
-    if len(heads) < 2 or bb.width() != RPPD_W:
-        cv.fail(f"the rppd PCell (w={um(w)} l={um(rz.piece)}) drew {len(heads)} Metal1 heads "
-                f"in a box {bb.width()} nm wide")
-    low, high = heads[0], heads[-1]
+    cells = {}
+    for length in set(rz.lengths):
+        cell = cv.pcell("rppd", w=um(w), l=um(length), b="0")
+        bb = cell.bbox()
+        heads = sorted(cv.shapes_in(cell, "m1"), key=lambda b: b.bottom)
+        if len(heads) < 2 or bb.width() != RPPD_W:
+            cv.fail(f"the rppd PCell (w={um(w)} l={um(length)}) drew {len(heads)} Metal1 heads "
+                    f"in a box {bb.width()} nm wide")
+        cells[length] = (cell, bb, heads[0], heads[-1])
     pitch = RPPD_W + RZ_GAP
     placed = []
-    for i in range(rz.pieces):
+    for i, length in enumerate(rz.lengths):
+        cell, bb, low, high = cells[length]
         if rz.vertical:
             t = pya.Trans(rz.x - bb.left + i * pitch, rz.y - bb.bottom)
         else:

@@ -234,11 +234,21 @@ def bias_group(sizes) -> list[Section]:
 @dataclass
 class Rz:
     pieces: int
-    piece: int          # l of each piece
+    total: int          # l of the whole resistor
     place: str          # "strip" or "column"
     vertical: bool      # pieces along y
     x: int = 0          # lower left of the pieces' box
     y: int = 0
+
+    @property
+    def lengths(self) -> list[int]:
+        # the last pieces take the 10 nm steps left over, so the pieces sum to the netlist's l
+        base, extra = divmod(self.total // 10, self.pieces)
+        return [10 * (base + (i >= self.pieces - extra)) for i in range(self.pieces)]
+
+    @property
+    def piece(self) -> int:
+        return max(self.lengths)
 
     @property
     def long(self) -> int:
@@ -348,10 +358,10 @@ def arrange(bands, pmos_rows, cc_side: int, rz_l: int) -> Plan:
     options = []
     for pieces in rz_pieces(rz_l):
         for vertical in (False, True):
-            rz = Rz(pieces, round(rz_l / pieces / 10) * 10, "strip", vertical, strip[0], strip[1])
+            rz = Rz(pieces, rz_l, "strip", vertical, strip[0], strip[1])
             if rz.width <= strip[2] - strip[0] and rz.height <= strip[3] - strip[1]:
                 options.append(((channel_right - left) * height, rz))
-            rz = Rz(pieces, rz.piece, "column", vertical, channel_right + COLUMN_GAP, RZ_CLEAR)
+            rz = Rz(pieces, rz_l, "column", vertical, channel_right + COLUMN_GAP, RZ_CLEAR)
             options.append(((rz.x + rz.width - left) * max(height, rz.y + rz.height + RZ_CLEAR), rz))
     # every fold adds two contact heads in series with Rz, so a fold must save FOLD_GAIN of the box
     least = min(area for area, _ in options)

@@ -286,6 +286,8 @@ def rz_and_cc(cv, router, plan, devs):
 def main():
     require_own_tempdir(fail)
     devs, sizes = read_devices(netlist)
+    if round(devs["XRz"].nm("l")) % 10:
+        fail(f"XRz: l={devs['XRz'].nm('l'):g} nm is off the 10 nm grid")
     try:
         plan = floorplan(sizes, round(devs["XCc"].nm("w")), round(devs["XRz"].nm("l")))
     except ValueError as e:

@@ -131,7 +131,7 @@ def case_mim(cv):
 
 
 def case_rz(cv):
-    rz = Rz(pieces=3, piece=5000, place="column", vertical=CASE == "rz_along_y")
+    rz = Rz(pieces=3, total=15010, place="column", vertical=CASE == "rz_along_y")
     (n1x, n1y), (nzx, nzy) = parts.folded_rz(cv, 1000, rz)
     # n1 leaves on Metal2 to the left, where the trunks are
     via1(cv, n1x, n1y)
@@ -141,7 +141,7 @@ def case_rz(cv):
 
 def case_lone_via(cv):
     """Via1 on the first head of a one-piece Rz, with no track on its Metal2 pad."""
-    (n1x, n1y), _ = parts.folded_rz(cv, 1000, Rz(pieces=1, piece=5000, place="column", vertical=True))
+    (n1x, n1y), _ = parts.folded_rz(cv, 1000, Rz(pieces=1, total=5000, place="column", vertical=True))
     via1(cv, n1x, n1y)
 
 

@@ -1,0 +1,69 @@
+"""make klayout-lvs: the kit's run_lvs.py, passed only on its match line, and the netlist it is given."""
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from cutline.layout.klayout_lvs import LvsError, lvs_netlist, verdict
+from layout_run import DESIGN, layout
+
+PRINTOUTS = ROOT / "tests" / "fixtures" / "klayout_lvs"
+
+
+def test_match_line_passes():
+    assert verdict(0, (PRINTOUTS / "match.log").read_text()) == (True, "netlists match")
+
+
+def test_stored_mismatch_fails_although_the_kit_exits_0():
+    assert verdict(0, (PRINTOUTS / "mismatch.log").read_text()) == (False, "netlists differ")
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_stored_crash_fails(code):
+    # the kit's summary of this run reads "Status PASS" beside KLayout's stream error
+    assert "Status           | PASS" in (PRINTOUTS / "crash.console").read_text()
+    passed, reason = verdict(code, (PRINTOUTS / "crash.log").read_text())
+    assert not passed
+    assert reason == ("the kit's run_lvs.py exited 1" if code else "the kit's layout log has no match line")
+
+
+def test_no_log_and_a_cut_log_fail():
+    assert verdict(0, None) == (False, "the kit's run left no layout log")
+    cut = (PRINTOUTS / "match.log").read_text().replace("Congratulations! Netlists match.", "")
+    assert verdict(0, cut)[0] is False
+
+
+def test_lvs_netlist_of_the_committed_design():
+    lines = lvs_netlist(DESIGN, "two_stage").splitlines()
+    assert lines[0] == ".subckt two_stage inp inn out vdd vss ibias" and lines[-1] == ".ends two_stage"
+    assert "MM1 mir inn tail vss sg13_lv_nmos w=13.68u l=1.74u ng=4" in lines
+    assert "RRz n1 nz 0 $SUB=vss $[rppd] w=1u l=26.17u b=0" in lines
+    assert "CCc nz out cap_cmim w=18.2u l=18.2u" in lines
+    assert len(lines) == 12
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".subckt two_stage a b\nXQ1 a b a sg13_lv_npn\n.ends\n", "has no LVS form here"),
+    (".subckt two_stage a b\nR1 a b 1k\n.ends\n", "is not an instance of a kit device"),
+    (".subckt other a b\n.ends\n", "no subcircuit two_stage"),
+])
+def test_netlist_without_an_lvs_form_is_refused(tmp_path, text, reason):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(LvsError, match=reason):
+        lvs_netlist(path, "two_stage")
+
+
+def test_committed_design_matches_and_a_missing_gds_fails(tmp_path):
+    gds = tmp_path / "two_stage.gds"
+    assert layout(DESIGN, gds).returncode == 0
+    command = [sys.executable, "-m", "cutline", "klayout-lvs", str(gds), "--netlist", str(DESIGN), "--cell",
+               "two_stage", "--out", str(tmp_path / "lvs")]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.startswith("klayout-lvs: netlists match (two_stage")
+
+    command[4] = str(tmp_path / "none.gds")
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert run.returncode == 2 and "no GDS" in run.stderr

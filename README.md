@@ -10,7 +10,7 @@ begun from nothing (doc/search.md).
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs `signoff run signoff/two_stage.toml`, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs the layout rule script and the kit's KLayout LVS on every adopted block (`make layout-checks`), runs `signoff run signoff/two_stage.toml` and signs off every other adopted block, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
@@ -171,6 +171,10 @@ order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
    "the search kept no design:" and the search's reason; without a search, "no such study".
 5. `make layout SPEC=...` draws build/gds/NAME.gds, and `make signoff SPEC=...` runs
    `signoff run build/signoff/NAME.toml`. `make test` signs off every adopted block of specs/.
+6. `make check-layout SPEC=...` runs the layout rule script on build/gds/NAME.gds (guard rings,
+   matched centroids, dummies), and `make klayout-lvs SPEC=...` the kit's run_lvs.py against the
+   sized netlist, passing only on the kit's match line (doc/layout.md). Both are planted faults
+   of every block's sign-off.
 
 `cutline size specs/NAME.yaml --smoke` before NAME has a committed design says "designs/NAME/
 sizing.json does not exist: no committed design to begin from" and searches without one.
@@ -180,7 +184,7 @@ sizing.json does not exist: no committed design to begin from" and searches with
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, and the scripts that measure a GDS and draw its picture |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
 | benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |

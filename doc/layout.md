@@ -17,6 +17,11 @@ holds the bias group on the left and the input pair in two crossed rows on the r
 The PMOS ring holds the mirror with its dummies and M6. Rz is the three-piece resistor in the
 top left corner, and its TopMetal1 link runs right to Cc's PLUS plate.
 
+The rings are drawn from the kit's ptap1 and ntap1 PCells, but without the sub! or well label
+each PCell carries. With that label the kit's KLayout LVS extracts every ring as a tap resistor
+from the rail to a bulk net of its own, which the sized netlist does not have (design review
+L6). Without it both LVS runs read the rings as ties and every bulk on its rail.
+
 ## Code
 
 The drawing is split so that the folded cascode can reuse it.
@@ -26,7 +31,10 @@ The drawing is split so that the folded cascode can reuse it.
 | src/cutline/layout/plan.py | the rules and spacings, the finger patterns, the row heights and widths, and `floorplan()`, which picks the least box; plain Python, so the model calls it too |
 | src/cutline/layout/parts.py | placement functions on the PCells: a row of fingers (Mos, gate_strap), a matched group in common centroid with its dummies (matched_row, dummy), a tie ring, a via stack, a MIM with its shield (mim) and a folded Rz (folded_rz) |
 | src/cutline/layout/two_stage.py | two_stage's floorplan: the bias row, the pair, the PMOS row, the router to the trunks, Cc and Rz |
+| src/cutline/layout/extract.py | the fingers and nets of a GDS, extracted with KLayout, shared by measure.py and check.py |
 | src/cutline/layout/measure.py | area split and matched centroids read back from a GDS (`make layout-report`) |
+| src/cutline/layout/check.py | the layout rule script, `cutline check-layout` (`make check-layout`) |
+| src/cutline/layout/klayout_lvs.py | the kit's KLayout LVS, `cutline klayout-lvs` (`make klayout-lvs`) |
 
 tests/test_layout_parts.py draws each placement function on a small case
 (tests/cases/layout/parts_case.py) and runs the kit's KLayout deck on it, front end and back end
@@ -100,6 +108,47 @@ b8dde64 and 354d45e, Magic with rc parasitics):
 
 The plate's load is 1.6 % of two_stage's 2 pF load and 3.2 % of amp_lp's 0.5 pF. The whole
 capacitance of out includes its coupling to every other net, Cc's own plates aside.
+
+## Layout checks
+
+`make check-layout SPEC=...` runs `cutline check-layout build/gds/CELL.gds --cell CELL`. It reads
+the GDS with the klayout module, extracts every MOS finger and the nets named by the port labels,
+and checks the following.
+
+| check | rule | miss reads, for example |
+|---|---|---|
+| guard ring closed | every nmos finger lies inside a hole of a ptap ring, every pmos finger inside a hole of an ntap ring (tie Activ is Activ that no poly crosses; NWell tells the two apart) | guard ring (ptap) around the nmos finger at x=0.600, y=0.500 (gate on vss) open at x=4.855, y=3.890 |
+| ring width | at least the kit's least tie width, 0.78 um (ptap1_minLW and ntap1_minLW in the kit's sg13g2_tech.json) | guard ring (ptap) 0.770 um wide at x=11.585, y=0.000, under the kit's 0.780 um |
+| ring tied | the ring's diffusion net carries the vss label (ptap) or vdd (ntap) | guard ring (ptap) at x=-2.280, y=-4.280 reaches no labelled port, not vss |
+| centroids | the gate centroids of the pair (gates on inn and inp) and of the mirror (gated by the pair's drain) less than one 10 nm grid step apart in x and in y | pair centroids: ... apart 10 nm in x and 0 nm in y, one grid step (10 nm) or more |
+| dummies | the finger next to each end of every row of the pair and of the mirror has its gate, source and drain on the rail, its gate within 1.5 um of the row's end gate (edge to edge) | no dummy at the left end of the pair's row at y=0.500 (x=2.200): no finger beside it |
+
+The pair and the mirror are found by their nets, as measure.py finds them, and nothing is read
+from the layout script's plan. A GDS that does not read, a missing cell or a missing inp or inn
+label ends the run with exit code 2; a miss gives exit code 1 and one line each. The examples
+in the table come from tests/test_check_layout.py, which draws fourteen small cores with the
+klayout module (a pair and a mirror in their rings) and plants one miss in each.
+
+On the three committed blocks, at this issue's layout, every check passes: the pair's and the
+mirror's centroids 0 nm apart, a dummy at every row end with 1.18 um between the gates, both
+rings closed and tied (`make layout-checks`).
+
+## KLayout LVS
+
+`make klayout-lvs SPEC=...` runs the kit's run_lvs.py on build/gds/CELL.gds. The kit's reader
+does not map the sized netlist's X instances of the kit's models to devices, so `cutline
+klayout-lvs` first writes the netlist in the form the kit's xschem symbols use for LVS (M, R
+with $SUB and $[rppd], C, with the same values) into build/klayout-lvs/CELL/. The kit's script
+exits 0 when the netlists differ and prints "Status PASS" when KLayout itself fails, so the
+target passes only on the kit's line "Congratulations! Netlists match." and fails on anything
+else, listing the devices and nets the comparison left unmatched.
+
+The first run on two_stage did not match, for two reasons that signoff's LVS (Magic and netgen)
+had passed. The rings' sub! and well labels made the kit extract them as tap resistors (above),
+and Rz was drawn 26.16 um long for 26.17 um, because the folded pieces were rounded down to the
+grid; netgen accepted the 0.04 %, the kit compares l exactly. Rz's pieces now sum to the
+netlist's length (design review L5). After both changes the kit's LVS and signoff's LVS match
+on all three blocks, so no pending row records a disagreement.
 
 ## Area
 
