@@ -41,7 +41,8 @@ FAULTS = {"two_stage": (("cc_quarter", "cc_quarter", "spec:phase_margin", True),
                         ("short_spacing", "short_spacing", "drc", False),
                         ("open_output_via", "open_output_via", "lvs", False),
                         ("no_guard_ring", "no_guard_ring", "drc", False),
-                        ("no_guard_ring_check_layout", "no_guard_ring", ("check-layout", "miss: no guard ring"), False),
+                        ("no_guard_ring_check_layout", "no_guard_ring",
+                         ("check-layout", "miss: no guard ring"), False),
                         ("open_output_via_klayout", "open_output_via", ("klayout-lvs", "netlists differ"), False))}
 PORTS = {"two_stage": "inp inn out vdd vss ibias"}
 

@@ -129,9 +129,9 @@ label ends the run with exit code 2; a miss gives exit code 1 and one line each.
 in the table come from tests/test_check_layout.py, which draws fourteen small cores with the
 klayout module (a pair and a mirror in their rings) and plants one miss in each.
 
-On the three committed blocks, at this issue's layout, every check passes: the pair's and the
-mirror's centroids 0 nm apart, a dummy at every row end with 1.18 um between the gates, both
-rings closed and tied (`make layout-checks`).
+On the three committed blocks every check passes (`make layout-checks` at commit 345b52c): the
+pair's and the mirror's centroids 0 nm apart, a dummy at every row end with 1.18 um between the
+gates, both rings closed and tied.
 
 ## KLayout LVS
 
@@ -147,8 +147,25 @@ The first run on two_stage did not match, for two reasons that signoff's LVS (Ma
 had passed. The rings' sub! and well labels made the kit extract them as tap resistors (above),
 and Rz was drawn 26.16 um long for 26.17 um, because the folded pieces were rounded down to the
 grid; netgen accepted the 0.04 %, the kit compares l exactly. Rz's pieces now sum to the
-netlist's length (design review L5). After both changes the kit's LVS and signoff's LVS match
-on all three blocks, so no pending row records a disagreement.
+netlist's length (design review L5). After both changes the kit's LVS (`make layout-checks`)
+and signoff's LVS (`signoff run` of each block) match on all three blocks at commit 345b52c, so
+no pending row records a disagreement.
+
+Each block's sign-off plants both checks' faults beside the five it had. The guard ring left out
+(no_guard_ring) must make `make check-layout` print "miss: no guard ring", and the output via
+left open (open_output_via) must make `make klayout-lvs` print "netlists differ". At commit
+345b52c `signoff run` of two_stage, buf_5p and amp_lp caught all seven faults of each block and
+ended SIGNOFF PASS, with every row's figure equal to the run at commit 354d45e below.
+
+| fault | caught by | two_stage | buf_5p | amp_lp |
+|---|---|---|---|---|
+| cc_quarter | spec:phase_margin | 9.87 deg at ff_m40_1v32 | 17.41 deg at ff_m40_1v32 | 27.89 deg at fs_bcs_125 |
+| m6_half | spec:dc_gain | 58.38 dB at ss_125_1v08 | 58.76 dB at ss_125_1v08 | 64.26 dB at ss_125_1v08 |
+| short_spacing | drc (M3.b) | 4 items | 4 items | 4 items |
+| open_output_via | lvs | out lacks Cc's bottom plate | the same | the same |
+| no_guard_ring | drc (LU.b) | 10 items | 7 items | 7 items |
+| no_guard_ring_check_layout | `make check-layout` | "miss: no guard ring" | the same | the same |
+| open_output_via_klayout | `make klayout-lvs` | "netlists differ" | the same | the same |
 
 ## Area
 
