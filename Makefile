@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -127,10 +127,23 @@ compare: tables
 size-smoke: tables check-spec
 	$(PY) -m cutline size $(SPEC) --smoke --jobs $(JOBS) --out $(SIZE_OUT)
 
-# the only rule that writes designs/
+# with views, which it calls, the only rules that write designs/
 adopt: venv
 	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(SIZE_FLAGS)
+	$(MAKE) views SPEC=$(SPEC)
 	$(PY) scripts/fault-patches $(CELL)
+
+# the xschem schematic and symbol of an adopted block, drawn from its sized netlist
+views: venv
+	$(PY) -m cutline views $(SPEC)
+
+# xschem's netlist of the schematic against the sized netlist; needs xschem and the kit
+views-check: venv
+	$(PY) -m cutline views-check $(SPEC)
+
+# the views again and their SVGs in doc/views/
+views-pictures: venv
+	$(PY) -m cutline views $(SPEC) --pictures doc/views
 
 # the model's box estimate against the drawn box on ten sizings drawn over the search's space
 box-check: tables

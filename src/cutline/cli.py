@@ -748,6 +748,72 @@ def klayout_lvs(args) -> int:
     return 0 if passed else 1
 
 
+def views(args) -> int:
+    from pathlib import Path
+
+    from cutline.spec import SpecError, load_spec
+    from cutline.views import xschem
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    designs = Path(args.designs) if args.designs else root / "designs"
+    sized = designs / cell / f"{cell}.spice"
+    try:
+        spec = load_spec(args.spec)
+        if spec.topology != "two_stage":
+            raise xschem.ViewError(f"{args.spec}: topology {spec.topology} has no schematic drawing yet")
+        folder = Path(args.out) if args.out else sized.parent
+        written = xschem.write(sized, cell, folder, shown_path(sized, root))
+        if args.pictures:
+            schematic, symbol = written
+            written += (xschem.picture(schematic, Path(args.pictures) / f"{cell}.sch.svg",
+                                       source=shown_path(schematic, root)),
+                        xschem.picture(symbol, Path(args.pictures) / f"{cell}.sym.svg", 300, 220,
+                                       source=shown_path(symbol, root)))
+    except (SpecError, xschem.ViewError, ValueError, OSError) as error:
+        print(f"cutline views: {error}", file=sys.stderr)
+        return 1
+    print("wrote " + ", ".join(shown_path(p, root) for p in written))
+    return 0
+
+
+def views_check(args) -> int:
+    from pathlib import Path
+
+    from cutline.views import compare, xschem
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    designs = Path(args.designs) if args.designs else root / "designs"
+    schematic, sized = designs / cell / f"{cell}.sch", designs / cell / f"{cell}.spice"
+    try:
+        if not schematic.is_file():
+            raise xschem.ViewError(f"{schematic}: no such file; `make views SPEC={args.spec}` writes it")
+        written = xschem.netlist_of(schematic, Path(args.out) / cell)
+        found = compare.compare_files(written, sized, cell)
+        counts = compare.counts(compare.read(sized, cell))
+    except (xschem.ViewError, ValueError, OSError) as error:
+        print(f"cutline views-check: {error}", file=sys.stderr)
+        return 2
+    for line in found:
+        print(f"difference: {line}")
+    if found:
+        print(f"views-check {cell}: xschem's netlist of {shown_path(schematic, root)} differs from "
+              f"{shown_path(sized, root)} in {len(found)} place{'s' if len(found) > 1 else ''}")
+        return 1
+    print(f"views-check {cell}: xschem's netlist of {shown_path(schematic, root)} equals "
+          f"{shown_path(sized, root)} ({counts})")
+    return 0
+
+
+def shown_path(path, root) -> str:
+    """A path inside the project from its root, any other in full."""
+    from pathlib import Path
+
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="cutline")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -879,6 +945,21 @@ def main(argv=None) -> int:
     command.add_argument("--cell", required=True)
     command.add_argument("--out", required=True, help="the run folder")
     command.set_defaults(run=klayout_lvs)
+
+    command = commands.add_parser("views", help="xschem schematic and symbol of an adopted block from "
+                                  "its sized netlist")
+    command.add_argument("spec")
+    command.add_argument("--out", help="the folder of CELL.sch and CELL.sym (default: designs/CELL)")
+    command.add_argument("--designs", help="the designs folder read (default: the project's)")
+    command.add_argument("--pictures", metavar="FOLDER", help="also write CELL.sch.svg and CELL.sym.svg there")
+    command.set_defaults(run=views)
+
+    command = commands.add_parser("views-check", help="xschem's netlist of a block's schematic against "
+                                  "its sized netlist")
+    command.add_argument("spec")
+    command.add_argument("--designs", help="the designs folder read (default: the project's)")
+    command.add_argument("--out", default="build/views", help="xschem's netlist goes to OUT/CELL/")
+    command.set_defaults(run=views_check)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")

@@ -1,0 +1,1 @@
+"""xschem views of the sized blocks."""
