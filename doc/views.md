@@ -1,0 +1,167 @@
+# xschem views of the blocks
+
+Every adopted block has an xschem schematic and symbol beside its sized netlist, in
+designs/NAME/NAME.sch and designs/NAME/NAME.sym. Both are drawn by `cutline views` from
+designs/NAME/NAME.spice on the kit's symbols, so the block can be opened in xschem, simulated
+from a testbench or placed in a larger schematic. The sized netlist stays the source. `make adopt`
+draws the views again after every copy, and `cutline views-check` has xschem netlist the schematic
+and compares the result with the sized netlist, device by device and net by net.
+
+## Schematic
+
+The schematic is drawn the way a two-stage amplifier is usually drawn. The NMOS input pair M1 and
+M2 sits in the middle with the PMOS mirror M3 and M4 above it, M3 diode-connected on the left. The
+tail M5 is below the pair, with the bias diode M8 to its left and their gates joined. The second
+stage M6 over M7 stands on the right, and Rz and Cc are in series between n1 and out, between the
+two stages. vdd runs as a rail along the top and vss along the bottom.
+
+![two_stage schematic](views/two_stage.sch.svg)
+
+Each instance keeps the netlist's name without the X, because the kit's symbols add it through
+spiceprefix=X, and it carries the netlist's w, l, ng, b and m (m=1 where the netlist has none).
+MOS sizes are written in microns as in the netlist (w=13.68u). The sizes of Rz and Cc are written
+as plain numbers (w=18.2e-6), because the kit's cap_cmim symbol works out its C= text with Tcl
+`expr`, which does not read the u suffix. The third node of rppd is not a pin of the kit's symbol
+but its body attribute, which is set to the netlist's node (vss).
+
+Nets are carried by wires, with labels (lab_pin) where a wire would cross the drawing: the vss
+bulks of the pair and ibias at the gate of M7. The internal nets mir, n1, tail and nz carry a label
+with the netlist's name, so they show up under that name in a simulation. The bulk of every
+other transistor is wired to its rail by a stub on the side away from its gate, as in the kit's
+example schematics. The kit's MOS symbols put the bulk pin and the parameter text on that same
+side, so the stub runs through the ng= line.
+
+| port | direction | pin symbol in the schematic | side of the symbol |
+|---|---|---|---|
+| inp | in | ipin, right of M2 | left |
+| inn | in | ipin, left of M1 | left |
+| out | out | opin | right |
+| vdd | inout | iopin, on the rail | top |
+| vss | inout | iopin, on the rail | bottom |
+| ibias | in | ipin, at the drain of M8 | left |
+
+buf_5p and amp_lp are drawn the same way with their own sizes.
+
+![buf_5p schematic](views/buf_5p.sch.svg)
+
+![amp_lp schematic](views/amp_lp.sch.svg)
+
+## Symbol
+
+The symbol is a plain box with the inputs on the left, the output on the right and the supplies on
+top and bottom. It has type=subcircuit and format `@name @pinlist @symname`, and its pins are
+listed in the port order of the subcircuit (inp inn out vdd vss ibias). xschem takes the order of
+the .subckt line of the schematic's netlist from this symbol when it lies beside the schematic.
+A parent schematic that places buf_5p.sym as x1 with labels a, b, y, vcc, gnd and bias gets the
+line `x1 a b y vcc gnd bias buf_5p` and the subcircuit below it (a test in tests/test_views.py
+netlists such a parent with xschem).
+
+![two_stage symbol](views/two_stage.sym.svg)
+
+## How the views are written
+
+| command | does |
+|---|---|
+| `make views SPEC=specs/NAME.yaml` | `cutline views`, which writes designs/NAME/NAME.sch and NAME.sym from designs/NAME/NAME.spice (`--out FOLDER` writes them elsewhere, `--designs FOLDER` reads another designs folder) |
+| `make views-check SPEC=specs/NAME.yaml` | `cutline views-check`, which netlists the schematic with xschem into build/views/NAME/ and compares it with the sized netlist |
+| `make views-pictures SPEC=specs/NAME.yaml` | the views again, and their SVGs in doc/views/ (`cutline views --pictures doc/views`) |
+
+`make adopt` calls `make views` after it copies the design and before scripts/fault-patches, which
+writes the planted schematic fault from the new two_stage.sch. Writing the views needs Python
+only. The check, the pictures and the tests that run them need xschem and the kit, with
+$PDK_ROOT (default /opt/pdk) holding ihp-sg13g2.
+
+The pin positions of the four kit symbols (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd in
+sg13g2_pr) are read from their .sym files under $PDK_ROOT/ihp-sg13g2/libs.tech/xschem at every
+run, and every wire ends exactly on a pin or on the end of another wire. Before drawing, the netlist
+is compared with the two_stage connectivity that the drawing assumes, by the same comparison as
+below. A netlist of another block is refused with the differences (for example "XM5: in the
+drawing, not in the netlist") rather than drawn wrong. The internal nets may have other names, and
+the labels then carry those. Only two_stage is drawn, and `cutline views` refuses a spec of
+another topology.
+
+Every generated file says on its second line (the first is xschem's version line) that cutline
+views wrote it and from which netlist. The SVGs begin with a comment naming the file they were
+drawn from.
+
+## The check
+
+`cutline views-check` runs xschem in batch with a fresh HOME for every run:
+
+    xschem -x -q --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s \
+        --tcl 'set top_is_subckt 1' -o build/views/NAME designs/NAME/NAME.sch
+
+Without `top_is_subckt`, xschem writes the top level's .subckt and .ends lines as comments
+(`**.subckt`), and the comparison would find no subcircuit. The netlist is deleted before each run,
+so a run that writes nothing is an error and never compares an old file.
+
+The comparison (src/cutline/views/compare.py) reads both netlists with the project's netlist reader
+and checks, in this order:
+
+1. The ports, by name and in order.
+2. The devices, matched by instance name with the case ignored, as SPICE does. A device on one side
+   only is a difference, and so is a model that differs, a line in the subcircuit that is not an X
+   instance, or a name used twice.
+3. Every parameter of either side, equal within 1e-9 relative. A missing m counts as 1, because
+   xschem writes m=1 on every kit device and the sized netlist leaves it out. Any other parameter
+   on one side only is a difference.
+4. The nets. A terminal on a port must carry the same port on both sides. The internal nets must
+   match through one one-to-one renaming. We pair each internal net of the schematic with the net
+   of the sized netlist it meets at the most terminals, never taking a net twice, and every
+   terminal that disagrees with that pairing is named. A schematic with the drain and source of
+   M1 exchanged is reported at XM1 d and XM1 s only, not at every other terminal of mir and tail.
+
+A netlist that cannot be read (a line cut short, no subcircuit of the cell) is one difference. The
+command prints each difference on its own line and exits 1. It exits 2 when it cannot run (no
+schematic, no xschem, an unreadable sized netlist) and 0 on a match.
+
+| case | what differs | what the check reports |
+|---|---|---|
+| tests/cases/views/renamed.spice | internal nets named net1 to net4, devices in xschem's order | match |
+| tests/cases/views/changed_width.spice | XM6 at w=120u | XM6: w=120u in the schematic, 134.1u in the sized netlist |
+| tests/cases/views/swapped_net.spice | drain and source of XM1 exchanged | XM1 d: the schematic's net3 stands for tail elsewhere, the sized netlist has mir here, and the same at XM1 s |
+| tests/cases/views/missing_device.spice | XM5 left out | XM5: in the sized netlist, not in the schematic |
+| tests/cases/views/extra_device.spice | a ninth transistor XM9 | XM9: in the schematic, not in the sized netlist |
+| tests/cases/views/garbled.spice | cut short in the middle of XM6 | the schematic's netlist cannot be read: ... not a number |
+| tests/faults/views_changed_width.patch on a copy of designs/ | M2 at w=14.68u in two_stage.sch | XM2: w=14.68u in the schematic, 13.68u in the sized netlist, exit 1 |
+
+The patch is written by scripts/fault-patches from designs/two_stage/two_stage.sch (M2 one micron
+wider), so it follows the schematic after every adoption, and its check in tests/test_fault_patches.py
+fails while it is stale.
+
+## Runs
+
+These commands were run on this branch, each under `taskset -c 6,7`:
+
+    make views-pictures SPEC=specs/two_stage.yaml
+    make views-pictures SPEC=specs/buf_5p.yaml
+    make views-pictures SPEC=specs/amp_lp.yaml
+    make views-check SPEC=specs/two_stage.yaml
+    make views-check SPEC=specs/buf_5p.yaml
+    make views-check SPEC=specs/amp_lp.yaml
+    build/venv/bin/python -m pytest -q tests/test_views.py tests/test_fault_patches.py
+
+| block | devices | ports | internal nets | views-check |
+|---|---|---|---|---|
+| two_stage | 10 | 6 | 4 | equal, exit 0 |
+| buf_5p | 10 | 6 | 4 | equal, exit 0 |
+| amp_lp | 10 | 6 | 4 | equal, exit 0 |
+
+The tests passed (20 in tests/test_views.py and 7 in tests/test_fault_patches.py, about 2 s in
+all). Writing the views a second time gave the same files byte for byte, pictures included.
+
+## Pictures
+
+The SVGs in doc/views/ are drawn by xschem itself in batch, on its light colour scheme and zoomed
+to fit (`xschem print svg FILE 900 500` through `--command`, 300 by 220 for the symbols). SVG
+export needs no X display. PNG export does, and no X server (Xvfb) is installed here, so there are
+no PNGs.
+
+## Known limits
+
+- xschem 3.4.7 does not know the `expr_eng()` function that the kit's rppd symbol (written for
+  xschem 3.4.8) uses for its R= text, so the schematic shows the formula instead of a value, as a
+  long line to the right of Rz. The SPICE netlist does not use that value, and the check is not
+  affected.
+- The check compares the schematic with the sized netlist only. The layout is compared with the
+  sized netlist by the KLayout LVS and by signoff.
