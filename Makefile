@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt views views-check views-pictures box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures box-check layout lef check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -127,10 +127,13 @@ compare: tables
 size-smoke: tables check-spec
 	$(PY) -m cutline size $(SPEC) --smoke --jobs $(JOBS) --out $(SIZE_OUT)
 
-# with views, which it calls, the only rules that write designs/
+# with views, which it calls, the only rules that write designs/. The adopted netlist is laid out
+# again and its LEF written before the copy.
 adopt: venv
 	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(SIZE_FLAGS)
 	$(MAKE) views SPEC=$(SPEC)
+	$(MAKE) lef SPEC=$(SPEC)
+	cp build/lef/$(CELL).lef designs/$(CELL)/$(CELL).lef
 	$(PY) scripts/fault-patches $(CELL)
 
 # the xschem schematic and symbol of an adopted block, drawn from its sized netlist
@@ -156,6 +159,16 @@ build/gds/$(CELL).gds: designs/$(CELL)/$(CELL).spice $(wildcard src/cutline/layo
 	scripts/klayout-run -r src/cutline/layout/$(TOPOLOGY).py -rd netlist=designs/$(CELL)/$(CELL).spice \
 	    -rd gds=$@ -rd cell=$(CELL)
 
+# block LEF of the drawn cell; the kit's layer map is copied into build/ for the run
+lef: build/lef/$(CELL).lef
+build/lef/$(CELL).lef: build/gds/$(CELL).gds build/lef/sg13g2.map src/cutline/lef.py | $(VENV)/.done
+	$(PY) -m cutline lef $< --cell $(CELL) --netlist designs/$(CELL)/$(CELL).spice --map build/lef/sg13g2.map \
+	    --out $@
+
+build/lef/sg13g2.map: $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+	mkdir -p build/lef
+	cp $< $@
+
 # the layout rule script and the kit's KLayout LVS on the drawn cell; src/ comes first, so a
 # planted copy runs its own code
 check-layout: layout | $(VENV)/.done
@@ -174,7 +187,7 @@ layout-report: layout
 	    -rd png=doc/layout/$(CELL).png -rd width=1000
 	cat build/layout/$(CELL).txt
 
-signoff: layout check-spec
+signoff: layout lef check-spec
 	signoff run $(SIGNOFF)/$(CELL).toml
 
 pending:
@@ -204,6 +217,7 @@ test: venv tables
 	$(MAKE) size-smoke
 	$(MAKE) layout
 	$(MAKE) layout-checks
+	$(MAKE) lef
 	signoff run signoff/two_stage.toml
 	$(MAKE) signoff-own
 	$(MAKE) pending

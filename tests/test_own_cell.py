@@ -203,9 +203,10 @@ def test_a_smoke_search_of_a_new_cell_starts_without_a_design(tmp_path):
     assert not (ROOT / "designs" / "buf_new").exists()
 
 
-def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_configuration(tmp_path):
+def test_the_written_faults_rows_and_lef_follow_the_committed_two_stage_configuration(tmp_path):
     # signoff/two_stage.toml is committed, not written by signoff-files; an own block must
-    # plant the same faults, caught by the same checks, and hold the same rows
+    # plant the same faults, caught by the same checks, hold the same rows and hand over its
+    # LEF the same way
     from cutline.spec import read_table
     committed = read_table(ROOT / "signoff" / "two_stage.toml")
     spec = load_spec(copy_spec(tmp_path, "buf_a"))
@@ -223,3 +224,13 @@ def test_the_written_faults_and_centre_rows_follow_the_committed_two_stage_confi
 
     assert rows(written) == rows(committed)
     assert {b["name"] for b in written["bench"]} == {b["name"] for b in committed["bench"]}
+
+    def lef(table, cell):
+        cells = [{key: value.replace(cell, "NAME") for key, value in c.items() if key in ("name", "lef")}
+                 for c in table["cell"]]
+        rebuilt = [{key: value.replace(cell, "NAME") for key, value in r.items()} for r in table["rebuilt"]]
+        return cells, rebuilt
+
+    assert lef(written, "buf_a") == lef(committed, "two_stage") == (
+        [{"name": "NAME", "lef": "designs/NAME/NAME.lef"}],
+        [{"committed": "designs/NAME/NAME.lef", "built": "build/lef/NAME.lef"}])

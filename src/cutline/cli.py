@@ -748,6 +748,18 @@ def klayout_lvs(args) -> int:
     return 0 if passed else 1
 
 
+def lef(args) -> int:
+    from cutline.lef import LefError, write
+
+    try:
+        out = write(args.gds, args.cell, args.netlist, args.map, args.out)
+    except (LefError, OSError) as error:
+        print(f"cutline lef: {error}", file=sys.stderr)
+        return 1
+    print(f"lef: wrote {out}")
+    return 0
+
+
 def views(args) -> int:
     from pathlib import Path
 
@@ -945,6 +957,14 @@ def main(argv=None) -> int:
     command.add_argument("--cell", required=True)
     command.add_argument("--out", required=True, help="the run folder")
     command.set_defaults(run=klayout_lvs)
+
+    command = commands.add_parser("lef", help="block LEF of a laid-out cell, from its GDS")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--netlist", required=True, help="the sized netlist, whose .subckt line gives the ports")
+    command.add_argument("--map", required=True, help="the kit's KLayout LEF/DEF layer map (sg13g2.map)")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=lef)
 
     command = commands.add_parser("views", help="xschem schematic and symbol of an adopted block from "
                                   "its sized netlist")

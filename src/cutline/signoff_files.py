@@ -135,7 +135,7 @@ def bench_text(text: str, cell: str, topology: str, deck: Path, root: Path) -> s
 
 
 def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
-    """NAME.toml: the written limits, the cell, the design-centre rows, benches and faults."""
+    """NAME.toml: the written limits, the cell and its LEF, the design-centre rows, benches and faults."""
     topology = spec.topology
     centre = spec.search.centre
     rel = os.path.relpath(out, root)
@@ -143,7 +143,9 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
              f'include = "{rel}/{cell}.limits.toml"', "",
              "[[cell]]", f"name = {quoted(cell)}", f'layout = "build/gds/{cell}.gds"',
              f'schematic = "designs/{cell}/{cell}.spice"', f"ports = {quoted(PORTS[topology])}",
-             'parasitics = "rc"', "",
+             'parasitics = "rc"', f'lef = "designs/{cell}/{cell}.lef"', "",
+             "# the committed LEF, written by make lef and copied by make adopt, against a fresh one",
+             "[[rebuilt]]", f'committed = "designs/{cell}/{cell}.lef"', f'built = "build/lef/{cell}.lef"', "",
              "# the design centre the search holds, as rows of the project's own",
              "[[spec]]", 'name = "gain_margin"', 'figure = "loop.gm_db"',
              f"min = {number(centre.gain_margin_db)}", 'unit = "dB"',

@@ -10,7 +10,7 @@ begun from nothing (doc/search.md).
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs the layout rule script and the kit's KLayout LVS on every adopted block (`make layout-checks`), runs `signoff run signoff/two_stage.toml` and signs off every other adopted block, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs the layout rule script and the kit's KLayout LVS on every adopted block (`make layout-checks`), writes two_stage's LEF (`make lef`), runs `signoff run signoff/two_stage.toml` and signs off every other adopted block, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
@@ -172,8 +172,11 @@ order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
    After the copy it draws the xschem schematic and symbol, designs/NAME/NAME.sch and NAME.sym
    (`make views SPEC=...`), and `make views-check SPEC=...` has xschem netlist the schematic and
    compares it with the sized netlist, naming each difference ("xschem views of the blocks").
-5. `make layout SPEC=...` draws build/gds/NAME.gds, and `make signoff SPEC=...` runs
-   `signoff run build/signoff/NAME.toml`. `make test` signs off every adopted block of specs/.
+   Last it lays the block out and copies its block LEF to designs/NAME/NAME.lef.
+5. `make layout SPEC=...` draws build/gds/NAME.gds, `make lef SPEC=...` writes build/lef/NAME.lef
+   from it ("xschem views of the blocks", section LEF), and `make signoff SPEC=...` makes both and
+   runs `signoff run build/signoff/NAME.toml`, which compares the committed LEF with the one just
+   built. `make test` signs off every adopted block of specs/.
 6. `make check-layout SPEC=...` runs the layout rule script on build/gds/NAME.gds (guard rings,
    matched centroids, dummies), and `make klayout-lvs SPEC=...` the kit's run_lvs.py against the
    sized netlist, passing only on the kit's match line (doc/layout.md). Both are planted faults
@@ -187,11 +190,11 @@ sizing.json does not exist: no committed design to begin from" and searches with
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, lef.py the block LEF written from a GDS, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
 | benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks |
-| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views` |
+| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views`; two_stage.lef, its block LEF, written by `make lef` and copied by `make adopt` |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes the fault patches of the sized netlists and of two_stage's schematic; scripts/box-check lays out sizings drawn over the search's space and compares the model's box estimate with the drawn box (`make box-check`) |
-| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search, its runs and the comparison with plain Optuna), benches.md (the benches, their figures at every corner and their second checks), layout.md (the floorplan, the matched groups, the area split and the pictures in doc/layout/, which `make layout-report` writes), views.md (the xschem views, their check and the pictures in doc/views/, which `make views-pictures` writes) |
+| doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search, its runs and the comparison with plain Optuna), benches.md (the benches, their figures at every corner and their second checks), layout.md (the floorplan, the matched groups, the area split and the pictures in doc/layout/, which `make layout-report` writes), views.md (the xschem views, their check and the pictures in doc/views/, which `make views-pictures` writes, and the block LEF) |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |

@@ -165,3 +165,88 @@ no PNGs.
   affected.
 - The check compares the schematic with the sized netlist only. The layout is compared with the
   sized netlist by the KLayout LVS and by signoff.
+
+## LEF
+
+Every adopted block also has a block LEF, designs/NAME/NAME.lef, so a place-and-route tool can
+place the op-amp as a macro. `make lef SPEC=specs/NAME.yaml` runs `cutline lef` (KLayout Python,
+src/cutline/lef.py) on build/gds/NAME.gds and writes build/lef/NAME.lef. `make adopt` lays the
+adopted block out again, writes its LEF and copies it to designs/NAME/NAME.lef. No other rule
+copies it there, and `make signoff` and `make test` only write build/lef/.
+
+The macro is CLASS BLOCK, and its SIZE is the box of the top cell over every layer. The cell does
+not start at the origin (two_stage's box begins at x = -0.49 um), so ORIGIN is the negated
+lower-left corner and every shape keeps its GDS coordinates. The layer names and their GDS layers
+are read from the kit's KLayout LEF/DEF layer map (sg13g2.map under libs.tech/klayout/tech), which
+make copies into build/lef/ for the run. They are the names of the kit's tech LEF, Metal1 to
+TopMetal2.
+
+Each port of the .subckt line gets a PIN. Its label is found in the top cell, the net under the
+label is traced through the metals and vias, and the PIN holds that net's shapes on the label's
+own metal, as rectangles. Every other piece of metal, the same nets on other layers included, is
+written shape for shape under OBS. Via layers are not written.
+
+| port | label | PIN layer | DIRECTION | USE |
+|---|---|---|---|---|
+| inp | 30/25 | Metal3 | INPUT | SIGNAL |
+| inn | 30/25 | Metal3 | INPUT | SIGNAL |
+| out | 30/25 | Metal3 | OUTPUT | SIGNAL |
+| vdd | 8/25 | Metal1 | INOUT | POWER |
+| vss | 8/25 | Metal1 | INOUT | GROUND |
+| ibias | 30/25 | Metal3 | INPUT | SIGNAL |
+
+A TopVia1 over the MIM lands on the top plate of the cmim, not on the Metal5 under it. We cut the
+MIM out of TopVia1 before tracing, as the kit's LVS does, because otherwise the two plates of Cc
+would be one net and out would pick up the other plate's metal.
+
+The file is written from sorted rectangles and carries no date and no absolute path. Its first
+line names the GDS as make passes it (build/gds/NAME.gds), so the LEF written again from the same
+layout is equal byte for byte. A fresh layout of each block gave a LEF equal to the committed one.
+
+`cutline lef` removes an earlier build/lef/NAME.lef before it starts, so a refused layout never
+leaves an old LEF for signoff to compare. It exits 1 with one of these reasons:
+
+| case | message |
+|---|---|
+| a port without a label | port inn has no label on the pin text layers (Metal1 8/25, ...) |
+| a label on no metal of its layer | the label of port out at (-0.400, 23.000) lies on no Metal3 |
+| two ports joined in the layout | ports inp and out are one net in the layout |
+| a missing input | no GDS build/gds/NAME.gds, no layer map PATH or no netlist PATH |
+| a port outside the table above | no direction is known for port X of NAME |
+
+### What signoff checks
+
+signoff/two_stage.toml names the committed LEF in its [[cell]] (`lef = ...`) and has a [[rebuilt]]
+entry with committed designs/two_stage/two_stage.lef and built build/lef/two_stage.lef. cutline
+signoff-files writes the same two entries into build/signoff/NAME.toml for an own block. The lef
+check compares the LEF with the GDS (size, each pin on its own net's metal, all metal under a PIN
+or OBS), and the rebuilt check compares the committed file with the one just built, word for
+word.
+
+These commands were run on this branch, each under `taskset -c 4,5` with PDK=ihp-sg13g2 and
+PDK_ROOT=/opt/pdk:
+
+    make lef SPEC=specs/two_stage.yaml
+    make lef SPEC=specs/buf_5p.yaml
+    make lef SPEC=specs/amp_lp.yaml
+    make signoff-files SPEC=specs/buf_5p.yaml
+    make signoff-files SPEC=specs/amp_lp.yaml
+    signoff run signoff/two_stage.toml --only lef,rebuilt -v
+    signoff run build/signoff/buf_5p.toml --only lef,rebuilt -v
+    signoff run build/signoff/amp_lp.toml --only lef,rebuilt -v
+    build/venv/bin/python -m pytest -q tests/test_lef.py tests/test_own_cell.py
+
+| block | SIZE (um) | lef size | lef pins | lef cover | rebuilt | verdict |
+|---|---|---|---|---|---|---|
+| two_stage | 58.885 by 23.26 | pass | pass, 6 pins | pass, 0 pieces bare | pass, equals build/lef/two_stage.lef | SIGNOFF PARTIAL, 2 passed |
+| buf_5p | 44.59 by 25.52 | pass | pass, 6 pins | pass, 0 pieces bare | pass, equals build/lef/buf_5p.lef | SIGNOFF PARTIAL, 2 passed |
+| amp_lp | 70.82 by 24.65 | pass | pass, 6 pins | pass, 0 pieces bare | pass, equals build/lef/amp_lp.lef | SIGNOFF PARTIAL, 2 passed |
+
+PARTIAL is the verdict of any `--only` run. The full sign-off with the LEF in it was not run here.
+
+We also edited copies of the two_stage LEF to see what the lef check catches. An out rectangle
+moved onto the inp trunk failed pins ("PIN out is off its net's Metal3 at (56.45, 8.45)"), OBS
+without Metal2 failed cover with 20 bare pieces, and vss with USE POWER failed pins. A SIZE of
+58.885 by 22 um passed, though, because signoff only asks that gates and metal outside the pins
+lie inside the SIZE, and the cut-off top strip holds only the vdd ring. tests/test_lef.py compares
+SIZE and ORIGIN with the GDS box for that reason.
