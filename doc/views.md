@@ -196,8 +196,8 @@ written shape for shape under OBS. Via layers are not written.
 | ibias | 30/25 | Metal3 | INPUT | SIGNAL |
 
 A TopVia1 over the MIM lands on the top plate of the cmim, not on the Metal5 under it. We cut the
-MIM out of TopVia1 before tracing, as the kit's LVS does, because otherwise the two plates of Cc
-would be one net and out would pick up the other plate's metal.
+MIM out of TopVia1 before tracing, as the layout checks and signoff do, because otherwise the two
+plates of Cc would be one net and out would pick up the other plate's metal.
 
 The file is written from sorted rectangles and carries no date and no absolute path. Its first
 line names the GDS as make passes it (build/gds/NAME.gds), so the LEF written again from the same
