@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt views views-check views-pictures box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -144,6 +144,14 @@ views-check: venv
 # the views again and their SVGs in doc/views/
 views-pictures: venv
 	$(PY) -m cutline views $(SPEC) --pictures doc/views
+
+# the loop-gain testbench of the block's symbol, netlisted by xschem, against loop.sp at tt_27
+views-loop: venv
+	$(PY) -m cutline views-loop $(SPEC)
+
+# benches/two_stage/xschem/loop_tb.sch drawn again from loop.sp, and its SVG in doc/views/
+views-loop-draw: venv
+	$(PY) -m cutline views-loop-draw --picture doc/views/loop_tb.sch.svg
 
 # the model's box estimate against the drawn box on ten sizings drawn over the search's space
 box-check: tables

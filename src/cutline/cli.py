@@ -806,6 +806,64 @@ def views_check(args) -> int:
     return 0
 
 
+def views_loop(args) -> int:
+    from pathlib import Path
+
+    from cutline.ngspice import NgspiceError
+    from cutline.spec import SpecError, load_spec
+    from cutline.views import loop, xschem
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    designs = Path(args.designs) if args.designs else root / "designs"
+    testbench = Path(args.testbench) if args.testbench else root / loop.TESTBENCH
+    try:
+        spec = load_spec(args.spec)
+        if spec.topology != "two_stage":
+            raise xschem.ViewError(f"{args.spec}: topology {spec.topology} has no loop-gain testbench")
+        if not testbench.is_file():
+            raise xschem.ViewError(f"{testbench}: no such file; `make views-loop-draw` writes it")
+        out = Path(args.out) / cell / "loop"
+        drawn, simulated, deck = loop.run(spec, cell, testbench, designs, out, root)
+    except (SpecError, xschem.ViewError, NgspiceError, ValueError, OSError) as error:
+        print(f"cutline views-loop: {error}", file=sys.stderr)
+        return 2
+    print(f"views-loop {cell}: {shown_path(testbench, root)} netlisted by xschem into "
+          f"{shown_path(deck, root)}, beside {loop.BENCH} at tt_27")
+    print("\n".join(loop.table(drawn, simulated)))
+    found = loop.differences(drawn, simulated)
+    for line in found:
+        print(f"difference: {line}")
+    if found:
+        names = ", ".join(line.split(":")[0] for line in found)
+        print(f"views-loop {cell}: the testbench differs from the loop bench in {names}")
+        return 1
+    print(f"views-loop {cell}: the testbench gives the loop bench's figures")
+    return 0
+
+
+def views_loop_draw(args) -> int:
+    from pathlib import Path
+
+    from cutline.views import loop, xschem
+
+    root = Path(__file__).resolve().parents[2]
+    out = Path(args.out) if args.out else root / loop.TESTBENCH
+    try:
+        text = loop.testbench_text((root / loop.BENCH).read_text())
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        written = [out]
+        # A square picture, because xschem's fit cuts off the title of this tall sheet at 1200 by 800.
+        if args.picture:
+            written.append(xschem.picture(out, args.picture, 1000, 1000, source=shown_path(out, root)))
+    except (xschem.ViewError, OSError) as error:
+        print(f"cutline views-loop-draw: {error}", file=sys.stderr)
+        return 1
+    print("wrote " + ", ".join(shown_path(p, root) for p in written))
+    return 0
+
+
 def shown_path(path, root) -> str:
     """A path inside the project from its root, any other in full."""
     from pathlib import Path
@@ -960,6 +1018,19 @@ def main(argv=None) -> int:
     command.add_argument("--designs", help="the designs folder read (default: the project's)")
     command.add_argument("--out", default="build/views", help="xschem's netlist goes to OUT/CELL/")
     command.set_defaults(run=views_check)
+
+    command = commands.add_parser("views-loop", help="the loop-gain testbench of a block's symbol, "
+                                  "netlisted by xschem, beside the loop bench at tt_27")
+    command.add_argument("spec")
+    command.add_argument("--testbench", help="the testbench schematic (default: the project's)")
+    command.add_argument("--designs", help="the designs folder read (default: the project's)")
+    command.add_argument("--out", default="build/views", help="the runs go to OUT/CELL/loop/")
+    command.set_defaults(run=views_loop)
+
+    command = commands.add_parser("views-loop-draw", help="draw the loop-gain testbench from the loop bench")
+    command.add_argument("--out", help="the schematic written (default: the project's testbench)")
+    command.add_argument("--picture", metavar="SVG", help="also write its SVG there")
+    command.set_defaults(run=views_loop_draw)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")

@@ -65,6 +65,8 @@ netlists such a parent with xschem).
 | `make views SPEC=specs/NAME.yaml` | `cutline views`, which writes designs/NAME/NAME.sch and NAME.sym from designs/NAME/NAME.spice (`--out FOLDER` writes them elsewhere, `--designs FOLDER` reads another designs folder) |
 | `make views-check SPEC=specs/NAME.yaml` | `cutline views-check`, which netlists the schematic with xschem into build/views/NAME/ and compares it with the sized netlist |
 | `make views-pictures SPEC=specs/NAME.yaml` | the views again, and their SVGs in doc/views/ (`cutline views --pictures doc/views`) |
+| `make views-loop SPEC=specs/NAME.yaml` | `cutline views-loop`, which runs the loop-gain testbench of the block's symbol and loop.sp at tt_27 and compares their figures (section "Loop-gain testbench") |
+| `make views-loop-draw` | `cutline views-loop-draw`, which draws benches/two_stage/xschem/loop_tb.sch again from loop.sp, and its SVG in doc/views/ |
 
 `make adopt` calls `make views` after it copies the design and before scripts/fault-patches, which
 writes the planted schematic fault from the new two_stage.sch. Writing the views needs Python
@@ -156,6 +158,75 @@ The SVGs in doc/views/ are drawn by xschem itself in batch, on its light colour 
 to fit (`xschem print svg FILE 900 500` through `--command`, 300 by 220 for the symbols). SVG
 export needs no X display. PNG export does, and no X server (Xvfb) is installed here, so there are
 no PNGs.
+
+## Loop-gain testbench
+
+benches/two_stage/xschem/loop_tb.sch is the loop bench (loop.sp) drawn in xschem around the block's
+symbol. It places two_stage.sym as Xdut, not the devices, so xschem netlists the block from its own
+schematic. Around it are the elements of loop.sp: Vdd at `{vdd}`, the bias sources Ibias_in and
+Ibias_out driven by ibias_ua from bias.spice, Vinp at vcm_v, Cload at cload_pf, and the Tian probe
+with Vprb in the wire from out to inn and Iprb into inn. Two code blocks hold the deck's own lines.
+The setup block has the kit's tt sections, `.temp 27`, `vdd=1.2` and the includes of bias.spice and
+conditions.spice. The measure block is the .control section of loop.sp, copied line for line.
+
+![loop-gain testbench](views/loop_tb.sch.svg)
+
+The testbench reaches the block by a path from its own folder (../../../designs/two_stage/), so it
+can be opened and netlisted where it lies. The setup block is evaluated as Tcl when xschem netlists
+it (format `tcleval(@value )`), and this makes the two include paths absolute, because ngspice
+reads a relative path against its working folder first. The space before the parenthesis matters.
+With `tcleval(@value)` xschem takes `value)` as the attribute name and leaves the whole block out of
+the deck without a warning. The .control text goes into the file with its quotes, backslashes and
+braces escaped as xschem reads them back. A value holding `@` is refused, because xschem expands
+`@name` inside a value too.
+
+We check the testbench with `cutline views-loop SPEC`, which serves every two_stage block. It copies
+the testbench into build/views/NAME/loop/ with designs/two_stage/ and two_stage.sym replaced by the
+absolute paths of designs/NAME/ and NAME.sym, netlists the copy with xschem and runs the deck with
+ngspice (the kit's .spiceinit, one thread). It also makes loop.sp into a deck at the spec's tt_27,
+as the search does, and runs it. That corner must be tt, typ, typ, 27 C and 1.2 V, which is what the
+testbench draws, and any other is refused. The figures must agree as follows.
+
+| figure | limit |
+|---|---|
+| dc_gain_db | 0.1 dB |
+| ugf_mhz | 1 % of the loop bench's |
+| pm_deg | 0.5 deg |
+| gm_db | 0.1 dB |
+| gm_bound | equal |
+
+A figure that fails or is missing on one side only is a difference (ugf_mhz and pm_deg print failed
+when the loop has no 0 dB crossing). The command prints both sets of figures in a table and each
+difference on its own line. It exits 1 naming the figures that differ, 2 when it cannot run (no
+views of the block, no xschem, an ngspice error) and 0 on a match. `--testbench FILE` checks another
+schematic in place of the committed one. A test fails when the committed testbench differs from
+what `cutline views-loop-draw` writes, so a change to the measurement in loop.sp is followed by a
+redraw.
+
+These commands were run on this branch, each under `taskset -c 6,7`:
+
+    make views-loop-draw
+    make views-loop SPEC=specs/two_stage.yaml
+    make views-loop SPEC=specs/buf_5p.yaml
+    make views-loop SPEC=specs/amp_lp.yaml
+    build/venv/bin/python -m pytest -q tests/test_views_loop.py tests/test_views.py
+
+| block | dc_gain_db | ugf_mhz | pm_deg | gm_db | views-loop |
+|---|---|---|---|---|---|
+| two_stage | 63.84016 | 32.45202 | 67.04373 | 14.99708 | equal in every printed digit, exit 0 |
+| buf_5p | 63.88224 | 17.97707 | 77.2069 | 17.30351 | equal in every printed digit, exit 0 |
+| amp_lp | 69.94059 | 6.752726 | 70.47336 | 16.68988 | equal in every printed digit, exit 0 |
+
+The figures are the same from both decks, and gm_bound is 0 for all three. loop.sp run by hand from
+benches/two_stage/ gives the two_stage figures too. The planted fault tests/faults/views_loop_load.patch
+draws Cload at twice cload_pf (4 pF for 2 pF). On a copy of the testbench the command exits 1 with
+ugf_mhz 26.60691 against 32.45202 (18 %), pm_deg 52.76654 against 67.04373 (14.3 deg) and gm_db
+16.82214 against 14.99708 (1.83 dB), while dc_gain_db is unchanged. The tests passed (17 in
+tests/test_views_loop.py and 20 in tests/test_views.py, about 6 s in all).
+
+Only tt_27 is run. The testbench draws the tt sections, 27 C and 1.2 V, and the other corners are
+left to the sign-off, which runs loop.sp on the extracted netlist. The copy refuses a project path
+holding a blank or a character that Tcl or xschem would read (`[]{}$"@;` and the backslash).
 
 ## Known limits
 
