@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout lef check-layout klayout-lvs layout-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout lef check-layout klayout-lvs layout-checks views-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -217,6 +217,12 @@ layout-checks:
 	    $(MAKE) check-layout klayout-lvs SPEC=$$spec || exit 1; \
 	done
 
+# every adopted block's xschem netlist against its sized netlist, and its loop testbench beside loop.sp
+views-checks:
+	@for spec in specs/two_stage.yaml $(OWN_SPECS); do \
+	    $(MAKE) views-check views-loop SPEC=$$spec || exit 1; \
+	done
+
 # pytest exits 5 when it collects no test, which fails here too; SIGNOFF OPEN exits 0
 test: venv tables
 	$(PY) -m pytest -q tests; rc=$$?; [ $$rc -ne 5 ] || echo "pytest ran no test" >&2; exit $$rc
@@ -225,6 +231,7 @@ test: venv tables
 	$(MAKE) size-smoke
 	$(MAKE) layout
 	$(MAKE) layout-checks
+	$(MAKE) views-checks
 	$(MAKE) lef
 	signoff run signoff/two_stage.toml
 	$(MAKE) signoff-own

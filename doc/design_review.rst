@@ -14,7 +14,8 @@ the resume, the workers and the comparison of the search, X1 to X4 from building
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
 DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23, DR24 and
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
-and DR25 and L1 to L8 from building the whole layout and its layout checks.
+DR25 and L1 to L8 from building the whole layout and its layout checks, and E1 to E5 from
+building the xschem views and the LEF.
 
 Severity is one of three grades:
 
@@ -1038,3 +1039,44 @@ named shows it).
      - tests/test_check_layout.py (14 drawn cores, garbled and missing inputs); the fault
        no_guard_ring_check_layout of every block
      - built
+   * - E1
+     - xschem netlists the top schematic with its .subckt and .ends lines as comments
+       (``**.subckt``), so a comparison of the netlist with the sized netlist finds no
+       subcircuit.
+     - high
+     - views-check netlists with ``set top_is_subckt 1`` and deletes the old netlist first, so a
+       run that writes nothing is an error.
+     - tests/test_views.py; ``make views-checks`` on the three blocks
+     - built
+   * - E2
+     - A code block of the loop testbench with format ``tcleval(@value)`` is left out of the
+       deck without a warning, because xschem reads ``value)`` as the attribute name; the deck
+       then runs without the kit's corner lines.
+     - high
+     - The block's format is ``tcleval(@value )``, and views-loop refuses a deck without its five
+       .lib and .include lines.
+     - tests/test_views_loop.py
+     - built
+   * - E3
+     - xschem 3.4.7 exits 10 after writing a good netlist of the loop testbench, so its exit
+       code cannot tell a failed run.
+     - medium
+     - views-loop reads the deck xschem writes, never the exit code.
+     - tests/test_views_loop.py
+     - built
+   * - E4
+     - signoff's lef check passes a LEF whose SIZE is smaller than the layout (58.885 by 22 um
+       on two_stage, 23.26 um high), because it asks only that gates and metal outside the pins
+       lie inside SIZE.
+     - medium
+     - tests/test_lef.py holds SIZE and ORIGIN equal to the GDS box; the row stays in
+       signoff/pending as a tool row (views:lef_size).
+     - tests/test_lef.py
+     - part
+   * - E5
+     - The kit's rppd symbol, written for xschem 3.4.8, works out its R= text with
+       ``expr_eng()``, which xschem 3.4.7 lacks, so the schematic shows the formula beside Rz.
+     - low
+     - None; the netlist does not use that text.
+     - none
+     - open

@@ -133,7 +133,7 @@ fails while it is stale.
 
 ## Runs
 
-These commands were run on this branch, each under `taskset -c 6,7`:
+These commands were run when the views were built, each under `taskset -c 6,7`:
 
     make views-pictures SPEC=specs/two_stage.yaml
     make views-pictures SPEC=specs/buf_5p.yaml
@@ -203,7 +203,7 @@ schematic in place of the committed one. A test fails when the committed testben
 what `cutline views-loop-draw` writes, so a change to the measurement in loop.sp is followed by a
 redraw.
 
-These commands were run on this branch, each under `taskset -c 6,7`:
+These commands were run when the views were built, each under `taskset -c 6,7`:
 
     make views-loop-draw
     make views-loop SPEC=specs/two_stage.yaml
@@ -294,7 +294,7 @@ check compares the LEF with the GDS (size, each pin on its own net's metal, all 
 or OBS), and the rebuilt check compares the committed file with the one just built, word for
 word.
 
-These commands were run on this branch, each under `taskset -c 4,5` with PDK=ihp-sg13g2 and
+These commands were run when the views were built, each under `taskset -c 4,5` with PDK=ihp-sg13g2 and
 PDK_ROOT=/opt/pdk:
 
     make lef SPEC=specs/two_stage.yaml
