@@ -10,7 +10,7 @@ begun from nothing (doc/search.md).
 | command | does |
 |---|---|
 | `make` | the main job on specs/two_stage.yaml: checks the spec against the limits that will judge it, sizes (`make size`), adopts the sizing into designs/two_stage/ (`make adopt`), lays it out and runs `signoff run signoff/two_stage.toml`, in that order, and stops with the reason when a step fails or no design is feasible |
-| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs the layout rule script and the kit's KLayout LVS on every adopted block (`make layout-checks`), writes two_stage's LEF (`make lef`), runs `signoff run signoff/two_stage.toml` and signs off every other adopted block, prints signoff/pending |
+| `make test` | builds build/venv and the device tables, runs the tests, the stability studies, phase one of a search from nothing on the model until its first design that meets every rule (2000 trials at most), a smoke search of the spec's ci_trials into build/size/ (never adopted), lays out the committed design, runs the layout rule script and the kit's KLayout LVS on every adopted block (`make layout-checks`), compares every adopted block's xschem schematic with its sized netlist and runs its loop-gain testbench beside loop.sp (`make views-checks`), writes two_stage's LEF (`make lef`), runs `signoff run signoff/two_stage.toml` and signs off every other adopted block, prints signoff/pending |
 
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
