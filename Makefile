@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout lef check-layout klayout-lvs layout-checks views-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout lef check-layout klayout-lvs layout-checks views-checks layout-report signoff signoff-own datasheet mc400 test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -197,6 +197,25 @@ layout-report: layout
 
 signoff: layout lef check-spec
 	signoff run $(SIGNOFF)/$(CELL).toml
+
+# datasheets/CELL.md and its plots in datasheets/CELL/, from the report of the last sign-off run in
+# build/signoff/CELL/. The report records no commit or date, so RUN_COMMIT and RUN_DATE give
+# them, and the commit is checked against the report's input hashes. Waveforms signoff did not
+# keep come from its own decks run again into build/datasheet/CELL/.
+RUN_COMMIT ?=
+RUN_DATE ?=
+RUN_COMMAND ?=
+datasheet: venv
+	$(PY) -m cutline datasheet $(SPEC) $(if $(RUN_COMMIT),--run-commit $(RUN_COMMIT)) \
+	    $(if $(RUN_DATE),--run-date $(RUN_DATE)) $(if $(RUN_COMMAND),--run-command "$(RUN_COMMAND)") \
+	    --command "make datasheet SPEC=$(SPEC)"
+
+# the offset bench on the last sign-off's extracted netlist at tt_27 over seeds 1 to MC_SAMPLES,
+# one ngspice run at a time, into build/mc400/CELL/
+MC_SAMPLES ?= 400
+mc400: venv
+	$(PY) -m cutline mc400 $(SPEC) --samples $(MC_SAMPLES) --corner tt_27 \
+	    --command "make mc400 SPEC=$(SPEC)$(if $(filter-out 400,$(MC_SAMPLES)), MC_SAMPLES=$(MC_SAMPLES))"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

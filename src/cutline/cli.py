@@ -876,6 +876,35 @@ def views_loop_draw(args) -> int:
     return 0
 
 
+def mc400(args) -> int:
+    from pathlib import Path
+
+    from cutline.datasheet.offset import long_run
+    from cutline.datasheet.report import DatasheetError
+    from cutline.spec import SpecError, load_spec
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    signoff = Path(args.signoff) if args.signoff else root / "build" / "signoff" / cell
+    command = args.command or "cutline mc400 " + " ".join(sys.argv[2:])
+    try:
+        spec = load_spec(args.spec)
+        summary = long_run(spec, cell, args.corner, args.samples, root, signoff, Path(args.out) / cell,
+                           command, log=lambda line: print(line, file=sys.stderr))
+    except (SpecError, DatasheetError, OSError) as error:
+        print(f"cutline mc400: {error}", file=sys.stderr)
+        return 1
+    ours, theirs = summary["statistics"], summary["signoff"]
+    print(f"mc400 {cell} at {args.corner}: {ours['samples']} samples (seeds 1 to {args.samples}, the first "
+          f"{summary['repeated']} equal to signoff's) in {summary['seconds']:.0f} s")
+    for label, s in ((f"{ours['samples']} samples", ours), (f"signoff's {theirs['samples']}", theirs)):
+        print(f"  {label}: mean {s['mean_mv']:+.3f} mV, sigma {s['sigma_mv']:.3f} mV "
+              f"(95 % {s['sigma_low_mv']:.3f} to {s['sigma_high_mv']:.3f}), mean -+ 3 sigma "
+              f"{s['low_mv']:+.3f} to {s['high_mv']:+.3f} mV")
+    print(f"wrote {shown_path(Path(args.out) / cell / 'summary.json', root)}")
+    return 0
+
+
 def shown_path(path, root) -> str:
     """A path inside the project from its root, any other in full."""
     from pathlib import Path
@@ -1063,6 +1092,16 @@ def main(argv=None) -> int:
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")
     command.set_defaults(run=adopt)
+
+    command = commands.add_parser("mc400", help="the offset bench over fixed-seed mismatch samples at "
+                                  "one corner, on the extracted netlist of the last sign-off")
+    command.add_argument("spec")
+    command.add_argument("--samples", type=int, default=400, help="the count of samples (seeds 1 to N)")
+    command.add_argument("--corner", default="tt_27")
+    command.add_argument("--signoff", help="the sign-off run folder (default: build/signoff/CELL)")
+    command.add_argument("--out", default="build/mc400", help="the runs go to OUT/CELL/")
+    command.add_argument("--command", help="the command recorded as the run's (default: this one)")
+    command.set_defaults(run=mc400)
 
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:

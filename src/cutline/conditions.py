@@ -79,10 +79,14 @@ _TEMP = re.compile(r"(?im)^\.temp\b.*$")
 _VDD = re.compile(r"(?im)^\.param\s+vdd\s*=.*$")
 
 
-def corner_deck(text: str, files: DesignFiles, cell: str, corner, mismatch=False) -> str:
+def corner_deck(text: str, files: DesignFiles, cell: str, corner, mismatch=False,
+                passive_mismatch=False) -> str:
     """A bench with the corner's sections, temperature and supply, and the design's files."""
+    # Every rppd instance of a mismatch section draws from the same random stream as the MOS
+    # devices, so only a deck with the passives' mismatch sections too repeats signoff's samples.
+    passive = "_mismatch" if passive_mismatch else ""
     sections = {"cornerMOSlv": f"mos_{corner.process}" + ("_mismatch" if mismatch else ""),
-                "cornerRES": f"res_{corner.res}", "cornerCAP": f"cap_{corner.cap}"}
+                "cornerRES": f"res_{corner.res}{passive}", "cornerCAP": f"cap_{corner.cap}{passive}"}
     found = set()
 
     def lib(match):

@@ -1,0 +1,1 @@
+"""Datasheets of signed-off blocks and the long offset run beside them."""
