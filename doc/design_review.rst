@@ -14,8 +14,9 @@ the resume, the workers and the comparison of the search, X1 to X4 from building
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
 DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23, DR24 and
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
-DR25 and L1 to L8 from building the whole layout and its layout checks, and E1 to E5 from
-building the xschem views and the LEF.
+DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
+building the xschem views and the LEF, and D1 to D6 from building the datasheets and the long
+offset run.
 
 Severity is one of three grades:
 
@@ -1079,4 +1080,67 @@ named shows it).
      - low
      - None; the netlist does not use that text.
      - none
+     - open
+   * - D1
+     - signoff's offset row takes the greatest signed end of mean +- 3 sigma as its worst. On
+       two_stage it reads 2.872 mV at ff_125, while the end farthest from zero is -4.582 mV at
+       ss_125, so a block whose mean - 3 sigma lay below -10 mV would read as met. This is
+       reasoned from the report's text ("14 values from -4.5823 to 2.8724"); signoff was not run
+       on such a block.
+     - high
+     - The datasheet shows the end farthest from zero, with its margin, and says what the report
+       gives. The search judges abs(mean) + 3 sigma, so a sized design is held to both ends;
+       signoff itself is not changed.
+     - tests/test_datasheet.py::test_offset_worst_is_the_end_farthest_from_zero and the two
+       offset row tests; datasheets/two_stage.md
+     - part
+   * - D2
+     - The search's offset decks load rppd and the MIM capacitor without their mismatch
+       sections, while signoff's load them. The rppd instances draw from the same random stream
+       as the MOS devices, so seed N is not signoff's sample N (tt_27, seed 1: 0.432 mV against
+       signoff's -0.174 mV). The two are samples of the same statistic, because Rz carries no DC
+       current.
+     - low
+     - corner_deck takes passive_mismatch, which the long run sets. Seeds 1 to 40 of make mc400
+       then equal signoff's samples, and the run stops when one does not. The search is left as
+       it was.
+     - tests/test_offset_samples.py::test_long_run_deck_draws_the_passives_mismatch_too;
+       ``make mc400`` on the three blocks (40 of 40 equal)
+     - built
+   * - D3
+     - report.json records hashes of the run's inputs but no commit or date, so a datasheet
+       cannot name its run from the report alone.
+     - medium
+     - make datasheet takes RUN_COMMIT and RUN_DATE, and refuses a commit in which any of the
+       run's inputs in the repository differs from its hash, or a date before the commit. A later
+       commit in which none of those inputs changed passes the same check.
+     - tests/test_datasheet.py::test_run_commit_held_to_the_input_hashes
+     - built
+   * - D4
+     - doc/layout/two_stage.png, buf_5p.png and amp_lp.png were drawn at dda9f2d, before 7a4d733
+       changed the Rz pieces and the rings, so they are not pictures of the GDS that signoff
+       read at 345b52c (two_stage's Rz strip and pair rows differ visibly).
+     - low
+     - The datasheet draws its own picture from build/gds/CELL.gds after checking the GDS's hash
+       against the report. doc/layout/ is not redrawn here (``make layout-report`` does it).
+     - datasheets/CELL/layout.png
+     - part
+   * - D5
+     - signoff's offset row rests on 40 samples, whose sigma lies within 0.82 to 1.28 times the
+       true sigma at 95 %. Every corner draws the same 40 seeds, so the 280 samples are not 280
+       independent draws.
+     - medium
+     - make mc400 runs 400 samples at tt_27. The 400-sample sigma lies inside the 40-sample
+       interval on all three blocks (two_stage 1.313 mV in 0.964 to 1.510, buf_5p 1.376 in 1.133
+       to 1.776, amp_lp 1.651 in 1.246 to 1.954), and mean +- 3 sigma stays within 5.5 mV. The
+       other six corners have no long run.
+     - ``make mc400`` on the three blocks; datasheets/CELL.md, section Offset
+     - part
+   * - D6
+     - specs/amp_lp.yaml has no psrr_1k row, so its report and datasheet carry no rejection of
+       vdd, although the psrr bench prints it at every corner (70.8 dB at tt_27).
+     - low
+     - None yet; the datasheet says that the spec has no such row. A stretch row in the spec
+       would put the figure in the report.
+     - datasheets/amp_lp.md
      - open

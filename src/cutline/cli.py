@@ -876,6 +876,34 @@ def views_loop_draw(args) -> int:
     return 0
 
 
+def datasheet(args) -> int:
+    from pathlib import Path
+
+    from cutline.datasheet import write
+    from cutline.datasheet.report import DatasheetError
+    from cutline.spec import SpecError, load_spec
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    signoff = Path(args.signoff) if args.signoff else root / "build" / "signoff" / cell
+    run_command = args.run_command or (f"signoff run signoff/{cell}.toml"
+                                       if (root / "signoff" / f"{cell}.toml").is_file()
+                                       else f"make signoff SPEC={args.spec}")
+    try:
+        spec = load_spec(args.spec)
+        path = write.write(spec, cell, root, signoff, Path(args.out), Path(args.reruns) / cell,
+                           Path(args.mc) / cell, args.run_commit, args.run_date, run_command,
+                           args.command or "cutline datasheet " + " ".join(sys.argv[2:]),
+                           log=lambda line: print(line, file=sys.stderr))
+    except (SpecError, DatasheetError, OSError) as error:
+        print(f"cutline datasheet: {error}", file=sys.stderr)
+        return 1
+    pictures = sorted((Path(args.out) / cell).glob("*.png"))
+    print(f"wrote {shown_path(path, root)} and " + ", ".join(f"{p.name} ({p.stat().st_size // 1024} KB)"
+                                                            for p in pictures))
+    return 0
+
+
 def mc400(args) -> int:
     from pathlib import Path
 
@@ -899,7 +927,7 @@ def mc400(args) -> int:
           f"{summary['repeated']} equal to signoff's) in {summary['seconds']:.0f} s")
     for label, s in ((f"{ours['samples']} samples", ours), (f"signoff's {theirs['samples']}", theirs)):
         print(f"  {label}: mean {s['mean_mv']:+.3f} mV, sigma {s['sigma_mv']:.3f} mV "
-              f"(95 % {s['sigma_low_mv']:.3f} to {s['sigma_high_mv']:.3f}), mean -+ 3 sigma "
+              f"(95 % {s['sigma_low_mv']:.3f} to {s['sigma_high_mv']:.3f}), mean +- 3 sigma "
               f"{s['low_mv']:+.3f} to {s['high_mv']:+.3f} mV")
     print(f"wrote {shown_path(Path(args.out) / cell / 'summary.json', root)}")
     return 0
@@ -1092,6 +1120,20 @@ def main(argv=None) -> int:
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--out", default="build/size")
     command.set_defaults(run=adopt)
+
+    command = commands.add_parser("datasheet", help="datasheets/CELL.md and its plots from the report "
+                                  "of the last sign-off run")
+    command.add_argument("spec")
+    command.add_argument("--signoff", help="the sign-off run folder (default: build/signoff/CELL)")
+    command.add_argument("--run-commit", help="the run's commit, when report.json records none")
+    command.add_argument("--run-date", help="the run's date (YYYY-MM-DD), when report.json records none")
+    command.add_argument("--run-command", help="the command of the run (default: signoff run "
+                         "signoff/CELL.toml for a locked cell, else make signoff SPEC=...)")
+    command.add_argument("--out", default="datasheets")
+    command.add_argument("--reruns", default="build/datasheet", help="decks run again go to RERUNS/CELL/")
+    command.add_argument("--mc", default="build/mc400", help="the long offset run is read from MC/CELL/")
+    command.add_argument("--command", help="the command recorded as the datasheet's (default: this one)")
+    command.set_defaults(run=datasheet)
 
     command = commands.add_parser("mc400", help="the offset bench over fixed-seed mismatch samples at "
                                   "one corner, on the extracted netlist of the last sign-off")

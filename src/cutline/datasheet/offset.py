@@ -122,7 +122,7 @@ def signoff_samples(folder) -> dict[str, dict[int, float]]:
 
 
 def check_ends(samples: dict[str, dict[int, float]], ends: dict[str, tuple[float, float]]):
-    """The printouts' mean -+ 3 sigma against values.csv, corner by corner."""
+    """The printouts' mean +- 3 sigma against values.csv, corner by corner."""
     if set(samples) != set(ends):
         raise DatasheetError(f"offset samples at {', '.join(sorted(samples))}, values.csv's ends at "
                              f"{', '.join(sorted(ends))}")
@@ -220,3 +220,13 @@ def read_summary(path) -> dict | None:
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: not a summary of make mc400 ({error})") from None
     return data
+
+
+def read_samples(path) -> list[float]:
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        return [float(row["vos_mv"]) for row in rows]
+    except (OSError, KeyError, TypeError, ValueError, csv.Error) as error:
+        raise DatasheetError(f"{path}: not the samples of make mc400 ({error})") from None

@@ -190,7 +190,7 @@ def exact(name, printed, figures, path) -> float:
 # values.csv
 
 def read_values(path) -> tuple[dict, dict]:
-    """Each row's value by corner, and the offset row's two ends (mean -+ 3 sigma) by corner."""
+    """Each row's value by corner, and the offset row's two ends (mean +- 3 sigma) by corner."""
     path = Path(path)
     try:
         with path.open(newline="") as handle:
@@ -238,7 +238,7 @@ def check_worsts(report: Report):
 
 
 def offset_worst(report: Report) -> tuple[str, float]:
-    """The corner and signed end of mean -+ 3 sigma farthest from zero."""
+    """The corner and signed end of mean +- 3 sigma farthest from zero."""
     if not report.offsets:
         raise DatasheetError("values.csv has no offset_3sigma values")
     farthest = {c: lo if abs(lo) > abs(hi) else hi for c, (lo, hi) in report.offsets.items()}

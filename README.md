@@ -185,16 +185,47 @@ order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
 `cutline size specs/NAME.yaml --smoke` before NAME has a committed design says "designs/NAME/
 sizing.json does not exist: no committed design to begin from" and searches without one.
 
+## Datasheets
+
+`make datasheet SPEC=specs/NAME.yaml` writes datasheets/NAME.md and its plots in
+datasheets/NAME/ from the report of the last sign-off run in build/signoff/NAME/. Every figure
+and limit in its tables is signoff's, never the model's. It refuses a report whose verdict is not
+PASS, a netlist, bias.spice, conditions.spice or GDS that is not the file the run read (by the
+hashes in report.json), and a worst figure that the run's values.csv puts at another corner.
+report.json records no commit or date of its run, so both are given, and the commit is checked
+against the hashes of the run's inputs that are in the repository:
+
+```
+make mc400 SPEC=specs/two_stage.yaml
+make datasheet SPEC=specs/two_stage.yaml RUN_COMMIT=345b52c RUN_DATE=2026-12-25
+```
+
+The loop gain and noise plots need waveforms that signoff did not keep, so make datasheet runs
+signoff's own deck of each corner again (spec/BENCH/CORNER/run.sp beside its extracted
+cells.spice) into build/datasheet/NAME/, and it stops unless each run prints the report's
+figures again to within 1e-4. The slew plot uses the waveforms that signoff kept, and the layout
+picture is drawn from build/gds/NAME.gds. The datasheets and their PNGs are committed, and each
+says in its first line that make datasheet wrote it.
+
+`make mc400 SPEC=...` runs the offset bench at tt_27 over seeds 1 to 400 (MC_SAMPLES), one
+ngspice run at a time, on the extracted netlist of the last sign-off run, into
+build/mc400/NAME/. Its deck loads the kit's mismatch sections of the MOS devices, rppd and the
+MIM capacitor, as signoff's does, so seeds 1 to 40 repeat signoff's 40 samples at tt_27, and
+the run stops when one of them does not. The datasheet puts its mean and sigma beside signoff's
+40, each sigma with its 95 % chi-square interval. Run it before make datasheet, or the datasheet
+says that no long run was made. On one core the 400 samples take about 2 to 3 minutes a block.
+
 ## Where things are
 
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, lef.py the block LEF written from a GDS, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, lef.py the block LEF written from a GDS, datasheet/ reads signoff's report and writes the datasheets and the long offset run, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
 | benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks; xschem/loop_tb.sch is the loop bench drawn around the block's xschem symbol, which `make views-loop SPEC=...` runs beside loop.sp at tt_27 ("xschem views of the blocks", section "Loop-gain testbench") |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views`; two_stage.lef, its block LEF, written by `make lef` and copied by `make adopt` |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes the fault patches of the sized netlists and of two_stage's schematic; scripts/box-check lays out sizings drawn over the search's space and compares the model's box estimate with the drawn box (`make box-check`) |
 | doc/ | design_review.rst (the design-review findings, their severity and the test or run that covers each), two_stage-hand.md (the hand sizing), crossings.md (the corner crossings, which the sign-off runs as corners), tables.md (the device tables and Pelgrom coefficients), model-fidelity.md (the models beside ngspice), stability.md (the Routh conditions and the study against .pz), search.md (the search, its runs and the comparison with plain Optuna), benches.md (the benches, their figures at every corner and their second checks), layout.md (the floorplan, the matched groups, the area split and the pictures in doc/layout/, which `make layout-report` writes), views.md (the xschem views, their check and the pictures in doc/views/, which `make views-pictures` writes, and the block LEF) |
+| datasheets/ | NAME.md, the datasheet of each signed-off block, and its plots in NAME/, written by `make datasheet` |
 | build/ | all that is built (venv, GDS, sign-off reports); never committed |
