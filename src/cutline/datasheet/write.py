@@ -88,7 +88,7 @@ def corner_names(report: Report) -> list[str]:
 
 # the sections
 
-def conditions_section(spec, report: Report, ibias_ua: float, conditions: dict, corners: list[str]) -> list[str]:
+def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[str]) -> list[str]:
     known = {c.name: c for c in spec.judged}
     run = [known[c] for c in corners if c in known]
     if len(run) != len(corners):
@@ -265,7 +265,7 @@ def run_section(report: Report, run: Run, made: Made, cell: str) -> list[str]:
     ]
     return ["## Sign-off run", "",
             "Every figure and limit in the tables comes from signoff's report of one run, and the plots come "
-            "from the same run's folders.", "", *table(["", "sign-off run"], rows), "",
+            "from the same run's folders.", "", *table(["item", "value"], rows), "",
             f"The commit and date were {run.source}. That check cannot tell {run.commit} from a later "
             "commit in which none of those files changed.", "",
             f"The plots were drawn by `{made.command}` at commit {made.commit} on {made.date}. Where a plot "
@@ -359,7 +359,7 @@ def write(spec, cell: str, root: Path, signoff: Path, out: Path, rerun_folder: P
              f"checked it as a unity-gain buffer at {len(corners)} corners on the netlist extracted from its "
              "layout.", ""]
     lines += run_section(report, run, made, cell)
-    lines += conditions_section(spec, report, ibias_ua, conditions, corners)
+    lines += conditions_section(spec, ibias_ua, conditions, corners)
     lines += ports_section(names, ibias_ua)
     lines += performance_section(report, corners, worst_offset)
     lines += offset_section(report, samples, summary, f"{relative}/offset.png", run, cell)
