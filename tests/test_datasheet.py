@@ -319,3 +319,16 @@ def test_long_run_beside_another_sign_off_run_is_refused(tmp_path):
     summary["signoff"] = statistics_of([-1.0, 0.5, 1.6])
     with pytest.raises(DatasheetError, match="another sign-off run"):
         offset_section(report, samples, summary, "o.png", run, "two_stage")
+
+
+def test_run_section_names_the_check_and_its_limit():
+    from cutline.datasheet.report import Report, Run
+    from cutline.datasheet.write import Made, run_section
+
+    report = Report("two_stage", "PASS", "1.6c", {}, {}, {})
+    given = Run("345b52c", "2026-12-25", "signoff run x.toml", "given to make datasheet", 17)
+    text = " ".join(run_section(report, given, Made("abc1234", "2026-12-25", "make datasheet"), "two_stage"))
+    assert "The 17 inputs of the run" in text and "cannot tell 345b52c from a later commit" in text
+    recorded = Run("345b52c", "2026-12-25", "signoff run x.toml", "recorded in report.json's inputs")
+    text = " ".join(run_section(report, recorded, Made("abc1234", "2026-12-25", "make datasheet"), "two_stage"))
+    assert "cannot tell" not in text

@@ -308,6 +308,7 @@ class Run:
     date: str
     command: str
     source: str          # where the commit and date came from
+    checked: int = 0     # inputs held to their copies in the commit
 
 
 def run_of(report: Report, root: Path, commit: str | None, date: str | None, command: str) -> Run:
@@ -335,8 +336,8 @@ def run_of(report: Report, root: Path, commit: str | None, date: str | None, com
             raise DatasheetError(f"{relative}, an input of the run, is not in {commit}")
         if hashlib.sha256(text).hexdigest() != recorded(report, relative):
             raise DatasheetError(f"{relative} in {commit} is not the file the run read")
-    return Run(commit, date, command, f"given to make datasheet; report.json's inputs record none, and "
-               f"the {len(tracked)} inputs of the run in the repository equal their copies in {commit}")
+    return Run(commit, date, command, "given to make datasheet, because report.json's inputs record none",
+               len(tracked))
 
 
 def git(root, *args, binary=False):

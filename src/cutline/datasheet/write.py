@@ -266,8 +266,10 @@ def run_section(report: Report, run: Run, made: Made, cell: str) -> list[str]:
     return ["## Sign-off run", "",
             "Every figure and limit in the tables comes from signoff's report of one run, and the plots come "
             "from the same run's folders.", "", *table(["item", "value"], rows), "",
-            f"The commit and date were {run.source}. That check cannot tell {run.commit} from a later "
-            "commit in which none of those files changed.", "",
+            f"The commit and date were {run.source}."
+            + (f" The {run.checked} inputs of the run that are in the repository equal their copies in "
+               f"{run.commit}, but that check cannot tell {run.commit} from a later commit in which none of "
+               "those files changed." if run.checked else ""), "",
             f"The plots were drawn by `{made.command}` at commit {made.commit} on {made.date}. Where a plot "
             "needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner "
             f"again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing "
