@@ -293,9 +293,10 @@ named shows it).
        search writes it for every trial and adopts it with the netlist; the datasheet must
        print it.
      - tests/test_supply_offset.py: 105 uA read with 5 uA into the pin and out of it;
-       tests/test_search.py: a trial's runs read its own bias.spice; datasheet not built
-       (views:datasheet)
-     - part
+       tests/test_search.py: a trial's runs read its own bias.spice;
+       tests/test_datasheet.py::test_bias_value_and_direction (11.6 uA into the pin, 5 uA out of
+       it); datasheets/CELL.md print the value and direction from the bias.spice the run read
+     - built
    * - SR3
      - The search minimises sum of W x L while the area row is the box.
      - medium
