@@ -18,7 +18,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tables table-plots fidelity elements stability stability-prescan conditions check-spec signoff-files compare bench-checks \
-        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw box-check layout lef check-layout klayout-lvs layout-checks views-checks layout-report signoff signoff-own test pending
+        size phase-one size-smoke adopt views views-check views-pictures views-loop views-loop-draw veriloga va-check box-check layout lef check-layout klayout-lvs layout-checks views-checks layout-report signoff signoff-own test pending
 
 # the design signed off is the one just sized; each step stops the chain when it fails, and
 # size checks the spec against its limits first
@@ -127,8 +127,8 @@ compare: tables
 size-smoke: tables check-spec
 	$(PY) -m cutline size $(SPEC) --smoke --jobs $(JOBS) --out $(SIZE_OUT)
 
-# with views, which it calls, the only rules that write designs/. The adopted netlist is laid out
-# again and its LEF written before the copy.
+# with views, which it calls, and veriloga the only rules that write designs/. The adopted netlist
+# is laid out again and its LEF written before the copy.
 adopt: venv
 	$(PY) -m cutline adopt $(SPEC) --out $(SIZE_OUT) $(SIZE_FLAGS)
 	$(MAKE) views SPEC=$(SPEC)
@@ -155,6 +155,17 @@ views-loop: venv
 # benches/two_stage/xschem/loop_tb.sch drawn again from loop.sp, and its SVG in doc/views/
 views-loop-draw: venv
 	$(PY) -m cutline views-loop-draw --picture doc/views/loop_tb.sch.svg
+
+# the Verilog-A macromodel of a signed-off block, written from the tt_27 figures of its last signoff
+# run in build/signoff/CELL/
+veriloga: venv
+	$(PY) -m cutline veriloga $(SPEC)
+
+# the macromodel compiled into build/va/CELL.osdi and run beside the sized netlist at tt_27; SCALE
+# multiplies parameters of the model for one run (SCALE=pole1_hz=2)
+SCALE ?=
+va-check: venv
+	$(PY) -m cutline va-check $(SPEC) $(foreach item,$(SCALE),--scale $(item))
 
 # the model's box estimate against the drawn box on ten sizings drawn over the search's space
 box-check: tables

@@ -14,8 +14,8 @@ the resume, the workers and the comparison of the search, X1 to X4 from building
 remaining benches, Y1 to Y5 from finding the model's loop error at -40 C element by element,
 DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23, DR24 and
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
-DR25 and L1 to L8 from building the whole layout and its layout checks, and E1 to E5 from
-building the xschem views and the LEF.
+DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
+building the xschem views and the LEF, and A1 to A6 from building the Verilog-A macromodels.
 
 Severity is one of three grades:
 
@@ -1078,5 +1078,63 @@ named shows it).
        ``expr_eng()``, which xschem 3.4.7 lacks, so the schematic shows the formula beside Rz.
      - low
      - None; the netlist does not use that text.
+     - none
+     - open
+   * - A1
+     - report.json holds the worst corner for every row with a limit, so a macromodel built from
+       its dc_gain, ugf and phase_margin is two_stage at ss_125_1v08 and ff_m40_1v32 (21.68 MHz
+       of UGF against 32.30 MHz at tt_27, 33 % off).
+     - medium
+     - cutline veriloga reads the tt_27 rows of spec/values.csv beside the report, and each
+       report figure it uses must be one of that row's values, so both files are one run's.
+     - tests/test_veriloga.py (tt_27 taken over the worst corner, a report figure that values.csv
+       lacks refused); ``make va-check`` on the three blocks
+     - built
+   * - A2
+     - slew.py finds the pair's fingers in the netlist and reads their currents, so on the
+       macromodel it prints failed and gives no slew rate to compare.
+     - medium
+     - va-check reads the transistor level with slew.py and the model on the same inverting gain
+       of -1 and network, by slew.py's own window on the share of the model's input stage (an
+       operating-point variable of the module). The input stage is limited as a square-law pair,
+       because a tanh limit read this way sits 2.4 to 3.0 % under the model's slew rates.
+     - tests/test_veriloga.py (each block within 10 %, a doubled slew_rise_vus fails);
+       ``make va-check SPEC=specs/amp_lp.yaml SCALE=slew_rise_vus=2`` exits 1
+     - built
+   * - A3
+     - Two poles and a left-half-plane zero never reach -180 deg, and the phase margin alone does
+       not fix both the second pole and the zero, so the model's gain margin is left to chance.
+     - medium
+     - The zero is put in the right half-plane and fitted with the second pole to the phase
+       margin and the gain margin at tt_27, and va-check holds gm_db within 2 dB. A doubled
+       zero_hz moves the phase margin by only 3.7 deg and is caught by the gain margin alone.
+     - tests/test_veriloga.py (the fit gives back its four figures, a doubled zero fails on
+       gm_db); ``make va-check SPEC=specs/two_stage.yaml SCALE=zero_hz=2`` exits 1
+     - built
+   * - A4
+     - The model's loop and slew rates belong to tt_27 and the spec's load. At another load an
+       edge that the output stage limits (buf_5p's fall, I7/(CL + Cc)) keeps its rate, and at the
+       start of a slew the model dips by the slew rate over 2 pi zero_hz (17 mV on two_stage)
+       where the transistor level jumps by the tail current times Rz (about 0.1 V on amp_lp).
+     - medium
+     - None; the limits are listed with the model ("xschem views of the blocks", section
+       "Verilog-A macromodel").
+     - none
+     - open
+   * - A5
+     - offset_3sigma is a spread, not an offset. The model takes the mean of the 40 mismatch
+       samples at tt_27 (-0.82 mV on two_stage), where the schematic without mismatch gives
+       -0.51 mV, and nothing judges the difference.
+     - medium
+     - va-check prints both offsets beside the judged figures.
+     - ``make va-check`` on the three blocks
+     - part
+   * - A6
+     - The README lists OpenVAF among the tools the project needs, but .ci/run checks only
+       ngspice, KLayout, Magic, netgen, xschem and signoff before ``make test``, so a machine
+       without openvaf fails in tests/test_veriloga.py ("openvaf is not on PATH") rather than at
+       the tool check.
+     - low
+     - None in this change, which leaves .ci/ alone; openvaf belongs in its tool list.
      - none
      - open

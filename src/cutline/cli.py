@@ -876,6 +876,81 @@ def views_loop_draw(args) -> int:
     return 0
 
 
+def veriloga(args) -> int:
+    from pathlib import Path
+
+    from cutline.spec import SpecError, load_spec
+    from cutline.veriloga import figures, fit, model
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    designs = Path(args.designs) if args.designs else root / "designs"
+    folder = Path(args.signoff) if args.signoff else root / "build" / "signoff" / cell
+    out = Path(args.out) if args.out else designs / cell / f"{cell}.va"
+    try:
+        spec = load_spec(args.spec)
+        corner = {c.name: c for c in spec.judged}.get(figures.CORNER)
+        if corner is None:
+            raise figures.ReportError(f"{args.spec}: no corner {figures.CORNER}")
+        if not (folder / "report.json").is_file():
+            raise figures.ReportError(f"{shown_path(folder / 'report.json', root)}: no such file; `make signoff "
+                                      f"SPEC={args.spec}` signs the block off")
+        signed = figures.signed(folder, designs / cell, cell)
+        loop = fit.fit(signed.figures["dc_gain_db"], signed.figures["ugf_mhz"], signed.figures["pm_deg"],
+                       signed.figures["gm_db"])
+        text = model.va_text(signed, loop, corner.vdd_v, shown_path(folder, root))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except (SpecError, figures.ReportError, fit.FitError, OSError) as error:
+        print(f"cutline veriloga: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {shown_path(out, root)}: poles at {loop.pole1_hz:.5g} Hz and {loop.pole2_hz / 1e6:.5g} MHz, "
+          f"right-half-plane zero at {loop.zero_hz / 1e6:.5g} MHz")
+    return 0
+
+
+def va_check(args) -> int:
+    from pathlib import Path
+
+    from cutline.spec import SpecError, load_spec
+    from cutline.veriloga import check
+
+    root = Path(__file__).resolve().parents[2]
+    cell = Path(args.spec).stem
+    designs = Path(args.designs) if args.designs else root / "designs"
+    va = Path(args.va) if args.va else designs / cell / f"{cell}.va"
+    try:
+        scale = {}
+        for item in args.scale:
+            name, _, factor = item.partition("=")
+            try:
+                scale[name] = float(factor)
+            except ValueError:
+                raise ValueError(f"--scale {item}: expected NAME=FACTOR") from None
+            if not scale[name] > 0:
+                raise ValueError(f"--scale {item}: the factor must be positive")
+        spec = load_spec(args.spec)
+        if spec.topology != "two_stage":
+            raise ValueError(f"{args.spec}: topology {spec.topology} has no macromodel")
+        transistor, modelled, osdi = check.run(root, spec, cell, va, designs, Path(args.out), scale)
+    except (SpecError, check.CheckError, ValueError, OSError) as error:
+        print(f"cutline va-check: {error}", file=sys.stderr)
+        return 2
+    scaled = "".join(f", {name} times {factor:g}" for name, factor in scale.items())
+    print(f"va-check {cell}: {shown_path(va, root)} compiled into {shown_path(osdi, root)}{scaled}, beside "
+          f"{shown_path(designs / cell / f'{cell}.spice', root)} at {check.CORNER}")
+    print("\n".join(check.table(modelled, transistor)))
+    found = check.differences(modelled, transistor)
+    for line in found:
+        print(f"difference: {line}")
+    if found:
+        names = ", ".join(line.split(":")[0] for line in found)
+        print(f"va-check {cell}: the macromodel differs from the transistor level in {names}")
+        return 1
+    print(f"va-check {cell}: the macromodel holds the transistor level's figures")
+    return 0
+
+
 def shown_path(path, root) -> str:
     """A path inside the project from its root, any other in full."""
     from pathlib import Path
@@ -1051,6 +1126,25 @@ def main(argv=None) -> int:
     command.add_argument("--out", help="the schematic written (default: the project's testbench)")
     command.add_argument("--picture", metavar="SVG", help="also write its SVG there")
     command.set_defaults(run=views_loop_draw)
+
+    command = commands.add_parser("veriloga", help="write a signed-off block's Verilog-A macromodel from "
+                                  "its signoff run")
+    command.add_argument("spec")
+    command.add_argument("--signoff", help="the signoff run's folder (default: build/signoff/CELL)")
+    command.add_argument("--designs", help="the designs folder read (default: the project's)")
+    command.add_argument("--out", help="the model written (default: designs/CELL/CELL.va)")
+    command.set_defaults(run=veriloga)
+
+    command = commands.add_parser("va-check", help="compile a block's macromodel and run it beside the "
+                                  "transistor level at tt_27")
+    command.add_argument("spec")
+    command.add_argument("--va", help="the model compiled (default: designs/CELL/CELL.va)")
+    command.add_argument("--designs", help="the designs folder read (default: the project's)")
+    command.add_argument("--scale", action="append", default=[], metavar="NAME=FACTOR",
+                         help="multiply a parameter of the model for this run")
+    command.add_argument("--out", default="build/va", help="OUT/CELL.osdi, its wrapper OUT/CELL.spice and "
+                         "the runs in OUT/CELL/")
+    command.set_defaults(run=va_check)
 
     command = commands.add_parser("adopt", help="copy a sized design into designs/CELL/")
     command.add_argument("spec")

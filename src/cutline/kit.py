@@ -50,8 +50,8 @@ def ngspice_env(kit: str = KIT, root=None, base=None) -> dict[str, str]:
     return env
 
 
-def copy_spiceinit(run_dir, kit: str = KIT, root=None) -> Path:
-    """Copy the kit's .spiceinit into run_dir and return the copy."""
+def copy_spiceinit(run_dir, kit: str = KIT, root=None, osdi=()) -> Path:
+    """Copy the kit's .spiceinit into run_dir, with a load line for each further OSDI file."""
     # Every run folder needs this copy. Without it ngspice loads no PSP models (OSDI) and
     # cannot find the model files through PDK and PDK_ROOT.
     src = ngspice_dir(kit, root) / ".spiceinit"
@@ -65,6 +65,13 @@ def copy_spiceinit(run_dir, kit: str = KIT, root=None) -> Path:
     # runs on eight cores took 2.8 s where one took 0.3 s, so every run here gets one thread.
     with dest.open("a") as init:
         init.write("\n* one thread a run\nset num_threads=1\n")
+        for path in osdi:
+            path = Path(path).resolve()
+            if not path.is_file():
+                raise KitError(f"{path}: no such OSDI file")
+            if "'" in str(path):
+                raise KitError(f"{path}: a quote in the path would end the osdi line")
+            init.write(f"osdi '{path}'\n")
     return dest
 
 

@@ -49,13 +49,14 @@ def run_copy(deck, seed):
     return "\n".join([title, f".option seed={int(seed)}", *map(absolute, lines)])
 
 
-def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_root=None):
-    """Run deck in folder and return its printed figures, with timeout_s as a wall-clock watchdog."""
+def run_deck(deck, folder, want=(), may_fail=(), seed=1, timeout_s=600.0, pdk_root=None, osdi=()):
+    """Run deck in folder and return its printed figures, with timeout_s as a wall-clock watchdog.
+    osdi names compiled Verilog-A models loaded beside the kit's."""
     deck, folder = Path(deck).resolve(), Path(folder).resolve()
     if not deck.is_file():
         raise NgspiceError(f"no deck {deck}")
     try:
-        kit.copy_spiceinit(folder, root=pdk_root)
+        kit.copy_spiceinit(folder, root=pdk_root, osdi=osdi)
         env = kit.ngspice_env(root=pdk_root)
     except kit.KitError as error:
         raise NgspiceError(str(error)) from None

@@ -1,0 +1,1 @@
+"""Verilog-A macromodels of the signed-off blocks."""

@@ -15,7 +15,7 @@ begun from nothing (doc/search.md).
 `signoff` is a tool the project needs: the project's own checks never stand in for it, and only
 a last line SIGNOFF PASS means signed off.
 
-The project needs `signoff`, ngspice, KLayout, Magic, netgen, xschem and the kit in
+The project needs `signoff`, ngspice, KLayout, Magic, netgen, xschem, OpenVAF and the kit in
 $PDK_ROOT/ihp-sg13g2 (PDK_ROOT default /opt/pdk). They are installed with the machine, not by
 the project. CI runs .ci/run: it installs what it uses, checks those tools, runs `make test`,
 and fails if anything under designs/ changed.
@@ -101,7 +101,7 @@ design is feasible it exits 1 and names what stopped most trials and the closest
 each of its misses. The committed design's search from nothing took 74 min and 12,880 ngspice runs on 2 jobs
 (seed 3, study two_stage-t2000-cd240e4282b0-p1t692, doc/search.md). `make adopt`
 checks sizing.json against the three files and the spec, and copies the four into
-designs/two_stage/. It is the only rule that writes designs/.
+designs/two_stage/. Besides `make veriloga`, it is the only rule that writes designs/.
 A search stopped by a kill or Ctrl-C goes on from where it stopped when the same command is
 run again: the trials it left running are asked again, and it ends with the same trials as a
 run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PORT/DB --worker K`
@@ -122,6 +122,11 @@ build/benchcheck/checks.md; doc/benches.md holds the figures.
 `make check-spec` stops on any difference between the spec and signoff/CELL.limits.toml.
 `scripts/fault-patches` writes the netlist faults cc_quarter and m6_half from the adopted
 netlist, and a test fails when they are stale.
+`make veriloga SPEC=...` writes designs/NAME/NAME.va, a Verilog-A macromodel of a signed-off
+block (DC gain, two poles and a zero, slew rates, output range, offset and supply current at
+tt_27), from its last signoff run in build/signoff/NAME/. `make va-check SPEC=...` compiles it
+with OpenVAF into build/va/NAME.osdi and runs it beside the sized netlist at tt_27, failing on a
+figure out of its limit ("xschem views of the blocks", section "Verilog-A macromodel").
 
 Every bench reads the operating conditions from designs/two_stage/conditions.spice (load
 `cload_pf`, input common mode `vcm_v`, the input range `step_lo_v` to `step_hi_v` that the
@@ -181,6 +186,9 @@ order `make SPEC=specs/NAME.yaml JOBS=N` runs them:
    matched centroids, dummies), and `make klayout-lvs SPEC=...` the kit's run_lvs.py against the
    sized netlist, passing only on the kit's match line (doc/layout.md). Both are planted faults
    of every block's sign-off.
+7. After a sign-off that passed, `make veriloga SPEC=...` writes the block's macromodel from the
+   run and `make va-check SPEC=...` checks it. A test fails while the model names another netlist
+   than the committed one, so a block adopted again needs both.
 
 `cutline size specs/NAME.yaml --smoke` before NAME has a committed design says "designs/NAME/
 sizing.json does not exist: no committed design to begin from" and searches without one.
@@ -190,9 +198,9 @@ sizing.json does not exist: no committed design to begin from" and searches with
 | path | holds |
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
-| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, lef.py the block LEF written from a GDS, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
+| src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, veriloga/ the macromodels read from a signoff run, their loop fit and their check, lef.py the block LEF written from a GDS, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
 | benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks; xschem/loop_tb.sch is the loop bench drawn around the block's xschem symbol, which `make views-loop SPEC=...` runs beside loop.sp at tt_27 ("xschem views of the blocks", section "Loop-gain testbench") |
-| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views`; two_stage.lef, its block LEF, written by `make lef` and copied by `make adopt` |
+| designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views`; two_stage.lef, its block LEF, written by `make lef` and copied by `make adopt`; two_stage.va, its Verilog-A macromodel, written by `make veriloga` |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |
 | scripts/klayout-run | starts every KLayout run the project makes, each in a temporary folder of its own under build/tmp/; scripts/fault-patches writes the fault patches of the sized netlists and of two_stage's schematic; scripts/box-check lays out sizings drawn over the search's space and compares the model's box estimate with the drawn box (`make box-check`) |

@@ -321,3 +321,189 @@ without Metal2 failed cover with 20 bare pieces, and vss with USE POWER failed p
 58.885 by 22 um passed, though, because signoff only asks that gates and metal outside the pins
 lie inside the SIZE, and the cut-off top strip holds only the vdd ring. tests/test_lef.py compares
 SIZE and ORIGIN with the GDS box for that reason.
+
+## Verilog-A macromodel
+
+Every signed-off block also has a behavioural model, designs/NAME/NAME.va, for simulating a larger
+circuit without the transistors. It is a Verilog-A module named after the block, with the six
+ports of the sized netlist, and it gives the block's loop at tt_27 as a DC gain, two poles and a
+zero, its slew rates, its output range, its offset and its supply current. `make veriloga
+SPEC=specs/NAME.yaml` (`cutline veriloga`) writes it from the block's last signoff run in
+build/signoff/NAME/. The file is generated, so it is written again rather than edited, and its
+first line names the run by the SHA-256 of its report.json. The report holds no commit or date, so
+that digest is all the model can name.
+
+### Where the parameters come from
+
+The generator reads report.json for the verdict and for the design the run was made on, and
+spec/values.csv beside it for the figures at tt_27. report.json alone is not enough, because for a
+row with a limit it holds the worst corner (two_stage's dc_gain there is 60.58 dB at ss_125_1v08,
+where tt_27 gives 63.82 dB). Each report figure that is used must also be one of the values in
+values.csv, so both files come from one run. The run must be a PASS of the committed netlist and
+bias.spice, whose SHA-256 the report lists among its inputs. A missing, garbled or failed run stops
+the generator with the reason, and nothing is written.
+
+| parameter | taken from | two_stage |
+|---|---|---|
+| gain_db | dc_gain at tt_27 | 63.822445038 |
+| pole1_hz, pole2_hz, zero_hz | dc_gain, ugf, phase_margin and gain_margin at tt_27, fitted as below | 21152 Hz, 125.47 MHz, 182.61 MHz |
+| slew_rise_vus, slew_fall_vus | slew_rise and slew_fall at tt_27 (slew_rate for both when a run has only that row) | 19.23, 21.28 |
+| swing_low_v, swing_high_v | swing_low and swing_high at tt_27 | 0.13923, 1.10029 |
+| supply_v | the supply of the spec's tt_27, at which swing_high holds | 1.2 |
+| offset_v | the mean of the 40 offset samples at tt_27, halfway between the two offset_3sigma values | -0.823 mV |
+| supply_a | supply_current at tt_27, the bias current included | 83.842 uA |
+| bias_a | ibias_ua of designs/NAME/bias.spice | 11.6 uA |
+| bias_v | the voltage the ibias pin holds at bias_a | 0.5 V |
+
+### The loop
+
+The loop gain of the unity-gain buffer is modelled as T(s) = A0 (1 - s/wz) / ((1 + s/w1)(1 + s/w2)).
+Two poles and a zero in the left half-plane never reach -180 deg, so they could not give the gain
+margin that the loop bench reads, and the phase margin alone does not fix both the second pole and
+the zero. We put the zero in the right half-plane, where it adds phase lag as the poles above the
+second one do in the transistor level. The four signed-off loop figures then set the four
+parameters exactly. A0 is the DC gain, and w1, w2 and wz are solved so that |T| is 1 at the UGF
+with the phase margin there, and 1/GM where the phase reaches -180 deg.
+
+The solver works on the ratio wz/w2. For a given ratio, w2 follows from the phase margin and w1
+from |T| = 1 at the UGF, which leaves w1 near UGF/A0. The gain margin grows with the ratio (for
+two_stage's UGF and phase margin from 7.7 dB at a ratio of 1e-4 to 86 dB at 1e4), so the ratio is
+found by halving until the gain margin is met. A gain margin outside that range is refused with
+the range.
+
+| block | pole1_hz | pole2_hz | zero_hz | from the tt_27 figures |
+|---|---|---|---|---|
+| two_stage | 21152 | 125.47e6 | 182.61e6 | 63.822 dB, 32.302 MHz, 65.568 deg, 14.902 dB |
+| buf_5p | 11456 | 170.94e6 | 135.66e6 | 63.874 dB, 17.952 MHz, 76.503 deg, 17.595 dB |
+| amp_lp | 2114.6 | 25.786e6 | 49.083e6 | 69.952 dB, 6.5048 MHz, 68.311 deg, 17.362 dB |
+
+### Inside the module
+
+The input difference plus offset_v drives a transconductance that is limited as a square-law pair
+is. For a drive y, normalised so that the small-signal slope is 1, the current is y sqrt(1 - y²/4)
+of its limit up to y = sqrt(2) and the limit beyond. The limit is slew_rise times the stage
+capacitance for a positive difference and slew_fall for a negative one, so the output slews at
+those rates. The current charges the first internal node, which returns to half the supply through
+the resistance that sets the dominant pole. The second node follows the first through the second
+pole, and the zero is formed by subtracting the second node's derivative. That target is held
+inside the output range with a 5 mV knee, and the output follows it through 1 ohm. We also hold the
+first node inside the output range, so an overdriven model recovers as the transistor level does
+instead of winding up.
+
+| port | in the model |
+|---|---|
+| inp, inn | the input difference, drawing no current |
+| out | 1 ohm from the target, sourcing from vdd and sinking into vss |
+| vdd | supply_a - bias_a to vss, and what out sources |
+| vss | the reference of every internal node, and what out sinks |
+| ibias | a resistor to vss carrying bias_a at bias_v |
+
+With the bias fed from the same 1.2 V source, as every bench feeds it, that source carries
+supply_a in all. The module saves `share`, the current share of the conducting side of its input
+stage (0.5 at balance and 1 when the stage is at its limit), for the slew reading below.
+
+`make va-check` leaves the compiled model in build/va/NAME.osdi and a wrapper in build/va/NAME.spice,
+a subcircuit NAME with the sized netlist's ports. A testbench includes the wrapper in place of the
+sized netlist and loads the model before the netlist is read, with an `osdi` line in .spiceinit or
+with `pre_osdi` in .control:
+
+    .include build/va/two_stage.spice
+    Xbuf inp out out vdd 0 ibias two_stage
+    .control
+    pre_osdi build/va/two_stage.osdi
+    tran 0.1n 400n
+    .endc
+
+### The check
+
+`make va-check SPEC=specs/NAME.yaml` (`cutline va-check`) compiles designs/NAME/NAME.va with
+OpenVAF and runs the benches at the spec's tt_27 twice, once on designs/NAME/NAME.spice and once on
+the wrapper in its place. loop.sp, supply.sp and offset.sp are made into decks at the corner as the
+search makes them. On the transistor level the slew is read by slew.py, as the sign-off reads it
+(the window of "Benches of two_stage", section "Slew"). slew.py cannot run on the model, because it
+finds the pair's fingers in the netlist and reads their currents. For the model we build the same
+inverting gain of -1, with the network capacitors that slew.py chose for the transistor level, and
+read both edges with slew.py's own window on the model's `share`. Both views are then read where
+their input stage carries 0.95 of its current. The square-law limit matters here. A tanh limit
+spends longer between 0.95 and full share, and read this way it put two_stage's edges 2.4 % and
+3.0 % under the model's own slew rates.
+
+| figure | limit |
+|---|---|
+| dc_gain_db | 1 dB |
+| ugf_mhz | 10 % of the transistor level's |
+| pm_deg | 5 deg |
+| gm_db | 2 dB |
+| gm_bound | equal |
+| sr_rise_vus, sr_fall_vus | 10 % of the transistor level's |
+| supply_ua | 5 % of the transistor level's |
+
+The gain margin is held because the zero is fitted to it. Without that row a doubled zero_hz
+passes, since it moves the phase margin by only 3.7 deg. offset_mv is printed beside them but not
+judged (see the limits below). The command exits 0 on a match, 1 naming each figure that differs and
+2 when it cannot run (no model, no OpenVAF, a model that does not compile, an ngspice error).
+`--scale NAME=FACTOR`, or `SCALE=NAME=FACTOR` to make, multiplies a parameter of the model for one
+run, and this is how we check that the comparison fails.
+
+### Runs
+
+These commands were run on the signoff runs in build/signoff/ made at commit 345b52c, each under
+`taskset -c 6` with PDK=ihp-sg13g2, PDK_ROOT=/opt/pdk and OMP_NUM_THREADS=1:
+
+    make veriloga SPEC=specs/two_stage.yaml
+    make veriloga SPEC=specs/buf_5p.yaml
+    make veriloga SPEC=specs/amp_lp.yaml
+    make va-check SPEC=specs/two_stage.yaml
+    make va-check SPEC=specs/buf_5p.yaml
+    make va-check SPEC=specs/amp_lp.yaml
+    make va-check SPEC=specs/two_stage.yaml SCALE=pole1_hz=2
+    make va-check SPEC=specs/amp_lp.yaml SCALE=slew_rise_vus=2
+    make va-check SPEC=specs/two_stage.yaml SCALE=zero_hz=2
+    build/venv/bin/python -m pytest -q tests/test_veriloga.py
+
+Each va-check of a committed model exited 0, in about 4 s. The figures are transistor level
+against model.
+
+| block | dc_gain_db | ugf_mhz | pm_deg | gm_db | sr_rise_vus | sr_fall_vus | supply_ua | offset_mv (shown) |
+|---|---|---|---|---|---|---|---|---|
+| two_stage | 63.840, 63.822 | 32.452, 32.302 (0.46 %) | 67.04, 65.54 | 15.00, 14.88 | 19.64, 19.20 (2.2 %) | 21.76, 21.24 (2.4 %) | 83.884, 83.842 | -0.509, -0.822 |
+| buf_5p | 63.882, 63.874 | 17.977, 17.952 (0.14 %) | 77.21, 76.47 | 17.30, 17.56 | 10.94, 10.68 (2.4 %) | 7.524, 7.416 (1.4 %) | 61.385, 61.371 | 0.465, 0.690 |
+| amp_lp | 69.941, 69.952 | 6.7527, 6.5046 (3.7 %) | 70.47, 68.31 | 16.69, 17.36 | 4.579, 4.330 (5.4 %) | 5.912, 5.763 (2.5 %) | 18.052, 18.053 | 0.425, 0.488 |
+
+gm_bound is 0 on both sides for all three. The model carries the signed-off figures, which are
+read on the extracted layout, while the transistor level here is the schematic netlist, so most of
+each gap is the wiring. amp_lp's sign-off read 6.50 MHz and 68.31 deg at tt_27, and the model
+reads the same. The model's slew rates read within 1.1 % of its own parameters.
+
+| run | differences | exit |
+|---|---|---|
+| two_stage, pole1_hz times 2 | ugf_mhz 62.18 against 32.45 (91.6 %), pm_deg 44.82 against 67.04, gm_db 8.86 against 15.00 | 1 |
+| amp_lp, slew_rise_vus times 2 | sr_rise_vus 8.139 against 4.579 (77.7 %) | 1 |
+| two_stage, zero_hz times 2 | gm_db 20.88 against 15.00 (5.89 dB), with pm_deg 3.68 deg apart and inside its limit | 1 |
+
+The tests passed (46 in tests/test_veriloga.py, about 16 s). They run each block's model beside
+its transistor level, the doubled dominant pole, slew limit and zero, the generator on runs that are
+missing, garbled, failed, made on another netlist or whose two files disagree, and the fit on its
+own. One test compares each committed model with what the generator writes from build/signoff/NAME/,
+and it is skipped when no signoff run is there, as on a fresh clone before `make test` has signed
+the blocks off. Another holds the netlist digest in each model equal to the committed netlist, so a
+block adopted again fails until it is signed off and its model written again. A third holds the
+drive, the network's resistor and the transient of the model's edge deck equal to slew.py's, so a
+change to the slew bench reaches both views.
+
+### Known limits
+
+- The model holds tt_27 and the spec's load (cload_pf) only. Its poles, zero and slew rates do not
+  move with corner, supply or load, so an edge that the transistor level's output stage limits
+  (buf_5p's falling edge, I7/(CL + Cc)) keeps its rate at another load.
+- The right-half-plane zero gives the right loop, not the right edge shape. At the start of a slew
+  the model's output dips by about the slew rate over 2 pi zero_hz (17 mV on two_stage), where the
+  transistor level's output jumps the other way by the tail current times Rz (about 0.1 V on
+  amp_lp) before it ramps. The rates in the window agree.
+- When the loop bench finds no -180 deg crossing (gm_bound 1), the fit still takes the gain margin
+  as a crossing. None of the three blocks is such a case.
+- The offset is the mean of the mismatch samples, not the schematic's systematic offset, so it
+  carries their sampling error (about 0.2 mV at tt_27) and the layout's share.
+- Noise, supply and common-mode rejection, the input range and the output impedance are not
+  modelled, and the supply current does not follow the supply voltage.
+- A block that draws its bias current out of ibias (a negative ibias_ua) is refused.
