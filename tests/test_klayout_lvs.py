@@ -12,25 +12,25 @@ PRINTOUTS = ROOT / "tests" / "fixtures" / "klayout_lvs"
 
 
 def test_match_line_passes():
-    assert verdict(0, (PRINTOUTS / "match.log").read_text()) == (True, "netlists match")
+    assert verdict(0, (PRINTOUTS / "match.txt").read_text()) == (True, "netlists match")
 
 
 def test_stored_mismatch_fails_although_the_kit_exits_0():
-    assert verdict(0, (PRINTOUTS / "mismatch.log").read_text()) == (False, "netlists differ")
+    assert verdict(0, (PRINTOUTS / "mismatch.txt").read_text()) == (False, "netlists differ")
 
 
 @pytest.mark.parametrize("code", [0, 1])
 def test_stored_crash_fails(code):
     # the kit's summary of this run reads "Status PASS" beside KLayout's stream error
-    assert "Status           | PASS" in (PRINTOUTS / "crash.console").read_text()
-    passed, reason = verdict(code, (PRINTOUTS / "crash.log").read_text())
+    assert "Status           | PASS" in (PRINTOUTS / "crash.console.txt").read_text()
+    passed, reason = verdict(code, (PRINTOUTS / "crash.txt").read_text())
     assert not passed
     assert reason == ("the kit's run_lvs.py exited 1" if code else "the kit's layout log has no match line")
 
 
 def test_no_log_and_a_cut_log_fail():
     assert verdict(0, None) == (False, "the kit's run left no layout log")
-    cut = (PRINTOUTS / "match.log").read_text().replace("Congratulations! Netlists match.", "")
+    cut = (PRINTOUTS / "match.txt").read_text().replace("Congratulations! Netlists match.", "")
     assert verdict(0, cut)[0] is False
 
 
