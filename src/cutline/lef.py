@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pya
 
+from cutline.layout.extract import LayoutError, read_cell
+
 # direction and use of each op-amp port
 PINS = {"inp": ("INPUT", "SIGNAL"), "inn": ("INPUT", "SIGNAL"), "ibias": ("INPUT", "SIGNAL"),
         "out": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
@@ -86,17 +88,10 @@ class Abstract:
 
 def extract(gds, cell: str, ports: list[str], stack: Stack) -> Abstract:
     """Each port's shapes on its label's metal, traced through the vias, and all other metal."""
-    path = Path(gds)
-    if not path.is_file():
-        raise LefError(f"no GDS {path}")
-    layout = pya.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path} does not read as a layout: {error}")
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{path} has no cell {cell}")
+        layout, top = read_cell(Path(gds), cell, flatten=False)
+    except LayoutError as error:
+        raise LefError(str(error))
 
     def drawn(layer):
         index = layout.find_layer(*layer)

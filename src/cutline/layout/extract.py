@@ -22,7 +22,7 @@ class LayoutError(Exception):
     """A GDS, cell or net that cannot be read as an op-amp layout."""
 
 
-def read_cell(path, cell):
+def read_cell(path, cell, flatten=True):
     if not os.path.isfile(path):
         raise LayoutError(f"no GDS {path}")
     layout = pya.Layout()
@@ -33,7 +33,8 @@ def read_cell(path, cell):
     top = layout.cell(cell)
     if top is None:
         raise LayoutError(f"{path} has no cell {cell}")
-    top.flatten(True)
+    if flatten:
+        top.flatten(True)
     return layout, top
 
 
