@@ -990,8 +990,8 @@ named shows it).
        on every trial.
      - low
      - Row widths that give the same rows are tried once, and the plan is kept per sizing for the
-       corners; 30 to 90 ms a sizing, timed by hand on this machine while other runs were going.
-     - none beyond the timing by hand
+       corners; 30 to 90 ms a sizing, timed once on this machine while other runs were going.
+     - none beyond that one timing
      - fixed
    * - L4
      - A via1 or via2 drawn alone leaves a Metal2 pad of 0.29 x 0.26 um, under M2.d's 0.144

@@ -129,7 +129,7 @@ label ends the run with exit code 2; a miss gives exit code 1 and one line each.
 in the table come from tests/test_check_layout.py, which draws fourteen small cores with the
 klayout module (a pair and a mirror in their rings) and plants one miss in each.
 
-On the three committed blocks every check passes (`make layout-checks` at commit 345b52c): the
+On the three committed blocks every check passes (`make layout-checks` in CI at commit 6dee64b): the
 pair's and the mirror's centroids 0 nm apart, a dummy at every row end with 1.18 um between the
 gates, both rings closed and tied.
 
@@ -147,8 +147,9 @@ The first run on two_stage did not match, for two reasons that signoff's LVS (Ma
 had passed. The rings' sub! and well labels made the kit extract them as tap resistors (above),
 and Rz was drawn 26.16 um long for 26.17 um, because the folded pieces were rounded down to the
 grid; netgen accepted the 0.04 %, the kit compares l exactly. Rz's pieces now sum to the
-netlist's length (design review L5). After both changes the kit's LVS (`make layout-checks`)
-and signoff's LVS (`signoff run` of each block) match on all three blocks at commit 345b52c, so
+netlist's length (design review L5). After both changes the kit's LVS (`make layout-checks` in
+CI at commit 6dee64b) and signoff's LVS (`signoff run` of each block at commit 345b52c) match on
+all three blocks, so
 no pending row records a disagreement.
 
 Each block's sign-off plants both checks' faults beside the five it had. The guard ring left out

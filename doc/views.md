@@ -217,7 +217,7 @@ These commands were run when the views were built, each under `taskset -c 6,7`:
 | buf_5p | 63.88224 | 17.97707 | 77.2069 | 17.30351 | equal in every printed digit, exit 0 |
 | amp_lp | 69.94059 | 6.752726 | 70.47336 | 16.68988 | equal in every printed digit, exit 0 |
 
-The figures are the same from both decks, and gm_bound is 0 for all three. loop.sp run by hand from
+The figures are the same from both decks, and gm_bound is 0 for all three. loop.sp run directly with ngspice from
 benches/two_stage/ gives the two_stage figures too. The planted fault tests/faults/views_loop_load.patch
 draws Cload at twice cload_pf (4 pF for 2 pF). On a copy of the testbench the command exits 1 with
 ugf_mhz 26.60691 against 32.45202 (18 %), pm_deg 52.76654 against 67.04373 (14.3 deg) and gm_db
