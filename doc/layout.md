@@ -11,7 +11,9 @@ trunks when it does not fit there.
 ![two_stage](layout/two_stage.png)
 
 The picture is build/gds/two_stage.gds drawn by src/cutline/layout/picture.py (`make
-layout-report`, which writes doc/layout/NAME.png). Activ is green, gate poly red, Metal1 to Metal3
+layout-report`, which writes doc/layout/NAME.png). The three pictures were drawn at commit e33fc5f,
+after the rings lost their tie labels and Rz its missing 10 nm; measure.py read the same box and
+centroids there as in the tables below. Activ is green, gate poly red, Metal1 to Metal3
 blue, purple and cyan, and the hatched square on the right is Cc over its shield. The NMOS ring
 holds the bias group on the left and the input pair in two crossed rows on the right, under Cc.
 The PMOS ring holds the mirror with its dummies and M6. Rz is the three-piece resistor in the
