@@ -1123,9 +1123,9 @@ named shows it).
        read at 345b52c (two_stage's Rz strip and pair rows differ visibly).
      - low
      - The datasheet draws its own picture from build/gds/CELL.gds after checking the GDS's hash
-       against the report. doc/layout/ is not redrawn here (``make layout-report`` does it).
-     - datasheets/CELL/layout.png
-     - part
+       against the report, and ``make layout-report`` drew doc/layout/ again at commit e33fc5f.
+     - datasheets/CELL/layout.png; doc/layout/NAME.png
+     - fixed
    * - D5
      - signoff's offset row rests on 40 samples, whose sigma lies within 0.82 to 1.28 times the
        true sigma at 95 %. Every corner draws the same 40 seeds, so the 280 samples are not 280
