@@ -258,9 +258,8 @@ views-checks:
 va-checks:
 	@for spec in specs/two_stage.yaml $(OWN_SPECS); do \
 	    cell=$$(basename $$spec .yaml); \
-	    $(PY) -m cutline veriloga $$spec --out build/va/$$cell.written.va || exit 1; \
-	    tail -n +2 build/va/$$cell.written.va | cmp -s - <(tail -n +2 designs/$$cell/$$cell.va) || \
-	        { echo "designs/$$cell/$$cell.va is not what the sign-off run of $$cell gives" >&2; exit 1; }; \
+	    $(PY) -m cutline veriloga $$spec --out build/va/$$cell.written.va \
+	        --against designs/$$cell/$$cell.va || exit 1; \
 	    $(MAKE) va-check SPEC=$$spec || exit 1; \
 	done
 

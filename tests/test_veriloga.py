@@ -283,3 +283,27 @@ def test_a_figure_past_its_limit_is_named(change, named):
 def test_a_figure_the_model_did_not_print_is_named():
     found = check.differences({k: v for k, v in FIGURES.items() if k != "sr_rise_vus"}, FIGURES)
     assert found == ["sr_rise_vus: failed or not printed by the model"]
+
+
+# the committed model against one written again from another run
+
+def test_a_model_written_again_may_differ_in_its_first_line_and_last_digits():
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    again = committed.replace("sha256 ", "sha256 0", 1).replace("63.822445038", "63.822445037")
+    assert again != committed and differences(again, committed) == []
+
+
+@pytest.mark.parametrize("old, new", [("63.822445038", "63.83"), ("parameter real gain_db", "parameter real gain")])
+def test_a_model_that_differs_past_1e_6_or_in_a_word_fails(old, new):
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    found = differences(committed.replace(old, new), committed)
+    assert len(found) == 1 and found[0].startswith("line ")
+
+
+def test_a_model_with_a_line_missing_fails():
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    cut = "\n".join(committed.splitlines()[:-1])
+    assert differences(cut, committed) != []

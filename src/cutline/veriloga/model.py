@@ -157,3 +157,25 @@ def declared(text: str) -> dict[str, float]:
 def netlist_digest(text: str) -> str | None:
     match = re.search(r"(?m)^// signed-off netlist sha256 ([0-9a-f]{64})$", text)
     return match[1] if match else None
+
+
+# a number standing alone, not a piece of a name or a hash
+NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def differences(written: str, committed: str, rel: float = 1e-6) -> list[str]:
+    """Lines of two models that differ, all but the first, which names the run; numbers within rel."""
+    # Two sign-off runs of one netlist print figures that differ in their last digits, so the
+    # parameters are compared as numbers.
+    found = []
+    ours, theirs = written.splitlines()[1:], committed.splitlines()[1:]
+    if len(ours) != len(theirs):
+        return [f"{len(ours) + 1} lines written, {len(theirs) + 1} committed"]
+    for k, (a, b) in enumerate(zip(ours, theirs), start=2):
+        numbers_a, numbers_b = NUMBER.findall(a), NUMBER.findall(b)
+        same_words = NUMBER.sub("#", a) == NUMBER.sub("#", b) and len(numbers_a) == len(numbers_b)
+        close = same_words and all(abs(float(x) - float(y)) <= rel * max(abs(float(x)), abs(float(y)))
+                                   for x, y in zip(numbers_a, numbers_b))
+        if not close:
+            found.append(f"line {k}: written '{a.strip()}', committed '{b.strip()}'")
+    return found
