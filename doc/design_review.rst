@@ -926,7 +926,7 @@ named shows it).
      - ngspice resolves ../../designs against the working folder first, so a deck run from
        another folder could read another design.
      - medium
-     - Each deck says it runs by hand from its own folder; corner_deck refuses a deck that reads
+     - Each deck says that a direct ngspice run starts in its own folder; corner_deck refuses a deck that reads
        any file but the kit's corner libraries by a relative path, so the search, the stability
        study and the second checks name every design file absolutely; the command benches do too.
      - tests/test_conditions.py (a one-pole decoy at ../../designs above a run folder is not read;
