@@ -10,7 +10,7 @@ from cutline.spec import KIT
 # cells whose limits are locked and committed under signoff/; never written here
 LOCKED = ("two_stage", "folded_cascode")
 # benches the sign-off runs, by topology: deck name -> what the [[bench]] entry adds
-BENCHES = {"two_stage": {"loop": "", "supply": "", "offset": 'as_printed = ["vos_mv"]',
+BENCHES = {"two_stage": {"loop": "", "loop_ends": "", "supply": "", "offset": 'as_printed = ["vos_mv"]',
                          "psrr": "", "cmrr": "", "settle": "", "noise": "", "swing": ""}}
 # benches that are commands, run with the cell's name: bench -> script
 COMMANDS = {"two_stage": {"slew": "slew.py", "headroom": "headroom.py"}}
@@ -155,6 +155,13 @@ def config_text(spec, cell: str, source: str, out: Path, root: Path) -> str:
              f"min = {number(centre.headroom_mv)}", 'unit = "mV"',
              'about = "least VDS - VDSsat of every device but the bias diode, at the common mode '
              'and both ends of the slew step"', ""]
+    gain = next((row for row in spec.binding if row.name == "dc_gain"), None)
+    if gain is not None and gain.min is not None:
+        lines += ["# the dc_gain row's limit at both ends of the slew step, which the search does not judge",
+                  "[[spec]]", 'name = "dc_gain_ends"', 'figure = "loop_ends.dc_gain_db"',
+                  f"min = {number(gain.min)}", 'unit = "dB"',
+                  'about = "lesser DC gain of the loop gain with the buffer\'s input at either end of the '
+                  'slew step"', ""]
     lines.append("# figures without a limit in the spec, printed at every corner")
     for name, figure, unit, words in PRINTED[topology]:
         lines += ["[[spec]]", f"name = {quoted(name)}", f"figure = {quoted(figure)}",

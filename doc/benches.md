@@ -13,6 +13,7 @@ headroom.py. A figure that a run cannot make is printed as "failed", never as a 
 | bench | set-up | prints |
 |---|---|---|
 | loop | unity-gain buffer, Tian probe in the feedback wire, 1 Hz to 10 GHz | dc_gain_db, ugf_mhz, pm_deg, gm_db, gm_bound |
+| loop_ends | loop's deck with the input moved to step_lo_v and then to step_hi_v | dc_gain_lo_db, dc_gain_hi_db, ugf_lo_mhz, ugf_hi_mhz, pm_lo_deg, pm_hi_deg, dc_gain_db (the lesser end) |
 | supply | operating point | idd_ua |
 | offset | unity-gain buffer, 40 mismatch samples | vos_mv |
 | psrr | unity-gain buffer; AC on the input, on Vdd, and on a source in series with the block's vss pin | psrr_1k_db, psrr_vss_1k_db, psrr_100k_db, psrr_vss_100k_db |
@@ -67,6 +68,15 @@ both ends. The inverting instance uses 100 MOhm resistors, which put 5 nS on out
 least open-loop output conductance of the project's blocks (gds6 + gds7 at tt_27: 4.3 uS on
 amp_lp, 18 uS on buf_5p, 21 uS on two_stage). The 100 kOhm network before it loaded a peer's
 uA-level output to an inverting gain of 0.318.
+
+### Gain over the input range
+
+The loop bench reads the gain with the inputs at vcm_v, and the buffer's output sits there too. A
+user's input moves across the range that the design centre's headroom holds (step_lo_v to
+step_hi_v), and the tail and the output move with it, so loop_ends runs the loop's measurement
+at both ends and signoff holds the lesser DC gain to the dc_gain row's limit (row dc_gain_ends).
+Its tests read a behavioural block whose output resistance depends on its input, once falling
+and once rising, and compare each end with loop.sp run with vcm_v at that end.
 
 ### Gain margin
 
