@@ -5,6 +5,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from cutline.layout import klayout_lvs
 from cutline.layout.klayout_lvs import LvsError, lvs_netlist, verdict
 from layout_run import DESIGN, layout
 
@@ -37,9 +38,9 @@ def test_no_log_and_a_cut_log_fail():
 def test_lvs_netlist_of_the_committed_design():
     lines = lvs_netlist(DESIGN, "two_stage").splitlines()
     assert lines[0] == ".subckt two_stage inp inn out vdd vss ibias" and lines[-1] == ".ends two_stage"
-    assert "MM1 mir inn tail vss sg13_lv_nmos w=13.68u l=1.74u ng=4" in lines
-    assert "RRz n1 nz 0 $SUB=vss $[rppd] w=1u l=26.17u b=0" in lines
-    assert "CCc nz out cap_cmim w=18.2u l=18.2u" in lines
+    assert "MM1 mir inn tail vss sg13_lv_nmos w=32.8u l=2u ng=8" in lines
+    assert "RRz n1 nz 0 $SUB=vss $[rppd] w=1u l=11.47u b=0" in lines
+    assert "CCc nz out cap_cmim w=25.77u l=25.77u" in lines
     assert len(lines) == 12
 
 
@@ -67,3 +68,17 @@ def test_committed_design_matches_and_a_missing_gds_fails(tmp_path):
     command[4] = str(tmp_path / "none.gds")
     run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert run.returncode == 2 and "no GDS" in run.stderr
+
+
+def test_a_log_left_by_an_earlier_run_decides_nothing(tmp_path, monkeypatch):
+    # a stand-in for the kit's script that exits 0 and writes no log
+    script = tmp_path / "run_lvs.py"
+    script.write_text("import sys\nsys.exit(0)\n")
+    monkeypatch.setattr(klayout_lvs, "kit_script", lambda: script)
+    gds = tmp_path / "two_stage.gds"
+    gds.write_bytes(b"")
+    folder = tmp_path / "lvs"
+    (folder / "run").mkdir(parents=True)
+    (folder / "run" / "two_stage.log").write_text((PRINTOUTS / "match.txt").read_text())
+    passed, lines = klayout_lvs.run(gds, DESIGN, "two_stage", folder)
+    assert not passed and lines[0].startswith("the kit's run left no layout log")

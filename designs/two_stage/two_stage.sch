@@ -6,16 +6,16 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -400 0 1 {name=M3 w=24.16u l=0.73u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=M4 w=24.16u l=0.73u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -200 0 0 {name=M1 w=13.68u l=1.74u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -200 0 1 {name=M2 w=13.68u l=1.74u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M5 w=7.46u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=M8 w=7.46u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -400 0 0 {name=M6 w=134.1u l=0.4u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M7 w=37.3u l=4u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 440 -240 0 0 {name=Rz w=1e-6 l=26.17e-6 b=0 m=1 body=vss model=rppd spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 -140 0 0 {name=Cc w=18.2e-6 l=18.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -400 0 1 {name=M3 w=68.28u l=0.73u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=M4 w=68.28u l=0.73u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -200 0 0 {name=M1 w=32.8u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -200 0 1 {name=M2 w=32.8u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M5 w=15.7u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=M8 w=7.85u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -400 0 0 {name=M6 w=344.28u l=0.4u ng=76 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M7 w=47.1u l=4u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 440 -240 0 0 {name=Rz w=1e-6 l=11.47e-6 b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -140 0 0 {name=Cc w=25.77e-6 l=25.77e-6 m=1 model=cap_cmim spiceprefix=X}
 N -200 -370 -200 -330 {}
 N -200 -330 -200 -230 {}
 N -200 -330 -100 -330 {}

@@ -1,6 +1,7 @@
 """The kit's KLayout LVS (run_lvs.py) of a laid-out cell against its sized netlist."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -105,7 +106,9 @@ def run(gds, netlist, cell, folder):
         raise LvsError(f"no kit script {script}")
     if not Path(gds).is_file():
         raise LvsError(f"no GDS {gds}")
+    # The kit appends to its layout log, so a log left by an earlier run would decide this one.
     run_dir = folder / "run"
+    shutil.rmtree(run_dir, ignore_errors=True)
     done = subprocess.run([sys.executable, str(script), f"--layout={Path(gds).resolve()}",
                            f"--netlist={cdl.resolve()}", f"--topcell={cell}", f"--run_dir={run_dir.resolve()}"],
                           capture_output=True, text=True, cwd=folder)

@@ -266,10 +266,14 @@ def rz_and_cc(cv, router, plan, devs):
 
     # Rz pieces; n1 from the first head, nz from the last
     (n1x, n1y), (nzx, nzy) = parts.folded_rz(cv, round(devs["XRz"].nm("w")), plan.rz)
+    ry = plan.nmos_top - BAR_P // 2
+    if plan.rz.place == "strip" and abs(nzx - n1x) < 2 * TRACK_HALF + 300 and n1y < nzy < ry:
+        # A lone piece along y has both heads in one column, and n1's riser to the top bar
+        # would land on nz's via stack, so n1 takes the upper head.
+        (n1x, n1y), (nzx, nzy) = (nzx, nzy), (n1x, n1y)
     via1(cv, n1x, n1y)
     if plan.rz.place == "strip":
         # along the NMOS ring's top bar, where no other Metal2 runs
-        ry = plan.nmos_top - BAR_P // 2
         router.track(ry, n1x - 145, n1x + 145)
         cv.box("m2", n1x - TRACK_HALF, min(n1y, ry), n1x + TRACK_HALF, max(n1y, ry))
         router.track(ry, n1x - 145, plan.trunk_x["n1"] + 145)
