@@ -16,7 +16,8 @@ DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23,
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
 DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
 building the xschem views and the LEF, D1 to D6 from building the datasheets and the long
-offset run, and A1 to A6 from building the Verilog-A macromodels.
+offset run, A1 to A6 from building the Verilog-A macromodels, and G1 from the gain at the top of
+the input range.
 
 Severity is one of three grades:
 
@@ -724,8 +725,8 @@ named shows it).
      - psrr.sp, cmrr.sp, slew.sp (slew.py since B1), settle.sp, noise.sp and swing.sp run in
        signoff at every corner on the extracted netlist; the figures without a limit are
        stretch rows of the project's own without a bound; own specs get the same benches and
-       rows from signoff-files. The design sized from nothing misses psrr_1k and noise_1m
-       (benches:psrr, benches:noise) and meets slew_rate on the slew bench of B1.
+       rows from signoff-files. The design sized from nothing missed psrr_1k and noise_1m, and
+       the committed design (G1) meets both and slew_rate on the slew bench of B1.
      - the tests of each bench on behavioural cases, a case just past each limit, a garbled and
        a missing figure; ``make bench-checks`` (doc/benches.md); tests/test_own_cell.py holds
        the written rows to signoff/two_stage.toml
@@ -1202,3 +1203,10 @@ named shows it).
      - None in this change, which leaves .ci/ alone; openvaf belongs in its tool list.
      - none
      - open
+   * - G1
+     - two_stage read 58.08 dB at 1.08 V, 125 C with its input at step_hi_v; loop.sp read vcm_v
+       only.
+     - high
+     - Row dc_gain_ends at both step ends; two_stage sized again.
+     - tests/test_loop_ends.py; signoff run at 36044cf (60.69 dB)
+     - built

@@ -1,5 +1,6 @@
 """cutline check-layout on small cores drawn here, on the committed design, and on inputs it refuses."""
 import os
+import re
 import subprocess
 import sys
 
@@ -81,4 +82,6 @@ def test_committed_design_passes(tmp_path):
     assert layout(DESIGN, gds).returncode == 0
     run = check(gds, "two_stage")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert "pair dummies: 4 row ends of 4 with a dummy" in run.stdout
+    # every row end of the pair has its dummy, however many rows the sizing takes
+    ends = re.search(r"pair dummies: (\d+) row ends of (\d+) with a dummy", run.stdout)
+    assert ends and ends[1] == ends[2] and int(ends[1]) >= 2, run.stdout

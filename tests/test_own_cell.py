@@ -217,7 +217,11 @@ def test_the_written_faults_rows_and_lef_follow_the_committed_two_stage_configur
         return {(f["name"], f.get("fails"), (f.get("command") or "").split(" SPEC=")[0], f.get("says"),
                  f["patch"].split("/")[-1]) for f in table["fault"]}
 
-    assert faults(written) == faults(committed)
+    # The committed two_stage keeps 61 dB at the common mode with M6 halved, so its m6_half is
+    # caught by the gain at the ends of the input range; a written block's by dc_gain.
+    moved = {("m6_half", "spec:dc_gain_ends", "", None, "m6_half.patch")}
+    assert moved <= faults(committed)
+    assert faults(written) == faults(committed) - moved | {("m6_half", "spec:dc_gain", "", None, "m6_half.patch")}
     def rows(table):
         return [(r["name"], r["figure"], r.get("min"), r.get("max"), r.get("unit"), r.get("about"),
                  r.get("stretch", False)) for r in table["spec"]]

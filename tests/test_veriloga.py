@@ -2,6 +2,7 @@
 import csv
 import hashlib
 import json
+import re
 import subprocess
 import sys
 
@@ -287,17 +288,26 @@ def test_a_figure_the_model_did_not_print_is_named():
 
 # the committed model against one written again from another run
 
+def committed_gain(text):
+    """The committed model's gain_db as written, and a copy of it moved by step."""
+    written = re.search(r"parameter real gain_db = ([0-9.]+);", text)[1]
+    return written, lambda step: f"{float(written) + step:.9f}"
+
+
 def test_a_model_written_again_may_differ_in_its_first_line_and_last_digits():
     from cutline.veriloga.model import differences
     committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
-    again = committed.replace("sha256 ", "sha256 0", 1).replace("63.822445038", "63.822445037")
+    gain, moved = committed_gain(committed)
+    again = committed.replace("sha256 ", "sha256 0", 1).replace(gain, moved(-1e-9))
     assert again != committed and differences(again, committed) == []
 
 
-@pytest.mark.parametrize("old, new", [("63.822445038", "63.83"), ("parameter real gain_db", "parameter real gain")])
-def test_a_model_that_differs_past_1e_6_or_in_a_word_fails(old, new):
+@pytest.mark.parametrize("change", ["gain past 1e-6", "a word"])
+def test_a_model_that_differs_past_1e_6_or_in_a_word_fails(change):
     from cutline.veriloga.model import differences
     committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    gain, moved = committed_gain(committed)
+    old, new = (gain, moved(0.01)) if change == "gain past 1e-6" else ("parameter real gain_db", "parameter real gain")
     found = differences(committed.replace(old, new), committed)
     assert len(found) == 1 and found[0].startswith("line ")
 

@@ -11,6 +11,8 @@ from cutline.views import compare, xschem
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "views"
 SIZED = ROOT / "designs" / "two_stage" / "two_stage.spice"
+# the sized netlist the cases were written from, so that they outlive a new sizing
+STORED = CASES / "sized.spice"
 BLOCKS = ["two_stage", "buf_5p", "amp_lp"]
 
 
@@ -29,30 +31,30 @@ def cutline(*args):
     ("extra_device", ["XM9: in the schematic, not in the sized netlist"]),
 ])
 def test_each_planted_difference_is_named(case, expected):
-    assert compare.compare_files(CASES / f"{case}.spice", SIZED, "two_stage") == expected
+    assert compare.compare_files(CASES / f"{case}.spice", STORED, "two_stage") == expected
 
 
 def test_a_garbled_netlist_is_a_difference():
-    found = compare.compare_files(CASES / "garbled.spice", SIZED, "two_stage")
+    found = compare.compare_files(CASES / "garbled.spice", STORED, "two_stage")
     assert len(found) == 1 and found[0].startswith("the schematic's netlist cannot be read")
     assert "not a number" in found[0]
 
 
 def test_internal_nets_match_under_a_renaming():
-    assert compare.compare_files(CASES / "renamed.spice", SIZED, "two_stage") == []
+    assert compare.compare_files(CASES / "renamed.spice", STORED, "two_stage") == []
 
 
 def test_a_subcircuit_xschem_left_commented_out_cannot_be_read(tmp_path):
     text = (CASES / "renamed.spice").read_text().replace(".subckt", "**.subckt")
     (tmp_path / "two_stage.spice").write_text(text)
-    (found,) = compare.compare_files(tmp_path / "two_stage.spice", SIZED, "two_stage")
+    (found,) = compare.compare_files(tmp_path / "two_stage.spice", STORED, "two_stage")
     assert "no subcircuit two_stage" in found
 
 
 def test_an_element_that_is_no_kit_instance_is_named(tmp_path):
     text = (CASES / "renamed.spice").read_text().replace(".ends", "R1 out vss 1k\n.ends")
     (tmp_path / "two_stage.spice").write_text(text)
-    assert compare.compare_files(tmp_path / "two_stage.spice", SIZED, "two_stage") == [
+    assert compare.compare_files(tmp_path / "two_stage.spice", STORED, "two_stage") == [
         "R1: in the schematic but not an X instance of a kit device"]
 
 
@@ -99,7 +101,7 @@ def test_the_planted_width_fails_the_check(tmp_path):
     done = cutline("views-check", "specs/two_stage.yaml", "--designs", str(tmp_path / "designs"),
                    "--out", str(tmp_path / "build"))
     assert done.returncode == 1
-    assert "difference: XM2: w=14.68u in the schematic, 13.68u in the sized netlist" in done.stdout
+    assert "difference: XM2: w=33.8u in the schematic, 32.8u in the sized netlist" in done.stdout
 
 
 def test_a_missing_schematic_stops_the_check(tmp_path):
@@ -130,4 +132,4 @@ def test_the_labels_carry_the_net_names_of_the_netlist(tmp_path):
     schematic, _ = xschem.write(CASES / "renamed.spice", "two_stage", tmp_path)
     text = schematic.read_text()
     assert "lab=net1}" in text and "lab=mir}" not in text
-    assert compare.compare_files(xschem.netlist_of(schematic, tmp_path / "out"), SIZED, "two_stage") == []
+    assert compare.compare_files(xschem.netlist_of(schematic, tmp_path / "out"), STORED, "two_stage") == []

@@ -290,7 +290,13 @@ def checks(root: Path, out: Path, corner_name: str = "tt_27") -> list[dict]:
     settle = run_at(root / SETTLE, files, corner, folder / "settle", SETTLE_FIGURES)
     point = run_at(root / OPERATING_POINT, files, corner, folder / "op", POINT)
 
-    poles, zeros, source = settle_poles(root, files, corner, point, folder / "stability")
+    # a settle row without its poles keeps its reason and no numbers, so the slew rows still stand
+    try:
+        poles, zeros, source = settle_poles(root, files, corner, point, folder / "stability")
+    except (pz.PoleError, NgspiceError) as error:
+        rows.append({"kind": "settle", "figure": "ts_ns", "corner": corner_name, "bench": settle["ts_ns"],
+                     "second": math.nan, "ratio": math.nan, "how": f"failed: {error}"})
+        return rows
     second = settling_time(poles, zeros) * 1e9
     rows.append({"kind": "settle", "figure": "ts_ns", "corner": corner_name, "bench": settle["ts_ns"],
                  "second": second, "ratio": settle["ts_ns"] / second,

@@ -229,7 +229,7 @@ says that no long run was made. On one core the 400 samples take about 2 to 3 mi
 |---|---|
 | specs/ | specification files, YAML or TOML, one schema: two_stage.yaml and folded_cascode.yaml (locked), and the project's own buf_5p.yaml (a 5 pF buffer) and amp_lp.yaml (a 0.5 pF, 30 uA amplifier for integrators) |
 | src/cutline/ | the sizing tool: spec.py reads and checks a spec, kit.py gives kit paths and corners, ngspice.py runs one deck and reads its figures, conditions.py writes conditions.spice and makes a bench into a deck at one corner, tables/ builds and reads the device tables, models/ holds the gm/ID design-equation models and their comparison with ngspice, stability/ the small-signal models, the Routh check and the study, search/ the Optuna study, the ngspice pool, adopt, plain Optuna over raw sizes and the comparison of the two, benchcheck/ the benches' second checks, views/ the xschem schematic and symbol and the check of their netlist, lef.py the block LEF written from a GDS, datasheet/ reads signoff's report and writes the datasheets and the long offset run, veriloga/ the macromodels read from a signoff run, their loop fit and their check, cli.py is the `cutline` command, layout/ holds the floorplan arithmetic that the model's box estimate shares (plan.py), the placement functions on the kit's PCells (parts.py), two_stage's floorplan, the scripts that measure a GDS and draw its picture, the layout rule script (check.py) and the kit's KLayout LVS (klayout_lvs.py) |
-| benches/two_stage/ | ngspice decks: loop, supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks; xschem/loop_tb.sch is the loop bench drawn around the block's xschem symbol, which `make views-loop SPEC=...` runs beside loop.sp at tt_27 ("xschem views of the blocks", section "Loop-gain testbench") |
+| benches/two_stage/ | ngspice decks: loop, loop_ends (the loop at both ends of the input range, held to the gain row's limit as the own row dc_gain_ends, which the search does not judge), supply, offset, psrr, cmrr, settle, noise and swing are run by signoff at every corner on the extracted netlist (doc/benches.md), and slew.py and headroom.py are its commands for the slew and headroom rows; op and range (schematic only) by the project, for the hand document and the model comparison; pz and step (schematic only) by the stability study; check/ holds the decks of the benches' second checks; xschem/loop_tb.sch is the loop bench drawn around the block's xschem symbol, which `make views-loop SPEC=...` runs beside loop.sp at tt_27 ("xschem views of the blocks", section "Loop-gain testbench") |
 | designs/two_stage/ | the committed design, written by `make adopt`: two_stage.spice, the sized netlist; bias.spice, its signed bias current, and conditions.spice, the spec's load, common mode, input range and slew bench's output step, both read by every bench; sizing.json, the search's record of it; two_stage.sch and two_stage.sym, its xschem views, written by `make views`; two_stage.lef, its block LEF, written by `make lef` and copied by `make adopt`; two_stage.va, its Verilog-A macromodel, written by `make veriloga` |
 | signoff/ | two_stage.toml (sign-off set-up, with the spec's 28 crossings as corners beside the locked seven), *.limits.toml (locked copies, never edited), pending |
 | tests/ | pytest; tests/cases/ holds the files the tests read, with case specs in tests/cases/specs/ and the stability study's off-grid file and planted pz.sp patches in tests/cases/stability/; tests/test_tables.py writes a tiny table of its own into tests/cases/tables/ (`cutline tables --grid tiny`), which git ignores |

@@ -106,44 +106,46 @@ in signoff/two_stage.toml). Neither kind gates the sign-off.
 
 ## Figures at every corner after extraction
 
-Run: `make signoff` (`signoff run signoff/two_stage.toml`) at commit e60c782 on the design sized
-from nothing (trial 1451 of two_stage-t2000-2873e168ddde-p1t692), extracted netlist, the 7
-corners of the specification and the 28 crossings. Every figure below was printed at all 35
-corners, none failed, and the run ended SIGNOFF PASS two_stage (spec 376 s on 4 cores of this
-machine, faults 5 of 5). The worst corner is the lowest for a figure that should be high and the
-highest for one that should be low.
+Run: `make signoff` (`signoff run signoff/two_stage.toml`) at commit 36044cf on the design sized
+again for its gain at the top of the input range (trial 0 of two_stage-t1-9b60d5aa252c), extracted
+netlist, the 7 corners of the specification and the 28 crossings. Every figure below was printed
+at all 35 corners, none failed, and the run ended SIGNOFF PASS two_stage (spec 556 s on this
+8-core machine, faults 7 of 7). The worst corner is the lowest for a figure that should be high
+and the highest for one that should be low.
 
 | figure | limit | worst | where | tt_27 | corners past the limit |
 |---|---|---|---|---|---|
-| psrr_1k_db | at least 60 dB | 59.69 dB | ss_125_1v08 | 62.82 dB | 1 of 35 |
-| psrr_vss_1k_db | none | 79.95 dB | ss_125_1v08 | 92.09 dB | |
-| cmrr_1k_db | none | 74.39 dB | ss_m40_1v08 | 85.43 dB | |
-| sr_vus (slower edge) | at least 10 V/us | 17.47 V/us | ss_m40_1v08 | 19.54 V/us | 0 of 35 |
-| sr_rise_vus | none | 17.47 V/us | ss_m40_1v08 | 19.54 V/us | |
-| sr_fall_vus | none | 19.82 V/us | ss_125_1v08 | 21.50 V/us | |
-| ts_ns | none | 40.84 ns | ff_wcs_m40 | 31.27 ns | |
-| en_1meg_nv | at most 30 nV/rtHz | 35.49 nV/rtHz | ss_125_1v32 | 25.95 nV/rtHz | 17 of 35 |
-| en_1k_nv | none | 365.4 nV/rtHz | ss_125_1v08 | 282.8 nV/rtHz | |
-| vout_lo_v | none | 0.202 V | ss_125_1v08 | 0.138 V | |
-| vout_hi_v | none | 0.949 V | ss_125_1v08 | 1.100 V | |
-| vin_lo_v | none | 0.255 V | ss_m40_1v08 | 0.027 V | |
-| vin_hi_v | none | 0.846 V | ss_125_1v08 | 1.009 V | |
-| gm_db (design centre) | at least 10 dB | 11.88 dB | ff_wcs_m40 | 14.84 dB | 0 of 35 |
+| psrr_1k_db | at least 60 dB | 70.20 dB | ss_m40_1v08 | 83.73 dB | 0 of 35 |
+| psrr_vss_1k_db | none | 71.15 dB | ss_125_1v08 | 76.46 dB | |
+| cmrr_1k_db | none | 59.30 dB | ff_125_1v08 | 64.68 dB | |
+| sr_vus (slower edge) | at least 10 V/us | 16.09 V/us | ss_125 | 18.16 V/us | 0 of 35 |
+| sr_rise_vus | none | 16.09 V/us | ss_125 | 18.16 V/us | |
+| sr_fall_vus | none | 21.98 V/us | ss_125_1v08 | 23.41 V/us | |
+| ts_ns | none | 52.20 ns | ff_125_1v08 | 31.96 ns | |
+| en_1meg_nv | at most 30 nV/rtHz | 24.61 nV/rtHz | ss_125_1v32 | 17.98 nV/rtHz | 0 of 35 |
+| en_1k_nv | none | 229.4 nV/rtHz | ss_125_1v08 | 178.3 nV/rtHz | |
+| vout_lo_v | none | 0.191 V | ff_125_1v08 | 0.127 V | |
+| vout_hi_v | none | 0.966 V | ff_125_1v08 | 1.116 V | |
+| vin_lo_v | none | 0.254 V | ss_m40_1v08 | 0.025 V | |
+| vin_hi_v | none | 0.906 V | ss_125_1v08 | 1.088 V | |
+| gm_db (design centre) | at least 10 dB | 11.39 dB | ff_wcs_m40 | 14.11 dB | 0 of 35 |
+| dc_gain_db of loop_ends | at least 60 dB | 60.69 dB | ff_125_1v08 | 64.55 dB | 0 of 35 |
 
 The input range of 0.6 V to 0.75 V that the design centre holds lies inside the measured range
-at every corner: its low end is at most 0.255 V and its high end at least 0.846 V. The slew
-rate meets its 10 V/us at every corner; the rising edge is the slower one at 32 of 35 corners. The
-gain margin is read at a -180 deg crossing at every corner (gm_bound 0). The supply rejection
-misses 60 dB at ss_125_1v08 only, and the noise at 1 MHz misses 30 nV/rtHz at 17 corners, all
-hot or slow; both stand in signoff/pending with their figures. The old bench, the unity-gain
-buffer's 10-90 % rate of the 150 mV step, read 10.08 V/us at ss_125_1v08 on the same netlist
-(signoff run at 2bc9365).
+at every corner: its low end is at most 0.254 V and its high end at least 0.906 V. The slew
+rate meets its 10 V/us at every corner, and the rising edge is the slower one at all 35. The
+gain margin is read at a -180 deg crossing at every corner (gm_bound 0). Supply rejection and
+the noise at 1 MHz meet their stretch limits at every corner. Against the design before the
+re-size (signoff run at e60c782) the common-mode rejection fell from 74.39 dB to 59.30 dB at its
+worst and the settling time rose from 40.84 ns to 52.20 ns. Neither has a limit. The tail now
+carries 24.4 uA from an M5 of the same 4 um length, which halves its output resistance; that
+cause of the CMRR loss is reasoned, not measured.
 
 ### Slew windows
 
 The slew bench prints, for each edge, the window it read, the share of the pair's current at
-mid-edge and the output's overshoot past its final level. On two_stage's extracted netlist
-(same run):
+mid-edge and the output's overshoot past its final level. On the extracted netlist of two_stage as
+it was before its re-size for the input range (signoff run at e60c782):
 
 | corner | edge | rate | window | output in the window | share at mid-edge | overshoot |
 |---|---|---|---|---|---|---|
@@ -159,8 +161,8 @@ resistor draws at most 0.31 nA from out. The share at mid-edge is 0.908 at its l
 (ss_bcs_125), so the window ends before mid-edge at the hot slow corners and covers 0.16 V to
 0.17 V of the step there.
 
-The blocks of the project's own specs, at their worst corners (`make signoff SPEC=...` at commit
-e60c782, extracted, 35 corners each; the formulas from `cutline bench-checks`' slew check at the
+The blocks of the project's own specs and two_stage before its re-size, at their worst corners
+(`make signoff SPEC=...` at commit e60c782, extracted, 35 corners each; the formulas from `cutline bench-checks`' slew check at the
 same corner on the schematic):
 
 | block | edge | before (10-90 % of the follower step) | now | where | window | I5/Cc | I7/(CL + Cc) | overshoot, at most | load on out |

@@ -11,13 +11,14 @@ trunks when it does not fit there.
 ![two_stage](layout/two_stage.png)
 
 The picture is build/gds/two_stage.gds drawn by src/cutline/layout/picture.py (`make
-layout-report`, which writes doc/layout/NAME.png). The three pictures were drawn at commit e33fc5f,
-after the rings lost their tie labels and Rz its missing 10 nm; measure.py read the same box and
-centroids there as in the tables below. Activ is green, gate poly red, Metal1 to Metal3
-blue, purple and cyan, and the hatched square on the right is Cc over its shield. The NMOS ring
-holds the bias group on the left and the input pair in two crossed rows on the right, under Cc.
-The PMOS ring holds the mirror with its dummies and M6. Rz is the three-piece resistor in the
-top left corner, and its TopMetal1 link runs right to Cc's PLUS plate.
+layout-report`, which writes doc/layout/NAME.png). The pictures of buf_5p and amp_lp were drawn at
+commit e33fc5f, after the rings lost their tie labels and Rz its missing 10 nm, and the one of
+two_stage at commit 36044cf, after its re-size. Activ is green, gate poly red, Metal1 to Metal3
+blue, purple and cyan, and the hatched square on the right is Cc over its shield. In two_stage
+the NMOS ring at the bottom holds the bias devices (L = 4 um) in its lower row and the input pair
+in one row above them, partly under Cc. The PMOS ring holds M6 and the mirror with its dummies in
+two rows. Rz is the single piece left of the NMOS ring, and its TopMetal1 link runs right to Cc's
+PLUS plate.
 
 The rings are drawn from the kit's ptap1 and ntap1 PCells, but without the sub! or well label
 each PCell carries. With that label the kit's KLayout LVS extracts every ring as a tap resistor
@@ -131,9 +132,9 @@ label ends the run with exit code 2; a miss gives exit code 1 and one line each.
 in the table come from tests/test_check_layout.py, which draws fourteen small cores with the
 klayout module (a pair and a mirror in their rings) and plants one miss in each.
 
-On the three committed blocks every check passes (`make layout-checks` in CI at commit 6dee64b): the
-pair's and the mirror's centroids 0 nm apart, a dummy at every row end with 1.18 um between the
-gates, both rings closed and tied.
+On the three committed blocks every check passes (`make layout-checks` in CI at commit 6dee64b, and
+again at commit 36044cf after two_stage was sized again): the pair's and the mirror's centroids
+0 nm apart, a dummy at every row end with 1.18 um between the gates, both rings closed and tied.
 
 ## KLayout LVS
 
@@ -182,13 +183,19 @@ ratio counts the devices' Activ only.
 |---|---|---|---|---|---|---|---|---|
 | two_stage before | 63.29 x 27.99 = 1771 um2 | 472, 201 um2 | 357 um2 | 331 um2 | 26 um2 | 991 um2 | 660 um2 | 2.20 |
 | two_stage after | 58.89 x 23.26 = 1370 um2 | 509, 198 um2 | 378 um2 | 331 um2 | 26 um2 | 1049 um2 | 443 um2 | 1.63 |
+| two_stage re-sized (commit 36044cf) | 55.74 x 35.93 = 2003 um2 | 941, 319 um2 | 676 um2 | 664 um2 | 11 um2 | 1710 um2 | 441 um2 | 1.25 |
 | buf_5p before | 58.66 x 29.30 = 1719 um2 | 306, 158 um2 | 222 um2 | 504 um2 | 56 um2 | 683 um2 | 631 um2 | 2.12 |
 | buf_5p after | 44.59 x 25.52 = 1138 um2 | 330, 170 um2 | 235 um2 | 504 um2 | 56 um2 | 742 um2 | 360 um2 | 1.36 |
 | amp_lp before | 78.16 x 26.04 = 2035 um2 | 286, 228 um2 | 237 um2 | 125 um2 | 218 um2 | 885 um2 | 1087 um2 | 4.95 |
 | amp_lp after | 70.81 x 24.65 = 1745 um2 | 328, 257 um2 | 274 um2 | 125 um2 | 218 um2 | 1017 um2 | 764 um2 | 3.85 |
 
-The gate area grows by the dummies: two_stage now has four pair dummies and two mirror dummies
-(32.6 um2 of gate on a rail). MIM over Activ is counted in both terms of the ratio, so the ratio
+The gate area grows by the dummies: two_stage as sized from nothing had four pair dummies and two
+mirror dummies (32.6 um2 of gate on a rail). Sized again for its gain at the top of the input
+range (doc/search.md, "The committed design"), its pair of 8 fingers a side fits one row with two
+dummies (24.7 um2 of dummy gate in all), M6 fills the upper PMOS row with 76 fingers, and Rz
+(11.47 um) stands as one piece along y in the strip left of the NMOS ring. n1 takes that piece's
+upper head there, because its Metal2 riser to the ring's top bar would otherwise cross nz's via
+stack. MIM over Activ is counted in both terms of the ratio, so the ratio
 can fall under what a side-by-side layout could reach.
 
 ![buf_5p](layout/buf_5p.png)

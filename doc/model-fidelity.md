@@ -324,16 +324,17 @@ min(I5/Cc, I7/(CL + Cc)) on its own operating point beside the slower edge.
 
 | block | bench, slower edge | model | bench / model | I5/Cc | I7/(CL + Cc) at slew_hi_v |
 |---|---|---|---|---|---|
-| two_stage | 19.64 V/us (rising) | 23.02 V/us | 0.853 | 22.76 V/us | 25.62 V/us |
+| two_stage | 18.21 V/us (rising) | 24.22 V/us | 0.752 | 23.97 V/us | 26.98 V/us |
 | buf_5p | 7.524 V/us (falling) | 7.773 V/us | 0.968 | 10.87 V/us | 8.19 V/us |
 | amp_lp | 4.579 V/us (rising) | 7.519 V/us | 0.609 | 7.45 V/us | 23.11 V/us |
 
 The formula assumes that all of the conducting side's current flows through Cc. In the bench's
 window at tt_27 (a run of the slew deck that also saved v(n1), Cc's current taken as
-Cc d(v(out) - v(n1))/dt), the conducting side carries 11.2 uA on two_stage's rising edge and Cc
-takes 9.5 uA of it; on amp_lp's rising edge it carries 1.41 uA and Cc takes 0.83 uA. The rest
+Cc d(v(out) - v(n1))/dt), the conducting side carried 11.2 uA on the rising edge of two_stage as
+sized from nothing and Cc took 9.5 uA of it; on amp_lp's rising edge it carries 1.41 uA and Cc takes 0.83 uA. The rest
 stays at n1, in the mirror's output M4 and n1's own capacitance, which were not measured apart.
-amp_lp reads 0.61 of the formula (a listed miss in tests/test_benchcheck_slew_settle.py, and
+amp_lp reads 0.61 of the formula and the committed two_stage 0.75, whose M6 is 2.6 times as wide
+as before on n1 (listed misses in tests/test_benchcheck_slew_settle.py, and
 model:two_stage:slew_swing in signoff/pending). The falling edge of buf_5p, where M7 sets the
 limit, reads 0.92 of I7/(CL + Cc).
 

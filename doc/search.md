@@ -472,7 +472,54 @@ offset samples and the layout all run on every CI pass. The smoke search fails w
 infeasible under the search's rules, naming each miss (design review DR18), and when trial 0 is
 not laid out and kept among the candidates; it passes when no other trial is feasible.
 
-## Sized from nothing: the committed design
+## The committed design
+
+The design sized from nothing (below) met every rule of the search, but with its input at the
+top of the slew step, 0.75 V, at 1.08 V and 125 C its loop gain read 58.08 dB on the schematic
+(loop_ends, doc/benches.md). The tail rises with the input under n1, so M2's VDS falls from
+0.38 V to 0.25 V, and the output follows the input, so M6 (L = 0.4 um) keeps only 0.33 V. The
+search judges the gain with the input at vcm_v only (search:dc_gain_ends), so the variables were
+chosen again from grids of the model's variables, each sizing run through the loop bench at both
+ends and the rows' benches on the schematic at all 35 corners, and given to the search as its
+start.
+
+| variable | sized from nothing | committed |
+|---|---|---|
+| bias current, ratio_tail, ratio_second | 11.6 uA, 1, 5 | 12.2 uA, 2, 6 |
+| gm/ID of pair, mirror, second stage, bias | 20.0, 20.4, 20.3, 9.6 | 20.0, 22.0, 24.0, 9.6 |
+| L of pair, mirror, second stage, bias | 1.74, 0.73, 0.4, 4.0 um | 2.0, 0.73, 0.4, 4.0 um |
+| Cc, Rz x gm6 | 0.50 pF, 8.0 | 1.00 pF, 5.3 |
+
+The mirror's higher gm/ID lowers VSG3, so n1 sits higher above the tail, and the second stage's
+raises gm6/gds6 at the same length. The wider M6 loads n1, and the higher currents keep the second
+pole above the crossover. A longer M6 alone reached 59.60 dB at L = 0.6 um with 46.8 deg of phase
+margin. The second stage's gm/ID of 24 is above the top of the search's range (22), so a search
+from nothing cannot reach this design.
+
+`cutline size specs/two_stage.yaml --start tests/cases/vars/two_stage_ends.yaml --trials 1`
+simulated trial 0 at all 35 judged corners, where it met every rule of the search, and kept it
+(study two_stage-t1-9b60d5aa252c, 490 ngspice runs in 38 s on 6 jobs). `cutline adopt` with the
+same start and trials copied it. Its box is 55.73 x 35.93 um = 2002.6 um2, against 1370 um2 for
+the design sized from nothing. The sign-off at commit 36044cf (`make signoff`, extracted, 35
+corners) ended SIGNOFF PASS with the seven faults caught, m6_half now by dc_gain_ends (the gain
+at the common mode keeps 61 dB with M6 halved). Each row at its worst corner:
+
+| row | worst, extracted | where |
+|---|---|---|
+| dc_gain (>= 60 dB) | 62.77 dB | ff_125_1v08 |
+| dc_gain_ends (>= 60 dB) | 60.69 dB | ff_125_1v08 |
+| ugf (>= 20 MHz) | 21.88 MHz | ss_125_1v08 |
+| phase_margin (>= 55 deg) | 57.34 deg | ff_125_1v08 |
+| supply_current (<= 150 uA) | 114.4 uA | ff_m40_1v32 |
+| offset_3sigma (<= 10 mV) | 3.23 mV | ff_125 |
+| area (<= 3000 um2) | 2002.6 um2 | layout box |
+| gain_margin (>= 10 dB) | 11.39 dB | ff_wcs_m40 |
+| headroom (>= 50 mV) | 68.6 mV | ss_125_1v08 |
+| psrr_1k (stretch, >= 60 dB) | 70.20 dB | ss_m40_1v08 |
+| slew_rate (stretch, >= 10 V/us) | 16.09 V/us | ss_125 |
+| noise_1m (stretch, <= 30 nV/rtHz) | 24.61 nV/rtHz | ss_125_1v32 |
+
+## Sized from nothing
 
 `make size SEED=N JOBS=2` ran from nothing at seeds 1, 2 and 3 at the same time on the 8-core
 machine, on a clone of commit 1878e57 (the code of this change), with no committed design and no
@@ -491,7 +538,7 @@ benched eight and the 105 of trial 0.
 The least measured box is seed 3's trial 1451 of study two_stage-t2000-cd240e4282b0-p1t692: 63.29
 x 27.99 um = 1771 um2, against 2799 um2 for the design it replaces. Its bias current is 11.6 uA
 at ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3, and `make`
-gives this design. `make adopt`, `make layout` and `signoff run signoff/two_stage.toml` on it
+gives this design, which was committed until its re-size above and misses dc_gain_ends. `make adopt`, `make layout` and `signoff run signoff/two_stage.toml` on it
 ended SIGNOFF PASS at all 35 corners with the five faults caught: m6_half by dc_gain (58.36 dB at
 ss_125_1v08), cc_quarter by phase_margin (10.21 deg at ff_m40_1v32), open_output_via by lvs,
 short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). `make JOBS=6` on a fresh clone of
@@ -548,7 +595,7 @@ rate (17.47 V/us at ss_m40_1v08 on the slew bench that replaced it, doc/benches.
 
 ## The design before, begun from a given design
 
-The design committed before the search began from nothing came from `make size JOBS=8
+The design committed before the one sized from nothing came from `make size JOBS=8
 START=tests/cases/vars/two_stage_centre.yaml` on the 8-core machine: 2000 complete trials, study two_stage-t2000-16311e8e54e1, 7335 ngspice runs
 in 1043 s. Trial 0, the design begun from, met every rule at all 35 corners. Of the other 1999
 trials, 7 stopped at the Routh check and 1857 at the model's screen (first misses: 600 on UGF,
@@ -601,20 +648,21 @@ These causes are read from the two netlists; no run has split the area by device
 Each guard band must exceed its rule's loss from schematic to extracted netlist at the last
 sign-off. The losses below are the largest over the judged corners of (schematic - extracted)
 for a min rule and (extracted - schematic) for a max rule, from the sign-off of the replaced
-design (seven corners; doc/crossings.md and the table of the section below) and of the
-design-centre design (35 corners, doc/crossings.md).
+design (seven corners; doc/crossings.md and the table of the section below), of the
+design-centre design (35 corners, doc/crossings.md) and of the committed design (35 corners,
+signoff run at 36044cf against its sizing.json).
 
-| rule | loss, replaced design | loss, design centre | guard band, spec corners | guard band, crossings |
-|---|---|---|---|---|
-| dc_gain | 0.02 dB | 0.02 dB | 1 dB | 0.5 dB |
-| ugf | 0.5 MHz | 0.77 MHz (ss_m40_1v32) | 2 MHz | 1 MHz |
-| phase_margin | 2.18 deg | 1.29 deg (fs_m40) | 3 deg | 2.5 deg |
-| supply_current | 0.07 uA | none (extracted 0.04 to 0.07 uA lower) | 10 uA | 5 uA |
-| offset_3sigma | 0.32 mV (4.08 to 4.40 mV) | not compared: the search's figure is \|mean\| + 3 sigma and signoff's row prints another (above) | 1 mV | not judged |
-| gain_margin | none (extracted 0.005 to 0.13 dB higher) | none (0.03 to 0.22 dB higher) | 1 dB | 1 dB |
-| headroom | not run on the replaced design | 0.92 mV (fs_125) | 5 mV | 5 mV |
+| rule | loss, replaced design | loss, design centre | loss, committed design | guard band, spec corners | guard band, crossings |
+|---|---|---|---|---|---|
+| dc_gain | 0.02 dB | 0.02 dB | 0.02 dB (ss_125_1v08) | 1 dB | 0.5 dB |
+| ugf | 0.5 MHz | 0.77 MHz (ss_m40_1v32) | 0.31 MHz (ss_bcs_125) | 2 MHz | 1 MHz |
+| phase_margin | 2.18 deg | 1.29 deg (fs_m40) | 1.85 deg (fs_wcs_m40) | 3 deg | 2.5 deg |
+| supply_current | 0.07 uA | none (extracted 0.04 to 0.07 uA lower) | none (0.04 to 0.07 uA lower) | 10 uA | 5 uA |
+| offset_3sigma | 0.32 mV (4.08 to 4.40 mV) | not compared: the search's figure is \|mean\| + 3 sigma and signoff's row prints another (above) | not compared | 1 mV | not judged |
+| gain_margin | none (extracted 0.005 to 0.13 dB higher) | none (0.03 to 0.22 dB higher) | 0.27 dB (ff_m40) | 1 dB | 1 dB |
+| headroom | not run on the replaced design | 0.92 mV (fs_125) | not compared | 5 mV | 5 mV |
 
-Every band exceeds both losses. The narrowest is the crossings' phase-margin band, 2.5 deg
+Every band exceeds every loss. The narrowest is the crossings' phase-margin band, 2.5 deg
 against 2.18 deg.
 
 ### The design it replaced

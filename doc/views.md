@@ -19,8 +19,8 @@ two stages. vdd runs as a rail along the top and vss along the bottom.
 
 Each instance keeps the netlist's name without the X, because the kit's symbols add it through
 spiceprefix=X, and it carries the netlist's w, l, ng, b and m (m=1 where the netlist has none).
-MOS sizes are written in microns as in the netlist (w=13.68u). The sizes of Rz and Cc are written
-as plain numbers (w=18.2e-6), because the kit's cap_cmim symbol works out its C= text with Tcl
+MOS sizes are written in microns as in the netlist (w=32.8u). The sizes of Rz and Cc are written
+as plain numbers (w=25.77e-6), because the kit's cap_cmim symbol works out its C= text with Tcl
 `expr`, which does not read the u suffix. The third node of rppd is not a pin of the kit's symbol
 but its body attribute, which is set to the netlist's node (vss).
 
@@ -117,6 +117,9 @@ A netlist that cannot be read (a line cut short, no subcircuit of the cell) is o
 command prints each difference on its own line and exits 1. It exits 2 when it cannot run (no
 schematic, no xschem, an unreadable sized netlist) and 0 on a match.
 
+The cases below are compared with tests/cases/views/sized.spice, the two_stage sizing they were
+written from, so a new sizing of the block leaves them as they are.
+
 | case | what differs | what the check reports |
 |---|---|---|
 | tests/cases/views/renamed.spice | internal nets named net1 to net4, devices in xschem's order | match |
@@ -125,7 +128,7 @@ schematic, no xschem, an unreadable sized netlist) and 0 on a match.
 | tests/cases/views/missing_device.spice | XM5 left out | XM5: in the sized netlist, not in the schematic |
 | tests/cases/views/extra_device.spice | a ninth transistor XM9 | XM9: in the schematic, not in the sized netlist |
 | tests/cases/views/garbled.spice | cut short in the middle of XM6 | the schematic's netlist cannot be read: ... not a number |
-| tests/faults/views_changed_width.patch on a copy of designs/ | M2 at w=14.68u in two_stage.sch | XM2: w=14.68u in the schematic, 13.68u in the sized netlist, exit 1 |
+| tests/faults/views_changed_width.patch on a copy of designs/ | M2 at w=33.8u in two_stage.sch | XM2: w=33.8u in the schematic, 32.8u in the sized netlist, exit 1 |
 
 The patch is written by scripts/fault-patches from designs/two_stage/two_stage.sch (M2 one micron
 wider), so it follows the schematic after every adoption, and its check in tests/test_fault_patches.py
@@ -345,14 +348,14 @@ the generator with the reason, and nothing is written.
 
 | parameter | taken from | two_stage |
 |---|---|---|
-| gain_db | dc_gain at tt_27 | 63.822445038 |
-| pole1_hz, pole2_hz, zero_hz | dc_gain, ugf, phase_margin and gain_margin at tt_27, fitted as below | 21152 Hz, 125.47 MHz, 182.61 MHz |
-| slew_rise_vus, slew_fall_vus | slew_rise and slew_fall at tt_27 (slew_rate for both when a run has only that row) | 19.23, 21.28 |
-| swing_low_v, swing_high_v | swing_low and swing_high at tt_27 | 0.13923, 1.10029 |
+| gain_db | dc_gain at tt_27 | 66.186342201 |
+| pole1_hz, pole2_hz, zero_hz | dc_gain, ugf, phase_margin and gain_margin at tt_27, fitted as below | 16154 Hz, 125.13 MHz, 167.07 MHz |
+| slew_rise_vus, slew_fall_vus | slew_rise and slew_fall at tt_27 (slew_rate for both when a run has only that row) | 18.16, 23.41 |
+| swing_low_v, swing_high_v | swing_low and swing_high at tt_27 | 0.12705, 1.11638 |
 | supply_v | the supply of the spec's tt_27, at which swing_high holds | 1.2 |
-| offset_v | the mean of the 40 offset samples at tt_27, halfway between the two offset_3sigma values | -0.823 mV |
-| supply_a | supply_current at tt_27, the bias current included | 83.842 uA |
-| bias_a | ibias_ua of designs/NAME/bias.spice | 11.6 uA |
+| offset_v | the mean of the 40 offset samples at tt_27, halfway between the two offset_3sigma values | -0.073 mV |
+| supply_a | supply_current at tt_27, the bias current included | 113.03 uA |
+| bias_a | ibias_ua of designs/NAME/bias.spice | 12.2 uA |
 | bias_v | the voltage the ibias pin holds at bias_a | 0.5 V |
 
 ### The loop
@@ -462,11 +465,13 @@ These commands were run on the signoff runs in build/signoff/ made at commit 345
     build/venv/bin/python -m pytest -q tests/test_veriloga.py
 
 Each va-check of a committed model exited 0, in about 4 s. The figures are transistor level
-against model.
+against model. two_stage's model and its va-check were made again from the signoff run at commit
+36044cf, after the block was sized again for its gain at the top of the input range; the runs with
+SCALE below are of its model before that.
 
 | block | dc_gain_db | ugf_mhz | pm_deg | gm_db | sr_rise_vus | sr_fall_vus | supply_ua | offset_mv (shown) |
 |---|---|---|---|---|---|---|---|---|
-| two_stage | 63.840, 63.822 | 32.452, 32.302 (0.46 %) | 67.04, 65.54 | 15.00, 14.88 | 19.64, 19.20 (2.2 %) | 21.76, 21.24 (2.4 %) | 83.884, 83.842 | -0.509, -0.822 |
+| two_stage | 66.200, 66.186 | 32.620, 32.470 (0.46 %) | 65.66, 64.45 | 14.32, 14.09 | 18.21, 18.15 (0.33 %) | 24.57, 23.33 (5.05 %) | 113.085, 113.032 | 0.177, -0.073 |
 | buf_5p | 63.882, 63.874 | 17.977, 17.952 (0.14 %) | 77.21, 76.47 | 17.30, 17.56 | 10.94, 10.68 (2.4 %) | 7.524, 7.416 (1.4 %) | 61.385, 61.371 | 0.465, 0.690 |
 | amp_lp | 69.941, 69.952 | 6.7527, 6.5046 (3.7 %) | 70.47, 68.31 | 16.69, 17.36 | 4.579, 4.330 (5.4 %) | 5.912, 5.763 (2.5 %) | 18.052, 18.053 | 0.425, 0.488 |
 
