@@ -332,3 +332,25 @@ def test_run_section_names_the_check_and_its_limit():
     recorded = Run("345b52c", "2026-12-25", "signoff run x.toml", "recorded in report.json's inputs")
     text = " ".join(run_section(report, recorded, Made("abc1234", "2026-12-25", "make datasheet"), "two_stage"))
     assert "cannot tell" not in text
+
+
+def test_an_own_row_the_search_does_not_hold_is_the_projects(tmp_path):
+    from cutline.datasheet.write import gating_rows
+    items = [{"name": "dc_gain", "status": "pass", "text": "60.5 dB (at least 60) at ss_125; 2 values from 60.5 to 64"},
+             {"name": "offset_3sigma", "status": "pass",
+              "text": "2.8 mV (at most 10) at ff_125, 3sigma of 40 samples; 4 values from -4.6 to 2.8"},
+             {"name": "headroom", "status": "pass", "text": "61 mV (at least 50) at ss_125; 2 values from 61 to 70"},
+             {"name": "dc_gain_ends", "status": "pass", "text": "60.2 dB (at least 60) at ss_125; 2 values from 60.2 to 63"},
+             {"name": "corners", "status": "pass", "text": "tt_27, ss_125"}]
+    figures = {"spec.dc_gain": 60.5, "spec.offset_3sigma": 2.8, "spec.headroom": 61.0, "spec.dc_gain_ends": 60.2,
+               "spec.noise_1m": 35.5, "spec.cmrr_1k": 86.0}
+    values = [("dc_gain_ends", "tt_27", 63), ("dc_gain_ends", "ss_125", 60.2)]
+    run = write_run(tmp_path, items=items, figures=figures)
+    (run / "spec" / "values.csv").write_text((run / "spec" / "values.csv").read_text()
+                                             + "".join(f'{r},"{w}",{v},x,layout\n' for r, w, v in values))
+    report = read_report(run, "two_stage", BINDING)
+    rows, _ = gating_rows(report, offset_worst(report))
+    source = {row[0]: row[1] for row in rows}
+    assert source["least VDS - VDSsat"] == "design centre"
+    assert source["DC gain, input at either end of its range"] == "project"
+    assert source["DC gain, open loop"] == "spec"

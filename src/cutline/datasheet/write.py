@@ -24,6 +24,7 @@ LABELS = {
     "offset_3sigma": "input offset, mean +- 3 sigma of 40 samples",
     "area": "area, bounding box",
     "headroom": "least VDS - VDSsat",
+    "dc_gain_ends": "DC gain, input at either end of its range",
     "psrr_1k": "rejection of vdd at 1 kHz",
     "slew_rate": "slew rate, slower edge",
     "noise_1m": "input noise at 1 MHz",
@@ -47,6 +48,8 @@ PORTS = {
     "ibias": ("input", "bias current"),
 }
 LOOP_ROWS = ("dc_gain", "ugf", "phase_margin", "gain_margin")
+# the project's own gating rows that the search holds; any other own row the search does not judge
+CENTRE_ROWS = ("gain_margin", "headroom")
 TYPICAL = "tt_27"
 
 
@@ -146,7 +149,7 @@ def gating_rows(report: Report, worst_offset: tuple[str, float]) -> tuple[list[l
         if row.name == "area":
             corner = "layout"
         status = "met" if shown_margin >= 0 else "missed"
-        source = "spec" if row.kind == "binding" else "design centre"
+        source = "spec" if row.kind == "binding" else "design centre" if row.name in CENTRE_ROWS else "project"
         rows.append([label(row.name), source, f"{limit_text(row)} {row.unit}", number(worst), row.unit, corner,
                      f"{shown_margin:+.4g}", status])
     return rows, notes
@@ -177,13 +180,16 @@ def measured_rows(report: Report) -> list[list[str]]:
 
 def performance_section(report: Report, corners: list[str], worst_offset) -> list[str]:
     gating, notes = gating_rows(report, worst_offset)
+    sources = "The spec's binding rows and the design centre's rows (which the search holds and signoff " \
+              "checks beside them) all gate sign-off."
+    if any(row[1] == "project" for row in gating):
+        sources += " So do the project's own rows, which the search does not judge."
     lines = ["## Performance", "",
              f"Each figure is signoff's worst over the {len(corners)} corners on the netlist extracted from "
              "the layout. The margin is the distance from the limit in the row's unit, positive when the row "
              f"is met. The offset row is judged at the spec's {len(report.offsets)} corners alone.", "",
              "### Rows that gate sign-off", "",
-             "The spec's binding rows and the design centre's rows (which the search holds and signoff "
-             "checks beside them) all gate sign-off.", "",
+             sources, "",
              *table(["row", "from", "limit", "worst", "unit", "corner", "margin", "status"], gating), ""]
     lines += [note + "\n" for note in notes]
     stretch = stretch_rows(report)

@@ -12,12 +12,12 @@ Every figure and limit in the tables comes from signoff's report of one run, and
 |---|---|
 | report | build/signoff/two_stage/report.json, signoff 1.6c, verdict PASS |
 | command | `signoff run signoff/two_stage.toml` |
-| commit | 345b52c |
+| commit | 36044cf |
 | date | 2026-12-25 |
 
-The commit and date were given to make datasheet, because report.json's inputs record none. The 17 inputs of the run that are in the repository equal their copies in 345b52c, but that check cannot tell 345b52c from a later commit in which none of those files changed.
+The commit and date were given to make datasheet, because report.json's inputs record none. The 19 inputs of the run that are in the repository equal their copies in 36044cf, but that check cannot tell 36044cf from a later commit in which none of those files changed.
 
-The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 63be7a3 on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
+The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 6037dc0 with uncommitted changes on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
 
 ## Operating conditions
 
@@ -30,7 +30,7 @@ Every figure of this datasheet was taken under these conditions. Most benches wi
 | process | tt, ss, ff, sf, fs, with the resistor and MIM corners typ, wcs, bcs (35 corners) |
 | load, out to vss | 2 pF |
 | input common mode | 0.6 V |
-| bias current (ibias) | 11.6 uA flows from vdd into ibias (an external source from vdd) |
+| bias current (ibias) | 12.2 uA flows from vdd into ibias (an external source from vdd) |
 
 The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The supply current below includes it.
 
@@ -45,7 +45,7 @@ The ports are listed in the order of the netlist's .subckt line, which signoff's
 | `out` | output | output |
 | `vdd` | supply | positive supply |
 | `vss` | supply | ground |
-| `ibias` | input | bias current, 11.6 uA flows from vdd into ibias (an external source from vdd) |
+| `ibias` | input | bias current, 12.2 uA flows from vdd into ibias (an external source from vdd) |
 
 ## Performance
 
@@ -53,20 +53,19 @@ Each figure is signoff's worst over the 35 corners on the netlist extracted from
 
 ### Rows that gate sign-off
 
-The spec's binding rows and the design centre's rows (which the search holds and signoff checks beside them) all gate sign-off.
+The spec's binding rows and the design centre's rows (which the search holds and signoff checks beside them) all gate sign-off. So do the project's own rows, which the search does not judge.
 
 | row | from | limit | worst | unit | corner | margin | status |
 |---|---|---|---|---|---|---|---|
-| DC gain, open loop | spec | at least 60 dB | 60.582 | dB | ss_125_1v08 | +0.5818 | met |
-| unity-gain frequency | spec | at least 20 MHz | 21.684 | MHz | ss_125_1v08 | +1.684 | met |
-| phase margin | spec | at least 55 deg | 57.679 | deg | ff_m40_1v32 | +2.679 | met |
-| supply current, bias included | spec | at most 150 uA | 84.873 | uA | ff_m40_1v32 | +65.13 | met |
-| input offset, mean +- 3 sigma of 40 samples | spec | at most 10 mV | -4.5823 | mV | ss_125 | +5.418 | met |
-| area, bounding box | spec | at most 3000 um2 | 1369.7 | um2 | layout | +1630 | met |
-| gain margin | design centre | at least 10 dB | 11.931 | dB | ff_wcs_m40 | +1.931 | met |
-| least VDS - VDSsat | design centre | at least 50 mV | 61.03 | mV | ss_125_1v08 | +11.03 | met |
-
-signoff's report gives 2.8724 mV at ff_125 for the offset row, the greatest signed end of mean +- 3 sigma. The end farthest from zero is -4.5823 mV at ss_125, and the row above shows that one.
+| DC gain, open loop | spec | at least 60 dB | 62.772 | dB | ff_125_1v08 | +2.772 | met |
+| unity-gain frequency | spec | at least 20 MHz | 21.876 | MHz | ss_125_1v08 | +1.876 | met |
+| phase margin | spec | at least 55 deg | 57.342 | deg | ff_125_1v08 | +2.342 | met |
+| supply current, bias included | spec | at most 150 uA | 114.39 | uA | ff_m40_1v32 | +35.61 | met |
+| input offset, mean +- 3 sigma of 40 samples | spec | at most 10 mV | 3.2295 | mV | ff_125 | +6.771 | met |
+| area, bounding box | spec | at most 3000 um2 | 2002.6 | um2 | layout | +997.4 | met |
+| gain margin | design centre | at least 10 dB | 11.389 | dB | ff_wcs_m40 | +1.389 | met |
+| least VDS - VDSsat | design centre | at least 50 mV | 68.6 | mV | ss_125_1v08 | +18.6 | met |
+| DC gain, input at either end of its range | project | at least 60 dB | 60.693 | dB | ff_125_1v08 | +0.6932 | met |
 
 ### Stretch rows
 
@@ -74,9 +73,9 @@ A stretch row is measured and printed but gates nothing.
 
 | row | limit | worst | unit | corner | margin | status | corners outside |
 |---|---|---|---|---|---|---|---|
-| rejection of vdd at 1 kHz | at least 60 dB | 59.694 | dB | ss_125_1v08 | -0.3062 | missed | 1 of 35 |
-| slew rate, slower edge | at least 10 V/us | 17.56 | V/us | ss_125_1v08 | +7.56 | met | 0 of 35 |
-| input noise at 1 MHz | at most 30 nV/rtHz | 35.475 | nV/rtHz | ss_125_1v32 | -5.475 | missed | 17 of 35 |
+| rejection of vdd at 1 kHz | at least 60 dB | 70.2 | dB | ss_m40_1v08 | +10.2 | met | 0 of 35 |
+| slew rate, slower edge | at least 10 V/us | 16.09 | V/us | ss_125 | +6.09 | met | 0 of 35 |
+| input noise at 1 MHz | at most 30 nV/rtHz | 24.613 | nV/rtHz | ss_125_1v32 | +5.387 | met | 0 of 35 |
 
 ### Figures without a limit
 
@@ -84,16 +83,16 @@ These figures gate nothing. Each is given at tt_27 and at the corners of its lea
 
 | figure | tt_27 | least | greatest | unit |
 |---|---|---|---|---|
-| rejection of vss at 1 kHz | 91.414 | 79.8 (ss_125_1v08) | 117.12 (ff_125_1v32) | dB |
-| CMRR at 1 kHz | 85.941 | 74.568 (ss_m40_1v08) | 118.85 (tt_125_1v08) | dB |
-| slew rate, rising edge | 19.23 | 17.56 (ss_125_1v08) | 21.32 (ff_m40_1v32) | V/us |
-| slew rate, falling edge | 21.28 | 19.6 (ss_125_1v08) | 22.74 (ff_m40) | V/us |
-| settling to 0.1 % | 32.725 | 29.026 (ss_bcs_m40) | 48.373 (ff_125_1v08) | ns |
-| input noise at 1 kHz | 282.78 | 223.68 (ff_m40_1v32) | 365.38 (ss_125_1v08) | nV/rtHz |
-| output swing, low end | 0.13923 | 0.10057 (ff_m40_1v32) | 0.20288 (ss_125_1v08) | V |
-| output swing, high end | 1.1003 | 0.94878 (ss_125_1v08) | 1.2402 (ss_m40_1v32) | V |
-| input range, low end | 0.027 | 0.02 (sf_125) | 0.256 (ss_m40_1v08) | V |
-| input range, high end | 1.009 | 0.847 (ss_125_1v08) | 1.171 (ff_m40_1v32) | V |
+| rejection of vss at 1 kHz | 76.455 | 71.154 (ss_125_1v08) | 80.168 (ff_m40_1v32) | dB |
+| CMRR at 1 kHz | 64.68 | 59.305 (ff_125_1v08) | 69.249 (tt_m40_1v32) | dB |
+| slew rate, rising edge | 18.16 | 16.09 (ss_125) | 20.55 (ff_m40_1v32) | V/us |
+| slew rate, falling edge | 23.41 | 21.98 (ss_125_1v08) | 24.24 (ff_m40_1v32) | V/us |
+| settling to 0.1 % | 31.965 | 26.988 (ff_m40_1v32) | 52.197 (ff_125_1v08) | ns |
+| input noise at 1 kHz | 178.32 | 141.62 (ff_m40_1v32) | 229.38 (ss_125_1v08) | nV/rtHz |
+| output swing, low end | 0.12705 | 0.091286 (ff_m40_1v32) | 0.19092 (ff_125_1v08) | V |
+| output swing, high end | 1.1164 | 0.96607 (ff_125_1v08) | 1.2551 (ss_m40_1v32) | V |
+| input range, low end | 0.025 | 0.025 (tt_27) | 0.254 (ss_m40_1v08) | V |
+| input range, high end | 1.088 | 0.906 (ss_125_1v08) | 1.221 (ff_125_1v32) | V |
 
 ## Offset
 
@@ -101,19 +100,19 @@ signoff ran the offset bench over 40 fixed-seed mismatch samples at each of the 
 
 | tt_27 (mV) | signoff, 40 samples | make mc400, 400 samples |
 |---|---|---|
-| mean | -0.823 | -0.623 |
-| sigma | 1.176 | 1.313 |
-| sigma, 95 % interval | 0.964 to 1.510 | 1.228 to 1.411 |
-| mean - 3 sigma | -4.352 | -4.563 |
-| mean + 3 sigma | +2.706 | +3.318 |
+| mean | -0.073 | +0.184 |
+| sigma | 0.935 | 0.897 |
+| sigma, 95 % interval | 0.766 to 1.201 | 0.839 to 0.964 |
+| mean - 3 sigma | -2.878 | -2.508 |
+| mean + 3 sigma | +2.733 | +2.875 |
 
 The interval is the chi-square interval of a normal sigma from the sample sigma, s sqrt((n - 1) / q) with q the 0.975 and 0.025 quantiles of chi-square with n - 1 degrees of freedom.
 
-The long run used seeds 1 to 400 of signoff's own offset deck at tt_27, with the kit's MOS, resistor and MIM mismatch sections, on the extracted netlist of the sign-off run. Seeds 1 to 40 are therefore signoff's own samples, and the run checked each of them against signoff's printout. Its sigma of 1.313 mV lies inside the interval of the 40-sample sigma. It was made by `make mc400 SPEC=specs/two_stage.yaml` at commit a3adaf5 on 2026-12-25 (150 s on one core).
+The long run used seeds 1 to 400 of signoff's own offset deck at tt_27, with the kit's MOS, resistor and MIM mismatch sections, on the extracted netlist of the sign-off run. Seeds 1 to 40 are therefore signoff's own samples, and the run checked each of them against signoff's printout. Its sigma of 0.897 mV lies inside the interval of the 40-sample sigma. It was made by `make mc400 SPEC=specs/two_stage.yaml` at commit 36044cf with uncommitted changes on 2026-12-25 (366 s on one core).
 
 ![Offset histogram](two_stage/offset.png)
 
-Offset of every sample that signoff ran (run at 345b52c), stacked by corner, and the long run at tt_27 beside it. Note that every corner draws the same seeds, so the corners' samples move together and the stack is not a set of independent draws.
+Offset of every sample that signoff ran (run at 36044cf), stacked by corner, and the long run at tt_27 beside it. Note that every corner draws the same seeds, so the corners' samples move together and the stack is not a set of independent draws.
 
 ## Loop gain
 
@@ -121,7 +120,7 @@ The loop gain is broken at the inverting input of the unity-gain buffer, as in s
 
 ![Loop gain](two_stage/loop.png)
 
-Loop gain magnitude and phase at tt_27 (typical), ss_125_1v08 (least DC gain, unity-gain frequency), ff_m40_1v32 (least phase margin), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 345b52c), run again by `make datasheet SPEC=specs/two_stage.yaml` at 63be7a3.
+Loop gain magnitude and phase at tt_27 (typical), ff_125_1v08 (least DC gain, phase margin), ss_125_1v08 (least unity-gain frequency), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 6037dc0 with uncommitted changes.
 
 ## Noise
 
@@ -129,7 +128,7 @@ The input-referred noise density is that of the unity-gain buffer.
 
 ![Noise](two_stage/noise.png)
 
-Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 345b52c), run again by `make datasheet SPEC=specs/two_stage.yaml` at 63be7a3. The marker is the stretch limit at 1 MHz.
+Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 6037dc0 with uncommitted changes. The marker is the stretch limit at 1 MHz.
 
 ## Slew
 
@@ -137,12 +136,12 @@ The slew bench steps an inverting gain of -1 so that the output moves from 0.3 V
 
 ![Slew](two_stage/slew.png)
 
-Output at tt_27, ss_125_1v08, from the waveforms signoff kept (run at 345b52c). The dots are the ends of each window and the dashed line has the rate printed by the bench.
+Output at tt_27, ss_125, from the waveforms signoff kept (run at 36044cf). The dots are the ends of each window and the dashed line has the rate printed by the bench.
 
 ## Layout
 
-The bounding box of the layout is 1369.7 um2, against a limit of 3000 um2.
+The bounding box of the layout is 2002.6 um2, against a limit of 3000 um2.
 
 ![Layout](two_stage/layout.png)
 
-build/gds/two_stage.gds, the layout of the sign-off run at 345b52c, drawn by the project's picture script during `make datasheet SPEC=specs/two_stage.yaml`.
+build/gds/two_stage.gds, the layout of the sign-off run at 36044cf, drawn by the project's picture script during `make datasheet SPEC=specs/two_stage.yaml`.
