@@ -254,12 +254,19 @@ views-checks:
 	done
 
 # every adopted block's macromodel written again from the sign-off run just made, equal to the
-# committed one but for its first line, which names the run, and checked beside its netlist
+# committed one but for its first line, which names the run, and checked beside its netlist. A
+# model is written only from a SIGNOFF PASS, so a block whose sign-off is open is passed over
+# only while signoff/pending holds its row views:CELL:veriloga.
 va-checks:
 	@for spec in specs/two_stage.yaml $(OWN_SPECS); do \
 	    cell=$$(basename $$spec .yaml); \
-	    $(PY) -m cutline veriloga $$spec --out build/va/$$cell.written.va \
-	        --against designs/$$cell/$$cell.va || exit 1; \
+	    if $(PY) -c "import json, sys; sys.exit(json.load(open('build/signoff/$$cell/report.json'))['verdict'] != 'OPEN')" \
+	            2>/dev/null && grep -q "^views:$$cell:veriloga " signoff/pending; then \
+	        echo "va-checks $$cell: sign-off open, model not written again (signoff/pending views:$$cell:veriloga)"; \
+	    else \
+	        $(PY) -m cutline veriloga $$spec --out build/va/$$cell.written.va \
+	            --against designs/$$cell/$$cell.va || exit 1; \
+	    fi; \
 	    $(MAKE) va-check SPEC=$$spec || exit 1; \
 	done
 

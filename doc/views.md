@@ -489,9 +489,11 @@ reads the same. The model's slew rates read within 1.1 % of its own parameters.
 The tests passed (46 in tests/test_veriloga.py, about 16 s). They run each block's model beside
 its transistor level, the doubled dominant pole, slew limit and zero, the generator on runs that are
 missing, garbled, failed, made on another netlist or whose two files disagree, and the fit on its
-own. One test compares each committed model with what the generator writes from build/signoff/NAME/,
-and it is skipped when no signoff run is there, as on a fresh clone before `make test` has signed
-the blocks off. Another holds the netlist digest in each model equal to the committed netlist, so a
+own. `make va-checks`, after the sign-off runs of `make test`, writes each block's model again from
+its run in build/signoff/NAME/ and compares it with the committed one within 1e-6. A block whose
+sign-off is open (buf_5p and amp_lp, on dc_gain_ends) has no model written again while
+signoff/pending holds its row views:NAME:veriloga, and its committed model is still run beside its
+netlist. A test holds the netlist digest in each model equal to the committed netlist, so a
 block adopted again fails until it is signed off and its model written again. A third holds the
 drive, the network's resistor and the transient of the model's edge deck equal to slew.py's, so a
 change to the slew bench reaches both views.
