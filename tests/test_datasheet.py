@@ -354,3 +354,53 @@ def test_an_own_row_the_search_does_not_hold_is_the_projects(tmp_path):
     assert source["least VDS - VDSsat"] == "design centre"
     assert source["DC gain, input at either end of its range"] == "project"
     assert source["DC gain, open loop"] == "spec"
+
+
+CONDITIONS = {"cload_pf": 2.0, "vcm_v": 0.6, "step_lo_v": 0.6, "step_hi_v": 0.75, "slew_lo_v": 0.3, "slew_hi_v": 0.9}
+
+
+def loop_run(tmp_path, ends):
+    """A run with UGF worst at ss_125 and phase margin worst at ff_m40, and dc_gain_ends if asked."""
+    items = [{"name": "dc_gain", "status": "pass", "text": "60.5 dB (at least 60) at ss_125; 2 values from 60.5 to 64"},
+             {"name": "ugf", "status": "pass", "text": "21 MHz (at least 20) at ss_125; 2 values from 21 to 30"},
+             {"name": "phase_margin", "status": "pass", "text": "57 deg (at least 55) at ff_m40; 2 values from 57 to 66"},
+             {"name": "offset_3sigma", "status": "pass",
+              "text": "2.8 mV (at most 10) at ff_125, 3sigma of 40 samples; 4 values from -4.6 to 2.8"},
+             {"name": "corners", "status": "pass", "text": "tt_27, ss_125"}]
+    figures = {"spec.dc_gain": 60.5, "spec.ugf": 21.0, "spec.phase_margin": 57.0, "spec.offset_3sigma": 2.8,
+               "spec.input_low": 0.03}
+    notes = ["stretch row input_low, measured: 0.03 V (no limit) at tt_27; 2 values from 0.03 to 0.25"]
+    if ends:
+        items.insert(1, {"name": "dc_gain_ends", "status": "pass",
+                         "text": "60.2 dB (at least 60) at ss_125; 2 values from 60.2 to 63"})
+        figures["spec.dc_gain_ends"] = 60.2
+    values = [("dc_gain", "tt_27", 64), ("dc_gain", "ss_125", 60.5), ("ugf", "tt_27", 30), ("ugf", "ss_125", 21),
+              ("phase_margin", "ff_m40", 57), ("phase_margin", "tt_27", 66), ("input_low", "tt_27", 0.03),
+              ("input_low", "ss_125", 0.25), ("dc_gain_ends", "tt_27", 63), ("dc_gain_ends", "ss_125", 60.2),
+              ("offset_3sigma", "ff_125, 3sigma of 40 samples", -4.6),
+              ("offset_3sigma", "ff_125, 3sigma of 40 samples", 2.8)]
+    return read_report(write_run(tmp_path, items=items, notes=notes, figures=figures, values=values),
+                       "two_stage", BINDING)
+
+
+@pytest.mark.parametrize("ends", [False, True])
+def test_the_tracking_range_is_not_an_operating_range(tmp_path, ends):
+    from cutline.datasheet.write import LABELS, performance_section
+    report = loop_run(tmp_path, ends)
+    text = "\n".join(performance_section(report, ["tt_27", "ss_125"], offset_worst(report), CONDITIONS))
+    assert LABELS["input_low"] == "DC tracking range (1 % gain), low end"
+    assert "The DC tracking range is not an operating range." in text
+    assert "signed off with the inputs at 0.6 V" in text
+    assert ("the DC gain also at 0.6 V and 0.75 V" in text) == ends
+
+
+def test_the_bias_current_names_the_worst_ugf_and_phase_margin_corners(tmp_path):
+    from cutline.datasheet.write import conditions_section
+    from cutline.spec import load_spec
+    from conftest import ROOT
+    report = loop_run(tmp_path, True)
+    text = "\n".join(conditions_section(load_spec(ROOT / "specs" / "two_stage.yaml"), 12.2, CONDITIONS,
+                                        ["tt_27", "ss_125"], report))
+    assert "Every row is signed off at exactly this current." in text
+    assert "The margins of UGF (at ss_125) and phase margin (at ff_m40)" in text
+    assert "with the output at the input common mode (0.6 V), and the DC gain at the ends" in text

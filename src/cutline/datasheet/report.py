@@ -97,7 +97,7 @@ def worst_corner(values: dict[str, float], sense: str) -> tuple[str, float]:
 
 def read_report(folder, cell: str, binding=()) -> Report:
     """report.json and spec/values.csv of one signoff run folder (build/signoff/CELL); binding
-    names the spec's binding rows, and any other gating row is the design centre's."""
+    names the spec's binding rows, and any other gating row is the project's own."""
     folder = Path(folder)
     path = folder / "report.json"
     try:

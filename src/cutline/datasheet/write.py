@@ -36,8 +36,8 @@ LABELS = {
     "noise_1k": "input noise at 1 kHz",
     "swing_low": "output swing, low end",
     "swing_high": "output swing, high end",
-    "input_low": "input range, low end",
-    "input_high": "input range, high end",
+    "input_low": "DC tracking range (1 % gain), low end",
+    "input_high": "DC tracking range (1 % gain), high end",
 }
 PORTS = {
     "inp": ("input", "non-inverting input"),
@@ -91,7 +91,8 @@ def corner_names(report: Report) -> list[str]:
 
 # the sections
 
-def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[str]) -> list[str]:
+def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[str],
+                       report: Report | None = None) -> list[str]:
     known = {c.name: c for c in spec.judged}
     run = [known[c] for c in corners if c in known]
     if len(run) != len(corners):
@@ -110,14 +111,25 @@ def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[st
         ["input common mode", f"{conditions['vcm_v']:g} V"],
         ["bias current (ibias)", bias_direction(ibias_ua)],
     ]
+    rows_at = f"({conditions['vcm_v']:g} V)"
+    if report is not None and "dc_gain_ends" in report.rows:
+        rows_at = (f"({conditions['vcm_v']:g} V), and the DC gain at the ends of the input range also with the "
+                   f"output at {conditions['step_lo_v']:g} V and {conditions['step_hi_v']:g} V")
+    bias = ("The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value "
+            "flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The "
+            "supply current below includes it. Every row is signed off at exactly this current.")
+    if report is not None and "ugf" in report.rows and "phase_margin" in report.rows:
+        bias += (f" The margins of UGF (at {report.rows['ugf'].corner}) and phase margin (at "
+                 f"{report.rows['phase_margin'].corner}) in the table below leave the bias source little "
+                 "room, and no other current is signed off.")
     return ["## Operating conditions", "",
             "Every figure of this datasheet was taken under these conditions. Most benches wire the block "
             "as a unity-gain buffer (inn on out). The slew and output swing benches use an inverting gain "
             "of -1, and CMRR is read open loop.", "",
             *table(["condition", "value"], rows), "",
-            "The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value "
-            "flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The "
-            "supply current below includes it.", ""]
+            bias, "",
+            f"The open-loop rows are read with the output at the input common mode {rows_at}. With the "
+            "output held elsewhere, as in an integrator, the DC gain can be lower and is not signed off.", ""]
 
 
 def ports_section(names: list[str], ibias_ua: float) -> list[str]:
@@ -178,7 +190,7 @@ def measured_rows(report: Report) -> list[list[str]]:
     return rows
 
 
-def performance_section(report: Report, corners: list[str], worst_offset) -> list[str]:
+def performance_section(report: Report, corners: list[str], worst_offset, conditions: dict | None = None) -> list[str]:
     gating, notes = gating_rows(report, worst_offset)
     sources = "The spec's binding rows and the design centre's rows (which the search holds and signoff " \
               "checks beside them) all gate sign-off."
@@ -203,7 +215,19 @@ def performance_section(report: Report, corners: list[str], worst_offset) -> lis
               "These figures gate nothing. Each is given at tt_27 and at the corners of its least and greatest "
               "values.", "",
               *table(["figure", "tt_27", "least", "greatest", "unit"], measured_rows(report)), ""]
+    if conditions is not None and ("input_low" in report.rows or "input_high" in report.rows):
+        lines += [tracking_note(report, conditions), ""]
     return lines
+
+
+def tracking_note(report: Report, conditions: dict) -> str:
+    """What the DC tracking range is not, and where the rows are signed off instead."""
+    where = f"with the inputs at {conditions['vcm_v']:g} V"
+    if "dc_gain_ends" in report.rows:
+        where += f", the DC gain also at {conditions['step_lo_v']:g} V and {conditions['step_hi_v']:g} V"
+    return ("The DC tracking range is not an operating range. Toward its ends devices leave saturation (the "
+            "tail at the low end), and the loop's gain and bandwidth fall far below the rows, which are "
+            f"signed off {where}.")
 
 
 def offset_section(report: Report, samples: dict, summary: dict | None, picture: str, run: Run,
@@ -367,9 +391,9 @@ def write(spec, cell: str, root: Path, signoff: Path, out: Path, rerun_folder: P
              f"checked it as a unity-gain buffer at {len(corners)} corners on the netlist extracted from its "
              "layout.", ""]
     lines += run_section(report, run, made, cell)
-    lines += conditions_section(spec, ibias_ua, conditions, corners)
+    lines += conditions_section(spec, ibias_ua, conditions, corners, report)
     lines += ports_section(names, ibias_ua)
-    lines += performance_section(report, corners, worst_offset)
+    lines += performance_section(report, corners, worst_offset, conditions)
     lines += offset_section(report, samples, summary, f"{relative}/offset.png", run, cell)
     loop_list = ", ".join(text for _, text in loop_corners(report))
     lines += figure_section(

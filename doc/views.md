@@ -356,7 +356,7 @@ the generator with the reason, and nothing is written.
 | offset_v | the mean of the 40 offset samples at tt_27, halfway between the two offset_3sigma values | -0.073 mV |
 | supply_a | supply_current at tt_27, the bias current included | 113.03 uA |
 | bias_a | ibias_ua of designs/NAME/bias.spice | 12.2 uA |
-| bias_v | the voltage the ibias pin holds at bias_a | 0.5 V |
+| bias_v | a fixed 0.5 V, not the transistor level's pin voltage, which is lower | 0.5 V |
 
 ### The loop
 
@@ -514,3 +514,4 @@ change to the slew bench reaches both views.
 - Noise, supply and common-mode rejection, the input range and the output impedance are not
   modelled, and the supply current does not follow the supply voltage.
 - A block that draws its bias current out of ibias (a negative ibias_ua) is refused.
+- The ibias pin holds bias_v, not the transistor level's voltage.
