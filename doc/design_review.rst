@@ -16,8 +16,8 @@ DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23,
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
 DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
 building the xschem views and the LEF, D1 to D6 from building the datasheets and the long
-offset run, A1 to A6 from building the Verilog-A macromodels, and G1 from the gain at the top of
-the input range.
+offset run, A1 to A6 from building the Verilog-A macromodels, G1 from the gain at the top of the
+input range, and G2 from the datasheet's wording.
 
 Severity is one of three grades:
 
@@ -1210,3 +1210,10 @@ named shows it).
      - Row dc_gain_ends at both step ends; two_stage sized again.
      - tests/test_loop_ends.py; signoff run at 36044cf (60.69 dB)
      - built
+   * - G2
+     - The datasheet called swing.sp's 1 % tracking ends an input range; bias_v read as the pin's
+       voltage; output level and bias tolerance unstated.
+     - medium
+     - Reworded in the datasheet generator and doc/views.md.
+     - tests/test_datasheet.py
+     - fixed

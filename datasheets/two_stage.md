@@ -17,7 +17,7 @@ Every figure and limit in the tables comes from signoff's report of one run, and
 
 The commit and date were given to make datasheet, because report.json's inputs record none. The 19 inputs of the run that are in the repository equal their copies in 36044cf, but that check cannot tell 36044cf from a later commit in which none of those files changed.
 
-The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 6037dc0 with uncommitted changes on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
+The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 912b211 on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
 
 ## Operating conditions
 
@@ -32,7 +32,9 @@ Every figure of this datasheet was taken under these conditions. Most benches wi
 | input common mode | 0.6 V |
 | bias current (ibias) | 12.2 uA flows from vdd into ibias (an external source from vdd) |
 
-The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The supply current below includes it.
+The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The supply current below includes it. Every row is signed off at exactly this current. The margins of UGF (at ss_125_1v08) and phase margin (at ff_125_1v08) in the table below leave the bias source little room, and no other current is signed off.
+
+The open-loop rows are read with the output at the input common mode (0.6 V), and the DC gain at the ends of the input range also with the output at 0.6 V and 0.75 V. With the output held elsewhere, as in an integrator, the DC gain can be lower and is not signed off.
 
 ## Ports
 
@@ -91,8 +93,10 @@ These figures gate nothing. Each is given at tt_27 and at the corners of its lea
 | input noise at 1 kHz | 178.32 | 141.62 (ff_m40_1v32) | 229.38 (ss_125_1v08) | nV/rtHz |
 | output swing, low end | 0.12705 | 0.091286 (ff_m40_1v32) | 0.19092 (ff_125_1v08) | V |
 | output swing, high end | 1.1164 | 0.96607 (ff_125_1v08) | 1.2551 (ss_m40_1v32) | V |
-| input range, low end | 0.025 | 0.025 (tt_27) | 0.254 (ss_m40_1v08) | V |
-| input range, high end | 1.088 | 0.906 (ss_125_1v08) | 1.221 (ff_125_1v32) | V |
+| DC tracking range (1 % gain), low end | 0.025 | 0.025 (tt_27) | 0.254 (ss_m40_1v08) | V |
+| DC tracking range (1 % gain), high end | 1.088 | 0.906 (ss_125_1v08) | 1.221 (ff_125_1v32) | V |
+
+The DC tracking range is not an operating range. Toward its ends devices leave saturation (the tail at the low end), and the loop's gain and bandwidth fall far below the rows, which are signed off with the inputs at 0.6 V, the DC gain also at 0.6 V and 0.75 V.
 
 ## Offset
 
@@ -120,7 +124,7 @@ The loop gain is broken at the inverting input of the unity-gain buffer, as in s
 
 ![Loop gain](two_stage/loop.png)
 
-Loop gain magnitude and phase at tt_27 (typical), ff_125_1v08 (least DC gain, phase margin), ss_125_1v08 (least unity-gain frequency), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 6037dc0 with uncommitted changes.
+Loop gain magnitude and phase at tt_27 (typical), ff_125_1v08 (least DC gain, phase margin), ss_125_1v08 (least unity-gain frequency), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 912b211.
 
 ## Noise
 
@@ -128,7 +132,7 @@ The input-referred noise density is that of the unity-gain buffer.
 
 ![Noise](two_stage/noise.png)
 
-Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 6037dc0 with uncommitted changes. The marker is the stretch limit at 1 MHz.
+Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 912b211. The marker is the stretch limit at 1 MHz.
 
 ## Slew
 
