@@ -171,6 +171,11 @@ ended SIGNOFF PASS, with every row's figure equal to the run at commit 354d45e b
 | no_guard_ring_check_layout | `make check-layout` | "miss: no guard ring" | the same | the same |
 | open_output_via_klayout | `make klayout-lvs` | "netlists differ" | the same | the same |
 
+After its re-size two_stage's m6_half is caught by spec:dc_gain_ends (58.50 dB at ss_125_1v08),
+cc_quarter by spec:phase_margin (8.71 deg at ff_m40_1v32), short_spacing by drc M3.b (4 items) and
+no_guard_ring by drc LU.b (8 items), and the others as above (signoff run at commit 36044cf, 7 of
+7 caught).
+
 ## Area
 
 The box of each block at its committed sizing, before (the single layout script at commit
