@@ -234,7 +234,7 @@ transistor-level list reads "no poles", and the linearised deck and the step dec
 | study | netlist | corner | grid |
 |---|---|---|---|
 | study | tests/cases/hand/two_stage.spice (the hand sizing) | tt_27 | Cc 0.005, 0.02, 0.1, 0.3, 0.73, 1.5 pF; CL 0.5, 2, 10, 50 pF; Rz 0, 5, 20, 80 kOhm |
-| off_grid | designs/two_stage/two_stage.spice (the committed design) | ss_125 and ff_m40 | tests/cases/stability/off_grid.grid: Cc 0.03, 0.07, 0.15, 0.45, 1, 2 pF; CL 1, 5, 20, 60, 100 pF; Rz 0, 0.709 and 2.84 kOhm (0, 1/gm6 and 4/gm6 of the committed design at tt_27) |
+| off_grid | designs/two_stage/two_stage.spice (the committed design) | ss_125 and ff_m40 | tests/cases/stability/off_grid.grid: Cc 0.03, 0.07, 0.15, 0.45, 1, 2 pF; CL 1, 5, 20, 60, 100 pF; Rz 0, 0.709 and 2.84 kOhm (0, 1/gm6 and 4/gm6 at tt_27 of the design for which the grid was placed) |
 
 Each point also gets the sizing model's nodal matrix (doc/model-fidelity.md) on the values pz.sp
 printed, with the tail and ibias nodes and each device's whole charge matrix: its least damped
@@ -276,6 +276,18 @@ began from nothing (doc/search.md, "Sized from nothing: the committed design"). 
 undecided, ngspice's pole search gave up at 22 and the other 8 are marginal by the band;
 signoff/pending lists each. The two paragraphs below are of the design before, at the counts
 83, 3, 4 and 70, 2, 18, and the Routh model's missing tail node (design review V6) still stands.
+
+The committed design changed again when it was sized for its gain at the top of the input range
+(doc/search.md, "The committed design"), with Cc at 1.0 pF and a second stage 2.6 times as wide.
+On it (`make stability JOBS=6` at commit c483484) the off-grid run gave 76 agree, 3 disagree and 11
+undecided at ss_125 and 71, 0 and 19 at ff_m40; the study's own grid stayed at 77, 0 and 19. The 3
+that disagree are Cc 0.07 pF with CL 1 pF at each Rz: the Routh model puts the least damped pair
+at -0.011 to -0.017 |p| where .pz and the nodal matrix on the same values read +0.003 to +0.008,
+and the step grows (loop phase margin -1.1 to -0.4 deg). As before, the values are right and the
+Routh model's structure is not. signoff/pending lists each point that does not agree. The Rz
+values of the grid, 0.709 and 2.84 kOhm, are 1/gm6 and 4/gm6 of the design for which the grid was
+placed, not of the committed one. The tables and pictures below are of the earlier design (run at
+commit 62f8de0).
 
 In the off-grid run at ss_125, 3 points are marginal (Cc 0.03 pF, CL 60 pF, each Rz: the Routh
 model -8.9e-3 to -9.3e-3 |p|, .pz -8.3e-3 to -8.6e-3, stable by .pz and the step), 1 is
