@@ -187,9 +187,10 @@ has 28 mV over VDSsat at vcm, under the 50 mV the model holds, and at the 0.5 V 
 step the tail's VDS is under VDSsat + 50 mV at every corner. No spec row fails on either; both are
 listed in signoff/pending (design:tail_headroom).
 
-## two_stage, the committed design
+## two_stage, an earlier committed design
 
-designs/two_stage/ (study two_stage-t2000-16311e8e54e1, trial 1627), read with `--netlist`.
+designs/two_stage/ as it was committed then (study two_stage-t2000-16311e8e54e1, trial 1627), read
+with `--netlist`.
 
 | figure | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_125 | ff_m40 | ff_125 |
 |---|---|---|---|---|---|---|---|
@@ -299,7 +300,8 @@ box 1.22 um beyond l. Layouts drawn by the layout script at commit 354d45e
 
 | sizing | box estimate | laid-out box | error |
 |---|---|---|---|
-| designs/two_stage | 1356 um2 | 1370 um2 (58.89 x 23.26 um) | -1.0 % |
+| designs/two_stage, sized from nothing | 1356 um2 | 1370 um2 (58.89 x 23.26 um) | -1.0 % |
+| designs/two_stage, sized again (cutline size at 36044cf, its sizing.json) | 1996 um2 | 2002 um2 (55.74 x 35.93 um) | -0.3 % |
 | designs/buf_5p | 1134 um2 | 1138 um2 | -0.4 % |
 | designs/amp_lp | 1743 um2 | 1745 um2 | -0.1 % |
 | tests/cases/vars/two_stage_hand.yaml | 1937 um2 | 1954 um2 | -0.9 % |
