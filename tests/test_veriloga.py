@@ -317,3 +317,15 @@ def test_a_model_with_a_line_missing_fails():
     committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
     cut = "\n".join(committed.splitlines()[:-1])
     assert differences(cut, committed) != []
+
+
+@pytest.mark.parametrize("name", ["swing_low_v", "swing_high_v"])
+@pytest.mark.parametrize("step, apart", [(1.9e-3, False), (2.1e-3, True), (-2.1e-3, True)])
+def test_the_output_ends_are_compared_within_two_sweep_steps(name, step, apart):
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    written = re.search(rf"parameter real {name} = ([0-9.]+);", committed)[1]
+    moved = committed.replace(f"{name} = {written};", f"{name} = {float(written) + step:.11f};")
+    assert moved != committed
+    found = differences(moved, committed)
+    assert bool(found) == apart and all(line.startswith("line ") for line in found)

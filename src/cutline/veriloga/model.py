@@ -163,8 +163,16 @@ def netlist_digest(text: str) -> str | None:
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
 
+# swing.sp reads each output end where the gain first leaves its 1 % band on a 1 mV sweep, and two
+# extractions of one layout (Magic joins the fingers to the wiring's pieces in another order) moved
+# two_stage's low end by 0.99 mV, so the ends are compared within two steps of that sweep.
+SWING_V = 2e-3
+SWING_PARAMETERS = ("swing_low_v", "swing_high_v")
+
+
 def differences(written: str, committed: str, rel: float = 1e-6) -> list[str]:
-    """Lines of two models that differ, all but the first, which names the run; numbers within rel."""
+    """Lines of two models that differ, all but the first, which names the run; numbers within rel,
+    the output's ends within SWING_V."""
     # Two sign-off runs of one netlist print figures that differ in their last digits, so the
     # parameters are compared as numbers.
     found = []
@@ -174,7 +182,9 @@ def differences(written: str, committed: str, rel: float = 1e-6) -> list[str]:
     for k, (a, b) in enumerate(zip(ours, theirs), start=2):
         numbers_a, numbers_b = NUMBER.findall(a), NUMBER.findall(b)
         same_words = NUMBER.sub("#", a) == NUMBER.sub("#", b) and len(numbers_a) == len(numbers_b)
-        close = same_words and all(abs(float(x) - float(y)) <= rel * max(abs(float(x)), abs(float(y)))
+        swing = any(re.search(rf"\bparameter real {name}\b", a) for name in SWING_PARAMETERS)
+        close = same_words and all(abs(float(x) - float(y)) <= (SWING_V if swing else
+                                                               rel * max(abs(float(x)), abs(float(y))))
                                    for x, y in zip(numbers_a, numbers_b))
         if not close:
             found.append(f"line {k}: written '{a.strip()}', committed '{b.strip()}'")
