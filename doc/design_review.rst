@@ -17,7 +17,7 @@ B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the
 DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
 building the xschem views and the LEF, D1 to D6 from building the datasheets and the long
 offset run, A1 to A6 from building the Verilog-A macromodels, G1 from the gain at the top of the
-input range, and G2 from the datasheet's wording.
+input range, and G2 and G3 from the documents' wording.
 
 Severity is one of three grades:
 
@@ -1216,4 +1216,11 @@ named shows it).
      - medium
      - Reworded in the datasheet generator and doc/views.md.
      - tests/test_datasheet.py
+     - fixed
+   * - G3
+     - The datasheet named no source on inp, and 2 kohm in series gave 54.43 deg at ff_m40. The
+       README said ``make`` gives the committed design.
+     - medium
+     - Input source row; README reworded.
+     - tests/test_datasheet.py; loop.sp, run at 2f6abd2
      - fixed

@@ -404,3 +404,15 @@ def test_the_bias_current_names_the_worst_ugf_and_phase_margin_corners(tmp_path)
     assert "Every row is signed off at exactly this current." in text
     assert "The margins of UGF (at ss_125) and phase margin (at ff_m40)" in text
     assert "with the output at the input common mode (0.6 V), and the DC gain at the ends" in text
+
+
+def test_the_conditions_name_the_source_on_inp(tmp_path):
+    from cutline.datasheet.write import conditions_section
+    from cutline.spec import load_spec
+    from conftest import ROOT
+    lines = conditions_section(load_spec(ROOT / "specs" / "two_stage.yaml"), 12.2, CONDITIONS,
+                               ["tt_27", "ss_125"], loop_run(tmp_path, True))
+    assert "| input source | an ideal voltage source on inp |" in lines
+    last_row = max(i for i, line in enumerate(lines) if line.startswith("|"))
+    assert lines[last_row + 2] == ("A resistance in series with inp lowers the phase margin, and no other "
+                                   "source is signed off.")

@@ -110,6 +110,7 @@ def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[st
         ["load, out to vss", f"{conditions['cload_pf']:g} pF"],
         ["input common mode", f"{conditions['vcm_v']:g} V"],
         ["bias current (ibias)", bias_direction(ibias_ua)],
+        ["input source", "an ideal voltage source on inp"],
     ]
     rows_at = f"({conditions['vcm_v']:g} V)"
     if report is not None and "dc_gain_ends" in report.rows:
@@ -127,6 +128,7 @@ def conditions_section(spec, ibias_ua: float, conditions: dict, corners: list[st
             "as a unity-gain buffer (inn on out). The slew and output swing benches use an inverting gain "
             "of -1, and CMRR is read open loop.", "",
             *table(["condition", "value"], rows), "",
+            "A resistance in series with inp lowers the phase margin, and no other source is signed off.", "",
             bias, "",
             f"The open-loop rows are read with the output at the input common mode {rows_at}. With the "
             "output held elsewhere, as in an integrator, the DC gain can be lower and is not signed off.", ""]

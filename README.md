@@ -2,8 +2,9 @@
 
 Sizes least-area op-amps on IHP SG13G2 (kit ihp-sg13g2, 1.2 V CMOS) from a specification
 file, lays them out from the kit's PCells, and signs them off with `signoff`. Python 3.11.
-The committed two_stage design is what `make` gives on a fresh clone: the tool's own search,
-begun from nothing (doc/search.md).
+The committed two_stage design was begun from a given design (doc/search.md, "The committed
+design"). `make` on a fresh clone sizes from nothing and gives another design, which misses the
+project's row dc_gain_ends (signoff/pending).
 
 ## Two commands
 
@@ -98,10 +99,10 @@ laid out, and the least measured box is kept. It writes build/size/STUDY/ (STUDY
 the trial budget and a hash of the spec as read, the tables, the model, the benches and the
 design begun from, ending in p1tN when it began at trial N of phase one) with two_stage.spice, bias.spice, conditions.spice and sizing.json. When no
 design is feasible it exits 1 and names what stopped most trials and the closest trial with
-each of its misses. The committed design's search from nothing took 74 min and 12,880 ngspice runs on 2 jobs
-(seed 3, study two_stage-t2000-cd240e4282b0-p1t692, doc/search.md). `make adopt`
-checks sizing.json against the three files and the spec, and copies the four into
-designs/two_stage/. Besides `make veriloga`, it is the only rule that writes designs/.
+each of its misses. The search from nothing that sized the previous committed design took 74 min
+and 12,880 ngspice runs on 2 jobs (seed 3, study two_stage-t2000-cd240e4282b0-p1t692,
+doc/search.md, "Sized from nothing"). `make adopt` checks sizing.json against the three files
+and the spec, and copies the four into designs/two_stage/. Besides `make veriloga`, it is the only rule that writes designs/.
 A search stopped by a kill or Ctrl-C goes on from where it stopped when the same command is
 run again: the trials it left running are asked again, and it ends with the same trials as a
 run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PORT/DB --worker K`
