@@ -12,12 +12,12 @@ Every figure and limit in the tables comes from signoff's report of one run, and
 |---|---|
 | report | build/signoff/two_stage/report.json, signoff 1.6c, verdict PASS |
 | command | `signoff run signoff/two_stage.toml` |
-| commit | 36044cf |
+| commit | 2f6abd2 |
 | date | 2026-12-25 |
 
-The commit and date were given to make datasheet, because report.json's inputs record none. The 19 inputs of the run that are in the repository equal their copies in 36044cf, but that check cannot tell 36044cf from a later commit in which none of those files changed.
+The commit and date were given to make datasheet, because report.json's inputs record none. The 19 inputs of the run that are in the repository equal their copies in 2f6abd2, but that check cannot tell 2f6abd2 from a later commit in which none of those files changed.
 
-The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 912b211 on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
+The plots were drawn by `make datasheet SPEC=specs/two_stage.yaml` at commit 18a2a26 on 2026-12-25. Where a plot needs waveforms that signoff did not keep, that command ran signoff's own deck of the corner again (spec/BENCH/CORNER/run.sp with the extracted cells.spice beside it) with ngspice writing the vectors into build/datasheet/two_stage/, and it stopped unless each run printed the report's figures again to within 1e-4.
 
 ## Operating conditions
 
@@ -31,6 +31,9 @@ Every figure of this datasheet was taken under these conditions. Most benches wi
 | load, out to vss | 2 pF |
 | input common mode | 0.6 V |
 | bias current (ibias) | 12.2 uA flows from vdd into ibias (an external source from vdd) |
+| input source | an ideal voltage source on inp |
+
+A resistance in series with inp lowers the phase margin, and no other source is signed off.
 
 The bias current is `ibias_ua` of the block's bias.spice, which is signed. A positive value flows from vdd into the ibias pin, and a negative one flows out of ibias to ground. The supply current below includes it. Every row is signed off at exactly this current. The margins of UGF (at ss_125_1v08) and phase margin (at ff_125_1v08) in the table below leave the bias source little room, and no other current is signed off.
 
@@ -91,8 +94,8 @@ These figures gate nothing. Each is given at tt_27 and at the corners of its lea
 | slew rate, falling edge | 23.41 | 21.98 (ss_125_1v08) | 24.24 (ff_m40_1v32) | V/us |
 | settling to 0.1 % | 31.965 | 26.988 (ff_m40_1v32) | 52.197 (ff_125_1v08) | ns |
 | input noise at 1 kHz | 178.32 | 141.62 (ff_m40_1v32) | 229.38 (ss_125_1v08) | nV/rtHz |
-| output swing, low end | 0.12705 | 0.091286 (ff_m40_1v32) | 0.19092 (ff_125_1v08) | V |
-| output swing, high end | 1.1164 | 0.96607 (ff_125_1v08) | 1.2551 (ss_m40_1v32) | V |
+| output swing, low end | 0.12804 | 0.090994 (ss_m40_1v32) | 0.19092 (ff_125_1v08) | V |
+| output swing, high end | 1.1164 | 0.96607 (ff_125_1v08) | 1.2549 (tt_m40_1v32) | V |
 | DC tracking range (1 % gain), low end | 0.025 | 0.025 (tt_27) | 0.254 (ss_m40_1v08) | V |
 | DC tracking range (1 % gain), high end | 1.088 | 0.906 (ss_125_1v08) | 1.221 (ff_125_1v32) | V |
 
@@ -112,11 +115,11 @@ signoff ran the offset bench over 40 fixed-seed mismatch samples at each of the 
 
 The interval is the chi-square interval of a normal sigma from the sample sigma, s sqrt((n - 1) / q) with q the 0.975 and 0.025 quantiles of chi-square with n - 1 degrees of freedom.
 
-The long run used seeds 1 to 400 of signoff's own offset deck at tt_27, with the kit's MOS, resistor and MIM mismatch sections, on the extracted netlist of the sign-off run. Seeds 1 to 40 are therefore signoff's own samples, and the run checked each of them against signoff's printout. Its sigma of 0.897 mV lies inside the interval of the 40-sample sigma. It was made by `make mc400 SPEC=specs/two_stage.yaml` at commit 36044cf with uncommitted changes on 2026-12-25 (366 s on one core).
+The long run used seeds 1 to 400 of signoff's own offset deck at tt_27, with the kit's MOS, resistor and MIM mismatch sections, on the extracted netlist of the sign-off run. Seeds 1 to 40 are therefore signoff's own samples, and the run checked each of them against signoff's printout. Its sigma of 0.897 mV lies inside the interval of the 40-sample sigma. It was made by `make mc400 SPEC=specs/two_stage.yaml` at commit 2f6abd2 on 2026-12-25 (292 s on one core).
 
 ![Offset histogram](two_stage/offset.png)
 
-Offset of every sample that signoff ran (run at 36044cf), stacked by corner, and the long run at tt_27 beside it. Note that every corner draws the same seeds, so the corners' samples move together and the stack is not a set of independent draws.
+Offset of every sample that signoff ran (run at 2f6abd2), stacked by corner, and the long run at tt_27 beside it. Note that every corner draws the same seeds, so the corners' samples move together and the stack is not a set of independent draws.
 
 ## Loop gain
 
@@ -124,7 +127,7 @@ The loop gain is broken at the inverting input of the unity-gain buffer, as in s
 
 ![Loop gain](two_stage/loop.png)
 
-Loop gain magnitude and phase at tt_27 (typical), ff_125_1v08 (least DC gain, phase margin), ss_125_1v08 (least unity-gain frequency), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 912b211.
+Loop gain magnitude and phase at tt_27 (typical), ff_125_1v08 (least DC gain, phase margin), ss_125_1v08 (least unity-gain frequency), ff_wcs_m40 (least gain margin). The decks are signoff's (run at 2f6abd2), run again by `make datasheet SPEC=specs/two_stage.yaml` at 18a2a26.
 
 ## Noise
 
@@ -132,7 +135,7 @@ The input-referred noise density is that of the unity-gain buffer.
 
 ![Noise](two_stage/noise.png)
 
-Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 36044cf), run again by `make datasheet SPEC=specs/two_stage.yaml` at 912b211. The marker is the stretch limit at 1 MHz.
+Input-referred noise at tt_27, ss_125_1v32, ss_125_1v08. The decks are signoff's (run at 2f6abd2), run again by `make datasheet SPEC=specs/two_stage.yaml` at 18a2a26. The marker is the stretch limit at 1 MHz.
 
 ## Slew
 
@@ -140,7 +143,7 @@ The slew bench steps an inverting gain of -1 so that the output moves from 0.3 V
 
 ![Slew](two_stage/slew.png)
 
-Output at tt_27, ss_125, from the waveforms signoff kept (run at 36044cf). The dots are the ends of each window and the dashed line has the rate printed by the bench.
+Output at tt_27, ss_125, from the waveforms signoff kept (run at 2f6abd2). The dots are the ends of each window and the dashed line has the rate printed by the bench.
 
 ## Layout
 
@@ -148,4 +151,4 @@ The bounding box of the layout is 2002.6 um2, against a limit of 3000 um2.
 
 ![Layout](two_stage/layout.png)
 
-build/gds/two_stage.gds, the layout of the sign-off run at 36044cf, drawn by the project's picture script during `make datasheet SPEC=specs/two_stage.yaml`.
+build/gds/two_stage.gds, the layout of the sign-off run at 2f6abd2, drawn by the project's picture script during `make datasheet SPEC=specs/two_stage.yaml`.
