@@ -162,8 +162,8 @@ The objective is the model's box estimate of the laid-out cell, not the sum of W
 commit dda9f2d the estimate is the box of the floorplan the layout script draws (doc/layout.md),
 computed by the same code; before it, a routing factor on the device footprints ran 21 to 45 %
 under the drawn box. The committed designs were sized with that older estimate, so the
-box_estimate_um2 in their sizing.json is the older one, and a search from nothing with the new
-estimate, which has not been run, may rank its candidates differently. The sampler is TPE with the spec's seed, multivariate,
+box_estimate_um2 in their sizing.json is the older one. A search from nothing with the new
+estimate gives another design ("Sized from nothing"). The sampler is TPE with the spec's seed, multivariate,
 with a constant liar for the trials still running and 16 start-up trials. Trials are asked and
 told in batches of the spec's size (8), in trial order, so a run repeats. The runs at commits
 eb345ae and 5b38592, whose differences the full search does not reach, gave the same
@@ -537,9 +537,9 @@ benched eight and the 105 of trial 0.
 
 The least measured box is seed 3's trial 1451 of study two_stage-t2000-cd240e4282b0-p1t692: 63.29
 x 27.99 um = 1771 um2, against 2799 um2 for the design it replaces. Its bias current is 11.6 uA
-at ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3, and `make`
-gives this design, which was committed until its re-size above and misses dc_gain_ends. `make adopt`, `make layout` and `signoff run signoff/two_stage.toml` on it
-ended SIGNOFF PASS at all 35 corners with the five faults caught: m6_half by dc_gain (58.36 dB at
+at ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3. This design was
+committed until its re-size above, and it misses dc_gain_ends. `make adopt`, `make layout` and
+`signoff run signoff/two_stage.toml` on it ended SIGNOFF PASS at all 35 corners with the five faults caught: m6_half by dc_gain (58.36 dB at
 ss_125_1v08), cc_quarter by phase_margin (10.21 deg at ff_m40_1v32), open_output_via by lvs,
 short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). `make JOBS=6` on a fresh clone of
 commit 2bc9365, the commit that holds this design and seed, repeated the search trial for trial:
@@ -592,6 +592,17 @@ The stretch rows of that sign-off: psrr_1k 59.69 dB at ss_125_1v08 (missed, at l
 slew_rate 10.08 V/us at ss_125_1v08 on the follower bench of the time, whose rate was a linear
 rate (17.47 V/us at ss_m40_1v08 on the slew bench that replaced it, doc/benches.md), noise_1m
 35.49 nV/rtHz at ss_125_1v32 (missed, at most 30).
+
+The search has changed since, and `make` from nothing now gives another design. `make JOBS=6`
+on a fresh clone of commit 2f6abd2 ran phase one two_stage-p1-t4000-b7a1feb5baa8 for 2247
+trials until 24 designs met every rule by the model.
+Seven of its eight least box estimates passed at every judged corner, and trial 2033 missed the
+guarded headroom (54.79 mV at ss_125_1v08). Phase two kept trial 1680 of study
+two_stage-t2000-fa355b98c054-p1t2233 (10.0 uA at ratios 1 and 8, Cc 0.38 pF, Rz x gm6 18.3,
+gm/ID of the second stage 22), with a measured box of 1841 um2, after 6330 ngspice runs in
+2143 s on 6 jobs. Its sign-off ended SIGNOFF FAIL on dc_gain_ends, 58.525 dB at ss_125_1v08 and
+under 60 dB at 3 of 35 corners, and on the fault m6_half, which that row must catch. The
+stretch rows psrr_1k (59.70 dB) and noise_1m (39.32 nV/rtHz) were missed as well.
 
 ## The design before, begun from a given design
 
