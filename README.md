@@ -102,7 +102,8 @@ design is feasible it exits 1 and names what stopped most trials and the closest
 each of its misses. The search from nothing that sized the previous committed design took 74 min
 and 12,880 ngspice runs on 2 jobs (seed 3, study two_stage-t2000-cd240e4282b0-p1t692,
 doc/search.md, "Sized from nothing"). `make adopt` checks sizing.json against the three files
-and the spec, and copies the four into designs/two_stage/. Besides `make veriloga`, it is the only rule that writes designs/.
+and the spec, and copies the four into designs/two_stage/. Besides `make veriloga`, it is the
+only rule that writes designs/.
 A search stopped by a kill or Ctrl-C goes on from where it stopped when the same command is
 run again: the trials it left running are asked again, and it ends with the same trials as a
 run that was not stopped. `cutline size SPEC --storage postgresql://USER@HOST:PORT/DB --worker K`

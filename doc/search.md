@@ -161,9 +161,10 @@ trials, nearly all of them 0.5 to 2 dB short of gain at ff_125.
 The objective is the model's box estimate of the laid-out cell, not the sum of W x L. Since
 commit dda9f2d the estimate is the box of the floorplan the layout script draws (doc/layout.md),
 computed by the same code; before it, a routing factor on the device footprints ran 21 to 45 %
-under the drawn box. The committed designs were sized with that older estimate, so the
-box_estimate_um2 in their sizing.json is the older one. A search from nothing with the new
-estimate gives another design ("Sized from nothing"). The sampler is TPE with the spec's seed, multivariate,
+under the drawn box. buf_5p and amp_lp were sized with that older estimate, so the
+box_estimate_um2 in their sizing.json is the older one. The committed two_stage was adopted
+with the new estimate (1996 um2 against 2002 um2 drawn), and a search from nothing with it gives
+another design ("Sized from nothing"). The sampler is TPE with the spec's seed, multivariate,
 with a constant liar for the trials still running and 16 start-up trials. Trials are asked and
 told in batches of the spec's size (8), in trial order, so a run repeats. The runs at commits
 eb345ae and 5b38592, whose differences the full search does not reach, gave the same
@@ -535,17 +536,17 @@ benched eight and the 105 of trial 0.
 | 2 | 991, trial 816, trial 836 (2354 um2) | 1239, 2129 um2, 2131 um2 | 2195, 2131, 2152, 2638 um2 | 8380, 66 min |
 | 3 | 839, trial 651, trial 692 (1893 um2) | 1451, 1582 um2, 1771 um2 | 1992, 1771, 2059, 2233 um2 | 12880, 74 min |
 
-The least measured box is seed 3's trial 1451 of study two_stage-t2000-cd240e4282b0-p1t692: 63.29
-x 27.99 um = 1771 um2, against 2799 um2 for the design it replaces. Its bias current is 11.6 uA
-at ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3. This design was
+The least measured box is seed 3's trial 1451 of study two_stage-t2000-cd240e4282b0-p1t692: 63.29 x
+27.99 um = 1771 um2, against 2799 um2 for the design it replaces. Its bias current is 11.6 uA at
+ratios 1 and 5, Cc is 0.50 pF and Rz x gm6 is 8.0. The spec's seed is therefore 3. This design was
 committed until its re-size above, and it misses dc_gain_ends. `make adopt`, `make layout` and
-`signoff run signoff/two_stage.toml` on it ended SIGNOFF PASS at all 35 corners with the five faults caught: m6_half by dc_gain (58.36 dB at
-ss_125_1v08), cc_quarter by phase_margin (10.21 deg at ff_m40_1v32), open_output_via by lvs,
-short_spacing by drc (M3.b) and no_guard_ring by drc (LU.b). `make JOBS=6` on a fresh clone of
-commit 2bc9365, the commit that holds this design and seed, repeated the search trial for trial:
-phase one picked trial 692 of two_stage-p1-t4000-ff0b9d6578a4, phase two kept trial 1451 at
-1771 um2 after 12880 ngspice runs (2006 s for the search on 6 jobs), and `make adopt` left
-designs/ as committed.
+`signoff run signoff/two_stage.toml` on it ended SIGNOFF PASS at all 35 corners with the five
+faults caught: m6_half by dc_gain (58.36 dB at ss_125_1v08), cc_quarter by phase_margin (10.21 deg
+at ff_m40_1v32), open_output_via by lvs, short_spacing by drc (M3.b) and no_guard_ring by drc
+(LU.b). `make JOBS=6` on a fresh clone of commit 2bc9365, the commit that holds this design and
+seed, repeated the search trial for trial: phase one picked trial 692 of
+two_stage-p1-t4000-ff0b9d6578a4, phase two kept trial 1451 at 1771 um2 after 12880 ngspice runs
+(2006 s for the search on 6 jobs), and `make adopt` left designs/ as committed.
 
 Extracted figures at every corner and crossing of that sign-off (signoff's values.csv; the least
 headroom is the op bench's, on the schematic):
@@ -593,16 +594,15 @@ slew_rate 10.08 V/us at ss_125_1v08 on the follower bench of the time, whose rat
 rate (17.47 V/us at ss_m40_1v08 on the slew bench that replaced it, doc/benches.md), noise_1m
 35.49 nV/rtHz at ss_125_1v32 (missed, at most 30).
 
-The search has changed since, and `make` from nothing now gives another design. `make JOBS=6`
-on a fresh clone of commit 2f6abd2 ran phase one two_stage-p1-t4000-b7a1feb5baa8 for 2247
-trials until 24 designs met every rule by the model.
-Seven of its eight least box estimates passed at every judged corner, and trial 2033 missed the
-guarded headroom (54.79 mV at ss_125_1v08). Phase two kept trial 1680 of study
-two_stage-t2000-fa355b98c054-p1t2233 (10.0 uA at ratios 1 and 8, Cc 0.38 pF, Rz x gm6 18.3,
-gm/ID of the second stage 22), with a measured box of 1841 um2, after 6330 ngspice runs in
-2143 s on 6 jobs. Its sign-off ended SIGNOFF FAIL on dc_gain_ends, 58.525 dB at ss_125_1v08 and
-under 60 dB at 3 of 35 corners, and on the fault m6_half, which that row must catch. The
-stretch rows psrr_1k (59.70 dB) and noise_1m (39.32 nV/rtHz) were missed as well.
+The search has changed since, and `make` from nothing now gives another design. `make JOBS=6` on a
+fresh clone of commit 2f6abd2 ran phase one two_stage-p1-t4000-b7a1feb5baa8 for 2247 trials until
+24 designs met every rule by the model. Seven of its eight least box estimates passed at every
+judged corner, and trial 2033 missed the guarded headroom (54.79 mV at ss_125_1v08). Phase two kept
+trial 1680 of study two_stage-t2000-fa355b98c054-p1t2233 (10.0 uA at ratios 1 and 8, Cc 0.38 pF, Rz
+x gm6 18.3, gm/ID of the second stage 22), with a measured box of 1841 um2, after 6330 ngspice runs
+in 2143 s on 6 jobs. Its sign-off ended SIGNOFF FAIL on dc_gain_ends, 58.525 dB at ss_125_1v08 and
+under 60 dB at 3 of 35 corners, and on the fault m6_half, which that row must catch. The stretch
+rows psrr_1k (59.70 dB) and noise_1m (39.32 nV/rtHz) were missed as well.
 
 ## The design before, begun from a given design
 
