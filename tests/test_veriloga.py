@@ -329,3 +329,52 @@ def test_the_output_ends_are_compared_within_two_sweep_steps(name, step, apart):
     assert moved != committed
     found = differences(moved, committed)
     assert bool(found) == apart and all(line.startswith("line ") for line in found)
+
+
+# offset_v is the mean of the two 3-sigma figures, so its last digits follow theirs
+
+@pytest.mark.parametrize("offsets", [OFFSETS, (-OFFSETS[1], -OFFSETS[0])])
+def test_the_offset_is_compared_by_the_larger_3_sigma_figure_in_size(tmp_path, offsets):
+    from cutline.veriloga.model import within
+    rows = [(row, "tt_27", value, unit) for row, (value, unit) in TT_27.items()]
+    rows += [(row, "ss_125_1v08", value, TT_27[row][1]) for row, value in WORST.items()]
+    rows += [("offset_3sigma", "tt_27, 3sigma of 40 samples", value, "mV") for value in offsets]
+    found = read_run(signoff_run(tmp_path, rows))
+    assert found.figures["offset_end_mv"] == pytest.approx(4.351967536310925)
+    assert within(found)["offset_v"] == pytest.approx(4.351967536310925e-9)
+
+
+def committed_offset(text):
+    return re.search(r"parameter real offset_v = ([-0-9.e]+);", text)[1]
+
+
+def test_the_offset_that_failed_ci_at_4dd7b7c_is_within_1e_6_of_its_3_sigma_figures():
+    # CI's sign-off run printed the 3-sigma figures -2.8783465735 and 2.7328773659 mV at tt_27 and
+    # wrote offset_v -7.2735224488e-05 V, 7.6e-6 apart from the committed value in its own size
+    from cutline.veriloga.figures import Signed
+    from cutline.veriloga.model import differences, within
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    assert committed_offset(committed) == "-7.2734669996e-05"
+    written = committed.replace("offset_v = -7.2734669996e-05;", "offset_v = -7.2735224488e-05;")
+    run = Signed("two_stage", ROOT, "", "", {"offset_end_mv": 2.8783465735}, 12.2)
+    assert differences(written, committed, amounts=within(run)) == []
+    assert len(differences(written, committed, amounts={})) == 1
+
+
+@pytest.mark.parametrize("times, apart", [(0.9, False), (1.1, True), (-1.1, True)])
+def test_the_offset_apart_by_more_than_its_amount_fails(times, apart):
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    old = committed_offset(committed)
+    amount = 3e-9
+    written = committed.replace(f"offset_v = {old};", f"offset_v = {float(old) + times * amount:.11g};")
+    assert written != committed
+    found = differences(written, committed, amounts={"offset_v": amount})
+    assert bool(found) == apart and all(line.startswith("line ") for line in found)
+
+
+def test_an_amount_for_a_parameter_the_model_lacks_fails():
+    from cutline.veriloga.model import differences
+    committed = (ROOT / "designs" / "two_stage" / "two_stage.va").read_text()
+    assert differences(committed, committed, amounts={"offset_mv": 1e-9}) == [
+        "offset_mv: no such parameter in the model written"]

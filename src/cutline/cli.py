@@ -955,12 +955,14 @@ def veriloga(args) -> int:
         text = model.va_text(signed, loop, corner.vdd_v, shown_path(folder, root))
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-        found = model.differences(text, Path(args.against).read_text()) if args.against else []
+        found = model.differences(text, Path(args.against).read_text(),
+                                  amounts=model.within(signed)) if args.against else []
     except (SpecError, figures.ReportError, fit.FitError, OSError) as error:
         print(f"cutline veriloga: {error}", file=sys.stderr)
         return 1
     if found:
-        print(f"cutline veriloga: {shown_path(out, root)} is not {args.against} within 1e-6:", file=sys.stderr)
+        print(f"cutline veriloga: {shown_path(out, root)} is not {args.against} within 1e-6 (offset_v within 1e-6 "
+              "of its larger 3-sigma figure, the output ends within 2 mV):", file=sys.stderr)
         print("\n".join(found), file=sys.stderr)
         return 1
     print(f"wrote {shown_path(out, root)}: poles at {loop.pole1_hz:.5g} Hz and {loop.pole2_hz / 1e6:.5g} MHz, "
@@ -1193,7 +1195,8 @@ def main(argv=None) -> int:
     command.add_argument("--designs", help="the designs folder read (default: the project's)")
     command.add_argument("--out", help="the model written (default: designs/CELL/CELL.va)")
     command.add_argument("--against", metavar="FILE", help="fail unless the model written equals FILE but "
-                         "for its first line, numbers within 1e-6")
+                         "for its first line, numbers within 1e-6 (offset_v within 1e-6 of its larger "
+                         "3-sigma figure, the output ends within 2 mV)")
     command.set_defaults(run=veriloga)
 
     command = commands.add_parser("va-check", help="compile a block's macromodel and run it beside the "

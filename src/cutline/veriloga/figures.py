@@ -158,6 +158,8 @@ def signed(folder, design, cell: str) -> Signed:
     tied(report, path, OFFSET, rows.get(OFFSET, []))
     low, high = sorted(at_corner(rows, values_path, OFFSET, "mV", count=2))
     figures["offset_mv"] = (low + high) / 2
+    # the larger of the two in size, which the mean's last digits follow
+    figures["offset_end_mv"] = max(abs(low), abs(high))
 
     if all(row in rows for row in SLEW):
         for row, name in SLEW.items():

@@ -168,22 +168,35 @@ NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.
 # two_stage's low end by 0.99 mV, so the ends are compared within two steps of that sweep.
 SWING_V = 2e-3
 SWING_PARAMETERS = ("swing_low_v", "swing_high_v")
+REL = 1e-6
 
 
-def differences(written: str, committed: str, rel: float = 1e-6) -> list[str]:
-    """Lines of two models that differ, all but the first, which names the run; numbers within rel,
-    the output's ends within SWING_V."""
+def within(signed: Signed, rel: float = REL) -> dict[str, float]:
+    """Each parameter compared within an amount of its own, in its unit: offset_v is the mean of the
+    two 3-sigma figures, which cancel to a fortieth of their size on two_stage, so it is compared
+    within rel of the larger of them and not of itself."""
+    return {name: SWING_V for name in SWING_PARAMETERS} | {"offset_v": rel * signed.figures["offset_end_mv"] * 1e-3}
+
+
+def differences(written: str, committed: str, rel: float = REL, amounts: dict[str, float] | None = None) -> list[str]:
+    """Lines of two models that differ, all but the first, which names the run; a parameter named in
+    amounts within its amount, every other number within rel of itself (the output's ends within
+    SWING_V when amounts is not given)."""
     # Two sign-off runs of one netlist print figures that differ in their last digits, so the
     # parameters are compared as numbers.
+    amounts = {name: SWING_V for name in SWING_PARAMETERS} if amounts is None else amounts
     found = []
     ours, theirs = written.splitlines()[1:], committed.splitlines()[1:]
     if len(ours) != len(theirs):
         return [f"{len(ours) + 1} lines written, {len(theirs) + 1} committed"]
+    for name in sorted(set(amounts) - set(declared(written))):
+        found.append(f"{name}: no such parameter in the model written")
     for k, (a, b) in enumerate(zip(ours, theirs), start=2):
         numbers_a, numbers_b = NUMBER.findall(a), NUMBER.findall(b)
         same_words = NUMBER.sub("#", a) == NUMBER.sub("#", b) and len(numbers_a) == len(numbers_b)
-        swing = any(re.search(rf"\bparameter real {name}\b", a) for name in SWING_PARAMETERS)
-        close = same_words and all(abs(float(x) - float(y)) <= (SWING_V if swing else
+        named = re.match(r"\s*parameter\s+real\s+(\w+)\b", a)
+        amount = amounts.get(named[1]) if named else None
+        close = same_words and all(abs(float(x) - float(y)) <= (amount if amount is not None else
                                                                rel * max(abs(float(x)), abs(float(y))))
                                    for x, y in zip(numbers_a, numbers_b))
         if not close:

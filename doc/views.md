@@ -486,17 +486,25 @@ reads the same. The model's slew rates read within 1.1 % of its own parameters.
 | amp_lp, slew_rise_vus times 2 | sr_rise_vus 8.139 against 4.579 (77.7 %) | 1 |
 | two_stage, zero_hz times 2 | gm_db 20.88 against 15.00 (5.89 dB), with pm_deg 3.68 deg apart and inside its limit | 1 |
 
-The tests passed (46 in tests/test_veriloga.py, about 16 s). They run each block's model beside
-its transistor level, the doubled dominant pole, slew limit and zero, the generator on runs that are
+The tests passed (46 in tests/test_veriloga.py, about 16 s). They run each block's model beside its
+transistor level, the doubled dominant pole, slew limit and zero, the generator on runs that are
 missing, garbled, failed, made on another netlist or whose two files disagree, and the fit on its
 own. `make va-checks`, after the sign-off runs of `make test`, writes each block's model again from
-its run in build/signoff/NAME/ and compares it with the committed one within 1e-6. A block whose
-sign-off is open (buf_5p and amp_lp, on dc_gain_ends) has no model written again while
+its run in build/signoff/NAME/ and compares it with the committed one: each number within 1e-6 of
+itself, the output's ends within 2 mV (two steps of swing.sp's sweep), and offset_v within 1e-6 of
+the larger 3-sigma figure it is the mean of. The two 3-sigma figures of two_stage (-2.878 and +2.733
+mV at tt_27) cancel to -0.0727 mV, so their run-to-run spread reaches offset_v forty times larger in
+its own terms; CI's run at 4dd7b7c on two cores, and the landing CI of 7ba5e2c, failed on offset_v
+at 7.6e-6 of itself, which is 1.9e-7 of the 3-sigma figure. The extracted netlists of three CI
+sign-off runs of one GDS (two at 34e40f9, one at 7ba5e2c) are not equal as text: one names its nodes
+and orders its elements otherwise than the other two. A Weisfeiler-Lehman hash of each as a graph,
+with every element's value, is equal for the three; the isomorphism itself was not proved. A block
+whose sign-off is open (buf_5p and amp_lp, on dc_gain_ends) has no model written again while
 signoff/pending holds its row views:NAME:veriloga, and its committed model is still run beside its
-netlist. A test holds the netlist digest in each model equal to the committed netlist, so a
-block adopted again fails until it is signed off and its model written again. A third holds the
-drive, the network's resistor and the transient of the model's edge deck equal to slew.py's, so a
-change to the slew bench reaches both views.
+netlist. A test holds the netlist digest in each model equal to the committed netlist, so a block
+adopted again fails until it is signed off and its model written again. A third holds the drive, the
+network's resistor and the transient of the model's edge deck equal to slew.py's, so a change to the
+slew bench reaches both views.
 
 ### Known limits
 
