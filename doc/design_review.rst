@@ -16,8 +16,8 @@ DR26, DR27 and Z1 to Z6 from building the search that begins from nothing, DR23,
 B1 to B4 from the benches run on a peer's OTA and a linear one-pole block at the fourth review,
 DR25 and L1 to L8 from building the whole layout and its layout checks, E1 to E5 from
 building the xschem views and the LEF, D1 to D6 from building the datasheets and the long
-offset run, A1 to A6 from building the Verilog-A macromodels, G1 from the gain at the top of the
-input range, and G2 and G3 from the documents' wording.
+offset run, A1 to A6 from building the Verilog-A macromodels, A7 from a failed CI run, G1 from the
+gain at the top of the input range, and G2 and G3 from the documents' wording.
 
 Severity is one of three grades:
 
@@ -1203,6 +1203,14 @@ named shows it).
      - None in this change, which leaves .ci/ alone; openvaf belongs in its tool list.
      - none
      - open
+   * - A7
+     - ``make va-checks`` compared offset_v within 1e-6 of itself, but it is the mean of two_stage's
+       3-sigma figures (-2.878 and +2.733 mV), forty times its size. The landing CI of 7ba5e2c
+       failed on a clean design at 7.6e-6 of itself, 1.9e-7 of the figures.
+     - high
+     - offset_v compared within 1e-6 of the larger 3-sigma figure.
+     - tests/test_veriloga.py, with the failed run's figures
+     - built
    * - G1
      - two_stage read 58.08 dB at 1.08 V, 125 C with its input at step_hi_v; loop.sp read vcm_v
        only.
