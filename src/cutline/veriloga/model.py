@@ -163,11 +163,11 @@ def netlist_digest(text: str) -> str | None:
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
 
-# swing.sp reads each output end where the gain first leaves its 1 % band on a 1 mV sweep, and two
-# extractions of one layout (Magic joins the fingers to the wiring's pieces in another order) moved
-# two_stage's low end by 0.99 mV, so the ends are compared within two steps of that sweep.
+# swing.sp reads each output end where the gain first leaves its 1 % band on a 1 mV sweep. The
+# sign-off run at 36044cf read two_stage's low end at 0.12705 V and later runs of the same layout at
+# 0.12804 V, a cause not traced, so the ends are compared within two steps of that sweep.
 SWING_V = 2e-3
-SWING_PARAMETERS = ("swing_low_v", "swing_high_v")
+SWING_AMOUNTS = {"swing_low_v": SWING_V, "swing_high_v": SWING_V}
 REL = 1e-6
 
 
@@ -175,7 +175,7 @@ def within(signed: Signed, rel: float = REL) -> dict[str, float]:
     """Each parameter compared within an amount of its own, in its unit: offset_v is the mean of the
     two 3-sigma figures, which cancel to a fortieth of their size on two_stage, so it is compared
     within rel of the larger of them and not of itself."""
-    return {name: SWING_V for name in SWING_PARAMETERS} | {"offset_v": rel * signed.figures["offset_end_mv"] * 1e-3}
+    return SWING_AMOUNTS | {"offset_v": rel * signed.figures["offset_end_mv"] * 1e-3}
 
 
 def differences(written: str, committed: str, rel: float = REL, amounts: dict[str, float] | None = None) -> list[str]:
@@ -184,7 +184,7 @@ def differences(written: str, committed: str, rel: float = REL, amounts: dict[st
     SWING_V when amounts is not given)."""
     # Two sign-off runs of one netlist print figures that differ in their last digits, so the
     # parameters are compared as numbers.
-    amounts = {name: SWING_V for name in SWING_PARAMETERS} if amounts is None else amounts
+    amounts = SWING_AMOUNTS if amounts is None else amounts
     found = []
     ours, theirs = written.splitlines()[1:], committed.splitlines()[1:]
     if len(ours) != len(theirs):
