@@ -163,9 +163,9 @@ def netlist_digest(text: str) -> str | None:
 NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
 
 
-# swing.sp reads each output end where the gain first leaves its 1 % band on a 1 mV sweep. The
-# sign-off run at 36044cf read two_stage's low end at 0.12705 V and later runs of the same layout at
-# 0.12804 V, a cause not traced, so the ends are compared within two steps of that sweep.
+# swing.sp reads each output end where the gain first leaves its 1 % band on a 1 mV sweep. Sign-off
+# runs of one GDS read two_stage's low end at 0.12705 V or at 0.12804 V, one step apart, from run to
+# run, so the ends are compared within two steps of that sweep.
 SWING_V = 2e-3
 SWING_AMOUNTS = {"swing_low_v": SWING_V, "swing_high_v": SWING_V}
 REL = 1e-6
